@@ -1,0 +1,6 @@
+* --------------------------------------------------------------------------
+* buf.sp           Output clock buffer
+* --------------------------------------------------------------------------
+
+.subckt buf vdd vss in out
+.ends buf
