@@ -1,3 +1,75 @@
 # ---------------------------------------------------------------------------
 # build.mk     Verilated logic for the loop run
 # ---------------------------------------------------------------------------
+
+LOGIC_RTL     := rtl/mash.sv rtl/dac_word.sv rtl/lms.sv
+LOGIC_TOP     := benches/loop_logic.sv
+LOGIC_TESTS   := mash dac_word lms
+LOGIC_LATENCY ?= 0
+COSIM_DIR     := $(BUILD)/cosim
+COSIM_LIB     := $(COSIM_DIR)/loop_logic.so
+LOGIC_RUN     := $(BUILD)/tests/logic
+NGSPICE_SRC   ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
+
+.PHONY: cosim test-logic lint-logic
+all: $(COSIM_LIB)
+test: test-logic
+
+# ---------------------------------------------------------------------------
+# d_cosim library
+# ---------------------------------------------------------------------------
+# The shim that ngspice ships shifts a plain int when it packs a port into
+# bits, so every bit above 31 of the 51-bit output vector comes out wrong. A
+# copy with 64-bit shifts is built instead. vlnggen finds it because the
+# current directory leads ngspice's source path.
+
+cosim: $(COSIM_LIB)
+
+$(COSIM_DIR)/src/verilator_shim.cpp: $(NGSPICE_SRC)/verilator_shim.cpp
+	rm -rf $(COSIM_DIR)/src
+	mkdir -p $(COSIM_DIR)
+	cp -r $(NGSPICE_SRC) $(COSIM_DIR)/src
+	sed -i 's/(1 << /(1ULL << /g' $@
+	grep -q '(1ULL << ' $@
+	! grep -q '(1 << ' $@
+
+# vlnggen names its library after the first .v source and quits with status
+# zero on errors, so each library is built in a folder of its own, checked
+# and renamed here.
+# $(1): top module, $(2): sources, $(3): vlnggen arguments, $(4): port check
+define verilated_library
+	rm -rf $(COSIM_DIR)/$(1) $(COSIM_DIR)/$(1).so
+	mkdir -p $(COSIM_DIR)/$(1)
+	ln -s ../src $(COSIM_DIR)/$(1)/src
+	cd $(COSIM_DIR)/$(1) && ngspice vlnggen -- --top-module $(1) $(3) $(abspath $(2)) > vlnggen.log 2>&1 \
+	    || (cat vlnggen.log; false)
+	test -f $(COSIM_DIR)/$(1)/.so || (cat $(COSIM_DIR)/$(1)/vlnggen.log; false)
+	$(4)
+	mv $(COSIM_DIR)/$(1)/.so $(COSIM_DIR)/$(1).so
+endef
+
+$(COSIM_LIB): $(LOGIC_TOP) $(LOGIC_RTL) $(COSIM_DIR)/src/verilator_shim.cpp
+	$(call verilated_library,loop_logic,$(LOGIC_TOP) $(LOGIC_RTL),-GLATENCY=$(LOGIC_LATENCY),\
+	    grep -qx 'VL_DATA(16,din,15,0)' $(COSIM_DIR)/loop_logic/_obj_dir/inputs.h && \
+	    grep -qx 'VL_DATA(64,dout,50,0)' $(COSIM_DIR)/loop_logic/_obj_dir/outputs.h)
+
+# ---------------------------------------------------------------------------
+# Short tests
+# ---------------------------------------------------------------------------
+
+lint-logic:
+	for module in mash dac_word lms; do \
+	    verilator --lint-only -Wall --top-module $$module rtl/$$module.sv || exit 1; \
+	done
+	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module loop_logic $(LOGIC_TOP) $(LOGIC_RTL)
+
+$(LOGIC_RUN)/tb_%.vvp: tests/logic/tb_%.sv $(LOGIC_RTL)
+	mkdir -p $(LOGIC_RUN)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $< $(LOGIC_RTL)
+
+test-logic: lint-logic $(LOGIC_TESTS:%=$(LOGIC_RUN)/tb_%.vvp)
+	for test in $(LOGIC_TESTS); do \
+	    vvp -n $(LOGIC_RUN)/tb_$$test.vvp > $(LOGIC_RUN)/tb_$$test.log || { cat $(LOGIC_RUN)/tb_$$test.log; exit 1; }; \
+	    cat $(LOGIC_RUN)/tb_$$test.log; \
+	    grep -qx "tb_$$test: PASS" $(LOGIC_RUN)/tb_$$test.log || exit 1; \
+	done

@@ -1,0 +1,93 @@
+// ---------------------------------------------------------------------------
+// dac_word.sv      DAC word, cell rotation and chop sign
+// ---------------------------------------------------------------------------
+
+module dac_word (
+  input  logic               clk,
+  input  logic               smp,
+  input  logic               rst_n,
+  input  logic signed [21:0] p,
+  input  logic               invert_next,
+  input  logic        [7:0]  gain_in,
+  output logic        [30:0] th,
+  output logic        [2:0]  bn,
+  output logic        [7:0]  gain,
+  output logic               chop,
+  output logic               sample_signed,
+  output logic               sample_invert
+);
+
+  localparam int CELLS = 31;
+
+  // Offset-binary word
+  logic signed [9:0] level;
+  logic        [7:0] word;
+
+  assign level = 10'sd128 + 10'((p + 22'sd4096) >>> 13);
+
+  assign word = (level < 10'sd0)   ? 8'd0   :
+                (level > 10'sd255) ? 8'd255 : level[7:0];
+
+  // Data-weighted averaging of the thermometer cells
+  logic [4:0]  cells;
+  logic [4:0]  pointer;
+  logic [5:0]  pointer_sum;
+  logic [4:0]  pointer_next;
+  logic [30:0] span;
+  logic [30:0] th_next;
+
+  assign cells        = word[7:3];
+  assign pointer_sum  = {1'b0, pointer} + {1'b0, cells};
+  assign pointer_next = (pointer_sum >= 6'(CELLS)) ? 5'(pointer_sum - 6'(CELLS)) : pointer_sum[4:0];
+
+  // Span of cells from the pointer, rotated through a doubled vector
+  assign span    = 31'((32'd1 << cells) - 32'd1);
+  assign th_next = 31'(({span, span} << pointer) >> CELLS);
+
+  // Word register at smp
+  // The reset state is the word of p = 0 so that the first window already
+  // sinks its mid-scale charge.
+  logic p_positive, p_nonzero;
+  logic [7:0] gain_held;
+  logic       gain_loaded;
+
+  always_ff @(posedge smp or negedge rst_n) begin
+    if (!rst_n) begin
+      th          <= 31'h0000_ffff;
+      bn          <= 3'd0;
+      pointer     <= 5'd16;
+      p_positive  <= 1'b0;
+      p_nonzero   <= 1'b0;
+      gain_held   <= 8'd0;
+      gain_loaded <= 1'b0;
+    end else begin
+      th          <= th_next;
+      bn          <= word[2:0];
+      pointer     <= pointer_next;
+      p_positive  <= p > 22'sd0;
+      p_nonzero   <= p != 22'sd0;
+      gain_held   <= gain_in;
+      gain_loaded <= 1'b1;
+    end
+  end
+
+  // Retime the gain code at smp so that every DAC input changes outside the
+  // window. Until the first smp edge the code passes straight through.
+  assign gain = gain_loaded ? gain_held : gain_in;
+
+  // Chop and sample flags at the divider edge
+  // Register them here, because the word register changes at the very smp
+  // edge where the sensor samples.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      chop          <= 1'b0;
+      sample_signed <= 1'b0;
+      sample_invert <= 1'b0;
+    end else begin
+      chop          <= p_positive ^ invert_next;
+      sample_signed <= p_nonzero;
+      sample_invert <= invert_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,173 @@
+// ---------------------------------------------------------------------------
+// tb_dac_word.sv   Word clamping, cell rotation and chop timing
+// ---------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module tb_dac_word;
+
+  localparam int PERIOD    = 4000;
+  localparam int WIDTH     = 696;
+  localparam int SMP_DELAY = 1392;
+  localparam int P_DELAY   = 120;
+  localparam int CELLS     = 31;
+  localparam int RANDOM    = 3000;
+
+  logic               clk = 1'b0;
+  logic               smp = 1'b0;
+  logic               rst_n;
+  logic signed [21:0] p = '0;
+  logic               invert_next = 1'b0;
+  logic        [7:0]  gain_in = 8'd77;
+  logic        [30:0] th;
+  logic        [2:0]  bn;
+  logic        [7:0]  gain;
+  logic               chop, sample_signed, sample_invert;
+
+  int errors = 0;
+
+  dac_word dut (
+    .clk           (clk),
+    .smp           (smp),
+    .rst_n         (rst_n),
+    .p             (p),
+    .invert_next   (invert_next),
+    .gain_in       (gain_in),
+    .th            (th),
+    .bn            (bn),
+    .gain          (gain),
+    .chop          (chop),
+    .sample_signed (sample_signed),
+    .sample_invert (sample_invert)
+  );
+
+  task automatic fail(input string message);
+    errors++;
+    if (errors <= 10) $display("FAIL %s", message);
+  endtask
+
+  // Reference word, written apart from the design's integer form
+  function automatic int expected_word(input longint value);
+    real level;
+    level = 128.0 + $floor(real'(value) / 8192.0 + 0.5);
+    if (level < 0.0)   return 0;
+    if (level > 255.0) return 255;
+    return int'(level);
+  endfunction
+
+  function automatic int ones(input logic [30:0] bits);
+    int count = 0;
+    for (int i = 0; i < CELLS; i++) count += int'(bits[i]);
+    return count;
+  endfunction
+
+  // Stimulus values
+  longint values[$];
+  int     pointer;
+  int     usage[CELLS];
+  logic signed [21:0] p_word;
+  logic        [7:0]  gain_word;
+
+  initial begin
+    values = '{0, 4095, 4096, -4096, -4097, 8191, 8192, -8192, 1048576, 1048575, -1048575,
+               1044479, 1044480, -1040383, -1040385, -1044480, 1, -1, 524288, -524288};
+    for (int k = 0; k < RANDOM; k++)
+      values.push_back(longint'($urandom_range(2097151, 0)) - 1048575);
+    for (int k = 0; k < 40; k++) values.push_back(0);
+
+    // Reset
+    rst_n = 1'b1;
+    #100 rst_n = 1'b0;
+    #100;
+    if ((^{th, bn, gain, chop, sample_signed, sample_invert}) === 1'bx) fail("unknown output in reset");
+    if (th != 31'h0000_ffff || bn != 3'd0) fail($sformatf("reset word th %h bn %0d", th, bn));
+    if (gain != gain_in) fail("gain does not follow its input before the first smp");
+    if (chop || sample_signed || sample_invert) fail("flags set in reset");
+    #100 rst_n = 1'b1;
+    #1000;
+
+    pointer   = 16;
+    p_word    = 0;
+    gain_word = gain_in;
+    foreach (usage[i]) usage[i] = 0;
+
+    for (int k = 0; k < values.size(); k++) begin
+      logic [30:0] th_before;
+      logic [2:0]  bn_before;
+      logic [7:0]  gain_before;
+      logic        chop_before;
+      logic        invert_sent;
+      int          word, cells;
+
+      // Divider edge
+      th_before   = th;
+      bn_before   = bn;
+      gain_before = gain;
+      invert_sent = invert_next;
+      clk = 1'b1;
+      #1;
+      if (th != th_before || bn != bn_before || gain != gain_before)
+        fail($sformatf("DAC inputs changed at the divider edge, cycle %0d", k));
+      if (chop !== ((p_word > 0) ^ invert_sent))
+        fail($sformatf("chop %b for p %0d and invert %b", chop, p_word, invert_sent));
+      if (sample_signed !== (p_word != 0)) fail($sformatf("signed flag %b for p %0d", sample_signed, p_word));
+      if (sample_invert !== invert_sent) fail("invert flag not registered at the divider edge");
+
+      // New error and gain, then the next invert
+      #(P_DELAY - 1);
+      p           = 22'(values[k]);
+      gain_in     = 8'($urandom_range(255, 0));
+      invert_next = 1'($urandom_range(1, 0));
+      #(WIDTH - P_DELAY) clk = 1'b0;
+
+      // Word register
+      #(SMP_DELAY - WIDTH);
+      if (k > 0 && gain != gain_word) fail($sformatf("gain followed its input before smp, cycle %0d", k));
+      chop_before = chop;
+      smp = 1'b1;
+      #1;
+      if (chop != chop_before) fail("chop changed at the smp edge");
+      word  = expected_word(values[k]);
+      cells = word >> 3;
+      if (bn != 3'(word & 7)) fail($sformatf("p %0d: bn %0d, word %0d", values[k], bn, word));
+      if (ones(th) != cells) fail($sformatf("p %0d: %0d cells on, word %0d", values[k], ones(th), word));
+      for (int i = 0; i < CELLS; i++) begin
+        int offset;
+        offset = (i - pointer + CELLS) % CELLS;
+        if (th[i] != (offset < cells)) begin
+          fail($sformatf("cycle %0d: cell %0d is %b with pointer %0d and %0d cells", k, i, th[i], pointer, cells));
+          break;
+        end
+      end
+      if (gain != gain_in) fail("gain code not retimed at smp");
+      for (int i = 0; i < CELLS; i++) usage[i] += int'(th[i]);
+      pointer   = (pointer + cells) % CELLS;
+      p_word    = p;
+      gain_word = gain_in;
+
+      #(WIDTH - 1) smp = 1'b0;
+      #(PERIOD - SMP_DELAY - WIDTH);
+    end
+
+    // Every cell used within one of the others
+    begin
+      int low, high;
+      low  = usage[0];
+      high = usage[0];
+      foreach (usage[i]) begin
+        if (usage[i] < low)  low  = usage[i];
+        if (usage[i] > high) high = usage[i];
+      end
+      $display("cell usage over %0d words: %0d..%0d", values.size(), low, high);
+      if (high - low > 1) fail("cell usage not averaged");
+    end
+
+    if (errors != 0) begin
+      $display("tb_dac_word: %0d errors", errors);
+      $fatal(1);
+    end
+    $display("tb_dac_word: PASS");
+    $finish;
+  end
+
+endmodule

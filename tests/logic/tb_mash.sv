@@ -1,0 +1,116 @@
+// ---------------------------------------------------------------------------
+// tb_mash.sv       Modulus range, mean and exact accumulated error
+// ---------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module tb_mash;
+
+  localparam int CYCLES = 20000;
+  localparam longint ONE = 64'd1 << 20;
+
+  logic               clk = 1'b0;
+  logic               rst_n;
+  logic        [4:0]  n;
+  logic        [19:0] f;
+  logic        [3:0]  m, m_late;
+  logic signed [21:0] p, p_late;
+
+  int errors = 0;
+
+  // Unknown bits are found by a reduction rather than $isunknown, which
+  // returned wrong answers on concatenations in Icarus 13.
+
+  mash #(.LATENCY(0)) dut      (.clk(clk), .rst_n(rst_n), .n(n), .f(f), .m(m),      .p(p));
+  mash #(.LATENCY(1)) dut_late (.clk(clk), .rst_n(rst_n), .n(n), .f(f), .m(m_late), .p(p_late));
+
+  task automatic fail(input string message);
+    errors++;
+    if (errors <= 10) $display("FAIL %s", message);
+  endtask
+
+  // One case of N.F
+  // The reset is always driven as an event, because a reset that starts low
+  // at time zero never triggers the asynchronous branch in simulation.
+  task automatic run_case(input int n_value, input int f_value);
+    longint sum;
+    longint target;
+    longint modulus_total;
+    int     low, high;
+    logic signed [21:0] p_previous;
+
+    n     = 5'(n_value);
+    f     = 20'(f_value);
+    rst_n = 1'b0;
+    #1000;
+
+    if ((^{m, p, m_late, p_late}) === 1'bx) fail("unknown output in reset");
+    if (int'(m) + 16 != n_value) fail($sformatf("reset modulus %0d for N %0d", m + 16, n_value));
+    if (p != 0) fail("reset error not zero");
+
+    rst_n = 1'b1;
+    #1000;
+
+    sum           = 0;
+    modulus_total = 0;
+    low           = 99;
+    high          = 0;
+    target        = longint'(n_value) * ONE + longint'(f_value);
+    p_previous    = 0;
+
+    for (int k = 0; k < CYCLES; k++) begin
+      clk = 1'b1;
+      #2000;
+
+      // Modulus and error set at this edge belong to the coming cycle
+      if ((^{m, p}) === 1'bx) fail("unknown output");
+      if (int'(m) + 16 < low)  low  = int'(m) + 16;
+      if (int'(m) + 16 > high) high = int'(m) + 16;
+      if (int'(m) + 16 < n_value - 1 || int'(m) + 16 > n_value + 2)
+        fail($sformatf("modulus %0d outside N-1..N+2 at N %0d", m + 16, n_value));
+
+      modulus_total += longint'(m) + 16;
+      sum += (longint'(m) + 16) * ONE - target;
+      if (longint'(p) != sum)
+        fail($sformatf("N %0d F %0d cycle %0d: p %0d, running sum %0d", n_value, f_value, k, p, sum));
+      if (longint'(p) <= -ONE || longint'(p) > ONE)
+        fail($sformatf("p %0d outside (-1, +1]", p));
+
+      if (m_late != m) fail("modulus changed by the latency setting");
+      if (k > 0 && p_late != p_previous) fail($sformatf("delayed error %0d, expected %0d", p_late, p_previous));
+      p_previous = p;
+
+      clk = 1'b0;
+      #2000;
+    end
+
+    // Mean against N.F
+    if ((modulus_total * ONE - longint'(CYCLES) * target) > ONE ||
+        (modulus_total * ONE - longint'(CYCLES) * target) <= -ONE)
+      fail($sformatf("mean modulus off N.F at N %0d F %0d", n_value, f_value));
+
+    $display("case N %0d F 0x%05h  modulus %0d..%0d  mean %.9f  target %.9f", n_value, f_value, low, high,
+             real'(modulus_total) / CYCLES, n_value + real'(f_value) / real'(ONE));
+
+    if (f_value != 0 && (high - low) < 1) fail("modulus never moved for a fractional setting");
+  endtask
+
+  initial begin
+    run_case(23, 1 << 14);
+    run_case(20, 0);
+    run_case(20, 1);
+    run_case(26, 20'hfffff);
+    run_case(21, 20'h4cccd);
+    run_case(24, 20'h80000);
+    run_case(22, 20'h12345);
+    run_case(25, 20'hc0001);
+
+    if (errors != 0) begin
+      $display("tb_mash: %0d errors", errors);
+      $fatal(1);
+    end
+    $display("tb_mash: PASS");
+    $finish;
+  end
+
+endmodule
