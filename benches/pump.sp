@@ -128,10 +128,28 @@ Rwcp  wins  wincp 1k
 * window. After 37.6 ns each line is raised alone for one window of the
 * per-cell part, which starts with an empty slot for the switch charge.
 
-Vg1   g1    0     PWL(0 {vdd}  20n {vdd}  20.018n 0  24n 0  24.018n {vdd}  37.6n {vdd}  37.618n 0)
-Vg2   g2    0     PWL(0 {vdd}  20n {vdd}  20.018n 0  24n 0  24.018n {vdd}  28n {vdd}  28.018n 0  32n 0  32.018n {vdd}  37.6n {vdd}  37.618n 0)
-Vg3   g3    0     PWL(0 0  16n 0  16.018n {vdd}  20n {vdd}  20.018n 0  24n 0  24.018n {vdd}  28n {vdd}  28.018n 0)
-Vg4   g4    0     PWL(0 0  24n 0  24.018n {vdd}  28n {vdd}  28.018n 0)
+Vg1   g1    0     PWL(0 {vdd}
++ 20n {vdd}  20.018n 0
++ 24n 0  24.018n {vdd}
++ 37.6n {vdd}  37.618n 0
++ )
+Vg2   g2    0     PWL(0 {vdd}
++ 20n {vdd}  20.018n 0
++ 24n 0  24.018n {vdd}
++ 28n {vdd}  28.018n 0
++ 32n 0  32.018n {vdd}
++ 37.6n {vdd}  37.618n 0
++ )
+Vg3   g3    0     PWL(0 0
++ 16n 0  16.018n {vdd}
++ 20n {vdd}  20.018n 0
++ 24n 0  24.018n {vdd}
++ 28n {vdd}  28.018n 0
++ )
+Vg4   g4    0     PWL(0 0
++ 24n 0  24.018n {vdd}
++ 28n {vdd}  28.018n 0
++ )
 
 Vs0   ts0   g1    PULSE(0 {vdd} 40.1n   {edge} {edge} 1.682n 1)
 Vs1   ts1   g1    PULSE(0 {vdd} 42.1n   {edge} {edge} 1.682n 1)
@@ -216,9 +234,9 @@ Rk7   vdd   gain7 1k
 * --------------------------------------------------------------------------
 * Runs and figures
 * --------------------------------------------------------------------------
-* Runs 1 to 4 hold the filter at either end of the control window at 5.0 and
-* 6.5 GHz with the real filter. Run 5 holds C1 mid-window at 5.0 GHz and adds
-* the per-cell part. Cycle charges are positive into vctrl, cell charges are
+* Runs 1 to 4 start the real filter at either end of the control window, at
+* 5.0 and 6.5 GHz. Run 5 holds C1 mid-window at 5.0 GHz and adds the
+* per-cell part. Cycle charges are positive into vctrl, cell charges are
 * positive out of it. Slopes and residuals come from a least-squares line
 * through the five cycles.
 
@@ -283,19 +301,19 @@ foreach run 1 2 3 4 5
     let ta = (k+4)*4n + 0.1n
     let tb = ta + 4n
     let m = -1e9
-    meas tran m integ i(vqcp) from=$&ta to=$&tb
+    meas tran m integ i(vqcp) from=$&ta to=$&tb > /dev/null
     let fail = fail + (m eq -1e9)
     let qcp[k] = m*1e15
     let m = -1e9
-    meas tran m integ i(vqdac) from=$&ta to=$&tb
+    meas tran m integ i(vqdac) from=$&ta to=$&tb > /dev/null
     let fail = fail + (m eq -1e9)
     let qdac[k] = m*1e15
     let m = -1e9
-    meas tran m max v(vctrl) from=$&ta to=$&tb
+    meas tran m max v(vctrl) from=$&ta to=$&tb > /dev/null
     let fail = fail + (m eq -1e9)
     let vhi[k] = m
     let m = -1e9
-    meas tran m min v(vctrl) from=$&ta to=$&tb
+    meas tran m min v(vctrl) from=$&ta to=$&tb > /dev/null
     let fail = fail + (m eq -1e9)
     let vlo[k] = m
     let k = k + 1
@@ -311,13 +329,15 @@ foreach run 1 2 3 4 5
   let residual = (-dac_slope/up_slope - 1)*100
   let vmax = vecmax(vhi)
   let vmin = vecmin(vlo)
-  echo "up_slope_fc_$tag = $&up_slope"
-  echo "up_inl_pct_$tag = $&up_inl"
-  echo "dac_slope_fc_$tag = $&dac_slope"
-  echo "dac_p_inl_pct_$tag = $&dac_inl"
-  echo "residual_pct_$tag = $&residual"
-  echo "vctrl_max_v_$tag = $&vmax"
-  echo "vctrl_min_v_$tag = $&vmin"
+  if fail = 0
+    echo "up_slope_fc_$tag = $&up_slope"
+    echo "up_inl_pct_$tag = $&up_inl"
+    echo "dac_slope_fc_$tag = $&dac_slope"
+    echo "dac_p_inl_pct_$tag = $&dac_inl"
+    echo "residual_pct_$tag = $&residual"
+    echo "vctrl_max_v_$tag = $&vmax"
+    echo "vctrl_min_v_$tag = $&vmin"
+  end
 
   * Charge of each DAC cell at the nominal gain code
   if $run = 5
@@ -327,24 +347,30 @@ foreach run 1 2 3 4 5
       let ta = 38n + j*2n + 0.3n
       let tb = ta + 2n
       let m = -1e9
-      meas tran m integ i(vqdac) from=$&ta to=$&tb
+      meas tran m integ i(vqdac) from=$&ta to=$&tb > /dev/null
       let fail = fail + (m eq -1e9)
       let qcell[j] = -m*1e15
       let j = j + 1
     end
     let qsw = qcell[0]
-    echo "dac_switch_fc = $&qsw"
+    if fail = 0
+      echo "dac_switch_fc = $&qsw"
+    end
     let j = 1
     while j < 32
       let i = j - 1
       let q = qcell[j] - qsw
-      echo "dac_th{$&i}_fc = $&q"
+      if fail = 0
+        echo "dac_th{$&i}_fc = $&q"
+      end
       let j = j + 1
     end
     let b = 0
     while b < 3
       let q = qcell[32+b] - qsw
-      echo "dac_bn{$&b}_fc = $&q"
+      if fail = 0
+        echo "dac_bn{$&b}_fc = $&q"
+      end
       let b = b + 1
     end
 
@@ -367,14 +393,11 @@ foreach run 1 2 3 4 5
       let w = w + 1
     end
     let qfs = qw[255]
-    let wv = qw*0
-    let w = 0
-    while w < 256
-      let wv[w] = w
-      let w = w + 1
-    end
+    let wv = vector(256)
     let cell_inl = vecmax(abs(qw - qfs*wv/255))/qfs*100
-    echo "dac_inl_pct = $&cell_inl"
+    if fail = 0
+      echo "dac_inl_pct = $&cell_inl"
+    end
   end
 end
 
@@ -402,19 +425,20 @@ let res_hi = vecmax(resv)
 let up_slope = tran5.up_slope
 let residual = tran5.residual
 
-* Charge of each cycle mid-window, for the loop model
-let k = 0
-foreach name p050 m100 p099 m050 p000
-  let q = tran5.qcp[k]
-  echo "cp_charge_fc_$name = $&q"
-  let q = tran5.qdac[k]
-  echo "dac_charge_fc_$name = $&q"
-  let k = k + 1
-end
-
 if fail > 0
-  echo "pump: $&fail measures failed"
+  echo "pump: $&fail measures failed, no figures"
 else
+
+  * Charge of each cycle mid-window, for the loop model
+  let k = 0
+  foreach name p050 m100 p099 m050 p000
+    let q = tran5.qcp[k]
+    echo "cp_charge_fc_$name = $&q"
+    let q = tran5.qdac[k]
+    echo "dac_charge_fc_$name = $&q"
+    let k = k + 1
+  end
+
   echo "vctrl_max_v = $&vmax_all"
   echo "vctrl_min_v = $&vmin_all"
   echo "up_slope_fc = $&up_slope"
