@@ -27,7 +27,7 @@ Cdiv      div    0      5f
 * --------------------------------------------------------------------------
 * Detector and the pump switch gates
 * --------------------------------------------------------------------------
-Xdetector vdd 0 ref div up dn  pfd
+Xdetector vdd 0 ref div vdd up dn  pfd
 Cup       up     0      1f
 Cdn       dn     0      1f
 

@@ -44,7 +44,7 @@ Csmp      smp    0      3f
 * The phase detector is the real load of div. Its ref input is held low,
 * so only the div side switches.
 Rref      refin  0      1k
-Xdetector vdd 0 refin div up dn  pfd
+Xdetector vdd 0 refin div vdd up dn  pfd
 Cup       up     0      1f
 Cdn       dn     0      1f
 

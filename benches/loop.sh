@@ -39,7 +39,7 @@ behavioural=${LOOP_BEHAVIOURAL:-}
 : > blocks.spice
 for block in $blocks; do
     if [[ " $behavioural " == *" $block "* ]]; then
-        echo ".include \"$root/spice/behav/$block.sp\"" >> blocks.spice
+        printf '* %s\n.include "%s"\n' "$block" "$root/spice/behav/$block.sp" >> blocks.spice
     else
         grep -qx "\* $block" "$SIGNOFF_NETLIST" || { echo "no cell $block in $SIGNOFF_NETLIST" >&2; exit 1; }
         awk -v block="$block" -v cells="$blocks" '
@@ -170,24 +170,98 @@ else
 fi
 [ -e "$root/build/cosim/$library" ] || { echo "missing build/cosim/$library" >&2; exit 1; }
 
-loop_deck() {   # REF delay, stop time
+top_lines() {   # supplies, load and the PLL, shared by the bias and loop decks
+    cat <<EOF
+Vsupply vdd 0 {vdd}
+Iref 0 iref 20u
+Cload clkout 0 20f
+Xpll vdd 0 refclk iref en clkout m0 m1 m2 m3
++$(for i in $(seq 0 30); do printf " th%d" "$i"; done)
++ bn0 bn1 bn2 gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 band0 band1 band2 band3
++ chop win smp bit bausyn
+EOF
+}
+
+# ---------------------------------------------------------------------------
+# Bias preset
+# ---------------------------------------------------------------------------
+# The dynamic divider and detector have no DC solution, so the loop starts
+# from uic. Bias, pump, DAC and sensor would then take some 40 ns to settle,
+# so their nodes start from the operating point of a deck in which ring,
+# divider, detector and buffer are idle stand-ins and vctrl sits at the
+# preset. This stands in for the sequencer's bias-settle step.
+
+{
+    echo "* bias preset"
+    echo ".include $SIGNOFF_HEADER"
+    for block in bias cp dac lf sensor; do
+        awk -v block="$block" -v cells="$blocks" '
+            BEGIN { split(cells, list, " "); for (i in list) cell["* " list[i]] = 1 }
+            $0 in cell { keep = ($0 == "* " block) }
+            keep' blocks.spice
+    done
+    cat <<EOF
+.subckt vco vdd vss vctrl band0 band1 band2 band3 out
+Rout out vss 10k
+.ends vco
+.subckt div vdd vss clk m0 m1 m2 m3 div win smp
+Rdiv div vss 10k
+Rwin win vss 10k
+Rsmp smp vss 10k
+.ends div
+.subckt pfd vdd vss ref div en up dn
+Rup up vss 10k
+Rdn dn vss 10k
+.ends pfd
+.subckt buf vdd vss in out
+Rout out vss 10k
+.ends buf
+.include $root/spice/bausyn.sp
+$(top_lines)
+Vrefclk refclk 0 0
+Ven en 0 0
+Vlock xpll.vctrl 0 $vlock
+EOF
+    for n in $outputs; do
+        case $n in
+            gain*) level=$(( (gain_preset >> ${n#gain}) & 1 )) ;;
+            band*) level=$(( (band >> ${n#band}) & 1 )) ;;
+            *)     level=0 ;;
+        esac
+        if (( level )); then echo "V$n $n 0 $vdd"; else echo "V$n $n 0 0"; fi
+    done
+    echo ".control"
+    echo "op"
+    echo "print all"
+    echo ".endc"
+    echo ".end"
+} > bias.sp
+simulate bias.sp bias.log
+sed -nE 's/^(xpll\.x(bias|cp|dac|sensor)\.[A-Za-z0-9_.]+) = ([-+0-9.eE]+)$/.ic v(\1)=\3/p' bias.log > bias.ic
+for block in bias cp dac sensor; do
+    [[ " $behavioural " == *" $block "* ]] || grep -q "xpll\.x$block\." bias.ic \
+        || { echo "the bias preset gave no node of $block" >&2; exit 1; }
+done
+
+# ---------------------------------------------------------------------------
+# Closed loop
+# ---------------------------------------------------------------------------
+# en stands in for the sequencer: it holds the detector in reset until just
+# before the REF edge that closes the loop.
+
+loop_deck() {   # REF delay, en rise, stop time
     cat <<EOF
 * closed loop at $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
 $(cat blocks.spice)
 .include $root/spice/bausyn.sp
 
-* Supply, reference current and REFCLK with real edges
-Vsupply vdd 0 {vdd}
-Iref 0 iref 20u
+* Supplies, load, REFCLK with real edges, and the loop enable
+$(top_lines)
 Vref ref_src 0 PULSE(0 {vdd} $1 20p 20p $(calc "$period / 2 - 20e-12") $period)
 Rref ref_src refclk 100
-Cload clkout 0 20f
-
-Xpll vdd 0 refclk iref clkout m0 m1 m2 m3
-+$(for i in $(seq 0 30); do printf " th%d" "$i"; done)
-+ bn0 bn1 bn2 gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 band0 band1 band2 band3
-+ chop win smp bit bausyn
+Ven en_src 0 PWL(0 0 $2 0 $(calc "$2 + 20e-12") {vdd})
+Ren en_src en 1k
 
 * Logic in d_cosim, its outputs through 1 kOhm
 Vreset reset_src 0 PWL(0 {vdd} 50p {vdd} 70p 0 2n 0 2.02n {vdd})
@@ -206,34 +280,47 @@ $(for n in $outputs; do echo "R$n ${n}_o $n 1k"; done)
 .model low        d_pulldown
 
 .ic v(xpll.vctrl)=$vlock v(xpll.v1)=$vlock
+$(cat bias.ic)
 .options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $2 0 $tmax uic
+tran 1p $3 0 $tmax uic
 EOF
 }
 
-# The first REF edge is placed 2 TVCO + phase_step ahead of the first DIV
-# edge, timed by a short run of the same deck with REF held low.
+# The loop closes at the first DIV edge that leaves room for a REF edge
+# 2 TVCO + phase_step ahead of it, found by a run of the same deck with the
+# loop held open. The REF edge is placed there and en rises 0.3 ns before it.
 {
-    loop_deck 1 6e-9
-    echo "meas tran first_div when v(xpll.div)=$half rise=1"
-    echo "echo \"first_div_s = \$&first_div\""
+    loop_deck 1 1 14e-9
+    for i in 1 2 3; do
+        echo "meas tran div_$i when v(xpll.div)=$half rise=$i"
+        echo "echo \"div_edge_$i = \$&div_$i\""
+    done
     echo ".endc"
     echo ".end"
 } > timing.sp
 simulate timing.sp timing.log
-delay=$(calc "$(figure first_div_s timing.log) - 2 * $tvco - $phase_step")
-awk -v d="$delay" 'BEGIN { exit !(d > 0) }' || { echo "REF delay $delay s is not positive" >&2; exit 1; }
+lead=$(calc "2 * $tvco + $phase_step")
+edges=$(for i in 1 2 3; do figure "div_edge_$i" timing.log; done | tr '\n' ' ')
+read -r delay enable <<< "$(awk -v lead="$lead" -v edges="$edges" 'BEGIN {
+    n = split(edges, t, " "); previous = 0
+    for (i = 1; i <= n; i++) {
+        if (t[i] - lead - 0.3e-9 > previous + 0.1e-9) { printf "%.6e %.6e\n", t[i] - lead, t[i] - lead - 0.3e-9; exit }
+        previous = t[i]
+    } }')"
+[ -n "$delay" ] || { echo "no DIV edge in $edges s leaves room to close the loop" >&2; exit 1; }
+echo "loop_closed_ns = $(calc "$delay * 1e9")"
 
 from=$(calc "$delay + ($ref_cycles - $window_cycles) * $period")
 to=$(calc "$delay + $ref_cycles * $period")
 {
-    loop_deck "$delay" "$(calc "$delay + ($ref_cycles + 0.5) * $period")"
+    loop_deck "$delay" "$enable" "$(calc "$delay + ($ref_cycles + 0.5) * $period")"
     echo "meas tran supply_current avg i(vsupply) from=$from to=$to"
     echo "echo \"supply_current_a = \$&supply_current\""
     echo "wrdata loop.data v(clkout) v(refclk) v(xpll.div) v(xpll.vctrl)"
+    echo "rusage all"
     echo ".endc"
     echo ".end"
 } > loop.sp

@@ -2,14 +2,15 @@
 * pfd.sp           Tri-state phase-frequency detector
 * --------------------------------------------------------------------------
 
-.subckt pfd vdd vss ref div up dn
+.subckt pfd vdd vss ref div en up dn
 
 * Both flip-flops are dynamic with the data input tied high. A floating node
 * holds for at most one reference period, so no keeper is needed, but there
 * is no DC solution and decks start the transient with uic.
 *
 * The reset loop delay, about 40 ps at tt, sets the common width of up and
-* dn, so both pump switches turn fully on and there is no dead zone.
+* dn, so both pump switches turn fully on and there is no dead zone. While
+* en is low both flip-flops are held in reset, so the loop is open.
 
 * --------------------------------------------------------------------------
 * Up flip-flop, clocked by ref
@@ -36,14 +37,16 @@ Ndndrvp   dn      dnb     vdd     vdd  pmos_lvt nfin=1 l=21n   $ as the up side
 Ndndrvn   dn      dnb     vss     vss  nmos_lvt nfin=1 l=21n   $ as the up side
 
 * --------------------------------------------------------------------------
-* Reset, a NAND and one inverter
+* Reset, two NANDs: rst = up & dn, or en low
 * --------------------------------------------------------------------------
 Nrstpu    rstb    up      vdd     vdd  pmos_lvt nfin=2 l=21n   $ two fins hold the reset near 60 ps at ss
 Nrstpd    rstb    dn      vdd     vdd  pmos_lvt nfin=2 l=21n   $ two fins hold the reset near 60 ps at ss
 Nrstnu    rstb    up      rstmid  vss  nmos_lvt nfin=2 l=21n   $ two fins hold the reset near 60 ps at ss
 Nrstnd    rstmid  dn      vss     vss  nmos_lvt nfin=2 l=21n   $ two fins hold the reset near 60 ps at ss
 Nrstp     rst     rstb    vdd     vdd  pmos_lvt nfin=2 l=21n   $ drives four reset gates quickly
-Nrstn     rst     rstb    vss     vss  nmos_lvt nfin=2 l=21n   $ drives four reset gates quickly
+Nrstpe    rst     en      vdd     vdd  pmos_lvt nfin=1 l=21n   $ holds reset while disabled, not timed
+Nrstn     rst     rstb    rstmen  vss  nmos_lvt nfin=4 l=21n   $ series fours release as fast as a two-fin inverter
+Nrstne    rstmen  en      vss     vss  nmos_lvt nfin=4 l=21n   $ series fours release as fast as a two-fin inverter
 
 * --------------------------------------------------------------------------
 * Wire load
@@ -61,5 +64,6 @@ Cdn       dn       vss  {cwire*cscale}
 Crstb     rstb     vss  {cwire*cscale}
 Crstmid   rstmid   vss  {cwire*cscale}
 Crst      rst      vss  {cwire*cscale}
+Crstmen   rstmen   vss  {cwire*cscale}
 
 .ends pfd
