@@ -3,4 +3,148 @@
 * --------------------------------------------------------------------------
 
 .subckt vco vdd vss vctrl band0 band1 band2 band3 out
+
+* --------------------------------------------------------------------------
+* Reference current
+* --------------------------------------------------------------------------
+* The current is Vgs(Nr1)/Rref. Nr1 runs below its zero-temperature-coefficient
+* density, so the current falls by about a fifth from -40 C to 100 C. That
+* cancels most of the rise of the ring frequency per unit current with
+* temperature. A PTAT reference in its place moves the ring by about half of
+* its frequency over that range.
+
+Nrp1  pref   pref   vdd    vdd   pmos_lvt  nfin=16  l=42n   $ wide, keeps pref high for the Nr2 drain
+Nrp2  qref   pref   vdd    vdd   pmos_lvt  nfin=16  l=42n   $ matches Nrp1, 1:1 copy into Nr1
+Nrq   dref   pref   qref   vdd   pmos_slvt nfin=32  l=42n   $ low-Vt cascode, holds Nrp2 Vsd against vdd
+Nr1   dref   vref   vss    vss   nmos_slvt nfin=5   l=42n   $ 0.9 uA per fin, sets the temperature slope
+Nr2   pref   dref   vref   vss   nmos_slvt nfin=8   l=42n   $ follower, drives Rref with Vgs(Nr1)
+Rref  vref   vss    {42k*rscale}
+
+* start-up
+Rsu   vdd    start  {10meg*rscale}
+Nsd   start  vref   vss    vss   nmos_slvt nfin=2   l=42n   $ clamps start low once vref is up, at ss too
+Nsi   pref   start  vss    vss   nmos_lvt  nfin=1   l=42n   $ pulls pref down only while the reference is off
+
+* cascode bias, about 0.45 V
+Nrp3  ncas   pref   vdd    vdd   pmos_lvt  nfin=4   l=42n   $ quarter of the reference current
+Nrd   ncas   ncas   vss    vss   nmos_rvt  nfin=1   l=200n  $ weak diode lifts ncas above the finger drains
+
+* --------------------------------------------------------------------------
+* Band currents
+* --------------------------------------------------------------------------
+* Every finger fin carries a fifth of the Nr1 current. band3..band0 switch
+* 16, 8, 4 and 2 fins, so the tail sees equal current steps per code.
+
+Nob   nsum   vref   vss    vss   nmos_slvt nfin=27  l=42n   $ base current, sets the bottom of band 0
+Nb0   dbit0  vref   vss    vss   nmos_slvt nfin=2   l=42n   $ one step
+Nb1   dbit1  vref   vss    vss   nmos_slvt nfin=4   l=42n   $ two steps
+Nb2   dbit2  vref   vss    vss   nmos_slvt nfin=8   l=42n   $ four steps
+Nb3   dbit3  vref   vss    vss   nmos_slvt nfin=16  l=42n   $ eight steps
+Ns0   nsum   band0  dbit0  vss   nmos_lvt  nfin=2   l=21n   $ switch, drop about 10 mV
+Ns1   nsum   band1  dbit1  vss   nmos_lvt  nfin=2   l=21n   $ switch, drop about 10 mV
+Ns2   nsum   band2  dbit2  vss   nmos_lvt  nfin=4   l=21n   $ switch, drop about 10 mV
+Ns3   nsum   band3  dbit3  vss   nmos_lvt  nfin=8   l=21n   $ switch, drop about 10 mV
+Nc    pgate  ncas   nsum   vss   nmos_lvt  nfin=32  l=21n   $ cascode, keeps the fingers off the vdd-tracking pgate
+
+* --------------------------------------------------------------------------
+* V-to-I
+* --------------------------------------------------------------------------
+* Rv sets the gain, so Kvco scales with the resistor spread and stays flat
+* over temperature. The only load on vctrl is the gate of Nv.
+
+Nv    pgate  vctrl  vsrc   vss   nmos_slvt nfin=8   l=42n   $ low Vt keeps it conducting at vctrl 0.2 V
+Rv    vsrc   vss    {40.4k*rscale}
+
+* --------------------------------------------------------------------------
+* Stacked PMOS tail
+* --------------------------------------------------------------------------
+* Nptc is a low-Vt cascode driven from pgate, so Npt keeps 0.1 V or more of
+* Vsd at ss. Cpg and Cpref make the mirror gates follow vdd ripple, which
+* the mirrors then reject. Cpg is kept small because pgate is in the tuning
+* path (pole near 350 MHz).
+
+Npd   pgate  pgate  vdd    vdd   pmos_lvt  nfin=32  l=42n   $ diode of the summed current, 20 to 50 uA
+Npt   ptail  pgate  vdd    vdd   pmos_lvt  nfin=224 l=42n   $ 7x the diode, 140 to 350 uA into the ring
+Nptc  vring  pgate  ptail  vdd   pmos_slvt nfin=896 l=42n   $ cascode, 4x wider than Npt for a small Vsg
+Cpg   vdd    pgate  {300f*cscale}
+Cpref vdd    pref   {2p*cscale}
+Cring vring  vss    {200f*cscale}
+
+* --------------------------------------------------------------------------
+* Ring
+* --------------------------------------------------------------------------
+* Wide devices keep the ring near threshold at 0.30 to 0.36 V, so the node
+* capacitance is mostly gate capacitance and tracks the devices, not cscale.
+
+Nn1   n1     n3     vss    vss   nmos_lvt  nfin=256 l=42n   $ twice minimum length for flicker noise
+Np1   n1     n3     vring  vring pmos_lvt  nfin=256 l=42n   $ twice minimum length for flicker noise
+Nn2   n2     n1     vss    vss   nmos_lvt  nfin=256 l=42n   $ twice minimum length for flicker noise
+Np2   n2     n1     vring  vring pmos_lvt  nfin=256 l=42n   $ twice minimum length for flicker noise
+Nn3   n3     n2     vss    vss   nmos_lvt  nfin=256 l=42n   $ twice minimum length for flicker noise
+Np3   n3     n2     vring  vring pmos_lvt  nfin=256 l=42n   $ twice minimum length for flicker noise
+
+* --------------------------------------------------------------------------
+* Capacitor band
+* --------------------------------------------------------------------------
+* A band bit at 0 connects its capacitor to vdd, so a higher code is faster.
+* The capacitors fall as the band currents rise and hold Kvco flat over the
+* codes. Rcb keeps a DC path on a switched-off bottom plate.
+
+Cb0   n1     cbot0  {3f*cscale}
+Cb1   n1     cbot1  {6f*cscale}
+Cb2   n1     cbot2  {12f*cscale}
+Cb3   n1     cbot3  {24f*cscale}
+Nw0   cbot0  band0  vdd    vdd   pmos_lvt  nfin=8   l=21n   $ Ron x C under 10 ps
+Nw1   cbot1  band1  vdd    vdd   pmos_lvt  nfin=16  l=21n   $ Ron x C under 10 ps
+Nw2   cbot2  band2  vdd    vdd   pmos_lvt  nfin=32  l=21n   $ Ron x C under 10 ps
+Nw3   cbot3  band3  vdd    vdd   pmos_lvt  nfin=64  l=21n   $ Ron x C under 10 ps
+Rcb0  cbot0  vdd    {1meg*rscale}
+Rcb1  cbot1  vdd    {1meg*rscale}
+Rcb2  cbot2  vdd    {1meg*rscale}
+Rcb3  cbot3  vdd    {1meg*rscale}
+
+* --------------------------------------------------------------------------
+* Level restore
+* --------------------------------------------------------------------------
+* n3 swings 0 to vring. Crs couples it into a self-biased inverter. The
+* second inverter trips below the first one's bias point, so at DC out sits
+* at vss instead of mid-rail, which keeps the operating point well defined.
+
+Crs   n3     rin    {10f*cscale}
+Nl1n  rout   rin    vss    vss   nmos_lvt  nfin=4   l=21n   $ gain stage at its trip point
+Nl1p  rout   rin    vdd    vdd   pmos_lvt  nfin=4   l=21n   $ gain stage at its trip point
+Rfb   rout   rin    {50k*rscale}
+Nl2n  out    rout   vss    vss   nmos_lvt  nfin=6   l=21n   $ skewed low trip, drives 2 fF and buf
+Nl2p  out    rout   vdd    vdd   pmos_lvt  nfin=3   l=21n   $ skewed low trip, drives 2 fF and buf
+
+* --------------------------------------------------------------------------
+* Wire load
+* --------------------------------------------------------------------------
+
+Cw1   pref   vss    {cwire*cscale}
+Cw2   qref   vss    {cwire*cscale}
+Cw3   dref   vss    {cwire*cscale}
+Cw4   vref   vss    {cwire*cscale}
+Cw5   start  vss    {cwire*cscale}
+Cw6   ncas   vss    {cwire*cscale}
+Cw7   nsum   vss    {cwire*cscale}
+Cw8   dbit0  vss    {cwire*cscale}
+Cw9   dbit1  vss    {cwire*cscale}
+Cw10  dbit2  vss    {cwire*cscale}
+Cw11  dbit3  vss    {cwire*cscale}
+Cw12  pgate  vss    {cwire*cscale}
+Cw13  vsrc   vss    {cwire*cscale}
+Cw14  ptail  vss    {cwire*cscale}
+Cw15  vring  vss    {cwire*cscale}
+Cw16  n1     vss    {cwire*cscale}
+Cw17  n2     vss    {cwire*cscale}
+Cw18  n3     vss    {cwire*cscale}
+Cw19  cbot0  vss    {cwire*cscale}
+Cw20  cbot1  vss    {cwire*cscale}
+Cw21  cbot2  vss    {cwire*cscale}
+Cw22  cbot3  vss    {cwire*cscale}
+Cw23  rin    vss    {cwire*cscale}
+Cw24  rout   vss    {cwire*cscale}
+Cw25  out    vss    {cwire*cscale}
+
 .ends vco
