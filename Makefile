@@ -50,14 +50,32 @@ $(COSIM_DIR)/loop_logic_div.so: spice/behav/loop_logic_div.sv spice/behav/div_mo
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
+# Plots for the datasheet: tuning curves from the ring bench at every corner,
+# and the lock transient copied by the loop target
+plots: setup
+	mkdir -p $(BUILD)/plots
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) ring --corner $$corner; \
+	    cp $(BUILD)/signoff/bausyn.sim.ring/spec/ring/$$corner/run.log $(BUILD)/plots/ring_$$corner.log || exit 1; \
+	done
+	bash scripts/plot_tuning.sh $(BUILD)/plots doc/plots/tuning.png
+
 # ---------------------------------------------------------------------------
 # Review benches, at the corners of the design review
 # ---------------------------------------------------------------------------
 
+# Each corner's log is kept in build/review, since a new run of a bench
+# empties its folder.
+REVIEW_RUNS = $(BUILD)/signoff/bausyn.sim
+
 review:
-	signoff sim $(CONFIG) pump --corner ss
-	signoff sim $(CONFIG) pump --corner ff
+	mkdir -p $(BUILD)/review
+	for corner in ss ff; do \
+	    signoff sim $(CONFIG) pump --corner $$corner || exit 1; \
+	    cp $(REVIEW_RUNS).pump/spec/pump/$$corner/run.log $(BUILD)/review/pump_$$corner.log || exit 1; \
+	done
 	signoff sim $(CONFIG) sensor --corner tt
+	cp $(REVIEW_RUNS).sensor/spec/sensor/tt/run.log $(BUILD)/review/sensor_tt.log
 
 # ---------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration

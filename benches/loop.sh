@@ -75,7 +75,9 @@ figure() {   # name log: a value echoed as "name = value", failing when absent
 # Preset: band nearest the target at mid-window, then the locked vctrl
 # ---------------------------------------------------------------------------
 # The ring sees the buffer and a 2 fF stand-in for the divider, as in the ring
-# bench, and vctrl is held by a source. The band whose frequency at 0.325 V lies nearest the target is kept,
+# bench, and vctrl is held by a source. Each run starts from the operating
+# point, the ring is started by a short kick on band0, and the frequency is
+# read after 1.4 ns of settling. The band whose frequency at 0.325 V lies nearest the target is kept,
 # and vctrl is interpolated between 0.25 and 0.40 V on that band.
 
 ring_deck() {
@@ -86,8 +88,10 @@ ring_deck() {
     echo "Vctrl vctrl 0 0.325"
     for i in 0 1 2 3; do
         echo "Vb$i b${i}_src 0 0"
-        echo "Rb$i b${i}_src band$i 1k"
+        echo "Rb$i b${i}_kick band$i 1k"
     done
+    echo "Vkick b0_src b0_kick pwl(0 0 2p 0.35 8p 0)"
+    for i in 1 2 3; do echo "Vnokick$i b${i}_src b${i}_kick 0"; done
     echo "Xvco vdd 0 vctrl band0 band1 band2 band3 ring vco"
     echo "Xbuf vdd 0 ring clkout buf"
     echo "Cdiv ring 0 2f"
@@ -102,9 +106,9 @@ band_lines() {   # band code onto the band sources
     done
 }
 frequency_lines() {   # run, then echo the CLKOUT frequency as figure $1
-    echo "tran 1p 3n 0 $tmax uic"
-    echo "meas tran t1 when v(clkout)=$half rise=3"
-    echo "meas tran t2 when v(clkout)=$half rise=8"
+    echo "tran 1p 3.6n 0 $tmax"
+    echo "meas tran t1 when v(clkout)=$half rise=1 td=1.4n"
+    echo "meas tran t2 when v(clkout)=$half rise=6 td=1.4n"
     echo "let freq = 5 / (t2 - t1)"
     echo "echo \"$1 = \$&freq\""
     echo "destroy all"
@@ -186,24 +190,28 @@ EOF
 # Bias preset
 # ---------------------------------------------------------------------------
 # The dynamic divider and detector have no DC solution, so the loop starts
-# from uic. Bias, pump, DAC and sensor would then take some 40 ns to settle,
-# so their nodes start from the operating point of a deck in which ring,
-# divider, detector and buffer are idle stand-ins and vctrl sits at the
-# preset. This stands in for the sequencer's bias-settle step.
+# from uic. Bias, pump, DAC, sensor and the ring's own reference would then
+# take 40 to 400 ns to settle, so their nodes start from the operating point
+# of a deck in which divider, detector and buffer are idle stand-ins and
+# vctrl sits at the preset. The ring and its level restore are left out of
+# that start, so the ring starts from zero and oscillates at once. This
+# stands in for the sequencer's bias-settle step.
 
 {
     echo "* bias preset"
     echo ".include $SIGNOFF_HEADER"
-    for block in bias cp dac lf sensor; do
+    for block in bias cp dac lf vco sensor; do
+        if [[ $block == vco && " $behavioural " == *" vco "* ]]; then
+            # The behavioural ring integrates its phase and has no DC solution
+            printf '.subckt vco vdd vss vctrl band0 band1 band2 band3 out\nRout out vss 10k\n.ends vco\n'
+            continue
+        fi
         awk -v block="$block" -v cells="$blocks" '
             BEGIN { split(cells, list, " "); for (i in list) cell["* " list[i]] = 1 }
             $0 in cell { keep = ($0 == "* " block) }
             keep' blocks.spice
     done
     cat <<EOF
-.subckt vco vdd vss vctrl band0 band1 band2 band3 out
-Rout out vss 10k
-.ends vco
 .subckt div vdd vss clk m0 m1 m2 m3 div win smp
 Rdiv div vss 10k
 Rwin win vss 10k
@@ -237,8 +245,12 @@ EOF
     echo ".end"
 } > bias.sp
 simulate bias.sp bias.log
-sed -nE 's/^(xpll\.x(bias|cp|dac|sensor)\.[A-Za-z0-9_.]+) = ([-+0-9.eE]+)$/.ic v(\1)=\3/p' bias.log > bias.ic
-for block in bias cp dac sensor; do
+# The supply is listed too: with uic a capacitor to a node without .ic starts
+# as if that node were at 0 V, so a capacitor from vdd to a mirror gate would
+# throw the gate above the supply at the first step.
+sed -nE 's/^(vdd|iref|xpll\.[A-Za-z0-9_.]+) = ([-+0-9.eE]+)$/.ic v(\1)=\2/p' bias.log \
+    | grep -vE 'xpll\.(x(div|pfd|buf)\.|xvco\.(n[123]|rin|rout)\)|ring\)|clkout\)|vctrl\)|v1\))' > bias.ic
+for block in bias cp dac vco sensor; do
     [[ " $behavioural " == *" $block "* ]] || grep -q "xpll\.x$block\." bias.ic \
         || { echo "the bias preset gave no node of $block" >&2; exit 1; }
 done
@@ -281,7 +293,10 @@ $(for n in $outputs; do echo "R$n ${n}_o $n 1k"; done)
 
 .ic v(xpll.vctrl)=$vlock v(xpll.v1)=$vlock
 $(cat bias.ic)
-.options method=trap
+
+* At ff the time step collapsed where the sensor's comparator decides, with
+* the default current tolerance of 1 pA. A tenth of that holds it.
+.options method=trap abstol=1e-13
 .control
 set wr_singlescale
 set wr_vecnames
