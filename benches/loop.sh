@@ -294,8 +294,9 @@ $(for n in $outputs; do echo "R$n ${n}_o $n 1k"; done)
 .ic v(xpll.vctrl)=$vlock v(xpll.v1)=$vlock
 $(cat bias.ic)
 
-* At ff the time step collapsed where the sensor's comparator decides, with
-* the default current tolerance of 1 pA. A tenth of that holds it.
+* At ff the time step collapsed 2.5 ns after the loop closed, where the
+* sensor's comparator decides, with the default current tolerance of 1 pA.
+* A tenth of that carried the run to 26 ns (doc/notes.rst 1.12).
 .options method=trap abstol=1e-13
 .control
 set wr_singlescale
@@ -330,20 +331,36 @@ echo "loop_closed_ns = $(calc "$delay * 1e9")"
 
 from=$(calc "$delay + ($ref_cycles - $window_cycles) * $period")
 to=$(calc "$delay + $ref_cycles * $period")
-{
-    loop_deck "$delay" "$enable" "$(calc "$delay + ($ref_cycles + 0.5) * $period")"
-    echo "meas tran supply_current avg i(vsupply) from=$from to=$to"
-    echo "echo \"supply_current_a = \$&supply_current\""
-    echo "wrdata loop.data v(clkout) v(refclk) v(xpll.div) v(xpll.vctrl)"
-    echo "rusage all"
-    echo ".endc"
-    echo ".end"
-} > loop.sp
+
+# The run takes 50 steps a VCO period. Where ngspice stops it for a collapsed
+# time step (seen at ff, doc/notes.rst 1.12), it is run again with 100, the
+# stopped run's log is kept as loop_50.log, and steps_per_vco says which ran.
+# cpu_s counts both runs.
 start=$(date +%s)
+cpu=0
 TIMEFORMAT='%3U %3S'
-{ time simulate loop.sp loop.log; } 2> cpu.txt
-cpu=$(awk 'NF == 2 { print $1 + $2 }' cpu.txt)
-[ -n "$cpu" ] || { cat cpu.txt >&2; exit 1; }
+for steps in 50 100; do
+    tmax=$(calc "$tvco / $steps")
+    {
+        loop_deck "$delay" "$enable" "$(calc "$delay + ($ref_cycles + 0.5) * $period")"
+        echo "meas tran supply_current avg i(vsupply) from=$from to=$to"
+        echo "echo \"supply_current_a = \$&supply_current\""
+        echo "wrdata loop.data v(clkout) v(refclk) v(xpll.div) v(xpll.vctrl)"
+        echo "rusage all"
+        echo ".endc"
+        echo ".end"
+    } > loop.sp
+    { time ngspice -b loop.sp > loop.log 2>&1; } 2> cpu.txt || { tail -20 loop.log >&2; exit 1; }
+    cpu=$(awk -v before="$cpu" 'NF == 2 { printf "%.2f", before + $1 + $2; found = 1 } END { exit !found }' cpu.txt) \
+        || { cat cpu.txt >&2; exit 1; }
+    if [ "$steps" = 50 ] && grep -q 'Timestep too small' loop.log; then
+        echo "the lock run at 50 steps a VCO period stopped: $(grep -m1 -o 'Timestep too small; time = [-+0-9.e]*' loop.log)" >&2
+        mv loop.log loop_50.log
+        continue
+    fi
+    check_log loop.log
+    break
+done
 current=$(figure supply_current_a loop.log)
 
 # ---------------------------------------------------------------------------
@@ -355,6 +372,7 @@ current=$(figure supply_current_a loop.log)
     --csv cycles.csv > measure.txt
 cat measure.txt
 awk -v i="$current" -v v="$vdd" 'BEGIN { printf "power_mw = %.4f\n", -i * v * 1e3 }'
+echo "steps_per_vco = $steps"
 echo "cpu_s = $cpu"
 echo "wall_s = $(( $(date +%s) - start ))"
 
