@@ -350,7 +350,8 @@ for steps in 50 100; do
         echo ".endc"
         echo ".end"
     } > loop.sp
-    { time ngspice -b loop.sp > loop.log 2>&1; } 2> cpu.txt || { tail -20 loop.log >&2; exit 1; }
+    status=0
+    { time ngspice -b loop.sp > loop.log 2>&1; } 2> cpu.txt || status=$?
     cpu=$(awk -v before="$cpu" 'NF == 2 { printf "%.2f", before + $1 + $2; found = 1 } END { exit !found }' cpu.txt) \
         || { cat cpu.txt >&2; exit 1; }
     if [ "$steps" = 50 ] && grep -q 'Timestep too small' loop.log; then
@@ -358,6 +359,7 @@ for steps in 50 100; do
         mv loop.log loop_50.log
         continue
     fi
+    [ "$status" = 0 ] || { tail -20 loop.log >&2; exit 1; }
     check_log loop.log
     break
 done

@@ -286,10 +286,17 @@ and the fix that was kept. Entries are grouped by the part they concern.
 1.12 Time step collapse at ff
    At ff the lock run stopped 2.5 ns after the loop closed with ``Timestep too
    small``, at the falling edge of smp, where the sensor's comparator
-   decides. A maximum step of 1 ps or a current tolerance of 0.1 pA (in
-   place of the default 1 pA) both held it. The lock run uses
-   ``abstol=1e-13``, which costs no extra time points, where the 1 ps step
-   would have tripled the run.
+   decides. A current tolerance of 0.1 pA (``abstol=1e-13``, in place of the
+   default 1 pA) carried it to 25.9 ns, where it stopped again at the next
+   comparator decision. Runs of the same deck to 42 ns with other options
+   (``itl4=100``, ``rshunt=1e12``, ``gmin=1e-10``, ``reltol=5e-4``, ``klu``,
+   ``xmu`` of 0.4 and 0.2) stopped between 8.5 and 40 ns at other switching
+   edges, so no single option removes it. With a maximum step of TVCO/100
+   (1.7 ps) the run reached 42 ns with one rejected step against 1049 in
+   26 ns at TVCO/50. The lock run therefore takes 50 steps a VCO period and,
+   where ngspice stops it for a collapsed step, runs again with 100 and
+   prints ``steps_per_vco``. The cause inside the device evaluation at
+   -40 C was not found.
 
 1.13 Capacitors to the supply under uic
    With ``uic``, ngspice takes a node without ``.ic`` as 0 V when it sets a
