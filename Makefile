@@ -74,8 +74,10 @@ review:
 	    signoff sim $(CONFIG) pump --corner $$corner || exit 1; \
 	    cp $(REVIEW_RUNS).pump/spec/pump/$$corner/run.log $(BUILD)/review/pump_$$corner.log || exit 1; \
 	done
-	signoff sim $(CONFIG) sensor --corner tt
-	cp $(REVIEW_RUNS).sensor/spec/sensor/tt/run.log $(BUILD)/review/sensor_tt.log
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) sensor --corner $$corner || exit 1; \
+	    cp $(REVIEW_RUNS).sensor/spec/sensor/$$corner/run.log $(BUILD)/review/sensor_$$corner.log || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration

@@ -31,8 +31,11 @@ lists it.
      - serious
      - The sensor reads the total charge (C1 v1 + C2 vctrl)/(C1 + C2) through
        150 fF and 10 fF coupling capacitors, and ``lf`` brings out v1.
-     - Review bench ``sensor`` (``make review``): at p = +0.5 and -0.5 the
-       sensor reads the ideal total charge within 0.05 uV at tt, ss and ff.
+     - Review bench ``sensor`` (``make review``, schematic): with the DAC at
+       code 128 and p = +0.5 and -0.5 the sensor reads 10.50, 11.90 and
+       -3.79 uV against ideal total-charge signals of 10.50, 11.85 and
+       -3.78 uV at tt, ss and ff, and one gain code moves it by 3.09, 2.57
+       and 3.86 uV (balanced codes 131.4, 132.6 and 127.0).
        The trimmed code against the balanced code waits for the model bench
        (not built yet).
    * - R2

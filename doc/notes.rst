@@ -295,8 +295,10 @@ and the fix that was kept. Entries are grouped by the part they concern.
    (1.7 ps) the run reached 42 ns with one rejected step against 1049 in
    26 ns at TVCO/50. The lock run therefore takes 50 steps a VCO period and,
    where ngspice stops it for a collapsed step, runs again with 100 and
-   prints ``steps_per_vco``. The cause inside the device evaluation at
-   -40 C was not found.
+   prints ``steps_per_vco``. The whole run at 100 steps locked at ff
+   (+1.97 ppm, ``make loop CORNER=ff``) in 82 min of CPU, both runs
+   counted, against 40 and 38 min at tt and ss with 50. The cause inside
+   the device evaluation at -40 C was not found.
 
 1.13 Capacitors to the supply under uic
    With ``uic``, ngspice takes a node without ``.ic`` as 0 V when it sets a

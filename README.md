@@ -50,7 +50,64 @@ Every figure below names the run that made it. All come from the schematic
 (no layout is drawn on ASAP7), none from the model, which is not built yet.
 Rows not met or not yet built are listed in `signoff/pending`.
 
-RESULTS_TABLE
+Corners: tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +20 %), ff
+(0.735 V, -40 C, R and C -20 %).
+
+**Closed loop on transistors** (`loop` bench, `make loop CORNER=...`, that is
+`signoff sim signoff/bausyn.toml loop`; schematic, every block on
+transistors, logic Verilated). N.F = 23 + 1/64 (5.7539 GHz), started 0.4 ns
+off in phase from the preset band and control voltage, 128 reference
+cycles; the frequency error is the mean over the last 64.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Frequency error (ppm) | -1.08 | -6.28 | +1.97 | within 100 (`lock_typical`, `lock_corners`) |
+| Preset band, control voltage (V) | 8, 0.288 | 10, 0.334 | 5, 0.286 | |
+| DIV - REF, first and last cycle (ns) | 0.741, 0.371 | 0.739, 0.374 | 0.688, 0.370 | |
+| Supply power (mW) | 0.483 | 0.424 | 0.548 | at most 36 at tt (`power`) |
+
+DIV is the retimed divider edge, two VCO periods after the raw one, so the
+locked DIV - REF sits near 2 TVCO (0.35 ns). The lock transient at tt is in
+`doc/plots/lock_tt.png`.
+
+**Tuning range** (`ring` bench, `make plots`; schematic). Every band at
+0.20 and 0.45 V of control voltage.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency (GHz) | 3.51 | 3.17 | 4.11 | at most 5.0 (`range_low`) |
+| Highest frequency (GHz) | 8.26 | 7.49 | 9.36 | at least 6.5 (`range_high`) |
+| Least band overlap (%) | 32.5 | 26.1 | 40.6 | at least 10 (`band_overlap`) |
+| Kvco over the bands (GHz/V) | 1.99 to 2.05 | 1.74 to 1.80 | 2.30 to 2.49 | at most 3 (plan) |
+
+The tuning curves are in `doc/plots/tuning.png`.
+
+**Design-review benches** (`make review`; schematic).
+
+| Figure | ss | ff | Run |
+|---|---|---|---|
+| vctrl extremes over the window and p = -1 to +1 (V) | 0.195 to 0.472 | 0.187 to 0.487 | `pump` |
+| UP charge against p, largest departure from a line (%) | 0.39 | 0.18 | `pump` |
+| DAC cells, largest departure of a thermometer cell (%) | 0.24 | 0.17 | `pump` |
+| DAC slope against pump slope, less one, mid-window (%) | -1.22 | +0.23 | `pump` |
+| The same at the two window ends (%) | -6.75 and +7.95 | -4.71 and +6.07 | `pump` |
+
+The slope ratio moves with the control voltage, since pump and DAC sinks
+see it on their drains differently, so a gain code trimmed at one
+control voltage does not hold at another, and the trim has to follow the
+operating point in the background.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Sensor output at code 128, p = +0.5 and -0.5 (uV) | 10.50 | 11.90 | -3.79 | `sensor` |
+| Ideal total-charge signal (uV) | 10.50 | 11.85 | -3.78 | `sensor` |
+| One gain code's signal (uV) | 3.09 | 2.57 | 3.86 | `sensor` |
+| Balanced gain code | 131.4 | 132.6 | 127.0 | `sensor` |
+
+Not yet measured: residual mismatch after trim, phase margin, fractional
+spur, random and supply jitter, LMS convergence, the model's agreement with
+the transistors, and the logic's bench, reset test and flow. Each stands in
+`signoff/pending` with its reason.
 
 ## 3. Set-up and use
 
@@ -80,9 +137,20 @@ ends `SIGNOFF OPEN`, which CI accepts, and the pending list is printed by CI.
 ## 5. Run time of the loop bench
 
 The loop bench simulates 128 reference cycles of the whole transistor deck
-with trap integration and 50 steps a VCO period, on one core.
+with trap integration and 50 steps a VCO period (100 where the 50-step run
+stops), on one core.
 
-CPU_TABLE
+| Corner | CPU (s) | Steps a VCO period | Run |
+|---|---|---|---|
+| tt | 2422 (40 min) | 50 | `make loop CORNER=tt` |
+| ss | 2264 (38 min) | 50 | `make loop CORNER=ss` |
+| ff | 4898 (82 min, both runs) | 100, after 50 stopped at 25.9 ns | `make loop CORNER=ff` |
+
+The run passes 30 minutes at every corner. At ff ngspice stops the run at
+50 steps a VCO period with a collapsed time step, and the bench runs it
+again with 100 (`doc/notes.rst`, 1.12); the CPU time there counts both
+runs. Each time was read from the bench's own `cpu_s`, on one core of this
+machine, with other runs sharing its cores.
 
 ## 6. Repository
 
