@@ -332,37 +332,28 @@ echo "loop_closed_ns = $(calc "$delay * 1e9")"
 from=$(calc "$delay + ($ref_cycles - $window_cycles) * $period")
 to=$(calc "$delay + $ref_cycles * $period")
 
-# The run takes 50 steps a VCO period. Where ngspice stops it for a collapsed
-# time step (seen at ff, doc/notes.rst 1.12), it is run again with 100, the
-# stopped run's log is kept as loop_50.log, and steps_per_vco says which ran.
-# cpu_s counts both runs.
+# The run takes 50 steps a VCO period, and 100 at ff: there ngspice stops the
+# run at 50 with a collapsed time step, which no tolerance removed
+# (doc/notes.rst 1.12).
+case $SIGNOFF_CORNER in
+    ff) steps=100 ;;
+    *)  steps=50 ;;
+esac
+tmax=$(calc "$tvco / $steps")
+{
+    loop_deck "$delay" "$enable" "$(calc "$delay + ($ref_cycles + 0.5) * $period")"
+    echo "meas tran supply_current avg i(vsupply) from=$from to=$to"
+    echo "echo \"supply_current_a = \$&supply_current\""
+    echo "wrdata loop.data v(clkout) v(refclk) v(xpll.div) v(xpll.vctrl)"
+    echo "rusage all"
+    echo ".endc"
+    echo ".end"
+} > loop.sp
 start=$(date +%s)
-cpu=0
 TIMEFORMAT='%3U %3S'
-for steps in 50 100; do
-    tmax=$(calc "$tvco / $steps")
-    {
-        loop_deck "$delay" "$enable" "$(calc "$delay + ($ref_cycles + 0.5) * $period")"
-        echo "meas tran supply_current avg i(vsupply) from=$from to=$to"
-        echo "echo \"supply_current_a = \$&supply_current\""
-        echo "wrdata loop.data v(clkout) v(refclk) v(xpll.div) v(xpll.vctrl)"
-        echo "rusage all"
-        echo ".endc"
-        echo ".end"
-    } > loop.sp
-    status=0
-    { time ngspice -b loop.sp > loop.log 2>&1; } 2> cpu.txt || status=$?
-    cpu=$(awk -v before="$cpu" 'NF == 2 { printf "%.2f", before + $1 + $2; found = 1 } END { exit !found }' cpu.txt) \
-        || { cat cpu.txt >&2; exit 1; }
-    if [ "$steps" = 50 ] && grep -q 'Timestep too small' loop.log; then
-        echo "the lock run at 50 steps a VCO period stopped: $(grep -m1 -o 'Timestep too small; time = [-+0-9.e]*' loop.log)" >&2
-        mv loop.log loop_50.log
-        continue
-    fi
-    [ "$status" = 0 ] || { tail -20 loop.log >&2; exit 1; }
-    check_log loop.log
-    break
-done
+{ time simulate loop.sp loop.log; } 2> cpu.txt
+cpu=$(awk 'NF == 2 { print $1 + $2 }' cpu.txt)
+[ -n "$cpu" ] || { cat cpu.txt >&2; exit 1; }
 current=$(figure supply_current_a loop.log)
 
 # ---------------------------------------------------------------------------

@@ -287,18 +287,17 @@ and the fix that was kept. Entries are grouped by the part they concern.
    At ff the lock run stopped 2.5 ns after the loop closed with ``Timestep too
    small``, at the falling edge of smp, where the sensor's comparator
    decides. A current tolerance of 0.1 pA (``abstol=1e-13``, in place of the
-   default 1 pA) carried it to 25.9 ns, where it stopped again at the next
+   default 1 pA) carried it to 25.9 ns, where it stopped again at a later
    comparator decision. Runs of the same deck to 42 ns with other options
    (``itl4=100``, ``rshunt=1e12``, ``gmin=1e-10``, ``reltol=5e-4``, ``klu``,
    ``xmu`` of 0.4 and 0.2) stopped between 8.5 and 40 ns at other switching
    edges, so no single option removes it. With a maximum step of TVCO/100
    (1.7 ps) the run reached 42 ns with one rejected step against 1049 in
-   26 ns at TVCO/50. The lock run therefore takes 50 steps a VCO period and,
-   where ngspice stops it for a collapsed step, runs again with 100 and
-   prints ``steps_per_vco``. The whole run at 100 steps locked at ff
-   (+1.97 ppm, ``make loop CORNER=ff``) in 82 min of CPU, both runs
-   counted, against 40 and 38 min at tt and ss with 50. The cause inside
-   the device evaluation at -40 C was not found.
+   26 ns at TVCO/50. The lock run therefore takes 100 steps a VCO period at
+   ff and 50 at tt and ss, and prints ``steps_per_vco``. A first form of the
+   bench that reran at 100 only after the 50-step run stopped was voided by
+   signoff, which counts the stopped run's ngspice error against the bench.
+   The cause inside the device evaluation at -40 C was not found.
 
 1.13 Capacitors to the supply under uic
    With ``uic``, ngspice takes a node without ``.ic`` as 0 V when it sets a

@@ -137,19 +137,19 @@ ends `SIGNOFF OPEN`, which CI accepts, and the pending list is printed by CI.
 ## 5. Run time of the loop bench
 
 The loop bench simulates 128 reference cycles of the whole transistor deck
-with trap integration and 50 steps a VCO period (100 where the 50-step run
-stops), on one core.
+with trap integration and 50 steps a VCO period at tt and ss, and 100 at
+ff, on one core.
 
 | Corner | CPU (s) | Steps a VCO period | Run |
 |---|---|---|---|
 | tt | 2422 (40 min) | 50 | `make loop CORNER=tt` |
 | ss | 2264 (38 min) | 50 | `make loop CORNER=ss` |
-| ff | 4898 (82 min, both runs) | 100, after 50 stopped at 25.9 ns | `make loop CORNER=ff` |
+| ff | FF_CPU | 100 | `make loop CORNER=ff` |
 
 The run passes 30 minutes at every corner. At ff ngspice stops the run at
-50 steps a VCO period with a collapsed time step, and the bench runs it
-again with 100 (`doc/notes.rst`, 1.12); the CPU time there counts both
-runs. Each time was read from the bench's own `cpu_s`, on one core of this
+50 steps a VCO period with a collapsed time step 26 ns in, which no
+tolerance removed, so the bench takes 100 there (`doc/notes.rst`, 1.12).
+Each time was read from the bench's own `cpu_s`, on one core of this
 machine, with other runs sharing its cores.
 
 ## 6. Repository
