@@ -140,17 +140,19 @@ The loop bench simulates 128 reference cycles of the whole transistor deck
 with trap integration and 50 steps a VCO period at tt and ss, and 100 at
 ff, on one core.
 
-| Corner | CPU (s) | Steps a VCO period | Run |
+| Corner | Steps a VCO period | CPU (s), `make loop CORNER=...` | CPU (s), `signoff run` of `.ci/run` |
 |---|---|---|---|
-| tt | 2422 (40 min) | 50 | `make loop CORNER=tt` |
-| ss | 2264 (38 min) | 50 | `make loop CORNER=ss` |
-| ff | FF_CPU | 100 | `make loop CORNER=ff` |
+| tt | 50 | 2422 (40 min) | 2107 (35 min) |
+| ss | 50 | 2264 (38 min) | 1987 (33 min) |
+| ff | 100 | 3673 (61 min) | 3608 (60 min) |
 
 The run passes 30 minutes at every corner. At ff ngspice stops the run at
 50 steps a VCO period with a collapsed time step 26 ns in, which no
 tolerance removed, so the bench takes 100 there (`doc/notes.rst`, 1.12).
 Each time was read from the bench's own `cpu_s`, on one core of this
-machine, with other runs sharing its cores.
+machine, with other runs sharing its cores, which accounts for the spread
+between the two columns. Both runs gave the same frequency errors. The
+whole `.ci/run` took 63 minutes, with the three corners in parallel.
 
 ## 6. Repository
 
