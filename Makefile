@@ -50,13 +50,18 @@ $(COSIM_DIR)/loop_logic_div.so: spice/behav/loop_logic_div.sv spice/behav/div_mo
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
+# $(call keep_log,BENCH,CORNER,FOLDER) copies the log of a bench's run at one
+# corner to FOLDER/BENCH_CORNER.log, since a new run of the bench empties its
+# folder.
+keep_log = cp $(BUILD)/signoff/bausyn.sim.$(1)/spec/$(1)/$(2)/run.log $(3)/$(1)_$(2).log
+
 # Plots for the datasheet: tuning curves from the ring bench at every corner,
 # and the lock transient copied by the loop target
 plots: setup
 	mkdir -p $(BUILD)/plots
 	for corner in tt ss ff; do \
 	    signoff sim $(CONFIG) ring --corner $$corner; \
-	    cp $(BUILD)/signoff/bausyn.sim.ring/spec/ring/$$corner/run.log $(BUILD)/plots/ring_$$corner.log || exit 1; \
+	    $(call keep_log,ring,$$corner,$(BUILD)/plots) || exit 1; \
 	done
 	bash scripts/plot_tuning.sh $(BUILD)/plots doc/plots/tuning.png
 
@@ -64,19 +69,15 @@ plots: setup
 # Review benches, at the corners of the design review
 # ---------------------------------------------------------------------------
 
-# Each corner's log is kept in build/review, since a new run of a bench
-# empties its folder.
-REVIEW_RUNS = $(BUILD)/signoff/bausyn.sim
-
 review:
 	mkdir -p $(BUILD)/review
 	for corner in ss ff; do \
 	    signoff sim $(CONFIG) pump --corner $$corner || exit 1; \
-	    cp $(REVIEW_RUNS).pump/spec/pump/$$corner/run.log $(BUILD)/review/pump_$$corner.log || exit 1; \
+	    $(call keep_log,pump,$$corner,$(BUILD)/review) || exit 1; \
 	done
 	for corner in tt ss ff; do \
 	    signoff sim $(CONFIG) sensor --corner $$corner || exit 1; \
-	    cp $(REVIEW_RUNS).sensor/spec/sensor/$$corner/run.log $(BUILD)/review/sensor_$$corner.log || exit 1; \
+	    $(call keep_log,sensor,$$corner,$(BUILD)/review) || exit 1; \
 	done
 
 # ---------------------------------------------------------------------------
