@@ -14,6 +14,7 @@ all:
 
 include src/build.mk
 include rtl/build.mk
+-include model/build.mk
 
 # ---------------------------------------------------------------------------
 # Set-up of a fresh machine
