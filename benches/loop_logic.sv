@@ -7,88 +7,167 @@
 //
 //   Input list (din)                    Output list (dout)
 //   pos     bit     signal              pos      bit       signal
-//   0       15      win                 0..3     50..47    m3..m0
-//   1       14      smp                 4..34    46..16    th30..th0
-//   2       13      bit                 35..37   15..13    bn2..bn0
-//   3       12      rst_n               38..45   12..5     gain7..gain0
-//   4..7    11..8   band_preset3..0     46..49   4..1      band3..band0
-//   8..15   7..0    gain_preset7..0     50       0         chop
+//   0       16      win                 0..3     53..50    m3..m0
+//   1       15      smp                 4..34    49..19    th30..th0
+//   2       14      bit                 35..37   18..16    bn2..bn0
+//   3       13      rst_n               38..45   15..8     gain7..gain0
+//   4       12      refclk              46..49   7..4      band3..band0
+//   5..8    11..8   band_preset3..0     50       3         chop
+//   9..16   7..0    gain_preset7..0     51       2         pfd_en
+//                                       52       1         sensor_hold
+//                                       53       0         lock
+//
+// Parameters, set with -G when the library is built:
+//
+//   Name       Default   Meaning
+//   N          23        integer part of N.F
+//   F          16384     fraction of N.F in units of 2^-20
+//   ACC1       0         MASH first accumulator at reset
+//   ACC2       0         MASH second accumulator at reset
+//   SETTLE     0         bias settle timer, REF cycles less one
+//   PRESET     0         preset timer, REF cycles less one
+//   CAL_MODE   2         0 trim runs, 1 frozen, 2 gain code held at gain_preset
+//   LATENCY    0         divider applies each modulus one cycle late when 1
+//
+// The logic is strapped with enable set and the band overridden. refclk also
+// clocks the APB port, and rst_n resets it. After rst_n rises the wrapper
+// writes band_preset to BAND and gain_preset to GAIN, so the band and gain
+// code come from the register block as in the product. Those writes reach
+// the band at the eighth REF edge and the gain code a few divider edges later,
+// so until the sixteenth REF edge the wrapper drives band and gain from
+// band_preset and gain_preset itself, as if the registers had been written
+// before the run. From then on both fields are the logic's own outputs.
+//
+// REF edges are counted from the first rising edge of refclk after rst_n
+// rises. pfd_en rises at edge 4 + SETTLE + PRESET, and the MASH first steps at
+// the third rising edge of win after rst_n rises. Release rst_n away from a
+// refclk and a win edge so that the count is exact.
 //
 // Drive rst_n high at time zero and then low. The compiled model starts with
 // every input at zero, so a reset that is low from the start never gives the
-// falling edge that the asynchronous reset branch waits for.
+// falling edge that the asynchronous reset branch waits for. refclk must run
+// through the reset.
 
 `timescale 1ps / 1ps
 
 module loop_logic #(
-  parameter int N       = 23,
-  parameter int F       = 1 << 14,
-  parameter int LATENCY = 0
+  parameter int N        = 23,
+  parameter int F        = 1 << 14,
+  parameter int ACC1     = 0,
+  parameter int ACC2     = 0,
+  parameter int SETTLE   = 0,
+  parameter int PRESET   = 0,
+  parameter int CAL_MODE = 2,
+  parameter int LATENCY  = 0
 ) (
-  input  logic [15:0] din,
-  output logic [50:0] dout
+  input  logic [16:0] din,
+  output logic [53:0] dout
 );
 
+  localparam int HANDOVER = 16;
+
   // Input fields
-  logic       win, smp, bit_in, rst_n;
+  logic       win, smp, bit_in, rst_n, refclk;
   logic [3:0] band_preset;
   logic [7:0] gain_preset;
 
-  assign {win, smp, bit_in, rst_n, band_preset, gain_preset} = din;
+  assign {win, smp, bit_in, rst_n, refclk, band_preset, gain_preset} = din;
 
-  // Modulator, DAC word and trim
-  logic [3:0]         m;
-  logic signed [21:0] p;
-  logic [30:0]        th;
-  logic [2:0]         bn;
-  logic [7:0]         gain_code, gain;
-  logic               chop, sample_signed, sample_invert, invert_next;
+  // ---------------------------------------------------------------------------
+  // Register writes after reset
+  // ---------------------------------------------------------------------------
 
-  mash #(
-    .LATENCY (LATENCY)
-  ) u_mash (
-    .clk   (win),
-    .rst_n (rst_n),
-    .n     (5'(N)),
-    .f     (20'(F)),
-    .m     (m),
-    .p     (p)
+  localparam logic [7:0] BAND = 8'h10;
+  localparam logic [7:0] GAIN = 8'h14;
+
+  logic [4:0]  edges;
+  logic        psel, penable, pwrite, pready, pslverr;
+  logic [7:0]  paddr;
+  logic [31:0] pwdata, prdata;
+
+  always_ff @(posedge refclk or negedge rst_n) begin
+    if (!rst_n) edges <= '0;
+    else if (edges != 5'(HANDOVER)) edges <= edges + 5'd1;
+  end
+
+  // Setup at edges 1 and 3, access at edges 2 and 4
+  always_comb begin
+    psel    = edges >= 5'd1 && edges <= 5'd4;
+    penable = edges == 5'd2 || edges == 5'd4;
+    pwrite  = 1'b1;
+    paddr   = edges <= 5'd2 ? BAND : GAIN;
+    pwdata  = edges <= 5'd2 ? {28'd0, band_preset} : {24'd0, gain_preset};
+  end
+
+  // ---------------------------------------------------------------------------
+  // Logic
+  // ---------------------------------------------------------------------------
+
+  logic [3:0]  m, band;
+  logic [30:0] th;
+  logic [2:0]  bn;
+  logic [7:0]  gain;
+  logic        chop, pfd_en, preset, sensor_hold, lock, cal_done, cal_fail, cal_idle;
+
+  bausyn_logic #(
+    .RESET_ENABLE        (1'b1),
+    .RESET_N             (5'(N)),
+    .RESET_F             (20'(F)),
+    .RESET_BAND_OVERRIDE (1'b1),
+    .RESET_CAL_MODE      (2'(CAL_MODE)),
+    .RESET_SETTLE        (16'(SETTLE)),
+    .RESET_PRESET        (16'(PRESET)),
+    .RESET_ACC1          (20'(ACC1)),
+    .RESET_ACC2          (20'(ACC2)),
+    .LATENCY             (LATENCY)
+  ) u_logic (
+    .rst_n       (rst_n),
+    .refclk      (refclk),
+    .win         (win),
+    .smp         (smp),
+    .bit_in      (bit_in),
+    .pclk        (refclk),
+    .presetn     (rst_n),
+    .psel        (psel),
+    .penable     (penable),
+    .pwrite      (pwrite),
+    .paddr       (paddr),
+    .pwdata      (pwdata),
+    .prdata      (prdata),
+    .pready      (pready),
+    .pslverr     (pslverr),
+    .m           (m),
+    .th          (th),
+    .bn          (bn),
+    .gain        (gain),
+    .band        (band),
+    .chop        (chop),
+    .pfd_en      (pfd_en),
+    .preset      (preset),
+    .sensor_hold (sensor_hold),
+    .lock        (lock),
+    .cal_done    (cal_done),
+    .cal_fail    (cal_fail),
+    .cal_idle    (cal_idle)
   );
 
-  dac_word u_dac_word (
-    .clk           (win),
-    .smp           (smp),
-    .rst_n         (rst_n),
-    .p             (p),
-    .invert_next   (invert_next),
-    .gain_in       (gain_code),
-    .th            (th),
-    .bn            (bn),
-    .gain          (gain),
-    .chop          (chop),
-    .sample_signed (sample_signed),
-    .sample_invert (sample_invert)
-  );
-
-  lms u_lms (
-    .clk           (win),
-    .rst_n         (rst_n),
-    .run           (1'b1),
-    .freeze        (1'b0),
-    .override_en   (1'b0),
-    .override_code (8'd0),
-    .gain_preset   (gain_preset),
-    .bit_in        (bit_in),
-    .sample_signed (sample_signed),
-    .sample_invert (sample_invert),
-    .gain          (gain_code),
-    .invert_next   (invert_next),
-    .cal_idle      (),
-    .cal_done      (),
-    .cal_fail      ()
-  );
-
+  // ---------------------------------------------------------------------------
   // Output fields
-  assign dout = {m, th, bn, gain, band_preset, chop};
+  // ---------------------------------------------------------------------------
+
+  logic       handed_over;
+  logic [3:0] band_out;
+  logic [7:0] gain_out;
+
+  assign handed_over = edges == 5'(HANDOVER);
+  assign band_out    = handed_over ? band : band_preset;
+  assign gain_out    = handed_over ? gain : gain_preset;
+
+  assign dout = {m, th, bn, gain_out, band_out, chop, pfd_en, sensor_hold, lock};
+
+  // Outputs that the loop run does not carry
+  logic unused_outputs;
+
+  assign unused_outputs = ^{prdata, pready, pslverr, preset, cal_done, cal_fail, cal_idle};
 
 endmodule

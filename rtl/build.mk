@@ -2,10 +2,14 @@
 # build.mk     Verilated logic for the loop run
 # ---------------------------------------------------------------------------
 
-LOGIC_RTL     := rtl/mash.sv rtl/dac_word.sv rtl/lms.sv
+LOGIC_MODULES := sync_bit reset_sync cdc_bundle div_count mash dac_word lms ssc \
+                 band_search lock_detect sequencer regs bausyn_logic
+LOGIC_RTL     := $(LOGIC_MODULES:%=rtl/%.sv)
 LOGIC_TOP     := benches/loop_logic.sv
 LOGIC_TESTS   := mash dac_word lms
 LOGIC_LATENCY ?= 0
+# Further -G settings of the loop wrapper, for example -GN=23 -GF=419430
+LOGIC_PARAMS  ?=
 COSIM_DIR     := $(BUILD)/cosim
 COSIM_LIB     := $(COSIM_DIR)/loop_logic.so
 LOGIC_RUN     := $(BUILD)/tests/logic
@@ -19,7 +23,7 @@ test: test-logic
 # d_cosim library
 # ---------------------------------------------------------------------------
 # The shim that ngspice ships shifts a plain int when it packs a port into
-# bits, so every bit above 31 of the 51-bit output vector comes out wrong. A
+# bits, so every bit above 31 of the 54-bit output vector comes out wrong. A
 # copy with 64-bit shifts is built instead. vlnggen finds it because the
 # current directory leads ngspice's source path.
 
@@ -49,19 +53,19 @@ define verilated_library
 endef
 
 $(COSIM_LIB): $(LOGIC_TOP) $(LOGIC_RTL) $(COSIM_DIR)/src/verilator_shim.cpp
-	$(call verilated_library,loop_logic,$(LOGIC_TOP) $(LOGIC_RTL),-GLATENCY=$(LOGIC_LATENCY),\
-	    grep -qx 'VL_DATA(16,din,15,0)' $(COSIM_DIR)/loop_logic/_obj_dir/inputs.h && \
-	    grep -qx 'VL_DATA(64,dout,50,0)' $(COSIM_DIR)/loop_logic/_obj_dir/outputs.h)
+	$(call verilated_library,loop_logic,$(LOGIC_TOP) $(LOGIC_RTL),-GLATENCY=$(LOGIC_LATENCY) $(LOGIC_PARAMS),\
+	    grep -qx 'VL_DATA(,din,16,0)' $(COSIM_DIR)/loop_logic/_obj_dir/inputs.h && \
+	    grep -qx 'VL_DATA(64,dout,53,0)' $(COSIM_DIR)/loop_logic/_obj_dir/outputs.h)
 
 # ---------------------------------------------------------------------------
 # Short tests
 # ---------------------------------------------------------------------------
 
 lint-logic:
-	for module in mash dac_word lms; do \
-	    verilator --lint-only -Wall --top-module $$module rtl/$$module.sv || exit 1; \
+	for module in $(LOGIC_MODULES); do \
+	    verilator --lint-only -Wall --top-module $$module $(LOGIC_RTL) || exit 1; \
 	done
-	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module loop_logic $(LOGIC_TOP) $(LOGIC_RTL)
+	verilator --lint-only -Wall --top-module loop_logic $(LOGIC_TOP) $(LOGIC_RTL)
 
 $(LOGIC_RUN)/tb_%.vvp: tests/logic/tb_%.sv $(LOGIC_RTL)
 	mkdir -p $(LOGIC_RUN)

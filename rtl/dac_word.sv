@@ -46,7 +46,10 @@ module dac_word (
 
   // Word register at smp
   // The reset state is the word of p = 0 so that the first window already
-  // sinks its mid-scale charge.
+  // sinks its mid-scale charge. The sign and the sample flag are taken from
+  // the rounded word, because a p that rounds to mid-scale gives the sensor
+  // no signal, and counting it with a fixed sign lets an offset ahead of the
+  // flip bias the trim.
   logic p_positive, p_nonzero;
   logic [7:0] gain_held;
   logic       gain_loaded;
@@ -64,8 +67,8 @@ module dac_word (
       th          <= th_next;
       bn          <= word[2:0];
       pointer     <= pointer_next;
-      p_positive  <= p > 22'sd0;
-      p_nonzero   <= p != 22'sd0;
+      p_positive  <= word > 8'd128;
+      p_nonzero   <= word != 8'd128;
       gain_held   <= gain_in;
       gain_loaded <= 1'b1;
     end

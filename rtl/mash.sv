@@ -3,12 +3,18 @@
 // ---------------------------------------------------------------------------
 
 module mash #(
-  parameter int LATENCY = 0
+  parameter int          LATENCY    = 0,
+  parameter logic [4:0]  RESET_N    = 5'd23,
+  parameter logic [19:0] RESET_ACC1 = 20'd0,
+  parameter logic [19:0] RESET_ACC2 = 20'd0
 ) (
   input  logic               clk,
   input  logic               rst_n,
   input  logic        [4:0]  n,
   input  logic        [19:0] f,
+  input  logic               load,
+  input  logic        [19:0] acc1_start,
+  input  logic        [19:0] acc2_start,
   output logic        [3:0]  m,
   output logic signed [21:0] p
 );
@@ -18,7 +24,6 @@ module mash #(
   logic               carry2;
   logic        [20:0] sum1, sum2;
   logic signed [2:0]  step_next;
-  logic signed [2:0]  step;
   logic signed [21:0] error_next;
   logic signed [21:0] error;
 
@@ -31,25 +36,29 @@ module mash #(
   // The error in units of 2^-20 VCO periods is c2 - e1 of the new state.
   assign error_next = (sum2[20] ? 22'sd1048576 : 22'sd0) - $signed({2'b00, sum1[19:0]});
 
+  // The start state can be loaded so that a short run begins with the
+  // modulator in its running pattern. It takes the place of one update.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc1   <= '0;
-      acc2   <= '0;
+      acc1   <= RESET_ACC1;
+      acc2   <= RESET_ACC2;
       carry2 <= 1'b0;
-      step   <= '0;
       error  <= '0;
+      m      <= 4'(RESET_N - 5'd16);
+    end else if (load) begin
+      acc1   <= acc1_start;
+      acc2   <= acc2_start;
+      carry2 <= 1'b0;
+      error  <= '0;
+      m      <= 4'(n - 5'd16);
     end else begin
       acc1   <= sum1[19:0];
       acc2   <= sum2[19:0];
       carry2 <= sum2[20];
-      step   <= step_next;
       error  <= error_next;
+      m      <= 4'(n + 5'(step_next) - 5'd16);
     end
   end
-
-  // Modulus less 16 for the 2/3 chain
-  // The sum is formed after the register so that m reads N just after reset.
-  assign m = 4'(n + 5'(step) - 5'd16);
 
   // Error aligned to the cycle that the modulus governs
   // With LATENCY 1 the divider applies each modulus one cycle late, so the

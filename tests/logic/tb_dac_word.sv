@@ -108,9 +108,12 @@ module tb_dac_word;
       #1;
       if (th != th_before || bn != bn_before || gain != gain_before)
         fail($sformatf("DAC inputs changed at the divider edge, cycle %0d", k));
-      if (chop !== ((p_word > 0) ^ invert_sent))
+      // Sign and flag follow the rounded word, so a p that rounds to
+      // mid-scale is never signed
+      if (chop !== ((expected_word(p_word) > 128) ^ invert_sent))
         fail($sformatf("chop %b for p %0d and invert %b", chop, p_word, invert_sent));
-      if (sample_signed !== (p_word != 0)) fail($sformatf("signed flag %b for p %0d", sample_signed, p_word));
+      if (sample_signed !== (expected_word(p_word) != 128))
+        fail($sformatf("signed flag %b for p %0d", sample_signed, p_word));
       if (sample_invert !== invert_sent) fail("invert flag not registered at the divider edge");
 
       // New error and gain, then the next invert

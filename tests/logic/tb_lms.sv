@@ -34,12 +34,15 @@ module tb_lms;
   logic               cal_idle, cal_done, cal_fail;
 
   mash u_mash (
-    .clk   (win),
-    .rst_n (rst_n),
-    .n     (n),
-    .f     (f),
-    .m     (m),
-    .p     (p)
+    .clk        (win),
+    .rst_n      (rst_n),
+    .n          (n),
+    .f          (f),
+    .load       (1'b0),
+    .acc1_start (20'd0),
+    .acc2_start (20'd0),
+    .m          (m),
+    .p          (p)
   );
 
   dac_word u_dac_word (

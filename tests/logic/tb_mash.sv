@@ -21,8 +21,20 @@ module tb_mash;
   // Unknown bits are found by a reduction rather than $isunknown, which
   // returned wrong answers on concatenations in Icarus 13.
 
-  mash #(.LATENCY(0)) dut      (.clk(clk), .rst_n(rst_n), .n(n), .f(f), .m(m),      .p(p));
-  mash #(.LATENCY(1)) dut_late (.clk(clk), .rst_n(rst_n), .n(n), .f(f), .m(m_late), .p(p_late));
+  localparam logic [4:0] RESET_N = 5'd23;
+
+  logic        load = 1'b0;
+  logic [19:0] acc1_start = '0, acc2_start = '0;
+
+  mash #(.LATENCY(0), .RESET_N(RESET_N)) dut (
+    .clk(clk), .rst_n(rst_n), .n(n), .f(f), .load(load), .acc1_start(acc1_start), .acc2_start(acc2_start),
+    .m(m), .p(p)
+  );
+
+  mash #(.LATENCY(1), .RESET_N(RESET_N)) dut_late (
+    .clk(clk), .rst_n(rst_n), .n(n), .f(f), .load(load), .acc1_start(acc1_start), .acc2_start(acc2_start),
+    .m(m_late), .p(p_late)
+  );
 
   task automatic fail(input string message);
     errors++;
@@ -45,7 +57,7 @@ module tb_mash;
     #1000;
 
     if ((^{m, p, m_late, p_late}) === 1'bx) fail("unknown output in reset");
-    if (int'(m) + 16 != n_value) fail($sformatf("reset modulus %0d for N %0d", m + 16, n_value));
+    if (int'(m) + 16 != int'(RESET_N)) fail($sformatf("reset modulus %0d, reset N %0d", m + 16, RESET_N));
     if (p != 0) fail("reset error not zero");
 
     rst_n = 1'b1;
