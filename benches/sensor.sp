@@ -45,8 +45,12 @@ Xdac  vdd 0 windac
 + th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 bn0
 + bn1 bn2 gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 idac vctrl dac
 Xlf   vctrl v1 0 lf
-Xsen  vdd 0 vctrl v1 chop smp isen bit sensor
+Xsen  vdd 0 vctrl v1 chop smp isen hold bit sensor
 Cbit  bit   0     1f
+
+* Hold released, as after LOCK
+Vhold holds 0     0
+Rhold holds hold  1k
 
 * The integrator starts at rest, as it does after a few hundred cycles
 .ic v(vctrl)={vstart} v(v1)={vstart}
