@@ -31,17 +31,16 @@ Ccv1  v1      sense   {150f*cscale}
 Ccvc  vctrl   sense   {10f*cscale}
 Rsen  vcasn   sense   {1g*rscale}
 Nfol  vdd     sense   follow  vss  nmos_lvt  nfin=4  l=21n $ 0.28 mS settles the window's step long before the sample
+Nfsk  follow  isen    vss     vss  nmos_lvt  nfin=8  l=21n $ 19 uA follower current
 
 * Hold switch
 * While hold is high the gate is tied to vcasn, where the 1 GOhm bias would
 * leave it after 0.16 ms. The pass gate's two halves inject opposite charge
-* when it opens, so the gate starts calibration within a few millivolts of
-* its bias point.
+* when it opens, and the release moves the gate by well under a millivolt.
 Nhdn  sense   hold    vcasn   vss  nmos_lvt  nfin=1  l=21n $ minimum size, injection against 160 fF
 Nhdp  sense   holdb   vcasn   vdd  pmos_lvt  nfin=1  l=21n $ passes 0.5 V where the NMOS alone is weak
 Nhin  holdb   hold    vss     vss  nmos_lvt  nfin=1  l=21n $ hold inverter
 Nhip  holdb   hold    vdd     vdd  pmos_lvt  nfin=1  l=21n $ hold inverter
-Nfsk  follow  isen    vss     vss  nmos_lvt  nfin=8  l=21n $ 19 uA follower current
 
 * --------------------------------------------------------------------------
 * Difference of consecutive samples
