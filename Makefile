@@ -22,6 +22,7 @@ include rtl/build.mk
 
 setup:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	@dpkg -s libfftw3-dev libeigen3-dev >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq libfftw3-dev libeigen3-dev; }
 
 # ---------------------------------------------------------------------------
 # Main job: the closed loop at one corner, with its figures and plot

@@ -1,0 +1,161 @@
+// ---------------------------------------------------------------------------
+// blocks.cpp     Ring, pump, DAC and gain law from the fits
+// ---------------------------------------------------------------------------
+#include "blocks.hpp"
+
+#include <Eigen/Dense>
+
+#include <algorithm>
+#include <cmath>
+
+namespace {
+
+constexpr int ring_fit_degree = 2;
+
+// The floor keeps the phase moving forward if a fit is driven far outside
+// its points, so a runaway vctrl is seen as a frequency error and not as a
+// stalled ring.
+constexpr double ring_floor_share = 0.05;
+
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at)
+{
+    if (at <= x.front())
+        return y.front();
+    if (at >= x.back())
+        return y.back();
+    const size_t upper = std::upper_bound(x.begin(), x.end(), at) - x.begin();
+    const size_t lower = upper - 1;
+    const double share = (at - x[lower]) / (x[upper] - x[lower]);
+    return y[lower] + share * (y[upper] - y[lower]);
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Ring bands
+// ---------------------------------------------------------------------------
+
+BandCurve::BandCurve(const std::vector<double>& vctrl_v, const std::vector<double>& hz)
+    : low_(vctrl_v.front()), high_(vctrl_v.back())
+{
+    const int points = static_cast<int>(vctrl_v.size());
+    const int degree = std::min(ring_fit_degree, points - 1);
+
+    Eigen::MatrixXd powers(points, degree + 1);
+    Eigen::VectorXd target(points);
+    for (int i = 0; i < points; ++i) {
+        for (int j = 0; j <= degree; ++j)
+            powers(i, j) = std::pow(vctrl_v[i], j);
+        target(i) = hz[i];
+    }
+    const Eigen::VectorXd fit = powers.colPivHouseholderQr().solve(target);
+    coefficients_.assign(fit.data(), fit.data() + fit.size());
+    floor_hz_ = ring_floor_share * *std::min_element(hz.begin(), hz.end());
+}
+
+double BandCurve::polynomial(double vctrl) const
+{
+    double value = 0;
+    for (size_t j = coefficients_.size(); j-- > 0;)
+        value = value * vctrl + coefficients_[j];
+    return value;
+}
+
+double BandCurve::slope(double vctrl) const
+{
+    double value = 0;
+    for (size_t j = coefficients_.size(); j-- > 1;)
+        value = value * vctrl + static_cast<double>(j) * coefficients_[j];
+    return value;
+}
+
+double BandCurve::hz(double vctrl) const
+{
+    double value;
+    if (vctrl < low_)
+        value = polynomial(low_) + slope(low_) * (vctrl - low_);
+    else if (vctrl > high_)
+        value = polynomial(high_) + slope(high_) * (vctrl - high_);
+    else
+        value = polynomial(vctrl);
+    return std::max(value, floor_hz_);
+}
+
+double BandCurve::gain_hz_per_v(double vctrl) const
+{
+    return slope(std::clamp(vctrl, low_, high_));
+}
+
+bool BandCurve::vctrl_for(double target_hz, double low, double high, double& vctrl) const
+{
+    // Bisection, the curve rises with vctrl inside the fitted window
+    double below = low, above = high;
+    if (hz(below) > target_hz || hz(above) < target_hz)
+        return false;
+    for (int i = 0; i < 200 && above - below > 1e-12; ++i) {
+        const double middle = 0.5 * (below + above);
+        (hz(middle) < target_hz ? below : above) = middle;
+    }
+    vctrl = 0.5 * (below + above);
+    return true;
+}
+
+// ---------------------------------------------------------------------------
+// Current tables
+// ---------------------------------------------------------------------------
+
+CurrentTable::CurrentTable(const std::vector<double>& vctrl_v, const std::vector<double>& values,
+                           Rail rail, double vdd)
+    : vctrl_(vctrl_v), values_(values), rail_(rail), vdd_(vdd)
+{
+}
+
+double CurrentTable::at(double vctrl) const
+{
+    if (rail_ == Rail::supply && vctrl > vctrl_.back())
+        return values_.back() * std::max(0.0, (vdd_ - vctrl) / (vdd_ - vctrl_.back()));
+    if (rail_ == Rail::ground && vctrl < vctrl_.front())
+        return values_.front() * std::max(0.0, vctrl / vctrl_.front());
+    return interpolate(vctrl_, values_, vctrl);
+}
+
+// ---------------------------------------------------------------------------
+// Blocks
+// ---------------------------------------------------------------------------
+
+AnalogBlocks::AnalogBlocks(const LoopParams& params) : params_(params)
+{
+    using Rail = CurrentTable::Rail;
+    const auto& v   = params.cp_vctrl_v;
+    const double vdd = params.vdd_v;
+
+    for (int band = 0; band < ring_bands; ++band)
+        bands_[band] = BandCurve(params.vco_vctrl_v, params.vco_hz[band]);
+
+    up_       = CurrentTable(v, params.cp_up_a, Rail::supply, vdd);
+    up_fixed_ = CurrentTable(v, params.cp_up_fixed_c, Rail::none, vdd);
+    dn_       = CurrentTable(v, params.cp_dn_a, Rail::ground, vdd);
+    offset_   = CurrentTable(v, params.cp_offset_a, Rail::ground, vdd);
+    reset_    = CurrentTable(v, params.cp_reset_c, Rail::none, vdd);
+    for (int i = 0; i < thermometer_cells; ++i)
+        thermometer_[i] = CurrentTable(v, params.dac_th_a[i], Rail::ground, vdd);
+    for (int k = 0; k < binary_cells; ++k)
+        binary_[k] = CurrentTable(v, params.dac_bn_a[k], Rail::ground, vdd);
+}
+
+double AnalogBlocks::gain_factor(int code) const
+{
+    return interpolate(params_.dac_gain_codes, params_.dac_gain_factor, std::clamp(code, 0, 255));
+}
+
+double AnalogBlocks::dac_a(const DacSelect& select, double vctrl) const
+{
+    double total = 0;
+    for (int i = 0; i < thermometer_cells; ++i)
+        if ((select.thermometer >> i) & 1u)
+            total += thermometer_[i].at(vctrl);
+    for (int k = 0; k < binary_cells; ++k)
+        if ((select.binary >> k) & 1u)
+            total += binary_[k].at(vctrl);
+    return total * gain_factor(select.gain_code);
+}

@@ -1,0 +1,93 @@
+// ---------------------------------------------------------------------------
+// blocks.hpp     Ring, pump, DAC and gain law from the fits
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include "params.hpp"
+
+#include <array>
+#include <cstdint>
+#include <vector>
+
+// Ring frequency of one band, a least-squares polynomial in vctrl over the
+// fitted points. Outside those points the line through the end value with the
+// end slope takes over, since a quadratic can fold over beyond its data.
+class BandCurve
+{
+public:
+    BandCurve() = default;
+    BandCurve(const std::vector<double>& vctrl_v, const std::vector<double>& hz);
+
+    double hz(double vctrl) const;
+    double gain_hz_per_v(double vctrl) const;
+
+    // vctrl at which the band runs at hz, if that lies inside [low, high]
+    bool vctrl_for(double hz, double low, double high, double& vctrl) const;
+
+    const std::vector<double>& coefficients() const { return coefficients_; }
+
+private:
+    double polynomial(double vctrl) const;
+    double slope(double vctrl) const;
+
+    std::vector<double> coefficients_;   // c0 + c1 v + c2 v^2 ...
+    double              low_     = 0;
+    double              high_    = 0;
+    double              floor_hz_ = 0;
+};
+
+// Linear interpolation against vctrl between the fitted points. Beyond them a
+// source falls linearly to zero at its rail (UP at vdd, sinks at 0 V), which
+// stands in for the loss of compliance and keeps vctrl between the rails.
+class CurrentTable
+{
+public:
+    enum class Rail { supply, ground, none };
+
+    CurrentTable() = default;
+    CurrentTable(const std::vector<double>& vctrl_v, const std::vector<double>& values, Rail rail,
+                 double vdd);
+
+    double at(double vctrl) const;
+
+private:
+    std::vector<double> vctrl_;
+    std::vector<double> values_;
+    Rail                rail_ = Rail::none;
+    double              vdd_  = 0;
+};
+
+// DAC cell selection as the logic drives it
+struct DacSelect
+{
+    uint32_t thermometer = 0;   // th[30:0]
+    uint32_t binary      = 0;   // bn[2:0]
+    int      gain_code   = 128;
+};
+
+class AnalogBlocks
+{
+public:
+    explicit AnalogBlocks(const LoopParams& params);
+
+    const LoopParams& params() const { return params_; }
+    const BandCurve&  band(int index) const { return bands_.at(index); }
+
+    double up_a(double vctrl) const { return up_.at(vctrl); }
+    double dn_a(double vctrl) const { return dn_.at(vctrl); }
+    double offset_a(double vctrl) const { return offset_.at(vctrl); }
+    double reset_charge_c(double vctrl) const { return up_fixed_.at(vctrl) + reset_.at(vctrl); }
+
+    // DAC gain law at a code, interpolated between the fitted codes
+    double gain_factor(int code) const;
+
+    // Sink current of the selected cells at a gain code
+    double dac_a(const DacSelect& select, double vctrl) const;
+
+private:
+    LoopParams                                params_;
+    std::array<BandCurve, ring_bands>         bands_;
+    CurrentTable                              up_, up_fixed_, dn_, offset_, reset_;
+    std::array<CurrentTable, thermometer_cells> thermometer_;
+    std::array<CurrentTable, binary_cells>      binary_;
+};

@@ -1,0 +1,80 @@
+// ---------------------------------------------------------------------------
+// logic.cpp      Verilated bausyn_logic behind plain C++ types
+// ---------------------------------------------------------------------------
+#include "logic.hpp"
+
+#include "Vbausyn_logic.h"
+#include "Vbausyn_logic___024root.h"
+#include "verilated.h"
+
+struct Logic::Core
+{
+    VerilatedContext context;
+    Vbausyn_logic    top{&context};
+};
+
+Logic::Logic() : core_(std::make_unique<Core>())
+{
+    // Start with the resets high, so that the first assertion is a falling
+    // edge that the asynchronous reset branches see.
+    auto& top   = core_->top;
+    top.rst_n   = 1;
+    top.presetn = 1;
+    top.eval();
+    apply(inputs_);
+}
+
+Logic::~Logic()
+{
+    core_->top.final();
+}
+
+void Logic::apply(const LogicInputs& inputs)
+{
+    auto& top   = core_->top;
+    top.rst_n   = inputs.rst_n;
+    top.refclk  = inputs.refclk;
+    top.win     = inputs.win;
+    top.smp     = inputs.smp;
+    top.bit_in  = inputs.bit_in;
+    top.pclk    = inputs.pclk;
+    top.presetn = inputs.presetn;
+    top.psel    = inputs.psel;
+    top.penable = inputs.penable;
+    top.pwrite  = inputs.pwrite;
+    top.paddr   = inputs.paddr;
+    top.pwdata  = inputs.pwdata;
+    top.eval();
+    inputs_ = inputs;
+
+    outputs_.prdata      = top.prdata;
+    outputs_.pready      = top.pready;
+    outputs_.pslverr     = top.pslverr;
+    outputs_.m           = top.m;
+    outputs_.th          = top.th;
+    outputs_.bn          = top.bn;
+    outputs_.gain        = top.gain;
+    outputs_.band        = top.band;
+    outputs_.chop        = top.chop;
+    outputs_.pfd_en      = top.pfd_en;
+    outputs_.preset      = top.preset;
+    outputs_.sensor_hold = top.sensor_hold;
+    outputs_.lock        = top.lock;
+    outputs_.cal_done    = top.cal_done;
+    outputs_.cal_fail    = top.cal_fail;
+    outputs_.cal_idle    = top.cal_idle;
+}
+
+// The names below are made public by model/logic.vlt.
+void Logic::strap_mash(uint32_t acc1, uint32_t acc2, int modulus_less_16)
+{
+    auto* root                                  = core_->top.rootp;
+    root->bausyn_logic__DOT__u_mash__DOT__acc1 = acc1 & 0xFFFFFu;
+    root->bausyn_logic__DOT__u_mash__DOT__acc2 = acc2 & 0xFFFFFu;
+    root->bausyn_logic__DOT__u_mash__DOT__m    = static_cast<uint8_t>(modulus_less_16 & 0xF);
+}
+
+bool Logic::divider_reset_released() const
+{
+    return core_->top.rootp->bausyn_logic__DOT__u_div_reset__DOT__rst_n_sync != 0;
+}

@@ -1,0 +1,457 @@
+// ---------------------------------------------------------------------------
+// loop.cpp       Event-driven loop around the Verilated logic
+// ---------------------------------------------------------------------------
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+
+namespace {
+
+// Divider taps in VCO periods after the count end. The chain reads its
+// modulus bits from tick 15, and the sample tap is high from tick 8 to 12.
+constexpr double modulus_sample_tvco = 15;
+constexpr double sample_width_tvco   = 4;
+constexpr int    chain_base          = 16;
+
+constexpr int apb_cycle_limit = 1000;
+
+}  // namespace
+
+LoopModel::LoopModel(const LoopParams& params, const ModelSettings& settings)
+    : params_(params),
+      settings_(settings),
+      blocks_(params),
+      filter_(params.r_ohm, params.c1_f, params.c2_f),
+      sensor_(params, settings.sensor_seed),
+      logic_(std::make_unique<Logic>())
+{
+    if (!(settings.pclk_hz > 0))
+        throw ModelError("the APB clock needs a positive frequency");
+    if (!(settings.first_count_phase > 0))
+        throw ModelError("the first count end must lie after time zero");
+
+    reference_period_ = 1.0 / params.fref_hz;
+    state_            = {settings.start_v1_v, settings.start_vctrl_v};
+    ring_input_       = settings.start_vctrl_v;
+    count_end_phase_  = settings.first_count_phase;
+
+    schedule(settings.first_ref_s, Kind::ref_rise);
+    schedule(0.5 / settings.pclk_hz, Kind::pclk_rise);
+    schedule_phase(count_end_phase_, Kind::count_end);
+    apply_logic();
+}
+
+LoopModel::~LoopModel() = default;
+
+// ---------------------------------------------------------------------------
+// Pins and APB
+// ---------------------------------------------------------------------------
+
+void LoopModel::set_rst_n(bool level)
+{
+    inputs_.rst_n = level;
+    apply_logic();
+}
+
+void LoopModel::set_presetn(bool level)
+{
+    inputs_.presetn = level;
+    apply_logic();
+}
+
+ApbResult LoopModel::apb_write(uint8_t address, uint32_t data)
+{
+    if (apb_ != Apb::idle)
+        throw ModelError("an APB transfer is already running");
+    apb_request_        = inputs_;
+    apb_request_.pwrite = true;
+    apb_request_.paddr  = address;
+    apb_request_.pwdata = data;
+    apb_result_         = ApbResult();
+    apb_                = Apb::pending;
+
+    const double period = 1.0 / settings_.pclk_hz;
+    for (int cycle = 0; apb_ != Apb::done; ++cycle) {
+        if (cycle > apb_cycle_limit) {
+            char message[96];
+            std::snprintf(message, sizeof message, "APB write to 0x%02x saw no PREADY in %d PCLK cycles",
+                          address, apb_cycle_limit);
+            throw ModelError(message);
+        }
+        run_for(period);
+    }
+    apb_ = Apb::idle;
+    return apb_result_;
+}
+
+ApbResult LoopModel::apb_read(uint8_t address)
+{
+    if (apb_ != Apb::idle)
+        throw ModelError("an APB transfer is already running");
+    apb_request_        = inputs_;
+    apb_request_.pwrite = false;
+    apb_request_.paddr  = address;
+    apb_request_.pwdata = 0;
+    apb_result_         = ApbResult();
+    apb_                = Apb::pending;
+
+    const double period = 1.0 / settings_.pclk_hz;
+    for (int cycle = 0; apb_ != Apb::done; ++cycle) {
+        if (cycle > apb_cycle_limit) {
+            char message[96];
+            std::snprintf(message, sizeof message, "APB read of 0x%02x saw no PREADY in %d PCLK cycles",
+                          address, apb_cycle_limit);
+            throw ModelError(message);
+        }
+        run_for(period);
+    }
+    apb_ = Apb::idle;
+    return apb_result_;
+}
+
+// PREADY is sampled before the edge, and the master moves after it.
+void LoopModel::on_pclk_rise()
+{
+    if (apb_ == Apb::access && logic().pready) {
+        apb_result_.data  = logic().prdata;
+        apb_result_.error = logic().pslverr;
+        apb_              = Apb::done;
+    }
+
+    inputs_.pclk = true;
+    apply_logic();
+
+    switch (apb_) {
+    case Apb::pending:
+        inputs_.psel    = true;
+        inputs_.penable = false;
+        inputs_.pwrite  = apb_request_.pwrite;
+        inputs_.paddr   = apb_request_.paddr;
+        inputs_.pwdata  = apb_request_.pwdata;
+        apb_            = Apb::setup;
+        apb_result_.cycles = 1;
+        break;
+    case Apb::setup:
+        inputs_.penable = true;
+        apb_            = Apb::access;
+        ++apb_result_.cycles;
+        break;
+    case Apb::access:
+        ++apb_result_.cycles;
+        break;
+    case Apb::done:
+        inputs_.psel    = false;
+        inputs_.penable = false;
+        inputs_.pwrite  = false;
+        break;
+    case Apb::idle:
+        return;
+    }
+    apply_logic();
+}
+
+void LoopModel::strap_mash_state(uint32_t acc1, uint32_t acc2, int n)
+{
+    mash_strap_ = true;
+    strap_n_    = n;
+    strap_acc1_ = acc1;
+    strap_acc2_ = acc2;
+}
+
+// ---------------------------------------------------------------------------
+// Running
+// ---------------------------------------------------------------------------
+
+void LoopModel::run_until_time(double t)
+{
+    if (t < time_)
+        throw ModelError("the model cannot run backwards in time");
+    advance(t);
+}
+
+void LoopModel::run_ref_cycles(long cycles)
+{
+    const long last = reference_edges_ + cycles;
+    run_until_time(settings_.first_ref_s + static_cast<double>(last - 1) * reference_period_);
+}
+
+bool LoopModel::run_until(const std::function<bool()>& done, long max_cycles)
+{
+    for (long cycle = 0; cycle < max_cycles; ++cycle) {
+        run_ref_cycles(1);
+        if (done())
+            return true;
+    }
+    return false;
+}
+
+// ---------------------------------------------------------------------------
+// Analog step between events
+// ---------------------------------------------------------------------------
+
+double LoopModel::source_current(double vctrl) const
+{
+    double current = 0;
+    if (up_)
+        current += blocks_.up_a(vctrl);
+    if (dn_)
+        current -= blocks_.dn_a(vctrl);
+    if (resetting_)
+        current += blocks_.reset_charge_c(vctrl) / params_.pfd_reset_s;
+    if (window_open_)
+        current -= blocks_.offset_a(vctrl) + dac_scale_ * blocks_.dac_a(dac_, vctrl);
+    return current;
+}
+
+double LoopModel::ring_hz_at(double vctrl) const
+{
+    return ring_scale_ * blocks_.band(band_).hz(vctrl);
+}
+
+// The sources are held over the step at their value for the midpoint
+// voltage of a first solution, which keeps the error second order in the
+// step while vctrl moves by up to 50 mV within a window.
+LoopFilter::Segment LoopModel::segment_for(double h) const
+{
+    if (filter_held_ || (settings_.preset_circuit && preset_)) {
+        LoopFilter::Segment held;
+        held.alpha = state_.vctrl;
+        held.d_end = state_.vctrl - state_.v1;
+        held.tau   = filter_.tau();
+        return held;
+    }
+
+    const double start   = source_current(state_.vctrl);
+    auto         segment = filter_.segment(state_, start);
+    if (start != 0.0 && h > 0.0) {
+        const double middle = source_current(segment.vctrl(0.5 * h));
+        if (middle != start)
+            segment = filter_.segment(state_, middle);
+    }
+    return segment;
+}
+
+void LoopModel::record_ring(const RingInput& input, double h, double gained)
+{
+    const auto hz = [&](double s) { return ring_hz_at(input.at(s)); };
+    for (double cycle = std::floor(phase_) + 1; cycle <= phase_ + gained; cycle += 1.0)
+        record_.ring.push_back(time_ + phase_crossing(hz, h, cycle - phase_));
+}
+
+void LoopModel::advance(double t_stop)
+{
+    while (true) {
+        double t_next = t_stop;
+        bool   timed  = false;
+        if (!timed_.empty() && timed_.top().at <= t_stop) {
+            t_next = timed_.top().at;
+            timed  = true;
+        }
+
+        double          h       = t_next - time_;
+        const auto      segment = segment_for(h);
+        const RingInput input(segment, params_.vco_pole_s, ring_input_);
+        const auto      hz      = [&](double s) { return ring_hz_at(input.at(s)); };
+        double          gained  = phase_gain(hz, h);
+        bool            phased  = false;
+        if (!phased_.empty() && phase_ + gained >= phased_.top().at) {
+            const double needed = phased_.top().at - phase_;
+            h      = needed > 0.0 ? phase_crossing(hz, h, needed) : 0.0;
+            gained = std::max(needed, 0.0);
+            phased = true;
+        }
+
+        if (recording_ring_)
+            record_ring(input, h, gained);
+        state_      = segment.state(h);
+        ring_input_ = input.at(h);
+        phase_ += gained;
+        time_ = phased ? time_ + h : t_next;
+        if (recording_) {
+            record_.trace_time.push_back(time_);
+            record_.trace_vctrl.push_back(state_.vctrl);
+        }
+
+        if (phased) {
+            const Event event = phased_.top();
+            phased_.pop();
+            handle(event);
+        } else if (timed) {
+            const Event event = timed_.top();
+            timed_.pop();
+            handle(event);
+        } else {
+            break;
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Events
+// ---------------------------------------------------------------------------
+
+void LoopModel::schedule(double t, Kind kind, long token)
+{
+    timed_.push({t, order_++, kind, token});
+}
+
+void LoopModel::schedule_phase(double phase, Kind kind)
+{
+    phased_.push({phase, order_++, kind, 0});
+}
+
+void LoopModel::apply_logic()
+{
+    logic_->apply(inputs_);
+    const LogicOutputs& out = logic_->outputs();
+
+    if (settings_.preset_circuit && out.preset && !preset_)
+        state_ = {settings_.preset_v, settings_.preset_v};
+    preset_ = out.preset;
+
+    if (pfd_enabled_ && !out.pfd_en)
+        up_ = dn_ = resetting_ = false;
+    pfd_enabled_ = out.pfd_en;
+
+    band_ = out.band;
+    dac_  = {out.th, out.bn, out.gain};
+}
+
+void LoopModel::pfd_reference_edge()
+{
+    if (!pfd_enabled_ || resetting_)
+        return;
+    if (dn_) {
+        dn_        = false;
+        resetting_ = true;
+        schedule(time_ + params_.pfd_reset_s, Kind::pfd_reset_end, ++reset_token_);
+    } else {
+        up_ = true;
+    }
+}
+
+void LoopModel::pfd_divider_edge()
+{
+    if (!pfd_enabled_ || resetting_)
+        return;
+    if (up_) {
+        up_        = false;
+        resetting_ = true;
+        schedule(time_ + params_.pfd_reset_s, Kind::pfd_reset_end, ++reset_token_);
+    } else {
+        dn_ = true;
+    }
+}
+
+void LoopModel::handle(const Event& event)
+{
+    const double half_ref  = 0.5 * reference_period_;
+    const double pclk      = 1.0 / settings_.pclk_hz;
+    const double e_delay   = params_.div_e_delay_s;
+
+    switch (event.kind) {
+    // Reference and APB clocks
+    case Kind::ref_rise:
+        ++reference_edges_;
+        if (recording_)
+            record_.ref.push_back(time_);
+        pfd_reference_edge();
+        inputs_.refclk = true;
+        apply_logic();
+        schedule(time_ + half_ref, Kind::ref_fall);
+        schedule(settings_.first_ref_s + static_cast<double>(reference_edges_) * reference_period_,
+                 Kind::ref_rise);
+        if (on_reference_edge)
+            on_reference_edge();
+        break;
+    case Kind::ref_fall:
+        inputs_.refclk = false;
+        apply_logic();
+        break;
+    case Kind::pclk_rise:
+        on_pclk_rise();
+        schedule(time_ + 0.5 * pclk, Kind::pclk_fall);
+        schedule(time_ + pclk, Kind::pclk_rise);
+        break;
+    case Kind::pclk_fall:
+        inputs_.pclk = false;
+        apply_logic();
+        break;
+
+    // Divider count and taps
+    case Kind::count_end:
+        schedule(time_ + e_delay, Kind::win_rise, count_modulus_);
+        schedule_phase(event.at + params_.div_div_tvco, Kind::tap_div);
+        schedule_phase(event.at + params_.div_win_tvco, Kind::tap_win_fall);
+        schedule_phase(event.at + params_.div_smp_tvco, Kind::tap_smp_rise);
+        schedule_phase(event.at + params_.div_smp_tvco + sample_width_tvco, Kind::tap_smp_fall);
+        schedule_phase(event.at + modulus_sample_tvco, Kind::modulus_sample);
+        break;
+    case Kind::modulus_sample:
+        count_modulus_ = chain_base + logic().m;
+        count_end_phase_ += count_modulus_;
+        schedule_phase(count_end_phase_, Kind::count_end);
+        break;
+    case Kind::tap_div:
+        schedule(time_ + e_delay, Kind::div_rise);
+        break;
+    case Kind::tap_win_fall:
+        schedule(time_ + e_delay, Kind::win_fall);
+        break;
+    case Kind::tap_smp_rise:
+        schedule(time_ + e_delay, Kind::smp_rise);
+        break;
+    case Kind::tap_smp_fall:
+        schedule(time_ + e_delay, Kind::smp_fall);
+        break;
+
+    // Divider outputs
+    case Kind::win_rise:
+        ++divider_edges_;
+        window_open_ = true;
+        if (recording_)
+            record_.divider.push_back({time_, static_cast<int>(event.token)});
+        inputs_.win = true;
+        apply_logic();
+        if (mash_strap_) {
+            logic_->strap_mash(strap_acc1_, strap_acc2_, strap_n_ - chain_base);
+            mash_strap_ = !logic_->divider_reset_released();
+        }
+        if (on_divider_edge)
+            on_divider_edge();
+        break;
+    case Kind::win_fall:
+        window_open_ = false;
+        inputs_.win  = false;
+        apply_logic();
+        break;
+    case Kind::smp_rise:
+        sample_.v1    = state_.v1;
+        sample_.vctrl = state_.vctrl;
+        sample_.chop  = logic().chop;
+        sample_.hold  = logic().sensor_hold;
+        sample_.bit   = sensor_.sample(sample_.v1, sample_.vctrl, sample_.chop, sample_.hold);
+        inputs_.smp   = true;
+        apply_logic();
+        if (on_sample)
+            on_sample();
+        break;
+    case Kind::smp_fall:
+        inputs_.smp    = false;
+        inputs_.bit_in = sample_.bit;
+        apply_logic();
+        break;
+    case Kind::div_rise:
+        if (recording_)
+            record_.div.push_back(time_);
+        pfd_divider_edge();
+        break;
+    case Kind::pfd_reset_end:
+        if (event.token == reset_token_)
+            resetting_ = false;
+        break;
+    }
+}

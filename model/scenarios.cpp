@@ -1,0 +1,398 @@
+// ---------------------------------------------------------------------------
+// scenarios.cpp  Register map and standard runs of the loop model
+// ---------------------------------------------------------------------------
+#include "scenarios.hpp"
+
+#include "loop_measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+
+namespace {
+
+std::string hex(uint8_t address)
+{
+    char text[8];
+    std::snprintf(text, sizeof text, "0x%02X", address);
+    return text;
+}
+
+void write(LoopModel& model, uint8_t address, uint32_t data)
+{
+    const ApbResult result = model.apb_write(address, data);
+    if (result.error)
+        throw ModelError("the register block refused the write of " + std::to_string(data) +
+                         " to " + hex(address));
+}
+
+// Waits for the sequencer's LOCKED state, where sensor_hold falls and the
+// trim starts.
+void wait_for_locked(LoopModel& model, long cycles)
+{
+    if (!model.run_until([&] { return !model.logic().sensor_hold; }, cycles))
+        throw ModelError("no LOCK within " + std::to_string(cycles) + " reference cycles");
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Register settings
+// ---------------------------------------------------------------------------
+
+uint32_t frequency_word(double nf)
+{
+    const double steps = std::round(nf / fraction_unit);
+    if (!(nf >= 16 && nf < 32))
+        throw ModelError("N.F of " + std::to_string(nf) + " does not fit the frequency register");
+    return static_cast<uint32_t>(steps);
+}
+
+uint32_t spread_step(double nf, double ppm, int half_cycles)
+{
+    if (half_cycles <= 0)
+        throw ModelError("the spread needs a positive half period");
+    const double depth = ppm * 1e-6 * nf * 4294967296.0;   // 2^-32 units
+    return static_cast<uint32_t>(std::floor(depth / half_cycles));
+}
+
+uint32_t control_word(const Setup& setup)
+{
+    return 1u | (setup.band_override ? 1u << 1 : 0u) | (static_cast<uint32_t>(setup.cal_mode & 3) << 2) |
+           (setup.ssc_enable ? 1u << 4 : 0u);
+}
+
+void configure(LoopModel& model, const Setup& setup, bool release)
+{
+    const double pclk = 10e-9;
+    model.set_presetn(false);
+    model.set_rst_n(false);
+    model.run_for(2 * pclk);
+    model.set_presetn(true);
+    model.run_for(2 * pclk);
+
+    write(model, reg::timers,
+          static_cast<uint32_t>(setup.preset_cycles) << 16 | static_cast<uint32_t>(setup.settle_cycles));
+    write(model, reg::freq, frequency_word(setup.nf));
+    if (setup.ssc_enable) {
+        write(model, reg::ssc_step, spread_step(setup.nf, setup.ssc_ppm, setup.ssc_half));
+        write(model, reg::ssc_half, static_cast<uint32_t>(setup.ssc_half));
+    }
+    write(model, reg::band, static_cast<uint32_t>(setup.band));
+    write(model, reg::gain, static_cast<uint32_t>(setup.gain_code));
+    write(model, reg::acc1, setup.acc1);
+    write(model, reg::acc2, setup.acc2);
+    write(model, reg::ctrl, control_word(setup));
+
+    if (release)
+        model.set_rst_n(true);
+}
+
+// ---------------------------------------------------------------------------
+// Trim and spur
+// ---------------------------------------------------------------------------
+
+namespace {
+
+SpurRun spur_at_code(LoopModel& model, const TrimOptions& options, int code)
+{
+    const LoopParams& params = model.blocks().params();
+
+    write(model, reg::gain, static_cast<uint32_t>(code));
+    Setup held;
+    held.cal_mode = cal_override;
+    write(model, reg::ctrl, control_word(held));
+    model.run_ref_cycles(options.settle_cycles);
+    if (model.logic().gain != code)
+        throw ModelError("the DAC gain code did not follow the override to " + std::to_string(code));
+
+    model.clear_record();
+    model.record_ring_edges(true);
+    model.run_ref_cycles(options.spur_cycles);
+    model.record_ring_edges(false);
+    if (!model.logic().lock)
+        throw ModelError("LOCK fell during the spur record at code " + std::to_string(code));
+
+    SpurSettings settings;
+    settings.nominal_hz    = options.nf * params.fref_hz;
+    settings.min_offset_hz = options.spur_min_hz;
+    settings.max_offset_hz = params.fref_hz / 2;
+
+    SpurRun run;
+    run.code = code;
+    run.spur = extract_spur(model.record().ring, settings);
+    model.clear_record();
+    return run;
+}
+
+}  // namespace
+
+TrimResult run_trim(const LoopParams& params, const TrimOptions& options)
+{
+    ModelSettings settings;
+    settings.sensor_seed = options.seed;
+    LoopModel model(params, settings);
+    model.set_sensor_noise_scale(options.noise_scale);
+
+    Setup setup;
+    setup.nf            = options.nf;
+    setup.gain_code     = options.from_code;
+    setup.settle_cycles = 16;
+    setup.preset_cycles = 16;
+    configure(model, setup);
+    const double release = model.time();
+
+    TrimResult result;
+    model.on_reference_edge = [&, fail = false]() mutable {
+        if (model.logic().cal_fail && !fail)
+            ++result.cal_fail_rises;
+        fail = model.logic().cal_fail;
+    };
+
+    // Lock, then the trim from its start code
+    wait_for_locked(model, options.lock_cycles);
+    const double start = model.time();
+    result.lock_us     = (start - release) * 1e6;
+    result.band        = model.logic().band;
+    if (model.logic().gain != options.from_code)
+        throw ModelError("the trim started at code " + std::to_string(model.logic().gain) +
+                         ", not " + std::to_string(options.from_code));
+
+    if (!model.run_until([&] { return model.logic().cal_done; }, options.cal_cycles))
+        throw ModelError("no cal_done within " + std::to_string(options.cal_cycles) +
+                         " reference cycles of LOCK (" + std::to_string(result.cal_fail_rises) +
+                         " cal_fail reports)");
+    result.cal_done = true;
+    result.lms_us   = (model.time() - start) * 1e6;
+
+    // Tracking
+    double code_sum = 0, vctrl_sum = 0;
+    result.code_low  = 255;
+    result.code_high = 0;
+    for (long cycle = 0; cycle < options.track_cycles; ++cycle) {
+        model.run_ref_cycles(1);
+        const int code = model.logic().gain;
+        code_sum += code;
+        vctrl_sum += model.filter_state().vctrl;
+        result.code_low  = std::min(result.code_low, code);
+        result.code_high = std::max(result.code_high, code);
+    }
+    result.trimmed_code = code_sum / static_cast<double>(options.track_cycles);
+    result.vctrl_v      = vctrl_sum / static_cast<double>(options.track_cycles);
+    if (!model.logic().lock)
+        throw ModelError("LOCK fell during the tracking");
+    model.on_reference_edge = nullptr;
+
+    // Spur at the trimmed code and at mid-code
+    result.trimmed = spur_at_code(model, options, static_cast<int>(std::lround(result.trimmed_code)));
+    result.middle  = spur_at_code(model, options, 128);
+    return result;
+}
+
+// ---------------------------------------------------------------------------
+// Phase step of the transistor run
+// ---------------------------------------------------------------------------
+
+StepResult run_step(const LoopParams& params, const StepOptions& options)
+{
+    const double tref  = 1.0 / params.fref_hz;
+    const double tvco  = 1.0 / (options.nf * params.fref_hz);
+    const double lead  = 2 * tvco + options.phase_step_s;
+
+    ModelSettings settings;
+    settings.preset_circuit    = false;
+    settings.start_vctrl_v     = options.vctrl_v;
+    settings.start_v1_v        = options.v1_v;
+    settings.first_count_phase = 20;
+
+    Setup setup;
+    setup.nf            = options.nf;
+    setup.band_override = true;
+    setup.band          = options.band;
+    setup.cal_mode      = cal_override;
+    setup.gain_code     = options.gain_code;
+    setup.settle_cycles = 0;
+    setup.preset_cycles = 0;
+
+    // The divider's start phase is moved until the first DIV edge after the
+    // first REF edge that the detector sees lies lead after it.
+    for (int pass = 0; pass < 8; ++pass) {
+        LoopModel model(params, settings);
+        model.set_filter_held(true);
+        configure(model, setup, false);
+        model.strap_mash_state(options.acc1, options.acc2, static_cast<int>(std::floor(options.nf)));
+
+        // Release ahead of a REF edge, the filter free from then on
+        const double first_ref = settings.first_ref_s;
+        const double edges     = std::ceil((model.time() + options.release_lead_s - first_ref) / tref) + 1;
+        model.run_until_time(first_ref + edges * tref - options.release_lead_s);
+        model.set_rst_n(true);
+        model.set_filter_held(false);
+        const double release = model.time();
+        model.record_edges(true);
+
+        const long release_edges = model.reference_edges();
+        const long release_divider = model.divider_edges();
+        long       divider_before  = 0;
+        bool       enabled         = false;
+        for (long cycle = 0; cycle < 64 && !enabled; ++cycle) {
+            enabled        = model.logic().pfd_en;
+            divider_before = model.divider_edges() - release_divider;
+            model.run_ref_cycles(1);
+        }
+        if (!enabled)
+            throw ModelError("pfd_en did not rise within 64 REF cycles of the release");
+        const double ref_enable = model.time();
+        model.run_ref_cycles(1);
+
+        const auto& record = model.record();
+        const auto  first_div =
+            std::upper_bound(record.div.begin(), record.div.end(), ref_enable);
+        if (first_div == record.div.end())
+            throw ModelError("no DIV edge followed the first enabled REF edge");
+        const double error = *first_div - ref_enable - lead;
+
+        if (std::fabs(error) > 1e-15) {
+            settings.first_count_phase -= error * model.ring_hz();
+            if (settings.first_count_phase <= 1)
+                settings.first_count_phase += 1e3;
+            continue;
+        }
+
+        // Placed: run the cycles of the comparison
+        model.run_ref_cycles(options.cycles + 1);
+        const auto& done = model.record();
+
+        std::vector<double> references;
+        const size_t enable_index = static_cast<size_t>(
+            std::lower_bound(done.ref.begin(), done.ref.end(), ref_enable) - done.ref.begin());
+        if (enable_index == 0 || enable_index >= done.ref.size())
+            throw ModelError("the first enabled REF edge is missing from the record");
+        references.assign(done.ref.begin() + static_cast<long>(enable_index) - 1, done.ref.end());
+
+        const auto cycles = reference_cycles(references, done.div, done.trace_time, done.trace_vctrl);
+
+        StepResult result;
+        result.enable_edge          = model.reference_edges() - release_edges -
+                                      static_cast<long>(done.ref.size() - enable_index) + 1;
+        result.divider_edges_before = divider_before;
+        for (size_t j = 0; j < cycles.size() && static_cast<long>(j) < options.cycles; ++j) {
+            StepCycle cycle;
+            cycle.cycle           = static_cast<int>(j + 1);
+            cycle.ref_s           = cycles[j].end_time - release;
+            cycle.div_minus_ref_s = cycles[j].phase_error;
+            cycle.vctrl_v         = cycles[j].mean_vctrl;
+            if (std::isnan(cycle.div_minus_ref_s))
+                throw ModelError("no DIV edge paired with REF edge " + std::to_string(j + 1));
+
+            const double div_time = cycles[j].end_time + cycle.div_minus_ref_s;
+            for (const DividerCycle& divider : done.divider)
+                if (divider.edge_s <= div_time)
+                    cycle.modulus = divider.modulus;
+            result.cycles.push_back(cycle);
+        }
+        return result;
+    }
+    throw ModelError("the divider could not be placed against the first enabled REF edge");
+}
+
+// ---------------------------------------------------------------------------
+// Cold start and spread
+// ---------------------------------------------------------------------------
+
+ColdStartResult run_cold_start(const LoopParams& params, const ColdStartOptions& options)
+{
+    ModelSettings settings;
+    settings.sensor_seed = options.seed;
+    LoopModel model(params, settings);
+
+    Setup setup;
+    setup.nf = options.nf;
+    configure(model, setup);
+    const double release = model.time();
+
+    ColdStartResult result;
+    model.on_reference_edge = [&, preset = false, fail = false]() mutable {
+        const LogicOutputs& out = model.logic();
+        if (out.preset && !preset)
+            ++result.searches;
+        if (out.cal_fail && !fail)
+            ++result.cal_fail_rises;
+        preset = out.preset;
+        fail   = out.cal_fail;
+        if (out.lock && !result.locked) {
+            result.locked  = true;
+            result.lock_us = (model.time() - release) * 1e6;
+        }
+    };
+    result.cal_done = model.run_until([&] { return model.logic().cal_done; }, options.max_cycles);
+    if (result.cal_done)
+        result.cal_done_us = (model.time() - release) * 1e6;
+    result.band = model.logic().band;
+    model.on_reference_edge = nullptr;
+    return result;
+}
+
+SpreadResult run_spread(const LoopParams& params, const SpreadOptions& options)
+{
+    ModelSettings settings;
+    settings.sensor_seed = options.seed;
+    LoopModel model(params, settings);
+
+    Setup setup;
+    setup.nf            = options.nf;
+    setup.settle_cycles = 16;
+    setup.preset_cycles = 16;
+    configure(model, setup);
+
+    wait_for_locked(model, options.lock_cycles);
+    if (!model.run_until([&] { return model.logic().cal_done; }, options.cal_cycles))
+        throw ModelError("no cal_done within " + std::to_string(options.cal_cycles) +
+                         " reference cycles of LOCK");
+
+    SpreadResult result;
+    double code_sum = 0;
+    const long before = 32768;
+    for (long cycle = 0; cycle < before; ++cycle) {
+        model.run_ref_cycles(1);
+        code_sum += model.logic().gain;
+    }
+    result.trimmed_code = code_sum / before;
+
+    // Spread on, with the step and half period written first
+    write(model, reg::ssc_step, spread_step(options.nf, options.ppm, options.half_cycles));
+    write(model, reg::ssc_half, static_cast<uint32_t>(options.half_cycles));
+    setup.ssc_enable = true;
+    write(model, reg::ctrl, control_word(setup));
+
+    code_sum         = 0;
+    result.code_low  = 255;
+    result.code_high = 0;
+    result.min_hz    = std::numeric_limits<double>::infinity();
+    result.max_hz    = 0;
+    bool   lock = true, done = true, fail = model.logic().cal_fail;
+    double phase = model.ring_phase(), time = model.time();
+    for (long cycle = 0; cycle < options.spread_cycles; ++cycle) {
+        model.run_ref_cycles(1);
+        const LogicOutputs& out = model.logic();
+        code_sum += out.gain;
+        result.code_low  = std::min(result.code_low, out.gain);
+        result.code_high = std::max(result.code_high, out.gain);
+        result.lock_falls += lock && !out.lock;
+        result.cal_done_falls += done && !out.cal_done;
+        result.cal_fail_rises += !fail && out.cal_fail;
+        lock = out.lock;
+        done = out.cal_done;
+        fail = out.cal_fail;
+
+        const double hz = (model.ring_phase() - phase) / (model.time() - time);
+        result.min_hz   = std::min(result.min_hz, hz);
+        result.max_hz   = std::max(result.max_hz, hz);
+        phase           = model.ring_phase();
+        time            = model.time();
+    }
+    result.spread_code  = code_sum / static_cast<double>(options.spread_cycles);
+    result.cal_done_end = model.logic().cal_done;
+    return result;
+}

@@ -1,0 +1,308 @@
+// ---------------------------------------------------------------------------
+// model_test.cpp     Tests of the loop model's parts
+// ---------------------------------------------------------------------------
+#include "check.hpp"
+
+#include "blocks.hpp"
+#include "filter.hpp"
+#include "loop.hpp"
+#include "margin.hpp"
+#include "params.hpp"
+#include "phase.hpp"
+#include "scenarios.hpp"
+
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <sys/stat.h>
+#include <sys/wait.h>
+#include <vector>
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string tool;
+std::string cases;
+std::string output;
+
+std::string text_of(const std::string& path)
+{
+    std::ifstream      file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// Typical file with one line replaced, or dropped when replacement is empty
+std::string edited(const std::string& key, const std::string& replacement)
+{
+    std::istringstream lines(text_of(cases + "/typical.params"));
+    std::string        result, line;
+    while (std::getline(lines, line)) {
+        const bool match = line.rfind(key + " ", 0) == 0 || line.rfind(key + "=", 0) == 0;
+        if (!match)
+            result += line + "\n";
+        else if (!replacement.empty())
+            result += replacement + "\n";
+    }
+    return result;
+}
+
+// Message of the error that parsing text gives, empty when it parses
+std::string parse_error(const std::string& text)
+{
+    try {
+        parse_params(text, "case.params");
+    } catch (const ParamsError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+int run(const std::string& command)
+{
+    const int status = std::system((command + " > " + output + "/run.log 2>&1").c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+// ---------------------------------------------------------------------------
+// Parameter file
+// ---------------------------------------------------------------------------
+
+void test_params()
+{
+    const LoopParams params = read_params(cases + "/typical.params");
+    CHECK(params.corner == "tt");
+    CHECK_NEAR(params.c1_f, 16.5e-12, 1e-18);
+    CHECK_NEAR(params.vco_hz[9][1], 5.7338e9, 1);
+    CHECK_NEAR(params.dac_th_a[30][2], 3.145e-6, 1e-12);
+    CHECK_NEAR(params.dac_gain_factor[4], 1.397, 1e-9);
+    CHECK(parse_error(text_of(cases + "/typical.params")).empty());
+
+    // Each defect names the key and the file
+    const std::string missing  = parse_error(edited("cp_dn_a", ""));
+    const std::string repeated = parse_error(edited("r_ohm", "r_ohm = 3850\nr_ohm = 3900"));
+    const std::string garbled  = parse_error(edited("c2_f", "c2_f = 1.1p"));
+    const std::string short_   = parse_error(edited("vco_b3_hz", "vco_b3_hz = 4.06e9 4.33e9"));
+    const std::string unknown  = parse_error(edited("temp_c", "temp_c = 25\ntemperature = 25"));
+    const std::string no_equal = parse_error(edited("temp_c", "temp_c 25"));
+    const std::string sign     = parse_error(edited("cp_dn_a", "cp_dn_a = -197e-6 -200e-6 -201e-6"));
+    CHECK(missing.find("missing key 'cp_dn_a'") != std::string::npos);
+    CHECK(repeated.find("'r_ohm' repeated") != std::string::npos);
+    CHECK(garbled.find("'c2_f': '1.1p' is not a number") != std::string::npos);
+    CHECK(short_.find("'vco_b3_hz' needs 3 numbers, found 2") != std::string::npos);
+    CHECK(unknown.find("unknown key 'temperature'") != std::string::npos);
+    CHECK(no_equal.find("no '='") != std::string::npos);
+    CHECK(sign.find("'cp_dn_a'") != std::string::npos);
+    for (const std::string& message : {missing, repeated, garbled, short_, unknown, no_equal, sign})
+        CHECK(message.rfind("case.params", 0) == 0);
+
+    // The tool exits non-zero on a bad file and on none
+    std::ofstream(output + "/missing.params") << edited("sensor_noise_v", "");
+    CHECK(run(tool + " margin --params " + output + "/missing.params") != 0);
+    CHECK(text_of(output + "/run.log").find("sensor_noise_v") != std::string::npos);
+    CHECK(run(tool + " margin --params " + output + "/absent.params") != 0);
+    CHECK(run(tool + " margin --params " + cases + "/typical.params") == 0);
+}
+
+// ---------------------------------------------------------------------------
+// Filter against a fine numerical integration
+// ---------------------------------------------------------------------------
+
+void test_filter()
+{
+    const double     r = 3850, c1 = 16.5e-12, c2 = 1.1e-12;
+    const LoopFilter filter(r, c1, c2);
+
+    for (const double current : {200e-6, -75e-6, 0.0}) {
+        const FilterState start{0.31, 0.35};
+        const double      span = 6e-9;
+
+        // Fourth-order Runge-Kutta with a 0.1 ps step
+        const int steps = 60000;
+        const double dt = span / steps;
+        double v1 = start.v1, vc = start.vctrl;
+        const auto dv1 = [&](double a, double b) { return (b - a) / (r * c1); };
+        const auto dvc = [&](double a, double b) { return (current - (b - a) / r) / c2; };
+        for (int i = 0; i < steps; ++i) {
+            const double k1a = dv1(v1, vc), k1b = dvc(v1, vc);
+            const double k2a = dv1(v1 + 0.5 * dt * k1a, vc + 0.5 * dt * k1b);
+            const double k2b = dvc(v1 + 0.5 * dt * k1a, vc + 0.5 * dt * k1b);
+            const double k3a = dv1(v1 + 0.5 * dt * k2a, vc + 0.5 * dt * k2b);
+            const double k3b = dvc(v1 + 0.5 * dt * k2a, vc + 0.5 * dt * k2b);
+            const double k4a = dv1(v1 + dt * k3a, vc + dt * k3b);
+            const double k4b = dvc(v1 + dt * k3a, vc + dt * k3b);
+            v1 += dt / 6 * (k1a + 2 * k2a + 2 * k3a + k4a);
+            vc += dt / 6 * (k1b + 2 * k2b + 2 * k3b + k4b);
+        }
+
+        const FilterState end = filter.advance(start, current, span);
+        CHECK_NEAR(end.v1, v1, 1e-9);
+        CHECK_NEAR(end.vctrl, vc, 1e-9);
+        CHECK_NEAR(filter.total_charge(end) - filter.total_charge(start), current * span, 1e-21);
+    }
+
+    // 200 uA for 2 ns lands first on C2: about 0.36 V, not half or twice that
+    const FilterState kick = filter.advance({0.3, 0.3}, 200e-6, 2e-9);
+    CHECK(kick.vctrl - 0.3 > 0.25 && kick.vctrl - 0.3 < 0.40);
+    CHECK(kick.v1 > 0.3 && kick.v1 < kick.vctrl);
+}
+
+// ---------------------------------------------------------------------------
+// Ring phase against a known f(v)
+// ---------------------------------------------------------------------------
+
+void test_phase()
+{
+    // Quadratic f(v) through three points, fitted back exactly
+    const auto      known = [](double v) { return 5.0e9 + 2.1e9 * (v - 0.3) - 0.9e9 * (v - 0.3) * (v - 0.3); };
+    const BandCurve curve({0.20, 0.325, 0.45}, {known(0.20), known(0.325), known(0.45)});
+    for (const double v : {0.21, 0.3, 0.44})
+        CHECK_NEAR(curve.hz(v), known(v), 1e-3);
+    CHECK_NEAR(curve.gain_hz_per_v(0.3), 2.1e9, 1e-3);
+
+    // Phase over a step in closed form: v = alpha + beta t + gamma exp(-t / tau)
+    const LoopFilter filter(3850, 16.5e-12, 1.1e-12);
+    const auto       segment = filter.segment({0.30, 0.34}, 150e-6);
+    const double     h       = 1.7e-9;
+    const double     a = segment.alpha, b = segment.beta, g = segment.gamma, tau = segment.tau;
+    const double     e = std::exp(-h / tau);
+    const double     integral_v  = a * h + b * h * h / 2 + g * tau * (1 - e);
+    const double     integral_v2 = a * a * h + a * b * h * h + b * b * h * h * h / 3 +
+                               2 * a * g * tau * (1 - e) + 2 * b * g * tau * tau * (1 - e * (1 + h / tau)) +
+                               g * g * tau / 2 * (1 - e * e);
+    // known(v) = c0 + c1 v + c2 v^2 after expansion
+    const double c2 = -0.9e9, c1 = 2.1e9 + 2 * 0.9e9 * 0.3, c0 = 5.0e9 - 2.1e9 * 0.3 - 0.9e9 * 0.09;
+    const double exact = c0 * h + c1 * integral_v + c2 * integral_v2;
+    const auto rate = [&](double t) { return known(segment.vctrl(t)); };
+    CHECK_NEAR(phase_gain(rate, h), exact, 1e-9);
+
+    // The crossing solver returns the time of a given phase
+    const double half = phase_gain(rate, 0.8e-9);
+    CHECK_NEAR(phase_crossing(rate, h, half), 0.8e-9, 1e-17);
+
+    // The ring's pole against a fine integration of tau_p dy/dt = vctrl - y
+    const double     pole = 0.45e-9;
+    const RingInput  input(segment, pole, 0.31);
+    double           y    = 0.31;
+    const int        steps = 100000;
+    for (int i = 0; i < steps; ++i) {
+        const double t  = h * i / steps, dt = h / steps;
+        const double k1 = (segment.vctrl(t) - y) / pole;
+        const double k2 = (segment.vctrl(t + dt / 2) - (y + dt / 2 * k1)) / pole;
+        const double k3 = (segment.vctrl(t + dt / 2) - (y + dt / 2 * k2)) / pole;
+        const double k4 = (segment.vctrl(t + dt) - (y + dt * k3)) / pole;
+        y += dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4);
+    }
+    CHECK_NEAR(input.at(0), 0.31, 1e-12);
+    CHECK_NEAR(input.at(h), y, 1e-9);
+
+    // A held filter leaves the ring at its band frequency
+    LoopParams params = read_params(cases + "/typical.params");
+    ModelSettings settings;
+    settings.start_vctrl_v = 0.30;
+    settings.start_v1_v    = 0.30;
+    settings.preset_circuit = false;
+    LoopModel model(params, settings);
+    model.set_rst_n(false);
+    model.set_filter_held(true);
+    model.run_for(20e-9);
+    const double start = model.ring_phase();
+    model.run_for(100e-9);
+    CHECK(model.logic().band == 8);
+    const double expected = model.blocks().band(8).hz(0.30) * 100e-9;
+    CHECK_NEAR(model.ring_phase() - start, expected, 1e-6);
+}
+
+// ---------------------------------------------------------------------------
+// Phase margin from its formula
+// ---------------------------------------------------------------------------
+
+void test_margin()
+{
+    const AnalogBlocks blocks(read_params(cases + "/typical.params"));
+    const MarginCase   result = loop_margin(blocks, 23, 9, 0.3365);
+    const LoopParams&  p      = blocks.params();
+
+    const double w = 2 * pi * result.crossover_hz;
+    const std::complex<double> s(0, w);
+    const auto z    = (1.0 + s * p.r_ohm * p.c1_f) /
+                   (s * (p.c1_f + p.c2_f) * (1.0 + s * p.r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)));
+    const auto gain = result.icp_a * result.kvco_hz_per_v * z / (23.0 * s * (1.0 + s * p.vco_pole_s));
+    CHECK_NEAR(std::abs(gain), 1.0, 1e-6);
+
+    const double continuous = std::atan(w * p.r_ohm * p.c1_f) -
+                              std::atan(w * p.r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)) -
+                              std::atan(w * p.vco_pole_s);
+    const double delay      = w * 2e-9;
+    CHECK_NEAR(result.margin_deg, (continuous - delay) * 180 / pi, 1e-6);
+    CHECK(result.margin_deg > 40 && result.margin_deg < 70);
+    CHECK(result.crossover_hz > 5e6 && result.crossover_hz < 20e6);
+}
+
+// ---------------------------------------------------------------------------
+// MASH strap against a reference modulator
+// ---------------------------------------------------------------------------
+
+void test_mash_strap()
+{
+    const uint32_t acc1 = 0x3A5C1, acc2 = 0x81F07, f = 16384, n = 23, mask = 0xFFFFF;
+    LoopParams     params = read_params(cases + "/typical.params");
+    LoopModel      model(params);
+    model.set_filter_held(true);
+
+    Setup setup;
+    setup.band_override = true;
+    setup.band          = 9;
+    setup.cal_mode      = cal_override;
+    setup.settle_cycles = 0;
+    setup.preset_cycles = 0;
+    configure(model, setup, false);
+    model.strap_mash_state(acc1, acc2, n);
+    model.run_for(1.3e-9);
+    model.set_rst_n(true);
+
+    std::vector<int> moduli;
+    model.on_divider_edge = [&] { moduli.push_back(16 + model.logic().m); };
+    model.run_ref_cycles(80);
+    model.on_divider_edge = nullptr;
+
+    // The strapped modulator steps first at the third divider edge
+    uint32_t a1 = acc1, a2 = acc2, carry = 0;
+    int      mismatches = 0;
+    CHECK(moduli.size() > 70);
+    for (size_t edge = 2; edge < moduli.size(); ++edge) {
+        const uint32_t sum1 = a1 + f, c1 = sum1 >> 20;
+        const uint32_t sum2 = a2 + (sum1 & mask), c2 = sum2 >> 20;
+        const int      expected = static_cast<int>(n + c1 + c2) - static_cast<int>(carry);
+        a1 = sum1 & mask, a2 = sum2 & mask, carry = c2;
+        mismatches += moduli[edge] != expected;
+    }
+    CHECK(mismatches == 0);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: model_test TOOL CASES OUTPUT\n");
+        return 2;
+    }
+    tool   = argv[1];
+    cases  = argv[2];
+    output = argv[3];
+    mkdir(output.c_str(), 0755);
+
+    test_params();
+    test_filter();
+    test_phase();
+    test_margin();
+    test_mash_strap();
+    return check_summary("model_test");
+}
