@@ -15,6 +15,7 @@ all:
 include src/build.mk
 include rtl/build.mk
 -include model/build.mk
+-include verif/build.mk
 
 # ---------------------------------------------------------------------------
 # Set-up of a fresh machine
