@@ -257,7 +257,7 @@ module bausyn_logic #(
   logic [19:0]        spread_f;
   logic signed [21:0] p;
   logic [7:0]         trim_code;
-  logic               invert_next, sample_signed, sample_invert;
+  logic               invert_next, demod_next, word_positive, word_strong, sample_strong, sample_invert;
 
   sync_bit u_locked (
     .clk   (win),
@@ -307,10 +307,13 @@ module bausyn_logic #(
     .override_code (div_gain_code),
     .gain_preset   (div_gain_code),
     .bit_in        (bit_in),
-    .sample_signed (sample_signed),
+    .word_positive (word_positive),
+    .word_strong   (word_strong),
+    .sample_strong (sample_strong),
     .sample_invert (sample_invert),
     .gain          (trim_code),
     .invert_next   (invert_next),
+    .demod_next    (demod_next),
     .cal_idle      (cal_idle),
     .cal_done      (cal_done),
     .cal_fail      (cal_fail)
@@ -322,12 +325,15 @@ module bausyn_logic #(
     .rst_n         (div_rst_n),
     .p             (p),
     .invert_next   (invert_next),
+    .demod_next    (demod_next),
     .gain_in       (trim_code),
     .th            (th),
     .bn            (bn),
     .gain          (gain),
+    .word_positive (word_positive),
+    .word_strong   (word_strong),
     .chop          (chop),
-    .sample_signed (sample_signed),
+    .sample_strong (sample_strong),
     .sample_invert (sample_invert)
   );
 

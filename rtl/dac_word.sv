@@ -2,18 +2,24 @@
 // dac_word.sv      DAC word, cell rotation and chop sign
 // ---------------------------------------------------------------------------
 
-module dac_word (
+module dac_word #(
+  // Words this far from mid-scale or farther carry the trim's signal
+  parameter int STRONG = 8
+) (
   input  logic               clk,
   input  logic               smp,
   input  logic               rst_n,
   input  logic signed [21:0] p,
   input  logic               invert_next,
+  input  logic               demod_next,
   input  logic        [7:0]  gain_in,
   output logic        [30:0] th,
   output logic        [2:0]  bn,
   output logic        [7:0]  gain,
+  output logic               word_positive,
+  output logic               word_strong,
   output logic               chop,
-  output logic               sample_signed,
+  output logic               sample_strong,
   output logic               sample_invert
 );
 
@@ -46,31 +52,32 @@ module dac_word (
 
   // Word register at smp
   // The reset state is the word of p = 0 so that the first window already
-  // sinks its mid-scale charge. The sign and the sample flag are taken from
-  // the rounded word, because a p that rounds to mid-scale gives the sensor
-  // no signal, and counting it with a fixed sign lets an offset ahead of the
-  // flip bias the trim.
-  logic p_positive, p_nonzero;
+  // sinks its mid-scale charge. The sign and the strong flag are taken from
+  // the rounded word, because a p that rounds near mid-scale gives the
+  // sensor little or no signal, and giving it the sign of its word lets an
+  // offset ahead of the flip bias the trim.
+  logic       strong_next, gain_loaded;
   logic [7:0] gain_held;
-  logic       gain_loaded;
+
+  assign strong_next = word >= 8'(128 + STRONG) || word <= 8'(128 - STRONG);
 
   always_ff @(posedge smp or negedge rst_n) begin
     if (!rst_n) begin
-      th          <= 31'h0000_ffff;
-      bn          <= 3'd0;
-      pointer     <= 5'd16;
-      p_positive  <= 1'b0;
-      p_nonzero   <= 1'b0;
-      gain_held   <= 8'd0;
-      gain_loaded <= 1'b0;
+      th            <= 31'h0000_ffff;
+      bn            <= 3'd0;
+      pointer       <= 5'd16;
+      word_positive <= 1'b0;
+      word_strong   <= 1'b0;
+      gain_held     <= 8'd0;
+      gain_loaded   <= 1'b0;
     end else begin
-      th          <= th_next;
-      bn          <= word[2:0];
-      pointer     <= pointer_next;
-      p_positive  <= word > 8'd128;
-      p_nonzero   <= word != 8'd128;
-      gain_held   <= gain_in;
-      gain_loaded <= 1'b1;
+      th            <= th_next;
+      bn            <= word[2:0];
+      pointer       <= pointer_next;
+      word_positive <= word > 8'd128;
+      word_strong   <= strong_next;
+      gain_held     <= gain_in;
+      gain_loaded   <= 1'b1;
     end
   end
 
@@ -80,15 +87,16 @@ module dac_word (
 
   // Chop and sample flags at the divider edge
   // Register them here, because the word register changes at the very smp
-  // edge where the sensor samples.
+  // edge where the sensor samples. The trim chooses the sign of each sample
+  // from the word's flags.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       chop          <= 1'b0;
-      sample_signed <= 1'b0;
+      sample_strong <= 1'b0;
       sample_invert <= 1'b0;
     end else begin
-      chop          <= p_positive ^ invert_next;
-      sample_signed <= p_nonzero;
+      chop          <= demod_next ^ invert_next;
+      sample_strong <= word_strong;
       sample_invert <= invert_next;
     end
   end

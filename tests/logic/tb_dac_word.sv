@@ -18,11 +18,12 @@ module tb_dac_word;
   logic               rst_n;
   logic signed [21:0] p = '0;
   logic               invert_next = 1'b0;
+  logic               demod_next = 1'b0;
   logic        [7:0]  gain_in = 8'd77;
   logic        [30:0] th;
   logic        [2:0]  bn;
   logic        [7:0]  gain;
-  logic               chop, sample_signed, sample_invert;
+  logic               word_positive, word_strong, chop, sample_strong, sample_invert;
 
   int errors = 0;
 
@@ -32,12 +33,15 @@ module tb_dac_word;
     .rst_n         (rst_n),
     .p             (p),
     .invert_next   (invert_next),
+    .demod_next    (demod_next),
     .gain_in       (gain_in),
     .th            (th),
     .bn            (bn),
     .gain          (gain),
+    .word_positive (word_positive),
+    .word_strong   (word_strong),
     .chop          (chop),
-    .sample_signed (sample_signed),
+    .sample_strong (sample_strong),
     .sample_invert (sample_invert)
   );
 
@@ -69,7 +73,7 @@ module tb_dac_word;
   logic        [7:0]  gain_word;
 
   initial begin
-    values = '{0, 4095, 4096, -4096, -4097, 8191, 8192, -8192, 1048576, 1048575, -1048575,
+    values = '{0, 4095, 4096, -4096, -4097, 61439, 61440, -61440, -61441, 8191, 8192, -8192, 1048576, 1048575, -1048575,
                1044479, 1044480, -1040383, -1040385, -1044480, 1, -1, 524288, -524288};
     for (int k = 0; k < RANDOM; k++)
       values.push_back(longint'($urandom_range(2097151, 0)) - 1048575);
@@ -79,10 +83,11 @@ module tb_dac_word;
     rst_n = 1'b1;
     #100 rst_n = 1'b0;
     #100;
-    if ((^{th, bn, gain, chop, sample_signed, sample_invert}) === 1'bx) fail("unknown output in reset");
+    if ((^{th, bn, gain, word_positive, word_strong, chop, sample_strong, sample_invert}) === 1'bx)
+      fail("unknown output in reset");
     if (th != 31'h0000_ffff || bn != 3'd0) fail($sformatf("reset word th %h bn %0d", th, bn));
     if (gain != gain_in) fail("gain does not follow its input before the first smp");
-    if (chop || sample_signed || sample_invert) fail("flags set in reset");
+    if (chop || sample_strong || sample_invert || word_positive || word_strong) fail("flags set in reset");
     #100 rst_n = 1'b1;
     #1000;
 
@@ -96,7 +101,7 @@ module tb_dac_word;
       logic [2:0]  bn_before;
       logic [7:0]  gain_before;
       logic        chop_before;
-      logic        invert_sent;
+      logic        invert_sent, demod_sent;
       int          word, cells;
 
       // Divider edge
@@ -104,16 +109,17 @@ module tb_dac_word;
       bn_before   = bn;
       gain_before = gain;
       invert_sent = invert_next;
+      demod_sent  = demod_next;
       clk = 1'b1;
       #1;
       if (th != th_before || bn != bn_before || gain != gain_before)
         fail($sformatf("DAC inputs changed at the divider edge, cycle %0d", k));
-      // Sign and flag follow the rounded word, so a p that rounds to
-      // mid-scale is never signed
-      if (chop !== ((expected_word(p_word) > 128) ^ invert_sent))
-        fail($sformatf("chop %b for p %0d and invert %b", chop, p_word, invert_sent));
-      if (sample_signed !== (expected_word(p_word) != 128))
-        fail($sformatf("signed flag %b for p %0d", sample_signed, p_word));
+      // The chop is the trim's sign for the sample under the half's
+      // inversion, and the strong flag follows the rounded word
+      if (chop !== (demod_sent ^ invert_sent))
+        fail($sformatf("chop %b for sign %b and invert %b", chop, demod_sent, invert_sent));
+      if (sample_strong !== (expected_word(p_word) >= 136 || expected_word(p_word) <= 120))
+        fail($sformatf("strong flag %b for p %0d", sample_strong, p_word));
       if (sample_invert !== invert_sent) fail("invert flag not registered at the divider edge");
 
       // New error and gain, then the next invert
@@ -121,6 +127,7 @@ module tb_dac_word;
       p           = 22'(values[k]);
       gain_in     = 8'($urandom_range(255, 0));
       invert_next = 1'($urandom_range(1, 0));
+      demod_next  = 1'($urandom_range(1, 0));
       #(WIDTH - P_DELAY) clk = 1'b0;
 
       // Word register
@@ -143,6 +150,8 @@ module tb_dac_word;
         end
       end
       if (gain != gain_in) fail("gain code not retimed at smp");
+      if (word_positive !== (word > 128)) fail($sformatf("positive flag %b for word %0d", word_positive, word));
+      if (word_strong !== (word >= 136 || word <= 120)) fail($sformatf("strong flag %b for word %0d", word_strong, word));
       for (int i = 0; i < CELLS; i++) usage[i] += int'(th[i]);
       pointer   = (pointer + cells) % CELLS;
       p_word    = p;

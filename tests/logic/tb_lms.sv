@@ -1,42 +1,43 @@
 // ---------------------------------------------------------------------------
-// tb_lms.sv        Gain trim around a sensor model
+// tb_lms.sv        Gain trim around a noisy sensor model
 // ---------------------------------------------------------------------------
 
 `timescale 1ps / 1ps
 
-module tb_lms;
+// Modulator, DAC word and trim as they are joined in the top
+module trim_chain #(
+  parameter int BLOCK       = 1024,
+  parameter int HALF_WINDOW = 2048,
+  parameter int MIN_SIGNED  = 256
+) (
+  input  logic               win,
+  input  logic               smp,
+  input  logic               rst_n,
+  input  logic               run,
+  input  logic [19:0]        f,
+  input  logic               freeze,
+  input  logic               override_en,
+  input  logic [7:0]         override_code,
+  input  logic [7:0]         gain_preset,
+  input  logic               bit_in,
+  output logic signed [21:0] p,
+  output logic [7:0]         gain,
+  output logic               chop,
+  output logic               cal_idle,
+  output logic               cal_done,
+  output logic               cal_fail
+);
 
-  localparam int  PERIOD    = 4000;
-  localparam int  WIDTH     = 696;
-  localparam int  SMP_DELAY = 1392;
-  localparam int  BIT_DELAY = 500;
-  localparam real SLOPE     = 0.02;
-
-  typedef enum int {MODEL, STUCK_HIGH, STUCK_LOW, RANDOM} sensor_t;
-
-  logic               win = 1'b0;
-  logic               smp = 1'b0;
-  logic               rst_n;
-  logic        [4:0]  n = 5'd23;
-  logic        [19:0] f = 20'd16384;
-  logic               freeze = 1'b0;
-  logic               override_en = 1'b0;
-  logic        [7:0]  override_code = 8'd0;
-  logic        [7:0]  gain_preset = 8'd128;
-  logic               bit_in = 1'b0;
-
-  logic        [3:0]  m;
-  logic signed [21:0] p;
-  logic        [30:0] th;
-  logic        [2:0]  bn;
-  logic        [7:0]  gain_code, gain;
-  logic               chop, sample_signed, sample_invert, invert_next;
-  logic               cal_idle, cal_done, cal_fail;
+  logic [3:0]  m;
+  logic [30:0] th;
+  logic [2:0]  bn;
+  logic [7:0]  trim_code;
+  logic        invert_next, demod_next, word_positive, word_strong, sample_strong, sample_invert;
 
   mash u_mash (
     .clk        (win),
     .rst_n      (rst_n),
-    .n          (n),
+    .n          (5'd23),
     .f          (f),
     .load       (1'b0),
     .acc1_start (20'd0),
@@ -51,32 +52,134 @@ module tb_lms;
     .rst_n         (rst_n),
     .p             (p),
     .invert_next   (invert_next),
-    .gain_in       (gain_code),
+    .demod_next    (demod_next),
+    .gain_in       (trim_code),
     .th            (th),
     .bn            (bn),
     .gain          (gain),
+    .word_positive (word_positive),
+    .word_strong   (word_strong),
     .chop          (chop),
-    .sample_signed (sample_signed),
+    .sample_strong (sample_strong),
     .sample_invert (sample_invert)
   );
 
-  lms u_lms (
+  lms #(
+    .BLOCK       (BLOCK),
+    .HALF_WINDOW (HALF_WINDOW),
+    .MIN_SIGNED  (MIN_SIGNED)
+  ) u_lms (
     .clk           (win),
     .rst_n         (rst_n),
-    .run           (1'b1),
+    .run           (run),
     .freeze        (freeze),
     .override_en   (override_en),
     .override_code (override_code),
     .gain_preset   (gain_preset),
     .bit_in        (bit_in),
-    .sample_signed (sample_signed),
+    .word_positive (word_positive),
+    .word_strong   (word_strong),
+    .sample_strong (sample_strong),
     .sample_invert (sample_invert),
-    .gain          (gain_code),
+    .gain          (trim_code),
     .invert_next   (invert_next),
+    .demod_next    (demod_next),
     .cal_idle      (cal_idle),
     .cal_done      (cal_done),
     .cal_fail      (cal_fail)
   );
+
+  logic unused_word;
+
+  assign unused_word = ^{m, th, bn};
+
+endmodule
+
+module tb_lms;
+
+  localparam int  PERIOD    = 4000;
+  localparam int  WIDTH     = 696;
+  localparam int  SMP_DELAY = 1392;
+  localparam int  BIT_DELAY = 500;
+
+  // Sensor referred to the total charge
+  localparam real SLOPE     = 6.0e-6 / 0.0031;    // volts per unit p of pump charge
+  localparam real CODE_STEP = 0.0031;             // gain change per code
+  localparam real FEEDBACK  = 5.0e-3;
+  localparam real NOISE     = 0.4e-3;
+
+  // The short chain has blocks an eighth as long. Its sensor has an eighth
+  // of the feedback step and the noise over the root of eight, so a block
+  // gives the same counts and the same error rate in an eighth of the time.
+  localparam int  SCALE     = 8;
+  localparam int  LIMIT     = 250000 / SCALE;     // 1 ms of the full chain
+
+  typedef enum int {MODEL, STUCK_HIGH, STUCK_LOW, RANDOM} sensor_t;
+
+  logic        win = 1'b0;
+  logic        smp = 1'b0;
+  logic        rst_n;
+  logic        run = 1'b0;
+  logic [19:0] f = 20'd16384;
+  logic        freeze = 1'b0;
+  logic        override_en = 1'b0;
+  logic [7:0]  override_code = 8'd0;
+  logic [7:0]  gain_preset = 8'd128;
+  logic        bit_in = 1'b0;
+  logic        short = 1'b0;
+
+  logic signed [21:0] p_full, p_short, p;
+  logic [7:0]         gain_full, gain_short, gain;
+  logic               chop_full, chop_short, chop;
+  logic [2:0]         flags_full, flags_short;
+  logic               cal_idle, cal_done, cal_fail;
+
+  trim_chain u_full (
+    .win           (win && !short),
+    .smp           (smp && !short),
+    .rst_n         (rst_n),
+    .run           (run),
+    .f             (f),
+    .freeze        (freeze),
+    .override_en   (override_en),
+    .override_code (override_code),
+    .gain_preset   (gain_preset),
+    .bit_in        (bit_in),
+    .p             (p_full),
+    .gain          (gain_full),
+    .chop          (chop_full),
+    .cal_idle      (flags_full[0]),
+    .cal_done      (flags_full[1]),
+    .cal_fail      (flags_full[2])
+  );
+
+  trim_chain #(
+    .BLOCK       (1024 / SCALE),
+    .HALF_WINDOW (2048 / SCALE),
+    .MIN_SIGNED  (256 / SCALE)
+  ) u_short (
+    .win           (win && short),
+    .smp           (smp && short),
+    .rst_n         (rst_n),
+    .run           (run),
+    .f             (f),
+    .freeze        (freeze),
+    .override_en   (override_en),
+    .override_code (override_code),
+    .gain_preset   (gain_preset),
+    .bit_in        (bit_in),
+    .p             (p_short),
+    .gain          (gain_short),
+    .chop          (chop_short),
+    .cal_idle      (flags_short[0]),
+    .cal_done      (flags_short[1]),
+    .cal_fail      (flags_short[2])
+  );
+
+  assign p    = short ? p_short    : p_full;
+  assign gain = short ? gain_short : gain_full;
+  assign chop = short ? chop_short : chop_full;
+  assign {cal_fail, cal_done, cal_idle} = short ? flags_short : flags_full;
 
   int errors = 0;
 
@@ -85,42 +188,49 @@ module tb_lms;
     if (errors <= 20) $display("FAIL %s", message);
   endtask
 
+  // ---------------------------------------------------------------------------
   // Sensor model
-  // The chopped charge error is |p| times the gain error, taken with the
-  // polarity of the chop, plus an offset of the delta-sigma stage that the
-  // chop does not flip. A first-order loop turns it into bits.
-  sensor_t            sensor = MODEL;
-  real                balance = 128.0;
-  real                offset = 0.0;
-  real                integrator = 0.0;
-  int                 random_state = 1;
-  logic signed [21:0] p_word = '0;
-  logic        [7:0]  gain_word = 8'd128;
+  // ---------------------------------------------------------------------------
+  // The charge left by window k is the pump's p less the DAC's word at its
+  // gain. The sample after the window is flipped by the chop, offset ahead of
+  // and after the flip, given noise and fed to a first-order delta-sigma stage.
+
+  sensor_t sensor = MODEL;
+  real     balance = 128.0;
+  real     offset_ahead = 0.0;
+  real     offset_after = 0.0;
+  real     noise = NOISE;
+  real     feedback = FEEDBACK;
+  real     integrator = 0.0;
+  real     p_window = 0.0;
+  int      seed = 1;
+  logic    decision = 1'b0;
+
+  always @(posedge win) p_window <= real'(p) / 1048576.0;
 
   always @(posedge smp) begin
-    real error, chopped, sum;
-    logic decision;
-
-    error   = (real'(p_word) / 1048576.0) * SLOPE * (balance - real'(gain_word));
-    chopped = (chop ? error : -error) + offset;
-    if (chopped > 0.9)  chopped = 0.9;
-    if (chopped < -0.9) chopped = -0.9;
-    sum        = integrator + chopped;
-    decision   = sum >= 0.0;
-    integrator = sum - (decision ? 1.0 : -1.0);
-
-    p_word    = p;
-    gain_word = gain;
+    real word, error, sample;
+    word = $floor(p_window * 128.0 + 0.5);
+    if (word < -128.0) word = -128.0;
+    if (word > 127.0)  word = 127.0;
+    error  = SLOPE * (p_window - (1.0 + CODE_STEP * (real'(gain) - balance)) * word / 128.0);
+    sample = (chop ? 1.0 : -1.0) * (error + offset_ahead) + offset_after;
+    if (noise != 0.0) sample += noise * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
+    integrator = integrator + sample - feedback * (decision ? 1.0 : -1.0);
+    decision   = integrator > 0.0;
 
     case (sensor)
       STUCK_HIGH: bit_in <= #BIT_DELAY 1'b1;
       STUCK_LOW:  bit_in <= #BIT_DELAY 1'b0;
-      RANDOM:     bit_in <= #BIT_DELAY 1'($random(random_state) >>> 16);
+      RANDOM:     bit_in <= #BIT_DELAY 1'($urandom_range(1, 0));
       default:    bit_in <= #BIT_DELAY decision;
     endcase
   end
 
-  // Divider edges
+  // ---------------------------------------------------------------------------
+  // Divider edges and steps of a case
+  // ---------------------------------------------------------------------------
+
   int cycle = 0;
 
   task automatic run_cycles(input int count);
@@ -134,113 +244,201 @@ module tb_lms;
     end
   endtask
 
-  task automatic start(input sensor_t kind, input real balance_code, input real offset_level,
-                       input int preset, input int fraction);
-    sensor      = kind;
-    balance     = balance_code;
-    offset      = offset_level;
-    integrator  = 0.0;
-    gain_preset = 8'(preset);
-    f           = 20'(fraction);
-    rst_n       = 1'b1;
-    #100 rst_n  = 1'b0;
+  task automatic start(input logic use_short, input sensor_t kind, input real balance_code, input int fraction);
+    short        = use_short;
+    sensor       = kind;
+    balance      = balance_code;
+    offset_ahead = 0.0;
+    offset_after = 0.0;
+    noise        = use_short ? NOISE / $sqrt(real'(SCALE)) : NOISE;
+    feedback     = use_short ? FEEDBACK / real'(SCALE) : FEEDBACK;
+    integrator   = 0.0;
+    f            = 20'(fraction);
+    run          = 1'b0;
+    freeze       = 1'b0;
+    override_en  = 1'b0;
+    rst_n        = 1'b1;
+    #100 rst_n   = 1'b0;
     #100;
-    if ((^{gain, th, bn, chop, m, p, cal_idle, cal_done, cal_fail}) === 1'bx) fail("unknown output in reset");
-    if (gain != 8'(preset)) fail($sformatf("gain %0d in reset, preset %0d", gain, preset));
-    #100 rst_n  = 1'b1;
-    cycle       = 0;
+    if ((^{gain, chop, cal_idle, cal_done, cal_fail}) === 1'bx) fail("unknown output in reset");
+    if (gain != gain_preset) fail($sformatf("gain %0d in reset, preset %0d", gain, gain_preset));
+    #100 rst_n   = 1'b1;
+    cycle        = 0;
     #(PERIOD - 300);
+    run_cycles(4);
+    run = 1'b1;
   endtask
 
-  // Run until the gain moves, then check the step
-  task automatic first_step(input string name, input real balance_code, input real offset_level,
-                            input int preset, input int direction);
-    start(MODEL, balance_code, offset_level, preset, 16384);
-    while (gain == 8'(preset) && cycle < 8000) run_cycles(1);
-    run_cycles(1);
-    $display("%-28s gain %0d -> %0d after %0d cycles", name, preset, gain, cycle);
-    if (int'(gain) != preset + direction)
-      fail($sformatf("%s: gain %0d, expected %0d", name, gain, preset + direction));
-  endtask
-
-  // Run until a status is reported
   task automatic settle(input int limit);
-    while (!cal_done && !cal_fail && cycle < limit) run_cycles(64);
+    while (!cal_done && !cal_fail && cycle < limit) run_cycles(16);
   endtask
+
+  // The final failure is the engine's FAILED state, which holds until run falls
+  task automatic until_failed(input int limit);
+    while (u_short.u_lms.state != u_short.u_lms.FAILED && cycle < limit) run_cycles(16);
+    run_cycles(512);
+  endtask
+
+  task automatic until_checking(input int limit);
+    while (u_short.u_lms.state != u_short.u_lms.CHECK_HIGH && cycle < limit) run_cycles(1);
+  endtask
+
+  task automatic report(input string name);
+    $display("%-34s gain %3d  idle %b done %b fail %b  cycle %0d", name, gain, cal_idle, cal_done, cal_fail, cycle);
+  endtask
+
+  // First step from mid-code of the full chain, without noise
+  task automatic first_step(input string name, input real balance_code, input real ahead, input real after,
+                            input int fraction, input int direction);
+    start(1'b0, MODEL, balance_code, fraction);
+    noise        = 0.0;
+    offset_ahead = ahead;
+    offset_after = after;
+    while (gain == 8'd128 && cycle < 8200) run_cycles(1);
+    run_cycles(1);
+    report(name);
+    if (int'(gain) != 128 + direction) fail($sformatf("%s: gain %0d, expected %0d", name, gain, 128 + direction));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  logic [7:0] center;
+  int         sum;
 
   initial begin
-    // Step direction for a sensor biased either way
-    first_step("low gain",                  160.0,  0.3, 128, +1);
-    first_step("high gain",                  96.0,  0.3, 128, -1);
-    first_step("low gain, negative offset", 160.0, -0.3, 128, +1);
-    first_step("high gain, negative offset", 96.0, -0.3, 128, -1);
-    first_step("small error, large offset", 133.0,  0.6, 128, +1);
+    // Step direction with the full blocks, against offsets that the chop
+    // and the balanced signs must cancel
+    first_step("low gain",                     160.0,  0.0,     0.0,     16384,  +1);
+    first_step("high gain",                     96.0,  0.0,     0.0,     16384,  -1);
+    first_step("low gain, offsets +3 mV",      160.0,  3.0e-3,  3.0e-3,  16384,  +1);
+    first_step("high gain, offsets -3 mV",      96.0, -3.0e-3, -3.0e-3,  16384,  -1);
+    first_step("low gain, F 0.4, ahead 3 mV",  160.0,  3.0e-3,  0.0,     419430, +1);
+    first_step("high gain, F 0.4, ahead 3 mV",  96.0,  3.0e-3,  0.0,     419430, -1);
+    first_step("high gain, F 0.5",              96.0,  3.0e-3,  3.0e-3,  524288, -1);
 
-    // Convergence and the check around the trimmed code
-    start(MODEL, 100.4, 0.2, 128, 16384);
-    settle(250000);
-    $display("%-28s gain %0d  done %b  fail %b  after %0d cycles (%.3f ms)", "converge from mid-code", gain,
-             cal_done, cal_fail, cycle, cycle * 4.0e-6);
-    if (!cal_done || cal_fail) fail("no cal_done with a working sensor");
-    if (gain < 98 || gain > 103) fail($sformatf("trimmed code %0d, balance 100.4", gain));
-    run_cycles(20000);
-    if (!cal_done || gain < 98 || gain > 103) fail("trim lost while tracking");
-
-    // Dead sensor
-    start(STUCK_HIGH, 100.0, 0.0, 128, 16384);
-    settle(250000);
-    $display("%-28s gain %0d  done %b  fail %b  after %0d cycles", "bit stuck high", gain, cal_done, cal_fail, cycle);
-    if (!cal_fail || cal_done) fail("stuck-high bit did not give cal_fail");
-    if (gain != 8'd128) fail("gain moved with a stuck bit");
-
-    start(STUCK_LOW, 100.0, 0.0, 128, 16384);
-    settle(250000);
-    $display("%-28s gain %0d  done %b  fail %b  after %0d cycles", "bit stuck low", gain, cal_done, cal_fail, cycle);
-    if (!cal_fail || cal_done) fail("stuck-low bit did not give cal_fail");
-
-    for (int seed = 1; seed <= 4; seed++) begin
-      random_state = seed;
-      start(RANDOM, 100.0, 0.0, 128, 16384);
-      settle(250000);
-      $display("%-28s gain %0d  done %b  fail %b  after %0d cycles", $sformatf("random bits, seed %0d", seed),
-               gain, cal_done, cal_fail, cycle);
-      if (!cal_fail || cal_done) fail($sformatf("random bits, seed %0d, did not give cal_fail", seed));
-    end
-
-    // Balance beyond the top of the code
-    start(MODEL, 300.0, 0.0, 240, 16384);
-    settle(250000);
-    $display("%-28s gain %0d  done %b  fail %b  after %0d cycles", "pushing the top end", gain, cal_done, cal_fail,
-             cycle);
-    if (!cal_fail || gain != 8'd255) fail("no cal_fail against the top end");
-
-    // Integer setting
-    start(MODEL, 160.0, 0.3, 128, 0);
+    // Integer setting with the full blocks: no decision, the code held
+    start(1'b0, MODEL, 160.0, 0);
     run_cycles(4095);
     if (cal_idle) fail("cal_idle before 4096 cycles");
     run_cycles(2);
-    $display("%-28s gain %0d  idle %b  done %b  fail %b  after %0d cycles", "integer setting", gain, cal_idle,
-             cal_done, cal_fail, cycle);
+    report("integer setting");
     if (!cal_idle) fail("no cal_idle at F = 0");
-    run_cycles(20000);
+    run_cycles(8192);
     if (!cal_idle || cal_done || cal_fail || gain != 8'd128) fail("integer setting left the idle state");
+    f = 20'd16384;
+    run_cycles(4100);
+    report("integer to fractional");
+    if (cal_idle || gain <= 8'd128) fail("trim did not step after a switch to a fraction");
 
-    // Freeze and override
-    start(MODEL, 160.0, 0.0, 128, 16384);
+    // Convergence from mid-code and tracking
+    start(1'b1, MODEL, 100.4, 16384);
+    offset_ahead = 70.0e-6;
+    offset_after = 200.0e-6;
+    settle(LIMIT);
+    report("converge from mid-code");
+    if (!cal_done || cal_fail) fail("no cal_done within 1 ms with a working sensor");
+    if (gain < 97 || gain > 104) fail($sformatf("trimmed code %0d, balance 100.4", gain));
+    sum = 0;
+    for (int k = 0; k < 64; k++) begin
+      run_cycles(128);
+      sum += int'(gain);
+    end
+    $display("%-34s mean code %.2f", "tracking", real'(sum) / 64.0);
+    if (!cal_done || sum < 64 * 98 || sum > 64 * 103) fail("trim lost while tracking");
+
+    // Dead sensors end in cal_fail with the preset code
+    start(1'b1, STUCK_HIGH, 100.0, 16384);
+    until_failed(4 * LIMIT);
+    report("bit stuck high");
+    if (!cal_fail || cal_done || gain != 8'd128) fail("stuck-high bit did not end in cal_fail at the preset");
+
+    start(1'b1, STUCK_LOW, 100.0, 16384);
+    until_failed(4 * LIMIT);
+    report("bit stuck low");
+    if (!cal_fail || cal_done || gain != 8'd128) fail("stuck-low bit did not end in cal_fail at the preset");
+
+    start(1'b1, RANDOM, 100.0, 16384);
+    until_failed(4 * LIMIT);
+    report("random bit");
+    if (!cal_fail || cal_done || gain != 8'd128) fail("random bit did not end in cal_fail at the preset");
+    run = 1'b0;
+    run_cycles(4);
+    run = 1'b1;
+    run_cycles(4);
+    if (u_short.u_lms.state == u_short.u_lms.FAILED) fail("fall of run did not clear the final failure");
+
+    // Balance beyond the top of the code
+    gain_preset = 8'd240;
+    start(1'b1, MODEL, 300.0, 16384);
+    settle(LIMIT);
+    report("pushing the top end");
+    if (!cal_fail || cal_done || gain != 8'd255) fail("no cal_fail against the top end");
+    gain_preset = 8'd128;
+
+    // A check that fails by chance: the bit is stuck through the first
+    // check, then the sensor works again and a later check passes
+    start(1'b1, MODEL, 120.0, 16384);
+    until_checking(LIMIT);
+    sensor = STUCK_LOW;
+    while (!cal_fail && cycle < 2 * LIMIT) run_cycles(16);
+    report("check failed by a stuck bit");
+    if (!cal_fail || gain < 112 || gain > 128) fail("failed check did not return to the centre");
+    sensor = MODEL;
+    settle(4 * LIMIT);
+    while (!cal_done && cycle < 4 * LIMIT) run_cycles(16);
+    report("later check");
+    if (!cal_done || cal_fail) fail("a later check did not clear cal_fail");
+
+    // Freeze, override and a fall of run during the check restore the
+    // centre, and the check starts again on release
+    start(1'b1, MODEL, 120.0, 16384);
+    until_checking(LIMIT);
+    center = u_short.u_lms.center;
+    run_cycles(300);
+    if (gain != center + 8'd32) fail($sformatf("check code %0d, centre %0d", gain, center));
     freeze = 1'b1;
-    run_cycles(5000);
-    if (gain != 8'd128) fail("gain moved while frozen");
-    freeze        = 1'b0;
+    run_cycles(4);
+    if (gain != center) fail($sformatf("freeze in the check left code %0d, centre %0d", gain, center));
+    run_cycles(1000);
+    if (gain != center) fail("code moved while frozen");
+    freeze = 1'b0;
+    run_cycles(4);
+    if (gain != center + 8'd32 || u_short.u_lms.blocks != 0) fail("check did not restart after freeze");
+
+    run_cycles(300);
     override_en   = 1'b1;
     override_code = 8'd201;
-    run_cycles(2);
+    run_cycles(4);
     if (gain != 8'd201) fail("override code not applied");
-    run_cycles(5000);
-    if (gain != 8'd201) fail("override code not held");
+    if (u_short.u_lms.code != center)
+      fail($sformatf("override in the check left code %0d, centre %0d", u_short.u_lms.code, center));
     override_en = 1'b0;
-    run_cycles(5000);
-    $display("%-28s gain %0d after release", "freeze and override", gain);
-    if (gain <= 8'd128) fail("trim did not resume after release");
+    run_cycles(4);
+    if (gain != center + 8'd32 || u_short.u_lms.blocks != 0) fail("check did not restart after override");
+
+    run_cycles(300);
+    run = 1'b0;
+    run_cycles(4);
+    if (gain != center) fail($sformatf("fall of run in the check left code %0d, centre %0d", gain, center));
+    run = 1'b1;
+    run_cycles(4);
+    if (gain != center + 8'd32 || u_short.u_lms.blocks != 0) fail("check did not restart after run rose");
+    settle(2 * LIMIT);
+    report("check after release");
+    if (!cal_done) fail("no cal_done after the check restarted");
+
+    // Freeze and override while tracking hold the code
+    freeze = 1'b1;
+    center = gain;
+    run_cycles(3000);
+    if (gain != center) fail("code moved while frozen in tracking");
+    freeze = 1'b0;
+    balance = 150.0;
+    run_cycles(3000);
+    report("tracking after freeze");
+    if (gain <= center) fail("tracking did not resume after freeze");
 
     if (errors != 0) begin
       $display("tb_lms: %0d errors", errors);
