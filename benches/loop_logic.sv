@@ -33,10 +33,10 @@
 // clocks the APB port, and rst_n resets it. After rst_n rises the wrapper
 // writes band_preset to BAND and gain_preset to GAIN, so the band and gain
 // code come from the register block as in the product. Those writes reach
-// the band at the eighth REF edge and the gain code a few divider edges later,
-// so until the sixteenth REF edge the wrapper drives band and gain from
-// band_preset and gain_preset itself, as if the registers had been written
-// before the run. From then on both fields are the logic's own outputs.
+// the band at the eighth REF edge and the gain code near the twentieth, so
+// until the 32nd REF edge the wrapper drives band and gain from band_preset
+// and gain_preset itself, as if the registers had been written before the
+// run. From then on both fields are the logic's own outputs.
 //
 // REF edges are counted from the first rising edge of refclk after rst_n
 // rises. pfd_en rises at edge 4 + SETTLE + PRESET, and the MASH first steps at
@@ -64,7 +64,7 @@ module loop_logic #(
   output logic [53:0] dout
 );
 
-  localparam int HANDOVER = 16;
+  localparam int HANDOVER = 32;
 
   // Input fields
   logic       win, smp, bit_in, rst_n, refclk;
@@ -80,23 +80,23 @@ module loop_logic #(
   localparam logic [7:0] BAND = 8'h10;
   localparam logic [7:0] GAIN = 8'h14;
 
-  logic [4:0]  edges;
+  logic [5:0]  edges;
   logic        psel, penable, pwrite, pready, pslverr;
   logic [7:0]  paddr;
   logic [31:0] pwdata, prdata;
 
   always_ff @(posedge refclk or negedge rst_n) begin
     if (!rst_n) edges <= '0;
-    else if (edges != 5'(HANDOVER)) edges <= edges + 5'd1;
+    else if (edges != 6'(HANDOVER)) edges <= edges + 6'd1;
   end
 
   // Setup at edges 1 and 3, access at edges 2 and 4
   always_comb begin
-    psel    = edges >= 5'd1 && edges <= 5'd4;
-    penable = edges == 5'd2 || edges == 5'd4;
+    psel    = edges >= 6'd1 && edges <= 6'd4;
+    penable = edges == 6'd2 || edges == 6'd4;
     pwrite  = 1'b1;
-    paddr   = edges <= 5'd2 ? BAND : GAIN;
-    pwdata  = edges <= 5'd2 ? {28'd0, band_preset} : {24'd0, gain_preset};
+    paddr   = edges <= 6'd2 ? BAND : GAIN;
+    pwdata  = edges <= 6'd2 ? {28'd0, band_preset} : {24'd0, gain_preset};
   end
 
   // ---------------------------------------------------------------------------
@@ -159,7 +159,7 @@ module loop_logic #(
   logic [3:0] band_out;
   logic [7:0] gain_out;
 
-  assign handed_over = edges == 5'(HANDOVER);
+  assign handed_over = edges == 6'(HANDOVER);
   assign band_out    = handed_over ? band : band_preset;
   assign gain_out    = handed_over ? gain : gain_preset;
 

@@ -6,7 +6,7 @@ LOGIC_MODULES := sync_bit reset_sync cdc_bundle div_count mash dac_word lms ssc 
                  band_search lock_detect sequencer regs bausyn_logic
 LOGIC_RTL     := $(LOGIC_MODULES:%=rtl/%.sv)
 LOGIC_TOP     := benches/loop_logic.sv
-LOGIC_TESTS   := mash dac_word lms
+LOGIC_TESTS   := mash dac_word lms ssc band_search lock_detect sequencer regs cdc_bundle bausyn_logic reset
 LOGIC_LATENCY ?= 0
 # Further -G settings of the loop wrapper, for example -GN=23 -GF=419430
 LOGIC_PARAMS  ?=
@@ -15,9 +15,9 @@ COSIM_LIB     := $(COSIM_DIR)/loop_logic.so
 LOGIC_RUN     := $(BUILD)/tests/logic
 NGSPICE_SRC   ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 
-.PHONY: cosim test-logic lint-logic
+.PHONY: cosim test-logic lint-logic synth-logic
 all: $(COSIM_LIB)
-test: test-logic
+test: test-logic synth-logic
 
 # ---------------------------------------------------------------------------
 # d_cosim library
@@ -77,3 +77,18 @@ test-logic: lint-logic $(LOGIC_TESTS:%=$(LOGIC_RUN)/tb_%.vvp)
 	    cat $(LOGIC_RUN)/tb_$$test.log; \
 	    grep -qx "tb_$$test: PASS" $(LOGIC_RUN)/tb_$$test.log || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Synthesis check
+# ---------------------------------------------------------------------------
+# Generic cells only, to show that every module maps to flip-flops and gates
+# with no latch and no undriven net.
+
+SYNTH_DIR := $(BUILD)/synth
+
+synth-logic: $(LOGIC_RTL)
+	mkdir -p $(SYNTH_DIR)
+	yosys -q -l $(SYNTH_DIR)/yosys.log -p "read_slang $(LOGIC_RTL); synth -top bausyn_logic; \
+	    check -assert; select -assert-none t:\$$_DLATCH_* t:\$$_SR_* t:\$$dlatch t:\$$sr; stat" \
+	    > /dev/null || { tail -20 $(SYNTH_DIR)/yosys.log; exit 1; }
+	grep -E '^ +[0-9]+ cells$$' $(SYNTH_DIR)/yosys.log | tail -1

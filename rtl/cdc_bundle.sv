@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// cdc_bundle.sv    Toggle handshake for a quasi-static bundle
+// cdc_bundle.sv    Request and acknowledge crossing of a quasi-static bundle
 // ---------------------------------------------------------------------------
 
 module cdc_bundle #(
@@ -19,10 +19,15 @@ module cdc_bundle #(
   // Source side
   // ---------------------------------------------------------------------------
   // The held copy changes only while no transfer is open, so the destination
-  // always reads a settled bus.
+  // always reads a settled bus. Request and acknowledge are levels that
+  // return to zero, which keeps the two sides in step whichever one is reset.
+  // After its own reset the source sends the held copy once, and waits for the
+  // acknowledge synchroniser to fill first so that a stale acknowledge cannot
+  // end that transfer.
 
   logic [WIDTH-1:0] held;
-  logic             request, acknowledge, acknowledge_sync;
+  logic             request, acknowledge, acknowledge_sync, sent;
+  logic [1:0]       settle;
 
   sync_bit u_acknowledge (
     .clk   (src_clk),
@@ -35,9 +40,16 @@ module cdc_bundle #(
     if (!src_rst_n) begin
       held    <= RESET;
       request <= 1'b0;
-    end else if (request == acknowledge_sync && src_data != held) begin
+      sent    <= 1'b0;
+      settle  <= '0;
+    end else if (settle != 2'd3) begin
+      settle <= settle + 2'd1;
+    end else if (request) begin
+      if (acknowledge_sync) request <= 1'b0;
+    end else if (!acknowledge_sync && (src_data != held || !sent)) begin
       held    <= src_data;
-      request <= ~request;
+      request <= 1'b1;
+      sent    <= 1'b1;
     end
   end
 
@@ -67,10 +79,12 @@ module cdc_bundle #(
     end else begin
       dst_load <= 1'b0;
       primed   <= 1'b1;
-      if (request_sync != acknowledge) begin
+      if (request_sync && !acknowledge) begin
         dst_data    <= held;
-        dst_load    <= 1'b1;
-        acknowledge <= request_sync;
+        dst_load    <= held != dst_data;
+        acknowledge <= 1'b1;
+      end else if (!request_sync && acknowledge) begin
+        acknowledge <= 1'b0;
       end else if (!primed && held != dst_data) begin
         dst_data <= held;
         dst_load <= 1'b1;

@@ -15,17 +15,17 @@ module lms #(
   parameter int AVERAGE      = 16,
   parameter int PUSHES       = 16,
   // Check around the centre, sized from the sensor's signal and noise
-  // (6 uV per code and unit p, 0.4 mV a sample, 5 mV feedback step). A
-  // block decides right 99.5 % of the time at 32 codes from balance, and
-  // 96 % at twice the noise. 18 of 24 blocks on each side then pass a
-  // healthy sensor with a probability above 0.9999 at the estimated noise
-  // and 0.995 at twice it, and a random bit with 1.3e-4.
+  // (6 uV per code and unit p, 0.4 mV a sample, 5 mV feedback step). A block
+  // 32 codes from balance decides wrong less than once in 3000 at that noise
+  // and 2.8 % of the time at twice it. 18 of 24 blocks on each side then pass
+  // a healthy sensor with a probability above 0.9999 at the estimated noise
+  // and 0.9998 at twice it, and a random bit with 1.3e-4.
   parameter int CHECK_OFFSET = 32,
   parameter int CHECK_BLOCKS = 24,
   parameter int CHECK_VOTES  = 18,
   // Three failed checks in a row end the trim until run falls. A healthy
-  // sensor gets there with a probability below 1e-6, a random bit with
-  // 0.9996.
+  // sensor gets there less than once in 1e11 tries, and a random bit with a
+  // probability of 0.9996.
   parameter int FAIL_LIMIT   = 3
 ) (
   input  logic       clk,

@@ -31,6 +31,18 @@ module tb_mash;
     .m(m), .p(p)
   );
 
+  // Start state from the straps
+  localparam logic [19:0] START1 = 20'h9a3c1;
+  localparam logic [19:0] START2 = 20'h3f00d;
+
+  logic [3:0]         m_start;
+  logic signed [21:0] p_start;
+
+  mash #(.RESET_N(RESET_N), .RESET_ACC1(START1), .RESET_ACC2(START2)) dut_start (
+    .clk(clk), .rst_n(rst_n), .n(n), .f(f), .load(load), .acc1_start(acc1_start), .acc2_start(acc2_start),
+    .m(m_start), .p(p_start)
+  );
+
   mash #(.LATENCY(1), .RESET_N(RESET_N)) dut_late (
     .clk(clk), .rst_n(rst_n), .n(n), .f(f), .load(load), .acc1_start(acc1_start), .acc2_start(acc2_start),
     .m(m_late), .p(p_late)
@@ -107,7 +119,78 @@ module tb_mash;
     if (f_value != 0 && (high - low) < 1) fail("modulus never moved for a fractional setting");
   endtask
 
+  // Reference modulator from a given state: modulus and error of each step
+  task automatic reference_step(inout longint acc1, inout longint acc2, inout int carry2, input int n_value,
+                                input int f_value, output int modulus, output longint error);
+    longint sum1, sum2;
+    int     carry1, carry;
+    sum1    = acc1 + f_value;
+    carry1  = int'(sum1 >> 20);
+    sum1    = sum1 & (ONE - 1);
+    sum2    = acc2 + sum1;
+    carry   = int'(sum2 >> 20);
+    sum2    = sum2 & (ONE - 1);
+    modulus = n_value + carry1 + carry - carry2;
+    error   = (carry != 0 ? ONE : 0) - sum1;
+    acc1    = sum1;
+    acc2    = sum2;
+    carry2  = carry;
+  endtask
+
+  // A run from the strapped start state, then a loaded one
+  task automatic start_state();
+    longint acc1, acc2, error;
+    int     carry2, modulus;
+
+    n     = 5'd23;
+    f     = 20'd16384;
+    rst_n = 1'b0;
+    #1000;
+    if (int'(m_start) + 16 != 23 || p_start != 0) fail("start-state modulator not at N in reset");
+    rst_n = 1'b1;
+    #1000;
+
+    acc1   = longint'(START1);
+    acc2   = longint'(START2);
+    carry2 = 0;
+    for (int k = 0; k < 200; k++) begin
+      clk = 1'b1;
+      #2000;
+      reference_step(acc1, acc2, carry2, 23, 16384, modulus, error);
+      if (int'(m_start) + 16 != modulus || longint'(p_start) != error)
+        fail($sformatf("strapped start, cycle %0d: m %0d p %0d, expected %0d %0d", k, m_start + 16, p_start,
+                       modulus, error));
+      clk = 1'b0;
+      #2000;
+    end
+
+    // The load takes the place of one update and leaves the modulus at N
+    acc1_start = 20'h12345;
+    acc2_start = 20'hfedcb;
+    load       = 1'b1;
+    clk = 1'b1;
+    #2000;
+    load = 1'b0;
+    if (int'(m) + 16 != 23 || p != 0) fail("load did not leave modulus N and zero error");
+    clk = 1'b0;
+    #2000;
+    acc1   = longint'(acc1_start);
+    acc2   = longint'(acc2_start);
+    carry2 = 0;
+    for (int k = 0; k < 200; k++) begin
+      clk = 1'b1;
+      #2000;
+      reference_step(acc1, acc2, carry2, 23, 16384, modulus, error);
+      if (int'(m) + 16 != modulus || longint'(p) != error)
+        fail($sformatf("after load, cycle %0d: m %0d p %0d, expected %0d %0d", k, m + 16, p, modulus, error));
+      clk = 1'b0;
+      #2000;
+    end
+    $display("start state from straps and from a load: 200 cycles each against the reference");
+  endtask
+
   initial begin
+    start_state();
     run_case(23, 1 << 14);
     run_case(20, 0);
     run_case(20, 1);
