@@ -1,0 +1,439 @@
+.. ---------------------------------------------------------------------------
+.. registers.rst     Logic of bausyn: ports, registers and timing
+.. ---------------------------------------------------------------------------
+
+=========================
+bausyn logic datasheet
+=========================
+
+1. Design
+=========
+
+The logic of bausyn is the synthesisable SystemVerilog in ``rtl/``, one
+module a file, under the top ``bausyn_logic``. It runs in three clock
+domains. The modulator, DAC word, trim and spread run on DIVCLK, the rising
+edge of ``win`` (the raw divider edge E[k]), with the DAC word register on
+``smp``. The sequencer, band search and lock detector run on REFCLK. The
+register block runs on the APB clock ``pclk``.
+
+``rst_n`` is asynchronous and is released through a two-flop synchroniser in
+the REFCLK and DIVCLK domains. ``presetn`` resets the register block alone,
+so a pulse on ``rst_n`` keeps the register contents. Settings leave the
+register block through request and acknowledge handshakes with two-flop
+synchronisers, and status returns the same way. A domain that leaves reset
+takes the current register contents at its first edge.
+
+2. Ports
+========
+
+The ports of ``bausyn_logic`` are listed below. Outputs to the analog blocks
+are driven by flip-flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 66
+
+   * - Port
+     - Width
+     - Dir
+     - Function
+   * - ``rst_n``
+     - 1
+     - in
+     - Reset of the REFCLK and DIVCLK domains, asynchronous, active low
+   * - ``refclk``
+     - 1
+     - in
+     - 250 MHz reference
+   * - ``win``
+     - 1
+     - in
+     - Divider window tap, its rising edge is E[k]
+   * - ``smp``
+     - 1
+     - in
+     - Divider sample tap (E[k] + 8 TVCO), loads the DAC word
+   * - ``bit_in``
+     - 1
+     - in
+     - Sensor decision of the last sample, read at E[k+1]
+   * - ``pclk``, ``presetn``, ``psel``, ``penable``, ``pwrite``, ``paddr``,
+       ``pwdata``, ``prdata``, ``pready``, ``pslverr``
+     - 8, 32
+     - in, out
+     - APB3 slave with 8-bit address and 32-bit data, no wait states
+   * - ``m``
+     - 4
+     - out
+     - Modulus less 16, changes at E[k]
+   * - ``th``, ``bn``
+     - 31, 3
+     - out
+     - DAC thermometer cells and binary bits, change at ``smp``
+   * - ``gain``
+     - 8
+     - out
+     - DAC gain code, changes at ``smp``
+   * - ``band``
+     - 4
+     - out
+     - Ring band, changes at a REFCLK edge
+   * - ``chop``
+     - 1
+     - out
+     - Sensor chop, registered at E[k] and held to E[k+1]
+   * - ``pfd_en``, ``preset``
+     - 1, 1
+     - out
+     - Detector enable (loop closed) and preset of vctrl and v1
+   * - ``sensor_hold``
+     - 1
+     - out
+     - Holds the sensor follower's gate at its bias point until LOCK
+   * - ``lock``
+     - 1
+     - out
+     - LOCK
+   * - ``cal_done``, ``cal_fail``, ``cal_idle``
+     - 1, 1, 1
+     - out
+     - Trim status, see section 7
+
+3. Straps
+=========
+
+Every register field that a run must set without the APB port has its reset
+value as a parameter of ``bausyn_logic``. The parameters and their defaults
+are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Parameter
+     - Default
+     - Field
+   * - ``RESET_ENABLE``
+     - 1
+     - CTRL.enable
+   * - ``RESET_N``, ``RESET_F``
+     - 23, 16384
+     - FREQ (N.F = 23 + 1/64)
+   * - ``RESET_BAND_OVERRIDE``, ``RESET_BAND``
+     - 0, 8
+     - CTRL.band_override, BAND
+   * - ``RESET_CAL_MODE``, ``RESET_GAIN``
+     - 0, 128
+     - CTRL.cal_mode, GAIN
+   * - ``RESET_SSC_ENABLE``, ``RESET_SSC_STEP``, ``RESET_SSC_HALF``
+     - 0, 0, 4000
+     - CTRL.ssc_enable, SSC_STEP, SSC_HALF
+   * - ``RESET_SETTLE``, ``RESET_PRESET``
+     - 1000, 250
+     - TIMERS
+   * - ``RESET_ACC1``, ``RESET_ACC2``
+     - 0, 0
+     - MASH_ACC1, MASH_ACC2
+   * - ``LATENCY``
+     - 0
+     - Not a register. 1 holds p one more cycle for a divider that applies
+       each modulus a cycle late.
+
+The strap values are not checked against the limits of section 4.
+
+4. Register map
+===============
+
+Registers are 32 bits wide at word addresses. Unlisted bits read as zero and
+ignore writes. The map is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 16 60
+
+   * - Address
+     - Name
+     - Bits
+     - Field
+   * - 0x00
+     - CTRL
+     - 0
+     - ``enable``: 0 holds the sequencer in bias settle with the loop open
+   * -
+     -
+     - 1
+     - ``band_override``: 1 skips band search and drives BAND
+   * -
+     -
+     - 3:2
+     - ``cal_mode``: 0 trim runs, 1 frozen, 2 gain code held at GAIN, 3 refused
+   * -
+     -
+     - 4
+     - ``ssc_enable``: spread runs while LOCK is held
+   * - 0x04
+     - FREQ
+     - 24:0
+     - N.F, with N in bits 24:20 and F in units of 2\ :sup:`-20`
+   * - 0x08
+     - SSC_STEP
+     - 19:0
+     - Change of the spread per DIVCLK cycle, in units of 2\ :sup:`-32`
+   * - 0x0C
+     - SSC_HALF
+     - 12:0
+     - DIVCLK cycles in each half of the triangle
+   * - 0x10
+     - BAND
+     - 3:0
+     - Band used while ``band_override`` is 1
+   * - 0x14
+     - GAIN
+     - 7:0
+     - Gain code while ``cal_mode`` is 2, and the trim's start code
+   * - 0x18
+     - TIMERS
+     - 15:0
+     - Bias settle, in REF cycles less one
+   * -
+     -
+     - 31:16
+     - Preset before band search, in REF cycles less one
+   * - 0x1C
+     - MASH_ACC1
+     - 19:0
+     - Modulator first accumulator. A new value loads the modulator.
+   * - 0x20
+     - MASH_ACC2
+     - 19:0
+     - Modulator second accumulator. A new value loads the modulator.
+   * - 0x24
+     - STATUS
+     - 6:0
+     - ``lock``, ``pfd_en``, ``preset``, ``sensor_hold``, ``cal_done``,
+       ``cal_fail``, ``cal_idle`` (read only, bit 0 first)
+   * -
+     -
+     - 7
+     - ``error``: a write was refused. Writing 1 clears it.
+   * -
+     -
+     - 11:8
+     - Band in use (read only)
+   * -
+     -
+     - 23:16
+     - Gain code in use (read only)
+
+A write is checked as the setting it would leave, so N.F and spread are
+judged together whichever register is written. A write is refused when the
+setting breaks any rule of the table below. A refused write changes nothing,
+sets ``error`` and answers with ``pslverr``. An access to an unmapped or
+misaligned address also answers with ``pslverr`` and changes nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Rule
+     - Applies
+   * - 20.0 <= N.F <= 26.0
+     - always
+   * - N.F - depth >= 20.0, where depth = SSC_STEP x SSC_HALF / 2\ :sup:`32`
+     - spread on
+   * - depth <= N.F / 200 (5000 ppm)
+     - spread on
+   * - 3788 <= SSC_HALF <= 4166 (33 to 30 kHz at 250 MHz)
+     - spread on
+   * - ``cal_mode`` is not 3
+     - always
+
+To move between settings that are valid only without spread, spread must be
+turned off first.
+
+5. Start-up and lock
+====================
+
+The sequencer takes the loop from reset to LOCK in the order below. While
+``enable`` is 0 it stays in bias settle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - State
+     - Outputs
+     - Leaves
+   * - Bias settle
+     - ``preset`` high, ``pfd_en`` low
+     - after TIMERS.settle + 1 cycles
+   * - Preset
+     - ``preset`` high, ``pfd_en`` low
+     - after TIMERS.preset + 1 cycles, to close when the band is overridden
+   * - Band search
+     - ``preset`` high, ``pfd_en`` low
+     - when the search ends
+   * - Close
+     - ``pfd_en`` high
+     - at LOCK, or back to preset after 16384 cycles without it when the
+       band is automatic
+   * - Locked
+     - ``pfd_en`` high, ``sensor_hold`` low, trim and spread run
+     - at a loss, to preset when the band is automatic, else to close
+
+Counting the first rising edge of ``refclk`` after ``rst_n`` rises as edge 1,
+``pfd_en`` rises just after edge 4 + settle + preset when the band is
+overridden and ``enable`` is set. ``rst_n`` must be released away from a
+``refclk`` edge for the count to be exact. The modulator first steps at the
+third rising edge of ``win`` after ``rst_n`` rises.
+
+Band search holds ``preset`` so that vctrl sits at the middle of the window.
+It sets the four band bits from the top by counting divider edges over
+128 REF cycles, after 8 cycles of settling at each trial band. A bit is kept
+while the count is 128 or less. The result is then counted again, its
+neighbour on the side of the target is counted, and the band whose count is
+nearer 128 is kept. The search takes 816 REF cycles.
+
+The lock detector keeps a running count of divider edges less REF edges that
+is never cleared. Divider edges reach REFCLK through a 10-bit Gray counter
+and two-flop synchronisers. A move of the count by two or more from its
+anchor is a slip, which re-anchors the count and ends LOCK. LOCK is asserted
+when the count has held within one of its anchor for 4096 REF cycles. A
+frequency error of 700 ppm moves the count by two in 2858 cycles and never
+asserts LOCK, and a loop parked 0.32 % off slips within 625 cycles.
+
+6. Spread
+=========
+
+The spread is a triangle subtracted from N.F on DIVCLK. It rises by
+SSC_STEP each cycle for SSC_HALF cycles, then falls for as many, so its
+period is 2 x SSC_HALF DIVCLK cycles and its mean is half the depth. It runs
+only while LOCK is held and ``ssc_enable`` is set, and N.F returns to its
+setting as soon as either falls. For 5000 ppm at N.F = 23.4 and 31.25 kHz,
+SSC_HALF is 4000 and SSC_STEP is 125627.
+
+7. Calibration
+==============
+
+The trim steps the DAC gain code by one on the sign of each block's count of
+sensor bits. It starts from GAIN when LOCK is first asserted, and it runs in
+the background because the sequencer never waits for it.
+
+Each sample is given a sign by the chop. A sample whose DAC word lies 8 or
+more codes from mid-scale is strong, carries the trim's signal and takes the
+sign of its word. A weak sample takes the sign that pulls the running sum of
+signs back towards zero, and a strong one is turned over when its own sign
+would take that sum beyond 4. An offset that the sensor adds ahead of its
+flip therefore cancels within a block at any fraction. Every sample of a
+block is counted, weak or strong, because the sensor's delta-sigma stage
+spreads each sample over the bits that follow it. The first half of a block
+ends at 512 strong samples or at 2048 cycles, the chop is inverted for the
+second half, and the second half runs exactly as long as the first, so an
+offset after the flip cancels. A block with fewer than 256 strong samples
+makes no decision and sets ``cal_idle``.
+
+The trim searches until 8 of its last 16 decisions reverse or hold. It then
+averages the code over 16 more blocks to find the centre, and checks the
+centre by offsetting the code 32 codes to each side in turn. At least 18 of
+24 blocks on each side must point back towards the centre. A pass sets
+``cal_done``, clears ``cal_fail`` and returns to the centre to track. A
+failed check sets ``cal_fail``, returns to the centre and searches again.
+Three failed checks in a row return the code to GAIN and end the trim until
+LOCK falls. Sixteen decisions in a row pushing against either end of the
+code set ``cal_fail`` and restart the search. Freeze, override or a loss of
+LOCK during the check returns the code to the centre, and the check starts
+again from its first block on release.
+
+The block length, offset and vote were sized for a sensor of 6 uV per code
+and unit p, 0.4 mV rms of noise a sample and a 5 mV feedback step, the
+figures of the loop model's typical parameter set. The error rates below
+come from a behavioural model of the engine with the sensor model of the
+loop model's parameter file, at N.F = 23 + 1/64 and 23.4, 70 uV ahead of the
+flip and 200 uV after it. Every case ran 1000 fixed seeds. The Verilated
+``lms``, ``dac_word`` and ``mash`` gave the same median time (460 against
+455 us at a balance of 100.4, 50 seeds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - Noise 0.4 mV
+     - Noise 0.8 mV
+   * - Wrong decision, block 32 codes from balance
+     - below 3e-4
+     - 0.028
+   * - Wrong decision, block 24 codes from balance
+     - 0.003
+     - 0.075
+   * - Check passed by a working sensor
+     - 6000 of 6000
+     - 6000 of 6001
+   * - Time to ``cal_done`` from code 128, balance 128 to 188, median
+     - 368 to 664 us
+     - 368 to 660 us
+   * - Time to ``cal_done``, largest over 6000 starts
+     - 758 us
+     - 837 us
+   * - Mean tracked code less the balance
+     - -0.1 to +0.1 codes
+     - -0.6 to +0.6 codes
+
+A random sensor bit passes one side of a check with a probability of 0.011
+and a whole check with 1.3e-4, so it ends the trim at GAIN with a
+probability of 0.9996. All 1000 random-bit starts and 100 stuck-bit starts
+of the model ended there. A stuck bit gives equal counts in the two halves,
+so its decisions hold and every check fails.
+
+8. Verification
+===============
+
+Every module passes ``verilator --lint-only -Wall``, the whole logic
+synthesises with Yosys (``make synth-logic``, 7275 generic cells, no
+latch), and the Icarus unit tests below run under ``make test-logic`` and
+the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
+``tb_NAME: N errors``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Test
+     - Cases
+   * - ``tb_mash``
+     - Modulus range, mean and exact error over eight N.F, start state from
+       straps and from a load against a reference
+   * - ``tb_dac_word``
+     - Word rounding and clamping, strong flag at the 8-code edges, cell
+       rotation, chop registered at E[k] and held through ``smp``
+   * - ``tb_lms``
+     - First step either side of balance against 3 mV offsets at F = 1/64,
+       0.4 and 0.5, integer setting and ``cal_idle``, convergence and
+       tracking, stuck and random bits, the top end, a chance failure
+       cleared by a later check, freeze, override and ``run`` in the check
+   * - ``tb_ssc``
+     - Depth, period and return to N.F at 30 and 33 kHz
+   * - ``tb_band_search``
+     - 32 targets and 3 start phases with bands 2 % and 5.5 % apart, and
+       targets beyond either end
+   * - ``tb_lock_detect``
+     - LOCK on frequency and with 0.4 REF periods of wander, loss at 0.32 %,
+       no LOCK at 700 ppm either way
+   * - ``tb_sequencer``
+     - Order, timers, relock, acquisition time-out and ``enable``
+   * - ``tb_regs``
+     - Reset values, every register written and read back, unmapped
+       addresses, every refusal rule
+   * - ``tb_cdc_bundle``
+     - Changes fast and slow between unrelated clocks, no torn value,
+       changes made while either side is in reset
+   * - ``tb_bausyn_logic``
+     - Strapped start with ``pfd_en`` at edge 4, cold start through band
+       search to LOCK, APB overrides, spread mean, refusal, loss and relock
+   * - ``tb_reset``
+     - Reset asserted with every clock running, unknown output bits counted
+       (``reset_unknowns``)
+
+``tb_lms`` runs its long cases on a second trim with blocks an eighth as
+long and a sensor scaled to give the same counts, so that the test ends in
+seconds. The first steps and the integer case run on the full blocks.
