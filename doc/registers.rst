@@ -324,7 +324,8 @@ more codes from mid-scale is strong, carries the trim's signal and takes the
 sign of its word. A weak sample takes the sign that pulls the running sum of
 signs back towards zero, and a strong one is turned over when its own sign
 would take that sum beyond 4. An offset that the sensor adds ahead of its
-flip therefore cancels within a block at any fraction. Every sample of a
+flip therefore enters a block's count with the weight of 8 samples at most,
+whatever the fraction. Every sample of a
 block is counted, weak or strong, because the sensor's delta-sigma stage
 spreads each sample over the bits that follow it. The first half of a block
 ends at 512 strong samples or at 2048 cycles, the chop is inverted for the
@@ -384,6 +385,12 @@ and a whole check with 1.3e-4, so it ends the trim at GAIN with a
 probability of 0.9996. All 1000 random-bit starts and 100 stuck-bit starts
 of the model ended there. A stuck bit gives equal counts in the two halves,
 so its decisions hold and every check fails.
+
+With 3 mV ahead of the flip and 3 mV after it, both of either sign, the same
+model tracked within 0.3 codes of balance at F = 1/64, 2\ :sup:`-20`, 0.1,
+0.2, 0.3, 0.4, 0.5 and 1 - 2\ :sup:`-20` (10 seeds of 4 ms each). Near an
+integer N most blocks are idle and the trim moves only in the stretches of
+the modulator's cycle that give it strong samples.
 
 8. Verification
 ===============
