@@ -25,6 +25,7 @@ const char* const usage =
     "  trim      --params P --nf X [--noise-scale K] [--seed S] [--from-code C]\n"
     "  step      --params P --nf X --band B --gain G --vctrl V --v1 V --phase-step S\n"
     "            --mash-acc1 A --mash-acc2 B --cycles N --csv OUT [--release-lead S]\n"
+    "            [--enable-edge E]\n"
     "  coldstart --params P --nf X [--seed S]\n"
     "  spread    --params P --nf X --ppm PPM [--seed S]\n"
     "  spur      --edges FILE [--nominal-hz F] [--spacing-hz F] [--min-offset-hz F]\n"
@@ -201,6 +202,7 @@ int step(const Options& options)
     settings.acc2         = static_cast<uint32_t>(options.whole("mash-acc2", 0, (1 << 20) - 1));
     settings.cycles       = options.whole("cycles", 1, 100000);
     settings.release_lead_s = options.number("release-lead", settings.release_lead_s);
+    settings.enable_edge    = static_cast<int>(options.whole("enable-edge", 1, 64, settings.enable_edge));
     const std::string csv = options.text("csv");
     if (!(std::fabs(settings.phase_step_s) < 2e-9))
         throw UsageError("--phase-step must lie within 2 ns");
@@ -220,8 +222,9 @@ int step(const Options& options)
     if (std::fclose(file) != 0 || failed)
         throw std::runtime_error(csv + ": write error");
 
-    figure("enable_ref_edge", static_cast<double>(result.enable_edge), "%.0f");
+    figure("enable_ref_edge", settings.enable_edge, "%.0f");
     figure("divider_edges_before", static_cast<double>(result.divider_edges_before), "%.0f");
+    figure("mash_steps_before", static_cast<double>(result.mash_steps), "%.0f");
     figure("first_div_minus_ref_ns", result.cycles.front().div_minus_ref_s * 1e9, "%.6f");
     figure("last_div_minus_ref_ns", result.cycles.back().div_minus_ref_s * 1e9, "%.6f");
     figure("model_cpu_s", cpu_seconds() - start, "%.3f");
@@ -315,7 +318,8 @@ int main(int argc, char** argv)
             return trim(Options(argc, argv, {"params", "nf", "noise-scale", "seed", "from-code"}));
         if (command == "step")
             return step(Options(argc, argv, {"params", "nf", "band", "gain", "vctrl", "v1", "phase-step",
-                                             "mash-acc1", "mash-acc2", "cycles", "csv", "release-lead"}));
+                                             "mash-acc1", "mash-acc2", "cycles", "csv", "release-lead",
+                                             "enable-edge"}));
         if (command == "coldstart")
             return cold_start(Options(argc, argv, {"params", "nf", "seed"}));
         if (command == "spread")

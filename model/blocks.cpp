@@ -137,10 +137,6 @@ AnalogBlocks::AnalogBlocks(const LoopParams& params) : params_(params)
     dn_       = CurrentTable(v, params.cp_dn_a, Rail::ground, vdd);
     offset_   = CurrentTable(v, params.cp_offset_a, Rail::ground, vdd);
     reset_    = CurrentTable(v, params.cp_reset_c, Rail::none, vdd);
-    for (int i = 0; i < thermometer_cells; ++i)
-        thermometer_[i] = CurrentTable(v, params.dac_th_a[i], Rail::ground, vdd);
-    for (int k = 0; k < binary_cells; ++k)
-        binary_[k] = CurrentTable(v, params.dac_bn_a[k], Rail::ground, vdd);
 }
 
 double AnalogBlocks::gain_factor(int code) const
@@ -148,14 +144,18 @@ double AnalogBlocks::gain_factor(int code) const
     return interpolate(params_.dac_gain_codes, params_.dac_gain_factor, std::clamp(code, 0, 255));
 }
 
-double AnalogBlocks::dac_a(const DacSelect& select, double vctrl) const
+CurrentTable AnalogBlocks::dac_table(const DacSelect& select) const
 {
-    double total = 0;
+    std::vector<double> sum(params_.cp_vctrl_v.size(), 0.0);
     for (int i = 0; i < thermometer_cells; ++i)
         if ((select.thermometer >> i) & 1u)
-            total += thermometer_[i].at(vctrl);
+            for (size_t j = 0; j < sum.size(); ++j)
+                sum[j] += params_.dac_th_a[i][j];
     for (int k = 0; k < binary_cells; ++k)
         if ((select.binary >> k) & 1u)
-            total += binary_[k].at(vctrl);
-    return total * gain_factor(select.gain_code);
+            for (size_t j = 0; j < sum.size(); ++j)
+                sum[j] += params_.dac_bn_a[k][j];
+    for (double& value : sum)
+        value *= gain_factor(select.gain_code);
+    return CurrentTable(params_.cp_vctrl_v, sum, CurrentTable::Rail::ground, params_.vdd_v);
 }

@@ -81,13 +81,12 @@ public:
     // DAC gain law at a code, interpolated between the fitted codes
     double gain_factor(int code) const;
 
-    // Sink current of the selected cells at a gain code
-    double dac_a(const DacSelect& select, double vctrl) const;
+    // Sink current of the selected cells at a gain code against vctrl. The
+    // loop keeps one table while the selection holds.
+    CurrentTable dac_table(const DacSelect& select) const;
 
 private:
     LoopParams                                params_;
     std::array<BandCurve, ring_bands>         bands_;
     CurrentTable                              up_, up_fixed_, dn_, offset_, reset_;
-    std::array<CurrentTable, thermometer_cells> thermometer_;
-    std::array<CurrentTable, binary_cells>      binary_;
 };

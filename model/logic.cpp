@@ -66,15 +66,14 @@ void Logic::apply(const LogicInputs& inputs)
 }
 
 // The names below are made public by model/logic.vlt.
-void Logic::strap_mash(uint32_t acc1, uint32_t acc2, int modulus_less_16)
+void Logic::set_mash_state(uint32_t acc1, uint32_t acc2, int modulus_less_16)
 {
-    auto* root                                  = core_->top.rootp;
-    root->bausyn_logic__DOT__u_mash__DOT__acc1 = acc1 & 0xFFFFFu;
-    root->bausyn_logic__DOT__u_mash__DOT__acc2 = acc2 & 0xFFFFFu;
-    root->bausyn_logic__DOT__u_mash__DOT__m    = static_cast<uint8_t>(modulus_less_16 & 0xF);
-}
-
-bool Logic::divider_reset_released() const
-{
-    return core_->top.rootp->bausyn_logic__DOT__u_div_reset__DOT__rst_n_sync != 0;
+    auto* root                                    = core_->top.rootp;
+    root->bausyn_logic__DOT__u_mash__DOT__acc1   = acc1 & 0xFFFFFu;
+    root->bausyn_logic__DOT__u_mash__DOT__acc2   = acc2 & 0xFFFFFu;
+    root->bausyn_logic__DOT__u_mash__DOT__carry2 = 0;
+    root->bausyn_logic__DOT__u_mash__DOT__error  = 0;
+    root->bausyn_logic__DOT__u_mash__DOT__m      = static_cast<uint8_t>(modulus_less_16 & 0xF);
+    core_->top.eval();
+    outputs_.m = core_->top.m;
 }

@@ -54,12 +54,11 @@ public:
 
     void apply(const LogicInputs& inputs);
 
-    // Writes the MASH accumulators and modulus as a strap of their reset
-    // values would leave them. Registers written through APB load one update
-    // later than a strap, so a run compared with a strapped d_cosim run sets
-    // the state here while the divider domain is still in reset.
-    void strap_mash(uint32_t acc1, uint32_t acc2, int modulus_less_16);
-    bool divider_reset_released() const;
+    // Puts the MASH in the state that a strap of its reset values gives
+    // (accumulators, no carry, zero error, modulus N). A run compared with a
+    // strapped d_cosim run needs it, because the start registers written
+    // through APB load only after the crossings settle.
+    void set_mash_state(uint32_t acc1, uint32_t acc2, int modulus_less_16);
     const LogicInputs&  inputs() const { return inputs_; }
     const LogicOutputs& outputs() const { return outputs_; }
 

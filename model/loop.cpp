@@ -153,12 +153,10 @@ void LoopModel::on_pclk_rise()
     apply_logic();
 }
 
-void LoopModel::strap_mash_state(uint32_t acc1, uint32_t acc2, int n)
+void LoopModel::set_mash_state(uint32_t acc1, uint32_t acc2, int n)
 {
-    mash_strap_ = true;
-    strap_n_    = n;
-    strap_acc1_ = acc1;
-    strap_acc2_ = acc2;
+    logic_->set_mash_state(acc1, acc2, n - chain_base);
+    apply_logic();
 }
 
 // ---------------------------------------------------------------------------
@@ -202,7 +200,7 @@ double LoopModel::source_current(double vctrl) const
     if (resetting_)
         current += blocks_.reset_charge_c(vctrl) / params_.pfd_reset_s;
     if (window_open_)
-        current -= blocks_.offset_a(vctrl) + dac_scale_ * blocks_.dac_a(dac_, vctrl);
+        current -= blocks_.offset_a(vctrl) + dac_scale_ * dac_current_.at(vctrl);
     return current;
 }
 
@@ -244,24 +242,42 @@ void LoopModel::record_ring(const RingInput& input, double h, double gained)
 void LoopModel::advance(double t_stop)
 {
     while (true) {
-        double t_next = t_stop;
-        bool   timed  = false;
-        if (!timed_.empty() && timed_.top().at <= t_stop) {
-            t_next = timed_.top().at;
-            timed  = true;
+        const bool pending = !timed_.empty() && timed_.top().at <= t_stop;
+        if (!pending && time_ >= t_stop)
+            break;
+        double t_next = pending ? timed_.top().at : t_stop;
+        bool   timed  = pending;
+        if (settings_.max_step_s > 0 && t_next - time_ > settings_.max_step_s) {
+            t_next = time_ + settings_.max_step_s;
+            timed  = false;
         }
 
-        double          h       = t_next - time_;
-        const auto      segment = segment_for(h);
-        const RingInput input(segment, params_.vco_pole_s, ring_input_);
-        const auto      hz      = [&](double s) { return ring_hz_at(input.at(s)); };
-        double          gained  = phase_gain(hz, h);
-        bool            phased  = false;
+        // A phase event can end the step early. The sources are then held at
+        // their value for the midpoint of the shorter step and the crossing
+        // is found again, since a midpoint far beyond the event could lie in
+        // a pump's compliance region.
+        const double span    = t_next - time_;
+        double       h       = span;
+        auto         segment = segment_for(h);
+        auto         input   = RingInput(segment, params_.vco_pole_s, ring_input_);
+        const auto   hz      = [&](double s) { return ring_hz_at(input.at(s)); };
+        double       gained  = phase_gain(hz, h);
+        bool         phased  = false;
         if (!phased_.empty() && phase_ + gained >= phased_.top().at) {
             const double needed = phased_.top().at - phase_;
-            h      = needed > 0.0 ? phase_crossing(hz, h, needed) : 0.0;
-            gained = std::max(needed, 0.0);
-            phased = true;
+            phased              = true;
+            gained              = std::max(needed, 0.0);
+            h                   = needed > 0.0 ? phase_crossing(hz, span, needed) : 0.0;
+            for (int pass = 0; pass < 2 && h > 0.0 && segment.beta != 0.0; ++pass) {
+                const auto      shorter = segment_for(h);
+                const RingInput refined(shorter, params_.vco_pole_s, ring_input_);
+                const auto      rate = [&](double s) { return ring_hz_at(refined.at(s)); };
+                if (phase_gain(rate, span) < needed)
+                    break;
+                segment = shorter;
+                input   = refined;
+                h       = phase_crossing(rate, span, needed);
+            }
         }
 
         if (recording_ring_)
@@ -283,8 +299,6 @@ void LoopModel::advance(double t_stop)
             const Event event = timed_.top();
             timed_.pop();
             handle(event);
-        } else {
-            break;
         }
     }
 }
@@ -317,7 +331,13 @@ void LoopModel::apply_logic()
     pfd_enabled_ = out.pfd_en;
 
     band_ = out.band;
-    dac_  = {out.th, out.bn, out.gain};
+    const DacSelect select{out.th, out.bn, out.gain};
+    if (select.thermometer != dac_.thermometer || select.binary != dac_.binary ||
+        select.gain_code != dac_.gain_code || !dac_ready_) {
+        dac_         = select;
+        dac_current_ = blocks_.dac_table(select);
+        dac_ready_   = true;
+    }
 }
 
 void LoopModel::pfd_reference_edge()
@@ -416,10 +436,6 @@ void LoopModel::handle(const Event& event)
             record_.divider.push_back({time_, static_cast<int>(event.token)});
         inputs_.win = true;
         apply_logic();
-        if (mash_strap_) {
-            logic_->strap_mash(strap_acc1_, strap_acc2_, strap_n_ - chain_base);
-            mash_strap_ = !logic_->divider_reset_released();
-        }
         if (on_divider_edge)
             on_divider_edge();
         break;

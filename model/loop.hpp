@@ -18,7 +18,7 @@
 
 struct ModelSettings
 {
-    double   pclk_hz           = 100e6;
+    double   pclk_hz           = 25e6;
     uint64_t sensor_seed       = 1;
     double   start_vctrl_v     = 0.325;
     double   start_v1_v        = 0.325;
@@ -26,6 +26,7 @@ struct ModelSettings
     bool     preset_circuit    = true;    // preset drives vctrl and v1 while asserted
     double   first_ref_s       = 1e-9;    // first REF rising edge
     double   first_count_phase = 20;      // ring cycles from time zero to the first count end
+    double   max_step_s        = 0;       // longest step between events, none when zero
 };
 
 struct ApbResult
@@ -121,9 +122,8 @@ public:
     void set_ring_offset_ppm(double ppm) { ring_scale_ = 1.0 + ppm * 1e-6; }
     void set_filter_held(bool held) { filter_held_ = held; }
 
-    // MASH start state as the d_cosim wrapper straps it, set at every divider
-    // edge until the divider domain leaves reset
-    void strap_mash_state(uint32_t acc1, uint32_t acc2, int n);
+    // MASH state as a strap of its reset values leaves it, set now
+    void set_mash_state(uint32_t acc1, uint32_t acc2, int n);
 
 private:
     enum class Kind {
@@ -191,7 +191,9 @@ private:
     bool      pfd_enabled_   = false;
     bool      preset_        = false;
     int       band_          = 0;
-    DacSelect dac_;
+    DacSelect    dac_;
+    CurrentTable dac_current_;
+    bool         dac_ready_ = false;
     Sample    sample_;
     long      reference_edges_ = 0;
 
@@ -205,10 +207,6 @@ private:
     double dac_scale_   = 1;
     double ring_scale_  = 1;
     bool   filter_held_ = false;
-
-    bool     mash_strap_ = false;
-    uint32_t strap_acc1_ = 0, strap_acc2_ = 0;
-    int      strap_n_    = 0;
 
     bool       recording_      = false;
     bool       recording_ring_ = false;

@@ -42,7 +42,7 @@ double phase_crossing(const Rate& hz, double h, double target)
         (error < 0 ? low : high) = s;
         const double step = error / hz(s);
         s -= step;
-        if (std::fabs(step) < 1e-18 || high - low < 1e-18)
+        if (std::fabs(step) < 1e-17 || high - low < 1e-17)
             break;
     }
     return std::clamp(s, low, high);

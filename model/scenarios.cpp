@@ -59,13 +59,14 @@ uint32_t spread_step(double nf, double ppm, int half_cycles)
 
 uint32_t control_word(const Setup& setup)
 {
-    return 1u | (setup.band_override ? 1u << 1 : 0u) | (static_cast<uint32_t>(setup.cal_mode & 3) << 2) |
+    return (setup.enable ? 1u : 0u) | (setup.band_override ? 1u << 1 : 0u) |
+           (static_cast<uint32_t>(setup.cal_mode & 3) << 2) |
            (setup.ssc_enable ? 1u << 4 : 0u);
 }
 
 void configure(LoopModel& model, const Setup& setup, bool release)
 {
-    const double pclk = 10e-9;
+    const double pclk = 40e-9;
     model.set_presetn(false);
     model.set_rst_n(false);
     model.run_for(2 * pclk);
@@ -193,12 +194,20 @@ TrimResult run_trim(const LoopParams& params, const TrimOptions& options)
 // ---------------------------------------------------------------------------
 // Phase step of the transistor run
 // ---------------------------------------------------------------------------
+// The transistor run straps its registers, so its detector sees REF edge
+// enable_edge first and its MASH leaves the strapped state at the third
+// divider edge after the release. Here the registers are written over APB
+// with the sequencer idle, the enable follows once the crossings have
+// settled, and the run's own timeline is laid back from the first enabled
+// REF edge: the filter runs free from the equivalent release, and the MASH
+// is set to the strapped state after the second divider edge that follows.
 
 StepResult run_step(const LoopParams& params, const StepOptions& options)
 {
-    const double tref  = 1.0 / params.fref_hz;
-    const double tvco  = 1.0 / (options.nf * params.fref_hz);
-    const double lead  = 2 * tvco + options.phase_step_s;
+    const double tref = 1.0 / params.fref_hz;
+    const double tvco = 1.0 / (options.nf * params.fref_hz);
+    const double lead = 2 * tvco + options.phase_step_s;
+    const int    n    = static_cast<int>(std::floor(options.nf));
 
     ModelSettings settings;
     settings.preset_circuit    = false;
@@ -214,45 +223,56 @@ StepResult run_step(const LoopParams& params, const StepOptions& options)
     setup.gain_code     = options.gain_code;
     setup.settle_cycles = 0;
     setup.preset_cycles = 0;
+    Setup idle          = setup;
+    idle.enable         = false;
 
-    // The divider's start phase is moved until the first DIV edge after the
-    // first REF edge that the detector sees lies lead after it.
-    for (int pass = 0; pass < 8; ++pass) {
+    double ref_enable = 0;
+    for (int pass = 0; pass < 12; ++pass) {
         LoopModel model(params, settings);
         model.set_filter_held(true);
-        configure(model, setup, false);
-        model.strap_mash_state(options.acc1, options.acc2, static_cast<int>(std::floor(options.nf)));
+        configure(model, idle);
+        model.run_ref_cycles(64);
+        write(model, reg::ctrl, control_word(setup));
 
-        // Release ahead of a REF edge, the filter free from then on
-        const double first_ref = settings.first_ref_s;
-        const double edges     = std::ceil((model.time() + options.release_lead_s - first_ref) / tref) + 1;
-        model.run_until_time(first_ref + edges * tref - options.release_lead_s);
-        model.set_rst_n(true);
+        // First pass: the REF edge that the enabled detector sees first
+        if (pass == 0) {
+            bool enabled = false;
+            for (long cycle = 0; cycle < 64 && !enabled; ++cycle) {
+                enabled = model.logic().pfd_en;
+                model.run_ref_cycles(1);
+            }
+            if (!enabled)
+                throw ModelError("pfd_en did not rise within 64 REF cycles of the enable");
+            ref_enable = model.time();
+            continue;
+        }
+
+        // Equivalent release: filter free, MASH strapped after two divider edges
+        const double release = ref_enable - (options.enable_edge - 1) * tref - options.release_lead_s;
+        if (release <= model.time())
+            throw ModelError("the enable came too late to lay back the release");
+        model.run_until_time(release);
         model.set_filter_held(false);
-        const double release = model.time();
         model.record_edges(true);
 
-        const long release_edges = model.reference_edges();
-        const long release_divider = model.divider_edges();
-        long       divider_before  = 0;
-        bool       enabled         = false;
-        for (long cycle = 0; cycle < 64 && !enabled; ++cycle) {
-            enabled        = model.logic().pfd_en;
-            divider_before = model.divider_edges() - release_divider;
-            model.run_ref_cycles(1);
-        }
-        if (!enabled)
-            throw ModelError("pfd_en did not rise within 64 REF cycles of the release");
-        const double ref_enable = model.time();
-        model.run_ref_cycles(1);
+        long divider_edges = 0;
+        model.on_divider_edge = [&] {
+            if (++divider_edges == 2)
+                model.set_mash_state(options.acc1, options.acc2, n);
+        };
+        model.run_until_time(ref_enable - 0.5 * tref);
+        const long divider_before = divider_edges;
+        if (!model.logic().pfd_en)
+            throw ModelError("pfd_en was low ahead of the first enabled REF edge");
+        model.run_ref_cycles(2);
+        model.on_divider_edge = nullptr;
 
-        const auto& record = model.record();
-        const auto  first_div =
-            std::upper_bound(record.div.begin(), record.div.end(), ref_enable);
+        // DIV placement against the first enabled REF edge
+        const auto& record    = model.record();
+        const auto  first_div = std::upper_bound(record.div.begin(), record.div.end(), ref_enable);
         if (first_div == record.div.end())
             throw ModelError("no DIV edge followed the first enabled REF edge");
         const double error = *first_div - ref_enable - lead;
-
         if (std::fabs(error) > 1e-15) {
             settings.first_count_phase -= error * model.ring_hz();
             if (settings.first_count_phase <= 1)
@@ -260,23 +280,19 @@ StepResult run_step(const LoopParams& params, const StepOptions& options)
             continue;
         }
 
-        // Placed: run the cycles of the comparison
-        model.run_ref_cycles(options.cycles + 1);
+        // Placed: the cycles of the comparison
+        model.run_ref_cycles(options.cycles);
         const auto& done = model.record();
-
-        std::vector<double> references;
-        const size_t enable_index = static_cast<size_t>(
-            std::lower_bound(done.ref.begin(), done.ref.end(), ref_enable) - done.ref.begin());
-        if (enable_index == 0 || enable_index >= done.ref.size())
+        const auto  enable_at =
+            std::lower_bound(done.ref.begin(), done.ref.end(), ref_enable - 0.25 * tref);
+        if (enable_at == done.ref.begin() || enable_at == done.ref.end())
             throw ModelError("the first enabled REF edge is missing from the record");
-        references.assign(done.ref.begin() + static_cast<long>(enable_index) - 1, done.ref.end());
-
+        const std::vector<double> references(enable_at - 1, done.ref.end());
         const auto cycles = reference_cycles(references, done.div, done.trace_time, done.trace_vctrl);
 
         StepResult result;
-        result.enable_edge          = model.reference_edges() - release_edges -
-                                      static_cast<long>(done.ref.size() - enable_index) + 1;
         result.divider_edges_before = divider_before;
+        result.mash_steps           = std::max(0L, divider_before - 2);
         for (size_t j = 0; j < cycles.size() && static_cast<long>(j) < options.cycles; ++j) {
             StepCycle cycle;
             cycle.cycle           = static_cast<int>(j + 1);
@@ -292,6 +308,8 @@ StepResult run_step(const LoopParams& params, const StepOptions& options)
                     cycle.modulus = divider.modulus;
             result.cycles.push_back(cycle);
         }
+        if (static_cast<long>(result.cycles.size()) < options.cycles)
+            throw ModelError("the run holds fewer reference cycles than asked for");
         return result;
     }
     throw ModelError("the divider could not be placed against the first enabled REF edge");
@@ -371,9 +389,12 @@ SpreadResult run_spread(const LoopParams& params, const SpreadOptions& options)
     result.code_high = 0;
     result.min_hz    = std::numeric_limits<double>::infinity();
     result.max_hz    = 0;
+    // Frequency over windows of 128 reference cycles, which span whole
+    // periods of the modulator at F = 1/64 and leave the spread's triangle.
+    const long window = 128;
     bool   lock = true, done = true, fail = model.logic().cal_fail;
     double phase = model.ring_phase(), time = model.time();
-    for (long cycle = 0; cycle < options.spread_cycles; ++cycle) {
+    for (long cycle = 1; cycle <= options.spread_cycles; ++cycle) {
         model.run_ref_cycles(1);
         const LogicOutputs& out = model.logic();
         code_sum += out.gain;
@@ -386,11 +407,13 @@ SpreadResult run_spread(const LoopParams& params, const SpreadOptions& options)
         done = out.cal_done;
         fail = out.cal_fail;
 
-        const double hz = (model.ring_phase() - phase) / (model.time() - time);
-        result.min_hz   = std::min(result.min_hz, hz);
-        result.max_hz   = std::max(result.max_hz, hz);
-        phase           = model.ring_phase();
-        time            = model.time();
+        if (cycle % window == 0) {
+            const double hz = (model.ring_phase() - phase) / (model.time() - time);
+            result.min_hz   = std::min(result.min_hz, hz);
+            result.max_hz   = std::max(result.max_hz, hz);
+            phase           = model.ring_phase();
+            time            = model.time();
+        }
     }
     result.spread_code  = code_sum / static_cast<double>(options.spread_cycles);
     result.cal_done_end = model.logic().cal_done;

@@ -51,6 +51,7 @@ uint32_t spread_step(double nf, double ppm, int half_cycles);
 
 struct Setup
 {
+    bool     enable         = true;
     double   nf             = 23 + 1.0 / 64;
     bool     band_override  = false;
     int      band           = 8;
@@ -124,6 +125,7 @@ struct StepOptions
     uint32_t acc2         = 0;
     long     cycles       = 16;
     double   release_lead_s = 2e-9;   // release of rst_n ahead of the next REF edge
+    int      enable_edge  = 4;       // first REF edge the detector sees, from 1 after the release
 };
 
 struct StepCycle
@@ -137,8 +139,8 @@ struct StepCycle
 
 struct StepResult
 {
-    long                   enable_edge = 0;   // first REF edge the detector sees, from 1 after release
-    long                   divider_edges_before = 0;   // win edges from release to that REF edge
+    long                   divider_edges_before = 0;   // win edges from release to the first enabled REF edge
+    long                   mash_steps           = 0;   // MASH updates from the start state by then
     std::vector<StepCycle> cycles;
 };
 
@@ -185,7 +187,7 @@ struct SpreadResult
     long   cal_done_falls = 0;
     long   cal_fail_rises = 0;
     bool   cal_done_end = false;
-    double min_hz       = 0;   // extremes of the ring frequency over reference cycles
+    double min_hz       = 0;   // extremes of the ring frequency over 128-cycle windows
     double max_hz       = 0;
 };
 

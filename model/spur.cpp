@@ -11,6 +11,7 @@
 #include <complex>
 #include <cstdlib>
 #include <fstream>
+#include <memory>
 #include <sstream>
 
 namespace {
@@ -22,6 +23,11 @@ constexpr int    main_lobe_bins = 6;
 // Flat-top window, whose gain varies by under 0.02 dB across a bin, so a
 // line reads its level wherever it falls between bins.
 constexpr double flat_top[5] = {0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368};
+
+struct FftwFree
+{
+    void operator()(void* memory) const { fftw_free(memory); }
+};
 
 double window_value(size_t n, size_t length)
 {
@@ -67,8 +73,10 @@ SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& se
     result.reference_s   = edges[0] + line(0);
 
     // Windowed phase and its spectrum
-    double* input  = fftw_alloc_real(count);
-    auto*   output = reinterpret_cast<std::complex<double>*>(fftw_alloc_complex(count / 2 + 1));
+    std::unique_ptr<double, FftwFree> input_memory(fftw_alloc_real(count));
+    std::unique_ptr<fftw_complex, FftwFree> output_memory(fftw_alloc_complex(count / 2 + 1));
+    double* input  = input_memory.get();
+    auto*   output = reinterpret_cast<std::complex<double>*>(output_memory.get());
     double  window_sum = 0;
     for (size_t n = 0; n < count; ++n) {
         const double residual = times(n) - line(0) - line(1) * (static_cast<double>(n) - middle);
@@ -76,8 +84,8 @@ SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& se
         input[n]              = -2 * pi * residual / period * w;
         window_sum += w;
     }
-    fftw_plan plan = fftw_plan_dft_r2c_1d(static_cast<int>(count), input,
-                                          reinterpret_cast<fftw_complex*>(output), FFTW_ESTIMATE);
+    fftw_plan plan = fftw_plan_dft_r2c_1d(static_cast<int>(count), input, output_memory.get(),
+                                          FFTW_ESTIMATE);
     fftw_execute(plan);
     fftw_destroy_plan(plan);
 
@@ -91,11 +99,8 @@ SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& se
     size_t last              = last_bin - main_lobe_bins;
     if (settings.max_offset_hz > 0)
         last = std::min(last, static_cast<size_t>(std::floor(settings.max_offset_hz * bins_per_hz)));
-    if (first > last) {
-        fftw_free(input);
-        fftw_free(output);
+    if (first > last)
         throw SpurError("the record is too short for the offsets searched");
-    }
 
     // Largest line, among whole multiples of the spacing when one is given
     size_t best = 0;
@@ -115,11 +120,8 @@ SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& se
             if (best == 0 || amplitude(k) > amplitude(best))
                 best = k;
     }
-    if (best == 0) {
-        fftw_free(input);
-        fftw_free(output);
+    if (best == 0)
         throw SpurError("no multiple of the spacing lies in the offsets searched");
-    }
 
     // The window is even about the middle edge, so the bin turned back by the
     // middle's delay holds the line's phase there.
@@ -128,9 +130,6 @@ SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& se
     result.spur_hz        = static_cast<double>(best) * result.resolution_hz;
     result.spur_dbc       = 20 * std::log10(amplitude(best) / 2);
     result.spur_phase_deg = std::arg(centred) * 180 / pi;
-
-    fftw_free(input);
-    fftw_free(output);
     return result;
 }
 

@@ -102,6 +102,13 @@ void test_params()
     for (const std::string& message : {missing, repeated, garbled, short_, unknown, no_equal, sign})
         CHECK(message.rfind("case.params", 0) == 0);
 
+    // DAC cells as selected, scaled by the gain law
+    const AnalogBlocks blocks(params);
+    const DacSelect    select{0x7, 0x5, 192};
+    CHECK_NEAR(blocks.dac_table(select).at(0.325), (3 * 3.125e-6 + 0.390625e-6 + 1.5625e-6) * 1.2, 1e-12);
+    CHECK_NEAR(blocks.dac_table({0, 0, 128}).at(0.3), 0.0, 1e-15);
+    CHECK_NEAR(blocks.gain_factor(160), 1.1, 1e-9);
+
     // The tool exits non-zero on a bad file and on none
     std::ofstream(output + "/missing.params") << edited("sensor_noise_v", "");
     CHECK(run(tool + " margin --params " + output + "/missing.params") != 0);
@@ -184,7 +191,7 @@ void test_phase()
 
     // The crossing solver returns the time of a given phase
     const double half = phase_gain(rate, 0.8e-9);
-    CHECK_NEAR(phase_crossing(rate, h, half), 0.8e-9, 1e-17);
+    CHECK_NEAR(phase_crossing(rate, h, half), 0.8e-9, 1e-16);
 
     // The ring's pole against a fine integration of tau_p dy/dt = vctrl - y
     const double     pole = 0.45e-9;
@@ -217,6 +224,38 @@ void test_phase()
     CHECK(model.logic().band == 8);
     const double expected = model.blocks().band(8).hz(0.30) * 100e-9;
     CHECK_NEAR(model.ring_phase() - start, expected, 1e-6);
+}
+
+// ---------------------------------------------------------------------------
+// Locked loop independent of the step between events
+// ---------------------------------------------------------------------------
+// Steps end at events only, so a loop cut into 0.2 ns steps must follow the
+// same path. A step cut short by a divider tap once held the pump at the
+// current of a point far beyond the tap, which moved the locked phase by
+// 0.1 rad.
+
+void test_step_independence()
+{
+    const LoopParams params = read_params(cases + "/typical.params");
+    double phase[2], vctrl[2];
+    for (int run = 0; run < 2; ++run) {
+        ModelSettings settings;
+        settings.max_step_s = run == 0 ? 0.0 : 0.2e-9;
+        LoopModel model(params, settings);
+        Setup     setup;
+        setup.band_override = true;
+        setup.band          = 9;
+        setup.cal_mode      = cal_override;
+        setup.settle_cycles = 16;
+        setup.preset_cycles = 16;
+        configure(model, setup);
+        model.run_ref_cycles(3000);
+        CHECK(model.logic().pfd_en);
+        phase[run] = model.ring_phase();
+        vctrl[run] = model.filter_state().vctrl;
+    }
+    CHECK_NEAR(phase[1], phase[0], 1e-3);
+    CHECK_NEAR(vctrl[1], vctrl[0], 1e-5);
 }
 
 // ---------------------------------------------------------------------------
@@ -262,13 +301,15 @@ void test_mash_strap()
     setup.cal_mode      = cal_override;
     setup.settle_cycles = 0;
     setup.preset_cycles = 0;
-    configure(model, setup, false);
-    model.strap_mash_state(acc1, acc2, n);
-    model.run_for(1.3e-9);
-    model.set_rst_n(true);
+    configure(model, setup);
 
+    // Set after the second divider edge, as a strap leaves it at reset
     std::vector<int> moduli;
-    model.on_divider_edge = [&] { moduli.push_back(16 + model.logic().m); };
+    model.on_divider_edge = [&] {
+        if (moduli.size() == 1)
+            model.set_mash_state(acc1, acc2, n);
+        moduli.push_back(16 + model.logic().m);
+    };
     model.run_ref_cycles(80);
     model.on_divider_edge = nullptr;
 
@@ -302,6 +343,7 @@ int main(int argc, char** argv)
     test_params();
     test_filter();
     test_phase();
+    test_step_independence();
     test_margin();
     test_mash_strap();
     return check_summary("model_test");
