@@ -33,7 +33,7 @@
 // clocks the APB port, and rst_n resets it. After rst_n rises the wrapper
 // writes band_preset to BAND and gain_preset to GAIN, so the band and gain
 // code come from the register block as in the product. Those writes reach
-// the band at the eighth REF edge and the gain code near the twentieth, so
+// the band at the eighth REF edge and the gain code near the twelfth, so
 // until the 32nd REF edge the wrapper drives band and gain from band_preset
 // and gain_preset itself, as if the registers had been written before the
 // run. From then on both fields are the logic's own outputs.

@@ -19,7 +19,7 @@ register block runs on the APB clock ``pclk``.
 ``rst_n`` is asynchronous and is released through a two-flop synchroniser in
 the REFCLK and DIVCLK domains. ``presetn`` resets the register block alone,
 so a pulse on ``rst_n`` keeps the register contents. Settings leave the
-register block through request and acknowledge handshakes with two-flop
+register block through toggle handshakes with two-flop
 synchronisers, and status returns the same way. A domain that leaves reset
 takes the current register contents at its first edge.
 
@@ -396,7 +396,7 @@ the modulator's cycle that give it strong samples.
 ===============
 
 Every module passes ``verilator --lint-only -Wall``, the whole logic
-synthesises with Yosys (``make synth-logic``, 7275 generic cells, no
+synthesises with Yosys (``make synth-logic``, 7302 generic cells, no
 latch), and the Icarus unit tests below run under ``make test-logic`` and
 the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
 ``tb_NAME: N errors``.

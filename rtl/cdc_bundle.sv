@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// cdc_bundle.sv    Request and acknowledge crossing of a quasi-static bundle
+// cdc_bundle.sv    Toggle handshake for a quasi-static bundle
 // ---------------------------------------------------------------------------
 
 module cdc_bundle #(
@@ -19,14 +19,13 @@ module cdc_bundle #(
   // Source side
   // ---------------------------------------------------------------------------
   // The held copy changes only while no transfer is open, so the destination
-  // always reads a settled bus. Request and acknowledge are levels that
-  // return to zero, which keeps the two sides in step whichever one is reset.
-  // After its own reset the source sends the held copy once, and waits for the
-  // acknowledge synchroniser to fill first so that a stale acknowledge cannot
-  // end that transfer.
+  // always reads a settled bus. After its own reset the source sends the held
+  // copy once, because the destination may hold an older setting. It first
+  // waits for the acknowledge synchroniser to fill, since a stale acknowledge
+  // read as zero would close that transfer before the destination saw it.
 
   logic [WIDTH-1:0] held;
-  logic             request, acknowledge, acknowledge_sync, sent;
+  logic             request, acknowledge, acknowledge_sync, sent, idle;
   logic [1:0]       settle;
 
   sync_bit u_acknowledge (
@@ -36,20 +35,21 @@ module cdc_bundle #(
     .q     (acknowledge_sync)
   );
 
+  assign idle = settle == 2'd3 && request == acknowledge_sync;
+
   always_ff @(posedge src_clk or negedge src_rst_n) begin
     if (!src_rst_n) begin
       held    <= RESET;
       request <= 1'b0;
       sent    <= 1'b0;
       settle  <= '0;
-    end else if (settle != 2'd3) begin
-      settle <= settle + 2'd1;
-    end else if (request) begin
-      if (acknowledge_sync) request <= 1'b0;
-    end else if (!acknowledge_sync && (src_data != held || !sent)) begin
-      held    <= src_data;
-      request <= 1'b1;
-      sent    <= 1'b1;
+    end else begin
+      if (settle != 2'd3) settle <= settle + 2'd1;
+      if (idle && (src_data != held || !sent)) begin
+        held    <= src_data;
+        request <= ~request;
+        sent    <= 1'b1;
+      end
     end
   end
 
@@ -79,12 +79,10 @@ module cdc_bundle #(
     end else begin
       dst_load <= 1'b0;
       primed   <= 1'b1;
-      if (request_sync && !acknowledge) begin
+      if (request_sync != acknowledge) begin
         dst_data    <= held;
         dst_load    <= held != dst_data;
-        acknowledge <= 1'b1;
-      end else if (!request_sync && acknowledge) begin
-        acknowledge <= 1'b0;
+        acknowledge <= request_sync;
       end else if (!primed && held != dst_data) begin
         dst_data <= held;
         dst_load <= 1'b1;

@@ -108,16 +108,23 @@ module tb_cdc_bundle;
     repeat (12) @(posedge src_clk);
     if (dst_data != 24'h222222) fail("second change made during reset not taken after it");
 
-    // A source reset brings the destination back to the reset value
-    src_rst_n = 1'b0;
+    // A source reset brings the destination back to the reset value, after
+    // an odd and after an even number of transfers
     presented.push_back(24'h5a5a5a);
-    #100 src_rst_n = 1'b1;
-    src_data = 24'h5a5a5a;
-    repeat (12) @(posedge src_clk);
-    if (dst_data != 24'h5a5a5a) fail("source reset not carried");
-    present(24'h654321);
-    repeat (12) @(posedge src_clk);
-    if (dst_data != 24'h654321) fail("no transfer after a source reset");
+    for (int k = 0; k < 2; k++) begin
+      src_rst_n = 1'b0;
+      #100 src_rst_n = 1'b1;
+      src_data = 24'h5a5a5a;
+      repeat (12) @(posedge src_clk);
+      if (dst_data != 24'h5a5a5a) fail($sformatf("source reset %0d not carried", k));
+      present(24'h654321);
+      repeat (12) @(posedge src_clk);
+      if (dst_data != 24'h654321) fail($sformatf("no transfer after source reset %0d", k));
+      if (k == 0) begin
+        present(24'h777777);
+        repeat (12) @(posedge src_clk);
+      end
+    end
 
     if (errors != 0) begin
       $display("tb_cdc_bundle: %0d errors", errors);
