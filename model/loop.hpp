@@ -76,8 +76,8 @@ public:
     void run_until_time(double t);
     void run_for(double seconds) { run_until_time(time_ + seconds); }
     void run_ref_cycles(long cycles);
-    // Stops after the first REF rising edge at which done() holds, or after
-    // max_cycles REF edges; returns whether done() held.
+    // Runs one REF edge at a time until done() holds or max_cycles edges
+    // have passed, and returns whether it held.
     bool run_until(const std::function<bool()>& done, long max_cycles);
 
     // Observers, called after the logic has seen the edge

@@ -66,12 +66,12 @@ uint32_t control_word(const Setup& setup)
 
 void configure(LoopModel& model, const Setup& setup, bool release)
 {
-    const double pclk = 40e-9;
+    const double pause = 80e-9;
     model.set_presetn(false);
     model.set_rst_n(false);
-    model.run_for(2 * pclk);
+    model.run_for(pause);
     model.set_presetn(true);
-    model.run_for(2 * pclk);
+    model.run_for(pause);
 
     write(model, reg::timers,
           static_cast<uint32_t>(setup.preset_cycles) << 16 | static_cast<uint32_t>(setup.settle_cycles));
@@ -199,7 +199,7 @@ TrimResult run_trim(const LoopParams& params, const TrimOptions& options)
 // divider edge after the release. Here the registers are written over APB
 // with the sequencer idle, the enable follows once the crossings have
 // settled, and the run's own timeline is laid back from the first enabled
-// REF edge: the filter runs free from the equivalent release, and the MASH
+// REF edge. The filter runs free from the equivalent release, and the MASH
 // is set to the strapped state after the second divider edge that follows.
 
 StepResult run_step(const LoopParams& params, const StepOptions& options)
