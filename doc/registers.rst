@@ -343,7 +343,8 @@ Three failed checks in a row return the code to GAIN and end the trim until
 LOCK falls. Sixteen decisions in a row pushing against either end of the
 code set ``cal_fail`` and restart the search. Freeze, override or a loss of
 LOCK during the check returns the code to the centre, and the check starts
-again from its first block on release.
+again from its first block on release. Outside the check a loss of LOCK holds
+the code and the status flags until LOCK returns.
 
 The block length, offset and vote were sized for a sensor of 6 uV per code
 and unit p, 0.4 mV rms of noise a sample and a 5 mV feedback step, the
