@@ -39,8 +39,9 @@
 // run. From then on both fields are the logic's own outputs.
 //
 // REF edges are counted from the first rising edge of refclk after rst_n
-// rises. pfd_en rises at edge 4 + SETTLE + PRESET, and the MASH first steps at
-// the third rising edge of win after rst_n rises. Release rst_n away from a
+// rises. pfd_en rises at the falling edge of refclk after edge 4 + SETTLE +
+// PRESET, so the detector first sees the next REF edge. The MASH first steps
+// at the third rising edge of win after rst_n rises. Release rst_n away from a
 // refclk and a win edge so that the count is exact.
 //
 // Drive rst_n high at time zero and then low. The compiled model starts with

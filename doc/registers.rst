@@ -282,8 +282,9 @@ The sequencer takes the loop from reset to LOCK in the order below. While
      - at a loss, to preset when the band is automatic, else to close
 
 Counting the first rising edge of ``refclk`` after ``rst_n`` rises as edge 1,
-``pfd_en`` rises just after edge 4 + settle + preset when the band is
-overridden and ``enable`` is set. ``rst_n`` must be released away from a
+``pfd_en`` rises at the falling edge of ``refclk`` that follows edge
+4 + settle + preset when the band is overridden and ``enable`` is set, so the
+first edge the detector sees is the next REF edge and not a late DIV edge. ``rst_n`` must be released away from a
 ``refclk`` edge for the count to be exact. The modulator first steps at the
 third rising edge of ``win`` after ``rst_n`` rises.
 

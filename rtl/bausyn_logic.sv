@@ -197,7 +197,7 @@ module bausyn_logic #(
 
   logic [9:0] div_edges;
   logic [3:0] search_band;
-  logic       search_run, search_done, detect_run, loss, locked;
+  logic       search_run, search_done, detect_run, loss, locked, close_loop;
 
   div_count #(.WIDTH(10)) u_div_count (
     .win       (win),
@@ -237,11 +237,21 @@ module bausyn_logic #(
     .loss          (loss),
     .search_run    (search_run),
     .detect_run    (detect_run),
-    .pfd_en        (pfd_en),
+    .pfd_en        (close_loop),
     .preset        (preset),
     .sensor_hold   (sensor_hold),
     .locked        (locked)
   );
+
+  // Detector enable at the falling edge
+  // The enable then rises half a period ahead of the REF edge it first
+  // admits, after the previous cycle's DIV edge, so the first edge the
+  // detector sees is REF and not a late DIV edge that would pump DN for
+  // most of a cycle.
+  always_ff @(negedge refclk or negedge ref_rst_n) begin
+    if (!ref_rst_n) pfd_en <= 1'b0;
+    else            pfd_en <= close_loop;
+  end
 
   always_ff @(posedge refclk or negedge ref_rst_n) begin
     if (!ref_rst_n) band <= RESET_BAND_OVERRIDE ? RESET_BAND : 4'd8;
