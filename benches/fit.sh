@@ -1,0 +1,200 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# fit.sh          Block fits of the loop model at one corner
+# ---------------------------------------------------------------------------
+# usage: bash benches/fit.sh DIR [SEED...]
+# Run from the project's root with the corner's SIGNOFF_* variables set.
+# Writes DIR/nominal.params and DIR/seedN.params for each seed given.
+set -euo pipefail
+
+root=$PWD
+source "$root/benches/lib.sh"
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
+
+out=${1:?usage: fit.sh DIR [SEED...]}
+shift
+seeds=("$@")
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+# The pump and DAC decks run with the VCO period of N = 23 and give
+# currents, so the model applies them at any period.
+
+fref=250e6
+tvco=$(calc "1 / (23 * $fref)")
+vctrl_points=(0.20 0.325 0.45)
+sigma=0.01
+decks=$root/benches
+sensor_deck=$decks/fit_sensor.sp
+
+[ -x "$root/build/bin/mismatch" ] || { echo "missing build/bin/mismatch: run make all" >&2; exit 1; }
+for seed in "${seeds[@]}"; do
+    [[ $seed =~ ^[1-9][0-9]?$ ]] || { echo "seed '$seed' is not a number from 1 to 99" >&2; exit 1; }
+done
+if [ ! -e "$sensor_deck" ]; then
+    echo "note: $sensor_deck does not exist, so the sensor keys are left out" >&2
+fi
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+# Seed N puts delvtrand of sigma 10 mV from random seed N on every device.
+
+nets=(nominal)
+declare -A netlist=([nominal]=$SIGNOFF_NETLIST)
+mkdir -p "$out/netlists"
+for seed in "${seeds[@]}"; do
+    "$root/build/bin/mismatch" --seed "$seed" --sigma "$sigma" "$SIGNOFF_NETLIST" \
+        "$out/netlists/seed$seed.spice" > "$out/netlists/seed$seed.txt"
+    nets+=("seed$seed")
+    netlist[seed$seed]=$out/netlists/seed$seed.spice
+done
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+# The detector and divider go first, since the pump takes the reset width
+# and the ring the divider's clock load.
+
+deck_start "$out/detector" "$decks/fit_detector.sp" "$SIGNOFF_NETLIST" tvco="$tvco"
+detector_pid=${job_pids[-1]}
+deck_start "$out/divider" "$decks/fit_divider.sp" "$SIGNOFF_NETLIST"
+divider_pid=${job_pids[-1]}
+deck_start "$out/filter" "$decks/fit_filter.sp" "$SIGNOFF_NETLIST"
+
+dac_jobs() {   # net
+    local j
+    for j in 0 1 2; do
+        deck_start "$out/dac_$1_$j" "$decks/fit_dac.sp" "${netlist[$1]}" tvco="$tvco" \
+            vctrl="${vctrl_points[j]}" gainlaw=$(( j == 1 ))
+    done
+    if [ -e "$sensor_deck" ]; then
+        deck_start "$out/sensor_$1" "$sensor_deck" "${netlist[$1]}"
+    fi
+}
+dac_jobs nominal
+
+wait "$detector_pid" "$divider_pid" || true
+deck_done "$out/detector"
+deck_done "$out/divider"
+reset_s=$(figure pfd_reset_s "$out/detector/run.log")
+clock_load=$(figure div_clock_load_f "$out/divider/run.log")
+
+for j in 0 1 2; do
+    deck_start "$out/ring_$j" "$decks/fit_ring.sp" "$SIGNOFF_NETLIST" vctrl="${vctrl_points[j]}" \
+        cdiv="$clock_load"
+done
+deck_start "$out/ringstep" "$decks/fit_ringstep.sp" "$SIGNOFF_NETLIST" cdiv="$clock_load"
+
+pump_jobs() {   # net
+    local j
+    for j in 0 1 2; do
+        deck_start "$out/pump_$1_$j" "$decks/fit_pump.sp" "${netlist[$1]}" tvco="$tvco" \
+            trst="$reset_s" vctrl="${vctrl_points[j]}"
+    done
+}
+pump_jobs nominal
+for net in "${nets[@]:1}"; do
+    dac_jobs "$net"
+    pump_jobs "$net"
+done
+job_wait
+
+for folder in "${job_folders[@]}"; do
+    deck_done "$folder"
+done
+
+# ---------------------------------------------------------------------------
+# Parameter files
+# ---------------------------------------------------------------------------
+
+list() {   # key job...: the key's value from each job's log, on one line
+    local key=$1 job values=()
+    shift
+    for job in "$@"; do
+        values+=("$(figure "$key" "$out/$job/run.log")")
+    done
+    echo "${values[*]}"
+}
+
+row() { printf '%-22s = %s\n' "$1" "$2"; }
+
+write_params() {   # net
+    local net=$1 b i k j
+    local pump=(pump_${net}_0 pump_${net}_1 pump_${net}_2)
+    local dac=(dac_${net}_0 dac_${net}_1 dac_${net}_2)
+    local offsets=()
+    for j in 0 1 2; do
+        # The DAC's empty window draws its charge in every window, whatever the
+        # word, so it is carried as part of the offset current.
+        offsets+=("$(calc "$(figure cp_offset_a "$out/${pump[j]}/run.log") + \
+                           $(figure dac_empty_c "$out/${dac[j]}/run.log") / (4 * $tvco)")")
+    done
+
+    echo "# $net.params     loop model parameters fitted at $SIGNOFF_CORNER"
+    echo
+    row corner "$SIGNOFF_CORNER"
+    row vdd_v "$SIGNOFF_VDD"
+    row temp_c "$SIGNOFF_TEMP"
+    row fref_hz "$fref"
+    row r_ohm "$(figure r_ohm "$out/filter/run.log")"
+    row c1_f "$(figure c1_f "$out/filter/run.log")"
+    row c2_f "$(figure c2_f "$out/filter/run.log")"
+
+    echo
+    echo "# Ring at $SIGNOFF_CORNER, no seed"
+    row vco_points 3
+    row vco_vctrl_v "${vctrl_points[*]}"
+    for b in $(seq 0 15); do
+        row "vco_b${b}_hz" "$(list "vco_b${b}_hz" ring_0 ring_1 ring_2)"
+    done
+    row vco_pole_s "$(figure vco_pole_s "$out/ringstep/run.log")"
+
+    echo
+    echo "# Pump, offset sink and DAC at $net"
+    row cp_points 3
+    row cp_vctrl_v "${vctrl_points[*]}"
+    row cp_up_a "$(list cp_up_a "${pump[@]}")"
+    row cp_up_fixed_c "$(list cp_up_fixed_c "${pump[@]}")"
+    row cp_dn_a "$(list cp_dn_a "${pump[@]}")"
+    row cp_offset_a "${offsets[*]}"
+    row cp_reset_c "$(list cp_reset_c "${pump[@]}")"
+    for i in $(seq 0 30); do
+        row "dac_th${i}_a" "$(list "dac_th${i}_a" "${dac[@]}")"
+    done
+    for k in 0 1 2; do
+        row "dac_bn${k}_a" "$(list "dac_bn${k}_a" "${dac[@]}")"
+    done
+    row dac_gain_codes "$(for i in 0 1 2 3 4; do figure "dac_gain_code_$i" "$out/${dac[1]}/run.log"; done | xargs)"
+    row dac_gain_factor "$(for i in 0 1 2 3 4; do figure "dac_gain_factor_$i" "$out/${dac[1]}/run.log"; done | xargs)"
+
+    echo
+    echo "# Divider and detector at $SIGNOFF_CORNER, no seed"
+    for k in div_e_delay_s div_div_tvco div_win_tvco div_smp_tvco; do
+        row "$k" "$(figure "$k" "$out/divider/run.log")"
+    done
+    row pfd_reset_s "$reset_s"
+
+    if [ -e "$sensor_deck" ]; then
+        echo
+        echo "# Sensor at $net"
+        for k in sensor_gain_v1 sensor_gain_vctrl sensor_feedback_v sensor_offset_ahead_v \
+                 sensor_offset_after_v sensor_noise_v; do
+            row "$k" "$(figure "$k" "$out/sensor_$net/run.log")"
+        done
+    fi
+}
+
+# Every line must hold a key and its numbers, since a figure that failed
+# inside a command substitution leaves an empty value.
+for net in "${nets[@]}"; do
+    write_params "$net" > "$out/$net.params"
+    awk '/^#/ || NF == 0 { next }
+         $2 != "=" || NF < 3 { bad = bad "\n" $0; next }
+         $1 == "corner" { next }
+         { for (i = 3; i <= NF; i++) if ($i !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) bad = bad "\n" $0 }
+         END { if (bad != "") { print "unusable lines:" bad > "/dev/stderr"; exit 1 } }' "$out/$net.params"
+done

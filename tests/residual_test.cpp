@@ -1,0 +1,146 @@
+// ---------------------------------------------------------------------------
+// residual_test.cpp     Tests of the residual extractor
+// ---------------------------------------------------------------------------
+#include "charge_residual.hpp"
+#include "check.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <sys/wait.h>
+
+namespace {
+
+std::string tool;
+std::string cases;
+std::string output;
+
+struct Run
+{
+    int                           status = -1;
+    std::map<std::string, double> figures;
+};
+
+// Runs the tool and reads back every "name = number" line it printed
+Run run(const std::string& arguments)
+{
+    const std::string path    = output + "/residual_out.txt";
+    const std::string command = tool + " " + arguments + " > " + path + " 2> /dev/null";
+    const int         status  = std::system(command.c_str());
+    Run               result;
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    std::ifstream file(path);
+    std::string   line;
+    while (std::getline(file, line)) {
+        const std::size_t equals = line.find(" = ");
+        if (equals != std::string::npos)
+            result.figures[line.substr(0, equals)] = std::atof(line.c_str() + equals + 3);
+    }
+    return result;
+}
+
+std::string table(const std::string& name)
+{
+    return cases + "/lock_residual_" + name + ".txt";
+}
+
+double figure(const Run& result, const std::string& name)
+{
+    const auto found = result.figures.find(name);
+    CHECK(found != result.figures.end());
+    return found == result.figures.end() ? NAN : found->second;
+}
+
+}   // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: residual_test TOOL CASES OUTPUT\n");
+        return 2;
+    }
+    tool   = argv[1];
+    cases  = argv[2];
+    output = argv[3];
+
+    // Known slopes, with the sign kept per table
+    {
+        const SlopeRatio ratio = slope_ratio(read_lock_cycles(table("plus2")), "plus2");
+        CHECK_NEAR(ratio.pump_slope_c, 34e-15, 1e-20);
+        CHECK_NEAR(ratio.dac_slope_c, 1.02 * 34e-15, 1e-20);
+        CHECK_NEAR(ratio.residual, 0.02, 1e-6);
+        const SlopeRatio below = slope_ratio(read_lock_cycles(table("minus3")), "minus3");
+        CHECK_NEAR(below.residual, -0.03, 1e-6);
+        const SlopeRatio twice = slope_ratio(read_lock_cycles(table("double")), "double");
+        CHECK_NEAR(twice.residual, 1.0, 1e-6);
+    }
+
+    // Columns read in their order: pump and DAC swapped would give -1.96 %
+    {
+        const Run result = run("slopes " + table("plus2"));
+        CHECK(result.status == 0);
+        CHECK_NEAR(figure(result, "lock_residual_plus2_residual_pct"), 2.0, 1e-3);
+        CHECK_NEAR(figure(result, "residual_pct"), 2.0, 1e-3);
+        const Run twice = run("slopes " + table("double"));
+        CHECK_NEAR(figure(twice, "residual_pct"), 100.0, 1e-3);
+    }
+
+    // The worst is the largest magnitude, whatever its sign and place
+    {
+        const Run a = run("slopes " + table("plus2") + " " + table("minus3"));
+        const Run b = run("slopes " + table("minus3") + " " + table("plus2"));
+        const Run c = run("slopes " + table("plus3") + " " + table("minus2"));
+        const Run d = run("slopes " + table("minus2") + " " + table("plus3"));
+        CHECK(a.status == 0 && b.status == 0 && c.status == 0 && d.status == 0);
+        CHECK_NEAR(figure(a, "residual_pct"), 3.0, 1e-3);
+        CHECK_NEAR(figure(b, "residual_pct"), 3.0, 1e-3);
+        CHECK_NEAR(figure(c, "residual_pct"), 3.0, 1e-3);
+        CHECK_NEAR(figure(d, "residual_pct"), 3.0, 1e-3);
+
+        std::vector<SlopeRatio> ratios(2);
+        ratios[0].residual = 0.02;
+        ratios[1].residual = -0.03;
+        CHECK(worst_residual(ratios) == 1);
+        std::swap(ratios[0], ratios[1]);
+        CHECK(worst_residual(ratios) == 0);
+    }
+
+    // Balanced code on the line through two runs, in either order
+    {
+        CHECK_NEAR(balanced_code(128, 0.02, 160, 0.12), 121.6, 1e-9);
+        CHECK_NEAR(balanced_code(160, 0.12, 128, 0.02), 121.6, 1e-9);
+        const Run result = run("balance 128 " + table("plus2") + " 160 " + table("plus12"));
+        CHECK(result.status == 0);
+        CHECK_NEAR(figure(result, "balanced_code"), 121.6, 0.01);
+        CHECK(run("balance 128 " + table("plus2") + " 128 " + table("plus12")).status != 0);
+        CHECK(run("balance 128 " + table("plus2") + " 300 " + table("plus12")).status != 0);
+    }
+
+    // Missing, garbled or unusable input fails
+    {
+        CHECK(run("slopes " + table("garbled")).status != 0);
+        CHECK(run("slopes " + table("columns")).status != 0);
+        CHECK(run("slopes " + table("short")).status != 0);
+        CHECK(run("slopes " + table("narrow")).status != 0);
+        CHECK(run("slopes " + table("falling")).status != 0);
+        CHECK(run("slopes " + table("plus2") + " " + table("garbled")).status != 0);
+        CHECK(run("slopes " + cases + "/no_such_table.txt").status != 0);
+        CHECK(run("slopes").status != 0);
+        CHECK(run("").status != 0);
+        CHECK(run("balance 128 " + table("plus2")).status != 0);
+
+        bool thrown = false;
+        try {
+            parse_lock_cycles("0 1e-15 1e-15\n0.5 nan 1e-15\n1 2e-15 2e-15\n", "text");
+        } catch (const ResidualError&) {
+            thrown = true;
+        }
+        CHECK(thrown);
+    }
+
+    return check_summary("residual_test");
+}
