@@ -51,3 +51,32 @@ $(MEASURE_OBJ)/tests/%.o: tests/%.cpp
 	$(CXX) $(MEASURE_FLAGS) -Isrc -c -o $@ $<
 
 -include $(wildcard $(MEASURE_OBJ)/src/*.d $(MEASURE_OBJ)/tests/*.d)
+
+# ---------------------------------------------------------------------------
+# Mismatch and residual tools of the model bench
+# ---------------------------------------------------------------------------
+
+.PHONY: test-fit-tools
+cpp: $(BUILD)/bin/mismatch $(BUILD)/bin/residual
+test: test-fit-tools
+
+$(BUILD)/bin/mismatch: $(MEASURE_OBJ)/src/mismatch.o $(MEASURE_OBJ)/src/device_mismatch.o
+	@mkdir -p $(@D)
+	$(CXX) $(MEASURE_FLAGS) -o $@ $^
+
+$(BUILD)/bin/residual: $(MEASURE_OBJ)/src/residual.o $(MEASURE_OBJ)/src/charge_residual.o
+	@mkdir -p $(@D)
+	$(CXX) $(MEASURE_FLAGS) -o $@ $^
+
+$(BUILD)/tests/mismatch_test: $(MEASURE_OBJ)/tests/mismatch_test.o $(MEASURE_OBJ)/src/device_mismatch.o
+	@mkdir -p $(@D)
+	$(CXX) $(MEASURE_FLAGS) -o $@ $^
+
+$(BUILD)/tests/residual_test: $(MEASURE_OBJ)/tests/residual_test.o $(MEASURE_OBJ)/src/charge_residual.o
+	@mkdir -p $(@D)
+	$(CXX) $(MEASURE_FLAGS) -o $@ $^
+
+test-fit-tools: $(BUILD)/bin/mismatch $(BUILD)/bin/residual $(BUILD)/tests/mismatch_test \
+                $(BUILD)/tests/residual_test
+	$(BUILD)/tests/mismatch_test $(BUILD)/bin/mismatch $(BUILD)/tests
+	$(BUILD)/tests/residual_test $(BUILD)/bin/residual tests/cases $(BUILD)/tests
