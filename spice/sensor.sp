@@ -9,7 +9,12 @@
 * --------------------------------------------------------------------------
 
 * Reference diode, 5 uA from bias
+* The capacitor holds the mirror's noise below 20 MHz, where the difference
+* of two samples 4 ns apart cancels most of it. Left wideband, the bias
+* noise mirrored into the follower and the tail was a third of the noise
+* variance of a sample.
 Ndio  isen    isen    vss     vss  nmos_lvt  nfin=2  l=21n $ 2.5 uA a fin is the mirror unit
+Csen  isen    vss     {1p*cscale}
 
 * Ladder for the follower gate, the cascodes and the integrator reference
 Rlad1 vdd     vcasn   {286k*rscale}
