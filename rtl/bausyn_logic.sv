@@ -176,7 +176,7 @@ module bausyn_logic #(
   );
 
   logic [19:0] div_acc1, div_acc2;
-  logic        mash_load;
+  logic        start_load, mash_load;
 
   cdc_bundle #(
     .WIDTH (MASH_WIDTH),
@@ -188,8 +188,21 @@ module bausyn_logic #(
     .dst_clk   (win),
     .dst_rst_n (div_rst_n),
     .dst_data  ({div_acc1, div_acc2}),
-    .dst_load  (mash_load)
+    .dst_load  (start_load)
   );
+
+  // MASH restart on a new N.F
+  // The accumulators restart from their start state whenever N or F changes,
+  // because the residue of an earlier fraction would otherwise keep the
+  // second stage carrying at F = 0, and integer mode would never go idle.
+  logic [24:0] div_nf_last;
+
+  always_ff @(posedge win or negedge div_rst_n) begin
+    if (!div_rst_n) div_nf_last <= {RESET_N, RESET_F};
+    else            div_nf_last <= {div_n, div_f};
+  end
+
+  assign mash_load = start_load || {div_n, div_f} != div_nf_last;
 
   // ---------------------------------------------------------------------------
   // REFCLK domain
