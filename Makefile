@@ -72,16 +72,35 @@ plots: setup
 # Review benches, at the corners of the design review
 # ---------------------------------------------------------------------------
 
-review:
+review: $(COSIM_DIR)/sensor_chop_logic.so
 	mkdir -p $(BUILD)/review
 	for corner in ss ff; do \
 	    signoff sim $(CONFIG) pump --corner $$corner || exit 1; \
 	    $(call keep_log,pump,$$corner,$(BUILD)/review) || exit 1; \
 	done
-	for corner in tt ss ff; do \
-	    signoff sim $(CONFIG) sensor --corner $$corner || exit 1; \
-	    $(call keep_log,sensor,$$corner,$(BUILD)/review) || exit 1; \
+	for bench in sensor sensor_hold sensor_chop; do \
+	    for corner in tt ss ff; do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	        $(call keep_log,$$bench,$$corner,$(BUILD)/review) || exit 1; \
+	    done; \
 	done
+
+# Logic and behavioural divider of the sensor chop bench, with the MASH
+# started in its running pattern at N.F = 23 + 1/64
+SENSOR_CHOP_GENERICS := -GN=23 -GF=16384 -GACC1=524288 -GACC2=262144 -GCAL_MODE=2
+
+$(COSIM_DIR)/sensor_chop_logic.so: benches/sensor_chop_logic.sv $(LOGIC_TOP) $(LOGIC_RTL) \
+                                   $(COSIM_DIR)/src/verilator_shim.cpp
+	$(call verilated_library,sensor_chop_logic,$(filter %.sv,$^),$(SENSOR_CHOP_GENERICS),\
+	    grep -qx 'VL_DATA(16,din,15,0)' $(COSIM_DIR)/sensor_chop_logic/_obj_dir/inputs.h && \
+	    grep -qx 'VL_DATA(64,dout,46,0)' $(COSIM_DIR)/sensor_chop_logic/_obj_dir/outputs.h)
+
+# Sensor fit deck against a sensor of known keys
+.PHONY: test-fit-sensor
+test: test-fit-sensor
+
+test-fit-sensor:
+	bash tests/fit_sensor_test.sh
 
 # ---------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration

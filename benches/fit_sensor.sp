@@ -351,14 +351,16 @@ set noise_run = "$&noise"
 * sample and so drops the correlation of neighbouring samples, which is
 * exact where the chop turns over in one sample of two (F = 1/64).
 * The feedback branch adds kT/C of its own node at every reset. Both are
-* referred to vq by the ac gain at 1 MHz.
+* referred to vq by the ac gain at 1 MHz. The sweep takes 200 points a
+* decade, because the weight turns over every 250 MHz and a coarser sweep
+* read 2.6 % low on a sensor of known noise.
 
 if $noise_run gt 0
   alter vsmh dc = $supply
   ac lin 1 1e6 1e6
   let transfer = mag(v(xsen.plate) - v(xsen.follow))
   set gain_ac = "$&transfer"
-  noise v(xsen.plate,xsen.follow) vv1 dec 20 10 1e12
+  noise v(xsen.plate,xsen.follow) vv1 dec 200 10 1e12
   setplot previous
   let weight  = 2*(1 - cos(2*pi*frequency*4e-9))
   let sampled = integ(onoise_spectrum^2*weight)
