@@ -71,8 +71,11 @@ dac_jobs() {   # net
         deck_start "$out/dac_$1_$j" "$decks/fit_dac.sp" "${netlist[$1]}" tvco="$tvco" \
             vctrl="${vctrl_points[j]}" gainlaw=$(( j == 1 ))
     done
+    # The noise a sample comes from the nominal netlist alone, since a
+    # threshold offset hardly moves kT/C and the devices' noise.
     if [ -e "$sensor_deck" ]; then
-        deck_start "$out/sensor_$1" "$sensor_deck" "${netlist[$1]}"
+        deck_start "$out/sensor_$1" "$sensor_deck" "${netlist[$1]}" \
+            sensor_noise_run=$([ "$1" = nominal ] && echo 1 || echo 0)
     fi
 }
 dac_jobs nominal
@@ -122,6 +125,19 @@ list() {   # key job...: the key's value from each job's log, on one line
 
 row() { printf '%-22s = %s\n' "$1" "$2"; }
 
+gain_law() {   # log: the factors of codes 0 to 255, each printed exactly once
+    awk '/^dac_gain_factor_[0-9]+ = / {
+             code = substr($1, 17) + 0
+             if (code in factor || $3 !~ /^[-+0-9.eE]+$/) bad = 1
+             factor[code] = $3
+         }
+         END {
+             for (code = 0; code < 256; code++) if (!(code in factor)) bad = 1
+             if (bad) exit 1
+             for (code = 0; code < 256; code++) printf "%s%s", factor[code], code < 255 ? " " : "\n"
+         }' "$1"
+}
+
 write_params() {   # net
     local net=$1 b i k j
     local pump=(pump_${net}_0 pump_${net}_1 pump_${net}_2)
@@ -168,8 +184,8 @@ write_params() {   # net
     for k in 0 1 2; do
         row "dac_bn${k}_a" "$(list "dac_bn${k}_a" "${dac[@]}")"
     done
-    row dac_gain_codes "$(for i in 0 1 2 3 4; do figure "dac_gain_code_$i" "$out/${dac[1]}/run.log"; done | xargs)"
-    row dac_gain_factor "$(for i in 0 1 2 3 4; do figure "dac_gain_factor_$i" "$out/${dac[1]}/run.log"; done | xargs)"
+    row dac_gain_codes "$(seq -s ' ' 0 255)"
+    row dac_gain_factor "$(gain_law "$out/${dac[1]}/run.log")"
 
     echo
     echo "# Divider and detector at $SIGNOFF_CORNER, no seed"
@@ -182,9 +198,10 @@ write_params() {   # net
         echo
         echo "# Sensor at $net"
         for k in sensor_gain_v1 sensor_gain_vctrl sensor_feedback_v sensor_offset_ahead_v \
-                 sensor_offset_after_v sensor_noise_v; do
+                 sensor_offset_after_v; do
             row "$k" "$(figure "$k" "$out/sensor_$net/run.log")"
         done
+        row sensor_noise_v "$(figure sensor_noise_v "$out/sensor_nominal/run.log")"
     fi
 }
 

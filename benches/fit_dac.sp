@@ -265,14 +265,19 @@ end
 * --------------------------------------------------------------------------
 * Gain law
 * --------------------------------------------------------------------------
-* Each code starts from its own operating point, so the cell bias has
-* settled. Slots alternate word 255 and an empty window, and the first
-* one settles the bias. The factor is the full-scale current over that at
-* code 128.
+* The full-scale current is measured at every multiple of 32 and at the
+* codes of the five low bits alone. A code is its multiple of 32 plus the
+* low bits' increments over code 0, so the steps that mismatch leaves at
+* the carries of the three high bits are measured, not interpolated (seed 4
+* at tt falls 1.2 % from code 191 to 192). Code 255 is measured as a check
+* of that sum. Each code starts from its own operating point, so the cell
+* bias has settled. The slots hold word 255, an empty window and word 255
+* again, and the first one settles the bias. The factor is the full-scale
+* current over that at code 128.
 
 setplot const
 if gainlaw = 1
-  compose codes values 0 64 128 192 255
+  compose codes values 0 1 2 4 8 16 32 64 96 128 160 192 224 255
   let ncode = length(codes)
   let iful = vector(ncode)
   let j = 0
@@ -300,8 +305,7 @@ if gainlaw = 1
     let code = codes[n]
     let k = 0
     while k < 8
-      let bit = floor(code/2^k) - 2*floor(code/2^(k + 1))
-      let level = vsup*bit
+      let level = vsup*(floor(code/2^k) - 2*floor(code/2^(k + 1)))
       alter vk{$&k} dc = $&level
       let k = k + 1
     end
@@ -329,14 +333,33 @@ if gainlaw = 1
     echo "error: $&gainfails gain law measures failed"
     quit 1
   end
-  let n = 0
-  while n < ncode
-    let code = codes[n]
-    let factor = iful[n]/iful[2]
-    echo "dac_gain_code_$&n = $&code"
-    echo "dac_gain_factor_$&n = $&factor"
-    let n = n + 1
+
+  * iful holds codes 0, 1, 2, 4, 8, 16, then 32 to 224 at 6 to 12, and 255
+  let low = vector(5)
+  let k = 0
+  while k < 5
+    let low[k] = iful[k + 1] - iful[0]
+    let k = k + 1
   end
+  let middle = iful[9]
+  let code = 0
+  while code < 256
+    let high = floor(code/32)
+    let full = iful[0]
+    if high > 0
+      let full = iful[high + 5]
+    end
+    let k = 0
+    while k < 5
+      let full = full + low[k]*(floor(code/2^k) - 2*floor(code/2^(k + 1)))
+      let k = k + 1
+    end
+    let factor = full/middle
+    echo "dac_gain_factor_$&code = $&factor"
+    let code = code + 1
+  end
+  let check = 100*(full/iful[13] - 1)
+  echo "dac_gain_sum_check_255_pct = $&check"
 end
 .endc
 

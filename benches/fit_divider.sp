@@ -64,19 +64,19 @@ let fails = 0
 * Run
 * --------------------------------------------------------------------------
 * The dynamic nodes have no DC solution, so the run starts with uic. The
-* chain has found its cycle by the first win edge, about 20 periods in,
-* and the second one is E here.
+* first cycle after the start can be a period short (ss), so E is the
+* second win edge and the count is taken to the third.
 
-let tstop = 54*tck
+let tstop = 70*tck
 let tmax  = tck/50
 tran 2p $&tstop 0 $&tmax uic
 
-let e0 = -1
 let e1 = -1
-meas tran e0 when v(win)=$&half rise=1 > /dev/null
+let e2 = -1
 meas tran e1 when v(win)=$&half rise=2 > /dev/null
-if e0 < 0 | e1 < 0
-  echo "error: fewer than two win edges"
+meas tran e2 when v(win)=$&half rise=3 > /dev/null
+if e1 < 0 | e2 < 0
+  echo "error: fewer than three win edges"
   quit 1
 end
 
@@ -104,7 +104,7 @@ if c1 < 0 | c2 < 0 | tc < 0 | tc > e1 | tf < 0 | td < 0 | ts < 0
   quit 1
 end
 
-let count = (e1 - e0)/tvco
+let count = (e2 - e1)/tvco
 if abs(count - 23) > 0.25
   echo "error: the divider counted $&count periods at modulus 23"
   quit 1

@@ -52,6 +52,16 @@ bench_jobs=${BENCH_JOBS:-4}
 job_pids=()
 job_folders=()
 
+# A bench that stops early takes its running jobs with it
+job_cleanup() {
+    local pid
+    for pid in $(jobs -p); do
+        pkill -P "$pid" 2> /dev/null || true
+        kill "$pid" 2> /dev/null || true
+    done
+}
+trap job_cleanup EXIT
+
 job_start() {   # folder command...
     local folder=$1
     shift

@@ -1,0 +1,205 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# model.sh        Loop model fitted at the corner, trimmed at every seed
+# ---------------------------------------------------------------------------
+set -euo pipefail
+
+root=$PWD
+run=${SIGNOFF_DIR:?run from signoff}
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
+source "$root/benches/lib.sh"
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+# f1 is the spur row's fraction and f2 a round one, where a near-zero p
+# once biased the trim. low and high lie next to 5.0 and 6.5 GHz, where the
+# trim runs only at a fraction.
+
+seeds=(1 2 3 4 5)
+fref=250e6
+declare -A fraction=([f1]=23.015625 [f2]=23.4 [low]=20.015625 [high]=25.984375)
+spread_ppm=5000
+second_code_step=16
+
+model=$root/build/bin/bausynmodel
+for tool in "$model" "$root/build/bin/residual" "$root/build/bin/mismatch"; do
+    [ -x "$tool" ] || { echo "missing $tool: run make all" >&2; exit 1; }
+done
+
+# ---------------------------------------------------------------------------
+# Block fits, nominal and at every seed
+# ---------------------------------------------------------------------------
+
+bash "$root/benches/fit.sh" "$run/fit" "${seeds[@]}"
+params=$run/fit/nominal.params
+reset_s=$(awk '$1 == "pfd_reset_s" { print $3 }' "$params")
+noise_v=$(awk '$1 == "sensor_noise_v" { print $3 }' "$params")
+[ -n "$reset_s" ] || { echo "no pfd_reset_s in $params" >&2; exit 1; }
+[ -n "$noise_v" ] || { echo "no sensor_noise_v in $params" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+# Every trim starts from code 128 with the model's own noise seed.
+
+model_start() {   # name command options...
+    local folder=$run/model/$1
+    shift
+    mkdir -p "$folder"
+    job_start "$folder" "$model" "$@"
+}
+
+model_start margin margin --params "$params"
+for seed in "${seeds[@]}"; do
+    for f in f1 f2; do
+        model_start "seed${seed}_$f" trim --params "$run/fit/seed$seed.params" --nf "${fraction[$f]}"
+    done
+done
+for f in low high; do
+    model_start "nominal_$f" trim --params "$params" --nf "${fraction[$f]}"
+done
+model_start spread spread --params "$params" --nf "${fraction[f1]}" --ppm "$spread_ppm"
+checked=("${job_folders[@]}")
+
+# The cold start exits 1 when it misses LOCK or cal_done, after printing its
+# figures, which are then reported as they are.
+model_start coldstart coldstart --params "$params" --nf "${fraction[f1]}"
+job_wait
+for folder in "${checked[@]}"; do
+    job_done "$folder"
+done
+if ! grep -qx '[01]' "$run/model/coldstart/rc"; then
+    job_done "$run/model/coldstart"
+fi
+figure coldstart_locked "$run/model/coldstart/run.log" > /dev/null
+job_folders=()
+
+model_figure() { figure "$1" "$run/model/$2/run.log"; }
+
+# ---------------------------------------------------------------------------
+# Pump and DAC at each trimmed code
+# ---------------------------------------------------------------------------
+# The lock deck runs at the seed's netlist, the model's trimmed code, the
+# control voltage the model tracked at and the VCO period of the fraction.
+# Next to 5.0 and 6.5 GHz a second run, 16 codes away, places the balanced
+# code on the line through both.
+
+lock_start() {   # name netlist code vctrl nf
+    local tvco
+    tvco=$(calc "1 / ($5 * $fref)")
+    deck_start "$run/lock/$1" "$root/benches/fit_lock.sp" "$2" gaincode="$3" vctrl="$4" \
+        tvco="$tvco" trst="$reset_s"
+}
+
+code_of() { awk -v c="$1" 'BEGIN { c = int(c + 0.5); if (c < 0) c = 0; if (c > 255) c = 255; print c }'; }
+
+for seed in "${seeds[@]}"; do
+    for f in f1 f2; do
+        name=seed${seed}_$f
+        trimmed=$(model_figure trimmed_code "$name")
+        vctrl=$(model_figure tracking_vctrl_v "$name")
+        lock_start "$name" "$run/fit/netlists/seed$seed.spice" "$(code_of "$trimmed")" "$vctrl" \
+            "${fraction[$f]}"
+    done
+done
+for f in low high; do
+    name=nominal_$f
+    trimmed=$(model_figure trimmed_code "$name")
+    code=$(code_of "$trimmed")
+    other=$(( code + (code > 255 - second_code_step ? -second_code_step : second_code_step) ))
+    vctrl=$(model_figure tracking_vctrl_v "$name")
+    lock_start "${name}_a" "$SIGNOFF_NETLIST" "$code" "$vctrl" "${fraction[$f]}"
+    lock_start "${name}_b" "$SIGNOFF_NETLIST" "$other" "$vctrl" "${fraction[$f]}"
+done
+job_wait
+for folder in "${job_folders[@]}"; do
+    deck_done "$folder"
+    sed -nE 's/^lock_charge = (.*)$/\1/p' "$folder/run.log" > "$folder.txt"
+done
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+echo "# model at $SIGNOFF_CORNER with five seeds of 10 mV delvtrand, f1 is N.F ${fraction[f1]} and f2 is ${fraction[f2]}"
+
+# Phase margin, from the nominal fit
+sed -nE 's/^(pm_[a-z_]+ = .*)$/\1/p' "$run/model/margin/run.log"
+
+# Trim at every seed and both fractions
+lms_worst=0
+spur_worst=-1000
+spur_mid_worst=-1000
+not_done=0
+for seed in "${seeds[@]}"; do
+    for f in f1 f2; do
+        name=seed${seed}_$f
+        code=$(model_figure trimmed_code "$name")
+        lms=$(model_figure lms_us "$name")
+        done_flag=$(model_figure cal_done "$name")
+        echo "${name}_trimmed_code = $code"
+        echo "${name}_cal_done = $done_flag"
+        echo "${name}_lms_us = $lms"
+        if [ "$done_flag" != 1 ]; then
+            not_done=$(( not_done + 1 ))
+        fi
+        lms_worst=$(awk -v a="$lms_worst" -v b="$lms" 'BEGIN { print (b > a ? b : a) }')
+        if [ "$f" = f1 ]; then
+            spur=$(model_figure spur_dbc "$name")
+            spur_mid=$(model_figure spur_mid_dbc "$name")
+            echo "${name}_spur_dbc = $spur"
+            echo "${name}_spur_mid_dbc = $spur_mid"
+            spur_worst=$(awk -v a="$spur_worst" -v b="$spur" 'BEGIN { print (b > a ? b : a) }')
+            spur_mid_worst=$(awk -v a="$spur_mid_worst" -v b="$spur_mid" 'BEGIN { print (b > a ? b : a) }')
+        fi
+    done
+done
+echo "trims_without_cal_done = $not_done"
+echo "spur_dbc = $spur_worst"
+echo "spur_mid_dbc = $spur_mid_worst"
+
+# A trim that never reached cal_done has no convergence time to give
+if (( not_done == 0 )); then
+    echo "lms_us = $lms_worst"
+fi
+
+# Residual on transistors at each trimmed code
+"$root/build/bin/residual" slopes "$run"/lock/seed*_f[12].txt > "$run/residual.txt"
+grep -E '^seed[0-9]+_f[12]_residual_pct = ' "$run/residual.txt"
+sed -nE 's/^worst residual in (.*)$/# worst residual in \1/p' "$run/residual.txt"
+worst=$(figure residual_pct "$run/residual.txt")
+echo "residual_pct = $worst"
+
+# Trimmed code against the balanced code next to 5.0 and 6.5 GHz
+for f in low high; do
+    name=nominal_$f
+    code=$(model_figure trimmed_code "$name")
+    "$root/build/bin/residual" balance \
+        "$(code_of "$code")" "$run/lock/${name}_a.txt" \
+        "$(sed -nE 's/^\.param gaincode = //p' "$run/lock/${name}_b/fit.inc")" "$run/lock/${name}_b.txt" \
+        > "$run/balance_$f.txt"
+    balanced=$(figure balanced_code "$run/balance_$f.txt")
+    echo "${name}_trimmed_code = $code"
+    echo "${name}_balanced_code = $balanced"
+    echo "trim_distance_${f}_codes = $(awk -v a="$code" -v b="$balanced" 'BEGIN { printf "%.2f", a - b }')"
+done
+
+# Cold start and spread from the nominal fit
+sed -nE 's/^(coldstart_[a-z_]+ = .*)$/\1/p' "$run/model/coldstart/run.log"
+sed -nE 's/^(spread_[a-z_]+ = .*)$/\1/p' "$run/model/spread/run.log"
+
+echo "sensor_noise_uv = $(calc "$noise_v * 1e6")"
+
+# CPU of the fits, the model runs and the lock reruns
+for part in fit model lock; do
+    cat "$run/$part"/*/cpu_s | awk -v part="$part" '{ total += $1 } END { printf "%s_cpu_s = %.1f\n", part, total }'
+done
+
+# CPU of this bench and everything it ran. times must not run in a pipe,
+# where a subshell would report its own children only.
+times > "$run/times.txt"
+awk 'NR == 2 {
+    n = split($1 " " $2, part, " ")
+    for (i = 1; i <= n; i++) { split(part[i], ms, "m"); total += ms[1] * 60 + ms[2] }
+    printf "cpu_s = %.1f\n", total }' "$run/times.txt"
