@@ -209,7 +209,6 @@ void Run::sample()
     const LoopModel::Sample& taken = model_->last_sample();
     const double q = gain_v1_ * taken.v1 + gain_vctrl_ * taken.vctrl;
     if (have_q_) {
-        ++signal_.samples;
         const int distance = word_ - 128;
         if (distance >= strong_distance || distance <= -strong_distance) {
             signal_.sum += (distance > 0 ? 1.0 : -1.0) * (q - last_q_);

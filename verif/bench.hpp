@@ -81,9 +81,8 @@ struct Events
 // logic sends nor the sensor's noise and offsets enter it.
 struct SignalSum
 {
-    double sum     = 0;
-    long   samples = 0;
-    long   strong  = 0;
+    double sum    = 0;
+    long   strong = 0;
 
     double mean() const { return strong > 0 ? sum / static_cast<double>(strong) : 0.0; }
 };
@@ -122,7 +121,6 @@ public:
 
     const Events& events() const { return events_; }
     int           code() const { return code_; }
-    int           word() const { return word_; }
 
     // Called at a divider edge where the DAC gain code has changed
     std::function<void(int before, int after)> on_code_step;

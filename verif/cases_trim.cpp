@@ -117,7 +117,6 @@ Reference measure_reference(Bench& bench, const Condition& condition, References
 struct TrimOutcome
 {
     bool   done        = false;
-    long   done_cycles = 0;   // from LOCK
     double track_mean  = 0;
     int    track_low   = 255, track_high = 0;
 };
@@ -125,9 +124,7 @@ struct TrimOutcome
 TrimOutcome follow_trim(Run& run, long limit)
 {
     TrimOutcome outcome;
-    const long  start   = run.cycle();
-    outcome.done        = run.until([&] { return run.out().cal_done; }, limit);
-    outcome.done_cycles = run.cycle() - start;
+    outcome.done = run.until([&] { return run.out().cal_done; }, limit);
     if (!outcome.done)
         return outcome;
 
