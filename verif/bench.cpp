@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// bench.cpp      Case runner and loop helpers of the logic bench
+// bench.cpp      Case runner and loop runs of the logic bench
 // ---------------------------------------------------------------------------
 #include "bench.hpp"
 

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// bench.hpp      Case runner and loop helpers of the logic bench
+// bench.hpp      Case runner and loop runs of the logic bench
 // ---------------------------------------------------------------------------
 #pragma once
 
