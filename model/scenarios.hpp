@@ -125,7 +125,7 @@ struct StepOptions
     uint32_t acc2         = 0;
     long     cycles       = 16;
     double   release_lead_s = 2e-9;   // release of rst_n ahead of the next REF edge
-    int      enable_edge  = 4;       // first REF edge the detector sees, from 1 after the release
+    int      enable_edge  = 5;       // first REF edge the detector sees, from 1 after the release
 };
 
 struct StepCycle
