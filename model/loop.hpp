@@ -58,6 +58,9 @@ struct ModelError : std::runtime_error
     using std::runtime_error::runtime_error;
 };
 
+// Keep one LoopModel alive at a time. The Verilated logic registers its
+// scopes with the shared Verilator context, and destroying a second model
+// while the first lives hangs on that context's lock.
 class LoopModel
 {
 public:

@@ -238,7 +238,10 @@ LoopParams parse_params(const std::string& text, const std::string& source)
                        "must hold whole codes from 0 to 255");
     params.dac_gain_factor = reader.numbers("dac_gain_factor", codes.size());
     reader.require(all_positive(params.dac_gain_factor), "dac_gain_factor", "must be positive");
-    reader.require(increasing(params.dac_gain_factor), "dac_gain_factor", "must rise with the code");
+    // A weak bit can make the law fall at its carry, as the real DAC does at
+    // some seeds, so only the span from the first code to the last must rise.
+    reader.require(params.dac_gain_factor.front() < params.dac_gain_factor.back(), "dac_gain_factor",
+                   "must rise from the first code to the last");
 
     // Divider and detector
     params.div_e_delay_s = reader.number("div_e_delay_s");
