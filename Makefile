@@ -9,7 +9,7 @@ CONFIG  := signoff/bausyn.toml
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test setup loop loop-behavioural ring review plots clean
+.PHONY: all test setup loop loop-behavioural loop-full ring review plots clean
 all:
 
 include src/build.mk
@@ -37,18 +37,60 @@ loop: setup all
 	-signoff sim $(CONFIG) loop --corner $(CORNER)
 	grep -q '^freq_error_ppm = ' $(LOOP_RUN)/command.log
 	cp $(LOOP_RUN)/lock.png doc/plots/lock_$(CORNER).png
+	cp $(LOOP_RUN)/step.png doc/plots/step_$(CORNER).png
 
-# Bring-up loop with the blocks named in BEHAVIOURAL taken from spice/behav
-BEHAVIOURAL ?= vco div pfd cp dac bias sensor buf
-
-loop-behavioural: setup all $(COSIM_DIR)/loop_logic_div.so
-	-LOOP_BEHAVIOURAL="$(BEHAVIOURAL)" signoff sim $(CONFIG) loop --corner $(CORNER)
+# Settling run alone, behavioural ring and divider
+loop-behavioural: setup all
+	-LOOP_PART=settle signoff sim $(CONFIG) loop --corner $(CORNER)
 	grep -q '^freq_error_ppm = ' $(LOOP_RUN)/command.log
 
-$(COSIM_DIR)/loop_logic_div.so: spice/behav/loop_logic_div.sv spice/behav/div_model.sv $(LOGIC_TOP) $(LOGIC_RTL) \
-                                $(COSIM_DIR)/src/verilator_shim.cpp
-	$(call verilated_library,loop_logic_div,$(filter %.sv,$^),,\
-	    grep -qx 'VL_DATA(64,dout,53,0)' $(COSIM_DIR)/loop_logic_div/_obj_dir/outputs.h)
+# Whole 128-cycle run with every block on transistors
+loop-full: setup all
+	-LOOP_PART=full signoff sim $(CONFIG) loop --corner $(CORNER)
+	grep -q '^full_freq_error_ppm = ' $(LOOP_RUN)/command.log
+	mkdir -p $(BUILD)/loop-full
+	cp $(LOOP_RUN)/command.log $(BUILD)/loop-full/loop_$(CORNER).log
+	cp $(LOOP_RUN)/full_lock.png doc/plots/full_lock_$(CORNER).png
+
+# ---------------------------------------------------------------------------
+# Logic libraries of the loop runs
+# ---------------------------------------------------------------------------
+# N.F, the MASH start state and the calibration mode are built in. The start
+# state is the one 32 steps after a reset at N.F = 23 + 1/64, so the moduli
+# alternate about N from the first step. Each library folder keeps the
+# values in a file that the loop bench reads.
+
+LOOP_N        := 23
+LOOP_F        := 16384
+LOOP_ACC1     := 524288
+LOOP_ACC2     := 262144
+LOOP_CAL_MODE := 2
+LOOP_GENERICS := -GN=$(LOOP_N) -GF=$(LOOP_F) -GACC1=$(LOOP_ACC1) -GACC2=$(LOOP_ACC2) \
+                 -GCAL_MODE=$(LOOP_CAL_MODE)
+
+all: $(COSIM_DIR)/loop_osc.so $(COSIM_DIR)/loop_run.so
+
+# $(1): library, $(2): top module, $(3): sources, $(4): input container (_ where
+# vlnggen writes none for a 32-bit one), top input bit and top output bit
+define loop_library
+	rm -rf $(COSIM_DIR)/$(1) $(COSIM_DIR)/$(1).so
+	mkdir -p $(COSIM_DIR)/$(1)
+	ln -s ../src $(COSIM_DIR)/$(1)/src
+	cd $(COSIM_DIR)/$(1) && ngspice vlnggen -- --top-module $(2) $(LOOP_GENERICS) $(abspath $(3)) \
+	    > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	test -f $(COSIM_DIR)/$(1)/.so || (cat $(COSIM_DIR)/$(1)/vlnggen.log; false)
+	grep -qx 'VL_DATA($(subst _,,$(word 1,$(4))),din,$(word 2,$(4)),0)' $(COSIM_DIR)/$(1)/_obj_dir/inputs.h
+	grep -qx 'VL_DATA(64,dout,$(word 3,$(4)),0)' $(COSIM_DIR)/$(1)/_obj_dir/outputs.h
+	printf 'n = %s\nf = %s\nacc1 = %s\nacc2 = %s\ncal_mode = %s\n' $(LOOP_N) $(LOOP_F) \
+	    $(LOOP_ACC1) $(LOOP_ACC2) $(LOOP_CAL_MODE) > $(COSIM_DIR)/$(1)/generics
+	mv $(COSIM_DIR)/$(1)/.so $(COSIM_DIR)/$(1).so
+endef
+
+$(COSIM_DIR)/loop_osc.so: benches/loop_logic_osc.sv $(LOGIC_TOP) $(LOGIC_RTL) $(COSIM_DIR)/src/verilator_shim.cpp Makefile
+	$(call loop_library,loop_osc,loop_logic_osc,$(filter %.sv,$^),16 15 56)
+
+$(COSIM_DIR)/loop_run.so: $(LOGIC_TOP) $(LOGIC_RTL) $(COSIM_DIR)/src/verilator_shim.cpp Makefile
+	$(call loop_library,loop_run,loop_logic,$(filter %.sv,$^),_ 16 53)
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)

@@ -1,385 +1,417 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------------------
-# loop.sh          Closed-loop lock run of the whole PLL
+# loop.sh          Settling and transistor runs of the closed loop
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
 root=$PWD
+source "$root/benches/lib.sh"
 run=${SIGNOFF_DIR:?run from signoff}
 vdd=${SIGNOFF_VDD:?}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
+
+# LOOP_PART selects the runs: both (the bench), settle (make
+# loop-behavioural) or full (make loop-full, the 128-cycle transistor run).
+part=${LOOP_PART:-both}
+case $part in both|settle|full) ;; *) echo "LOOP_PART must be both, settle or full" >&2; exit 1 ;; esac
 
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
 
-ratio=23.015625                   # N.F of the run, built into the logic
 fref=250e6
-ref_cycles=128
+settle_cycles=128
 window_cycles=64
-phase_step=0.4e-9                 # REF early against its locked position
-gain_preset=128
-blocks="bias pfd cp dac lf vco div buf sensor"
+compare_cycles=10
+full_cycles=128
+phase_step=0.4e-9                 # REF ahead of its locked position at the first compare
+release=0.2e-9                    # rst_n rises
+enabled_edge=5                    # first REF edge the detector sees after the release
+gain_code=128
+settle_tmax=50e-12
 
-calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
-tvco=$(calc "1 / ($ratio * $fref)")
-tmax=$(calc "$tvco / 50")
-period=$(calc "1 / $fref")
-half=$(calc "$vdd / 2")
-target=$(calc "$ratio * $fref")
-
-for file in build/bin/loopmeasure; do
+for file in build/bin/loopmeasure build/bin/bausynmodel build/cosim/loop_osc.so build/cosim/loop_run.so \
+            benches/fit.sh; do
     [ -e "$file" ] || { echo "missing $file: run make all" >&2; exit 1; }
 done
+
+# N.F and the MASH start state are built into the logic libraries
+generic() {   # name file
+    local value
+    value=$(sed -nE "s/^$1 = ([0-9]+)$/\1/p" "$2")
+    [ -n "$value" ] || { echo "no $1 in $2" >&2; exit 1; }
+    echo "$value"
+}
+cmp -s build/cosim/loop_osc/generics build/cosim/loop_run/generics \
+    || { echo "the two loop libraries were built with different generics" >&2; exit 1; }
+generics=build/cosim/loop_run/generics
+n=$(generic n $generics)
+fraction=$(generic f $generics)
+acc1=$(generic acc1 $generics)
+acc2=$(generic acc2 $generics)
+ratio=$(awk -v n="$n" -v f="$fraction" 'BEGIN { printf "%.9f", n + f / 1048576 }')
+target=$(calc "$ratio * $fref")
+tvco=$(calc "1 / ($ratio * $fref)")
+lead=$(calc "2 * $tvco + $phase_step")
+
 cd "$run"
 
-# Blocks named in LOOP_BEHAVIOURAL come from spice/behav (bring-up only). The
-# netlist from signoff holds each cell under a "* NAME" line.
-behavioural=${LOOP_BEHAVIOURAL:-}
-: > blocks.spice
-for block in $blocks; do
-    if [[ " $behavioural " == *" $block "* ]]; then
-        printf '* %s\n.include "%s"\n' "$block" "$root/spice/behav/$block.sp" >> blocks.spice
-    else
-        grep -qx "\* $block" "$SIGNOFF_NETLIST" || { echo "no cell $block in $SIGNOFF_NETLIST" >&2; exit 1; }
-        awk -v block="$block" -v cells="$blocks" '
-            BEGIN { split(cells, list, " "); for (i in list) cell["* " list[i]] = 1 }
-            $0 in cell { keep = ($0 == "* " block) }
-            keep' "$SIGNOFF_NETLIST" >> blocks.spice
-    fi
-done
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
 
-# An ngspice log with any error line fails, since ngspice can abort with exit
-# code 0, and so does a failed measure.
-check_log() {
-    local pattern='^\s*(Error|ERROR|Fatal)|error:|simulation\(s\) aborted|Timestep too small|doAnalyses|Undefined parameter|Unable to open|measure.*failed|meas.*fail'
-    if grep -qiE "$pattern" "$1"; then
-        grep -iE "$pattern" "$1" | head -5 >&2
-        exit 1
-    fi
+# Besides the errors that lib.sh looks for, a co-simulation that lost an
+# output or fell out of step with ngspice fails a run, and so does a model
+# or an include that was not found.
+log_errors+='|Could not find|mismatched|behind vtime|impossible delay|in the past|can.t find model'
+
+# run_deck FOLDER DECK: one ngspice in its own folder, CPU seconds to FOLDER/cpu_s
+run_deck() {
+    local folder=$1 deck=$2 times
+    times=$( { TIMEFORMAT='%3U %3S'; time ngspice -b "$root/benches/$deck" > "$folder/run.log" 2>&1; } 2>&1 ) \
+        || { tail -20 "$folder/run.log" >&2; echo "ngspice failed in $folder" >&2; return 1; }
+    check_log "$folder/run.log"
+    awk '{ printf "%.1f\n", $1 + $2 }' <<< "$times" > "$folder/cpu_s"
 }
 
-simulate() {   # deck log
-    ngspice -b "$1" > "$2" 2>&1 || { tail -20 "$2" >&2; exit 1; }
-    check_log "$2"
+# CPU seconds of the fit, of every ngspice run made and of the model, and
+# their sum, which is the bench's own
+finish() {
+    local total
+    echo "fit_cpu_s = $fit_cpu"
+    echo "bias_cpu_s = $(cat bias/cpu_s)"
+    total=$(cat ./*/cpu_s | awk -v fit="$fit_cpu" -v model="${model_cpu:-0}" \
+        '{ sum += $1 } END { printf "%.1f", sum + fit + model }')
+    echo "cpu_s = $total"
 }
 
-figure() {   # name log: a value echoed as "name = value", failing when absent
+cell() {   # name: one block from the signoff netlist, which marks each with "* NAME"
+    grep -qx "\* $1" "$SIGNOFF_NETLIST" || { echo "no cell $1 in $SIGNOFF_NETLIST" >&2; exit 1; }
+    awk -v block="$1" '/^\* (bias|pfd|cp|dac|lf|vco|div|buf|sensor)$/ { keep = ($0 == "* " block) } keep' \
+        "$SIGNOFF_NETLIST"
+}
+
+# ---------------------------------------------------------------------------
+# Fit at the corner
+# ---------------------------------------------------------------------------
+# The ring's band frequencies and the divider's delays come from the fit
+# decks of the model bench, run here again. Benches share no results.
+
+mkdir -p fit
+{ TIMEFORMAT='%3U %3S'; time env -C "$root" bash benches/fit.sh "$run/fit" > fit/fit.log 2>&1; } 2> fit/times \
+    || { tail -20 fit/fit.log >&2; exit 1; }
+params=$run/fit/nominal.params
+[ -s "$params" ] || { echo "the fit wrote no $params" >&2; exit 1; }
+fit_cpu=$(awk 'NF == 2 { printf "%.1f", $1 + $2 }' fit/times)
+[ -n "$fit_cpu" ] || { echo "no CPU time of the fit in fit/times" >&2; exit 1; }
+
+key() {   # name: value list of a key of the parameter file
     local value
-    value=$(sed -nE "s/^$1 = ([-+0-9.eE]+)\s*$/\1/p" "$2" | tail -1)
-    [ -n "$value" ] || { echo "no figure $1 in $2" >&2; exit 1; }
+    value=$(sed -nE "s/^$1 *= *([^#]*[^# ]).*$/\1/p" "$params")
+    [ -n "$value" ] || { echo "no key $1 in $params" >&2; exit 1; }
     echo "$value"
 }
 
-# ---------------------------------------------------------------------------
-# Preset: band nearest the target at mid-window, then the locked vctrl
-# ---------------------------------------------------------------------------
-# The ring sees the buffer and a 2 fF stand-in for the divider, as in the ring
-# bench, and vctrl is held by a source. Each run starts from the operating
-# point, the ring is started by a short kick on band0, and the frequency is
-# read after 1.4 ns of settling. The band whose frequency at 0.325 V lies nearest the target is kept,
-# and vctrl is interpolated between 0.25 and 0.40 V on that band.
+# Band nearest the target at mid-window, and the control voltage that gives
+# the target on it, from the quadratic through the band's three points
+read -r v_low v_mid v_high <<< "$(key vco_vctrl_v)"
+[ "$(key vco_points)" = 3 ] || { echo "the loop runs need vco_points = 3" >&2; exit 1; }
+: > bands.txt
+for b in $(seq 0 15); do
+    frequencies=$(key vco_b${b}_hz)
+    [ "$(wc -w <<< "$frequencies")" = 3 ] || { echo "vco_b${b}_hz needs three values" >&2; exit 1; }
+    echo "$b $frequencies" >> bands.txt
+done
+band=$(awk -v t="$target" '{ d = $3 > t ? $3 - t : t - $3; if (NR == 1 || d < best) { best = d; band = $1 } }
+                           END { print band }' bands.txt)
+read -r f_low f_mid f_high <<< "$(key vco_b${band}_hz)"
+vlock=$(awk -v t="$target" -v x0="$v_low" -v x1="$v_mid" -v x2="$v_high" -v y0="$f_low" -v y1="$f_mid" -v y2="$f_high" '
+    function f(x,    a, b, c) {
+        a = y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+        b = y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+        c = y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1))
+        return a + b + c
+    }
+    BEGIN {
+        lo = x0; hi = x2
+        if ((f(lo) - t) * (f(hi) - t) > 0) exit 1
+        for (i = 0; i < 60; i++) { mid = (lo + hi) / 2; if ((f(lo) - t) * (f(mid) - t) <= 0) hi = mid; else lo = mid }
+        printf "%.5f", (lo + hi) / 2
+    }') || { echo "band $band does not reach $target Hz inside $v_low to $v_high V" >&2; exit 1; }
 
-ring_deck() {
-    echo "* preset search"
-    echo ".include $SIGNOFF_HEADER"
-    cat blocks.spice
-    echo "Vsupply vdd 0 {vdd}"
-    echo "Vctrl vctrl 0 0.325"
-    for i in 0 1 2 3; do
-        echo "Vb$i b${i}_src 0 0"
-        echo "Rb$i b${i}_kick band$i 1k"
-    done
-    echo "Vkick b0_src b0_kick pwl(0 0 2p 0.35 8p 0)"
-    for i in 1 2 3; do echo "Vnokick$i b${i}_src b${i}_kick 0"; done
-    echo "Xvco vdd 0 vctrl band0 band1 band2 band3 ring vco"
-    echo "Xbuf vdd 0 ring clkout buf"
-    echo "Cdiv ring 0 2f"
-    echo "Cload clkout 0 20f"
-    echo ".options method=trap"
-    echo ".control"
-}
-band_lines() {   # band code onto the band sources
-    local i
-    for i in 0 1 2 3; do
-        if (( ($1 >> i) & 1 )); then echo "alter vb$i dc = $vdd"; else echo "alter vb$i dc = 0"; fi
-    done
-}
-frequency_lines() {   # run, then echo the CLKOUT frequency as figure $1
-    echo "tran 1p 3.6n 0 $tmax"
-    echo "meas tran t1 when v(clkout)=$half rise=1 td=1.4n"
-    echo "meas tran t2 when v(clkout)=$half rise=6 td=1.4n"
-    echo "let freq = 5 / (t2 - t1)"
-    echo "echo \"$1 = \$&freq\""
-    echo "destroy all"
-}
+# Tap delays of the settling run's divider. DIV, the end of the window and
+# the sample follow E by their fitted shares of a VCO period. The logic's
+# outputs leave settle_delay after the d_osc edge that clocks them, and each
+# tap is delayed the rest of its way by a d_buffer (1 ps at least, which
+# XSPICE needs). settle_delay exceeds the longest step of the run, so
+# d_cosim never cuts a step short to place an output; a cut step that then
+# failed left the co-simulation ahead of ngspice ("XSPICE time is behind
+# vtime"). The ring's edges are seen by no block, so their offset is free.
+settle_delay=100e-12
+read -r tap_div tap_win_rise tap_win_fall tap_smp <<< "$(awk -v t="$tvco" -v d="$(key div_div_tvco)" \
+    -v w="$(key div_win_tvco)" -v s="$(key div_smp_tvco)" 'BEGIN {
+        div = (d - 2) * t; fall = (w - 4) * t; smp = (s - 8) * t
+        low = 0; if (div < low) low = div; if (fall < low) low = fall; if (smp < low) low = smp
+        printf "%.4e %.4e %.4e %.4e", 1e-12 + div - low, 1e-12 - low, 1e-12 + fall - low, 1e-12 + smp - low
+    }')"
+[ -n "$tap_smp" ] || { echo "no divider tap delays from $params" >&2; exit 1; }
 
-{
-    ring_deck
-    for band in $(seq 0 15); do
-        band_lines "$band"
-        frequency_lines "band_freq_$band"
-    done
-    echo ".endc"
-    echo ".end"
-} > bands.sp
-simulate bands.sp bands.log
-band=$(for b in $(seq 0 15); do echo "$b $(figure "band_freq_$b" bands.log)"; done \
-    | awk -v t="$target" '{ d = $2 > t ? $2 - t : t - $2; if (NR == 1 || d < best) { best = d; band = $1 } }
-                          END { print band }')
-
-{
-    ring_deck
-    band_lines "$band"
-    echo "alter vctrl dc = 0.25"
-    frequency_lines vctrl_low_freq
-    echo "alter vctrl dc = 0.40"
-    frequency_lines vctrl_high_freq
-    echo ".endc"
-    echo ".end"
-} > preset.sp
-simulate preset.sp preset.log
-low=$(figure vctrl_low_freq preset.log)
-high=$(figure vctrl_high_freq preset.log)
-vlock=$(awk -v t="$target" -v a="$low" -v b="$high" 'BEGIN { printf "%.4f", 0.25 + (t - a) * 0.15 / (b - a) }')
-awk -v v="$vlock" 'BEGIN { exit !(v > 0.15 && v < 0.5) }' \
-    || { echo "preset vctrl $vlock V lies outside the control range" >&2; exit 1; }
-echo "behavioural_blocks = $(wc -w <<< "$behavioural")"
 echo "preset_band = $band"
 echo "preset_vctrl_v = $vlock"
 
 # ---------------------------------------------------------------------------
-# Closed loop
-# ---------------------------------------------------------------------------
-
-nodes() {   # prefix first last: nodes from first down to last
-    local i
-    for ((i = $2; i >= $3; i--)); do printf " %s%d" "$1" "$i"; done
-}
-constants() {   # value width prefix: the logic's preset inputs as digital ties
-    local i
-    for ((i = $2 - 1; i >= 0; i--)); do
-        if (( ($1 >> i) & 1 )); then echo "A$3$i $3$i high"; else echo "A$3$i $3$i low"; fi
-    done
-}
-outputs="$(nodes m 3 0)$(nodes th 30 0)$(nodes bn 2 0)$(nodes gain 7 0)$(nodes band 3 0) chop"
-
-# ngspice 45 crashed with a second d_cosim instance beside the logic, so the
-# behavioural divider of bring-up is built into the logic's library: it reads
-# the ring and drives the taps through global nodes.
-if [[ " $behavioural " == *" div "* ]]; then
-    library=loop_logic_div.so clocks="behav_clk" taps="div win smp"
-else
-    library=loop_logic.so clocks="win smp" taps=""
-fi
-[ -e "$root/build/cosim/$library" ] || { echo "missing build/cosim/$library" >&2; exit 1; }
-
-top_lines() {   # supplies, load and the PLL, shared by the bias and loop decks
-    cat <<EOF
-Vsupply vdd 0 {vdd}
-Iref 0 iref 20u
-Cload clkout 0 20f
-Xpll vdd 0 refclk iref en clkout m0 m1 m2 m3
-+$(for i in $(seq 0 30); do printf " th%d" "$i"; done)
-+ bn0 bn1 bn2 gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 band0 band1 band2 band3
-+ chop win smp bit bausyn
-EOF
-}
-
-# ---------------------------------------------------------------------------
 # Bias preset
 # ---------------------------------------------------------------------------
-# The dynamic divider and detector have no DC solution, so the loop starts
-# from uic. Bias, pump, DAC, sensor and the ring's own reference would then
-# take 40 to 400 ns to settle, so their nodes start from the operating point
-# of a deck in which divider, detector and buffer are idle stand-ins and
-# vctrl sits at the preset. The ring and its level restore are left out of
-# that start, so the ring starts from zero and oscillates at once. This
-# stands in for the sequencer's bias-settle step.
 
+mkdir -p bias
 {
-    echo "* bias preset"
     echo ".include $SIGNOFF_HEADER"
-    for block in bias cp dac lf vco sensor; do
-        if [[ $block == vco && " $behavioural " == *" vco "* ]]; then
-            # The behavioural ring integrates its phase and has no DC solution
-            printf '.subckt vco vdd vss vctrl band0 band1 band2 band3 out\nRout out vss 10k\n.ends vco\n'
-            continue
-        fi
-        awk -v block="$block" -v cells="$blocks" '
-            BEGIN { split(cells, list, " "); for (i in list) cell["* " list[i]] = 1 }
-            $0 in cell { keep = ($0 == "* " block) }
-            keep' blocks.spice
-    done
-    cat <<EOF
-.subckt div vdd vss clk m0 m1 m2 m3 div win smp
-Rdiv div vss 10k
-Rwin win vss 10k
-Rsmp smp vss 10k
-.ends div
-.subckt pfd vdd vss ref div en up dn
-Rup up vss 10k
-Rdn dn vss 10k
-.ends pfd
-.subckt buf vdd vss in out
-Rout out vss 10k
-.ends buf
-.include $root/spice/bausyn.sp
-$(top_lines)
-Vrefclk refclk 0 0
-Ven en 0 0
-Vlock xpll.vctrl 0 $vlock
-EOF
-    for n in $outputs; do
-        case $n in
-            gain*) level=$(( (gain_preset >> ${n#gain}) & 1 )) ;;
-            band*) level=$(( (band >> ${n#band}) & 1 )) ;;
-            *)     level=0 ;;
-        esac
-        if (( level )); then echo "V$n $n 0 $vdd"; else echo "V$n $n 0 0"; fi
-    done
-    echo ".control"
-    echo "op"
-    echo "print all"
-    echo ".endc"
-    echo ".end"
-} > bias.sp
-simulate bias.sp bias.log
-# The supply is listed too: with uic a capacitor to a node without .ic starts
-# as if that node were at 0 V, so a capacitor from vdd to a mirror gate would
-# throw the gate above the supply at the first step.
-sed -nE 's/^(vdd|iref|xpll\.[A-Za-z0-9_.]+) = ([-+0-9.eE]+)$/.ic v(\1)=\2/p' bias.log \
-    | grep -vE 'xpll\.(x(div|pfd|buf)\.|xvco\.(n[123]|rin|rout)\)|ring\)|clkout\)|vctrl\)|v1\))' > bias.ic
+    for block in bias cp dac lf vco sensor; do cell $block; done > bias/cells.spice
+    echo ".include $run/bias/cells.spice"
+    echo ".include $root/spice/behav/idle.sp"
+    echo ".include $root/spice/bausyn.sp"
+    echo ".param vlock=$vlock band=$band gain_code=$gain_code"
+} > bias/loop_values.spice
+(cd bias && run_deck . loop_bias.sp)
+
+# The ring and its level restore are left out so the ring starts from zero
+# and oscillates at once. vdd is listed too: with uic a capacitor to a node
+# without .ic starts as if that node were at 0 V.
+sed -nE 's/^(vdd|iref|xpll\.[A-Za-z0-9_.]+) = ([-+0-9.eE]+)$/.ic v(\1)=\2/p' bias/run.log \
+    | grep -vE 'xpll\.(x(div|pfd|buf)\.|xvco\.(n[123]|rin|rout)\)|ring\)|clkout\)|vctrl\)|v1\))' > transistor.ic
+grep -vE 'xpll\.xvco\.' transistor.ic > settle.ic
+cp settle.ic settle_timing.ic
+grep -E 'v\((vdd|xpll\.xvco\.[^)]*)\)' transistor.ic > transistor_timing.ic
 for block in bias cp dac vco sensor; do
-    [[ " $behavioural " == *" $block "* ]] || grep -q "xpll\.x$block\." bias.ic \
-        || { echo "the bias preset gave no node of $block" >&2; exit 1; }
+    grep -q "xpll\.x$block\." transistor.ic || { echo "the bias preset gave no node of $block" >&2; exit 1; }
 done
 
 # ---------------------------------------------------------------------------
-# Closed loop
+# Runs
 # ---------------------------------------------------------------------------
-# en stands in for the sequencer: it holds the detector in reset until just
-# before the REF edge that closes the loop.
+# Each run is preceded by a timing run with REF held low, which leaves the
+# detector off and the filter held, to find the DIV edges: the settling deck
+# itself, or for the transistor run the ring, divider and logic alone
+# (loop_timing.sp). REF is then placed so that the fifth REF edge after the
+# release, the first the detector sees, lies phase_step ahead of the locked
+# position of a DIV edge (2 TVCO before it). pfd_en rises 2 ns after the
+# fourth, and the placement checks that the DIV edge before comes ahead of it.
 
-loop_deck() {   # REF delay, en rise, stop time
-    cat <<EOF
-* closed loop at $SIGNOFF_CORNER
-.include $SIGNOFF_HEADER
-$(cat blocks.spice)
-.include $root/spice/bausyn.sp
-
-* Supplies, load, REFCLK with real edges, and the loop enable
-$(top_lines)
-Vref ref_src 0 PULSE(0 {vdd} $1 20p 20p $(calc "$period / 2 - 20e-12") $period)
-Rref ref_src refclk 100
-Ven en_src 0 PWL(0 0 $2 0 $(calc "$2 + 20e-12") {vdd})
-Ren en_src en 1k
-
-* Logic in d_cosim, its outputs through 1 kOhm
-Vreset reset_src 0 PWL(0 {vdd} 50p {vdd} 70p 0 2n 0 2.02n {vdd})
-Ain [$clocks bit reset_src] [$(for n in $clocks; do printf "%s_d " "$n"; done)bit_d reset_d] bridge_in
-$(constants "$band" 4 band_preset)
-$(constants $gain_preset 8 gain_preset)
-Alogic [$(for n in $clocks; do printf "%s_d " "$n"; done)bit_d reset_d$(nodes band_preset 3 0)$(nodes gain_preset 7 0)]
-+ [$(for n in $outputs $taps; do printf " %s_d" "$n"; done)] logic
-Aout [$(for n in $outputs $taps; do printf " %s_d" "$n"; done)]
-+ [$(for n in $outputs; do printf " %s_o" "$n"; done)$(for n in $taps; do printf " behav_%s" "$n"; done)] bridge_out
-$(for n in $outputs; do echo "R$n ${n}_o $n 1k"; done)
-.model bridge_in  adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12
-.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12
-.model logic      d_cosim simulation="$root/build/cosim/$library" delay=10p
-.model high       d_pullup
-.model low        d_pulldown
-
-.ic v(xpll.vctrl)=$vlock v(xpll.v1)=$vlock
-$(cat bias.ic)
-
-* At ff the time step collapsed 2.5 ns after the loop closed, where the
-* sensor's comparator decides, with the default current tolerance of 1 pA.
-* A tenth of that carried the run to 26 ns (doc/notes.rst 1.12).
-.options method=trap abstol=1e-13
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p $3 0 $tmax uic
-EOF
+place() {   # folder: REF edge 1 and the first compared REF edge from the timing run
+    "$root/build/bin/loopmeasure" place "$1/$2" --div 'v(xpll.div)' --win 'v(win)' --vdd "$vdd" \
+        --release "$release" --lead "$lead" --enabled-edge "$enabled_edge" --clearance 0.1e-9 > "$1/placement.txt"
 }
 
-# The loop closes at the first DIV edge that leaves room for a REF edge
-# 2 TVCO + phase_step ahead of it, found by a run of the same deck with the
-# loop held open. The REF edge is placed there and en rises 0.3 ns before it.
-{
-    loop_deck 1 1 14e-9
-    for i in 1 2 3; do
-        echo "meas tran div_$i when v(xpll.div)=$half rise=$i"
-        echo "echo \"div_edge_$i = \$&div_$i\""
-    done
-    echo ".endc"
-    echo ".end"
-} > timing.sp
-simulate timing.sp timing.log
-lead=$(calc "2 * $tvco + $phase_step")
-edges=$(for i in 1 2 3; do figure "div_edge_$i" timing.log; done | tr '\n' ' ')
-read -r delay enable <<< "$(awk -v lead="$lead" -v edges="$edges" 'BEGIN {
-    n = split(edges, t, " "); previous = 0
-    for (i = 1; i <= n; i++) {
-        if (t[i] - lead - 0.3e-9 > previous + 0.1e-9) { printf "%.6e %.6e\n", t[i] - lead, t[i] - lead - 0.3e-9; exit }
-        previous = t[i]
-    } }')"
-[ -n "$delay" ] || { echo "no DIV edge in $edges s leaves room to close the loop" >&2; exit 1; }
-echo "loop_closed_ns = $(calc "$delay * 1e9")"
+values() {   # form ref_on ref_first tstop tmax: the run values of a settle or transistor run
+    echo ".include $SIGNOFF_HEADER"
+    if [ "$1" = settle ]; then
+        echo ".include $run/settle_cells.spice"
+        echo ".include $root/spice/bausyn.sp"
+        echo ".model ring_model d_osc cntl_array=[$v_low $v_mid $v_high] freq_array=[$f_low $f_mid $f_high]"
+        echo "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12"
+        echo ".model logic d_cosim simulation=\"$root/build/cosim/loop_osc.so\" delay=$settle_delay"
+        echo ".model tap_div d_buffer rise_delay=$tap_div fall_delay=$tap_div"
+        echo ".model tap_win d_buffer rise_delay=$tap_win_rise fall_delay=$tap_win_fall"
+        echo ".model tap_smp d_buffer rise_delay=$tap_smp fall_delay=$tap_smp"
+    else
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $root/spice/bausyn.sp"
+        echo ".model logic d_cosim simulation=\"$root/build/cosim/loop_run.so\" delay=10p"
+    fi
+    echo ".param vlock=$vlock band=$band gain_code=$gain_code release=$release"
+    echo ".param ref_on=$2 ref_first=$3 tstop=$4 tmax=$5"
+}
 
-from=$(calc "$delay + ($ref_cycles - $window_cycles) * $period")
-to=$(calc "$delay + $ref_cycles * $period")
+# timing_then_run form deck timing_deck timing_data cycles tmax: both
+# runs of one form
+timing_then_run() {
+    local form=$1 deck=$2 timing_deck=$3 timing_data=$4 cycles=$5 tmax=$6 first enabled
+    mkdir -p "${form}_timing" "$form"
+    values "$form" 0 0 "$(calc "$release + 4e-9 + ($enabled_edge - 1) * 4e-9 + 3e-9")" "$tmax" \
+        > "${form}_timing/loop_values.spice"
+    cp "${form}_timing.ic" "${form}_timing/loop_ic.spice"
+    (cd "${form}_timing" && run_deck . "$timing_deck") || return 1
+    place "${form}_timing" "$timing_data" || return 1
+    first=$(figure ref_first_s "${form}_timing/placement.txt") || return 1
+    enabled=$(figure ref_enabled_s "${form}_timing/placement.txt") || return 1
 
-# The run takes 50 steps a VCO period, and 100 at ff: there ngspice stops the
-# run at 50 with a collapsed time step, which no tolerance removed
-# (doc/notes.rst 1.12).
+    values "$form" 1 "$first" "$(calc "$enabled + ($cycles + 0.5) * 4e-9")" "$tmax" > "$form/loop_values.spice"
+    echo ".param power_from=$(calc "$enabled + 0.5e-9") power_to=$(calc "$enabled + $cycles * 4e-9")" \
+        >> "$form/loop_values.spice"
+    cp "$form.ic" "$form/loop_ic.spice"
+    (cd "$form" && run_deck . "$deck") || return 1
+    echo "$enabled" > "$form/enabled_ref_s"
+}
+
+# The ring runs on transistors at 50 steps a VCO period, and at 100 at ff,
+# where the time step collapsed at 50 (doc/notes.rst 1.12).
 case $SIGNOFF_CORNER in
     ff) steps=100 ;;
     *)  steps=50 ;;
 esac
-tmax=$(calc "$tvco / $steps")
-{
-    loop_deck "$delay" "$enable" "$(calc "$delay + ($ref_cycles + 0.5) * $period")"
-    echo "meas tran supply_current avg i(vsupply) from=$from to=$to"
-    echo "echo \"supply_current_a = \$&supply_current\""
-    echo "wrdata loop.data v(clkout) v(refclk) v(xpll.div) v(xpll.vctrl)"
-    echo "rusage all"
-    echo ".endc"
-    echo ".end"
-} > loop.sp
-start=$(date +%s)
-TIMEFORMAT='%3U %3S'
-{ time simulate loop.sp loop.log; } 2> cpu.txt
-cpu=$(awk 'NF == 2 { print $1 + $2 }' cpu.txt)
-[ -n "$cpu" ] || { cat cpu.txt >&2; exit 1; }
-current=$(figure supply_current_a loop.log)
+transistor_tmax=$(calc "$tvco / $steps")
+
+{ for block in bias pfd cp dac lf sensor buf; do cell $block; done
+  cat "$root/spice/behav/vco.sp" "$root/spice/behav/div.sp"; } > settle_cells.spice
+
+jobs_failed=0
+case $part in
+    both)
+        timing_then_run settle loop_settle.sp loop_settle.sp settle.data $settle_cycles $settle_tmax \
+            > settle.out 2>&1 &
+        settle_job=$!
+        timing_then_run transistor loop_transistor.sp loop_timing.sp timing.data $compare_cycles \
+            $transistor_tmax > transistor.out 2>&1 || jobs_failed=1
+        wait $settle_job || jobs_failed=1
+        cat settle.out transistor.out >&2 ;;
+    settle)
+        timing_then_run settle loop_settle.sp loop_settle.sp settle.data $settle_cycles $settle_tmax \
+            || jobs_failed=1 ;;
+    full)
+        timing_then_run transistor loop_transistor.sp loop_timing.sp timing.data $full_cycles \
+            $transistor_tmax || jobs_failed=1 ;;
+esac
+[ $jobs_failed = 0 ] || { echo "a loop run failed" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
-# Figures and plot
+# Settling run
 # ---------------------------------------------------------------------------
+# freq_error_ppm is the mean frequency of the d_osc edges over the last 64
+# REF cycles against N.F times the reference.
 
-"$root/build/bin/loopmeasure" loop.data --clkout 'v(clkout)' --ref 'v(refclk)' --div 'v(xpll.div)' \
-    --vctrl 'v(xpll.vctrl)' --ratio $ratio --fref $fref --vdd "$vdd" --cycles $window_cycles \
-    --csv cycles.csv > measure.txt
-cat measure.txt
-awk -v i="$current" -v v="$vdd" 'BEGIN { printf "power_mw = %.4f\n", -i * v * 1e3 }'
-echo "steps_per_vco = $steps"
-echo "cpu_s = $cpu"
-echo "wall_s = $(( $(date +%s) - start ))"
+if [ "$part" != full ]; then
+    "$root/build/bin/loopmeasure" lock settle/settle.data --vco-vcd settle/settle.vcd --vco-signal behav_ring \
+        --ref 'v(refclk)' --div 'v(xpll.div)' --vctrl 'v(xpll.vctrl)' --ratio "$ratio" --fref "$fref" \
+        --vdd "$vdd" --cycles $window_cycles --from "$(calc "$(cat settle/enabled_ref_s) - 1e-9")" --csv settle/cycles.csv \
+        > settle/measure.txt
+    echo "freq_error_ppm = $(figure freq_error_ppm settle/measure.txt)"
+    echo "settle_phase_error_first_ns = $(figure phase_error_first_ns settle/measure.txt)"
+    echo "settle_phase_error_last_ns = $(figure phase_error_last_ns settle/measure.txt)"
+    echo "settle_ref_cycles = $(figure ref_cycles settle/measure.txt)"
+    echo "settle_cpu_s = $(cat settle/cpu_s)"
+    echo "settle_timing_cpu_s = $(cat settle_timing/cpu_s)"
 
-gnuplot <<EOF
+    gnuplot <<EOF
 set terminal pngcairo size 800,600 font ",10"
 set output "lock.png"
 set datafile separator ","
-set multiplot layout 2,1 title "Lock transient at $SIGNOFF_CORNER, N.F = $ratio (schematic, loop bench)"
+set multiplot layout 2,1 title "Settling run at $SIGNOFF_CORNER, N.F = $ratio (behavioural ring and divider, loop bench)"
 set grid
 set ylabel "vctrl (V)"
-plot "cycles.csv" using 2:4 every ::1 with lines lw 2 title "mean vctrl per reference cycle"
+plot "settle/cycles.csv" using 2:4 every ::1 with lines lw 2 title "mean vctrl per reference cycle"
 set xlabel "time (ns)"
 set ylabel "DIV - REF (ns)"
-plot "cycles.csv" using 2:3 every ::1 with linespoints pt 7 ps 0.4 title "phase error per reference cycle"
+plot "settle/cycles.csv" using 2:3 every ::1 with linespoints pt 7 ps 0.4 title "phase error per reference cycle"
 unset multiplot
 EOF
-[ -s lock.png ] || { echo "no lock plot written" >&2; exit 1; }
+    [ -s lock.png ] || { echo "no lock plot written" >&2; exit 1; }
+fi
+
+# ---------------------------------------------------------------------------
+# Transistor run
+# ---------------------------------------------------------------------------
+# Every cycle's VCO count is checked against the modulus the logic sent and
+# the DAC correction against the sign of p, from the close of the loop on.
+
+if [ "$part" = settle ]; then
+    finish
+    exit 0
+fi
+
+enabled=$(cat transistor/enabled_ref_s)
+"$root/build/bin/loopmeasure" counts transistor/transistor.data --ring 'v(xpll.ring)' --win 'v(win)' \
+    --vcd transistor/transistor.vcd --ratio "$ratio" --fref "$fref" --vdd "$vdd" \
+    --from "$(calc "$enabled - 4e-9")" --csv transistor/counts.csv > transistor/counts.txt
+# ngspice prints the measure twice in batch mode
+current=$(sed -nE 's/^supply_current *= *([-+0-9.eE]+) .*$/\1/p' transistor/run.log | sort -u)
+[ "$(wc -w <<< "$current")" = 1 ] || { echo "no single supply current in transistor/run.log" >&2; exit 1; }
+power=$(awk -v i="$current" -v v="$vdd" 'BEGIN { printf "%.4f", -i * v * 1e3 }')
+
+if [ "$part" = full ]; then
+    "$root/build/bin/loopmeasure" lock transistor/transistor.data --clkout 'v(clkout)' --ref 'v(refclk)' \
+        --div 'v(xpll.div)' --vctrl 'v(xpll.vctrl)' --ratio "$ratio" --fref "$fref" --vdd "$vdd" \
+        --cycles $window_cycles --from "$(calc "$enabled - 1e-9")" --csv transistor/cycles.csv \
+        > transistor/measure.txt
+    for name in freq_error_ppm phase_error_first_ns phase_error_last_ns; do
+        echo "full_$name = $(figure $name transistor/measure.txt)"
+    done
+    for name in count_errors sign_errors; do echo "full_$name = $(figure $name transistor/counts.txt)"; done
+    echo "full_power_mw = $power"
+    echo "full_steps_per_vco = $steps"
+    echo "full_cpu_s = $(cat transistor/cpu_s)"
+    gnuplot <<EOF
+set terminal pngcairo size 800,600 font ",10"
+set output "full_lock.png"
+set datafile separator ","
+set multiplot layout 2,1 title "Transistor run at $SIGNOFF_CORNER, N.F = $ratio, 128 cycles (schematic)"
+set grid
+set ylabel "vctrl (V)"
+plot "transistor/cycles.csv" using 2:4 with lines lw 2 title "mean vctrl per reference cycle"
+set xlabel "time (ns)"
+set ylabel "DIV - REF (ns)"
+plot "transistor/cycles.csv" using 2:3 with linespoints pt 7 ps 0.4 title "phase error per reference cycle"
+unset multiplot
+EOF
+    [ -s full_lock.png ] || { echo "no lock plot written" >&2; exit 1; }
+    finish
+    exit 0
+fi
+
+"$root/build/bin/loopmeasure" lock transistor/transistor.data --clkout 'v(clkout)' --ref 'v(refclk)' \
+    --div 'v(xpll.div)' --vctrl 'v(xpll.vctrl)' --ratio "$ratio" --fref "$fref" --vdd "$vdd" \
+    --cycles $compare_cycles --from "$(calc "$enabled - 1e-9")" --csv transistor/cycles.csv \
+    > transistor/measure.txt
+first_lead=$(sed -n '2p' transistor/cycles.csv | cut -d, -f3)
+[ -n "$first_lead" ] && [ "$first_lead" != nan ] || { echo "no DIV edge at the first compared REF edge" >&2; exit 1; }
+
+echo "Transistor run, every divider cycle from the one before the close:"
+cat transistor/counts.csv
+echo "count_errors = $(figure count_errors transistor/counts.txt)"
+echo "sign_errors = $(figure sign_errors transistor/counts.txt)"
+for name in cycles_counted signs_judged moduli_below_n moduli_above_n p_positive p_negative; do
+    echo "transistor_$name = $(figure $name transistor/counts.txt)"
+done
+echo "power_mw = $power"
+echo "transistor_first_lead_ns = $first_lead"
+echo "transistor_steps_per_vco = $steps"
+echo "transistor_cpu_s = $(cat transistor/cpu_s)"
+echo "transistor_timing_cpu_s = $(cat transistor_timing/cpu_s)"
+
+# ---------------------------------------------------------------------------
+# Model of the same case
+# ---------------------------------------------------------------------------
+# The model starts from the same state, with REF edge 1 as far after the
+# release as in the transistor run and the step that run actually had at its
+# first compared REF edge. It places its own divider, so the compare fails
+# unless both list the same modulus in every compared cycle.
+
+model_step=$(calc "$first_lead * 1e-9 - 2 * $tvco")
+release_lead=$(calc "$(figure ref_first_s transistor_timing/placement.txt) - $release")
+"$root/build/bin/bausynmodel" step --params "$params" --nf "$ratio" --band "$band" --gain "$gain_code" \
+    --vctrl "$vlock" --v1 "$vlock" --phase-step "$model_step" --mash-acc1 "$acc1" --mash-acc2 "$acc2" \
+    --release-lead "$release_lead" --cycles $compare_cycles --csv model.csv > model.txt
+echo "transistor_enable_ref_edge = $enabled_edge"
+echo "transistor_divider_edges_before = $(figure divider_edges_before transistor_timing/placement.txt)"
+echo "model_enable_ref_edge = $(figure enable_ref_edge model.txt)"
+echo "model_divider_edges_before = $(figure divider_edges_before model.txt)"
+"$root/build/bin/loopmeasure" compare --run transistor/cycles.csv --run-column phase_error_ns \
+    --model model.csv --model-column div_minus_ref_ns --modulus-column modulus --step "$phase_step" \
+    --cycles $compare_cycles > compare.txt
+echo "model_error_pct = $(figure model_error_pct compare.txt)"
+echo "model_gap_cycle = $(figure model_gap_cycle compare.txt)"
+model_cpu=$(figure model_cpu_s model.txt)
+echo "model_cpu_s = $model_cpu"
+
+gnuplot <<EOF
+set terminal pngcairo size 800,450 font ",10"
+set output "step.png"
+set datafile separator ","
+set title "Phase step at $SIGNOFF_CORNER, N.F = $ratio: transistor run and model"
+set grid
+set xlabel "REF cycle from the close of the loop"
+set ylabel "DIV - REF (ns)"
+plot "transistor/cycles.csv" using 1:3 with linespoints pt 7 ps 0.6 title "transistors (schematic)", \
+     "model.csv" using 1:3 with linespoints pt 6 ps 0.8 title "model"
+EOF
+[ -s step.png ] || { echo "no step plot written" >&2; exit 1; }
+finish

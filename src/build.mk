@@ -8,7 +8,8 @@ test: test-cpp
 
 MEASURE_FLAGS := -O2 -std=c++17 -Wall -Wextra -MMD -MP
 MEASURE_OBJ   := $(BUILD)/obj/measure
-MEASURE_LIB   := $(MEASURE_OBJ)/src/wrdata.o $(MEASURE_OBJ)/src/edges.o \
+MEASURE_LIB   := $(MEASURE_OBJ)/src/wrdata.o $(MEASURE_OBJ)/src/edges.o $(MEASURE_OBJ)/src/vcd.o \
+                 $(MEASURE_OBJ)/src/loop_checks.o \
                  $(MEASURE_OBJ)/src/loop_measure.o
 MEASURE_TESTS := $(BUILD)/tests/edges_test $(BUILD)/tests/loopmeasure_test
 

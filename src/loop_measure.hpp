@@ -20,15 +20,19 @@ struct LoopSettings
     double threshold     = 0.35;
     double hysteresis    = 0.07;
     int    window_cycles = 64;
+    double from_time     = 0.0;   // cycles end at REF edges from here on
 };
 
 // Cycle j runs from REF edge j - 1 to REF edge j and carries the phase error
 // of REF edge j. The phase error is NaN when no DIV edge follows in the run.
+// modulus is the number of VCO edges from the DIV edge before the paired one
+// to the paired one, 0 where either is missing; measure_loop fills it in.
 struct ReferenceCycle
 {
     double end_time    = 0.0;
     double phase_error = 0.0;
     double mean_vctrl  = 0.0;
+    int    modulus     = 0;
 };
 
 struct LoopFigures
@@ -50,3 +54,8 @@ std::vector<ReferenceCycle> reference_cycles(const std::vector<double>& ref_edge
 
 // Throws std::runtime_error when the run holds too few edges to measure.
 LoopFigures measure_loop(const LoopTraces& traces, const LoopSettings& settings);
+
+// The same with the VCO edges given as times, as from the d_osc that
+// stands in for the ring. traces.clkout is not read.
+LoopFigures measure_loop(const LoopTraces& traces, const std::vector<double>& vco_edges,
+                         const LoopSettings& settings);

@@ -190,19 +190,19 @@ const std::vector<std::string> standard_arguments = {"--clkout", "v(clkout)", "-
                                                      "--div",    "v(div)",    "--vctrl", "v(vctrl)",
                                                      "--ratio",  "23.015625"};
 
-ToolRun run_tool(const std::string& label, const std::string& input,
-                 std::vector<std::string> arguments = standard_arguments, std::string csv_path = "")
+// Runs the tool with words, output to OUTPUT/label.*, and reads the csv the
+// run was asked to write (csv_path, or none when empty).
+ToolRun run_words(const std::string& label, const std::vector<std::string>& words,
+                  const std::string& csv_path)
 {
     const std::string base = output + "/" + label;
-    if (csv_path.empty())
-        csv_path = base + ".csv";
-    std::remove(csv_path.c_str());
+    if (!csv_path.empty())
+        std::remove(csv_path.c_str());
 
-    std::string command = quoted(tool) + " " + quoted(input);
-    for (const std::string& argument : arguments)
-        command += " " + quoted(argument);
-    command += " --csv " + quoted(csv_path) + " >" + quoted(base + ".out") + " 2>" +
-               quoted(base + ".err");
+    std::string command = quoted(tool);
+    for (const std::string& word : words)
+        command += " " + quoted(word);
+    command += " >" + quoted(base + ".out") + " 2>" + quoted(base + ".err");
 
     ToolRun   run;
     const int code = std::system(command.c_str());
@@ -224,6 +224,8 @@ ToolRun run_tool(const std::string& label, const std::string& input,
         run.only_figures = false;
     }
 
+    if (csv_path.empty())
+        return run;
     std::ifstream csv(csv_path);
     std::string   row;
     std::getline(csv, row);
@@ -235,6 +237,18 @@ ToolRun run_tool(const std::string& label, const std::string& input,
         run.csv.push_back(values);
     }
     return run;
+}
+
+ToolRun run_tool(const std::string& label, const std::string& input,
+                 std::vector<std::string> arguments = standard_arguments, std::string csv_path = "")
+{
+    if (csv_path.empty())
+        csv_path = output + "/" + label + ".csv";
+    std::vector<std::string> words = {"lock", input};
+    words.insert(words.end(), arguments.begin(), arguments.end());
+    words.push_back("--csv");
+    words.push_back(csv_path);
+    return run_words(label, words, csv_path);
 }
 
 std::vector<std::string> with(std::vector<std::string> arguments,
@@ -378,14 +392,26 @@ void test_phase_step()
     CHECK(run.csv.size() == edges.size() - 1);
     for (size_t j = 1; j < run.csv.size() + 1 && j < edges.size(); ++j) {
         const auto& row = run.csv[j - 1];
-        CHECK(row.size() == 4);
-        if (row.size() != 4)
+        CHECK(row.size() == 5);
+        if (row.size() != 5)
             continue;
         CHECK_NEAR(row[0], static_cast<double>(j), 0.0);
         CHECK_NEAR(row[1], edges[j] * 1e9, 1e-6);
         CHECK_NEAR(row[2], j < 30 ? -0.025 : 0.075, 0.001);
         CHECK_NEAR(row[3], vctrl_at(0.5 * (edges[j - 1] + edges[j]), stop), 2e-6);
+
+        // 23.015625 VCO periods a REF cycle, 24 now and then
+        CHECK(row[4] == 23.0 || row[4] == 24.0);
     }
+
+    // The moduli add up to the VCO periods from the first DIV edge to the
+    // last, which the 0.1 ns step lengthens by 0.58 of a period
+    double periods = 0.0;
+    for (const auto& row : run.csv)
+        if (row.size() == 5)
+            periods += row[4];
+    const double span = edges[run.csv.size()] - edges[0] + 0.1e-9;
+    CHECK_NEAR(periods, span * target_hz, 1.0);
 
     const ToolRun swapped = run_tool(
         "step_swapped", cases + "/synthetic_step.data",
@@ -510,6 +536,425 @@ void test_refusals()
     CHECK(refused(run_tool("late", cases + "/synthetic_late.data")));
 }
 
+
+// ---------------------------------------------------------------------------
+// VCO edges from an event dump
+// ---------------------------------------------------------------------------
+
+EventSignal clock_events(const std::string& name, const std::vector<double>& rises)
+{
+    EventSignal signal;
+    signal.name = name;
+    for (size_t k = 0; k < rises.size(); ++k) {
+        signal.changes.push_back({rises[k], '1'});
+        if (k + 1 < rises.size())
+            signal.changes.push_back({0.5 * (rises[k] + rises[k + 1]), '0'});
+    }
+    return signal;
+}
+
+std::vector<std::string> vco_arguments(const std::string& vcd, const std::string& signal = "behav_ring")
+{
+    return {"--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)", "--ratio", "23.015625",
+            "--vco-vcd", vcd, "--vco-signal", signal};
+}
+
+void test_vco_events()
+{
+    const double stop = 262.5e-9;
+    const std::string data = cases + "/synthetic_lock.data";
+
+    // The analog CLKOUT of the case runs at the target, the events elsewhere
+    for (const auto& [factor, ppm] : std::vector<std::pair<double, double>>{{1.0, 0.0}, {1.001, 1000.0},
+                                                                          {0.999, -1000.0}, {2.0, 1e6}}) {
+        const std::string vcd  = cases + "/synthetic_vco_" + std::to_string(static_cast<int>(factor * 1000)) + ".vcd";
+        write_vcd(vcd, {clock_events("other", clock_rises(target_hz, stop)),
+                        clock_events("behav_ring", clock_rises(target_hz * factor, stop))});
+        const ToolRun run = run_tool("vco_" + std::to_string(static_cast<int>(factor * 1000)), data,
+                                     vco_arguments(vcd));
+        CHECK(passed(run));
+        CHECK_NEAR(figure(run, "freq_error_ppm"), ppm, 1.0);
+        CHECK_NEAR(figure(run, "phase_error_first_ns"), 0.010, 0.001);
+    }
+
+    // The falling edges of the events are not read as rising ones
+    const std::string vcd = cases + "/synthetic_vco_1000.vcd";
+    const ToolRun other = run_tool("vco_other", data, vco_arguments(vcd, "other"));
+    CHECK(passed(other));
+    CHECK_NEAR(figure(other, "freq_error_ppm"), 0.0, 0.01);
+
+    // Refusals
+    CHECK(refused(run_tool("vco_no_signal", data, vco_arguments(vcd, "ring"))));
+    CHECK(refused(run_tool("vco_no_file", data, vco_arguments(cases + "/synthetic_absent.vcd"))));
+    CHECK(refused(run_tool("vco_both", data, with(vco_arguments(vcd), {"--clkout", "v(clkout)"}))));
+    CHECK(refused(run_tool("vco_half", data, {"--ref", "v(ref)", "--div", "v(div)", "--vctrl", "v(vctrl)",
+                                              "--ratio", "23.015625", "--vco-vcd", vcd})));
+
+    write_damaged("synthetic_vco_1000.vcd", "synthetic_vco_garbled.vcd", 40,
+                  [](const std::string& line) { return line.substr(0, 1) + "O" + line.substr(1); });
+    CHECK(refused(run_tool("vco_garbled", data, vco_arguments(cases + "/synthetic_vco_garbled.vcd"))));
+    write_damaged("synthetic_vco_1000.vcd", "synthetic_vco_backwards.vcd", 40,
+                  [](const std::string& line) { return line[0] == '#' ? std::string("#1") : line; });
+    write_damaged("synthetic_vco_backwards.vcd", "synthetic_vco_backwards2.vcd", 41,
+                  [](const std::string& line) { return line[0] == '#' ? std::string("#1") : line; });
+    write_damaged("synthetic_vco_backwards2.vcd", "synthetic_vco_backwards3.vcd", 42,
+                  [](const std::string& line) { return line[0] == '#' ? std::string("#1") : line; });
+    CHECK(refused(run_tool("vco_backwards", data, vco_arguments(cases + "/synthetic_vco_backwards3.vcd"))));
+    write_damaged("synthetic_vco_1000.vcd", "synthetic_vco_no_scale.vcd", 3, [](const std::string&) { return ""; });
+    CHECK(refused(run_tool("vco_no_scale", data, vco_arguments(cases + "/synthetic_vco_no_scale.vcd"))));
+}
+
+// ---------------------------------------------------------------------------
+// Placement of REF
+// ---------------------------------------------------------------------------
+// DIV edges at the times given, win edges 2 TVCO before them
+
+const double tvco = 1.0 / target_hz;
+
+std::string write_divider(const std::string& name, const std::vector<double>& div_edges)
+{
+    const double stop = div_edges.back() + 3e-9;
+    std::vector<double> win_edges;
+    for (double t : div_edges)
+        win_edges.push_back(t - 2 * tvco);
+    const ClockShape shape{0.0, vdd, 15e-12};
+    const Trace div = clock_trace("v(xpll.div)", div_edges, shifted(div_edges, 1.39e-9), shape, stop);
+    const Trace win = clock_trace("v(win)", win_edges, shifted(win_edges, 4 * tvco), shape, stop);
+    const std::vector<Trace> traces = {div, win};
+    write_wrdata(cases + "/" + name, traces, corner_grid(traces));
+    return cases + "/" + name;
+}
+
+std::string scientific(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9e", value);
+    return text;
+}
+
+ToolRun run_place(const std::string& label, const std::string& data, double lead,
+                  std::vector<std::string> extra = {})
+{
+    std::vector<std::string> words = {"place", data, "--div", "v(xpll.div)", "--win", "v(win)",
+                                      "--release", "0.2e-9", "--lead", scientific(lead)};
+    words.insert(words.end(), extra.begin(), extra.end());
+    return run_words(label, words, "");
+}
+
+void test_place()
+{
+    const double lead = 2 * tvco + 0.4e-9;   // REF early, 0.7476 ns
+
+    // REF edge 1 must lie from 0.5 to 3.9 ns, so the compared DIV edge from
+    // 17.25 to 20.65 ns. 19.05 ns qualifies: pfd_en rises 2 ns after REF edge
+    // 4, at 16.30 ns, and 15.00 ns comes more than 0.1 ns ahead of it.
+    const std::string good = write_divider("synthetic_place.data", {3.0e-9, 7.1e-9, 11.0e-9, 15.0e-9, 19.05e-9, 23.0e-9});
+    const ToolRun run = run_place("place", good, lead);
+    CHECK(run.status == 0 && run.only_figures && run.figures.size() == 5);
+    CHECK_NEAR(figure(run, "ref_enabled_s"), 19.05e-9 - lead, 1e-14);
+    CHECK_NEAR(figure(run, "ref_first_s"), 19.05e-9 - lead - 16e-9, 1e-14);
+    CHECK_NEAR(figure(run, "div_compared_s"), 19.05e-9, 1e-14);
+    CHECK_NEAR(figure(run, "div_margin_s"), 19.05e-9 - lead - 2e-9 - 15.0e-9, 1e-14);
+    CHECK_NEAR(figure(run, "divider_edges_before"), 4.0, 0.0);
+
+    // DIV ahead of REF: the lead of the other sign takes the same DIV edge
+    // and moves REF by the difference of the leads
+    const double early_lead = 2 * tvco - 0.4e-9;
+    const ToolRun ahead     = run_place("place_ahead", good, early_lead);
+    CHECK(ahead.status == 0);
+    CHECK_NEAR(figure(ahead, "ref_enabled_s"), 19.05e-9 - early_lead, 1e-14);
+    CHECK_NEAR(figure(ahead, "ref_enabled_s") - figure(run, "ref_enabled_s"), 0.8e-9, 1e-14);
+
+    // Of two DIV edges inside the span the earlier one is taken
+    const std::string two = write_divider("synthetic_place_two.data", {1.5e-9, 5.5e-9, 9.5e-9, 13.5e-9, 17.5e-9, 20.5e-9, 24.5e-9});
+    const ToolRun earlier = run_place("place_earlier", two, lead);
+    CHECK(earlier.status == 0);
+    CHECK_NEAR(figure(earlier, "div_compared_s"), 17.5e-9, 1e-14);
+
+    // A DIV edge 50 ps inside the margin ahead of pfd_en rules the compared
+    // edge out, and no later edge fits; a smaller margin lets it pass
+    const std::string late = write_divider("synthetic_place_late.data", {3.0e-9, 7.1e-9, 11.0e-9, 16.25e-9, 19.05e-9, 23.0e-9});
+    CHECK(refused(run_place("place_late", late, lead)));
+    const ToolRun margin = run_place("place_margin", late, lead, {"--margin", "0.03e-9"});
+    CHECK(margin.status == 0);
+    CHECK_NEAR(figure(margin, "div_compared_s"), 19.05e-9, 1e-14);
+
+    // pfd_en at the REF edge itself, as a rising-edge register would give
+    const ToolRun at_edge = run_place("place_at_edge", good, lead, {"--enable-delay", "0"});
+    CHECK(refused(at_edge));
+
+    // A win edge at the release
+    const std::string close = write_divider("synthetic_place_close.data", {0.5e-9, 4.5e-9, 8.5e-9, 12.5e-9, 16.5e-9, 19.05e-9, 23.0e-9});
+    CHECK(refused(run_place("place_close", close, lead)));
+
+    CHECK(refused(run_place("place_absent", cases + "/synthetic_absent.data", lead)));
+    CHECK(refused(run_words("place_no_lead", {"place", good, "--div", "v(xpll.div)", "--win", "v(win)",
+                                              "--release", "0.2e-9"}, "")));
+}
+
+// ---------------------------------------------------------------------------
+// Divider counts and the sign of the correction
+// ---------------------------------------------------------------------------
+// The ring runs at the target. Cycle k has modulus M[k]; the logic sends its
+// m 20 ps after E[k-1] and the word of p[k] at smp, 8 periods after E[k-1].
+
+struct DividerPlan
+{
+    std::vector<int> moduli;
+    int              count_shift = 0;       // the divider counts modulus k - shift
+    double           word_sign   = 1.0;
+    int              word_shift  = 0;       // the word carries p of cycle k - shift
+    double           lag         = 30e-12;  // ring edge to E
+    bool             unknown_m   = false;
+};
+
+std::vector<int> standard_moduli()
+{
+    return {23, 23, 24, 22, 24, 22, 24, 23, 22, 24, 22, 24, 23, 22, 24, 22};
+}
+
+void write_counts_case(const std::string& name, const DividerPlan& plan)
+{
+    const size_t cycles = plan.moduli.size();
+    auto modulus = [&](long k) { return plan.moduli[static_cast<size_t>(std::max(0L, std::min<long>(k, cycles - 1)))]; };
+
+    // p from the moduli the divider counts
+    std::vector<double> p(cycles);
+    double              sum = -0.5;
+    for (size_t k = 0; k < cycles; ++k) {
+        sum += modulus(static_cast<long>(k) - plan.count_shift) - ratio;
+        p[k] = sum;
+    }
+
+    // Ring, E edges and taps
+    std::vector<double> ends = {2e-9};
+    long                index = 0;
+    const double        first_ring = ends[0] - plan.lag;
+    for (size_t k = 0; k < cycles; ++k) {
+        index += modulus(static_cast<long>(k) - plan.count_shift);
+        ends.push_back(first_ring + index * tvco + plan.lag);
+    }
+    const double stop  = ends.back() + 3e-9;
+    const auto   rises = periodic(first_ring - 8 * tvco, tvco, stop);
+    const ClockShape shape{0.0, vdd, 15e-12};
+    const Trace ring = clock_trace("v(xpll.ring)", rises, falls_of(rises), shape, stop);
+    const Trace win  = clock_trace("v(win)", ends, shifted(ends, 4 * tvco), shape, stop);
+    const std::vector<Trace> traces = {ring, win};
+    write_wrdata(cases + "/" + name + ".data", traces, corner_grid(traces));
+
+    // Logic outputs
+    std::vector<EventSignal> signals;
+    for (int bit = 3; bit >= 0; --bit) {
+        EventSignal m;
+        m.name  = "m" + std::to_string(bit) + "_d";
+        for (size_t k = 0; k < cycles; ++k) {
+            const char level = ((plan.moduli[k] - 16) >> bit) & 1 ? '1' : '0';
+            m.changes.push_back({ends[k] + 20e-12, plan.unknown_m && bit == 2 && k == 5 ? 'x' : level});
+        }
+        signals.push_back(m);
+    }
+    std::vector<int> words;
+    for (size_t k = 0; k < cycles; ++k) {
+        const long   source = std::max(0L, static_cast<long>(k) - plan.word_shift);
+        const double value  = 128.0 + std::round(128.0 * plan.word_sign * p[static_cast<size_t>(source)]);
+        words.push_back(static_cast<int>(std::max(0.0, std::min(255.0, value))));
+    }
+    for (int cell = 30; cell >= 0; --cell) {
+        EventSignal th;
+        th.name = "th" + std::to_string(cell) + "_d";
+        for (size_t k = 0; k < cycles; ++k)
+            th.changes.push_back({ends[k] + 8 * tvco, cell < words[k] / 8 ? '1' : '0'});
+        signals.push_back(th);
+    }
+    for (int bit = 2; bit >= 0; --bit) {
+        EventSignal bn;
+        bn.name = "bn" + std::to_string(bit) + "_d";
+        for (size_t k = 0; k < cycles; ++k)
+            bn.changes.push_back({ends[k] + 8 * tvco, (words[k] % 8 >> bit) & 1 ? '1' : '0'});
+        signals.push_back(bn);
+    }
+    write_vcd(cases + "/" + name + ".vcd", signals);
+}
+
+ToolRun run_counts(const std::string& name, std::vector<std::string> extra = {},
+                   const std::string& label = "")
+{
+    std::vector<std::string> words = {"counts", cases + "/" + name + ".data", "--ring", "v(xpll.ring)",
+                                      "--win", "v(win)", "--vcd", cases + "/" + name + ".vcd",
+                                      "--ratio", "23.015625", "--from", "1.9e-9",
+                                      "--csv", output + "/" + name + ".csv"};
+    words.insert(words.end(), extra.begin(), extra.end());
+    return run_words(label.empty() ? name : label, words, output + "/" + name + ".csv");
+}
+
+void test_counts()
+{
+    const int cycles = static_cast<int>(standard_moduli().size());
+
+    DividerPlan good;
+    good.moduli = standard_moduli();
+    write_counts_case("synthetic_counts", good);
+    const ToolRun run = run_counts("synthetic_counts");
+    CHECK(run.status == 0 && run.only_figures);
+    CHECK_NEAR(figure(run, "count_errors"), 0.0, 0.0);
+    CHECK_NEAR(figure(run, "sign_errors"), 0.0, 0.0);
+    CHECK_NEAR(figure(run, "cycles_counted"), cycles, 0.0);
+    CHECK_NEAR(figure(run, "moduli_below_n"), 6.0, 0.0);
+    CHECK_NEAR(figure(run, "moduli_above_n"), 6.0, 0.0);
+    CHECK(figure(run, "p_positive") >= 2 && figure(run, "p_negative") >= 2);
+    CHECK(run.csv.size() == static_cast<size_t>(cycles));
+    for (size_t k = 0; k < run.csv.size() && k < standard_moduli().size(); ++k) {
+        CHECK_NEAR(run.csv[k][2], standard_moduli()[k], 0.0);
+        CHECK_NEAR(run.csv[k][3], standard_moduli()[k], 0.0);
+    }
+
+    // A lag of two thirds of a period counts the same
+    DividerPlan slow = good;
+    slow.lag = 0.66 * tvco;
+    write_counts_case("synthetic_counts_lag", slow);
+    const ToolRun lagged = run_counts("synthetic_counts_lag");
+    CHECK(lagged.status == 0);
+    CHECK_NEAR(figure(lagged, "count_errors"), 0.0, 0.0);
+    CHECK_NEAR(figure(lagged, "sign_errors"), 0.0, 0.0);
+
+    // The divider applies each modulus one cycle late: every cycle whose
+    // modulus differs from the one before fails
+    DividerPlan late = good;
+    late.count_shift = 1;
+    write_counts_case("synthetic_counts_late", late);
+    int changes = 0;
+    for (int k = 1; k < cycles; ++k)
+        changes += standard_moduli()[k] != standard_moduli()[k - 1] ? 1 : 0;
+    const ToolRun late_run = run_counts("synthetic_counts_late");
+    CHECK(late_run.status == 0);
+    CHECK_NEAR(figure(late_run, "count_errors"), changes, 0.0);
+
+    // A correction of the wrong sign fails in most judged cycles
+    DividerPlan swapped = good;
+    swapped.word_sign = -1.0;
+    write_counts_case("synthetic_counts_swapped", swapped);
+    const ToolRun swapped_run = run_counts("synthetic_counts_swapped");
+    CHECK(swapped_run.status == 0);
+    CHECK_NEAR(figure(swapped_run, "count_errors"), 0.0, 0.0);
+    CHECK(figure(swapped_run, "sign_errors") >= 0.5 * figure(swapped_run, "signs_judged"));
+
+    // A word one cycle late fails where p changes sign
+    DividerPlan word_late = good;
+    word_late.word_shift = 1;
+    write_counts_case("synthetic_counts_word_late", word_late);
+    const ToolRun word_run = run_counts("synthetic_counts_word_late");
+    CHECK(word_run.status == 0);
+    CHECK(figure(word_run, "sign_errors") >= 4);
+
+    // Moduli that never rise above N, or p of one sign, test nothing
+    DividerPlan low = good;
+    low.moduli = {23, 22, 23, 23, 22, 23, 23, 22, 23, 23, 22, 23};
+    write_counts_case("synthetic_counts_low", low);
+    CHECK(refused(run_counts("synthetic_counts_low")));
+
+    // An unknown modulus bit, a missing bit, a garbled dump
+    DividerPlan unknown = good;
+    unknown.unknown_m = true;
+    write_counts_case("synthetic_counts_unknown", unknown);
+    CHECK(refused(run_counts("synthetic_counts_unknown")));
+    CHECK(refused(run_counts("synthetic_counts", {"--suffix", "_q"}, "synthetic_counts_suffix")));
+    write_damaged("synthetic_counts.vcd", "synthetic_counts_garbled.vcd", 80,
+                  [](const std::string& line) { return "7" + line.substr(1); });
+    write_damaged("synthetic_counts.data", "synthetic_counts_garbled.data", 1,
+                  [](const std::string& line) { return line; });
+    CHECK(refused(run_counts("synthetic_counts_garbled")));
+}
+
+// ---------------------------------------------------------------------------
+// Agreement of the model
+// ---------------------------------------------------------------------------
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    file << text;
+}
+
+ToolRun run_compare(const std::string& label, const std::string& run_csv, const std::string& model_csv,
+                    const std::string& cycles = "3", const std::string& step = "0.4e-9")
+{
+    return run_words(label, {"compare", "--run", run_csv, "--run-column", "phase_error_ns", "--model",
+                             model_csv, "--model-column", "div_minus_ref_ns", "--step", step, "--cycles", cycles},
+                     "");
+}
+
+void test_compare()
+{
+    const std::string run_csv = cases + "/synthetic_run.csv";
+    write_text(run_csv, "cycle,time_ns,phase_error_ns,vctrl_v\n1,20.0,-0.050,0.29\n2,24.0,0.100,0.29\n"
+                        "3,28.0,0.300,0.29\n4,32.0,0.350,0.29\n");
+
+    // Gaps of +0.02, -0.06 and +0.04 ns: the largest is 15 % of 0.4 ns, at
+    // cycle 2, whichever order the gaps come in
+    const std::string model_csv = cases + "/synthetic_model.csv";
+    write_text(model_csv, "cycle,ref_ns,div_minus_ref_ns,vctrl_v,modulus\n1,20.0,-0.030,0.29,24\n"
+                          "2,24.0,0.040,0.29,22\n3,28.0,0.340,0.29,24\n");
+    const ToolRun run = run_compare("compare", run_csv, model_csv);
+    CHECK(run.status == 0 && run.only_figures);
+    CHECK_NEAR(figure(run, "model_error_pct"), 15.0, 1e-6);
+    CHECK_NEAR(figure(run, "model_gap_ns"), -0.06, 1e-9);
+    CHECK_NEAR(figure(run, "model_gap_cycle"), 2.0, 0.0);
+
+    const std::string reversed_csv = cases + "/synthetic_model_reversed.csv";
+    write_text(reversed_csv, "cycle,ref_ns,div_minus_ref_ns,vctrl_v,modulus\n1,20.0,-0.110,0.29,24\n"
+                             "2,24.0,0.120,0.29,22\n3,28.0,0.320,0.29,24\n");
+    const ToolRun reversed = run_compare("compare_reversed", run_csv, reversed_csv);
+    CHECK(reversed.status == 0);
+    CHECK_NEAR(figure(reversed, "model_error_pct"), 15.0, 1e-6);
+    CHECK_NEAR(figure(reversed, "model_gap_cycle"), 1.0, 0.0);
+
+    // The step's sign does not matter, its size does
+    CHECK_NEAR(figure(run_compare("compare_negative", run_csv, model_csv, "3", "-0.4e-9"), "model_error_pct"), 15.0, 1e-6);
+    CHECK_NEAR(figure(run_compare("compare_double", run_csv, model_csv, "3", "0.8e-9"), "model_error_pct"), 7.5, 1e-6);
+
+    // Two cycles leave out the gap of cycle 3
+    CHECK_NEAR(figure(run_compare("compare_two", run_csv, model_csv, "2"), "model_error_pct"), 15.0, 1e-6);
+    const ToolRun one = run_compare("compare_one", run_csv, model_csv, "1");
+    CHECK_NEAR(figure(one, "model_error_pct"), 5.0, 1e-6);
+
+    // Refusals: too few cycles, a missing cell value, a garbled cell, a
+    // missing column, cycles that do not match, a zero step
+    CHECK(refused(run_compare("compare_four", run_csv, model_csv, "4")));
+    const std::string nan_csv = cases + "/synthetic_model_nan.csv";
+    write_text(nan_csv, "cycle,ref_ns,div_minus_ref_ns,vctrl_v,modulus\n1,20.0,-0.030,0.29,24\n"
+                        "2,24.0,nan,0.29,22\n3,28.0,0.340,0.29,24\n");
+    CHECK(refused(run_compare("compare_nan", run_csv, nan_csv)));
+    const std::string garbled_csv = cases + "/synthetic_model_garbled.csv";
+    write_text(garbled_csv, "cycle,ref_ns,div_minus_ref_ns,vctrl_v,modulus\n1,20.0,-0.03O,0.29,24\n"
+                            "2,24.0,0.040,0.29,22\n3,28.0,0.340,0.29,24\n");
+    CHECK(refused(run_compare("compare_garbled", run_csv, garbled_csv)));
+    CHECK(refused(run_compare("compare_column", run_csv, run_csv)));
+    const std::string shifted_csv = cases + "/synthetic_model_shifted.csv";
+    write_text(shifted_csv, "cycle,ref_ns,div_minus_ref_ns,vctrl_v,modulus\n2,24.0,-0.030,0.29,24\n"
+                            "3,28.0,0.040,0.29,22\n4,32.0,0.340,0.29,24\n");
+    CHECK(refused(run_compare("compare_shifted", run_csv, shifted_csv)));
+    CHECK(refused(run_compare("compare_zero_step", run_csv, model_csv, "3", "0")));
+
+    // Moduli that differ make a different case
+    const std::string run_moduli   = cases + "/synthetic_run_moduli.csv";
+    const std::string model_moduli = cases + "/synthetic_model_moduli.csv";
+    write_text(run_moduli, "cycle,time_ns,phase_error_ns,vctrl_v,modulus\n1,20.0,-0.050,0.29,24\n"
+                           "2,24.0,0.100,0.29,22\n3,28.0,0.300,0.29,23\n");
+    write_text(model_moduli, "cycle,ref_ns,div_minus_ref_ns,vctrl_v,modulus\n1,20.0,-0.030,0.29,24\n"
+                             "2,24.0,0.040,0.29,22\n3,28.0,0.340,0.29,24\n");
+    auto with_moduli = [&](const std::string& label, const std::string& cycles) {
+        return run_words(label, {"compare", "--run", run_moduli, "--run-column", "phase_error_ns", "--model",
+                                 model_moduli, "--model-column", "div_minus_ref_ns", "--step", "0.4e-9",
+                                 "--cycles", cycles, "--modulus-column", "modulus"},
+                         "");
+    };
+    const ToolRun same = with_moduli("compare_moduli_same", "2");
+    CHECK(same.status == 0);
+    CHECK_NEAR(figure(same, "model_error_pct"), 15.0, 1e-6);
+    CHECK(refused(with_moduli("compare_moduli_differ", "3")));
+    CHECK(refused(run_compare("compare_absent", run_csv, cases + "/synthetic_absent.csv")));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -528,5 +973,9 @@ int main(int argc, char** argv)
     test_falling_edges();
     test_ripple();
     test_refusals();
+    test_vco_events();
+    test_place();
+    test_counts();
+    test_compare();
     return check_summary("loopmeasure_test");
 }

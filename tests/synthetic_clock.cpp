@@ -4,6 +4,7 @@
 #include "synthetic_clock.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <stdexcept>
@@ -158,6 +159,39 @@ void write_wrdata(const std::string& path, const std::vector<Trace>& traces,
         for (const Trace& trace : traces)
             std::fprintf(file, "% .8e ", trace_value(trace, t));
         std::fprintf(file, "\n");
+    }
+
+    if (std::fclose(file) != 0)
+        throw std::runtime_error(path + ": write error");
+}
+
+void write_vcd(const std::string& path, const std::vector<EventSignal>& signals)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (file == nullptr)
+        throw std::runtime_error(path + ": cannot write file");
+
+    // Identifiers as ngspice gives them, one printable character from '!'
+    std::fprintf(file, "$date synthetic $end\n$version ngspice 45 $end\n$timescale 1 fs $end\n");
+    for (size_t k = 0; k < signals.size(); ++k)
+        std::fprintf(file, "$var wire 1 %c %s $end\n", static_cast<char>('!' + k), signals[k].name.c_str());
+    std::fprintf(file, "$enddefinitions $end\n$dumpvars\n");
+    for (size_t k = 0; k < signals.size(); ++k)
+        std::fprintf(file, "%c%c\n", signals[k].start, static_cast<char>('!' + k));
+    std::fprintf(file, "$end\n");
+
+    std::vector<std::pair<long long, std::pair<char, char>>> changes;
+    for (size_t k = 0; k < signals.size(); ++k)
+        for (const auto& [t, value] : signals[k].changes)
+            changes.push_back({std::llround(t * 1e15), {value, static_cast<char>('!' + k)}});
+    std::stable_sort(changes.begin(), changes.end(),
+                     [](const auto& a, const auto& b) { return a.first < b.first; });
+    long long last = -1;
+    for (const auto& [ticks, change] : changes) {
+        if (ticks != last)
+            std::fprintf(file, "#%lld\n", ticks);
+        last = ticks;
+        std::fprintf(file, "%c%c\n", change.first, change.second);
     }
 
     if (std::fclose(file) != 0)

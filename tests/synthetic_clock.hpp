@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 // Piecewise-linear waveform given by its corners
@@ -49,3 +50,14 @@ double as_written(double t);
 // wr_singlescale and wr_vecnames
 void write_wrdata(const std::string& path, const std::vector<Trace>& traces,
                   const std::vector<double>& grid);
+
+// One-bit signal of an event dump: its value from time zero, then changes
+struct EventSignal
+{
+    std::string                        name;
+    char                               start = '0';
+    std::vector<std::pair<double, char>> changes;
+};
+
+// Written as ngspice's eprvcd does, in femtoseconds
+void write_vcd(const std::string& path, const std::vector<EventSignal>& signals);

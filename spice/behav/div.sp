@@ -1,14 +1,17 @@
 * --------------------------------------------------------------------------
-* div.sp           Behavioural divider for loop bring-up
+* div.sp           Divider stand-in of the settling run
 * --------------------------------------------------------------------------
-* The counter lives in the logic's d_cosim library (loop_logic_div), which
-* reads the ring and drives the taps through the global nodes below.
 
-.global behav_clk behav_div behav_win behav_smp
+.global behav_div behav_win behav_smp
 
 .subckt div vdd vss clk m0 m1 m2 m3 div win smp
-Rclk clk behav_clk 1
-Rdiv behav_div div 1
-Rwin behav_win win 1
-Rsmp behav_smp smp 1
+
+* The counter lives in the logic's library (benches/loop_logic_osc.sv), and
+* the deck bridges its taps onto the global nodes. The series resistors keep
+* the ideal bridge sources off the gates they drive, which stopped runs with
+* a collapsed time step.
+Rdiv   behav_div  div  1k
+Rwin   behav_win  win  1k
+Rsmp   behav_smp  smp  1k
+
 .ends div

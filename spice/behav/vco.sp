@@ -1,12 +1,16 @@
 * --------------------------------------------------------------------------
-* vco.sp           Behavioural ring oscillator for loop bring-up
+* vco.sp           Ring stand-in of the settling run
 * --------------------------------------------------------------------------
-* Phase in cycles is integrated on a 1 F capacitor. The band code shifts the
-* centre frequency geometrically, as in the transistor ring.
 
-.subckt vco vdd vss vctrl band0 band1 band2 band3 out f8=5.5e9 step=0.06 kvco=2.0e9
-Bfreq vss phase I = {f8} * pow(1 + {step}, (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3)) / v(vdd) - 8)
-+ + {kvco} * (v(vctrl) - 0.325)
-Cphase phase vss 1
-Bout out vss V = v(vdd) * (0.5 + 0.5 * tanh(8 * sin(6.283185307 * v(phase))))
+.global behav_ring
+
+.subckt vco vdd vss vctrl band0 band1 band2 band3 out
+
+* d_osc integrates the phase from the band's fitted frequency against vctrl
+* and drives the behavioural divider in the logic's library. The deck
+* defines ring_model for the preset band. The ring output rests low, so the
+* buffer holds still and sets no fine time step at the VCO rate.
+Aring  vctrl  behav_ring  ring_model
+Rout   out    vss         10k
+
 .ends vco
