@@ -61,10 +61,13 @@ let win4 = 4*tvco
 * REF edge k is at 1.5 ns + k tref, and T is DIV - REF in VCO periods.
 * Kinds: 0 lock (UP from REF to DIV plus the reset, DN for the reset,
 * window from E = DIV - 2 TVCO), 1 UP alone for T, 2 window alone, 3 DN
-* alone for T. The first two cycles settle the bias nodes.
+* alone for T. The first cycle settles the bias nodes. The five lock cycles
+* take T in the order of the lock deck, mixed as the modulator mixes it,
+* because each UP pulse leaves icp a little lower for the next one: at ss
+* the same cycles in rising order gave a current 0.5 % lower.
 
-compose kind  values 0 0 1 1 1 0   0   2 3 3
-compose width values 2 2 1 2 3 1.5 2.5 2 1 3
+compose kind  values 0 0   0 0         0   0 1 1 2 3 3
+compose width values 2 2.5 1 2.9921875 1.5 2 1 3 2 1 3
 let ncycle = length(kind)
 
 * Each pulse is four points, rising from 0 and falling back
@@ -161,31 +164,31 @@ end
 * --------------------------------------------------------------------------
 * Keys
 * --------------------------------------------------------------------------
-* UP current and fixed charge by least squares over the three widths. The
+* The UP current is the slope of the lock cycles' charge against T. The
 * model adds cp_up_fixed_c + cp_reset_c after the later edge of every
-* cycle, so the fixed charge holds the UP side of the reset overlap and the
-* reset charge only what the DN side adds, with the window taken out.
-* Charges are positive into vctrl, currents positive in their own sense.
+* cycle, so only their sum counts: cp_up_fixed_c is the intercept of
+* UP-alone pulses with the UP side of the reset overlap, and cp_reset_c the
+* rest of the lock cycles' intercept once the window is taken out. Charges
+* are positive into vctrl, currents positive in their own sense.
 
-let tu = vector(3)
-let qu = vector(3)
-let tu[0] = width[2]*tvco
-let tu[1] = width[3]*tvco
-let tu[2] = width[4]*tvco
-let qu[0] = q[2]
-let qu[1] = q[3]
-let qu[2] = q[4]
-let tm = mean(tu)
-let qm = mean(qu)
-let up_a = mean((tu - tm)*(qu - qm))/mean((tu - tm)*(tu - tm))
-let up_alone_c = qm - up_a*tm
-let up_line_worst = vecmax(abs(qu - up_alone_c - up_a*tu))
-let up_c = up_alone_c + up_a*trst
-let off_a = -q[7]/win4
-let r5 = q[5] - (up_a*width[5]*tvco + up_c) + off_a*win4
-let r6 = q[6] - (up_a*width[6]*tvco + up_c) + off_a*win4
-let reset_c = (r5 + r6)/2
-let dn_a = -(q[9] - q[8])/((width[9] - width[8])*tvco)
+let tl = vector(5)
+let ql = vector(5)
+let k = 0
+while k < 5
+  let tl[k] = width[k + 1]*tvco
+  let ql[k] = q[k + 1]
+  let k = k + 1
+end
+let tm = mean(tl)
+let qm = mean(ql)
+let up_a = mean((tl - tm)*(ql - qm))/mean((tl - tm)*(tl - tm))
+let lock_c = qm - up_a*tm
+let up_line_worst = vecmax(abs(ql - lock_c - up_a*tl))
+let off_a = -q[8]/win4
+let alone_a = (q[7] - q[6])/((width[7] - width[6])*tvco)
+let up_c = q[6] - alone_a*width[6]*tvco + alone_a*trst
+let reset_c = lock_c + off_a*win4 - up_c
+let dn_a = -(q[10] - q[9])/((width[10] - width[9])*tvco)
 
 echo "cp_up_a = $&up_a"
 echo "cp_up_fixed_c = $&up_c"
