@@ -25,7 +25,7 @@ const char* const usage =
     "  trim      --params P --nf X [--noise-scale K] [--seed S] [--from-code C]\n"
     "  step      --params P --nf X --band B --gain G --vctrl V --v1 V --phase-step S\n"
     "            --mash-acc1 A --mash-acc2 B --cycles N --csv OUT [--release-lead S]\n"
-    "            [--enable-edge E]\n"
+    "            [--enable-edge E] [--divider-edges-before K]\n"
     "  coldstart --params P --nf X [--seed S]\n"
     "  spread    --params P --nf X --ppm PPM [--seed S]\n"
     "  spur      --edges FILE [--nominal-hz F] [--spacing-hz F] [--min-offset-hz F]\n"
@@ -203,6 +203,7 @@ int step(const Options& options)
     settings.cycles       = options.whole("cycles", 1, 100000);
     settings.release_lead_s = options.number("release-lead", settings.release_lead_s);
     settings.enable_edge    = static_cast<int>(options.whole("enable-edge", 1, 64, settings.enable_edge));
+    settings.divider_edges_before = options.whole("divider-edges-before", 1, 64, 0);
     const std::string csv = options.text("csv");
     if (!(std::fabs(settings.phase_step_s) < 2e-9))
         throw UsageError("--phase-step must lie within 2 ns");
@@ -319,7 +320,7 @@ int main(int argc, char** argv)
         if (command == "step")
             return step(Options(argc, argv, {"params", "nf", "band", "gain", "vctrl", "v1", "phase-step",
                                              "mash-acc1", "mash-acc2", "cycles", "csv", "release-lead",
-                                             "enable-edge"}));
+                                             "enable-edge", "divider-edges-before"}));
         if (command == "coldstart")
             return cold_start(Options(argc, argv, {"params", "nf", "seed"}));
         if (command == "spread")

@@ -40,7 +40,7 @@ LoopModel::LoopModel(const LoopParams& params, const ModelSettings& settings)
 
     schedule(settings.first_ref_s, Kind::ref_rise);
     schedule(0.5 / settings.pclk_hz, Kind::pclk_rise);
-    schedule_phase(count_end_phase_, Kind::count_end);
+    schedule_phase(count_end_phase_, Kind::count_end, divider_run_);
     apply_logic();
 }
 
@@ -157,6 +157,22 @@ void LoopModel::set_mash_state(uint32_t acc1, uint32_t acc2, int n)
 {
     logic_->set_mash_state(acc1, acc2, n - chain_base);
     apply_logic();
+}
+
+void LoopModel::restart_divider(double count_end_phase)
+{
+    if (!(count_end_phase > phase_) || count_end_phase < last_count_end_ + modulus_sample_tvco) {
+        char message[200];
+        std::snprintf(message, sizeof message,
+                      "the divider cannot restart at ring phase %.3f, which lies behind the ring (%.3f) "
+                      "or inside the taps of the cycle that ended at %.3f",
+                      count_end_phase, phase_, last_count_end_);
+        throw ModelError(message);
+    }
+    ++divider_run_;
+    count_end_phase_ = count_end_phase;
+    count_modulus_   = 0;
+    schedule_phase(count_end_phase_, Kind::count_end, divider_run_);
 }
 
 // ---------------------------------------------------------------------------
@@ -312,9 +328,9 @@ void LoopModel::schedule(double t, Kind kind, long token)
     timed_.push({t, order_++, kind, token});
 }
 
-void LoopModel::schedule_phase(double phase, Kind kind)
+void LoopModel::schedule_phase(double phase, Kind kind, long token)
 {
-    phased_.push({phase, order_++, kind, 0});
+    phased_.push({phase, order_++, kind, token});
 }
 
 void LoopModel::apply_logic()
@@ -329,6 +345,8 @@ void LoopModel::apply_logic()
     if (pfd_enabled_ && !out.pfd_en)
         up_ = dn_ = resetting_ = false;
     pfd_enabled_ = out.pfd_en;
+    if (held_until_enable_ && out.pfd_en)
+        filter_held_ = held_until_enable_ = false;
 
     band_ = out.band;
     const DacSelect select{out.th, out.bn, out.gain};
@@ -403,17 +421,22 @@ void LoopModel::handle(const Event& event)
 
     // Divider count and taps
     case Kind::count_end:
+        if (event.token != divider_run_)
+            break;
+        last_count_end_ = event.at;
         schedule(time_ + e_delay, Kind::win_rise, count_modulus_);
         schedule_phase(event.at + params_.div_div_tvco, Kind::tap_div);
         schedule_phase(event.at + params_.div_win_tvco, Kind::tap_win_fall);
         schedule_phase(event.at + params_.div_smp_tvco, Kind::tap_smp_rise);
         schedule_phase(event.at + params_.div_smp_tvco + sample_width_tvco, Kind::tap_smp_fall);
-        schedule_phase(event.at + modulus_sample_tvco, Kind::modulus_sample);
+        schedule_phase(event.at + modulus_sample_tvco, Kind::modulus_sample, divider_run_);
         break;
     case Kind::modulus_sample:
+        if (event.token != divider_run_)
+            break;
         count_modulus_ = chain_base + logic().m;
         count_end_phase_ += count_modulus_;
-        schedule_phase(count_end_phase_, Kind::count_end);
+        schedule_phase(count_end_phase_, Kind::count_end, divider_run_);
         break;
     case Kind::tap_div:
         schedule(time_ + e_delay, Kind::div_rise);

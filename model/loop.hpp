@@ -39,7 +39,7 @@ struct ApbResult
 struct DividerCycle
 {
     double edge_s  = 0;   // E, the rising edge of win
-    int    modulus = 0;   // VCO periods counted up to this edge
+    int    modulus = 0;   // VCO periods counted up to this edge, 0 after a restart
 };
 
 // Edge times kept while recording is on
@@ -124,9 +124,15 @@ public:
     void set_dac_gain_error(double error) { dac_scale_ = 1.0 + error; }
     void set_ring_offset_ppm(double ppm) { ring_scale_ = 1.0 + ppm * 1e-6; }
     void set_filter_held(bool held) { filter_held_ = held; }
+    void hold_filter_until_enable() { filter_held_ = held_until_enable_ = true; }
 
     // MASH state as a strap of its reset values leaves it, set now
     void set_mash_state(uint32_t acc1, uint32_t acc2, int n);
+
+    // Drops the divider's pending count and ends its next count at the given
+    // ring phase. Throws ModelError if that count would end before the taps
+    // of the last cycle have run.
+    void restart_divider(double count_end_phase);
 
 private:
     enum class Kind {
@@ -157,7 +163,7 @@ private:
 
     // Events
     void schedule(double t, Kind kind, long token = 0);
-    void schedule_phase(double phase, Kind kind);
+    void schedule_phase(double phase, Kind kind, long token = 0);
     void handle(const Event& event);
     void apply_logic();
     void on_pclk_rise();
@@ -184,8 +190,10 @@ private:
 
     // Divider
     double count_end_phase_ = 0;
+    double last_count_end_  = 0;   // phase of the last count end
     int    count_modulus_   = 0;
     long   divider_edges_   = 0;
+    long   divider_run_     = 0;   // counts and modulus reads of older runs are dropped
 
     // Detector, pump and window
     bool      up_ = false, dn_ = false, resetting_ = false;
@@ -210,6 +218,7 @@ private:
     double dac_scale_   = 1;
     double ring_scale_  = 1;
     bool   filter_held_ = false;
+    bool   held_until_enable_ = false;
 
     bool       recording_      = false;
     bool       recording_ring_ = false;

@@ -199,68 +199,131 @@ TrimResult run_trim(const LoopParams& params, const TrimOptions& options)
 // divider edge after the release. Here the registers are written over APB
 // with the sequencer idle, the enable follows once the crossings have
 // settled, and the run's own timeline is laid back from the first enabled
-// REF edge. The filter runs free from the equivalent release, and the MASH
-// is set to the strapped state after the second divider edge that follows.
+// REF edge. vctrl and v1 are held until pfd_en rises, as the transistor run
+// holds them in place of the preset circuit, and the MASH is set to the
+// strapped state after the second divider edge that follows the release.
 
-StepResult run_step(const LoopParams& params, const StepOptions& options)
+namespace {
+
+struct StepCase
 {
-    const double tref = 1.0 / params.fref_hz;
-    const double tvco = 1.0 / (options.nf * params.fref_hz);
-    const double lead = 2 * tvco + options.phase_step_s;
-    const int    n    = static_cast<int>(std::floor(options.nf));
-
+    double   tref = 0;
+    double   lead = 0;   // first DIV edge after the first enabled REF edge
+    int      n    = 0;
+    Setup    setup;
+    Setup    idle;
     ModelSettings settings;
-    settings.preset_circuit    = false;
-    settings.start_vctrl_v     = options.vctrl_v;
-    settings.start_v1_v        = options.v1_v;
-    settings.first_count_phase = 20;
+};
 
-    Setup setup;
-    setup.nf            = options.nf;
-    setup.band_override = true;
-    setup.band          = options.band;
-    setup.cal_mode      = cal_override;
-    setup.gain_code     = options.gain_code;
-    setup.settle_cycles = 0;
-    setup.preset_cycles = 0;
-    Setup idle          = setup;
-    idle.enable         = false;
+StepCase step_case(const LoopParams& params, const StepOptions& options)
+{
+    StepCase run;
+    run.tref = 1.0 / params.fref_hz;
+    run.lead = 2.0 / (options.nf * params.fref_hz) + options.phase_step_s;
+    run.n    = static_cast<int>(std::floor(options.nf));
 
-    double ref_enable = 0;
+    run.settings.preset_circuit    = false;
+    run.settings.start_vctrl_v     = options.vctrl_v;
+    run.settings.start_v1_v        = options.v1_v;
+    run.settings.first_count_phase = 20;
+
+    run.setup.nf            = options.nf;
+    run.setup.band_override = true;
+    run.setup.band          = options.band;
+    run.setup.cal_mode      = cal_override;
+    run.setup.gain_code     = options.gain_code;
+    run.setup.settle_cycles = 0;
+    run.setup.preset_cycles = 0;
+    run.idle                = run.setup;
+    run.idle.enable         = false;
+    return run;
+}
+
+// Registers written with the sequencer idle, then the enable
+void start_step_model(LoopModel& model, const StepCase& run)
+{
+    model.set_filter_held(true);
+    configure(model, run.idle);
+    model.run_ref_cycles(64);
+    write(model, reg::ctrl, control_word(run.setup));
+}
+
+// Time of the REF edge that the enabled detector sees first. pfd_en is read
+// a quarter period ahead of each REF edge, since it may rise at the falling
+// edge of refclk, and a check at a REF edge would then take the next edge.
+double first_enabled_reference(const LoopParams& params, const StepCase& run)
+{
+    LoopModel model(params, run.settings);
+    start_step_model(model, run);
+    model.run_ref_cycles(1);
+    for (long cycle = 0; cycle < 64; ++cycle) {
+        model.run_for(0.75 * run.tref);
+        const bool enabled = model.logic().pfd_en;
+        model.run_ref_cycles(1);
+        if (enabled)
+            return model.time();
+    }
+    throw ModelError("pfd_en did not rise within 64 REF cycles of the enable");
+}
+
+// The compared cycles of a placed run, from the first enabled REF edge
+StepResult step_cycles(LoopModel& model, const StepOptions& options, double ref_enable, double release,
+                       long divider_before)
+{
+    const double tref = model.reference_period();
+    model.run_ref_cycles(options.cycles);
+    const auto& done = model.record();
+    const auto  enable_at = std::lower_bound(done.ref.begin(), done.ref.end(), ref_enable - 0.25 * tref);
+    if (enable_at == done.ref.begin() || enable_at == done.ref.end())
+        throw ModelError("the first enabled REF edge is missing from the record");
+    const std::vector<double> references(enable_at - 1, done.ref.end());
+    const auto cycles = reference_cycles(references, done.div, done.trace_time, done.trace_vctrl);
+
+    StepResult result;
+    result.divider_edges_before = divider_before;
+    result.mash_steps           = std::max(0L, divider_before - 2);
+    for (size_t j = 0; j < cycles.size() && static_cast<long>(j) < options.cycles; ++j) {
+        StepCycle cycle;
+        cycle.cycle           = static_cast<int>(j + 1);
+        cycle.ref_s           = cycles[j].end_time - release;
+        cycle.div_minus_ref_s = cycles[j].phase_error;
+        cycle.vctrl_v         = cycles[j].mean_vctrl;
+        if (std::isnan(cycle.div_minus_ref_s))
+            throw ModelError("no DIV edge paired with REF edge " + std::to_string(j + 1));
+
+        const double div_time = cycles[j].end_time + cycle.div_minus_ref_s;
+        for (const DividerCycle& divider : done.divider)
+            if (divider.edge_s <= div_time)
+                cycle.modulus = divider.modulus;
+        result.cycles.push_back(cycle);
+    }
+    if (static_cast<long>(result.cycles.size()) < options.cycles)
+        throw ModelError("the run holds fewer reference cycles than asked for");
+    return result;
+}
+
+// Divider edges as they fall from the running divider
+StepResult run_step_free(const LoopParams& params, const StepOptions& options, StepCase run,
+                         double ref_enable)
+{
     for (int pass = 0; pass < 12; ++pass) {
-        LoopModel model(params, settings);
-        model.set_filter_held(true);
-        configure(model, idle);
-        model.run_ref_cycles(64);
-        write(model, reg::ctrl, control_word(setup));
+        LoopModel model(params, run.settings);
+        start_step_model(model, run);
 
-        // First pass: the REF edge that the enabled detector sees first
-        if (pass == 0) {
-            bool enabled = false;
-            for (long cycle = 0; cycle < 64 && !enabled; ++cycle) {
-                enabled = model.logic().pfd_en;
-                model.run_ref_cycles(1);
-            }
-            if (!enabled)
-                throw ModelError("pfd_en did not rise within 64 REF cycles of the enable");
-            ref_enable = model.time();
-            continue;
-        }
-
-        // Equivalent release: filter free, MASH strapped after two divider edges
-        const double release = ref_enable - (options.enable_edge - 1) * tref - options.release_lead_s;
+        // Equivalent release, MASH strapped after two divider edges
+        const double release = ref_enable - (options.enable_edge - 1) * run.tref - options.release_lead_s;
         if (release <= model.time())
             throw ModelError("the enable came too late to lay back the release");
         model.run_until_time(release);
-        model.set_filter_held(false);
+        model.hold_filter_until_enable();
         model.record_edges(true);
 
         long divider_edges = 0;
         model.on_divider_edge = [&] {
             if (++divider_edges == 2)
-                model.set_mash_state(options.acc1, options.acc2, n);
+                model.set_mash_state(options.acc1, options.acc2, run.n);
         };
-        model.run_until_time(ref_enable - 0.5 * tref);
+        model.run_until_time(ref_enable - 0.5 * run.tref);
         const long divider_before = divider_edges;
         if (!model.logic().pfd_en)
             throw ModelError("pfd_en was low ahead of the first enabled REF edge");
@@ -272,47 +335,111 @@ StepResult run_step(const LoopParams& params, const StepOptions& options)
         const auto  first_div = std::upper_bound(record.div.begin(), record.div.end(), ref_enable);
         if (first_div == record.div.end())
             throw ModelError("no DIV edge followed the first enabled REF edge");
-        const double error = *first_div - ref_enable - lead;
+        const double error = *first_div - ref_enable - run.lead;
         if (std::fabs(error) > 1e-15) {
-            settings.first_count_phase -= error * model.ring_hz();
-            if (settings.first_count_phase <= 1)
-                settings.first_count_phase += 1e3;
+            run.settings.first_count_phase -= error * model.ring_hz();
+            if (run.settings.first_count_phase <= 1)
+                run.settings.first_count_phase += 1e3;
+            continue;
+        }
+        return step_cycles(model, options, ref_enable, release, divider_before);
+    }
+    throw ModelError("the divider could not be placed against the first enabled REF edge");
+}
+
+// A given count of divider edges before the first enabled REF edge. The
+// divider restarts one reference period ahead of the release, so no edge of
+// the running divider falls inside the count, and the first count end after
+// the restart is placed so that the DIV edge of the cycle after the count
+// lies at the lead. The MASH is set at the first and at the second edge, so
+// both cycles ahead of its first step count N, as in the strapped run.
+StepResult run_step_counted(const LoopParams& params, const StepOptions& options, const StepCase& run,
+                            double ref_enable)
+{
+    const long   count   = options.divider_edges_before;
+    const double release = ref_enable - (options.enable_edge - 1) * run.tref - options.release_lead_s;
+    const double restart = release - run.tref;
+    const auto   unplaced = [&](const std::string& reason) {
+        return ModelError(std::to_string(count) + " divider edges cannot be placed between the release "
+                          "and the first enabled REF edge: " + reason);
+    };
+
+    bool   guessed = false;
+    double offset  = 0;   // periods from the restart to the first count end
+    for (int pass = 0; pass < 12; ++pass) {
+        LoopModel model(params, run.settings);
+        start_step_model(model, run);
+        if (restart <= model.time())
+            throw ModelError("the enable came too late to lay back the release");
+        model.run_until_time(restart);
+        const double ring_hz = model.ring_hz();
+        if (!guessed) {
+            offset  = (ref_enable + run.lead - restart) * ring_hz - params.div_div_tvco -
+                      static_cast<double>(count) * options.nf;
+            guessed = true;
+        }
+
+        // The first edge can lie no nearer the restart than the taps of the
+        // last cycle allow, which is well ahead of the release.
+        if (offset < 16)
+            throw unplaced("the first would fall " +
+                           std::to_string((release - restart - offset / ring_hz) * 1e9) +
+                           " ns ahead of the release");
+        model.restart_divider(model.ring_phase() + offset);
+
+        std::vector<double> edges;
+        model.on_divider_edge = [&] {
+            edges.push_back(model.time());
+            if (edges.size() <= 2)
+                model.set_mash_state(options.acc1, options.acc2, run.n);
+        };
+        model.run_until_time(release);
+        model.hold_filter_until_enable();
+        model.record_edges(true);
+        model.run_until_time(ref_enable - 0.5 * run.tref);
+        if (!model.logic().pfd_en)
+            throw ModelError("pfd_en was low ahead of the first enabled REF edge");
+        model.run_ref_cycles(2);
+        model.on_divider_edge = nullptr;
+
+        // DIV of the cycle that ends the count against the first enabled REF edge
+        if (static_cast<long>(edges.size()) <= count)
+            throw ModelError("fewer than " + std::to_string(count + 1) +
+                             " divider edges followed the restart");
+        const auto& record = model.record();
+        const auto  placed = std::upper_bound(record.div.begin(), record.div.end(), edges[count]);
+        if (placed == record.div.end())
+            throw ModelError("no DIV edge followed divider edge " + std::to_string(count + 1));
+        const double error = *placed - ref_enable - run.lead;
+        if (std::fabs(error) > 1e-15) {
+            offset -= error * ring_hz;
             continue;
         }
 
-        // Placed: the cycles of the comparison
-        model.run_ref_cycles(options.cycles);
-        const auto& done = model.record();
-        const auto  enable_at =
-            std::lower_bound(done.ref.begin(), done.ref.end(), ref_enable - 0.25 * tref);
-        if (enable_at == done.ref.begin() || enable_at == done.ref.end())
-            throw ModelError("the first enabled REF edge is missing from the record");
-        const std::vector<double> references(enable_at - 1, done.ref.end());
-        const auto cycles = reference_cycles(references, done.div, done.trace_time, done.trace_vctrl);
-
-        StepResult result;
-        result.divider_edges_before = divider_before;
-        result.mash_steps           = std::max(0L, divider_before - 2);
-        for (size_t j = 0; j < cycles.size() && static_cast<long>(j) < options.cycles; ++j) {
-            StepCycle cycle;
-            cycle.cycle           = static_cast<int>(j + 1);
-            cycle.ref_s           = cycles[j].end_time - release;
-            cycle.div_minus_ref_s = cycles[j].phase_error;
-            cycle.vctrl_v         = cycles[j].mean_vctrl;
-            if (std::isnan(cycle.div_minus_ref_s))
-                throw ModelError("no DIV edge paired with REF edge " + std::to_string(j + 1));
-
-            const double div_time = cycles[j].end_time + cycle.div_minus_ref_s;
-            for (const DividerCycle& divider : done.divider)
-                if (divider.edge_s <= div_time)
-                    cycle.modulus = divider.modulus;
-            result.cycles.push_back(cycle);
-        }
-        if (static_cast<long>(result.cycles.size()) < options.cycles)
-            throw ModelError("the run holds fewer reference cycles than asked for");
-        return result;
+        // The count and the first DIV edge the detector sees, as placed
+        if (edges.front() <= release)
+            throw unplaced("the first falls " + std::to_string((release - edges.front()) * 1e9) +
+                           " ns ahead of the release");
+        const long before = std::count_if(edges.begin(), edges.end(),
+                                          [&](double t) { return t > release && t < ref_enable; });
+        if (before != count)
+            throw unplaced(std::to_string(before) + " fall there with the DIV edge at its lead");
+        if (std::upper_bound(record.div.begin(), record.div.end(), ref_enable) != placed)
+            throw unplaced("another DIV edge comes first after the REF edge");
+        return step_cycles(model, options, ref_enable, release, before);
     }
-    throw ModelError("the divider could not be placed against the first enabled REF edge");
+    throw unplaced("the placement did not converge");
+}
+
+}  // namespace
+
+StepResult run_step(const LoopParams& params, const StepOptions& options)
+{
+    const StepCase run        = step_case(params, options);
+    const double   ref_enable = first_enabled_reference(params, run);
+    if (options.divider_edges_before > 0)
+        return run_step_counted(params, options, run, ref_enable);
+    return run_step_free(params, options, run, ref_enable);
 }
 
 // ---------------------------------------------------------------------------

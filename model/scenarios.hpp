@@ -126,6 +126,7 @@ struct StepOptions
     long     cycles       = 16;
     double   release_lead_s = 2e-9;   // release of rst_n ahead of the next REF edge
     int      enable_edge  = 5;       // first REF edge the detector sees, from 1 after the release
+    long     divider_edges_before = 0;   // win edges from the release to that REF edge, 0 as they fall
 };
 
 struct StepCycle

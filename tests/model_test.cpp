@@ -327,6 +327,97 @@ void test_mash_strap()
     CHECK(mismatches == 0);
 }
 
+// ---------------------------------------------------------------------------
+// Step case with a given count of divider edges
+// ---------------------------------------------------------------------------
+// The MASH steps at the third to the K-th divider edge, so cycle j of the
+// comparison has the modulus of step K - 3 + j of a reference modulator
+// from the strapped state (step 0 standing for the N of the held cycles).
+
+std::vector<int> strapped_moduli(uint32_t acc1, uint32_t acc2, uint32_t f, int n, int steps)
+{
+    const uint32_t   mask = 0xFFFFF;
+    uint32_t         a1 = acc1, a2 = acc2, carry = 0;
+    std::vector<int> moduli{n};
+    for (int step = 1; step <= steps; ++step) {
+        const uint32_t sum1 = a1 + f, c1 = sum1 >> 20;
+        const uint32_t sum2 = a2 + (sum1 & mask), c2 = sum2 >> 20;
+        moduli.push_back(static_cast<int>(n + c1 + c2) - static_cast<int>(carry));
+        a1 = sum1 & mask, a2 = sum2 & mask, carry = c2;
+    }
+    return moduli;
+}
+
+void test_step_count()
+{
+    const LoopParams   params = read_params(cases + "/typical.params");
+    const AnalogBlocks blocks(params);
+    StepOptions        options;
+    options.nf             = 23 + 1.0 / 64;
+    options.band           = 9;
+    options.acc1           = 524288;
+    options.acc2           = 262144;
+    options.phase_step_s   = 0.4e-9;
+    options.release_lead_s = 1.2e-9;
+    options.cycles         = 8;
+    CHECK(blocks.band(9).vctrl_for(options.nf * params.fref_hz, 0.2, 0.45, options.vctrl_v));
+    options.v1_v = options.vctrl_v;
+
+    const double lead     = 2 / (options.nf * params.fref_hz) + options.phase_step_s;
+    const auto   expected = strapped_moduli(options.acc1, options.acc2, 16384, 23, 16);
+    for (const long count : {3L, 4L}) {
+        options.divider_edges_before = count;
+        const StepResult result      = run_step(params, options);
+        CHECK(result.divider_edges_before == count);
+        CHECK(result.mash_steps == count - 2);
+        CHECK(result.cycles.size() == 8);
+        if (result.cycles.size() != 8)
+            continue;
+        CHECK_NEAR(result.cycles[0].div_minus_ref_s, lead, 1e-14);
+        CHECK_NEAR(result.cycles[0].ref_s, 4 * 4e-9 + options.release_lead_s, 1e-12);
+
+        // Held until pfd_en, and nothing reaches the filter ahead of the
+        // first enabled REF edge
+        CHECK_NEAR(result.cycles[0].vctrl_v, options.vctrl_v, 1e-9);
+        CHECK(result.cycles[1].vctrl_v > options.vctrl_v + 0.01);
+
+        int mismatches = 0;
+        for (int j = 1; j <= 8; ++j)
+            mismatches += result.cycles[j - 1].modulus != expected[count - 3 + j];
+        CHECK(mismatches == 0);
+    }
+
+    // One count more or less moves the modulus sequence by one cycle
+    options.divider_edges_before = 3;
+    const auto three             = run_step(params, options).cycles;
+    options.divider_edges_before = 4;
+    const auto four              = run_step(params, options).cycles;
+    CHECK(three[1].modulus == four[0].modulus && three[0].modulus != four[0].modulus);
+
+    // A count that leaves the first edge ahead of the release fails by name
+    const std::string base = tool + " step --params " + cases + "/typical.params --nf 23.015625 --band 9 "
+                             "--gain 128 --vctrl " + std::to_string(options.vctrl_v) + " --v1 " +
+                             std::to_string(options.vctrl_v) + " --phase-step 0.4e-9 --mash-acc1 524288 "
+                             "--mash-acc2 262144 --release-lead 1.2e-9 --cycles 4 --csv " + output + "/step.csv";
+    CHECK(run(base + " --divider-edges-before 4") == 0);
+    CHECK(text_of(output + "/run.log").find("divider_edges_before = 4") != std::string::npos);
+    CHECK(run(base + " --divider-edges-before 6") != 0);
+    CHECK(text_of(output + "/run.log").find("6 divider edges cannot be placed") != std::string::npos);
+    CHECK(run(base + " --divider-edges-before 0") != 0);
+    CHECK(run(base + " --divider-edges-before four") != 0);
+
+    // A restart inside the last cycle's taps is refused
+    LoopModel model(params);
+    model.run_for(30e-9);
+    bool refused = false;
+    try {
+        model.restart_divider(model.ring_phase() - 1);
+    } catch (const ModelError&) {
+        refused = true;
+    }
+    CHECK(refused);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -346,5 +437,6 @@ int main(int argc, char** argv)
     test_step_independence();
     test_margin();
     test_mash_strap();
+    test_step_count();
     return check_summary("model_test");
 }
