@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <numeric>
 
 namespace {
 
@@ -104,19 +105,67 @@ bool BandCurve::vctrl_for(double target_hz, double low, double high, double& vct
 // Current tables
 // ---------------------------------------------------------------------------
 
-CurrentTable::CurrentTable(const std::vector<double>& vctrl_v, const std::vector<double>& values,
-                           Rail rail, double vdd)
-    : vctrl_(vctrl_v), values_(values), rail_(rail), vdd_(vdd)
+QuadraticFit::QuadraticFit(const std::vector<double>& vctrl_v) : vctrl_(vctrl_v)
 {
+    const int points = static_cast<int>(vctrl_v.size());
+    if (points < 3)
+        throw ParamsError("a quadratic in vctrl needs three points or more");
+    centre_ = std::accumulate(vctrl_v.begin(), vctrl_v.end(), 0.0) / points;
+
+    Eigen::MatrixXd powers(points, 3);
+    for (int i = 0; i < points; ++i) {
+        const double x = vctrl_v[i] - centre_;
+        powers(i, 0)   = 1;
+        powers(i, 1)   = x;
+        powers(i, 2)   = x * x;
+    }
+    const Eigen::MatrixXd solve = powers.colPivHouseholderQr().solve(Eigen::MatrixXd::Identity(points, points));
+    weights_.resize(points);
+    for (int i = 0; i < points; ++i)
+        for (int j = 0; j < 3; ++j)
+            weights_[i][j] = solve(j, i);
+}
+
+std::array<double, 3> QuadraticFit::coefficients(const std::vector<double>& values) const
+{
+    std::array<double, 3> result{};
+    for (size_t i = 0; i < weights_.size(); ++i)
+        for (int j = 0; j < 3; ++j)
+            result[j] += weights_[i][j] * values.at(i);
+    return result;
+}
+
+CurrentTable::CurrentTable(const QuadraticFit& fit, const std::vector<double>& values, Rail rail, double vdd)
+    : coefficients_(fit.coefficients(values)),
+      centre_(fit.centre()),
+      low_(fit.points().front()),
+      high_(fit.points().back()),
+      rail_(rail),
+      vdd_(vdd)
+{
+    low_value_  = polynomial(low_);
+    high_value_ = polynomial(high_);
+}
+
+double CurrentTable::polynomial(double vctrl) const
+{
+    const double x = vctrl - centre_;
+    return coefficients_[0] + x * (coefficients_[1] + x * coefficients_[2]);
 }
 
 double CurrentTable::at(double vctrl) const
 {
-    if (rail_ == Rail::supply && vctrl > vctrl_.back())
-        return values_.back() * std::max(0.0, (vdd_ - vctrl) / (vdd_ - vctrl_.back()));
-    if (rail_ == Rail::ground && vctrl < vctrl_.front())
-        return values_.front() * std::max(0.0, vctrl / vctrl_.front());
-    return interpolate(vctrl_, values_, vctrl);
+    if (vctrl > high_) {
+        if (rail_ == Rail::supply)
+            return high_value_ * std::max(0.0, (vdd_ - vctrl) / (vdd_ - high_));
+        return high_value_;
+    }
+    if (vctrl < low_) {
+        if (rail_ == Rail::ground)
+            return low_value_ * std::max(0.0, vctrl / low_);
+        return low_value_;
+    }
+    return polynomial(vctrl);
 }
 
 // ---------------------------------------------------------------------------
@@ -126,17 +175,17 @@ double CurrentTable::at(double vctrl) const
 AnalogBlocks::AnalogBlocks(const LoopParams& params) : params_(params)
 {
     using Rail = CurrentTable::Rail;
-    const auto& v   = params.cp_vctrl_v;
     const double vdd = params.vdd_v;
 
     for (int band = 0; band < ring_bands; ++band)
         bands_[band] = BandCurve(params.vco_vctrl_v, params.vco_hz[band]);
 
-    up_       = CurrentTable(v, params.cp_up_a, Rail::supply, vdd);
-    up_fixed_ = CurrentTable(v, params.cp_up_fixed_c, Rail::none, vdd);
-    dn_       = CurrentTable(v, params.cp_dn_a, Rail::ground, vdd);
-    offset_   = CurrentTable(v, params.cp_offset_a, Rail::ground, vdd);
-    reset_    = CurrentTable(v, params.cp_reset_c, Rail::none, vdd);
+    vctrl_fit_ = QuadraticFit(params.cp_vctrl_v);
+    up_        = CurrentTable(vctrl_fit_, params.cp_up_a, Rail::supply, vdd);
+    up_fixed_  = CurrentTable(vctrl_fit_, params.cp_up_fixed_c, Rail::none, vdd);
+    dn_        = CurrentTable(vctrl_fit_, params.cp_dn_a, Rail::ground, vdd);
+    offset_    = CurrentTable(vctrl_fit_, params.cp_offset_a, Rail::ground, vdd);
+    reset_     = CurrentTable(vctrl_fit_, params.cp_reset_c, Rail::none, vdd);
 }
 
 double AnalogBlocks::gain_factor(int code) const
@@ -157,5 +206,5 @@ CurrentTable AnalogBlocks::dac_table(const DacSelect& select) const
                 sum[j] += params_.dac_bn_a[k][j];
     for (double& value : sum)
         value *= gain_factor(select.gain_code);
-    return CurrentTable(params_.cp_vctrl_v, sum, CurrentTable::Rail::ground, params_.vdd_v);
+    return CurrentTable(vctrl_fit_, sum, CurrentTable::Rail::ground, params_.vdd_v);
 }

@@ -36,25 +36,52 @@ private:
     double              floor_hz_ = 0;
 };
 
-// Linear interpolation against vctrl between the fitted points. Beyond them a
-// source falls linearly to zero at its rail (UP at vdd, sinks at 0 V), which
-// stands in for the loss of compliance and keeps vctrl between the rails.
+// Least-squares quadratic in vctrl over fixed points, the parabola through
+// them when there are three. The fit is linear in the values, so its weights
+// are solved once and applied to any list at those points.
+class QuadraticFit
+{
+public:
+    QuadraticFit() = default;
+    explicit QuadraticFit(const std::vector<double>& vctrl_v);
+
+    // c0 + c1 (v - centre) + c2 (v - centre)^2
+    std::array<double, 3> coefficients(const std::vector<double>& values) const;
+
+    double                     centre() const { return centre_; }
+    const std::vector<double>& points() const { return vctrl_; }
+
+private:
+    std::vector<double>                vctrl_;
+    double                             centre_ = 0;
+    std::vector<std::array<double, 3>> weights_;   // one row a point
+};
+
+// A current against vctrl on the quadratic of its fitted points. Beyond them
+// a source falls linearly to zero at its rail (UP at vdd, sinks at 0 V), which
+// stands in for the loss of compliance and keeps vctrl between the rails, and
+// a value with no rail holds its end value.
 class CurrentTable
 {
 public:
     enum class Rail { supply, ground, none };
 
     CurrentTable() = default;
-    CurrentTable(const std::vector<double>& vctrl_v, const std::vector<double>& values, Rail rail,
-                 double vdd);
+    CurrentTable(const QuadraticFit& fit, const std::vector<double>& values, Rail rail, double vdd);
 
     double at(double vctrl) const;
 
 private:
-    std::vector<double> vctrl_;
-    std::vector<double> values_;
-    Rail                rail_ = Rail::none;
-    double              vdd_  = 0;
+    double polynomial(double vctrl) const;
+
+    std::array<double, 3> coefficients_{};
+    double                centre_    = 0;
+    double                low_       = 0;
+    double                high_      = 0;
+    double                low_value_  = 0;
+    double                high_value_ = 0;
+    Rail                  rail_ = Rail::none;
+    double                vdd_  = 0;
 };
 
 // DAC cell selection as the logic drives it
@@ -88,5 +115,6 @@ public:
 private:
     LoopParams                                params_;
     std::array<BandCurve, ring_bands>         bands_;
+    QuadraticFit                              vctrl_fit_;   // at cp_vctrl_v
     CurrentTable                              up_, up_fixed_, dn_, offset_, reset_;
 };

@@ -118,6 +118,56 @@ void test_params()
 }
 
 // ---------------------------------------------------------------------------
+// Currents on the quadratic in vctrl
+// ---------------------------------------------------------------------------
+
+void test_quadratic()
+{
+    const auto known = [](double v) { return 192e-6 - 40e-6 * (v - 0.3) - 300e-6 * (v - 0.3) * (v - 0.3); };
+
+    // Three points: the parabola through them, where a line between the
+    // points would miss by 300e-6 (v - v0)(v - v1), about 0.5 uA at 0.3471 V
+    const std::vector<double> three{0.20, 0.325, 0.45};
+    const QuadraticFit        fit3(three);
+    const CurrentTable        up(fit3, {known(0.20), known(0.325), known(0.45)}, CurrentTable::Rail::supply, 0.7);
+    for (const double v : {0.20, 0.2701, 0.325, 0.3471, 0.4, 0.45})
+        CHECK_NEAR(up.at(v), known(v), 1e-15);
+    CHECK(std::fabs(known(0.3471) - (known(0.325) + (known(0.45) - known(0.325)) * 0.0221 / 0.125)) > 4e-7);
+
+    // Outside the points: UP falls to zero at vdd, a sink at 0 V, no rail holds
+    CHECK_NEAR(up.at(0.575), 0.5 * known(0.45), 1e-15);
+    CHECK_NEAR(up.at(0.75), 0.0, 1e-18);
+    CHECK_NEAR(up.at(0.1), known(0.20), 1e-15);
+    const CurrentTable sink(fit3, {known(0.20), known(0.325), known(0.45)}, CurrentTable::Rail::ground, 0.7);
+    CHECK_NEAR(sink.at(0.1), 0.5 * known(0.20), 1e-15);
+    CHECK_NEAR(sink.at(0.6), known(0.45), 1e-15);
+
+    // Five points carrying a fourth-order ripple, orthogonal to every
+    // quadratic over equal steps: the least-squares fit is the parabola
+    const std::vector<double> five{0.20, 0.2625, 0.325, 0.3875, 0.45};
+    const double              ripple[5] = {1, -4, 6, -4, 1};
+    std::vector<double>       values;
+    for (int i = 0; i < 5; ++i)
+        values.push_back(known(five[i]) + 0.5e-6 * ripple[i]);
+    const CurrentTable fitted(QuadraticFit(five), values, CurrentTable::Rail::none, 0.7);
+    for (const double v : {0.20, 0.31, 0.325, 0.45})
+        CHECK_NEAR(fitted.at(v), known(v), 1e-14);
+    CHECK(std::fabs(fitted.at(0.325) - values[2]) > 2e-6);
+
+    // Every vctrl key of the blocks goes through its three points on the parabola
+    LoopParams params     = read_params(cases + "/typical.params");
+    params.cp_up_a        = {known(0.20), known(0.325), known(0.45)};
+    params.cp_offset_a    = {40e-6, 50e-6, 56e-6};
+    params.dac_th_a[4]    = {2.8e-6, 3.0e-6, 3.1e-6};
+    const AnalogBlocks blocks(params);
+    CHECK_NEAR(blocks.up_a(0.3471), known(0.3471), 1e-15);
+    const double v = 0.26, a = (v - 0.325) * (v - 0.45) / (0.125 * 0.25), b = (v - 0.2) * (v - 0.45) / (-0.125 * 0.125),
+                 c = (v - 0.2) * (v - 0.325) / (0.25 * 0.125);
+    CHECK_NEAR(blocks.offset_a(v), 40e-6 * a + 50e-6 * b + 56e-6 * c, 1e-16);
+    CHECK_NEAR(blocks.dac_table({1u << 4, 0, 128}).at(v), 2.8e-6 * a + 3.0e-6 * b + 3.1e-6 * c, 1e-17);
+}
+
+// ---------------------------------------------------------------------------
 // Filter against a fine numerical integration
 // ---------------------------------------------------------------------------
 
@@ -432,6 +482,7 @@ int main(int argc, char** argv)
     mkdir(output.c_str(), 0755);
 
     test_params();
+    test_quadratic();
     test_filter();
     test_phase();
     test_step_independence();
