@@ -49,7 +49,7 @@ n=$(generic n $generics)
 fraction=$(generic f $generics)
 acc1=$(generic acc1 $generics)
 acc2=$(generic acc2 $generics)
-ratio=$(awk -v n="$n" -v f="$fraction" 'BEGIN { printf "%.9f", n + f / 1048576 }')
+ratio=$(awk -v n="$n" -v f="$fraction" 'BEGIN { printf "%.9g", n + f / 1048576 }')
 target=$(calc "$ratio * $fref")
 tvco=$(calc "1 / ($ratio * $fref)")
 lead=$(calc "2 * $tvco + $phase_step")
@@ -380,20 +380,22 @@ echo "transistor_timing_cpu_s = $(cat transistor_timing/cpu_s)"
 # ---------------------------------------------------------------------------
 # Model of the same case
 # ---------------------------------------------------------------------------
-# The model starts from the same state, with REF edge 1 as far after the
-# release as in the transistor run and the step that run actually had at its
-# first compared REF edge. It places its own divider, so the compare fails
-# unless both list the same modulus in every compared cycle.
+# The model starts from the same state: REF edge 1 as far after the release
+# as in the transistor run, the same number of divider edges before the
+# first compared REF edge, and the step that run actually had there. The
+# compare fails unless both list the same modulus in every compared cycle.
 
 model_step=$(calc "$first_lead * 1e-9 - 2 * $tvco")
 release_lead=$(calc "$(figure ref_first_s transistor_timing/placement.txt) - $release")
+edges_before=$(figure divider_edges_before transistor_timing/placement.txt)
 "$root/build/bin/bausynmodel" step --params "$params" --nf "$ratio" --band "$band" --gain "$gain_code" \
     --vctrl "$vlock" --v1 "$vlock" --phase-step "$model_step" --mash-acc1 "$acc1" --mash-acc2 "$acc2" \
-    --release-lead "$release_lead" --cycles $compare_cycles --csv model.csv > model.txt
-echo "transistor_enable_ref_edge = $enabled_edge"
-echo "transistor_divider_edges_before = $(figure divider_edges_before transistor_timing/placement.txt)"
-echo "model_enable_ref_edge = $(figure enable_ref_edge model.txt)"
-echo "model_divider_edges_before = $(figure divider_edges_before model.txt)"
+    --release-lead "$release_lead" --divider-edges-before "$edges_before" --cycles $compare_cycles \
+    --csv model.csv > model.txt
+[ "$(figure enable_ref_edge model.txt)" = "$enabled_edge" ] \
+    || { echo "the model compares from REF edge $(figure enable_ref_edge model.txt), the run from $enabled_edge" >&2
+         exit 1; }
+echo "transistor_divider_edges_before = $edges_before"
 "$root/build/bin/loopmeasure" compare --run transistor/cycles.csv --run-column phase_error_ns \
     --model model.csv --model-column div_minus_ref_ns --modulus-column modulus --step "$phase_step" \
     --cycles $compare_cycles > compare.txt
@@ -410,7 +412,8 @@ set title "Phase step at $SIGNOFF_CORNER, N.F = $ratio: transistor run and model
 set grid
 set xlabel "REF cycle from the close of the loop"
 set ylabel "DIV - REF (ns)"
-plot "transistor/cycles.csv" using 1:3 with linespoints pt 7 ps 0.6 title "transistors (schematic)", \
+plot "transistor/cycles.csv" using 1:3 every ::0::$((compare_cycles - 1)) with linespoints pt 7 ps 0.6 \
+         title "transistors (schematic)", \
      "model.csv" using 1:3 with linespoints pt 6 ps 0.8 title "model"
 EOF
 [ -s step.png ] || { echo "no step plot written" >&2; exit 1; }
