@@ -6,6 +6,7 @@
 #include <Eigen/Dense>
 
 #include <algorithm>
+#include <bitset>
 #include <cmath>
 #include <numeric>
 
@@ -186,6 +187,7 @@ AnalogBlocks::AnalogBlocks(const LoopParams& params) : params_(params)
     dn_        = CurrentTable(vctrl_fit_, params.cp_dn_a, Rail::ground, vdd);
     offset_    = CurrentTable(vctrl_fit_, params.cp_offset_a, Rail::ground, vdd);
     reset_     = CurrentTable(vctrl_fit_, params.cp_reset_c, Rail::none, vdd);
+    window_    = CurrentTable(vctrl_fit_, params.dac_window_c, Rail::none, vdd);
 }
 
 double AnalogBlocks::gain_factor(int code) const
@@ -207,4 +209,10 @@ CurrentTable AnalogBlocks::dac_table(const DacSelect& select) const
     for (double& value : sum)
         value *= gain_factor(select.gain_code);
     return CurrentTable(vctrl_fit_, sum, CurrentTable::Rail::ground, params_.vdd_v);
+}
+
+double AnalogBlocks::dac_window_charge_c(const DacSelect& select, double vctrl) const
+{
+    const int cells = std::bitset<thermometer_cells>(select.thermometer).count();
+    return cells * window_.at(vctrl);
 }

@@ -112,9 +112,12 @@ public:
     // loop keeps one table while the selection holds.
     CurrentTable dac_table(const DacSelect& select) const;
 
+    // Charge the selected thermometer cells sink at the window's start
+    double dac_window_charge_c(const DacSelect& select, double vctrl) const;
+
 private:
     LoopParams                                params_;
     std::array<BandCurve, ring_bands>         bands_;
     QuadraticFit                              vctrl_fit_;   // at cp_vctrl_v
-    CurrentTable                              up_, up_fixed_, dn_, offset_, reset_;
+    CurrentTable                              up_, up_fixed_, dn_, offset_, reset_, window_;
 };

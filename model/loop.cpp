@@ -230,12 +230,12 @@ double LoopModel::ring_hz_at(double vctrl) const
 // step while vctrl moves by up to 50 mV within a window.
 LoopFilter::Segment LoopModel::segment_for(double h) const
 {
-    if (filter_held_ || (settings_.preset_circuit && preset_)) {
-        LoopFilter::Segment held;
-        held.alpha = state_.vctrl;
-        held.d_end = state_.vctrl - state_.v1;
-        held.tau   = filter_.tau();
-        return held;
+    if (held()) {
+        LoopFilter::Segment still;
+        still.alpha = state_.vctrl;
+        still.d_end = state_.vctrl - state_.v1;
+        still.tau   = filter_.tau();
+        return still;
     }
 
     const double start   = source_current(state_.vctrl);
@@ -455,6 +455,8 @@ void LoopModel::handle(const Event& event)
     case Kind::win_rise:
         ++divider_edges_;
         window_open_ = true;
+        if (!held())
+            state_.vctrl -= dac_scale_ * blocks_.dac_window_charge_c(dac_, state_.vctrl) / params_.c2_f;
         if (recording_)
             record_.divider.push_back({time_, static_cast<int>(event.token)});
         inputs_.win = true;

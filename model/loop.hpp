@@ -155,6 +155,7 @@ private:
     using EventQueue = std::priority_queue<Event, std::vector<Event>, std::greater<Event>>;
 
     // Time stepping
+    bool held() const { return filter_held_ || (settings_.preset_circuit && preset_); }
     void                advance(double t_stop);
     LoopFilter::Segment segment_for(double h) const;
     double              source_current(double vctrl) const;

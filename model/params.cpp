@@ -224,6 +224,7 @@ LoopParams parse_params(const std::string& text, const std::string& source)
         params.dac_bn_a[k]    = reader.numbers(key, cp_points);
         reader.require(all_at_least_zero(params.dac_bn_a[k]), key, "must not be negative (it sinks)");
     }
+    params.dac_window_c = reader.numbers("dac_window_c", cp_points);
 
     params.dac_gain_codes = reader.list("dac_gain_codes");
     const auto& codes     = params.dac_gain_codes;

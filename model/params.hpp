@@ -47,6 +47,7 @@ struct LoopParams
     std::vector<double>                                    cp_reset_c;      // cp_reset_c
     std::array<std::vector<double>, thermometer_cells>     dac_th_a;        // dac_th<i>_a
     std::array<std::vector<double>, binary_cells>          dac_bn_a;        // dac_bn<k>_a
+    std::vector<double>                                    dac_window_c;    // dac_window_c
     std::vector<double>                                    dac_gain_codes;  // dac_gain_codes
     std::vector<double>                                    dac_gain_factor; // dac_gain_factor
 
@@ -67,6 +68,11 @@ struct LoopParams
     double sensor_offset_after_v = 0;   // sensor_offset_after_v
     double sensor_noise_v        = 0;   // sensor_noise_v
 };
+
+// Charge a selected thermometer cell sinks in a window of length W at gain
+// code g: factor(g) dac_th<i>_a W + dac_window_c, the second part being the
+// charge of the cell's own nodes at the window's start, which the gain code
+// does not scale. A binary cell sinks factor(g) dac_bn<k>_a W.
 
 // Charge of one detector cycle. With REF ahead of DIV the UP line carries
 // cp_up_a for the time from REF to DIV, with DIV ahead the DN line carries

@@ -168,6 +168,71 @@ void test_quadratic()
 }
 
 // ---------------------------------------------------------------------------
+// Fixed charge of a thermometer cell at the window's start
+// ---------------------------------------------------------------------------
+
+void test_window_charge()
+{
+    // A missing, short or garbled key fails by name
+    const std::string missing = parse_error(edited("dac_window_c", ""));
+    const std::string short_  = parse_error(edited("dac_window_c", "dac_window_c = 0.07e-15 0.07e-15"));
+    const std::string garbled = parse_error(edited("dac_window_c", "dac_window_c = 0.07f 0.07e-15 0.07e-15"));
+    CHECK(missing.find("missing key 'dac_window_c'") != std::string::npos);
+    CHECK(short_.find("'dac_window_c' needs 3 numbers, found 2") != std::string::npos);
+    CHECK(garbled.find("'dac_window_c': '0.07f' is not a number") != std::string::npos);
+    std::ofstream(output + "/no_window.params") << edited("dac_window_c", "");
+    CHECK(run(tool + " margin --params " + output + "/no_window.params") != 0);
+    CHECK(text_of(output + "/run.log").find("dac_window_c") != std::string::npos);
+
+    // Thermometer cells only, on the parabola through the three points
+    const std::string line   = "dac_window_c = 0.05e-15 0.08e-15 0.10e-15";
+    const LoopParams  params = parse_params(edited("dac_window_c", line), "window.params");
+    const auto        charge = [](double v) {
+        return 0.05e-15 * (v - 0.325) * (v - 0.45) / (0.125 * 0.25) -
+               0.08e-15 * (v - 0.2) * (v - 0.45) / (0.125 * 0.125) +
+               0.10e-15 * (v - 0.2) * (v - 0.325) / (0.25 * 0.125);
+    };
+    const AnalogBlocks blocks(params);
+    CHECK_NEAR(blocks.dac_window_charge_c({0x13, 0x7, 200}, 0.26), 3 * charge(0.26), 1e-24);
+    CHECK_NEAR(blocks.dac_window_charge_c({0, 0x7, 128}, 0.26), 0.0, 1e-30);
+
+    // In the loop the window sinks that much more at its start. Both runs
+    // are held alike until just ahead of one window.
+    double total[2] = {0, 0}, vctrl = 0;
+    int    cells    = 0;
+    for (int run_index = 0; run_index < 2; ++run_index) {
+        ModelSettings settings;
+        settings.preset_circuit = false;
+        LoopModel model(run_index == 0 ? read_params(cases + "/typical.params") : params, settings);
+        model.set_filter_held(true);
+        Setup setup;
+        setup.enable        = false;
+        setup.band_override = true;
+        setup.band          = 9;
+        setup.cal_mode      = cal_override;
+        setup.gain_code     = 200;
+        configure(model, setup);
+        model.run_ref_cycles(200);
+        model.set_filter_held(false);
+        bool seen = false;
+        model.on_divider_edge = [&] {
+            if (seen)
+                return;
+            seen             = true;
+            total[run_index] = model.filter().total_charge(model.filter_state());
+            cells            = __builtin_popcount(model.logic().th);
+            if (run_index == 0)
+                vctrl = model.filter_state().vctrl;
+        };
+        model.run_for(4.5e-9);
+        model.on_divider_edge = nullptr;
+        CHECK(seen);
+    }
+    CHECK(cells > 0 && vctrl > 0.2 && vctrl < 0.45);
+    CHECK_NEAR(total[0] - total[1], cells * charge(vctrl), 1e-6 * cells * charge(vctrl));
+}
+
+// ---------------------------------------------------------------------------
 // Filter against a fine numerical integration
 // ---------------------------------------------------------------------------
 
@@ -483,6 +548,7 @@ int main(int argc, char** argv)
 
     test_params();
     test_quadratic();
+    test_window_charge();
     test_filter();
     test_phase();
     test_step_independence();
