@@ -120,7 +120,8 @@ QuadraticFit::QuadraticFit(const std::vector<double>& vctrl_v) : vctrl_(vctrl_v)
         powers(i, 1)   = x;
         powers(i, 2)   = x * x;
     }
-    const Eigen::MatrixXd solve = powers.colPivHouseholderQr().solve(Eigen::MatrixXd::Identity(points, points));
+    const Eigen::MatrixXd solve =
+        powers.colPivHouseholderQr().solve(Eigen::MatrixXd::Identity(points, points));
     weights_.resize(points);
     for (int i = 0; i < points; ++i)
         for (int j = 0; j < 3; ++j)

@@ -75,13 +75,13 @@ private:
     double polynomial(double vctrl) const;
 
     std::array<double, 3> coefficients_{};
-    double                centre_    = 0;
-    double                low_       = 0;
-    double                high_      = 0;
+    double                centre_     = 0;
+    double                low_        = 0;
+    double                high_       = 0;
     double                low_value_  = 0;
     double                high_value_ = 0;
-    Rail                  rail_ = Rail::none;
-    double                vdd_  = 0;
+    Rail                  rail_       = Rail::none;
+    double                vdd_        = 0;
 };
 
 // DAC cell selection as the logic drives it

@@ -207,11 +207,11 @@ namespace {
 
 struct StepCase
 {
-    double   tref = 0;
-    double   lead = 0;   // first DIV edge after the first enabled REF edge
-    int      n    = 0;
-    Setup    setup;
-    Setup    idle;
+    double        tref = 0;
+    double        lead = 0;   // first DIV edge after the first enabled REF edge
+    int           n    = 0;
+    Setup         setup;
+    Setup         idle;
     ModelSettings settings;
 };
 
