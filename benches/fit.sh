@@ -178,6 +178,7 @@ write_params() {   # net
     row cp_dn_a "$(list cp_dn_a "${pump[@]}")"
     row cp_offset_a "${offsets[*]}"
     row cp_reset_c "$(list cp_reset_c "${pump[@]}")"
+    row dac_window_c "$(list dac_window_c "${dac[@]}")"
     for i in $(seq 0 30); do
         row "dac_th${i}_a" "$(list "dac_th${i}_a" "${dac[@]}")"
     done

@@ -154,16 +154,43 @@ let win4  = 4*tvco
 let ncell = 34
 let slot  = 1.05n
 let gainfails = 0
+let fixedfull = 0
 
 * --------------------------------------------------------------------------
 * Slots
 * --------------------------------------------------------------------------
-* Each slot changes the selects at its start and opens one window of 4 TVCO
-* 0.2 ns later. Every cell has a slot of its own, and empty slots (cell 34)
-* come first, in the middle and last. The first one settles the bias.
+* Each slot changes the selects at its start and opens one window 0.2 ns
+* later. Every cell has a slot of its own with a window of 4 TVCO, and
+* empty slots (cell 34) come first, in the middle and last. The first one
+* settles the bias. Four more slots open windows of 4 x 200 ps for an
+* empty window, cells 0 and 16 and another empty one, since a cell's
+* charge is not quite proportional to its window.
 
-compose cellof values 34 34 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 34 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
-let nslot = length(cellof)
+compose cellof values 34 34 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 34 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 34 0 16 34
+let nslot  = length(cellof)
+let nshort = nslot - 4
+let wlong  = 4*200p
+let slong  = 1.2n
+if abs(wlong - win4) < 50p
+  echo "error: the VCO period of the fit is too close to 200 ps"
+  quit 1
+end
+let tslot = vector(nslot)
+let wslot = vector(nslot)
+let lslot = vector(nslot)
+let s = 0
+while s < nslot
+  if s < nshort
+    let tslot[s] = 0.5n + s*slot
+    let wslot[s] = win4
+    let lslot[s] = slot
+  else
+    let tslot[s] = 0.5n + nshort*slot + (s - nshort)*slong
+    let wslot[s] = wlong
+    let lslot[s] = slong
+  end
+  let s = s + 1
+end
 let sel = vector(nslot*ncell)*0
 let s = 0
 while s < nslot
@@ -180,14 +207,14 @@ compose fullof values 1 0 1
 let wwin = vector(8*nslot)*0
 let s = 0
 while s < nslot
-  let tw = 0.5n + s*slot + 0.2n
+  let tw = tslot[s] + 0.2n
   let i  = 8*s
   let wwin[i]   = tw - h
   let wwin[i+2] = tw + h
   let wwin[i+3] = vsup
-  let wwin[i+4] = tw + win4 - h
+  let wwin[i+4] = tw + wslot[s] - h
   let wwin[i+5] = vsup
-  let wwin[i+6] = tw + win4 + h
+  let wwin[i+6] = tw + wslot[s] + h
   let s = s + 1
 end
 alter @vwin[pwl] = wwin
@@ -199,7 +226,7 @@ while j < ncell
   let last = 0
   let s = 0
   while s < nslot
-    let ts  = 0.5n + s*slot
+    let ts  = tslot[s]
     let idx = s*ncell + j
     let now = vsup*sel[idx]
     let i = 4*s
@@ -221,15 +248,15 @@ end
 * integral of the ammeter current, read at each slot's ends. Charges are
 * positive out of vctrl.
 
-let tstop = 0.5n + nslot*slot + 0.1n
+let tstop = tslot[nslot - 1] + slong + 0.1n
 tran 1p $&tstop 0 $&tmax
 let qrun = integ(i(vqdac))
 let q = vector(nslot)
 let fails = 0
 let s = 0
 while s < nslot
-  let ta = 0.5n + s*slot
-  let tb = ta + slot
+  let ta = tslot[s]
+  let tb = ta + lslot[s]
   let qa = -1e9
   let qb = -1e9
   meas tran qa find qrun at=$&ta > /dev/null
@@ -247,11 +274,27 @@ let qempty = (q[1] + q[19] + q[37])/3
 let spread = max(max(q[1], q[19]), q[37]) - min(min(q[1], q[19]), q[37])
 echo "dac_empty_c = $&qempty"
 echo "dac_empty_spread_c = $&spread"
+
+* Fixed charge of a thermometer cell's window, from cells 0 and 16 at both
+* window lengths. It is taken out of every thermometer cell's current, and
+* the binary cells keep their whole charge as current.
+let qlong = (q[nshort] + q[nslot - 1])/2
+let q1a = q[2] - qempty
+let q1b = q[18] - qempty
+let q2a = q[nshort + 1] - qlong
+let q2b = q[nshort + 2] - qlong
+let window_c = ((wlong*q1a - win4*q2a) + (wlong*q1b - win4*q2b))/(2*(wlong - win4))
+echo "dac_window_c = $&window_c"
+let const.fixedfull = 31*window_c/win4
+
 let s = 0
-while s < nslot
+while s < nshort
   if cellof[s] < ncell
     let i = cellof[s]
-    let cur = (q[s] - qempty)/win4
+    let cur = (q[s] - qempty - window_c)/win4
+    if i >= 31
+      let cur = (q[s] - qempty)/win4
+    end
     if i < 31
       echo "dac_th{$&i}_a = $&cur"
     else
@@ -273,7 +316,8 @@ end
 * of that sum. Each code starts from its own operating point, so the cell
 * bias has settled. The slots hold word 255, an empty window and word 255
 * again, and the first one settles the bias. The factor is the full-scale
-* current over that at code 128.
+* current over that at code 128, both without the 31 thermometer cells'
+* fixed window charge, which the model adds unscaled.
 
 setplot const
 if gainlaw = 1
@@ -354,7 +398,7 @@ if gainlaw = 1
       let full = full + low[k]*(floor(code/2^k) - 2*floor(code/2^(k + 1)))
       let k = k + 1
     end
-    let factor = full/middle
+    let factor = (full - fixedfull)/(middle - fixedfull)
     echo "dac_gain_factor_$&code = $&factor"
     let code = code + 1
   end
