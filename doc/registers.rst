@@ -323,82 +323,177 @@ the background because the sequencer never waits for it.
 Each sample is given a sign by the chop. A sample whose DAC word lies 8 or
 more codes from mid-scale is strong, carries the trim's signal and takes the
 sign of its word. A weak sample takes the sign that pulls the running sum of
-signs back towards zero, and a strong one is turned over when its own sign
-would take that sum beyond 4. An offset that the sensor adds ahead of its
-flip therefore enters a block's count with the weight of 8 samples at most,
-whatever the fraction. Every sample of a
-block is counted, weak or strong, because the sensor's delta-sigma stage
-spreads each sample over the bits that follow it. The first half of a block
-ends at 512 strong samples or at 2048 cycles, the chop is inverted for the
-second half, and the second half runs exactly as long as the first, so an
-offset after the flip cancels. A block with fewer than 256 strong samples
-makes no decision and sets ``cal_idle``.
+signs back to zero, and a strong one is turned over when its own sign would
+take that sum beyond 16. Every sample of a block is counted, weak or strong,
+because the sensor's delta-sigma stage spreads each sample over the bits
+that follow it.
 
-The trim searches until 8 of its last 16 decisions reverse or hold. It then
-averages the code over 16 more blocks to find the centre, and checks the
-centre by offsetting the code 32 codes to each side in turn. At least 18 of
-24 blocks on each side must point back towards the centre. A pass sets
-``cal_done``, clears ``cal_fail`` and returns to the centre to track. A
-failed check sets ``cal_fail``, returns to the centre and searches again.
-Three failed checks in a row return the code to GAIN and end the trim until
-LOCK falls. Sixteen decisions in a row pushing against either end of the
-code set ``cal_fail`` and restart the search. Freeze, override or a loss of
-LOCK during the check returns the code to the centre, and the check starts
-again from its first block on release. Outside the check a loss of LOCK holds
-the code and the status flags until LOCK returns.
+A block has two halves, and the chop is inverted for the second. The first
+half reaches its length at 512 strong samples or 2048 cycles and then runs
+on, with every sign pulling towards zero, until its sum of signs is zero.
+The second half runs exactly as long as the first and turns its last signs
+towards zero so that it also ends with a sum of zero. An offset that the
+sensor adds ahead of its flip therefore cancels within each half, and an
+offset after the flip cancels between the halves, at every fraction. A
+block with fewer than 256 strong samples makes no decision and sets
+``cal_idle``.
 
-The block length, offset and vote were sized for a sensor of 6 uV per code
-and unit p, 0.4 mV rms of noise a sample and a 5 mV feedback step, the
-figures of the loop model's typical parameter set. The error rates below
-come from a behavioural model of the engine with the sensor model of the
-loop model's parameter file, at N.F = 23 + 1/64 and 23.4, 70 uV ahead of the
-flip and 200 uV after it. Every case ran 1000 fixed seeds. The Verilated
-``lms``, ``dac_word`` and ``mash`` gave the same median time (460 against
-455 us at a balance of 100.4, 50 seeds).
+The trim searches until 8 of its last 16 decisions count as settling. A
+reversal counts, and so does a held decision (equal counts in the halves)
+right after a settling one, but a held decision alone never does. In the
+search a held decision repeats the last step, so that a sensor without
+noise crosses a dead band of its delta-sigma stage and reverses on the far
+side instead of resting at its edge. The trim then averages the code over
+16 more blocks to find the centre, and checks the centre by offsetting the
+code 48 codes to each side in turn. At least 18 of 24 blocks on each side
+must point back towards the centre. A pass sets ``cal_done``, clears
+``cal_fail`` and returns to the centre to track.
+
+A failed check sets ``cal_fail``, returns to the centre and searches again.
+A block in which every bit has the same value counts as a failed check
+wherever it falls, because a working delta-sigma stage never gives one.
+Three failures in a row return the code to GAIN and end the trim until LOCK
+falls. Sixteen decisions in a row pushing against either end of the code
+set ``cal_fail`` and restart the search. Freeze, override or a loss of LOCK
+during the check returns the code to the centre, and the check starts again
+from its first block on release. Outside the check a loss of LOCK holds the
+code and the status flags until LOCK returns. Outside a block the sum of
+signs runs free under the same rule, so the chop pattern under freeze or
+override depends on the bound of 16.
+
+The block length, offset and vote were sized for the sensor measured at tt
+(6 uV per code and unit p, 0.755 mV rms of noise on each sample and a
+3.229 mV feedback step). The figures below come from the Verilated ``mash``,
+``dac_word`` and ``lms`` driven by a model of that sensor, 0.0465 mV ahead
+of the flip and 0.0084 mV after it, with fixed seeds. A wrong decision is a
+block that steps away from the balance or holds, from 20 starts of
+250000 cycles each with the balance kept a fixed number of codes from the
+code. The check figures follow from the binomial law of 24 blocks.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 28 18 18 18 18
 
-   * - Figure
-     - Noise 0.4 mV
-     - Noise 0.8 mV
-   * - Wrong decision, block 32 codes from balance
-     - below 3e-4
-     - 0.028
-   * - Wrong decision, block 24 codes from balance
-     - 0.003
-     - 0.075
-   * - Check passed by a working sensor
-     - 6000 of 6000
-     - 6000 of 6001
-   * - Time to ``cal_done`` from code 128, balance 128 to 188, median
-     - 368 to 664 us
-     - 368 to 660 us
-   * - Time to ``cal_done``, largest over 6000 starts
-     - 758 us
-     - 837 us
-   * - Mean tracked code less the balance
-     - -0.1 to +0.1 codes
-     - -0.6 to +0.6 codes
+   * - Fraction F
+     - Wrong, 48 codes, 0.755 mV
+     - Wrong, 48 codes, 1.51 mV
+     - Wrong, 32 codes, 0.755 mV
+     - Wrong, 32 codes, 1.51 mV
+   * - 1/64
+     - below 2.3e-4
+     - 0.026
+     - 0.005
+     - 0.099
+   * - 0.3, 0.4, 0.5
+     - below 2.3e-4
+     - 0.019 to 0.022
+     - 0.004 to 0.006
+     - 0.085 to 0.087
+   * - 2\ :sup:`-20`, 1 - 2\ :sup:`-20`
+     - 0.014 to 0.015
+     - 0.097 to 0.098
+     - 0.056 to 0.057
+     - 0.191
 
-A random sensor bit passes one side of a check with a probability of 0.011
-and a whole check with 1.3e-4, so it ends the trim at GAIN with a
-probability of 0.9996. All 1000 random-bit starts and 100 stuck-bit starts
-of the model ended there. A stuck bit gives equal counts in the two halves,
-so its decisions hold and every check fails.
+At 48 codes a healthy sensor passes a check with a probability of 0.99999
+or more at every fraction at the measured noise, 0.99999 at twice it at
+F = 1/64, 0.3, 0.4 and 0.5, and 0.987 at twice it at the near-integer
+fractions. A random bit passes one side with a probability of 0.011 and a
+whole check with 1.3e-4, so it ends the trim at GAIN with a probability of
+0.9996. A stuck bit fails at its first block and ends the trim after three.
 
-With 3 mV ahead of the flip and 3 mV after it, both of either sign, the same
-model tracked within 0.3 codes of balance at F = 1/64, 2\ :sup:`-20`, 0.1,
-0.2, 0.3, 0.4, 0.5 and 1 - 2\ :sup:`-20` (10 seeds of 4 ms each). Near an
-integer N most blocks are idle and the trim moves only in the stretches of
-the modulator's cycle that give it strong samples.
+The time to ``cal_done`` was run from code 128 with the balance at 88, 128
+and 168, 150 seeds each, and the tracked code is the mean over the 65536
+cycles after ``cal_done``. The table below gives the results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Fraction F
+     - Noise
+     - Median time
+     - Longest time
+     - Starts over 1 ms
+     - Tracked code less balance
+   * - 1/64
+     - 0.755 mV
+     - 369 to 535 us
+     - 746 us
+     - 0 of 450
+     - -0.6 to +0.3 codes
+   * - 0.4
+     - 0.755 mV
+     - 408 to 590 us
+     - 738 us
+     - 0 of 450
+     - -0.7 to +0.3 codes
+   * - 0.3
+     - 0.755 mV
+     - 365 to 524 us
+     - 1031 us
+     - 1 of 450
+     - -0.5 to +0.4 codes
+   * - 0.5
+     - 0.755 mV
+     - 657 to 942 us
+     - 1313 us
+     - 64 of 450
+     - -0.6 to +0.8 codes
+   * - 2\ :sup:`-20`, 1 - 2\ :sup:`-20`
+     - 0.755 mV
+     - 338 to 468 us
+     - 781 us
+     - 0 of 900
+     - -3.2 to +3.4 codes
+   * - 1/64
+     - 1.51 mV
+     - 369 to 502 us
+     - 894 us
+     - 0 of 450
+     - -4.1 to +3.8 codes
+   * - 0.4
+     - 1.51 mV
+     - 408 to 565 us
+     - 822 us
+     - 0 of 450
+     - -3.8 to +3.2 codes
+   * - 0.3, 0.5
+     - 1.51 mV
+     - 365 to 893 us
+     - 1387 us
+     - 54 of 900
+     - -4.8 to +5.8 codes
+   * - 2\ :sup:`-20`, 1 - 2\ :sup:`-20`
+     - 1.51 mV
+     - 338 to 642 us
+     - 1186 us
+     - 6 of 900
+     - -8.0 to +7.5 codes
+
+Note that F = 0.5 leaves half of the words at mid-scale, so its blocks last
+2053 cycles against 1157 at F = 1/64, and a start 40 codes from the balance
+can take longer than 1 ms there. At twice the noise the search often
+settles 10 to 30 codes short of the balance, the check still passes from
+there, and the tracking that follows closes most of the gap. One start of
+900 at twice the noise and a near-integer fraction failed three checks in a
+row and ended the trim at GAIN.
+
+Without noise, 3 mV ahead of the flip or 3 mV after it leaves the tracked
+code within 1 code of the balance at F = 1/64, 2\ :sup:`-20`, 0.3, 0.5 and
+1 - 2\ :sup:`-20` in the same model (four starts at each of the balances
+95.3, 128, 161.7 and 201.3). With 3 mV after the flip at F = 1/64, 9 of the
+16 starts did not reach ``cal_done`` within 1.6 ms, because the code keeps
+a limit cycle of about 5 codes with too few reversals to end the search.
+The offsets ahead of and after the flip must together stay below the
+feedback step, because the stage overloads beyond it. With 3 mV ahead and
+3 mV after at once the tracked code lay about 30 codes off.
 
 8. Verification
 ===============
 
 Every module passes ``verilator --lint-only -Wall``, the whole logic
-synthesises with Yosys (``make synth-logic``, 7302 generic cells, no
+synthesises with Yosys (``make synth-logic``, 7652 generic cells, no
 latch), and the Icarus unit tests below run under ``make test-logic`` and
 the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
 ``tb_NAME: N errors``.
@@ -416,10 +511,13 @@ the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
      - Word rounding and clamping, strong flag at the 8-code edges, cell
        rotation, chop registered at E[k] and held through ``smp``
    * - ``tb_lms``
-     - First step either side of balance against 3 mV offsets at F = 1/64,
-       0.4 and 0.5, integer setting and ``cal_idle``, convergence and
-       tracking, stuck and random bits, the top end, a chance failure
-       cleared by a later check, freeze, override and ``run`` in the check
+     - First step either side of balance against offsets at F = 1/64, 0.4,
+       0.5 and 2\ :sup:`-20`, integer setting and ``cal_idle``, a zero sum
+       of signs in every half and equal halves, 3 mV ahead of the flip
+       without noise at 2\ :sup:`-20` and 0.5, convergence and tracking,
+       held decisions that never settle, stuck and random bits, the top end,
+       a chance failure cleared by a later check, freeze, override and
+       ``run`` in the check
    * - ``tb_ssc``
      - Depth, period and return to N.F at 30 and 33 kHz
    * - ``tb_band_search``
@@ -443,6 +541,7 @@ the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
      - Reset asserted with every clock running, unknown output bits counted
        (``reset_unknowns``)
 
-``tb_lms`` runs its long cases on a second trim with blocks an eighth as
-long and a sensor scaled to give the same counts, so that the test ends in
-seconds. The first steps and the integer case run on the full blocks.
+``tb_lms`` runs most of its long cases on a second trim with blocks and a
+chop bound an eighth as long and a sensor scaled to give the same counts,
+so that the test ends in seconds. The first steps, the integer case and the
+runs with 3 mV ahead of the flip use the full blocks.

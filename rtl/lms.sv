@@ -7,25 +7,22 @@ module lms #(
   parameter int BLOCK        = 1024,
   parameter int HALF_WINDOW  = 2048,
   parameter int MIN_SIGNED   = 256,
-  // Chop balance
-  parameter int BOUND        = 4,
+  // Chop balance within a half
+  parameter int BOUND        = 16,
   // Search
   parameter int HISTORY      = 16,
   parameter int SETTLED      = 8,
   parameter int AVERAGE      = 16,
   parameter int PUSHES       = 16,
-  // Check around the centre, sized from the sensor's signal and noise
-  // (6 uV per code and unit p, 0.4 mV a sample, 5 mV feedback step). A block
-  // 32 codes from balance decides wrong less than once in 3000 at that noise
-  // and 2.8 % of the time at twice it. 18 of 24 blocks on each side then pass
-  // a healthy sensor with a probability above 0.9999 at the estimated noise
-  // and 0.9998 at twice it, and a random bit with 1.3e-4.
-  parameter int CHECK_OFFSET = 32,
+  // Check around the centre, sized from the measured sensor (6 uV per code
+  // and unit p, 0.755 mV rms a sample, 3.229 mV feedback step). A block 48
+  // codes from balance at F = 1/64 decides wrong below 1e-3 of the time at
+  // that noise and 0.026 at twice it, so 18 of 24 blocks on each side pass
+  // a healthy sensor. A random bit passes with 1.3e-4.
+  parameter int CHECK_OFFSET = 48,
   parameter int CHECK_BLOCKS = 24,
   parameter int CHECK_VOTES  = 18,
-  // Three failed checks in a row end the trim until run falls. A healthy
-  // sensor gets there less than once in 1e11 tries, and a random bit with a
-  // probability of 0.9996.
+  // Three failures in a row end the trim until run falls
   parameter int FAIL_LIMIT   = 3
 ) (
   input  logic       clk,
@@ -58,10 +55,12 @@ module lms #(
     FAILED
   } state_t;
 
-  localparam int SUM_WIDTH   = $clog2(2 * HALF_WINDOW + 1) + 1;
-  localparam int HALF_WIDTH  = $clog2(HALF_WINDOW + 1);
-  localparam int COUNT_WIDTH = $clog2(2 * HALF_WINDOW + 1);
-  localparam int BOUND_WIDTH = $clog2(BOUND + 2) + 1;
+  localparam int LONGEST     = HALF_WINDOW + BOUND + 2;
+  localparam int SUM_WIDTH   = $clog2(2 * LONGEST + 1) + 1;
+  localparam int HALF_WIDTH  = $clog2(LONGEST + 1);
+  localparam int COUNT_WIDTH = $clog2(2 * LONGEST + 1);
+  localparam int BOUND_WIDTH = $clog2(BOUND + 2) + 2;
+  localparam int VOTE_WIDTH  = $clog2(CHECK_BLOCKS + 1) + 1;
 
   state_t state;
   logic   started, active, checking;
@@ -70,81 +69,127 @@ module lms #(
   assign active   = run && started && !freeze && !override_en && state != FAILED;
 
   // ---------------------------------------------------------------------------
-  // Chop balance
+  // Chop signs
   // ---------------------------------------------------------------------------
-  // An offset ahead of the sensor's flip adds in every sample with the sign
-  // that the chop and the half give it, so the running sum of those signs is
-  // held within BOUND. A weak sample carries almost no signal and takes the
-  // sign that pulls the sum back. A strong one keeps the sign of its word
-  // unless that would leave the bound.
+  // A strong sample takes the sign of its word, and a weak one the sign that
+  // pulls the running sum of signs back to zero. A strong sample is turned
+  // over when its own sign would take the sum beyond BOUND. Outside a block
+  // the sum runs free under the same rule.
 
-  logic signed [BOUND_WIDTH-1:0] balance;
-  logic                          demod_word;
+  logic signed [BOUND_WIDTH-1:0] balance, level, level_next;
+  logic                          opening, in_block, second, closing;
+  logic        [HALF_WIDTH-1:0]  length, issued, first_length, remaining;
+  logic        [COUNT_WIDTH-1:0] strong_half, strong_half_next;
+  logic                          demod_word, demod_free, forced;
+  logic                          target, last_first, last_second;
 
-  assign demod_word = word_strong ? word_positive : (balance <= 0);
+  // A block opens at the first active edge, and its sign sum counts from
+  // zero whatever the free-running balance held before.
+  assign opening = active && !in_block;
+  assign level   = opening ? '0 : balance;
+  assign issued  = opening ? '0 : length;
+
+  assign demod_word = word_strong ? word_positive : (level <= 0);
 
   always_comb begin
-    demod_next = demod_word;
-    if (word_strong && demod_word && balance >= BOUND_WIDTH'(BOUND))
-      demod_next = 1'b0;
-    if (word_strong && !demod_word && balance <= -BOUND_WIDTH'(BOUND))
-      demod_next = 1'b1;
+    demod_free = demod_word;
+    if (word_strong && demod_word && level >= BOUND_WIDTH'(BOUND))
+      demod_free = 1'b0;
+    if (word_strong && !demod_word && level <= -BOUND_WIDTH'(BOUND))
+      demod_free = 1'b1;
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)          balance <= '0;
-    else if (demod_next) balance <= balance + 1'b1;
-    else                 balance <= balance - 1'b1;
-  end
+  // Close each half with its sign sum at zero, so that an offset ahead of
+  // the flip cancels within the half. The second half is as long as the
+  // first and forces the signs home over its last samples.
+  assign remaining = first_length - length;
+  assign forced    = active && !opening
+                  && ((!second && closing)
+                   || (second && (level < 0 ? HALF_WIDTH'(-level) : HALF_WIDTH'(level)) >= remaining));
 
-  // ---------------------------------------------------------------------------
-  // Block accumulation
-  // ---------------------------------------------------------------------------
-  // Every sample of the block is counted, weak or strong, because the
-  // sensor's delta-sigma stage spreads each sample over the bits that follow
-  // it. The second half runs exactly as long as the first, so an offset after
-  // the flip cancels.
+  assign demod_next = forced ? (level < 0) : demod_free;
+  assign level_next = demod_next ? level + 1'b1 : level - 1'b1;
 
-  logic signed [SUM_WIDTH-1:0]   total, total_next;
-  logic        [COUNT_WIDTH-1:0] strong_count, strong_next;
-  logic        [HALF_WIDTH-1:0]  length, length_next, first_length;
-  logic                          second, half_end, block_end, block_idle;
+  assign strong_half_next = (opening ? '0 : strong_half) + COUNT_WIDTH'(word_strong);
 
-  assign total_next  = (bit_in ^ sample_invert) ? total + 1'b1 : total - 1'b1;
-  assign strong_next = strong_count + COUNT_WIDTH'(sample_strong);
-  assign length_next = length + 1'b1;
+  assign target      = strong_half_next >= COUNT_WIDTH'(BLOCK / 2) || issued + 1'b1 >= HALF_WIDTH'(HALF_WINDOW);
+  assign last_first  = active && !second && target && level_next == 0;
+  assign last_second = active && second && !opening && issued + 1'b1 == first_length;
 
-  assign half_end   = active && !second
-                   && (strong_next == COUNT_WIDTH'(BLOCK / 2) || length_next == HALF_WIDTH'(HALF_WINDOW));
-  assign block_end  = active && second && length_next == first_length;
-  assign block_idle = strong_next < COUNT_WIDTH'(MIN_SIGNED);
-
-  // The sample issued at this edge is read at the next one, so it belongs
-  // to the half that follows this edge's count.
-  assign invert_next = active && !block_end && (second || half_end);
+  assign invert_next = active && second && !opening;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      total        <= '0;
-      strong_count <= '0;
+      balance      <= '0;
+      in_block     <= 1'b0;
+      second       <= 1'b0;
+      closing      <= 1'b0;
       length       <= '0;
       first_length <= '0;
+      strong_half  <= '0;
+    end else if (!active) begin
+      balance      <= level_next;
+      in_block     <= 1'b0;
       second       <= 1'b0;
-    end else if (!active || block_end) begin
+      closing      <= 1'b0;
+    end else begin
+      balance      <= level_next;
+      in_block     <= !last_second;
+      if (last_first) begin
+        second       <= 1'b1;
+        closing      <= 1'b0;
+        length       <= '0;
+        first_length <= issued + 1'b1;
+      end else if (last_second) begin
+        second       <= 1'b0;
+        length       <= '0;
+      end else begin
+        closing      <= !second && target;
+        length       <= issued + 1'b1;
+        strong_half  <= strong_half_next;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Block count
+  // ---------------------------------------------------------------------------
+  // The bit of the sample issued at one edge is read at the next, so the
+  // count runs one sample behind the signs.
+
+  logic                          counted, counted_last, seen_high, seen_low;
+  logic signed [SUM_WIDTH-1:0]   total, total_next;
+  logic        [COUNT_WIDTH-1:0] strong_count, strong_next;
+  logic                          block_end, block_idle, block_stuck;
+
+  assign total_next  = (bit_in ^ sample_invert) ? total + 1'b1 : total - 1'b1;
+  assign strong_next = strong_count + COUNT_WIDTH'(sample_strong);
+  assign block_end   = active && counted && counted_last;
+  assign block_idle  = strong_next < COUNT_WIDTH'(MIN_SIGNED);
+  assign block_stuck = !(seen_high || bit_in) || !(seen_low || !bit_in);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      counted      <= 1'b0;
+      counted_last <= 1'b0;
       total        <= '0;
       strong_count <= '0;
-      length       <= '0;
-      second       <= 1'b0;
-    end else if (half_end) begin
-      total        <= total_next;
-      strong_count <= strong_next;
-      length       <= '0;
-      first_length <= length_next;
-      second       <= 1'b1;
+      seen_high    <= 1'b0;
+      seen_low     <= 1'b0;
     end else begin
-      total        <= total_next;
-      strong_count <= strong_next;
-      length       <= length_next;
+      counted      <= active;
+      counted_last <= last_second;
+      if (!active || !counted || block_end) begin
+        total        <= '0;
+        strong_count <= '0;
+        seen_high    <= 1'b0;
+        seen_low     <= 1'b0;
+      end else begin
+        total        <= total_next;
+        strong_count <= strong_next;
+        seen_high    <= seen_high || bit_in;
+        seen_low     <= seen_low || !bit_in;
+      end
     end
   end
 
@@ -152,28 +197,39 @@ module lms #(
   // Decision
   // ---------------------------------------------------------------------------
 
-  logic       decide, up, down, push;
+  logic       decide, up, down, held, coasting, step_up, step_down, push;
   logic [7:0] code, code_step, center;
+  logic       last_up, last_valid;
 
   assign decide = block_end && !block_idle;
   assign up     = total_next > 0;
   assign down   = total_next < 0;
-  assign push   = (up && code == 8'd255) || (down && code == 8'd0);
+  assign held   = !up && !down;
+
+  // In the search a held decision repeats the last step, so that a quiet
+  // sensor crosses a dead band of its delta-sigma stage and reverses on its
+  // far side instead of resting at the near edge.
+  assign coasting  = state == SEARCH && held && last_valid;
+  assign step_up   = up   || (coasting && last_up);
+  assign step_down = down || (coasting && !last_up);
+  assign push      = (step_up && code == 8'd255) || (step_down && code == 8'd0);
 
   always_comb begin
     code_step = code;
-    if (up && code != 8'd255) code_step = code + 8'd1;
-    if (down && code != 8'd0) code_step = code - 8'd1;
+    if (step_up && code != 8'd255) code_step = code + 8'd1;
+    if (step_down && code != 8'd0) code_step = code - 8'd1;
   end
 
-  // Settling: a held decision counts beside a reversal, so a stuck bit,
-  // which the chop turns into Y = 0, reaches the check and fails there.
+  // Settling: a reversal, or a held decision right after a settling one. A
+  // held decision alone never counts, so a quiet sensor resting in a dead
+  // band cannot end the search there.
   logic [HISTORY-2:0] history;
   logic [HISTORY-1:0] history_next;
   logic [4:0]         seen;
-  logic               last_up, last_valid, settling, settled;
+  logic               settling, settled, reversal;
 
-  assign settling     = !(up || down) || (last_valid && up != last_up);
+  assign reversal     = (up || down) && last_valid && up != last_up;
+  assign settling     = reversal || (held && history[0]);
   assign history_next = {history[HISTORY-2:0], settling};
   assign settled      = seen >= 5'(HISTORY - 1) && $countones(history_next) >= SETTLED;
 
@@ -187,15 +243,15 @@ module lms #(
   assign check_low    = center < 8'(CHECK_OFFSET)       ? 8'd0   : center - 8'(CHECK_OFFSET);
 
   // Check votes
-  logic [4:0] blocks, votes, misses;
-  logic       vote, check_failed, check_complete;
-  logic [1:0] failures;
-  logic [4:0] pushes;
+  logic [VOTE_WIDTH-1:0] blocks, votes, misses;
+  logic                  vote, check_failed, check_complete;
+  logic [1:0]            failures;
+  logic [4:0]            pushes;
 
   assign vote           = state == CHECK_HIGH ? down : up;
-  assign misses         = blocks - votes + 5'(!vote);
-  assign check_failed   = misses > 5'(CHECK_BLOCKS - CHECK_VOTES);
-  assign check_complete = blocks == 5'(CHECK_BLOCKS - 1);
+  assign misses         = blocks - votes + VOTE_WIDTH'(!vote);
+  assign check_failed   = misses > VOTE_WIDTH'(CHECK_BLOCKS - CHECK_VOTES);
+  assign check_complete = blocks == VOTE_WIDTH'(CHECK_BLOCKS - 1);
 
   // ---------------------------------------------------------------------------
   // State
@@ -242,6 +298,21 @@ module lms #(
       blocks <= '0;
       votes  <= '0;
 
+    // A block whose bits never change carries no sign at all, as from a
+    // stuck bit, and fails like a check.
+    end else if (block_end && block_stuck) begin
+      failures   <= failures + 2'd1;
+      seen       <= '0;
+      last_valid <= 1'b0;
+      cal_done   <= 1'b0;
+      cal_fail   <= 1'b1;
+      state      <= SEARCH;
+      if (checking) code <= center;
+      if (failures == 2'(FAIL_LIMIT - 1)) begin
+        state <= FAILED;
+        code  <= gain_preset;
+      end
+
     end else if (block_end && block_idle) begin
       cal_idle <= 1'b1;
       if (checking) begin
@@ -255,8 +326,8 @@ module lms #(
       cal_idle <= 1'b0;
 
       if (checking) begin
-        blocks <= blocks + 5'd1;
-        votes  <= votes + 5'(vote);
+        blocks <= blocks + 1'b1;
+        votes  <= votes + VOTE_WIDTH'(vote);
 
         if (check_failed) begin
           failures   <= failures + 2'd1;

@@ -21,6 +21,7 @@ constexpr int    direction_start  = 48;   // codes from the null at the start
 constexpr double direction_codes  = 24;   // steps from farther than this must close in
 constexpr long   direction_limit  = 150000;
 constexpr double settle_pct       = 3;    // residual limit of the specification
+constexpr double quiet_codes      = 6;    // centre of a noise-free trim from the null
 constexpr long   track_cycles     = 65536;
 constexpr long   gain_trim_limit  = 600000;
 
@@ -117,6 +118,7 @@ Reference measure_reference(Bench& bench, const Condition& condition, References
 struct TrimOutcome
 {
     bool   done        = false;
+    int    centre      = -1;   // code at the rise of cal_done
     double track_mean  = 0;
     int    track_low   = 255, track_high = 0;
 };
@@ -127,6 +129,10 @@ TrimOutcome follow_trim(Run& run, long limit)
     outcome.done = run.until([&] { return run.out().cal_done; }, limit);
     if (!outcome.done)
         return outcome;
+
+    // The DAC takes the centre at the next smp edge
+    run.cycles(2);
+    outcome.centre = run.out().gain;
 
     double sum = 0;
     for (long cycle = 0; cycle < track_cycles; ++cycle) {
@@ -221,6 +227,40 @@ void settle_case(Bench& bench, const Condition& condition, double ahead_v, doubl
     require(run.events().lock_falls == 0, "LOCK fell during the trim");
 }
 
+// Noise off, from mid-code. Without noise nothing dithers the delta-sigma
+// stage, so an offset's leftover share or a dead band of the stage shows
+// as a centre away from the null.
+void quiet_case(Bench& bench, const Condition& condition, double ahead_v, double after_v,
+                References& known)
+{
+    const Reference reference = measure_reference(bench, condition, known);
+
+    Run run(bench.params());
+    run.model().set_dac_gain_error(condition.gain_error);
+    run.model().set_sensor_noise_scale(0);
+    run.model().set_sensor_offsets(ahead_v, after_v);
+    Setup setup = short_setup(condition.nf);
+    setup.acc1  = condition.acc1;
+    setup.acc2  = condition.acc2;
+    run.start(setup);
+    run.lock(lock_limit);
+
+    const TrimOutcome outcome = follow_trim(run, gain_trim_limit);
+    require(outcome.done, text("no cal_done within %ld cycles of LOCK, code %d against the null at %.1f",
+                               gain_trim_limit, run.code(), reference.null_code));
+    const double centre_off = outcome.centre - reference.null_code;
+    const double track_off  = outcome.track_mean - reference.null_code;
+    bench.note(text("centre %d, tracked %.1f (%d to %d), null %.1f", outcome.centre, outcome.track_mean,
+                    outcome.track_low, outcome.track_high, reference.null_code));
+    require(std::fabs(centre_off) <= quiet_codes,
+            text("centre %d lies %+.1f codes from the null at %.1f", outcome.centre, centre_off,
+                 reference.null_code));
+    require(std::fabs(track_off) <= quiet_codes,
+            text("tracked code %.1f lies %+.1f codes from the null at %.1f", outcome.track_mean, track_off,
+                 reference.null_code));
+    require(run.events().lock_falls == 0, "LOCK fell during the trim");
+}
+
 // ---------------------------------------------------------------------------
 // Sensor and DAC faults
 // ---------------------------------------------------------------------------
@@ -261,14 +301,14 @@ void unreachable_case(Bench& bench, double gain_error, int start_code, int end_c
 // Freeze and override during the check
 // ---------------------------------------------------------------------------
 
-constexpr int check_offset = 32;
+constexpr int check_offset = 48;
 
 struct CheckStart
 {
     int centre = -1;
 };
 
-// Runs until the check opens: the code jumps from the centre to centre + 32
+// Runs until the check opens: the code jumps from the centre to centre + 48
 CheckStart wait_for_check(Run& run)
 {
     CheckStart start;
@@ -410,6 +450,12 @@ void add_trim_cases(Bench& bench)
             });
             bench.add("settle_" + tail, [condition, known](Bench& b) {
                 settle_case(b, condition, b.params().sensor_offset_ahead_v, -test_offset_v, *known);
+            });
+            bench.add("settle_quiet_" + tail + "_ahead", [condition, known](Bench& b) {
+                quiet_case(b, condition, test_offset_v, b.params().sensor_offset_after_v, *known);
+            });
+            bench.add("settle_quiet_" + tail + "_after", [condition, known](Bench& b) {
+                quiet_case(b, condition, b.params().sensor_offset_ahead_v, -test_offset_v, *known);
             });
         }
     }
