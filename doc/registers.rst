@@ -338,15 +338,18 @@ offset after the flip cancels between the halves, at every fraction. A
 block with fewer than 256 strong samples makes no decision and sets
 ``cal_idle``.
 
-The trim searches until 8 of its last 16 decisions count as settling. A
-reversal counts, and so does a held decision (equal counts in the halves)
-right after a settling one, but a held decision alone never does. In the
-search a held decision repeats the last step, so that a sensor without
-noise crosses a dead band of its delta-sigma stage and reverses on the far
-side instead of resting at its edge. The trim then averages the code over
-16 more blocks to find the centre, and checks the centre by offsetting the
-code 48 codes to each side in turn. At least 18 of 24 blocks on each side
-must point back towards the centre. A pass sets ``cal_done``, clears
+The trim searches until 8 of its last 16 decisions count as settling, or 4
+of them do while the code has moved by no more than 2 over those 16
+decisions. A reversal counts, and so does a held decision (equal counts in
+the halves) right after a settling one, but a held decision alone never
+does. In the search a held decision repeats the last step, so that a sensor
+without noise crosses a dead band of its delta-sigma stage and reverses on
+the far side instead of resting at its edge. The second rule ends the
+search of such a sensor, whose code keeps a limit cycle of a few codes with
+few reversals. The trim then averages the code over 16 more blocks to find
+the centre, and checks the centre by offsetting the code 48 codes to each
+side in turn. At least 18 of 24 blocks on each side must point back towards
+the centre. A pass sets ``cal_done``, clears
 ``cal_fail`` and returns to the centre to track.
 
 A failed check sets ``cal_fail``, returns to the centre and searches again.
@@ -364,11 +367,11 @@ override depends on the bound of 16.
 The block length, offset and vote were sized for the sensor measured at tt
 (6 uV per code and unit p, 0.755 mV rms of noise on each sample and a
 3.229 mV feedback step). The figures below come from the Verilated ``mash``,
-``dac_word`` and ``lms`` driven by a model of that sensor, 0.0465 mV ahead
-of the flip and 0.0084 mV after it, with fixed seeds. A wrong decision is a
-block that steps away from the balance or holds, from 20 starts of
-250000 cycles each with the balance kept a fixed number of codes from the
-code. The check figures follow from the binomial law of 24 blocks.
+``dac_word`` and ``lms`` driven by a model of that sensor, -46.5 uV ahead
+of the flip and 8.4 uV after it, with fixed seeds. A wrong decision is a
+block that steps away from the balance or holds. Its rate was taken from 20
+starts of 250000 cycles each with the balance kept a fixed number of codes
+from the code, and is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -395,15 +398,18 @@ code. The check figures follow from the binomial law of 24 blocks.
      - 0.056 to 0.057
      - 0.191
 
-At 48 codes a healthy sensor passes a check with a probability of 0.99999
-or more at every fraction at the measured noise, 0.99999 at twice it at
-F = 1/64, 0.3, 0.4 and 0.5, and 0.987 at twice it at the near-integer
-fractions. A random bit passes one side with a probability of 0.011 and a
-whole check with 1.3e-4, so it ends the trim at GAIN with a probability of
-0.9996. A stuck bit fails at its first block and ends the trim after three.
+From the binomial law of 24 blocks, at 48 codes a healthy sensor passes a
+check with a probability of 0.99999 or more at every fraction at the
+measured noise, 0.99999 at twice it at F = 1/64, 0.3, 0.4 and 0.5, and
+0.987 at twice it at the near-integer fractions. A random bit passes one
+side with a probability of 0.011 and a whole check with 1.3e-4, so it ends
+the trim at GAIN with a probability of 0.9996. A stuck bit fails at its
+first block and ends the trim after three. In the model all 1000
+random-bit starts ended at GAIN within 0.84 ms, and 100 starts with the bit
+stuck high and 100 with it stuck low within 14 us.
 
 The time to ``cal_done`` was run from code 128 with the balance at 88, 128
-and 168, 150 seeds each, and the tracked code is the mean over the 65536
+and 168, 100 seeds each, and the tracked code is the mean over the 65536
 cycles after ``cal_done``. The table below gives the results.
 
 .. list-table::
@@ -418,82 +424,81 @@ cycles after ``cal_done``. The table below gives the results.
      - Tracked code less balance
    * - 1/64
      - 0.755 mV
-     - 369 to 535 us
-     - 746 us
-     - 0 of 450
-     - -0.6 to +0.3 codes
+     - 369 to 525 us
+     - 608 us
+     - 0 of 300
+     - -0.5 to +0.7 codes
    * - 0.4
      - 0.755 mV
-     - 408 to 590 us
-     - 738 us
-     - 0 of 450
-     - -0.7 to +0.3 codes
+     - 408 to 585 us
+     - 679 us
+     - 0 of 300
+     - -0.7 to +0.2 codes
    * - 0.3
      - 0.755 mV
-     - 365 to 524 us
-     - 1031 us
-     - 1 of 450
+     - 364 to 523 us
+     - 632 us
+     - 0 of 300
      - -0.5 to +0.4 codes
    * - 0.5
      - 0.755 mV
-     - 657 to 942 us
-     - 1313 us
-     - 64 of 450
-     - -0.6 to +0.8 codes
+     - 655 to 942 us
+     - 1098 us
+     - 23 of 300
+     - -0.6 to +0.9 codes
    * - 2\ :sup:`-20`, 1 - 2\ :sup:`-20`
      - 0.755 mV
-     - 338 to 468 us
-     - 781 us
-     - 0 of 900
-     - -3.2 to +3.4 codes
+     - 338 to 469 us
+     - 701 us
+     - 0 of 600
+     - -3.1 to +3.6 codes
    * - 1/64
      - 1.51 mV
-     - 369 to 502 us
-     - 894 us
-     - 0 of 450
-     - -4.1 to +3.8 codes
+     - 369 to 498 us
+     - 608 us
+     - 0 of 300
+     - -4.2 to +4.2 codes
    * - 0.4
      - 1.51 mV
-     - 408 to 565 us
-     - 822 us
-     - 0 of 450
-     - -3.8 to +3.2 codes
+     - 408 to 555 us
+     - 675 us
+     - 0 of 300
+     - -3.9 to +3.5 codes
    * - 0.3, 0.5
      - 1.51 mV
-     - 365 to 893 us
-     - 1387 us
-     - 54 of 900
-     - -4.8 to +5.8 codes
+     - 364 to 901 us
+     - 1198 us
+     - 27 of 600
+     - -5.3 to +5.6 codes
    * - 2\ :sup:`-20`, 1 - 2\ :sup:`-20`
      - 1.51 mV
-     - 338 to 642 us
-     - 1186 us
-     - 6 of 900
-     - -8.0 to +7.5 codes
+     - 338 to 654 us
+     - 1181 us
+     - 1 of 600
+     - -7.9 to +8.1 codes
 
 Note that F = 0.5 leaves half of the words at mid-scale, so its blocks last
 2053 cycles against 1157 at F = 1/64, and a start 40 codes from the balance
 can take longer than 1 ms there. At twice the noise the search often
 settles 10 to 30 codes short of the balance, the check still passes from
-there, and the tracking that follows closes most of the gap. One start of
-900 at twice the noise and a near-integer fraction failed three checks in a
-row and ended the trim at GAIN.
+there, and the tracking that follows closes most of the gap. At the
+near-integer fractions the check then fails and is repeated in about half
+of those starts. No start ended the trim at GAIN.
 
 Without noise, 3 mV ahead of the flip or 3 mV after it leaves the tracked
 code within 1 code of the balance at F = 1/64, 2\ :sup:`-20`, 0.3, 0.5 and
 1 - 2\ :sup:`-20` in the same model (four starts at each of the balances
-95.3, 128, 161.7 and 201.3). With 3 mV after the flip at F = 1/64, 9 of the
-16 starts did not reach ``cal_done`` within 1.6 ms, because the code keeps
-a limit cycle of about 5 codes with too few reversals to end the search.
-The offsets ahead of and after the flip must together stay below the
-feedback step, because the stage overloads beyond it. With 3 mV ahead and
-3 mV after at once the tracked code lay about 30 codes off.
+95.3, 128, 161.7 and 201.3, every start reaching ``cal_done``, the latest
+after 1.25 ms at F = 0.5). The offsets ahead of and after the flip must
+together stay below the feedback step, because the stage overloads beyond
+it. With 3 mV ahead and 3 mV after at once the tracked code lay 29 codes
+off.
 
 8. Verification
 ===============
 
 Every module passes ``verilator --lint-only -Wall``, the whole logic
-synthesises with Yosys (``make synth-logic``, 7652 generic cells, no
+synthesises with Yosys (``make synth-logic``, 7847 generic cells, no
 latch), and the Icarus unit tests below run under ``make test-logic`` and
 the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
 ``tb_NAME: N errors``.

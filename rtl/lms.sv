@@ -12,6 +12,7 @@ module lms #(
   // Search
   parameter int HISTORY      = 16,
   parameter int SETTLED      = 8,
+  parameter int DRIFT        = 2,
   parameter int AVERAGE      = 16,
   parameter int PUSHES       = 16,
   // Check around the centre, sized from the measured sensor (6 uV per code
@@ -222,16 +223,24 @@ module lms #(
 
   // Settling: a reversal, or a held decision right after a settling one. A
   // held decision alone never counts, so a quiet sensor resting in a dead
-  // band cannot end the search there.
-  logic [HISTORY-2:0] history;
-  logic [HISTORY-1:0] history_next;
+  // band cannot end the search there. Without noise the code can keep a
+  // limit cycle with fewer reversals than SETTLED, so half as many also
+  // settle when the code has come back to within DRIFT codes of where it
+  // was HISTORY decisions before.
+  logic [HISTORY-2:0] history, rises, falls;
+  logic [HISTORY-1:0] history_next, rises_next, falls_next;
   logic [4:0]         seen;
-  logic               settling, settled, reversal;
+  logic signed [5:0]  drift;
+  logic               settling, settled, reversal, returned;
 
   assign reversal     = (up || down) && last_valid && up != last_up;
   assign settling     = reversal || (held && history[0]);
   assign history_next = {history[HISTORY-2:0], settling};
-  assign settled      = seen >= 5'(HISTORY - 1) && $countones(history_next) >= SETTLED;
+  assign rises_next   = {rises[HISTORY-2:0], step_up};
+  assign falls_next   = {falls[HISTORY-2:0], step_down};
+  assign drift        = 6'($countones(rises_next)) - 6'($countones(falls_next));
+  assign returned     = drift <= 6'(DRIFT) && drift >= -6'(DRIFT) && $countones(history_next) >= SETTLED / 2;
+  assign settled      = seen >= 5'(HISTORY - 1) && ($countones(history_next) >= SETTLED || returned);
 
   // Centre of the dither and the check codes
   logic [11:0] code_sum;
@@ -264,6 +273,8 @@ module lms #(
       code       <= '0;
       center     <= '0;
       history    <= '0;
+      rises      <= '0;
+      falls      <= '0;
       seen       <= '0;
       last_up    <= 1'b0;
       last_valid <= 1'b0;
@@ -360,6 +371,8 @@ module lms #(
       end else begin
         code    <= code_step;
         history <= history_next[HISTORY-2:0];
+        rises   <= rises_next[HISTORY-2:0];
+        falls   <= falls_next[HISTORY-2:0];
         if (seen != 5'(HISTORY)) seen <= seen + 5'd1;
         if (up || down) begin
           last_up    <= up;
