@@ -21,8 +21,8 @@ Sensor under the logic's chop at gain codes either side of balance
 * the logic's divider taps give win and smp. The run checks the timing of
 * every measured cycle against the DAC word.
 *
-* The DAC gain code comes from sources. It is code_high up to REF edge 37
-* and code_low after it. Samples 8 to 35 and 41 to 56 are measured, two
+* The DAC gain code comes from sources. It is code_high up to REF edge 49
+* and code_low after it. Samples 8 to 45 and 55 to 72 are measured, two
 * spans over which the logic's chop sums to zero, so that an offset ahead
 * of the flip and the filter's drift in this open-loop run both cancel.
 
@@ -32,7 +32,7 @@ Sensor under the logic's chop at gain codes either side of balance
 .param release   = 2.1n
 .param code_high = 168
 .param code_low  = 88
-.param tswitch   = {2.7853n + 37*4n + 3n}
+.param tswitch   = {2.7853n + 49*4n + 3n}
 .param vstart    = 0.325
 .param edge      = 18p
 
@@ -225,7 +225,7 @@ Vtr   trn   0     {trst}
 * with a collapsed step at a decision of the comparator, 12.8 ns in.
 
 .control
-tran 2p 231n 0 2.5p
+tran 2p 295n 0 2.5p
 
 let tv     = v(tvn)[0]
 let tr     = v(trn)[0]
@@ -234,20 +234,20 @@ let half   = vd/2
 let uab    = v(xsen.inta) - v(xsen.intb)
 let spans  = vector(4)
 let spans[0] = 8
-let spans[1] = 36
-let spans[2] = 41
-let spans[3] = 57
+let spans[1] = 46
+let spans[2] = 55
+let spans[3] = 73
 
 * Samples and timing of every measured cycle
-let u    = vector(57)*0
-let d    = vector(57)*0
-let s    = vector(57)*0
+let u    = vector(73)*0
+let d    = vector(73)*0
+let s    = vector(73)*0
 let bad  = 0
 let slip = 0
 let slip_sum = 0
 let slips = 0
 let k = 7
-while k lt 57
+while k lt 73
   let tref = 2.7853e-9 + k*4e-9
   let tu = tref + 3.5e-9
   let ts = tref + 9.5*tv
