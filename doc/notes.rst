@@ -78,6 +78,29 @@ and the fix that was kept. Entries are grouped by the part they concern.
    sensor and the ring's reference from the operating point of a deck with
    idle stand-ins for the dynamic blocks.
 
+1.12 Time step collapse at ff
+   At ff the lock run stopped 2.5 ns after the loop closed with ``Timestep too
+   small``, at the falling edge of smp, where the sensor's comparator
+   decides. A current tolerance of 0.1 pA (``abstol=1e-13``, in place of the
+   default 1 pA) carried it to 25.9 ns, where it stopped again at a later
+   comparator decision. Runs of the same deck to 42 ns with other options
+   (``itl4=100``, ``rshunt=1e12``, ``gmin=1e-10``, ``reltol=5e-4``, ``klu``,
+   ``xmu`` of 0.4 and 0.2) stopped between 8.5 and 40 ns at other switching
+   edges, so no single option removes it. With a maximum step of TVCO/100
+   (1.7 ps) the run reached 42 ns with one rejected step against 1049 in
+   26 ns at TVCO/50. The lock run therefore takes 100 steps a VCO period at
+   ff and 50 at tt and ss, and prints ``steps_per_vco``. A first form of the
+   bench that reran at 100 only after the 50-step run stopped was voided by
+   signoff, which counts the stopped run's ngspice error against the bench.
+   The cause inside the device evaluation at -40 C was not found.
+
+1.13 Capacitors to the supply under uic
+   With ``uic``, ngspice takes a node without ``.ic`` as 0 V when it sets a
+   capacitor's initial charge, and then the source lifts it. The 300 fF from
+   vdd to the ring's mirror gate threw that gate to 1.07 V at the first step
+   and starved the ring for tens of nanoseconds. The supply node is listed in
+   the bias preset's ``.ic`` lines.
+
 2. Ring oscillator and buffer
 =============================
 
@@ -258,6 +281,77 @@ and the fix that was kept. Entries are grouped by the part they concern.
    The plate and the integrator floated with the amplifier open. Two 1 GOhm
    resistors give them a DC path.
 
+5.6 Bias noise of the sensor
+   The 5 uA diode that sets the follower's sink and the integrator's tail
+   had only gate capacitance on it, so the wideband noise of the bias
+   mirror reached the follower and the tail unfiltered, a third of the
+   noise variance of a sample (0.84 mV at tt). A 1 pF capacitor on isen
+   puts the mirror's pole near 16 MHz, where the difference of two samples
+   4 ns apart cancels most of it (0.74 mV at tt).
+
+5.7 Follower gate far from its bias after power-up
+   With only the 1 GOhm bias, the follower's gate came out of power-up,
+   preset and lock 255 mV (tt), 223 mV (ss) and 273 mV (ff) below its bias
+   point (``sensor_hold`` bench, a second sensor never held). A pass gate
+   ties the gate to vcasn while ``hold`` is high. At release the gate is 5,
+   23 and 2 uV from vcasn, and the release moves it by 32, 29 and 47 uV.
+
+5.8 Late charge in the integrator
+   The follower, the 5 kOhm sampling switch and the telescopic amplifier
+   settle together with a time constant near 0.6 ns at ss, so 16 % (tt),
+   39 % (ss) and 4 % (ff) of a sample's charge reaches the integrator one or
+   two samples later, under their chop (``fit_sensor``,
+   ``sensor_delayed_v1``). Twice the amplifier current or wider switches cut
+   the ss share from 26 to about 19 % of the total, so nothing was changed.
+   The late part meets a chop uncorrelated with its own and adds noise
+   without moving the null. The model carries the direct gain only, and
+   the item stays open.
+
+5.9 Time step at a balanced comparator
+   A deck that starts the integrator at rest with smp low has the
+   comparator's pair balanced in the operating point, and its first
+   decision stopped ngspice with ``Timestep too small``. The fit, hold and
+   chop decks set the latch to one side with ``.ic`` or hold smp high while
+   the sensor idles.
+
+5.10 Supply ramp at ff
+   A 10 ns supply ramp from 0 V stopped the hold bench at ff (-40 C) after
+   3.3 ns with a collapsed time step at iref. The hold bench ramps the
+   supply in 100 ns.
+
+5.11 Comparator offset against the fit
+   With 10 mV of ``delvtrand`` a device the comparator's threshold moved by
+   about 17 mV (seed 1 at ff), the integrator walked towards it with one
+   decision throughout, and the offset fit was singular. The fit deck first
+   finds the threshold by halving the start voltage of the integrating
+   capacitor over seven short runs, and carries the charge lost at each
+   turn-over (1.2 % of an 18 mV offset) in the offset after the flip.
+
+5.12 Comparisons in ngspice control scripts
+   ``let x = a > b`` is read as output redirection, writes a file named
+   after the right-hand side and leaves x equal to a. The sensor decks use
+   ``gt``, ``lt``, ``ge``, ``le``, ``eq``, ``ne`` and ``or``.
+
+5.13 Noise integral on a coarse sweep
+   The weight 2 (1 - cos(2 pi f 4 ns)) of a sample difference turns over
+   every 250 MHz. On 20 points a decade the integral read 2.6 % low on the
+   test sensor of known noise (``tests/cases/sensor_model.sp``), and on 200
+   points a decade within 0.1 %.
+
+5.14 Chop bench at ff
+   The chop bench stopped at ff 12.8 ns in, at a comparator decision, with
+   a 5 ps maximum step, under trap and under gear. It runs at every corner
+   with 2.5 ps (8.2 minutes at ff).
+
+5.15 Chop bench spans after the chop balance change
+   With the running sum of chop signs bounded at 16 (was 4), the chop at
+   N.F = 23 + 1/64 from the strapped start summed to +8 and -8 over the
+   bench's spans, and the bench stopped on its own zero-sum check. Spans
+   proposed from an Icarus run were numbered one REF edge later than the
+   deck. A d_cosim run of the logic alone with the deck's clocks gave the
+   chop of samples 1 to 100, and the bench now measures samples 8 to 45
+   and 55 to 72 with the gain code switched after REF edge 49.
+
 6. Logic
 ========
 
@@ -275,6 +369,85 @@ and the fix that was kept. Entries are grouped by the part they concern.
    Icarus 13 gave wrong answers for ``$isunknown`` on concatenations. The
    tests use ``(^vector) === 1'bx``.
 
+6.4 Trim decisions aliased with the stage's idle tone
+   Counting only the bits of signed samples, at F = 0.5 every other sample
+   has p = 0 and the first-order stage's idle pattern alternates at the
+   same rate, so the counted bits fell on one phase of it and block counts
+   were large and random (64 of 78 checks failed at balance in a
+   behavioural model). Every sample's bit is now counted over a contiguous
+   block, and samples near mid-scale take a chop sign of their own.
+
+6.5 Offset ahead of the flip at round fractions
+   At F = 0.2 and 0.4 the signs of the words away from mid-scale do not sum
+   to zero over a block, so 70 uV ahead of the flip moved the trim by 2.7
+   and 4.7 codes in a behavioural model. Words 8 or more codes from
+   mid-scale are strong and take their own sign, weak ones take the sign
+   that pulls the running sum of signs back to zero (see also 6.9).
+
+6.6 Toggle handshake lost a reset of the register side
+   The first crossing sent a bundle only when its value changed, so a reset
+   of the register block with equal request and acknowledge left the
+   REFCLK and DIVCLK copies at the old setting (``tb_cdc_bundle``). After
+   its own reset the source now sends its copy once, after its acknowledge
+   synchroniser has filled, and the destination takes the copy once after
+   its own reset.
+
+6.7 Loop wrapper handed band and gain over early
+   The wrapper writes the gain code at REF edge 5 and, with a four-phase
+   handshake tried on the way, it reached the DIVCLK domain at edge 17,
+   after the hand-over at edge 16. The hand-over is at edge 32, which
+   leaves margin for either handshake.
+
+6.8 Integer mode never idle after a start-up
+   N.F = 21.000 written over APB with rst_n low reached the modulator only
+   after the crossing, about 28 divider cycles after release, and meanwhile
+   the MASH left 26/64 in its first accumulator at the reset fraction. With
+   F = 0 that residue kept the second stage carrying for good, so every
+   sample was strong and ``cal_idle`` never rose (logic bench,
+   ``integer_cal_idle``). The MASH now restarts from its start state
+   whenever N or F changes in the DIVCLK domain.
+
+6.9 Offset ahead of the flip at near-integer fractions
+   The chop balance kept the running sum of signs within its bound, so a
+   block's sum could end anywhere within about twice the bound. With 3 mV
+   ahead of the flip and no noise the leftover outvoted a signal of 0.3 to
+   0.6 counts a code a block at F = 2^-20 and 0.5, and the centre settled
+   6 to 16 codes off the null. Each half now ends only when its own sum of
+   signs is back at zero, and the second half is exactly as long as the
+   first.
+
+6.10 Held decision counted as settling
+   The search counted held decisions beside reversals, so a noise-free
+   sensor resting in a dead band of its stage ended the search at code 198
+   with the null at 207.4. Only a reversal, or a held decision right after
+   a settling one, counts now, and a held decision repeats the last step.
+   A stuck bit is caught by a block whose bits never change.
+
+6.11 Chop bound of 4 at the measured noise
+   At F = 1/64 the bound turned over many strong samples (75 % of the
+   signal of a chop that follows sign(p)), and with the measured 0.755 mV a
+   sample a block 32 codes from balance decided wrong 1.7 % of the time.
+   With every half closed at zero sum the bound was raised to 16 and the
+   check offset to 48 codes (below 2.3e-4 wrong at the measured noise).
+
+6.12 Offsets on both sides of the flip overload the stage
+   With the measured feedback step of 3.229 mV, 3 mV ahead of and after the
+   flip at once exceed the first-order stage's range and the trim settled
+   about 30 codes off. The bench cases apply 3 mV on one side at a time,
+   and the limit is stated in ``doc/registers.rst``.
+
+6.13 Short trim chain of the unit test
+   ``tb_lms`` runs long cases on blocks an eighth as long, and the full chop
+   bound then filled a quarter of each half and left the code 6 codes off
+   at F = 2^-20. The short chain takes an eighth of the bound.
+
+6.14 Quiet sensor never ended its search
+   Without noise, 3 mV after the flip at F = 1/64 gave a limit cycle of
+   about 5 codes with 5 reversals in 16 decisions, short of 8, and two
+   logic bench cases gave no ``cal_done`` in 600000 cycles. The search also
+   ends when 4 of the last 16 decisions settle and the code has moved by no
+   more than 2 over them.
+
 7. Measurement
 ==============
 
@@ -283,25 +456,98 @@ and the fix that was kept. Entries are grouped by the part they concern.
    read a DIV edge 25 ps late as -3.975 ns. The search now starts halfway
    through the cycle that ends at the REF edge.
 
-1.12 Time step collapse at ff
-   At ff the lock run stopped 2.5 ns after the loop closed with ``Timestep too
-   small``, at the falling edge of smp, where the sensor's comparator
-   decides. A current tolerance of 0.1 pA (``abstol=1e-13``, in place of the
-   default 1 pA) carried it to 25.9 ns, where it stopped again at a later
-   comparator decision. Runs of the same deck to 42 ns with other options
-   (``itl4=100``, ``rshunt=1e12``, ``gmin=1e-10``, ``reltol=5e-4``, ``klu``,
-   ``xmu`` of 0.4 and 0.2) stopped between 8.5 and 40 ns at other switching
-   edges, so no single option removes it. With a maximum step of TVCO/100
-   (1.7 ps) the run reached 42 ns with one rejected step against 1049 in
-   26 ns at TVCO/50. The lock run therefore takes 100 steps a VCO period at
-   ff and 50 at tt and ss, and prints ``steps_per_vco``. A first form of the
-   bench that reran at 100 only after the 50-step run stopped was voided by
-   signoff, which counts the stopped run's ngspice error against the bench.
-   The cause inside the device evaluation at -40 C was not found.
+8. Loop model
+=============
 
-1.13 Capacitors to the supply under uic
-   With ``uic``, ngspice takes a node without ``.ic`` as 0 V when it sets a
-   capacitor's initial charge, and then the source lifts it. The 300 fF from
-   vdd to the ring's mirror gate threw that gate to 1.07 V at the first step
-   and starved the ring for tens of nanoseconds. The supply node is listed in
-   the bias preset's ``.ic`` lines.
+8.1 Pump current taken beyond a divider tap
+   The sources are held at their value for the midpoint of each step, and
+   when a divider tap ended a step early the current had been taken at the
+   midpoint of the longer step, up to 1 ns later, where vctrl lay beyond
+   0.45 V. The locked loop carried a false -25 dBc spur and a sensor null
+   15 codes low. After a tap ends a step the midpoint of the shorter step
+   is taken and the crossing found again, and a test runs the locked loop
+   with and without a 0.2 ns step limit.
+
+8.2 Registers written during reset reach the logic late
+   Registers written over APB with rst_n low reach the REFCLK and DIVCLK
+   domains several cycles apart, so the MASH start state loaded one update
+   after a strap would set it and the band override arrived after band
+   search had begun. The step case writes the registers with the sequencer
+   disabled, enables it once the crossings have settled, and sets the MASH
+   state as a strap leaves it.
+
+8.3 Step case closed one REF edge early
+   The step case took the REF edge after the first one that found pfd_en
+   high. With pfd_en rising at the falling edge of refclk the detector
+   then saw one REF edge more than the case claimed, with an UP pulse of
+   about 0.54 ns, which happened to offset a slow transistor ring and made
+   the compare read 3.8 % at tt. pfd_en is now read a quarter period ahead
+   of each REF edge, the filter is held until pfd_en, and ``step
+   --divider-edges-before`` places the divider with the run's own count.
+
+8.4 Asynchronous resets of derived domains in Verilator
+   Verilator starts every register at zero, so the synchronised resets are
+   already low when rst_n falls and give no falling edge. Registers reset
+   by them take their reset values at their first clock edge, so outputs
+   read before any clock edge are zero. The model's tests read them after
+   clocks have run.
+
+8.5 Two loop models alive at once
+   A second ``LoopModel`` destroyed while the first was alive hung in the
+   Verilated logic's scope removal, on a lock of the shared Verilator
+   context already held. The logic bench keeps one model at a time, and
+   ``model/loop.hpp`` says so.
+
+8.6 Straight lines between control voltages
+   Pump and DAC currents interpolated on lines between 0.20, 0.325 and
+   0.45 V put the pump slope 0.3 % low at ss near 0.35 V. Every
+   vctrl-indexed current is now taken on the least-squares quadratic.
+
+9. Block fits and the model bench
+=================================
+
+9.1 Charge of short pulses from meas integ
+   ``meas tran integ`` gave DAC cell charges 0.4 % below a trapezoid over
+   the same points, and up to 4 % off on cells whose window held other
+   breakpoints. The decks integrate the current with ``integ`` and read
+   the running integral at both ends of each interval.
+
+9.2 Minus sign in a compose list
+   ``compose p values 0.5 -1 0.99`` read ``0.5 -1`` as a subtraction, so the
+   deck ran the wrong p. Lists in control sections hold no negative
+   numbers (2 + p, or 34 for an empty slot).
+
+9.3 DAC cells and unrelated breakpoints
+   With pump and DAC in one deck a pump edge inside a DAC slot changed the
+   time steps there, and those cells came out 1 to 6 % off their
+   neighbours. Pump and DAC are fitted in separate decks, and the cells
+   then agree within 0.05 %.
+
+9.4 Ring fast for its first 3 ns
+   From the operating point the ring runs 0.25 % fast until about 3 ns
+   while its supply node settles, so six periods read from 1.4 ns, as the
+   ring bench does, read high. The fit reads five periods from 3 ns.
+
+9.5 Step of 25 ps in the DAC deck
+   A 25 ps maximum step stopped the DAC deck at the close of a window with
+   a collapsed step at iref. The decks take 10 ps.
+
+9.6 Pulse order of the UP current
+   Each UP pulse leaves the pump's mirror gate a little lower for the next,
+   so UP pulses fitted in order of width gave a slope 0.5 % away from the
+   lock cycles. The UP current is fitted on lock cycles in the modulator's
+   mixed order.
+
+9.7 Gain law from five codes
+   Five gain codes with lines between them missed a 1.3 % step at the carry
+   into bit 7, and the trimmed code at one seed came out 3.4 % off. The law
+   is measured at every multiple of 32 and at the codes of the five low
+   bits, and built for all 256 codes. At one seed it falls from code 191
+   to 192, which the model accepts.
+
+9.8 Fixed charge of a DAC window
+   A thermometer cell sinks a fixed charge each window besides its current
+   (0.055 to 0.109 fC at tt over the control window), so the currents read
+   at 174 ps made the DAC strong next to 5.0 GHz by 1.5 to 2.8 codes. The
+   fit measures it from two window widths as ``dac_window_c`` and the model
+   adds it for every selected cell.
