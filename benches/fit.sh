@@ -65,9 +65,14 @@ deck_start "$out/divider" "$decks/fit_divider.sp" "$SIGNOFF_NETLIST"
 divider_pid=${job_pids[-1]}
 deck_start "$out/filter" "$decks/fit_filter.sp" "$SIGNOFF_NETLIST"
 
+# A seed runs the pump and DAC decks at the middle control voltage only,
+# since mismatch hardly moves their slope in vctrl. Its end points are
+# carried from the nominal netlist when the files are written.
+points_of() { [ "$1" = nominal ] && echo 0 1 2 || echo 1; }
+
 dac_jobs() {   # net
     local j
-    for j in 0 1 2; do
+    for j in $(points_of "$1"); do
         deck_start "$out/dac_$1_$j" "$decks/fit_dac.sp" "${netlist[$1]}" tvco="$tvco" \
             vctrl="${vctrl_points[j]}" gainlaw=$(( j == 1 ))
     done
@@ -94,7 +99,7 @@ deck_start "$out/ringstep" "$decks/fit_ringstep.sp" "$SIGNOFF_NETLIST" cdiv="$cl
 
 pump_jobs() {   # net
     local j
-    for j in 0 1 2; do
+    for j in $(points_of "$1"); do
         deck_start "$out/pump_$1_$j" "$decks/fit_pump.sp" "${netlist[$1]}" tvco="$tvco" \
             trst="$reset_s" vctrl="${vctrl_points[j]}"
     done
@@ -125,6 +130,53 @@ list() {   # key job...: the key's value from each job's log, on one line
 
 row() { printf '%-22s = %s\n' "$1" "$2"; }
 
+# ---------------------------------------------------------------------------
+# Seeds at the ends of the control window
+# ---------------------------------------------------------------------------
+# A seed's value at an end point is its middle value times the nominal
+# netlist's ratio of that end to the middle. The DAC cells take the ratio of
+# the summed cells (full scale), every other key its own. Checked at tt
+# against all five seeds run at every point: the full scale within 0.19 %,
+# single cells within 1.3 to 2.2 % rms, and the model's sensor null at each
+# seed and fraction moved by 0.8 codes at most and 0.2 on average (0.26 %
+# and 0.07 % of the DAC slope). It saves some 250 CPU seconds a corner.
+
+full_scale() {   # log: summed current of every DAC cell
+    awk '/^dac_(th|bn)[0-9]+_a = / { total += $3; cells++ }
+         END { if (cells != 34) exit 1; printf "%.6e\n", total }' "$1"
+}
+
+carried() {   # key kind net: the key at every point of a seed
+    local key=$1 kind=$2 net=$3 j middle nominal_middle values=()
+    middle=$(figure "$key" "$out/${kind}_${net}_1/run.log")
+    nominal_middle=$(figure "$key" "$out/${kind}_nominal_1/run.log")
+    for j in 0 1 2; do
+        values+=("$(calc "$middle * $(figure "$key" "$out/${kind}_nominal_$j/run.log") / $nominal_middle")")
+    done
+    echo "${values[*]}"
+}
+
+points() {   # key kind net: the key at every point, measured or carried
+    if [ "$3" = nominal ]; then
+        list "$1" "${2}_nominal_0" "${2}_nominal_1" "${2}_nominal_2"
+    else
+        carried "$@"
+    fi
+}
+
+cell_points() {   # key net: a DAC cell at every point
+    local middle values=() j
+    if [ "$2" = nominal ]; then
+        list "$1" dac_nominal_0 dac_nominal_1 dac_nominal_2
+        return
+    fi
+    middle=$(figure "$1" "$out/dac_${2}_1/run.log")
+    for j in 0 1 2; do
+        values+=("$(calc "$middle * ${nominal_full[j]} / ${nominal_full[1]}")")
+    done
+    echo "${values[*]}"
+}
+
 gain_law() {   # log: the factors of codes 0 to 255, each printed exactly once
     awk '/^dac_gain_factor_[0-9]+ = / {
              code = substr($1, 17) + 0
@@ -140,14 +192,13 @@ gain_law() {   # log: the factors of codes 0 to 255, each printed exactly once
 
 write_params() {   # net
     local net=$1 b i k j
-    local pump=(pump_${net}_0 pump_${net}_1 pump_${net}_2)
-    local dac=(dac_${net}_0 dac_${net}_1 dac_${net}_2)
-    local offsets=()
+    local offsets=() pump_offset empty
+    # The DAC's empty window draws its charge in every window, whatever the
+    # word, so it is carried as part of the offset current.
+    read -r -a pump_offset <<< "$(points cp_offset_a pump "$net")"
+    read -r -a empty <<< "$(points dac_empty_c dac "$net")"
     for j in 0 1 2; do
-        # The DAC's empty window draws its charge in every window, whatever the
-        # word, so it is carried as part of the offset current.
-        offsets+=("$(calc "$(figure cp_offset_a "$out/${pump[j]}/run.log") + \
-                           $(figure dac_empty_c "$out/${dac[j]}/run.log") / (4 * $tvco)")")
+        offsets+=("$(calc "${pump_offset[j]} + ${empty[j]} / (4 * $tvco)")")
     done
 
     echo "# $net.params     loop model parameters fitted at $SIGNOFF_CORNER"
@@ -173,20 +224,20 @@ write_params() {   # net
     echo "# Pump, offset sink and DAC at $net"
     row cp_points 3
     row cp_vctrl_v "${vctrl_points[*]}"
-    row cp_up_a "$(list cp_up_a "${pump[@]}")"
-    row cp_up_fixed_c "$(list cp_up_fixed_c "${pump[@]}")"
-    row cp_dn_a "$(list cp_dn_a "${pump[@]}")"
+    row cp_up_a "$(points cp_up_a pump "$net")"
+    row cp_up_fixed_c "$(points cp_up_fixed_c pump "$net")"
+    row cp_dn_a "$(points cp_dn_a pump "$net")"
     row cp_offset_a "${offsets[*]}"
-    row cp_reset_c "$(list cp_reset_c "${pump[@]}")"
-    row dac_window_c "$(list dac_window_c "${dac[@]}")"
+    row cp_reset_c "$(points cp_reset_c pump "$net")"
+    row dac_window_c "$(points dac_window_c dac "$net")"
     for i in $(seq 0 30); do
-        row "dac_th${i}_a" "$(list "dac_th${i}_a" "${dac[@]}")"
+        row "dac_th${i}_a" "$(cell_points "dac_th${i}_a" "$net")"
     done
     for k in 0 1 2; do
-        row "dac_bn${k}_a" "$(list "dac_bn${k}_a" "${dac[@]}")"
+        row "dac_bn${k}_a" "$(cell_points "dac_bn${k}_a" "$net")"
     done
     row dac_gain_codes "$(seq -s ' ' 0 255)"
-    row dac_gain_factor "$(gain_law "$out/${dac[1]}/run.log")"
+    row dac_gain_factor "$(gain_law "$out/dac_${net}_1/run.log")"
 
     echo
     echo "# Divider and detector at $SIGNOFF_CORNER, no seed"
@@ -205,6 +256,12 @@ write_params() {   # net
         row sensor_noise_v "$(figure sensor_noise_v "$out/sensor_nominal/run.log")"
     fi
 }
+
+nominal_full=()
+for j in 0 1 2; do
+    nominal_full+=("$(full_scale "$out/dac_nominal_$j/run.log")") \
+        || { echo "the nominal DAC log at point $j lacks a cell" >&2; exit 1; }
+done
 
 # Every line must hold a key and its numbers, since a figure that failed
 # inside a command substitution leaves an empty value.

@@ -200,8 +200,8 @@ while s < nslot
   end
   let s = s + 1
 end
-let nfull = 3
-compose fullof values 1 0 1
+let nfull = 2
+compose fullof values 0 1
 
 * Window pulses, four points each
 let wwin = vector(8*nslot)*0
@@ -314,8 +314,9 @@ end
 * the carries of the three high bits are measured, not interpolated (seed 4
 * at tt falls 1.2 % from code 191 to 192). Code 255 is measured as a check
 * of that sum. Each code starts from its own operating point, so the cell
-* bias has settled. The slots hold word 255, an empty window and word 255
-* again, and the first one settles the bias. The factor is the full-scale
+* bias has settled, and its two slots hold an empty window and word 255.
+* A slot of word 255 ahead of them moved no factor by more than 0.01 %
+* (seed 4 at tt), so it is left out. The factor is the full-scale
 * current over that at code 128, both without the 31 thermometer cells'
 * fixed window charge, which the model adds unscaled.
 
@@ -368,7 +369,7 @@ if gainlaw = 1
       let qg[s] = qa - qb
       let s = s + 1
     end
-    let const.iful[n] = (qg[2] - qg[1])/win4
+    let const.iful[n] = (qg[1] - qg[0])/win4
     destroy
     setplot const
     let n = n + 1

@@ -1,4 +1,4 @@
-Pump and DAC charge against p in lock timing
+Pump and DAC charge against p in lock timing on the loop filter
 * --------------------------------------------------------------------------
 * fit_lock.sp      Pump and DAC charge of each lock cycle
 * --------------------------------------------------------------------------
@@ -8,12 +8,16 @@ Pump and DAC charge against p in lock timing
 .param tvco     = {1/(23.015625*250e6)}
 .param trst     = 40p
 .param vctrl    = 0.325
+.param lead     = 0
+.param start    = 0
 .param gaincode = 128
 .param tmax     = 10p
 .include fit.inc
 
 .csparam tvco     = {tvco}
 .csparam trst     = {trst}
+.csparam lead     = {lead}
+.csparam start    = {start}
 .csparam tmax     = {tmax}
 .csparam vsup     = {vdd}
 
@@ -28,11 +32,18 @@ Xbias vdd 0 iref icp ioff idac isen bias
 * Sensor bias lands on a diode like the sensor's own
 Nsen  isen  isen  0     0     nmos_lvt  nfin=2  l=42n
 
-* vctrl is held at the operating point. The 10 Ohm keeps the ammeters out
-* of a loop of ideal sources.
-Vctl  vset  0     {vctrl}
-Rctl  vset  vctrl 10
-Cctl  vctrl 0     100p
+* --------------------------------------------------------------------------
+* Loop filter
+* --------------------------------------------------------------------------
+* vctrl swings on C2 during UP and the window as it does in the loop, and
+* the pump and DAC currents follow it. C1 is held at the lock voltage
+* through 1 kOhm, which keeps the mean over some four reference cycles and
+* leaves each cycle's swing alone.
+
+Xlf   vctrl v1 0 lf
+Vhold vset  0     {vctrl}
+Rhold vset  v1    1k
+.ic v(vctrl)={vctrl} v(v1)={vctrl}
 
 Xcp   vdd 0 up dn win icp ioff cpo cp
 Vqcp  cpo   vctrl 0
@@ -158,22 +169,33 @@ let ncell = 34
 * --------------------------------------------------------------------------
 * Cycles
 * --------------------------------------------------------------------------
-* REF edge k is at 1.5 ns + k tref. UP runs from REF to DIV plus the
-* reset, DN for the reset, and the window from E = DIV - 2 TVCO, where
-* DIV - REF is (2 + p) TVCO. The word is 128 + 128 p. The first cycle
-* settles the bias nodes, and the p order of the others is mixed as the
-* modulator mixes it. The list holds 2 + p, because compose reads a minus
-* sign after a number as a subtraction.
+* Cycle k is centred on c = 1.5 ns + k tref. The window opens at E = c + p
+* TVCO for 4 TVCO and DIV follows E by 2 TVCO. REF comes lead ahead of c,
+* where the loop places it so that a cycle at p = 0 and word 128 leaves no
+* charge, and UP runs from REF to DIV plus the reset, DN for the reset. The
+* word is 128 + 128 p. The first cycle settles the bias nodes, and the p
+* order of the others is mixed as the modulator mixes it. The list holds
+* 2 + p, because compose reads a minus sign after a number as a
+* subtraction.
+
+if abs(lead) > 1n
+  echo "error: a lead of $&lead s would move REF out of its cycle"
+  quit 1
+end
 
 compose width values 2   2.5 1 2.9921875 1.5 2
 compose word  values 128 192 0 255       64  128
 let pv = width - 2
 let ncycle = length(pv)
 
-* Thermometer cells by data-weighted averaging from cell 0, as the logic
-* selects them. Selects change 1.4 ns ahead of REF, clear of every window.
+* Thermometer cells by data-weighted averaging from cell start, as the
+* logic selects them. Selects change 1.4 ns ahead of REF, clear of every
+* window. The cells a few cycles select move the DAC slope by about 1 % rms
+* with mismatch, so the bench picks the start whose selection gives the mean
+* cell's slope by the fitted cell currents (residual point), which must see
+* these same lists.
 let sel = vector(ncycle*ncell)*0
-let pointer = 0
+let pointer = start
 let k = 0
 while k < ncycle
   let therm = floor(word[k]/8)
@@ -206,8 +228,8 @@ while k < ncycle
   let tdiv = c + (2 + pv[k])*tvco
   let te   = tdiv - 2*tvco
   let i = 8*k
-  let wup[i]    = c - h
-  let wup[i+2]  = c + h
+  let wup[i]    = c - lead - h
+  let wup[i+2]  = c - lead + h
   let wup[i+3]  = vsup
   let wup[i+4]  = tdiv + trst - h
   let wup[i+5]  = vsup
@@ -256,31 +278,40 @@ end
 * --------------------------------------------------------------------------
 * meas integ is biased on these pulses, so each charge is read from the
 * running integral of its ammeter current. The pump charge is positive into
-* vctrl and the DAC charge positive out of it, so both rise with p.
+* vctrl and the DAC charge positive out of it, so both rise with p. The net
+* charge of a cycle and vctrl at REF show how near the loop's own lock
+* point the run stayed.
 
 let tstop = 1.5n + ncycle*tref
 tran 1p $&tstop 0 $&tmax
 let qcp  = integ(i(vqcp))
 let qdac = integ(i(vqdac))
 let fails = 0
+let net = 0
+let vref = 0
 let k = 1
 while k < ncycle
   let ta = 1.5n + k*tref - 1.45n
   let tb = ta + tref
+  let tr = 1.5n + k*tref - lead
   let a1 = -1e9
   let b1 = -1e9
   let a2 = -1e9
   let b2 = -1e9
+  let vr = -1e9
   meas tran a1 find qcp at=$&ta > /dev/null
   meas tran b1 find qcp at=$&tb > /dev/null
   meas tran a2 find qdac at=$&ta > /dev/null
   meas tran b2 find qdac at=$&tb > /dev/null
-  let bad = (a1 eq -1e9) + (b1 eq -1e9) + (a2 eq -1e9) + (b2 eq -1e9)
+  meas tran vr find v(vctrl) at=$&tr > /dev/null
+  let bad = (a1 eq -1e9) + (b1 eq -1e9) + (a2 eq -1e9) + (b2 eq -1e9) + (vr eq -1e9)
   let fails = fails + bad
   if bad = 0
     let p    = pv[k]
     let pump = b1 - a1
     let dac  = a2 - b2
+    let net  = net + (pump - dac)/(ncycle - 1)
+    let vref = vref + vr/(ncycle - 1)
     echo "lock_charge = $&p $&pump $&dac"
   end
   let k = k + 1
@@ -289,6 +320,8 @@ if fails > 0
   echo "error: $&fails charge measures failed"
   quit 1
 end
+echo "lock_net_c = $&net"
+echo "lock_vctrl_ref_v = $&vref"
 .endc
 
 .end

@@ -80,16 +80,27 @@ model_figure() { figure "$1" "$run/model/$2/run.log"; }
 # ---------------------------------------------------------------------------
 # Pump and DAC at each trimmed code
 # ---------------------------------------------------------------------------
-# The lock deck runs at the seed's netlist, the model's trimmed code, the
-# control voltage the model tracked at and the VCO period of the fraction.
-# Next to 5.0 and 6.5 GHz a second run, 16 codes away, places the balanced
-# code on the line through both.
+# The residual row comes from benches/fit_lock.sp: pump and DAC on the loop
+# filter in lock timing, at the seed's netlist, the model's trimmed code and
+# the VCO period of the fraction, so every edge sees the swing of vctrl on
+# C2 that the loop has. From the fitted blocks (residual point), C1 is held
+# where the trimmed band runs at N.F x fref, REF leads by the amount that
+# balances a cycle at p = 0, and the cell rotation starts where the cells
+# its five cycles select give the mean cell's slope. Next to 5.0 and 6.5 GHz
+# a second run, 16 codes away, places the balanced code on the line through
+# both.
 
-lock_start() {   # name netlist code vctrl nf
-    local tvco
+lock_start() {   # name netlist params code nf band
+    local tvco point hold lead start
     tvco=$(calc "1 / ($5 * $fref)")
-    deck_start "$run/lock/$1" "$root/benches/fit_lock.sp" "$2" gaincode="$3" vctrl="$4" \
-        tvco="$tvco" trst="$reset_s"
+    mkdir -p "$run/lock"
+    point=$run/lock/$1.point
+    "$root/build/bin/residual" point "$3" "$5" "$6" "$4" > "$point"
+    hold=$(figure lock_vctrl_v "$point")
+    lead=$(figure lock_lead_s "$point")
+    start=$(figure lock_pointer "$point")
+    deck_start "$run/lock/$1" "$root/benches/fit_lock.sp" "$2" gaincode="$4" tvco="$tvco" \
+        trst="$reset_s" vctrl="$hold" lead="$lead" start="$start"
 }
 
 code_of() { awk -v c="$1" 'BEGIN { c = int(c + 0.5); if (c < 0) c = 0; if (c > 255) c = 255; print c }'; }
@@ -98,9 +109,8 @@ for seed in "${seeds[@]}"; do
     for f in f1 f2; do
         name=seed${seed}_$f
         trimmed=$(model_figure trimmed_code "$name")
-        vctrl=$(model_figure tracking_vctrl_v "$name")
-        lock_start "$name" "$run/fit/netlists/seed$seed.spice" "$(code_of "$trimmed")" "$vctrl" \
-            "${fraction[$f]}"
+        lock_start "$name" "$run/fit/netlists/seed$seed.spice" "$run/fit/seed$seed.params" \
+            "$(code_of "$trimmed")" "${fraction[$f]}" "$(model_figure band "$name")"
     done
 done
 for f in low high; do
@@ -108,9 +118,9 @@ for f in low high; do
     trimmed=$(model_figure trimmed_code "$name")
     code=$(code_of "$trimmed")
     other=$(( code + (code > 255 - second_code_step ? -second_code_step : second_code_step) ))
-    vctrl=$(model_figure tracking_vctrl_v "$name")
-    lock_start "${name}_a" "$SIGNOFF_NETLIST" "$code" "$vctrl" "${fraction[$f]}"
-    lock_start "${name}_b" "$SIGNOFF_NETLIST" "$other" "$vctrl" "${fraction[$f]}"
+    band=$(model_figure band "$name")
+    lock_start "${name}_a" "$SIGNOFF_NETLIST" "$params" "$code" "${fraction[$f]}" "$band"
+    lock_start "${name}_b" "$SIGNOFF_NETLIST" "$params" "$other" "${fraction[$f]}" "$band"
 done
 job_wait
 for folder in "${job_folders[@]}"; do
@@ -164,12 +174,21 @@ if (( not_done == 0 )); then
     echo "lms_us = $lms_worst"
 fi
 
-# Residual on transistors at each trimmed code
+# Residual on transistors at each trimmed code, pump and DAC on the loop
+# filter (fit_lock.sp). The net charge of a lock cycle shows how far the
+# run's lead left it from the transistors' own lock point. Some 5 fC moves
+# REF by 25 ps and the residual by about 0.25 %.
 "$root/build/bin/residual" slopes "$run"/lock/seed*_f[12].txt > "$run/residual.txt"
 grep -E '^seed[0-9]+_f[12]_residual_pct = ' "$run/residual.txt"
 sed -nE 's/^worst residual in (.*)$/# worst residual in \1/p' "$run/residual.txt"
 worst=$(figure residual_pct "$run/residual.txt")
 echo "residual_pct = $worst"
+net_worst=0
+for folder in "$run"/lock/*/; do
+    net=$(figure lock_net_c "$folder/run.log")
+    net_worst=$(awk -v a="$net_worst" -v b="$net" 'BEGIN { if (b < 0) b = -b; print (b > a ? b : a) }')
+done
+echo "lock_net_fc_worst = $(calc "$net_worst * 1e15")"
 
 # Trimmed code against the balanced code next to 5.0 and 6.5 GHz
 for f in low high; do

@@ -65,9 +65,14 @@ $(BUILD)/bin/mismatch: $(MEASURE_OBJ)/src/mismatch.o $(MEASURE_OBJ)/src/device_m
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ $^
 
-$(BUILD)/bin/residual: $(MEASURE_OBJ)/src/residual.o $(MEASURE_OBJ)/src/charge_residual.o
+# The lock point reads the parameter file through the model's own blocks
+$(BUILD)/bin/residual: $(MEASURE_OBJ)/src/residual.o $(MEASURE_OBJ)/src/charge_residual.o \
+                       $(MEASURE_OBJ)/src/lock_point.o $(BUILD)/obj/model/model/params.o \
+                       $(BUILD)/obj/model/model/blocks.o
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ $^
+
+$(MEASURE_OBJ)/src/residual.o $(MEASURE_OBJ)/src/lock_point.o: MEASURE_FLAGS += -Imodel
 
 $(BUILD)/tests/mismatch_test: $(MEASURE_OBJ)/tests/mismatch_test.o $(MEASURE_OBJ)/src/device_mismatch.o
 	@mkdir -p $(@D)

@@ -2,6 +2,7 @@
 // residual.cpp     Residual mismatch and balanced code from lock cycles
 // ---------------------------------------------------------------------------
 #include "charge_residual.hpp"
+#include "lock_point.hpp"
 
 #include <cerrno>
 #include <cmath>
@@ -15,6 +16,7 @@ namespace {
 const char* const usage =
     "usage: residual slopes TABLE...\n"
     "       residual balance CODE_A TABLE_A CODE_B TABLE_B\n"
+    "       residual point PARAMS NF BAND CODE\n"
     "\n"
     "  A table holds one lock cycle a line: p, the pump's charge into vctrl and the\n"
     "  DAC's charge out of it, in coulombs.\n"
@@ -22,7 +24,11 @@ const char* const usage =
     "           the least-squares slopes of both charges against p and the signed\n"
     "           residual dac/pump - 1; then residual_pct, the largest magnitude\n"
     "  balance  the gain code where the residual is zero, on the line through the\n"
-    "           residuals of two runs at two codes\n";
+    "           residuals of two runs at two codes\n"
+    "  point    the lock deck's operating point from a parameter file: the control\n"
+    "           voltage where the band runs at N.F x fref, the lead of REF at which\n"
+    "           the fitted charges of a cycle at p = 0 balance at the code, and the\n"
+    "           start of the cell rotation whose selection gives the mean cell's slope\n";
 
 struct UsageError : std::runtime_error
 {
@@ -39,14 +45,30 @@ std::string label_of(const std::string& path)
     return name;
 }
 
-double code_of(const std::string& text)
+double number_of(const std::string& text, const std::string& what)
 {
     char* end = nullptr;
     errno     = 0;
-    const double code = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || errno != 0 || !(code >= 0.0 && code <= 255.0))
+    const double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || errno != 0 || !std::isfinite(value))
+        throw UsageError(what + " is needed, not '" + text + "'");
+    return value;
+}
+
+double code_of(const std::string& text)
+{
+    const double code = number_of(text, "a gain code from 0 to 255");
+    if (!(code >= 0.0 && code <= 255.0))
         throw UsageError("a gain code from 0 to 255 is needed, not '" + text + "'");
     return code;
+}
+
+int whole_of(const std::string& text, const std::string& what)
+{
+    const double value = number_of(text, what);
+    if (value != std::floor(value) || std::fabs(value) > 1e6)
+        throw UsageError(what + " is needed, not '" + text + "'");
+    return static_cast<int>(value);
 }
 
 int slopes(int argc, char** argv)
@@ -89,6 +111,22 @@ int balance(int argc, char** argv)
     return 0;
 }
 
+int point(int argc, char** argv)
+{
+    if (argc != 6)
+        throw UsageError("point needs a parameter file, N.F, a band and a code");
+    const LoopParams params = read_params(argv[2]);
+    const double     nf     = number_of(argv[3], "N.F");
+    const int        band   = whole_of(argv[4], "a band number");
+    const int        code   = whole_of(argv[5], "a gain code from 0 to 255");
+    const LockPoint  lock   = lock_point(params, nf, band, code);
+    std::printf("lock_vctrl_v = %.5f\n", lock.vctrl_v);
+    std::printf("lock_lead_s = %.4e\n", lock.lead_s);
+    std::printf("lock_pointer = %d\n", lock.pointer);
+    std::printf("lock_cell_bias_pct = %.4f\n", 100.0 * lock.cell_bias);
+    return 0;
+}
+
 }   // namespace
 
 int main(int argc, char** argv)
@@ -99,6 +137,8 @@ int main(int argc, char** argv)
             return slopes(argc, argv);
         if (command == "balance")
             return balance(argc, argv);
+        if (command == "point")
+            return point(argc, argv);
         throw UsageError(command.empty() ? "a command is needed" : "unknown command " + command);
     } catch (const UsageError& error) {
         std::fprintf(stderr, "residual: %s\n%s", error.what(), usage);

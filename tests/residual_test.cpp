@@ -12,6 +12,7 @@
 #include <sstream>
 #include <string>
 #include <sys/wait.h>
+#include <utility>
 
 namespace {
 
@@ -118,6 +119,51 @@ int main(int argc, char** argv)
         CHECK_NEAR(figure(result, "balanced_code"), 121.6, 0.01);
         CHECK(run("balance 128 " + table("plus2") + " 128 " + table("plus12")).status != 0);
         CHECK(run("balance 128 " + table("plus2") + " 300 " + table("plus12")).status != 0);
+    }
+
+    // Lock point of the typed-in set: band 8 runs at 21.8844 x fref at
+    // 0.325 V, where a cycle at p = 0 leaves 200 uA T (1 - g) + 0.4 fC
+    {
+        const std::string params = cases + "/typical.params";
+        const double      tvco   = 1.0 / (21.8844 * 250e6);
+        const Run middle = run("point " + params + " 21.8844 8 128");
+        const Run strong = run("point " + params + " 21.8844 8 192");
+        const Run weak   = run("point " + params + " 21.8844 8 64");
+        CHECK(middle.status == 0 && strong.status == 0 && weak.status == 0);
+        CHECK_NEAR(figure(middle, "lock_vctrl_v"), 0.325, 1e-5);
+        CHECK_NEAR(figure(middle, "lock_lead_s"), -2e-12, 1e-15);
+        CHECK_NEAR(figure(strong, "lock_lead_s"), 0.2 * tvco - 2e-12, 1e-15);
+        CHECK_NEAR(figure(weak, "lock_lead_s"), -0.2 * tvco - 2e-12, 1e-15);
+
+        CHECK_NEAR(figure(middle, "lock_pointer"), 0, 0);
+        CHECK_NEAR(figure(middle, "lock_cell_bias_pct"), 0, 1e-4);
+
+        // A strong cell raises the slope least where the deck selects it at
+        // p = 0.5 alone, 2 to 8 cells after the start, since its weight there
+        // (0.50) lies nearest the mean cell's (0.26). The first such start is
+        // taken.
+        for (const auto& [cell, start] : {std::pair{0, 23}, std::pair{12, 4}}) {
+            const std::string strong_cell = output + "/strong_cell.params";
+            std::ifstream     typed(params);
+            std::ofstream     changed(strong_cell);
+            std::string       line;
+            const std::string key = "dac_th" + std::to_string(cell) + "_a ";
+            while (std::getline(typed, line))
+                changed << (line.rfind(key, 0) == 0 ? key + "= 4.1e-6 4.1e-6 4.1e-6" : line) << "\n";
+            changed.close();
+            const Run placed = run("point " + strong_cell + " 21.8844 8 128");
+            CHECK(placed.status == 0);
+            CHECK_NEAR(figure(placed, "lock_pointer"), start, 0);
+        }
+
+        CHECK(run("point " + params + " 30 8 128").status != 0);
+        CHECK(run("point " + params + " 21.8844 16 128").status != 0);
+        CHECK(run("point " + params + " 21.8844 8 300").status != 0);
+        CHECK(run("point " + params + " 21.8844 8.5 128").status != 0);
+        CHECK(run("point " + params + " x 8 128").status != 0);
+        CHECK(run("point " + cases + "/no_such.params 21.8844 8 128").status != 0);
+        CHECK(run("point " + table("plus2") + " 21.8844 8 128").status != 0);
+        CHECK(run("point " + params + " 21.8844 8").status != 0);
     }
 
     // Missing, garbled or unusable input fails
