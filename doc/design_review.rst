@@ -36,18 +36,21 @@ lists it.
        -3.79 uV against ideal total-charge signals of 10.50, 11.85 and
        -3.78 uV at tt, ss and ff, and one gain code moves it by 3.09, 2.57
        and 3.86 uV (balanced codes 131.4, 132.6 and 127.0).
-       The trimmed code against the balanced code waits for the model bench
-       (not built yet).
+       The ``model`` bench prints the trimmed code's distance from the
+       balanced code of pump and DAC on the loop filter next to 5.0 and
+       6.5 GHz at every corner (section 3).
    * - R2
      - The chop was applied in the sensor and again in the engine, so at
        F = 1/64 the decision followed the block sum, not the gain.
      - serious
      - One chop, in the sensor. The engine steps on the sign of its count of
        sensor bits.
-     - ``make test-logic`` (``tb_lms``): step direction for gains either side
-       of balance, with stage offsets of both signs. The full case list of
-       gains, offsets and fractions waits for the logic bench around the
-       model (not built yet).
+     - ``make test-logic`` (``tb_lms``), and the ``logic`` bench's
+       ``direction_*``, ``settle_*`` and ``settle_quiet_*`` cases: gain errors
+       of +5, -5, +20 and -20 % with 3 mV ahead of or after the flip at
+       F = 1/64, 2^-20, 0.3, 0.5 and 1 - 2^-20. Every step from farther than
+       24 codes moves towards the null, and without noise the centre settles
+       within 6 codes of it.
    * - R3
      - With a class-A offset of Icp for 4 TVCO, about 240 fC landed on C2
        before any sink started, vctrl swung 175 mV and the usable window
@@ -64,35 +67,39 @@ lists it.
      - serious
      - A block with fewer than 256 signed samples in 4096 cycles makes no
        decision and reports ``cal_idle``. The sequencer does not wait.
-     - ``make test-logic``: F = 0 gives ``cal_idle`` with the code held. The
-       sequencer and its mode switches wait for the logic bench.
+     - ``make test-logic``, and the ``logic`` bench's ``integer_cal_idle``,
+       ``integer_spread`` and ``integer_to_fractional`` cases.
    * - R5
      - One device a cell gives 2.3 to 3.7 % rms DAC nonlinearity at 10 mV
        sigma.
      - serious
      - Data-weighted averaging of the 31 thermometer cells in ``dac_word``.
-     - ``make test-logic`` checks the rotation. The pump bench prints every
-       cell's charge (thermometer cells within 0.2 % of each other without
-       mismatch). The five mismatch seeds wait for the model bench.
+     - ``make test-logic`` checks the rotation. The ``model`` bench fits
+       every cell's current at five mismatch seeds, the model trims with
+       them, and the residual row is taken at each seed's trimmed code.
    * - R6
      - Decisions that do not follow the gain give eight reversals in sixteen
        about half the time, so a dead sensor reported ``cal_done``.
      - serious
      - Before ``cal_done`` the engine offsets the code by eight steps each way
        and requires the decisions to point back, four blocks a side.
-     - ``make test-logic``: a stuck bit and random bits of four seeds end in
+     - ``make test-logic``, and the ``logic`` bench's ``sensor_stuck_low``,
+       ``sensor_stuck_high`` and ``sensor_random`` cases, which end in
        ``cal_fail``.
    * - R7
      - N.F = 20.000 with 5000 ppm of down-spread reaches a modulus of 18.
      - minor
      - The register block rejects such a setting with an error bit.
-     - Not built yet (``ssc`` and ``regs``).
+     - ``make test-logic`` (``tb_regs``) and the ``logic`` bench's
+       ``spread_limit_20`` case: the setting is refused with PSLVERR and the
+       error bit, and nothing changes.
    * - R8
      - 32-cycle band counts picked a band that could not reach the target in
        14 % of searches.
      - minor
      - 128-cycle counts, then the neighbour band tried and the nearer kept.
-     - Not built yet (``band_search``).
+     - The ``logic`` bench's ``cold_start_*`` cases: 16 targets from 5.0 to
+       6.5 GHz, three start phases each, LOCK with no restart.
    * - R9
      - At F = 1/64 a residual of up to 50 % still passes the -35 dBc spur
        row, so that row barely tests the trim.
@@ -100,15 +107,18 @@ lists it.
      - No limit changes. The residual row carries the trim, the model prints
        the spur at the trimmed code and at mid-code, and a planted circuit
        fault aims at the residual row.
-     - Not built yet (model bench and fault).
+     - The ``model`` bench prints ``spur_dbc`` and ``spur_mid_dbc`` side by
+       side, and the planted fault ``sensor_swapped_coupling`` fails the
+       residual row.
    * - R10
      - The power table summed to 7 mW, not 9 mW. The sampled phase margin is
        46 to 48 degrees in the worst case.
      - minor
      - The table states 7 mW. Kvco stays at or below 3 GHz/V in every band
        and the margin is recomputed from measured gains.
-     - Ring bench prints each band's Kvco. The phase-margin row waits for
-       the model (not built yet).
+     - Ring bench prints each band's Kvco, and the ``model`` bench's
+       ``pm_deg`` is the worst over N = 20 to 26 and every band that can
+       reach N x 250 MHz inside the control window.
 
 2. Second review of the plan
 ============================
@@ -130,40 +140,46 @@ shortest run that shows it. The table gives the state of each.
      - Nothing opens the loop or presets vctrl for band search, so the pump
        pulls vctrl while bands are counted.
      - serious
-     - The detector has an enable that holds both flip-flops in reset. The
-       transistor preset of vctrl and v1, and the enables of pump and DAC,
-       are not built yet.
-     - The loop bench closes the loop with the enable at every corner. The
-       preset circuit is listed as ``preset_circuit`` in the pending list.
+     - The detector has an enable, driven by the sequencer's ``pfd_en``,
+       which holds both flip-flops in reset, and the sequencer drives
+       ``preset`` through band search. The transistor preset of vctrl and
+       v1, and the enables of pump and DAC, are not built yet.
+     - Both loop runs close the loop with ``pfd_en`` at every corner, and
+       hold vctrl and v1 with a source until then. The preset circuit is
+       listed as ``preset_circuit`` in the pending list.
    * - S2
      - The chop sign changed at the sensor's sample, where the word register
        loads p[k+1], so the sensor could chop with the next sign.
      - serious
      - ``dac_word`` registers the chop at E[k] and holds it to E[k+1].
-     - Row ``chop_held_through_sample`` (unit test of ``dac_word``). The
-       transistor sensor driven by the logic's chop at codes either side of
-       balance is not built yet (``sensor_chop_bench``).
+     - Row ``chop_held_through_sample`` (unit test of ``dac_word``), and the
+       ``sensor_chop`` review bench (``make review``, schematic): the
+       transistor sensor driven by the logic's own chop gives opposite mean
+       inputs at gain codes 168 and 88 at tt, ss and ff.
    * - S3
      - A stage offset measured once before calibration drifts with
        temperature and moves the null of a background trim.
      - serious
      - ``lms`` inverts the chop for the second half of each block and decides
        on the difference of the half counts, which cancels offsets after the
-       flip at every block. Offsets ahead of the flip are not cancelled by
-       it: the sensor's feedback switches leave about 70 uV there, which
-       cancels only where sign(p) averages to zero, so near-integer
-       fractions remain open.
-     - ``make test-logic`` (``tb_lms`` with stage offsets of both signs).
-       Still open and listed: ``sensor_offset_ahead_of_flip``, and the
-       moving-offset case of the model bench.
+       flip at every block. Each half also ends only when its own sum of
+       chop signs is back at zero, so an offset ahead of the flip cancels
+       within every half at any fraction.
+     - ``make test-logic`` (``tb_lms``: every half's sign sum is zero), the
+       ``logic`` bench's ``settle_quiet_*_ahead`` cases with 3 mV ahead of
+       the flip, and the ``model`` bench's residual at N.F = 23.4 with the
+       fitted offsets (-23 to -94 uV ahead of the flip). The moving offset
+       is not run as a case of its own.
    * - S4
      - A loop parked 0.32 % off frequency counts 255 or 256 per window and
        never declares loss, and LOCK can rise while slipping.
      - serious
-     - Not built yet. ``lock_detect`` is to keep a running DIV minus REF count
-       that is never cleared, declare loss when it moves by two, and require
-       it to hold constant over a longer interval before LOCK.
-     - Listed as ``lock_detect``.
+     - ``lock_detect`` keeps a running DIV minus REF count that is never
+       cleared, declares loss when it moves by two and asserts LOCK only
+       after it has held over 4096 reference cycles.
+     - ``make test-logic`` (``tb_lock_detect``), and the ``logic`` bench's
+       ``held_loop_off_frequency`` (700 ppm off never asserts LOCK, 3200 ppm
+       declares loss) and ``loss_restarts_search`` cases.
    * - S5
      - A band chosen at one temperature extreme has too little range left
        for the ring's drift to the other.
@@ -178,7 +194,99 @@ shortest run that shows it. The table gives the state of each.
      - The residual figure is signed, so a DAC at 0.90 of the pump's slope
        reads -10 % and passes an upper limit of 3 %.
      - serious
-     - The model bench, when built, prints the absolute value of the slope
-       ratio less one, the largest over all seeds, and its extractor is
+     - The ``model`` bench prints the absolute value of the slope ratio less
+       one, the largest over five seeds and two fractions. Its extractor is
        tested with unequal errors of both signs in both orders.
-     - Not built yet (``model_bench``).
+     - ``tests/residual_test.cpp`` (``make test``) and row
+       ``residual_mismatch``.
+
+3. Review after the first loop
+==============================
+
+The first closed loop on transistors was read together with its netlists,
+runs and pending list, and seven more cases were raised, F1 to F7, by
+arithmetic and small block-level models and without transistor runs. The
+table gives the fix taken and the run that covers each. Figures come from
+the schematic benches named, at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The 128-cycle transistor loop took 35 to 70 minutes of one core a
+       corner, and the three corners took about 80 minutes of a 2-core CI
+       run on their own.
+     - serious
+     - The ``loop`` bench takes the specification's two-run form: a
+       settling run of 128 reference cycles with a behavioural ring
+       (``d_osc`` on vctrl, fitted per band) and divider, every other block
+       on transistors, and a transistor run of 11 cycles started in lock.
+       The full run stays as ``make loop-full``.
+     - Each run prints its CPU seconds, and the README records the CI
+       run's wall time and the summed CPU of its benches.
+   * - F2
+     - With about 0.4 mV of noise a sample, a block eight codes from balance
+       decided right with a probability of 0.67, so the four-of-four check
+       failed a working sensor most of the time and the failure was final.
+     - serious
+     - The trim was sized again from the measured sensor (0.755 mV a
+       sample, twice the plan's figure): check offset 48 codes, 18 of 24
+       blocks a side, a failed check returns to the search and only three in
+       a row end in ``cal_fail``. A block 48 codes from balance decides
+       wrong below 2.3e-4 of the time at F = 1/64 and 0.026 at twice the
+       noise, and a random bit passes a check with a probability of 1.3e-4
+       (``doc/registers.rst``).
+     - The ``logic`` bench's ``noise_1x`` and ``noise_2x`` cases print the
+       share of ten seeds that reach ``cal_done`` (1.00 and 1.00), and the
+       ``model`` bench's ``lms_us`` carries the fitted noise at every seed.
+   * - F3
+     - At N.F = 23.4 a p of 1e-6 rounds to the mid-scale word but was signed
+       with one sign every time, so 70 uV ahead of the flip moved the trim
+       by 2 % or more.
+     - serious
+     - Only words 8 or more codes from mid-scale take their own sign; the
+       others take the sign that pulls the sum back to zero, and every half
+       block closes at a zero sum, so the chop follows the rounded word.
+     - The ``model`` bench takes the residual at 23 + 1/64 and at 23.4 and
+       prints the worse, and the ``logic`` bench's ``round_fraction_0.4_ahead``
+       case.
+   * - F4
+     - The follower's gate, biased through 1 GOhm, came out of preset and
+       lock far from its bias point and would start calibration starved.
+     - serious
+     - A pass gate holds the gate at its bias point while ``sensor_hold`` is
+       high, which the sequencer releases at LOCK.
+     - ``sensor_hold`` review bench (``make review``): without the hold the
+       gate ends 223 to 273 mV from its bias point, with it 2 to 23 uV, and
+       the release moves it by 29 to 47 uV.
+   * - F5
+     - A ten-cycle run from a reset MASH sees modulus 23 only, so a divider
+       that applies each modulus a cycle late counts right in every cycle.
+     - serious
+     - The transistor run starts with the MASH 32 steps into its pattern at
+       23 + 1/64, records the modulus of every cycle and checks each VCO
+       count against it, and fails unless the run has moduli below and
+       above N and p of both signs.
+     - Rows ``loop_divider_counts`` and ``loop_correction_sign`` of the
+       ``loop`` bench at every corner, and the model's step response
+       compared with the same run (row ``model_agreement``).
+   * - F6
+     - Freeze or override during the check left the code eight steps off
+       for as long as it held.
+     - minor
+     - Freeze, override or a fall of ``run`` in a check state restores the
+       centre, and the check restarts on release.
+     - ``make test-logic`` (``tb_lms``) and the ``logic`` bench's
+       ``freeze_during_check`` and ``override_during_check`` cases.
+   * - F7
+     - The power row covers the analog blocks only.
+     - minor
+     - The logic's share will come from the flow's power report and be
+       added in the datasheet. The row stays on transistors.
+     - Not built yet: the flow is listed as ``flow`` in the pending list.

@@ -41,8 +41,8 @@ and the fix that was kept. Entries are grouped by the part they concern.
    segmentation fault inside the event-driven scheduler, after the warning
    ``Duplicate value 1 in cm_irreversible()``. Two copies of a small library
    ran together, but any pair that held the loop logic crashed. The
-   behavioural divider of bring-up was therefore built into the logic's
-   library (``spice/behav/loop_logic_div.sv``).
+   behavioural divider of the settling run is therefore built into the
+   logic's library (``benches/loop_logic_osc.sv``).
 
 1.6 Bridge delay below the limit
    An ``adc_bridge`` delay of 0.1 ps is below the model's 1 ps limit and was
@@ -100,6 +100,62 @@ and the fix that was kept. Entries are grouped by the part they concern.
    vdd to the ring's mirror gate threw that gate to 1.07 V at the first step
    and starved the ring for tens of nanoseconds. The supply node is listed in
    the bias preset's ``.ic`` lines.
+
+1.14 Time step collapse at the small dynamic nodes
+   The settling run, with steps up to 50 ps between edges, stopped with
+   ``Timestep too small`` at the detector's reset and at the sensor latch's
+   decision. The detector alone stopped the same way above about 4 ps under
+   every integration method and tolerance tried. The default charge
+   tolerance (10 fC) lies far above the charge of the 0.15 fF dynamic
+   nodes, so the step control never saw them switch. The settling run
+   takes ``chgtol=1e-18`` with ``xtrtol=7``, and a run at 1e-16 placed every
+   DIV edge within 1 ps of it.
+
+1.15 Ideal sources on gates
+   A ``dac_bridge`` or a DC source wired straight onto transistor gates
+   (divider taps, sensor hold) stopped runs with a collapsed step at the
+   source's branch. Every logic output and tap reaches the blocks through
+   1 kOhm.
+
+1.16 d_cosim out of step with ngspice
+   The settling run printed ``XSPICE time is behind vtime``. d_cosim cuts an
+   analog step short when an output falls inside it, and when that step
+   fails again the co-simulation is left ahead of ngspice. The d_cosim
+   delay (100 ps) now exceeds the longest step (50 ps), the taps take their
+   fitted offsets from ``d_buffer`` delays, and the bench fails on the
+   message.
+
+1.17 Phase of d_osc between analog points
+   XSPICE events do not force analog time points, so ``d_osc`` advances its
+   phase at the frequency of the last analog point, and with 1 ns steps a
+   10 ns control ramp left its edges 21 ps late. The settling run takes a
+   maximum step of 50 ps. Breakpoints paced from the digital side gave steps
+   of 0.1 to 0.5 ps after each and were dropped.
+
+1.18 First detector edge after the enable
+   With ``pfd_en`` registered at a rising REF edge, the DIV edge of the
+   cycle before the first compared REF edge came 0.4 to 0.9 ns after
+   ``pfd_en``, so DN ran about 3.3 ns and the run did not start in lock
+   (model: vctrl fell from 0.337 to about 0.13 V). ``pfd_en`` now rises at
+   the falling edge of refclk, half a period ahead of the first REF edge
+   it admits, and the bench checks that the DIV edge before it comes
+   0.1 ns or more ahead of ``pfd_en``.
+
+1.19 Filter drift before the loop closes
+   With the detector off for the five REF cycles that the logic takes after
+   reset, the offset sink and the DAC pull the filter about 4 mV a cycle.
+   Both loop runs hold vctrl and v1 at the lock value through a source
+   until ``pfd_en`` rises, in place of the preset circuit, which is not
+   built.
+
+1.20 Ring below the fitted band in the transistor run
+   In the transistor run's open stretch, with vctrl held at the lock value,
+   the ring ran 1.2 % below the fitted band 2 ns after its start and still
+   0.35 % below at the close, while the fit's ring holds its frequency from
+   4 ns on. The model's step response therefore runs ahead of the run's
+   (``model_error_pct`` 6.7 to 12.5 %, 0.8 to 1.9 % with the model's ring
+   lowered by 3000 ppm by hand). The run starts its ring nodes from zero;
+   the cause is not settled and the item stays open.
 
 2. Ring oscillator and buffer
 =============================
@@ -551,3 +607,25 @@ and the fix that was kept. Entries are grouped by the part they concern.
    at 174 ps made the DAC strong next to 5.0 GHz by 1.5 to 2.8 codes. The
    fit measures it from two window widths as ``dac_window_c`` and the model
    adds it for every selected cell.
+
+9.9 Static lock deck for the residual
+   The lock deck first held vctrl on 100 pF, so its UP charge against p had
+   the static slope. On the loop filter vctrl rises on C2 during UP, and the
+   p-dependent UP charge falls by about 1.4 % of the slope, about three
+   times what the static curve gives. The loop's null lies 6.9 (tt) and 8.6
+   (ss) codes below the static balance at N.F = 20 + 1/64. The residual row
+   is taken with pump and DAC driving the loop filter. The model still
+   misses the loss and trims about 1 % above the transistors' balance.
+
+9.10 Net charge of the lock deck
+   With REF placed at E for p = 0, a cycle at seeds 1 and 2 (tt) left +20
+   and -19 fC, which moved vctrl's mean by 19 mV and the residual by about
+   1 % per 100 ps of lead. The lead and the control voltage now come from
+   the fitted charges (``residual point``), and a cycle leaves 1.3 fC at
+   most.
+
+9.11 Cells selected by the lock deck
+   The deck's five cycles select cells by rotation from cell 0, and with
+   mismatch the cells a start selects move the DAC slope by 0.5 to 1.1 %
+   rms (+2.08 % at seed 2, tt). The deck starts the rotation where the
+   fitted cell currents give the mean cell's slope.
