@@ -29,8 +29,9 @@ setup:
 # Main job: the closed loop at one corner, with its figures and plot
 # ---------------------------------------------------------------------------
 
-# signoff sim exits non-zero while rows of the bench wait for the model, so
-# the run is judged here by its own figure and plot.
+# signoff sim exits non-zero when a row of the bench misses its limit. The
+# target still copies the plots of such a run, and fails only where the run
+# printed no frequency error.
 LOOP_RUN = $(BUILD)/signoff/bausyn.sim.loop/spec/loop/$(CORNER)
 
 loop: setup all
