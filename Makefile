@@ -132,7 +132,7 @@ review: $(COSIM_DIR)/sensor_chop_logic.so
 # started in its running pattern at N.F = 23 + 1/64
 SENSOR_CHOP_GENERICS := -GN=23 -GF=16384 -GACC1=524288 -GACC2=262144 -GCAL_MODE=2
 
-$(COSIM_DIR)/sensor_chop_logic.so: benches/sensor_chop_logic.sv $(LOGIC_TOP) $(LOGIC_RTL) \
+$(COSIM_DIR)/sensor_chop_logic.so: benches/sensor_chop_logic.sv benches/loop_logic_osc.sv $(LOGIC_TOP) $(LOGIC_RTL) \
                                    $(COSIM_DIR)/src/verilator_shim.cpp
 	$(call verilated_library,sensor_chop_logic,$(filter %.sv,$^),$(SENSOR_CHOP_GENERICS),\
 	    grep -qx 'VL_DATA(16,din,15,0)' $(COSIM_DIR)/sensor_chop_logic/_obj_dir/inputs.h && \

@@ -16,15 +16,9 @@
 //                                       45       1         win
 //                                       46       0         smp
 //
-// The divider counts rising edges of clk from E (tick 0), as the transistor
-// chain does, and reads its modulus from the logic at tick 14:
-//
-//   Tap     High during ticks
-//   win     0 to 3
-//   div     2 to 9
-//   smp     8 to 11
-//
-// Parameters are those of loop_logic.
+// The logic and its behavioural divider are those of the settling run
+// (loop_logic_osc), and the bench carries the outputs above. Parameters are
+// those of loop_logic.
 
 `timescale 1ps / 1ps
 
@@ -42,14 +36,9 @@ module sensor_chop_logic #(
   output logic [46:0] dout
 );
 
-  logic        clk, bit_in, rst_n, refclk;
-  logic [11:0] presets;
-  logic [53:0] logic_out;
-  logic        div, win, smp;
+  logic [56:0] loop_out;
 
-  assign {clk, bit_in, rst_n, refclk, presets} = din;
-
-  loop_logic #(
+  loop_logic_osc #(
     .N        (N),
     .F        (F),
     .ACC1     (ACC1),
@@ -58,60 +47,36 @@ module sensor_chop_logic #(
     .PRESET   (PRESET),
     .CAL_MODE (CAL_MODE),
     .LATENCY  (LATENCY)
-  ) u_logic (
-    .din  ({win, smp, bit_in, rst_n, refclk, presets}),
-    .dout (logic_out)
+  ) u_loop (
+    .din  (din),
+    .dout (loop_out)
   );
-
-  // ---------------------------------------------------------------------------
-  // Divider
-  // ---------------------------------------------------------------------------
-  // Like the chain, the divider has no reset. Its taps stay low until the
-  // first E, so the detector never sees a partial first cycle.
-
-  logic [4:0] tick, length;
-  logic       started;
-
-  initial begin
-    tick    = 5'd0;
-    length  = 5'd31;
-    started = 1'b0;
-  end
-
-  always_ff @(posedge clk) begin
-    if (tick == 5'd14) length <= 5'd16 + {1'b0, logic_out[53:50]};
-    if (tick + 5'd1 == length) begin
-      tick    <= 5'd0;
-      started <= 1'b1;
-    end else begin
-      tick <= tick + 5'd1;
-    end
-  end
-
-  assign win = started && tick < 5'd4;
-  assign div = started && tick >= 5'd2 && tick < 5'd10;
-  assign smp = started && tick >= 5'd8 && tick < 5'd12;
 
   // ---------------------------------------------------------------------------
   // Outputs
   // ---------------------------------------------------------------------------
+  // loop_out holds loop_logic's outputs above div, win and smp, so
+  // loop_logic's bit b sits at b + 3.
 
   logic [30:0] th;
   logic [2:0]  bn;
   logic [7:0]  gain;
-  logic        chop, pfd_en;
+  logic        chop, pfd_en, div, win, smp;
 
-  assign th     = logic_out[49:19];
-  assign bn     = logic_out[18:16];
-  assign gain   = logic_out[15:8];
-  assign chop   = logic_out[3];
-  assign pfd_en = logic_out[2];
+  assign th     = loop_out[52:22];
+  assign bn     = loop_out[21:19];
+  assign gain   = loop_out[18:11];
+  assign chop   = loop_out[6];
+  assign pfd_en = loop_out[5];
+  assign div    = loop_out[2];
+  assign win    = loop_out[1];
+  assign smp    = loop_out[0];
 
   assign dout = {th, bn, gain, chop, pfd_en, div, win, smp};
 
   // Outputs that the bench does not carry
   logic unused_outputs;
 
-  assign unused_outputs = ^{logic_out[7:4], logic_out[1:0]};
+  assign unused_outputs = ^{loop_out[56:53], loop_out[10:7], loop_out[4:3]};
 
 endmodule
