@@ -64,10 +64,20 @@ void LoopModel::set_presetn(bool level)
 
 ApbResult LoopModel::apb_write(uint8_t address, uint32_t data)
 {
+    return apb_transfer(true, address, data);
+}
+
+ApbResult LoopModel::apb_read(uint8_t address)
+{
+    return apb_transfer(false, address, 0);
+}
+
+ApbResult LoopModel::apb_transfer(bool write, uint8_t address, uint32_t data)
+{
     if (apb_ != Apb::idle)
         throw ModelError("an APB transfer is already running");
     apb_request_        = inputs_;
-    apb_request_.pwrite = true;
+    apb_request_.pwrite = write;
     apb_request_.paddr  = address;
     apb_request_.pwdata = data;
     apb_result_         = ApbResult();
@@ -77,33 +87,8 @@ ApbResult LoopModel::apb_write(uint8_t address, uint32_t data)
     for (int cycle = 0; apb_ != Apb::done; ++cycle) {
         if (cycle > apb_cycle_limit) {
             char message[96];
-            std::snprintf(message, sizeof message, "APB write to 0x%02x saw no PREADY in %d PCLK cycles",
-                          address, apb_cycle_limit);
-            throw ModelError(message);
-        }
-        run_for(period);
-    }
-    apb_ = Apb::idle;
-    return apb_result_;
-}
-
-ApbResult LoopModel::apb_read(uint8_t address)
-{
-    if (apb_ != Apb::idle)
-        throw ModelError("an APB transfer is already running");
-    apb_request_        = inputs_;
-    apb_request_.pwrite = false;
-    apb_request_.paddr  = address;
-    apb_request_.pwdata = 0;
-    apb_result_         = ApbResult();
-    apb_                = Apb::pending;
-
-    const double period = 1.0 / settings_.pclk_hz;
-    for (int cycle = 0; apb_ != Apb::done; ++cycle) {
-        if (cycle > apb_cycle_limit) {
-            char message[96];
-            std::snprintf(message, sizeof message, "APB read of 0x%02x saw no PREADY in %d PCLK cycles",
-                          address, apb_cycle_limit);
+            std::snprintf(message, sizeof message, "APB %s 0x%02x saw no PREADY in %d PCLK cycles",
+                          write ? "write to" : "read of", address, apb_cycle_limit);
             throw ModelError(message);
         }
         run_for(period);

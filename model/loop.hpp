@@ -168,6 +168,7 @@ private:
     void handle(const Event& event);
     void apply_logic();
     void on_pclk_rise();
+    ApbResult apb_transfer(bool write, uint8_t address, uint32_t data);
     void pfd_reference_edge();
     void pfd_divider_edge();
 
