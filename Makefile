@@ -71,6 +71,9 @@ LOOP_GENERICS := -GN=$(LOOP_N) -GF=$(LOOP_F) -GACC1=$(LOOP_ACC1) -GACC2=$(LOOP_A
 
 all: $(COSIM_DIR)/loop_osc.so $(COSIM_DIR)/loop_run.so
 
+# vlnggen names its library after the first .v source and quits with status
+# zero on errors, so each library is built in a folder of its own, checked
+# for its port widths and renamed here.
 # $(1): library, $(2): top module, $(3): sources, $(4): input container (_ where
 # vlnggen writes none for a 32-bit one), top input bit and top output bit
 define loop_library
@@ -128,15 +131,11 @@ review: $(COSIM_DIR)/sensor_chop_logic.so
 	    done; \
 	done
 
-# Logic and behavioural divider of the sensor chop bench, with the MASH
-# started in its running pattern at N.F = 23 + 1/64
-SENSOR_CHOP_GENERICS := -GN=23 -GF=16384 -GACC1=524288 -GACC2=262144 -GCAL_MODE=2
-
-$(COSIM_DIR)/sensor_chop_logic.so: benches/sensor_chop_logic.sv benches/loop_logic_osc.sv $(LOGIC_TOP) $(LOGIC_RTL) \
-                                   $(COSIM_DIR)/src/verilator_shim.cpp
-	$(call verilated_library,sensor_chop_logic,$(filter %.sv,$^),$(SENSOR_CHOP_GENERICS),\
-	    grep -qx 'VL_DATA(16,din,15,0)' $(COSIM_DIR)/sensor_chop_logic/_obj_dir/inputs.h && \
-	    grep -qx 'VL_DATA(64,dout,46,0)' $(COSIM_DIR)/sensor_chop_logic/_obj_dir/outputs.h)
+# Logic and behavioural divider of the sensor chop bench, built with the
+# loop runs' settings
+$(COSIM_DIR)/sensor_chop_logic.so: benches/sensor_chop_logic.sv benches/loop_logic_osc.sv $(LOGIC_TOP) \
+                                   $(LOGIC_RTL) $(COSIM_DIR)/src/verilator_shim.cpp Makefile
+	$(call loop_library,sensor_chop_logic,sensor_chop_logic,$(filter %.sv,$^),16 15 46)
 
 # Sensor fit deck against a sensor of known keys
 .PHONY: test-fit-sensor

@@ -7,16 +7,11 @@ LOGIC_MODULES := sync_bit reset_sync cdc_bundle div_count mash dac_word lms ssc 
 LOGIC_RTL     := $(LOGIC_MODULES:%=rtl/%.sv)
 LOGIC_TOP     := benches/loop_logic.sv
 LOGIC_TESTS   := mash dac_word lms ssc band_search lock_detect sequencer regs cdc_bundle bausyn_logic reset
-LOGIC_LATENCY ?= 0
-# Further -G settings of the loop wrapper, for example -GN=23 -GF=419430
-LOGIC_PARAMS  ?=
 COSIM_DIR     := $(BUILD)/cosim
-COSIM_LIB     := $(COSIM_DIR)/loop_logic.so
 LOGIC_RUN     := $(BUILD)/tests/logic
 NGSPICE_SRC   ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 
-.PHONY: cosim test-logic lint-logic synth-logic
-all: $(COSIM_LIB)
+.PHONY: test-logic lint-logic synth-logic
 test: test-logic synth-logic
 
 # ---------------------------------------------------------------------------
@@ -25,9 +20,8 @@ test: test-logic synth-logic
 # The shim that ngspice ships shifts a plain int when it packs a port into
 # bits, so every bit above 31 of the 54-bit output vector comes out wrong. A
 # copy with 64-bit shifts is built instead. vlnggen finds it because the
-# current directory leads ngspice's source path.
-
-cosim: $(COSIM_LIB)
+# current directory leads ngspice's source path. The libraries themselves are
+# built by the Makefile's loop_library.
 
 $(COSIM_DIR)/src/verilator_shim.cpp: $(NGSPICE_SRC)/verilator_shim.cpp
 	rm -rf $(COSIM_DIR)/src
@@ -36,26 +30,6 @@ $(COSIM_DIR)/src/verilator_shim.cpp: $(NGSPICE_SRC)/verilator_shim.cpp
 	sed -i 's/(1 << /(1ULL << /g' $@
 	grep -q '(1ULL << ' $@
 	! grep -q '(1 << ' $@
-
-# vlnggen names its library after the first .v source and quits with status
-# zero on errors, so each library is built in a folder of its own, checked
-# and renamed here.
-# $(1): top module, $(2): sources, $(3): vlnggen arguments, $(4): port check
-define verilated_library
-	rm -rf $(COSIM_DIR)/$(1) $(COSIM_DIR)/$(1).so
-	mkdir -p $(COSIM_DIR)/$(1)
-	ln -s ../src $(COSIM_DIR)/$(1)/src
-	cd $(COSIM_DIR)/$(1) && ngspice vlnggen -- --top-module $(1) $(3) $(abspath $(2)) > vlnggen.log 2>&1 \
-	    || (cat vlnggen.log; false)
-	test -f $(COSIM_DIR)/$(1)/.so || (cat $(COSIM_DIR)/$(1)/vlnggen.log; false)
-	$(4)
-	mv $(COSIM_DIR)/$(1)/.so $(COSIM_DIR)/$(1).so
-endef
-
-$(COSIM_LIB): $(LOGIC_TOP) $(LOGIC_RTL) $(COSIM_DIR)/src/verilator_shim.cpp
-	$(call verilated_library,loop_logic,$(LOGIC_TOP) $(LOGIC_RTL),-GLATENCY=$(LOGIC_LATENCY) $(LOGIC_PARAMS),\
-	    grep -qx 'VL_DATA(,din,16,0)' $(COSIM_DIR)/loop_logic/_obj_dir/inputs.h && \
-	    grep -qx 'VL_DATA(64,dout,53,0)' $(COSIM_DIR)/loop_logic/_obj_dir/outputs.h)
 
 # ---------------------------------------------------------------------------
 # Short tests
