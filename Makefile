@@ -45,13 +45,17 @@ loop-behavioural: setup all
 	-LOOP_PART=settle signoff sim $(CONFIG) loop --corner $(CORNER)
 	grep -q '^freq_error_ppm = ' $(LOOP_RUN)/command.log
 
-# Whole 128-cycle run with every block on transistors
+# Whole 128-cycle run with every block on transistors, under a configuration
+# with longer time-outs
+FULL_CONFIG := benches/loop_full.toml
+FULL_RUN     = $(BUILD)/signoff/loop_full.sim.loop/spec/loop/$(CORNER)
+
 loop-full: setup all
-	-LOOP_PART=full signoff sim $(CONFIG) loop --corner $(CORNER)
-	grep -q '^full_freq_error_ppm = ' $(LOOP_RUN)/command.log
+	-LOOP_PART=full signoff sim $(FULL_CONFIG) loop --corner $(CORNER)
+	grep -q '^full_freq_error_ppm = ' $(FULL_RUN)/command.log
 	mkdir -p $(BUILD)/loop-full
-	cp $(LOOP_RUN)/command.log $(BUILD)/loop-full/loop_$(CORNER).log
-	cp $(LOOP_RUN)/full_lock.png doc/plots/full_lock_$(CORNER).png
+	cp $(FULL_RUN)/command.log $(BUILD)/loop-full/loop_$(CORNER).log
+	cp $(FULL_RUN)/full_lock.png $(BUILD)/loop-full/full_lock_$(CORNER).png
 
 # ---------------------------------------------------------------------------
 # Logic libraries of the loop runs
