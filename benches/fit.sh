@@ -31,12 +31,10 @@ decks=$root/benches
 sensor_deck=$decks/fit_sensor.sp
 
 [ -x "$root/build/bin/mismatch" ] || { echo "missing build/bin/mismatch: run make all" >&2; exit 1; }
+[ -e "$sensor_deck" ] || { echo "missing $sensor_deck" >&2; exit 1; }
 for seed in "${seeds[@]}"; do
     [[ $seed =~ ^[1-9][0-9]?$ ]] || { echo "seed '$seed' is not a number from 1 to 99" >&2; exit 1; }
 done
-if [ ! -e "$sensor_deck" ]; then
-    echo "note: $sensor_deck does not exist, so the sensor keys are left out" >&2
-fi
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -78,10 +76,8 @@ dac_jobs() {   # net
     done
     # The noise a sample comes from the nominal netlist alone, since a
     # threshold offset hardly moves kT/C and the devices' noise.
-    if [ -e "$sensor_deck" ]; then
-        deck_start "$out/sensor_$1" "$sensor_deck" "${netlist[$1]}" \
-            sensor_noise_run=$([ "$1" = nominal ] && echo 1 || echo 0)
-    fi
+    deck_start "$out/sensor_$1" "$sensor_deck" "${netlist[$1]}" \
+        sensor_noise_run=$([ "$1" = nominal ] && echo 1 || echo 0)
 }
 dac_jobs nominal
 
@@ -246,15 +242,13 @@ write_params() {   # net
     done
     row pfd_reset_s "$reset_s"
 
-    if [ -e "$sensor_deck" ]; then
-        echo
-        echo "# Sensor at $net"
-        for k in sensor_gain_v1 sensor_gain_vctrl sensor_feedback_v sensor_offset_ahead_v \
-                 sensor_offset_after_v; do
-            row "$k" "$(figure "$k" "$out/sensor_$net/run.log")"
-        done
-        row sensor_noise_v "$(figure sensor_noise_v "$out/sensor_nominal/run.log")"
-    fi
+    echo
+    echo "# Sensor at $net"
+    for k in sensor_gain_v1 sensor_gain_vctrl sensor_feedback_v sensor_offset_ahead_v \
+             sensor_offset_after_v; do
+        row "$k" "$(figure "$k" "$out/sensor_$net/run.log")"
+    done
+    row sensor_noise_v "$(figure sensor_noise_v "$out/sensor_nominal/run.log")"
 }
 
 nominal_full=()
