@@ -27,28 +27,60 @@ make -s "$bench" "$own_tests" "$reset_test" >&2
 # ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
+# The cases run in BENCH_JOBS shards of consecutive cases, so the cases of
+# one condition mostly share a shard and the reference measured for them.
 # Every line is a case verdict, a comment or a figure; anything else, a
-# count that disagrees with the verdicts or a missing share fails the bench.
+# count that disagrees with the verdicts, a shard that stopped or a missing
+# share fails the bench.
 
-"$bench" "$params" > "$run/cases.log" 2> "$run/cases.err" \
-    || { cat "$run/cases.err" >&2; fail "the case runner stopped"; }
+check_cases() {   # log shares_wanted
+    awk -v shares="$2" '
+        /^case [^ ]+: pass$/      { passed++; next }
+        /^case [^ ]+: FAIL .+$/   { failed++; next }
+        /^# /                     { next }
+        /^[a-z0-9_]+ = [0-9.]+$/  { value[$1] = $3; seen[$1]++; next }
+                                  { print "unparsed line " NR ": " $0; bad = 1 }
+        END {
+            for (name in seen) if (seen[name] > 1) { print "figure " name " printed twice"; bad = 1 }
+            if (!("cases" in value) || !("failures" in value)) { print "no case count"; bad = 1 }
+            else if (value["cases"] != passed + failed || value["failures"] != failed) {
+                print "counts disagree with the verdicts"; bad = 1
+            }
+            for (share = 1; share <= shares; share++)
+                if (!(("cal_done_share_noise" share) in value)) { print "no share at noise " share; bad = 1 }
+            exit bad
+        }' "$1" >&2 || fail "the case log of $1 is not complete"
+}
 
-awk '
-    /^case [^ ]+: pass$/      { passed++; next }
-    /^case [^ ]+: FAIL .+$/   { failed++; next }
-    /^# /                     { next }
-    /^[a-z0-9_]+ = [0-9.]+$/  { value[$1] = $3; seen[$1]++; next }
-                              { print "unparsed line " NR ": " $0; bad = 1 }
-    END {
-        for (name in seen) if (seen[name] > 1) { print "figure " name " printed twice"; bad = 1 }
-        if (!("cases" in value) || !("failures" in value)) { print "no case count"; bad = 1 }
-        else if (value["cases"] != passed + failed || value["failures"] != failed) {
-            print "counts disagree with the verdicts"; bad = 1
-        }
-        for (share = 1; share <= 2; share++)
-            if (!(("cal_done_share_noise" share) in value)) { print "no share at noise " share; bad = 1 }
-        exit bad
-    }' "$run/cases.log" >&2 || fail "the case log of $run/cases.log is not complete"
+list=$("$bench" "$params" --list) || fail "the case runner could not list its cases"
+mapfile -t names <<< "$list"
+(( ${#names[@]} > 1 )) || fail "the case list holds ${#names[@]} case"
+shards=${BENCH_JOBS:-4}
+per=$(( (${#names[@]} + shards - 1) / shards ))
+pids=()
+for (( s = 0; s * per < ${#names[@]}; s++ )); do
+    "$bench" "$params" "${names[@]:s * per:per}" > "$run/cases_$s.log" 2> "$run/cases_$s.err" &
+    pids+=($!)
+done
+for (( s = 0; s < ${#pids[@]}; s++ )); do
+    wait "${pids[s]}" || { cat "$run/cases_$s.err" >&2; fail "the case runner of shard $s stopped"; }
+    check_cases "$run/cases_$s.log" 0
+done
+
+# The shards' logs joined in case order, with their counts summed
+cases=0
+failures=0
+{
+    for (( s = 0; s < ${#pids[@]}; s++ )); do
+        grep -vE '^(cases|failures) = ' "$run/cases_$s.log" || true
+        cases=$(( cases + $(sed -nE 's/^cases = ([0-9]+)$/\1/p' "$run/cases_$s.log") ))
+        failures=$(( failures + $(sed -nE 's/^failures = ([0-9]+)$/\1/p' "$run/cases_$s.log") ))
+    done
+    echo "cases = $cases"
+    echo "failures = $failures"
+} > "$run/cases.log"
+check_cases "$run/cases.log" 2
+[ "$cases" = "${#names[@]}" ] || fail "$cases cases ran of the ${#names[@]} listed"
 
 cat "$run/cases.log"
 
