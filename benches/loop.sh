@@ -322,8 +322,8 @@ enabled=$(cat transistor/enabled_ref_s)
 "$root/build/bin/loopmeasure" counts transistor/transistor.data --ring 'v(xpll.ring)' --win 'v(win)' \
     --vcd transistor/transistor.vcd --ratio "$ratio" --fref "$fref" --vdd "$vdd" \
     --from "$(calc "$enabled - 4e-9")" --csv transistor/counts.csv > transistor/counts.txt
-# ngspice prints the measure twice in batch mode
-current=$(sed -nE 's/^supply_current *= *([-+0-9.eE]+) .*$/\1/p' transistor/run.log | sort -u)
+# The measure must be printed exactly once
+current=$(sed -nE 's/^supply_current *= *([-+0-9.eE]+) .*$/\1/p' transistor/run.log)
 [ "$(wc -w <<< "$current")" = 1 ] || { echo "no single supply current in transistor/run.log" >&2; exit 1; }
 power=$(awk -v i="$current" -v v="$vdd" 'BEGIN { printf "%.4f", -i * v * 1e3 }')
 

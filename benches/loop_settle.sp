@@ -82,5 +82,7 @@ run
 wrdata settle.data v(refclk) v(xpll.div) v(win) v(smp) v(xpll.vctrl) v(xpll.v1) v(en)
 eprvcd behav_ring win_d pfd_en_d sensor_hold_d lock_d m3_d m2_d m1_d m0_d band3_d band2_d band1_d band0_d > settle.vcd
 rusage totiter traniter tranpoints tranaccept tranrejected
+* Without quit, ngspice -b runs the .tran a second time after this section
+quit
 .endc
 .end

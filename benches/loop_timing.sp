@@ -63,5 +63,7 @@ run
 wrdata timing.data v(xpll.div) v(win) v(xpll.ring)
 eprvcd m3_d m2_d m1_d m0_d pfd_en_d > timing.vcd
 rusage totiter traniter tranpoints tranaccept tranrejected
+* Without quit, ngspice -b runs the .tran a second time after this section
+quit
 .endc
 .end

@@ -73,5 +73,7 @@ run
 wrdata transistor.data v(refclk) v(xpll.div) v(win) v(smp) v(xpll.ring) v(clkout) v(xpll.vctrl) v(xpll.v1) v(en)
 eprvcd pfd_en_d sensor_hold_d lock_d m3_d m2_d m1_d m0_d th30_d th29_d th28_d th27_d th26_d th25_d th24_d th23_d th22_d th21_d th20_d th19_d th18_d th17_d th16_d th15_d th14_d th13_d th12_d th11_d th10_d th9_d th8_d th7_d th6_d th5_d th4_d th3_d th2_d th1_d th0_d bn2_d bn1_d bn0_d band3_d band2_d band1_d band0_d > transistor.vcd
 rusage totiter traniter tranpoints tranaccept tranrejected
+* Without quit, ngspice -b runs the .tran a second time after this section
+quit
 .endc
 .end

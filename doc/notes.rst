@@ -157,6 +157,19 @@ and the fix that was kept. Entries are grouped by the part they concern.
    lowered by 3000 ppm by hand). The run starts its ring nodes from zero;
    the cause is not settled and the item stays open.
 
+1.21 Every transistor run simulated twice
+   The loop decks ran ``.tran`` from their ``.control`` section without a
+   closing ``quit``, and ``ngspice -b`` then runs the deck's analysis a
+   second time after the section ends, discarding it. The measure of the
+   supply current was printed twice (the bench had taken the unique
+   value), and the transistor runs cost twice their CPU: the 11-cycle run
+   at tt took 698 s in CI and takes 349 s with ``quit``, with every figure
+   unchanged, and a 128-cycle run spent 1 to 2 hours of one core on the
+   discarded pass. A small RC deck gave 271 s without ``quit`` and 133 s
+   with it. The three loop decks end in ``quit``, and the bench now fails
+   unless the supply current is printed exactly once. Whether the time
+   step collapse of 1.12 lay in the discarded pass is not yet tested.
+
 2. Ring oscillator and buffer
 =============================
 
