@@ -167,8 +167,10 @@ and the fix that was kept. Entries are grouped by the part they concern.
    unchanged, and a 128-cycle run spent 1 to 2 hours of one core on the
    discarded pass. A small RC deck gave 271 s without ``quit`` and 133 s
    with it. The three loop decks end in ``quit``, and the bench now fails
-   unless the supply current is printed exactly once. Whether the time
-   step collapse of 1.12 lay in the discarded pass is not yet tested.
+   unless the supply current is printed exactly once. A single-pass
+   transistor run at ff with 50 steps a VCO period still stopped with
+   ``Timestep too small`` at 44.3 ns, so the collapse of 1.12 does not come
+   from the discarded pass, and ff keeps 100 steps.
 
 2. Ring oscillator and buffer
 =============================

@@ -10,7 +10,10 @@ sensor on the loop filter's total charge.
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, the logic is
 synthesisable SystemVerilog in `rtl/`, and the closed loop runs in ngspice with
-the logic Verilated into a d_cosim instance.
+the logic Verilated into a d_cosim instance. An event-driven C++ model of the
+loop in `model/` runs the same Verilated logic with parameters fitted to the
+block benches at each corner, and carries cold start, calibration and long
+runs.
 
 ## 1. Block diagram
 
@@ -29,7 +32,8 @@ the logic Verilated into a d_cosim instance.
       +-----------------| TSPC 2/3 chain, 4 cells, taps|<------------------------+
                         +------------------------------+
                              ^ modulus 19..28     win, smp --> logic
-      logic (SystemVerilog): mash, dac_word (DWA, chop), lms
+      logic (SystemVerilog, bausyn_logic): mash, dac_word (DWA, chop), lms, ssc,
+      band_search, lock_detect, sequencer, regs (APB3)
 ```
 
 | Block | File | Devices | Function |
@@ -42,72 +46,165 @@ the logic Verilated into a d_cosim instance.
 | `vco` | `spice/vco.sp` | 37 | current-fed three-stage ring, 16 bands, stacked-PMOS tail |
 | `div` | `spice/div.sp` | 145 | four TSPC 2/3 cells, DIV retimed by 2 TVCO, win and smp taps |
 | `buf` | `spice/buf.sp` | 4 | inverter chain into 20 fF |
-| `sensor` | `spice/sensor.sp` | 48 | follower on the C1:C2 charge sum, chopped delta-sigma stage |
+| `sensor` | `spice/sensor.sp` | 52 | follower on the C1:C2 charge sum held at its bias until LOCK, chopped delta-sigma stage |
 
 ## 2. Results
 
-Every figure below names the run that made it. All come from the schematic
-(no layout is drawn on ASAP7), none from the model, which is not built yet.
-Rows not met or not yet built are listed in `signoff/pending`.
+Every figure below names the bench that made it and says whether it comes
+from the schematic (transistors in ngspice) or from the C++ loop model. No
+layout is drawn on ASAP7. Rows not met or not yet built stand in
+`signoff/pending`. The figures in sections 2.1 to 2.4 are those of the
+`signoff run` of the CI run recorded in section 5.
 
 Corners: tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +20 %), ff
 (0.735 V, -40 C, R and C -20 %).
 
-**Closed loop on transistors** (`loop` bench, `make loop CORNER=...`, that is
-`signoff sim signoff/bausyn.toml loop`; schematic, every block on
-transistors, logic Verilated). N.F = 23 + 1/64 (5.7539 GHz), started 0.4 ns
-off in phase from the preset band and control voltage, 128 reference
-cycles; the frequency error is the mean over the last 64.
+### 2.1 Closed loop
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Frequency error (ppm) | -1.08 | -6.28 | +1.97 | within 100 (`lock_typical`, `lock_corners`) |
-| Preset band, control voltage (V) | 8, 0.288 | 10, 0.334 | 5, 0.286 | |
-| DIV - REF, first and last cycle (ns) | 0.741, 0.371 | 0.739, 0.374 | 0.688, 0.370 | |
-| Supply power (mW) | 0.483 | 0.424 | 0.548 | at most 36 at tt (`power`) |
+The `loop` bench takes the specification's two-run form. Both runs use
+N.F = 23 + 1/64 (5.7539 GHz), the band and control voltage of the fit at
+that corner, gain code 128 and a 0.4 ns phase step with REF early against
+its locked position.
 
-DIV is the retimed divider edge, two VCO periods after the raw one, so the
-locked DIV - REF sits near 2 TVCO (0.35 ns). The lock transient at tt is in
-`doc/plots/lock_tt.png`.
+- The settling run has a behavioural ring (an XSPICE `d_osc` on vctrl with
+  the fitted tuning curve of the band) and a behavioural divider in the
+  logic's d_cosim library, with the fitted tap delays. Bias, detector,
+  pump, DAC, filter, sensor and buffer are on transistors. It runs 128
+  reference cycles, and the frequency error is the mean over the last 64.
+- The transistor run has every block on transistors and the logic
+  Verilated in d_cosim. It starts in lock with the MASH 32 steps into its
+  pattern, holds vctrl and v1 at the lock value until the logic enables
+  the detector, and runs 11 reference cycles. Every cycle's VCO count is
+  checked against the modulus the logic sent, and every DAC correction
+  (|p| of 2/256 or more) against the sign of the divider's accumulated
+  error. The run fails unless it holds moduli below and above N and p of
+  both signs.
+- The model runs the transistor run's case from the same start, and
+  `model_error_pct` is the largest gap between the two DIV - REF sequences
+  per cycle, as a share of the 0.4 ns step.
 
-**Tuning range** (`ring` bench, `make plots`; schematic). Every band at
-0.20 and 0.45 V of control voltage.
+The table gives the loop bench's figures.
+
+| Figure | tt | ss | ff | Run | Limit |
+|---|---|---|---|---|---|
+| Frequency error (ppm) | -4.83 | -13.69 | -3.25 | Settling run, schematic | within 100 (`lock_typical`, `lock_corners`) |
+| VCO count errors, sign errors | 0, 0 | 0, 0 | 0, 0 | Transistor run, schematic | 0 (`loop_divider_counts`, `loop_correction_sign`) |
+| Supply power (mW) | 0.489 | 0.429 | 0.554 | Transistor run, schematic | at most 36 at tt (`power`) |
+| Model against transistors (%) | 11.6 | 12.5 | 6.7 | Model and transistor run | at most 20 (`model_agreement`) |
+| Band, lock control voltage (V) | 8, 0.297 | 10, 0.350 | 5, 0.288 | Fit | |
+
+The power is the analog supply alone, and the logic's share waits for the
+flow. The model's gap comes mostly from the transistor run's ring, which
+starts 1.2 % below the fitted band and is still 0.35 % below it at the
+close, while the fitted ring holds its frequency from 4 ns on. The lock
+transient of the settling run at tt is in `doc/plots/lock_tt.png`, and the
+step response of the transistor run and the model in
+`doc/plots/step_tt.png`. DIV is the retimed divider edge, two VCO periods
+after the raw one, so the locked DIV - REF sits near 2 TVCO (0.35 ns).
+
+`make loop-full CORNER=...` keeps the whole 128-cycle transistor run with the
+same step. Its results are in the table below.
+
+| Corner | Steps a VCO period | Frequency error, last 64 cycles (ppm) | VCO count errors of 129, sign errors of 127 | Supply power (mW) | CPU (s) | Run |
+|---|---|---|---|---|---|---|
+| tt | 50 | -4.76 | 0, 0 | 0.484 | 6139 | `make loop-full CORNER=tt`, schematic |
+| ss | 50 | -14.55 | 0, 0 | 0.424 | 5727 | `make loop-full CORNER=ss`, schematic |
+| ff | 100 | -4.61 | 0, 0 | 0.549 | about 5500 | first pass of `make loop-full CORNER=ff`, schematic, measured by hand |
+
+These runs were made at commit 7ec9c1f, before the loop decks ended in
+`quit` (`doc/notes.rst`, 1.21), so ngspice ran each a second time after
+writing its data and discarded that pass. The CPU of tt and ss counts
+both passes, about half of it the discarded one, on a machine shared with
+a CI run. At ff the discarded pass could not finish within this
+session's time and was stopped, so the bench did not print its figures.
+They were taken from the first pass's data with the bench's own
+`loopmeasure lock` and `loopmeasure counts` commands and the supply
+current its measure printed; the same commands on the tt run's data give
+its printed figures exactly. The ff CPU is that process's time when its
+data was written, interpolated between `ps` readings 34 minutes before and
+6 minutes after.
+
+### 2.2 Loop model
+
+The `model` bench fits every block at its corner (ring bands at three
+control voltages, pump, offset sink and detector reset, every DAC cell and
+the gain law at all 256 codes, divider taps, sensor gains, offsets and noise),
+reruns the pump, DAC and sensor fits at five mismatch seeds (`delvtrand` of
+10 mV sigma on every device, seeds 1 to 5), and runs the model with each
+parameter set. At each seed and at N.F = 23 + 1/64 and 23.4 the model trims
+from code 128, and the pump and DAC are then rerun on transistors at that
+seed and trimmed code, driving the loop filter in lock timing. The residual
+is |DAC slope / pump slope - 1| of the charge against p, and the row takes
+the largest over seeds and both fractions. `lms_us` is the time from the
+start of calibration at code 128, with the loop locked, to `cal_done`, the
+largest over seeds and both fractions.
+
+| Figure | tt | ss | ff | Run | Limit |
+|---|---|---|---|---|---|
+| Phase margin, worst over N = 20 to 26 and bands (deg) | 51.1 | 47.2 | 50.2 | Model | at least 45 (`phase_margin`) |
+| Fractional spur at 23 + 1/64 after trim (dBc) | -42.7 | -45.1 | -40.5 | Model | at most -35 (`fractional_spur`) |
+| The same at code 128 (dBc) | -41.2 | -44.4 | -38.6 | Model | |
+| Trim from code 128 to cal_done (us) | 564 | 529 | 616 | Model | at most 1000 (`lms_convergence`) |
+| Residual mismatch after trim (%) | 1.25 | 0.97 | 2.74 | Pump and DAC, schematic, at the model's code | at most 3 (`residual_mismatch`) |
+| Trimmed less balanced code near 5.0 and 6.5 GHz | +5.8, +1.9 | +0.3, -1.3 | +5.0, +4.8 | Model and schematic | |
+| Cold start, LOCK and cal_done (us) | 24.7, 435 | 24.7, 393 | 24.7, 398 | Model | |
+| Sensor noise a sample (uV rms) | 755 | 775 | 752 | Fit, schematic | |
+
+The phase margin is that of the fitted loop gain Icp Kvco Z(s)/(N s), with
+the ring's tuning pole and half a reference period of delay, at every N from
+20 to 26 and every band that reaches N x 250 MHz inside 0.20 to 0.45 V. The
+spur is read from the model's VCO edge times at the fractional offset, and
+meets the stretch goal of -40 dBc at every corner, by 0.47 dB at ff. With
+5000 ppm of spread the trim held `cal_done` and LOCK at every corner.
+Random jitter (`rj_ps`) is not estimated yet.
+
+### 2.3 Logic
+
+The logic bench (`logic`, no corners) closes the Verilated `bausyn_logic`
+around the loop model with the typical parameter set typed into
+`tests/cases/typical.params`. `verif/README.rst` lists its cases and the rule
+each must meet.
+
+| Figure | Value | Run | Limit |
+|---|---|---|---|
+| Cases run | 139 | Logic bench, model | at least 6 (`logic_cases`) |
+| Failed cases | 0 | Logic bench, model | 0 (`logic_bench`) |
+| Unknown output bits after reset | 0 | Icarus reset test | 0 (`logic_reset`) |
+| Seeds reaching cal_done at 1 and 2 times the sensor noise | 1.00, 1.00 | Logic bench, model | |
+
+The register map, the start-up sequence and the trim's error rates are in
+`doc/registers.rst`.
+
+### 2.4 Tuning range
+
+The `ring` bench runs every band at 0.20 and 0.45 V of control voltage.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lowest frequency (GHz) | 3.51 | 3.17 | 4.11 | at most 5.0 (`range_low`) |
 | Highest frequency (GHz) | 8.26 | 7.49 | 9.36 | at least 6.5 (`range_high`) |
 | Least band overlap (%) | 32.5 | 26.1 | 40.6 | at least 10 (`band_overlap`) |
-| Kvco over the bands (GHz/V) | 1.99 to 2.05 | 1.74 to 1.80 | 2.30 to 2.49 | at most 3 (plan) |
 
-The tuning curves are in `doc/plots/tuning.png`.
+The tuning curves are in `doc/plots/tuning.png` (`make plots`).
 
-**Design-review benches** (`make review`; schematic).
+### 2.5 Design-review benches
+
+These benches are run by `make review` and are not part of CI. The pump
+figures come from the run of the first loop (ss and ff), the sensor figures
+from runs at tt, ss and ff at commit 40bf5a7.
 
 | Figure | ss | ff | Run |
 |---|---|---|---|
 | vctrl extremes over the window and p = -1 to +1 (V) | 0.195 to 0.472 | 0.187 to 0.487 | `pump` |
 | UP charge against p, largest departure from a line (%) | 0.39 | 0.18 | `pump` |
 | DAC cells, largest departure of a thermometer cell (%) | 0.24 | 0.17 | `pump` |
-| DAC slope against pump slope, less one, mid-window (%) | -1.22 | +0.23 | `pump` |
-| The same at the two window ends (%) | -6.75 and +7.95 | -4.71 and +6.07 | `pump` |
-
-The slope ratio moves with the control voltage, since pump and DAC sinks
-see it on their drains differently, so a gain code trimmed at one
-control voltage does not hold at another, and the trim has to follow the
-operating point in the background.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Sensor output at code 128, p = +0.5 and -0.5 (uV) | 10.50 | 11.90 | -3.79 | `sensor` |
-| Ideal total-charge signal (uV) | 10.50 | 11.85 | -3.78 | `sensor` |
-| One gain code's signal (uV) | 3.09 | 2.57 | 3.86 | `sensor` |
-| Balanced gain code | 131.4 | 132.6 | 127.0 | `sensor` |
-
-Not yet measured: residual mismatch after trim, phase margin, fractional
-spur, random and supply jitter, LMS convergence, the model's agreement with
-the transistors, and the logic's bench, reset test and flow. Each stands in
-`signoff/pending` with its reason.
+| Balanced gain code, static | 131.4 | 132.6 | 127.0 | `sensor` |
+| Follower gate from its bias point when hold falls (uV) | -5 | -23 | -2 | `sensor_hold` |
+| The same with the gate never held (mV) | -255 | -223 | -273 | `sensor_hold` |
+| Mean sensor input at codes 168 and 88 under the logic's chop (uV) | -7.4, +23.4 | -2.7, +11.6 | -12.0, +36.1 | `sensor_chop` |
 
 ## 3. Set-up and use
 
@@ -115,15 +212,16 @@ A fresh machine needs two commands, run from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Main job. Builds the measurement tool and the Verilated logic, runs the closed loop on transistors at the typical corner, prints its figures and writes `doc/plots/lock_tt.png`. |
-| `make test` | Builds everything, runs the unit tests of the logic and of the measurement code, then `signoff run` on each configuration in `signoff/`. |
+| `make loop` | Main job. Builds the measurement tools, the model and the Verilated logic, runs the `loop` bench at the typical corner (fit, settling run, transistor run and model comparison), prints its figures and writes `doc/plots/lock_tt.png` and `doc/plots/step_tt.png`. |
+| `make test` | Builds everything, runs the unit tests of the logic, the model and the measurement code and the synthesis check, then `signoff run` on each configuration in `signoff/`. |
 
-Both need ngspice 45, Verilator, Icarus Verilog, g++ and the ASAP7 PDK under
-`PDK_ROOT`, which this machine has, and gnuplot, which they install with
-apt-get if it is missing (`.ci/run` installs it the same way). Other targets
-are `make ring`, `make review` (the design-review benches), `make plots` (the
-tuning curves) and `make loop-behavioural` (bring-up with behavioural blocks
-from `spice/behav`, which never counts as a result).
+Both need ngspice 45, Verilator, Icarus Verilog, Yosys, g++ and the ASAP7
+PDK under `PDK_ROOT`, which this machine has, and gnuplot, FFTW3 and Eigen,
+which they install with apt-get if missing (`.ci/run` installs them the same
+way). Other targets are `make ring`, `make review` (the design-review
+benches), `make plots` (the tuning curves), `make loop-behavioural` (the
+settling run alone) and `make loop-full` (the whole 128-cycle transistor
+run).
 
 ## 4. Sign-off
 
@@ -134,34 +232,56 @@ locked file) and lists the leaf blocks as cells. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run
 ends `SIGNOFF OPEN`, which CI accepts, and the pending list is printed by CI.
 
-## 5. Run time of the loop bench
+## 5. Run time of CI
 
-The loop bench simulates 128 reference cycles of the whole transistor deck
-with trap integration and 50 steps a VCO period at tt and ss, and 100 at
-ff, on one core.
+`.ci/run` was run whole in a fresh clone of commit 15f5bd8 with `../shared`
+beside it and an empty HOME, on this machine's 8 cores. For its first 20
+minutes a loop bench at ff of a trial copy ran beside it (four simulations
+at most), and a `make loop-full` run at the lowest priority throughout. It
+ended `SIGNOFF OPEN` with exit code 0 after 44 min: 5 for the packages'
+check, the build and the unit tests, 26 for the benches of the
+specification's rows and 13 for the planted faults. The figures of
+sections 2.1 to 2.4 are those of this run.
 
-| Corner | Steps a VCO period | CPU (s), `make loop CORNER=...` | CPU (s), `signoff run` of `.ci/run` |
-|---|---|---|---|
-| tt | 50 | 2422 (40 min) | 2107 (35 min) |
-| ss | 50 | 2264 (38 min) | 1987 (33 min) |
-| ff | 100 | 3673 (61 min) | 3608 (60 min) |
+`signoff` runs up to eight bench runs at once (a bench at one corner is one
+run), and each command bench runs up to four simulations at once, so under
+this load a run's CPU grows against a run alone (the loop bench at tt took
+1339 s in a `signoff sim` of that bench alone and 1424 s here). The table gives the CPU seconds that each
+bench printed in this run.
 
-The run passes 30 minutes at every corner. At ff ngspice stops the run at
-50 steps a VCO period with a collapsed time step 26 ns in, which no
-tolerance removed, so the bench takes 100 there (`doc/notes.rst`, 1.12).
-Each time was read from the bench's own `cpu_s`, on one core of this
-machine, with other runs sharing its cores, which accounts for the spread
-between the two columns. Both runs gave the same frequency errors. The
-whole `.ci/run` took 63 minutes, with the three corners in parallel.
+| Bench | tt | ss | ff | Parts at ff |
+|---|---|---|---|---|
+| `loop` | 1424 | 1319 | 1807 | fit 407, settling run 620, transistor run 654 at 100 steps a VCO period, its timing run 100 |
+| `model` | 1291 | 1228 | 1317 | block fits 1019, model runs 120, pump and DAC at the trimmed codes 163 |
+| `model` under the fault `sensor_swapped_coupling` | 1278 | 1232 | 1307 | |
+| `logic` (no corners) | about 500 | | | 139 cases in four processes |
+| `logic` under the fault `chop_previous_word` | about 1300 | | | the failing trims run to their cycle limits |
+
+The benches sum to about 14 000 CPU seconds. The machine's counters gave
+16 100 s of user and system time over the run; less about 1750 s of the
+trial loop bench beside it, that leaves some 14 350 s with the build and
+unit tests, or 240 CPU minutes. On a 2-core machine CI would take about
+120 minutes, at the limit allowed with no margin. This stands in
+`signoff/pending` as `ci_time_two_cores`. The largest part left to shorten
+is the model bench's block fits, which run twice at every corner (once
+under the residual fault).
+
+The whole 128-cycle transistor run of `make loop-full` is not part of CI.
+Its one simulated pass takes about 50 minutes of one core at tt and ss and
+90 at ff, under load (section 2.1).
 
 ## 6. Repository
 
+The repository holds sources, benches, tests and a few small plots.
+
 | Folder | Content |
 |---|---|
-| `spice/` | one subcircuit a block, the top `bausyn.sp`, and bring-up models in `spice/behav/` |
-| `rtl/` | `mash`, `dac_word`, `lms` |
-| `benches/` | ngspice decks and command benches, the d_cosim wrapper of the logic |
-| `src/` | C++ edge measurement of the loop run (`loopmeasure`) |
-| `tests/` | unit tests of the measurement and of the logic |
+| `spice/` | one subcircuit a block, the top `bausyn.sp`, and the settling run's behavioural ring and divider in `spice/behav/` |
+| `rtl/` | the logic, one module a file under `bausyn_logic` |
+| `model/` | the event-driven C++ loop model, its parameter reader, phase margin, spur extractor and the `bausynmodel` tool |
+| `benches/` | ngspice decks, the fit decks and command benches (`fit.sh`, `model.sh`, `loop.sh`, `logic.sh`, `units.sh`), the d_cosim wrappers of the logic |
+| `verif/` | the logic bench around the model and its case list |
+| `src/` | C++ measurement tools: loop edges and counts (`loopmeasure`), mismatch netlists (`mismatch`), residual slopes (`residual`) |
+| `tests/` | unit tests of the measurement, the model and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design notes, design review record, plots |
+| `doc/` | logic datasheet, design notes, design review record, plots |
