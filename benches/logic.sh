@@ -4,7 +4,9 @@
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
+root=$PWD
 run=${SIGNOFF_DIR:?run from signoff}
+source "$root/benches/lib.sh"
 bench=build/bin/logicbench
 own_tests=build/tests/verif_test
 reset_test=build/tests/logic/tb_reset.vvp
@@ -27,8 +29,9 @@ make -s "$bench" "$own_tests" "$reset_test" >&2
 # ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
-# The cases run in BENCH_JOBS shards of consecutive cases, so the cases of
-# one condition mostly share a shard and the reference measured for them.
+# The cases run as bench_jobs shards (lib.sh) of consecutive cases, so the
+# cases of one condition mostly share a shard and the reference measured
+# for them.
 # Every line is a case verdict, a comment or a figure; anything else, a
 # count that disagrees with the verdicts, a shard that stopped or a missing
 # share fails the bench.
@@ -55,26 +58,25 @@ check_cases() {   # log shares_wanted
 list=$("$bench" "$params" --list) || fail "the case runner could not list its cases"
 mapfile -t names <<< "$list"
 (( ${#names[@]} > 1 )) || fail "the case list holds ${#names[@]} case"
-shards=${BENCH_JOBS:-4}
-per=$(( (${#names[@]} + shards - 1) / shards ))
-pids=()
+per=$(( (${#names[@]} + bench_jobs - 1) / bench_jobs ))
 for (( s = 0; s * per < ${#names[@]}; s++ )); do
-    "$bench" "$params" "${names[@]:s * per:per}" > "$run/cases_$s.log" 2> "$run/cases_$s.err" &
-    pids+=($!)
+    mkdir -p "$run/shard_$s"
+    job_start "$run/shard_$s" "$root/$bench" "$root/$params" "${names[@]:s * per:per}"
 done
-for (( s = 0; s < ${#pids[@]}; s++ )); do
-    wait "${pids[s]}" || { cat "$run/cases_$s.err" >&2; fail "the case runner of shard $s stopped"; }
-    check_cases "$run/cases_$s.log" 0
+job_wait
+for folder in "${job_folders[@]}"; do
+    job_done "$folder"
+    check_cases "$folder/run.log" 0
 done
 
 # The shards' logs joined in case order, with their counts summed
 cases=0
 failures=0
 {
-    for (( s = 0; s < ${#pids[@]}; s++ )); do
-        grep -vE '^(cases|failures) = ' "$run/cases_$s.log" || true
-        cases=$(( cases + $(sed -nE 's/^cases = ([0-9]+)$/\1/p' "$run/cases_$s.log") ))
-        failures=$(( failures + $(sed -nE 's/^failures = ([0-9]+)$/\1/p' "$run/cases_$s.log") ))
+    for folder in "${job_folders[@]}"; do
+        grep -vE '^(cases|failures) = ' "$folder/run.log" || true
+        cases=$(( cases + $(sed -nE 's/^cases = ([0-9]+)$/\1/p' "$folder/run.log") ))
+        failures=$(( failures + $(sed -nE 's/^failures = ([0-9]+)$/\1/p' "$folder/run.log") ))
     done
     echo "cases = $cases"
     echo "failures = $failures"
