@@ -234,34 +234,29 @@ ends `SIGNOFF OPEN`, which CI accepts, and the pending list is printed by CI.
 
 ## 5. Run time of CI
 
-`.ci/run` was run whole in a fresh clone of commit 15f5bd8 with `../shared`
-beside it and an empty HOME, on this machine's 8 cores. For its first 20
-minutes a loop bench at ff of a trial copy ran beside it (four simulations
-at most), and a `make loop-full` run at the lowest priority throughout. It
-ended `SIGNOFF OPEN` with exit code 0 after 44 min: 5 for the packages'
-check, the build and the unit tests, 26 for the benches of the
+`.ci/run` was run whole in a fresh clone of commit 332fb0e with `../shared`
+beside it and an empty HOME, on this machine's 8 cores with nothing else
+running. It ended `SIGNOFF OPEN` with exit code 0 after 41 min: 4 for the
+packages' check, the build and the unit tests, 24 for the benches of the
 specification's rows and 13 for the planted faults. The figures of
 sections 2.1 to 2.4 are those of this run.
 
 `signoff` runs up to eight bench runs at once (a bench at one corner is one
-run), and each command bench runs up to four simulations at once, so under
-this load a run's CPU grows against a run alone (the loop bench at tt took
-1339 s in a `signoff sim` of that bench alone and 1424 s here). The table gives the CPU seconds that each
-bench printed in this run.
+run), and each command bench runs up to four simulations at once. The
+table gives the CPU seconds that each bench printed in this run.
 
 | Bench | tt | ss | ff | Parts at ff |
 |---|---|---|---|---|
-| `loop` | 1424 | 1319 | 1807 | fit 407, settling run 620, transistor run 654 at 100 steps a VCO period, its timing run 100 |
-| `model` | 1291 | 1228 | 1317 | block fits 1019, model runs 120, pump and DAC at the trimmed codes 163 |
-| `model` under the fault `sensor_swapped_coupling` | 1278 | 1232 | 1307 | |
-| `logic` (no corners) | about 500 | | | 139 cases in four processes |
-| `logic` under the fault `chop_previous_word` | about 1300 | | | the failing trims run to their cycle limits |
+| `loop` | 1298 | 1222 | 1704 | fit 386, settling run 569, transistor run 623 at 100 steps a VCO period, its timing run 102 |
+| `model` | 1182 | 1166 | 1237 | block fits 963, model runs 128, pump and DAC at the trimmed codes 131 |
+| `model` under the fault `sensor_swapped_coupling` | 1272 | 1234 | 1307 | |
+| `logic` (no corners) | 517 | | | 139 cases in four processes |
+| `logic` under the fault `chop_previous_word` | 1172 | | | the failing trims run to their cycle limits |
 
-The benches sum to about 14 000 CPU seconds. The machine's counters gave
-16 100 s of user and system time over the run; less about 1750 s of the
-trial loop bench beside it, that leaves some 14 350 s with the build and
-unit tests, or 240 CPU minutes. On a 2-core machine CI would take about
-120 minutes, at the limit allowed with no margin. This stands in
+The benches sum to 13 310 CPU seconds, and the machine's counters gave
+14 030 s of user and system time over the whole run with the build and unit
+tests, or 234 CPU minutes. On a 2-core machine CI would take about 117
+minutes, within the 120 allowed but with no margin. This stands in
 `signoff/pending` as `ci_time_two_cores`. The largest part left to shorten
 is the model bench's block fits, which run twice at every corner (once
 under the residual fault).
