@@ -164,8 +164,8 @@ and the fix that was kept. Entries are grouped by the part they concern.
    supply current was printed twice (the bench had taken the unique
    value), and the transistor runs cost twice their CPU: the 11-cycle run
    at tt took 698 s in CI and takes 349 s with ``quit``, with every figure
-   unchanged, and a 128-cycle run spent 1 to 2 hours of one core on the
-   discarded pass. A small RC deck gave 271 s without ``quit`` and 133 s
+   unchanged, and a 128-cycle run spent about 50 minutes of one core at tt
+   and ss, and some 90 at ff, on the discarded pass. A small RC deck gave 271 s without ``quit`` and 133 s
    with it. The three loop decks end in ``quit``, and the bench now fails
    unless the supply current is printed exactly once. A single-pass
    transistor run at ff with 50 steps a VCO period still stopped with
