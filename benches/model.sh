@@ -12,11 +12,13 @@ source "$root/benches/lib.sh"
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
-# f1 is the spur row's fraction and f2 a round one, where a near-zero p
+# MODEL_SEEDS narrows the mismatch seeds for a rerun that names them, such as
+# the one with every wire load doubled. f1 is the spur row's fraction and f2 a round one, where a near-zero p
 # once biased the trim. low and high lie next to 5.0 and 6.5 GHz, where the
 # trim runs only at a fraction.
 
-seeds=(1 2 3 4 5)
+read -ra seeds <<< "${MODEL_SEEDS:-1 2 3 4 5}"
+(( ${#seeds[@]} > 0 )) || { echo "MODEL_SEEDS names no seed" >&2; exit 1; }
 fref=250e6
 declare -A fraction=([f1]=23.015625 [f2]=23.4 [low]=20.015625 [high]=25.984375)
 spread_ppm=5000
@@ -132,7 +134,7 @@ done
 # Figures
 # ---------------------------------------------------------------------------
 
-echo "# model at $SIGNOFF_CORNER with five seeds of 10 mV delvtrand, f1 is N.F ${fraction[f1]} and f2 is ${fraction[f2]}"
+echo "# model at $SIGNOFF_CORNER with seeds ${seeds[*]} of 10 mV delvtrand, f1 is N.F ${fraction[f1]} and f2 is ${fraction[f2]}"
 
 # Phase margin, from the nominal fit
 sed -nE 's/^(pm_[a-z_]+ = .*)$/\1/p' "$run/model/margin/run.log"
