@@ -9,7 +9,7 @@ CONFIG  := signoff/bausyn.toml
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test setup loop loop-behavioural loop-full ring review plots clean
+.PHONY: all test setup loop loop-behavioural loop-full ring review plots crossings clean
 all:
 
 include src/build.mk
@@ -140,6 +140,17 @@ review: $(COSIM_DIR)/sensor_chop_logic.so
 $(COSIM_DIR)/sensor_chop_logic.so: benches/sensor_chop_logic.sv benches/loop_logic_osc.sv $(LOGIC_TOP) \
                                    $(LOGIC_RTL) $(COSIM_DIR)/src/verilator_shim.cpp Makefile
 	$(call loop_library,sensor_chop_logic,sensor_chop_logic,$(filter %.sv,$^),16 15 46)
+
+# ---------------------------------------------------------------------------
+# Block benches at the corner crossings
+# ---------------------------------------------------------------------------
+# Slow and cold, fast and hot at the low supply, and passives spread against
+# the transistors, under benches/crossings.toml. The logs, signoff's output
+# and a summary go to build/crossings. A missed row is recorded there, and
+# the target fails only where a run failed.
+
+crossings: setup all
+	bash scripts/crossings.sh
 
 # Sensor fit deck against a sensor of known keys
 .PHONY: test-fit-sensor
