@@ -23,6 +23,7 @@ const char* const usage =
     "\n"
     "  margin    --params P\n"
     "  trim      --params P --nf X [--noise-scale K] [--seed S] [--from-code C]\n"
+    "            [--quant OUT]\n"
     "  step      --params P --nf X --band B --gain G --vctrl V --v1 V --phase-step S\n"
     "            --mash-acc1 A --mash-acc2 B --cycles N --csv OUT [--release-lead S]\n"
     "            [--enable-edge E] [--divider-edges-before K]\n"
@@ -129,6 +130,25 @@ void print_spur(const char* prefix, const SpurRun& run)
     figure((base + "_hz").c_str(), run.spur.spur_hz, "%.6e");
 }
 
+// Charge error of every reference cycle of the spur record at the trimmed
+// code, which the jitter budget reads
+void write_quant(const std::string& path, const TrimResult& result)
+{
+    if (result.quant.empty())
+        throw std::runtime_error("the trim left no quantisation record");
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (file == nullptr)
+        throw std::runtime_error(path + ": cannot write file");
+    std::fprintf(file, "# charge error after the DAC at code %d, one reference cycle a line\n",
+                 result.trimmed.code);
+    std::fprintf(file, "# p_tvco charge_c\n");
+    for (const QuantCycle& cycle : result.quant)
+        std::fprintf(file, "%.9f %.6e\n", cycle.p, cycle.charge_c);
+    const bool failed = std::ferror(file) != 0;
+    if (std::fclose(file) != 0 || failed)
+        throw std::runtime_error(path + ": write error");
+}
+
 // ---------------------------------------------------------------------------
 // Commands
 // ---------------------------------------------------------------------------
@@ -184,6 +204,9 @@ int trim(const Options& options)
     figure("tracking_vctrl_v", result.vctrl_v, "%.4f");
     print_spur("spur", result.trimmed);
     print_spur("spur_mid", result.middle);
+    figure("quant_cycles", static_cast<double>(result.quant.size()), "%.0f");
+    if (options.has("quant"))
+        write_quant(options.text("quant"), result);
     return 0;
 }
 
@@ -316,7 +339,7 @@ int main(int argc, char** argv)
         if (command == "margin")
             return margin(Options(argc, argv, {"params"}));
         if (command == "trim")
-            return trim(Options(argc, argv, {"params", "nf", "noise-scale", "seed", "from-code"}));
+            return trim(Options(argc, argv, {"params", "nf", "noise-scale", "seed", "from-code", "quant"}));
         if (command == "step")
             return step(Options(argc, argv, {"params", "nf", "band", "gain", "vctrl", "v1", "phase-step",
                                              "mash-acc1", "mash-acc2", "cycles", "csv", "release-lead",

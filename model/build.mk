@@ -40,12 +40,19 @@ $(MODEL_LOGIC)/libverilated.a: $(MODEL_LOGIC)/libVbausyn_logic.a
 # Tool
 # ---------------------------------------------------------------------------
 
-model: $(BUILD)/bin/bausynmodel
+model: $(BUILD)/bin/bausynmodel $(BUILD)/bin/jitter
 
 $(BUILD)/bin/bausynmodel: $(MODEL_OBJ)/model/bausynmodel.o $(MODEL_CORE_OBJ) $(MODEL_MEASURE) \
                           $(MODEL_LOGIC)/libVbausyn_logic.a
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_FLAGS) -o $@ $(filter %.o,$^) $(MODEL_LIBS)
+
+# The jitter budget needs the fitted blocks and not the logic
+JITTER_OBJ := $(MODEL_OBJ)/model/jitter.o $(MODEL_OBJ)/model/params.o $(MODEL_OBJ)/model/blocks.o
+
+$(BUILD)/bin/jitter: $(MODEL_OBJ)/model/jitter_tool.o $(JITTER_OBJ)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_FLAGS) -o $@ $^ -lfftw3
 
 $(MODEL_OBJ)/model/%.o: model/%.cpp $(MODEL_LOGIC)/libVbausyn_logic.a
 	@mkdir -p $(@D)
@@ -55,14 +62,19 @@ $(MODEL_OBJ)/model/%.o: model/%.cpp $(MODEL_LOGIC)/libVbausyn_logic.a
 # Tests
 # ---------------------------------------------------------------------------
 
-test-model: $(BUILD)/bin/bausynmodel $(MODEL_TESTS)
+test-model: $(BUILD)/bin/bausynmodel $(MODEL_TESTS) $(BUILD)/bin/jitter $(BUILD)/tests/jitter_test
 	$(BUILD)/tests/model_test $(BUILD)/bin/bausynmodel tests/cases $(BUILD)/tests/model
 	$(BUILD)/tests/spur_test $(BUILD)/bin/bausynmodel $(BUILD)/tests/spur
+	$(BUILD)/tests/jitter_test $(BUILD)/bin/jitter $(BUILD)/bin/bausynmodel tests/cases $(BUILD)/tests/jitter
 
 $(MODEL_TESTS): $(BUILD)/tests/%: $(MODEL_OBJ)/tests/%.o $(MODEL_CORE_OBJ) $(MODEL_MEASURE) \
                                   $(MODEL_LOGIC)/libVbausyn_logic.a
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_FLAGS) -o $@ $(filter %.o,$^) $(MODEL_LIBS)
+
+$(BUILD)/tests/jitter_test: $(MODEL_OBJ)/tests/jitter_test.o $(JITTER_OBJ)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_FLAGS) -o $@ $^ -lfftw3
 
 $(MODEL_OBJ)/tests/%_test.o: tests/%_test.cpp $(MODEL_LOGIC)/libVbausyn_logic.a
 	@mkdir -p $(@D)

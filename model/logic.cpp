@@ -13,6 +13,18 @@ struct Logic::Core
     Vbausyn_logic    top{&context};
 };
 
+namespace {
+
+// p is the MASH's error register, which is the DAC word's input while the
+// logic is built with LATENCY 0, as it is here.
+int32_t mash_error(const Vbausyn_logic& top)
+{
+    const uint32_t raw = top.rootp->bausyn_logic__DOT__u_mash__DOT__error & 0x3FFFFFu;
+    return (raw & 0x200000u) ? static_cast<int32_t>(raw) - 0x400000 : static_cast<int32_t>(raw);
+}
+
+}  // namespace
+
 Logic::Logic() : core_(std::make_unique<Core>())
 {
     // Start with the resets high, so that the first assertion is a falling
@@ -51,6 +63,7 @@ void Logic::apply(const LogicInputs& inputs)
     outputs_.pready      = top.pready;
     outputs_.pslverr     = top.pslverr;
     outputs_.m           = top.m;
+    outputs_.p           = mash_error(top);
     outputs_.th          = top.th;
     outputs_.bn          = top.bn;
     outputs_.gain        = top.gain;
@@ -76,4 +89,5 @@ void Logic::set_mash_state(uint32_t acc1, uint32_t acc2, int modulus_less_16)
     root->bausyn_logic__DOT__u_mash__DOT__m      = static_cast<uint8_t>(modulus_less_16 & 0xF);
     core_->top.eval();
     outputs_.m = core_->top.m;
+    outputs_.p = mash_error(core_->top);
 }

@@ -28,6 +28,7 @@ struct LogicOutputs
     bool     pready      = false;
     bool     pslverr     = false;
     int      m           = 0;   // modulus less 16
+    int32_t  p           = 0;   // MASH accumulated error, 2^-20 VCO periods
     uint32_t th          = 0;
     uint32_t bn          = 0;
     int      gain        = 0;

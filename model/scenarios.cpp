@@ -96,7 +96,21 @@ void configure(LoopModel& model, const Setup& setup, bool release)
 
 namespace {
 
-SpurRun spur_at_code(LoopModel& model, const TrimOptions& options, int code)
+// DAC word of p as dac_word forms it, for the check that each window's cells
+// belong to the p that was read for it
+int dac_word_of(int32_t p)
+{
+    const int level = 128 + ((p + 4096) >> 13);
+    return std::clamp(level, 0, 255);
+}
+
+int word_of(const LogicOutputs& out)
+{
+    return 8 * __builtin_popcount(out.th) + static_cast<int>(out.bn);
+}
+
+SpurRun spur_at_code(LoopModel& model, const TrimOptions& options, int code,
+                     std::vector<QuantCycle>* quant = nullptr)
 {
     const LoopParams& params = model.blocks().params();
 
@@ -108,10 +122,39 @@ SpurRun spur_at_code(LoopModel& model, const TrimOptions& options, int code)
     if (model.logic().gain != code)
         throw ModelError("the DAC gain code did not follow the override to " + std::to_string(code));
 
+    // Charge error of each window. The word register loads p at smp, and
+    // the MASH moves on at the window's own edge, so p is taken at smp.
+    const AnalogBlocks& blocks = model.blocks();
+    bool                loaded = false;
+    int32_t             p_raw  = 0;
+    if (quant != nullptr) {
+        quant->clear();
+        model.on_sample = [&] {
+            p_raw  = model.logic().p;
+            loaded = true;
+        };
+        model.on_divider_edge = [&] {
+            const LogicOutputs& out = model.logic();
+            if (!loaded)
+                return;
+            if (word_of(out) != dac_word_of(p_raw))
+                throw ModelError("the DAC cells of a window do not match the word of its p");
+            const DacSelect select{out.th, out.bn, out.gain};
+            const double    vctrl = model.filter_state().vctrl;
+            const double    tvco  = 1.0 / model.ring_hz();
+            const double    p     = p_raw * fraction_unit;
+            const double    dac_c = blocks.dac_table(select).at(vctrl) * params.div_win_tvco * tvco +
+                                 blocks.dac_window_charge_c(select, vctrl);
+            quant->push_back({p, blocks.up_a(vctrl) * p * tvco - dac_c});
+        };
+    }
+
     model.clear_record();
     model.record_ring_edges(true);
     model.run_ref_cycles(options.spur_cycles);
     model.record_ring_edges(false);
+    model.on_sample       = nullptr;
+    model.on_divider_edge = nullptr;
     if (!model.logic().lock)
         throw ModelError("LOCK fell during the spur record at code " + std::to_string(code));
 
@@ -186,7 +229,8 @@ TrimResult run_trim(const LoopParams& params, const TrimOptions& options)
     model.on_reference_edge = nullptr;
 
     // Spur at the trimmed code and at mid-code
-    result.trimmed = spur_at_code(model, options, static_cast<int>(std::lround(result.trimmed_code)));
+    result.trimmed = spur_at_code(model, options, static_cast<int>(std::lround(result.trimmed_code)),
+                                  &result.quant);
     result.middle  = spur_at_code(model, options, 128);
     return result;
 }

@@ -96,6 +96,16 @@ struct SpurRun
     SpurResult spur;
 };
 
+// Charge left in one reference cycle after the DAC's cancellation: the
+// pump's share of p, up_a p TVCO, less the charge the selected cells sink in
+// the window at the held gain code, both at vctrl as the window opens. A
+// constant part remains, which the loop absorbs.
+struct QuantCycle
+{
+    double p        = 0;   // VCO periods
+    double charge_c = 0;
+};
+
 struct TrimResult
 {
     int        band          = 0;
@@ -109,6 +119,7 @@ struct TrimResult
     double     vctrl_v       = 0;   // mean over the tracking
     SpurRun    trimmed;
     SpurRun    middle;
+    std::vector<QuantCycle> quant;   // over the spur record at the trimmed code
 };
 
 TrimResult run_trim(const LoopParams& params, const TrimOptions& options);

@@ -1,0 +1,477 @@
+// ---------------------------------------------------------------------------
+// jitter.cpp     Random-jitter budget of the locked loop
+// ---------------------------------------------------------------------------
+#include "jitter.hpp"
+
+#include <fftw3.h>
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <sstream>
+
+namespace {
+
+constexpr double pi        = 3.14159265358979323846;
+constexpr double boltzmann = 1.380649e-23;
+constexpr double kelvin    = 273.15;
+
+// The noise decks run at the band and vctrl of the operating point, so the
+// ring they measured must run close to N.F x fref.
+constexpr double ring_freq_tolerance = 0.10;
+
+// ---------------------------------------------------------------------------
+// Text input
+// ---------------------------------------------------------------------------
+
+std::string trimmed(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    const auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+bool to_number(const std::string& word, double& value)
+{
+    char* end = nullptr;
+    errno     = 0;
+    value     = std::strtod(word.c_str(), &end);
+    return !word.empty() && *end == '\0' && errno == 0 && std::isfinite(value);
+}
+
+std::string text_of(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw JitterError(path + ": cannot read file");
+    std::ostringstream text;
+    text << file.rdbuf();
+    if (file.bad())
+        throw JitterError(path + ": read error");
+    return text.str();
+}
+
+std::string label_of(const std::string& path)
+{
+    const auto  slash = path.find_last_of('/');
+    std::string name  = slash == std::string::npos ? path : path.substr(slash + 1);
+    const auto  dot   = name.find_last_of('.');
+    if (dot != std::string::npos && dot > 0)
+        name.erase(dot);
+    return name;
+}
+
+struct KeyValue
+{
+    int         line = 0;
+    std::string value;
+    bool        used = false;
+};
+
+class KeyFile
+{
+public:
+    KeyFile(const std::string& text, const std::string& source) : source_(source)
+    {
+        std::istringstream stream(text);
+        std::string        line;
+        for (int number = 1; std::getline(stream, line); ++number) {
+            const auto hash = line.find('#');
+            if (hash != std::string::npos)
+                line.erase(hash);
+            if (trimmed(line).empty())
+                continue;
+            const auto equals = line.find('=');
+            if (equals == std::string::npos)
+                fail(number, "no '=' in '" + trimmed(line) + "'");
+            const std::string key   = trimmed(line.substr(0, equals));
+            const std::string value = trimmed(line.substr(equals + 1));
+            if (key.empty() || key.find_first_of(" \t") != std::string::npos)
+                fail(number, "garbled key '" + key + "'");
+            if (value.empty() || value.find_first_of(" \t") != std::string::npos)
+                fail(number, "key '" + key + "' needs one value");
+            const auto known = entries_.find(key);
+            if (known != entries_.end())
+                fail(number, "key '" + key + "' repeated (first on line " +
+                                 std::to_string(known->second.line) + ")");
+            entries_[key] = {number, value, false};
+        }
+    }
+
+    std::string name(const std::string& key) { return take(key).value; }
+
+    double number(const std::string& key, double minimum, bool above)
+    {
+        KeyValue& entry = take(key);
+        double    value = 0;
+        if (!to_number(entry.value, value))
+            fail(entry.line, "key '" + key + "': '" + entry.value + "' is not a number");
+        if (above ? !(value > minimum) : !(value >= minimum))
+            fail(entry.line, "key '" + key + "' must be " + (above ? "positive" : "at least zero"));
+        return value;
+    }
+
+    void finish() const
+    {
+        for (const auto& [key, entry] : entries_)
+            if (!entry.used)
+                fail(entry.line, "unknown key '" + key + "'");
+    }
+
+private:
+    KeyValue& take(const std::string& key)
+    {
+        const auto found = entries_.find(key);
+        if (found == entries_.end())
+            throw JitterError(source_ + ": missing key '" + key + "'");
+        found->second.used = true;
+        return found->second;
+    }
+
+    [[noreturn]] void fail(int line, const std::string& message) const
+    {
+        throw JitterError(source_ + ":" + std::to_string(line) + ": " + message);
+    }
+
+    std::string                     source_;
+    std::map<std::string, KeyValue> entries_;
+};
+
+struct FftwFree
+{
+    void operator()(void* memory) const { fftw_free(memory); }
+};
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Noise and quantisation files
+// ---------------------------------------------------------------------------
+
+NoiseParams parse_noise(const std::string& text, const std::string& source)
+{
+    KeyFile     file(text, source);
+    NoiseParams noise;
+    noise.source               = source;
+    noise.corner               = file.name("corner");
+    noise.ring_freq_hz         = file.number("ring_freq_hz", 0, true);
+    noise.ring_white_rad2hz    = file.number("ring_white_rad2hz", 0, true);
+    noise.ring_flicker_rad2hz2 = file.number("ring_flicker_rad2hz2", 0, false);
+    noise.pump_white_a2hz      = file.number("pump_white_a2hz", 0, true);
+    noise.pump_flicker_a2      = file.number("pump_flicker_a2", 0, false);
+    noise.divider_jitter_s     = file.number("divider_jitter_s", 0, false);
+    noise.detector_jitter_s    = file.number("detector_jitter_s", 0, false);
+    noise.buffer_jitter_s      = file.number("buffer_jitter_s", 0, false);
+    noise.cpu_s                = file.number("cpu_s", 0, false);
+    file.finish();
+    return noise;
+}
+
+NoiseParams read_noise(const std::string& path)
+{
+    return parse_noise(text_of(path), path);
+}
+
+QuantRecord parse_quant(const std::string& text, const std::string& source)
+{
+    QuantRecord record;
+    record.label = label_of(source);
+
+    std::istringstream stream(text);
+    std::string        line;
+    for (int number = 1; std::getline(stream, line); ++number) {
+        const auto hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        std::istringstream  words(line);
+        std::vector<double> values;
+        for (std::string word; words >> word;) {
+            double value = 0;
+            if (!to_number(word, value))
+                throw JitterError(source + ":" + std::to_string(number) + ": '" + word +
+                                  "' is not a number");
+            values.push_back(value);
+        }
+        if (values.empty())
+            continue;
+        if (values.size() != 2)
+            throw JitterError(source + ":" + std::to_string(number) + ": needs p and a charge, found " +
+                              std::to_string(values.size()) + " values");
+        if (!(std::fabs(values[0]) <= 1.5))
+            throw JitterError(source + ":" + std::to_string(number) + ": p of " +
+                              std::to_string(values[0]) + " lies outside the MASH's range");
+        record.p.push_back(values[0]);
+        record.charge_c.push_back(values[1]);
+    }
+    if (record.p.size() < minimum_quant_cycles)
+        throw JitterError(source + ": " + std::to_string(record.p.size()) + " cycles, at least " +
+                          std::to_string(minimum_quant_cycles) + " are needed");
+    return record;
+}
+
+QuantRecord read_quant(const std::string& path)
+{
+    return parse_quant(text_of(path), path);
+}
+
+double ReferenceProfile::ssb_dbc(double f) const
+{
+    return 10 * std::log10(std::pow(10, floor_dbc / 10) +
+                           std::pow(10, close_dbc / 10) * (close_hz / f) * (close_hz / f));
+}
+
+double ReferenceProfile::s_phi(double f) const
+{
+    return 2 * std::pow(10, ssb_dbc(f) / 10);
+}
+
+// ---------------------------------------------------------------------------
+// Operating point and transfers
+// ---------------------------------------------------------------------------
+
+OperatingPoint operating_point(const AnalogBlocks& blocks, double nf, double window_low_v,
+                               double window_high_v)
+{
+    const LoopParams& params = blocks.params();
+    const double      target = nf * params.fref_hz;
+    const double      middle = 0.5 * (window_low_v + window_high_v);
+
+    OperatingPoint point;
+    point.nf      = nf;
+    point.fout_hz = target;
+    double nearest = -1;
+    for (int band = 0; band < ring_bands; ++band) {
+        double vctrl = 0;
+        if (!blocks.band(band).vctrl_for(target, window_low_v, window_high_v, vctrl))
+            continue;
+        const double distance = std::fabs(blocks.band(band).hz(middle) - target);
+        if (nearest < 0 || distance < nearest) {
+            nearest       = distance;
+            point.band    = band;
+            point.vctrl_v = vctrl;
+        }
+    }
+    if (nearest < 0)
+        throw JitterError("no band reaches " + std::to_string(target * 1e-9) + " GHz from " +
+                          std::to_string(window_low_v) + " to " + std::to_string(window_high_v) + " V");
+
+    point.kvco_hz_per_v = blocks.band(point.band).gain_hz_per_v(point.vctrl_v);
+    point.icp_a         = blocks.up_a(point.vctrl_v);
+    if (!(point.kvco_hz_per_v > 0 && point.icp_a > 0))
+        throw JitterError("band " + std::to_string(point.band) + " has no positive gain or pump current at " +
+                          std::to_string(point.vctrl_v) + " V");
+    return point;
+}
+
+LoopTransfer::LoopTransfer(const LoopParams& params, const OperatingPoint& point)
+    : params_(params), point_(point)
+{
+}
+
+std::complex<double> LoopTransfer::impedance(std::complex<double> s) const
+{
+    const double r = params_.r_ohm, c1 = params_.c1_f, c2 = params_.c2_f;
+    return (1.0 + s * r * c1) / (s * (c1 + c2) * (1.0 + s * r * c1 * c2 / (c1 + c2)));
+}
+
+std::complex<double> LoopTransfer::vco(std::complex<double> s) const
+{
+    return 2 * pi * point_.kvco_hz_per_v / (s * (1.0 + s * params_.vco_pole_s));
+}
+
+std::complex<double> LoopTransfer::open_loop(double f) const
+{
+    const std::complex<double> s(0.0, 2 * pi * f);
+    const std::complex<double> delay = std::exp(-s * 0.5 / params_.fref_hz);
+    return point_.icp_a * impedance(s) * vco(s) / (2 * pi * point_.nf) * delay;
+}
+
+double LoopTransfer::ring(double f) const
+{
+    return std::norm(1.0 / (1.0 + open_loop(f)));
+}
+
+double LoopTransfer::detector(double f) const
+{
+    const auto gain = open_loop(f);
+    return std::norm(gain / (1.0 + gain));
+}
+
+double LoopTransfer::pump(double f) const
+{
+    const std::complex<double> s(0.0, 2 * pi * f);
+    return std::norm(impedance(s) * vco(s) / (1.0 + open_loop(f)));
+}
+
+// A voltage in series with R reaches vctrl as C1 / ((C1 + C2) (1 + s tau))
+// while the pump's output is a current source.
+double LoopTransfer::resistor(double f) const
+{
+    const std::complex<double> s(0.0, 2 * pi * f);
+    const double c1 = params_.c1_f, c2 = params_.c2_f;
+    const double tau = params_.r_ohm * c1 * c2 / (c1 + c2);
+    const auto   divider = c1 / ((c1 + c2) * (1.0 + s * tau));
+    return std::norm(divider * vco(s) / (1.0 + open_loop(f)));
+}
+
+double LoopTransfer::bandwidth_hz() const
+{
+    for (double f = 1e4; f < params_.fref_hz; f *= 1.001)
+        if (detector(f) < 0.5)
+            return f;
+    throw JitterError("the closed loop does not fall to -3 dB below fref");
+}
+
+// ---------------------------------------------------------------------------
+// Integration
+// ---------------------------------------------------------------------------
+
+double integrate(const std::function<double(double)>& spectrum, const Band& band)
+{
+    if (!(band.low_hz > 0 && band.high_hz > band.low_hz && band.points_per_decade >= 10))
+        throw JitterError("the band needs 0 < low < high and at least 10 points a decade");
+    const double decades = std::log10(band.high_hz / band.low_hz);
+    const int    steps   = std::max(1, static_cast<int>(std::ceil(decades * band.points_per_decade)));
+    const double step    = std::log(band.high_hz / band.low_hz) / steps;
+
+    // S df = S f d(ln f)
+    double sum = 0;
+    for (int i = 0; i <= steps; ++i) {
+        const double f      = band.low_hz * std::exp(step * i);
+        const double weight = (i == 0 || i == steps) ? 0.5 : 1.0;
+        sum += weight * spectrum(f) * f;
+    }
+    return sum * step;
+}
+
+double quant_variance(const QuantRecord& record, const LoopTransfer& loop, const OperatingPoint& point,
+                      double fref_hz, const Band& band)
+{
+    const size_t count = record.charge_c.size();
+    if (count < minimum_quant_cycles)
+        throw JitterError(record.label + ": too few cycles for a spectrum");
+
+    double mean = 0;
+    for (double charge : record.charge_c)
+        mean += charge / static_cast<double>(count);
+
+    std::unique_ptr<double[], FftwFree> time(static_cast<double*>(fftw_malloc(sizeof(double) * count)));
+    std::unique_ptr<fftw_complex[], FftwFree> bins(
+        static_cast<fftw_complex*>(fftw_malloc(sizeof(fftw_complex) * (count / 2 + 1))));
+    if (!time || !bins)
+        throw JitterError("no memory for the quantisation spectrum");
+    const fftw_plan plan =
+        fftw_plan_dft_r2c_1d(static_cast<int>(count), time.get(), bins.get(), FFTW_ESTIMATE);
+    for (size_t k = 0; k < count; ++k)
+        time[k] = (record.charge_c[k] - mean) / point.icp_a;
+    fftw_execute(plan);
+    fftw_destroy_plan(plan);
+
+    // One-sided periodogram S_tau(f_m) = 2 |X_m|^2 / (K fref) with bin width
+    // fref / K, so each bin adds 2 |X_m|^2 / K^2 of time variance.
+    const double width = fref_hz / static_cast<double>(count);
+    const double omega = 2 * pi * point.fout_hz;
+    double       sum   = 0;
+    for (size_t m = 1; 2 * m < count; ++m) {
+        const double f = static_cast<double>(m) * width;
+        if (f < band.low_hz || f > band.high_hz)
+            continue;
+        const double power = bins[m][0] * bins[m][0] + bins[m][1] * bins[m][1];
+        sum += 2 * power / (static_cast<double>(count) * static_cast<double>(count)) * loop.detector(f);
+    }
+    return omega * omega * sum;
+}
+
+// ---------------------------------------------------------------------------
+// Budget
+// ---------------------------------------------------------------------------
+
+double JitterBudget::no_reference_s() const
+{
+    return std::sqrt(ring_s * ring_s + pump_s * pump_s + resistor_s * resistor_s + quant_s * quant_s +
+                     divider_s * divider_s + detector_s * detector_s + buffer_s * buffer_s);
+}
+
+double JitterBudget::total_s() const
+{
+    const double rest = no_reference_s();
+    return std::sqrt(rest * rest + reference_s * reference_s);
+}
+
+JitterBudget jitter_budget(const LoopParams& params, const NoiseParams& noise,
+                           const std::vector<QuantRecord>& quant, double nf,
+                           const ReferenceProfile& reference, const Band& band)
+{
+    if (noise.corner != params.corner)
+        throw JitterError(noise.source + " is of corner " + noise.corner + ", the parameters of " +
+                          params.corner);
+    if (quant.empty())
+        throw JitterError("the budget needs at least one quantisation record");
+
+    const AnalogBlocks blocks(params);
+    JitterBudget       budget;
+    budget.point = operating_point(blocks, nf);
+    const OperatingPoint& point = budget.point;
+    const LoopTransfer    loop(params, point);
+    budget.bandwidth_hz = loop.bandwidth_hz();
+
+    if (std::fabs(noise.ring_freq_hz / point.fout_hz - 1) > ring_freq_tolerance)
+        throw JitterError(noise.source + ": the ring ran at " + std::to_string(noise.ring_freq_hz * 1e-9) +
+                          " GHz, not near the operating point's " + std::to_string(point.fout_hz * 1e-9) +
+                          " GHz");
+
+    const double omega    = 2 * pi * point.fout_hz;
+    const double to_time  = 1.0 / omega;
+    const auto   rms_time = [&](double variance) { return std::sqrt(variance) * to_time; };
+
+    // Ring, scaled to the output frequency at the same timing noise
+    const double scale = std::pow(point.fout_hz / noise.ring_freq_hz, 2);
+    budget.ring_s = rms_time(integrate(
+        [&](double f) {
+            return scale * (noise.ring_white_rad2hz / (f * f) + noise.ring_flicker_rad2hz2 / (f * f * f)) *
+                   loop.ring(f);
+        },
+        band));
+
+    // Pump, offset sink, DAC and bias current into vctrl
+    budget.pump_s = rms_time(integrate(
+        [&](double f) { return (noise.pump_white_a2hz + noise.pump_flicker_a2 / f) * loop.pump(f); }, band));
+
+    // Filter resistor, 4kTR at the corner's temperature
+    const double thermal = 4 * boltzmann * (params.temp_c + kelvin) * params.r_ohm;
+    budget.resistor_s = rms_time(integrate([&](double f) { return thermal * loop.resistor(f); }, band));
+
+    // Divider and detector, white once a reference cycle
+    const double per_hz = 2.0 / params.fref_hz;
+    const auto   edge_variance = [&](double sigma) {
+        return integrate([&](double f) { return omega * omega * sigma * sigma * per_hz * loop.detector(f); },
+                         band);
+    };
+    budget.divider_s  = rms_time(edge_variance(noise.divider_jitter_s));
+    budget.detector_s = rms_time(edge_variance(noise.detector_jitter_s));
+
+    // Buffer, white at every VCO edge and outside the loop
+    budget.buffer_s = rms_time(omega * omega * noise.buffer_jitter_s * noise.buffer_jitter_s * 2.0 /
+                               point.fout_hz * (band.high_hz - band.low_hz));
+
+    // Reference, at N.F times its phase
+    budget.reference_s = rms_time(integrate(
+        [&](double f) { return nf * nf * reference.s_phi(f) * loop.detector(f); }, band));
+
+    // Quantisation residual, the worst record
+    for (const QuantRecord& record : quant) {
+        const double seconds = rms_time(quant_variance(record, loop, point, params.fref_hz, band));
+        budget.quant_records.emplace_back(record.label, seconds);
+        if (budget.quant_label.empty() || seconds > budget.quant_s) {
+            budget.quant_s     = seconds;
+            budget.quant_label = record.label;
+        }
+    }
+    return budget;
+}

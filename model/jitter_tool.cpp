@@ -1,0 +1,158 @@
+// ---------------------------------------------------------------------------
+// jitter_tool.cpp  Command-line tool of the random-jitter budget
+// ---------------------------------------------------------------------------
+#include "jitter.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* const usage =
+    "usage: jitter point  --params P --nf X\n"
+    "       jitter budget --params P --noise F --nf X --quant Q [--quant Q ...]\n"
+    "\n"
+    "  point   band and vctrl of the operating point at N.F, from the fitted blocks\n"
+    "  budget  rms jitter of each source from 10 kHz to 100 MHz in ps, with the\n"
+    "          quantisation residual of the worst record, and the sum with and\n"
+    "          without the assumed reference\n";
+
+struct UsageError : std::runtime_error
+{
+    using std::runtime_error::runtime_error;
+};
+
+// Every option takes one value, and only --quant may be repeated
+class Options
+{
+public:
+    Options(int argc, char** argv, const std::set<std::string>& known)
+    {
+        for (int i = 2; i < argc; i += 2) {
+            const std::string option = argv[i];
+            const std::string name   = option.rfind("--", 0) == 0 ? option.substr(2) : "";
+            if (!known.count(name))
+                throw UsageError("unknown option '" + option + "'");
+            if (i + 1 >= argc)
+                throw UsageError(option + " needs a value");
+            auto& values = values_[name];
+            if (!values.empty() && name != "quant")
+                throw UsageError(option + " given twice");
+            values.push_back(argv[i + 1]);
+        }
+    }
+
+    std::vector<std::string> texts(const std::string& name) const
+    {
+        const auto found = values_.find(name);
+        if (found == values_.end())
+            throw UsageError("--" + name + " is required");
+        return found->second;
+    }
+
+    std::string text(const std::string& name) const { return texts(name).front(); }
+
+    double nf() const
+    {
+        const std::string value = text("nf");
+        char*             end   = nullptr;
+        errno                   = 0;
+        const double result     = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || errno != 0 || !(result >= 20 && result <= 26))
+            throw UsageError("--nf needs a number from 20 to 26, not '" + value + "'");
+        return result;
+    }
+
+private:
+    std::map<std::string, std::vector<std::string>> values_;
+};
+
+void figure(const std::string& name, double value, const char* format)
+{
+    std::printf("%s = ", name.c_str());
+    std::printf(format, value);
+    std::printf("\n");
+}
+
+void picoseconds(const std::string& name, double seconds)
+{
+    figure(name, seconds * 1e12, "%.4f");
+}
+
+int point(const Options& options)
+{
+    const AnalogBlocks   blocks(read_params(options.text("params")));
+    const OperatingPoint at = operating_point(blocks, options.nf());
+    figure("jitter_band", at.band, "%.0f");
+    figure("jitter_vctrl_v", at.vctrl_v, "%.5f");
+    return 0;
+}
+
+int budget(const Options& options)
+{
+    const LoopParams  params = read_params(options.text("params"));
+    const NoiseParams noise  = read_noise(options.text("noise"));
+    std::vector<QuantRecord> quant;
+    for (const std::string& path : options.texts("quant"))
+        quant.push_back(read_quant(path));
+
+    const ReferenceProfile reference;
+    const Band             band;
+    const JitterBudget     result = jitter_budget(params, noise, quant, options.nf(), reference, band);
+
+    std::printf("# jitter estimate at %s from .noise and sensitivities through the fitted loop, "
+                "%.0f kHz to %.0f MHz, S_phi = 2 L(f)\n",
+                params.corner.c_str(), band.low_hz * 1e-3, band.high_hz * 1e-6);
+    std::printf("# reference assumed: L(f) = %.0f dBc/Hz floor plus %.0f dBc/Hz at %.0f kHz "
+                "falling 20 dB a decade, in rj_reference_ps and rj_ps only\n",
+                reference.floor_dbc, reference.close_dbc, reference.close_hz * 1e-3);
+    figure("jitter_band", result.point.band, "%.0f");
+    figure("jitter_vctrl_v", result.point.vctrl_v, "%.5f");
+    figure("jitter_kvco_ghz_per_v", result.point.kvco_hz_per_v * 1e-9, "%.4f");
+    figure("jitter_icp_ua", result.point.icp_a * 1e6, "%.2f");
+    figure("jitter_bandwidth_mhz", result.bandwidth_hz * 1e-6, "%.3f");
+
+    for (const auto& [label, seconds] : result.quant_records)
+        picoseconds("rj_quant_" + label + "_ps", seconds);
+    std::printf("# worst quantisation record: %s\n", result.quant_label.c_str());
+
+    picoseconds("rj_ring_ps", result.ring_s);
+    picoseconds("rj_pump_ps", result.pump_s);
+    picoseconds("rj_resistor_ps", result.resistor_s);
+    picoseconds("rj_quant_ps", result.quant_s);
+    picoseconds("rj_divider_ps", result.divider_s);
+    picoseconds("rj_detector_ps", result.detector_s);
+    picoseconds("rj_buffer_ps", result.buffer_s);
+    picoseconds("rj_reference_ps", result.reference_s);
+    picoseconds("rj_no_ref_ps", result.no_reference_s());
+    picoseconds("rj_ps", result.total_s());
+    figure("noise_cpu_s", noise.cpu_s, "%.1f");
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        const std::string command = argc > 1 ? argv[1] : "";
+        if (command == "point")
+            return point(Options(argc, argv, {"params", "nf"}));
+        if (command == "budget")
+            return budget(Options(argc, argv, {"params", "noise", "nf", "quant"}));
+        throw UsageError(command.empty() ? "a command is needed" : "unknown command '" + command + "'");
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "jitter: %s\n\n%s", error.what(), usage);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "jitter: %s\n", error.what());
+        return 1;
+    }
+}
