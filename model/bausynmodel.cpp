@@ -141,6 +141,7 @@ void write_quant(const std::string& path, const TrimResult& result)
         throw std::runtime_error(path + ": cannot write file");
     std::fprintf(file, "# charge error after the DAC at code %d, one reference cycle a line\n",
                  result.trimmed.code);
+    std::fprintf(file, "edges_rms_s = %.6e\n", result.quant_edges_s);
     std::fprintf(file, "# p_tvco charge_c\n");
     for (const QuantCycle& cycle : result.quant)
         std::fprintf(file, "%.9f %.6e\n", cycle.p, cycle.charge_c);
@@ -205,6 +206,7 @@ int trim(const Options& options)
     print_spur("spur", result.trimmed);
     print_spur("spur_mid", result.middle);
     figure("quant_cycles", static_cast<double>(result.quant.size()), "%.0f");
+    figure("quant_edges_ps", result.quant_edges_s * 1e12, "%.4f");
     if (options.has("quant"))
         write_quant(options.text("quant"), result);
     return 0;

@@ -185,10 +185,26 @@ QuantRecord parse_quant(const std::string& text, const std::string& source)
 
     std::istringstream stream(text);
     std::string        line;
+    int                edges_line = 0;
     for (int number = 1; std::getline(stream, line); ++number) {
         const auto hash = line.find('#');
         if (hash != std::string::npos)
             line.erase(hash);
+        const auto equals = line.find('=');
+        if (equals != std::string::npos) {
+            const std::string key   = trimmed(line.substr(0, equals));
+            const std::string value = trimmed(line.substr(equals + 1));
+            const std::string where = source + ":" + std::to_string(number) + ": ";
+            if (key != "edges_rms_s")
+                throw JitterError(where + "unknown key '" + key + "'");
+            if (edges_line != 0)
+                throw JitterError(where + "key 'edges_rms_s' repeated (first on line " +
+                                  std::to_string(edges_line) + ")");
+            if (!to_number(value, record.edges_rms_s) || !(record.edges_rms_s >= 0))
+                throw JitterError(where + "edges_rms_s needs a number of at least zero, not '" + value + "'");
+            edges_line = number;
+            continue;
+        }
         std::istringstream  words(line);
         std::vector<double> values;
         for (std::string word; words >> word;) {
@@ -209,6 +225,8 @@ QuantRecord parse_quant(const std::string& text, const std::string& source)
         record.p.push_back(values[0]);
         record.charge_c.push_back(values[1]);
     }
+    if (edges_line == 0)
+        throw JitterError(source + ": missing key 'edges_rms_s'");
     if (record.p.size() < minimum_quant_cycles)
         throw JitterError(source + ": " + std::to_string(record.p.size()) + " cycles, at least " +
                           std::to_string(minimum_quant_cycles) + " are needed");
@@ -388,6 +406,50 @@ double quant_variance(const QuantRecord& record, const LoopTransfer& loop, const
     return omega * omega * sum;
 }
 
+double edge_band_rms_s(const std::vector<double>& edges, const Band& band)
+{
+    const size_t count = edges.size();
+    if (count < minimum_quant_cycles)
+        throw JitterError("too few edges for a spectrum (" + std::to_string(count) + ")");
+    for (size_t n = 1; n < count; ++n)
+        if (!(edges[n] > edges[n - 1]))
+            throw JitterError("edge " + std::to_string(n + 1) + " does not follow the one before");
+
+    // Straight line t = t0 + n T about the middle edge
+    const double middle = 0.5 * static_cast<double>(count - 1);
+    double       t_mean = 0, nn = 0, nt = 0;
+    for (size_t n = 0; n < count; ++n)
+        t_mean += edges[n] / static_cast<double>(count);
+    for (size_t n = 0; n < count; ++n) {
+        const double x = static_cast<double>(n) - middle;
+        nn += x * x;
+        nt += x * (edges[n] - t_mean);
+    }
+    const double period = nt / nn;
+
+    std::unique_ptr<double[], FftwFree> time(static_cast<double*>(fftw_malloc(sizeof(double) * count)));
+    std::unique_ptr<fftw_complex[], FftwFree> bins(
+        static_cast<fftw_complex*>(fftw_malloc(sizeof(fftw_complex) * (count / 2 + 1))));
+    if (!time || !bins)
+        throw JitterError("no memory for the edge spectrum");
+    const fftw_plan plan =
+        fftw_plan_dft_r2c_1d(static_cast<int>(count), time.get(), bins.get(), FFTW_ESTIMATE);
+    for (size_t n = 0; n < count; ++n)
+        time[n] = edges[n] - t_mean - period * (static_cast<double>(n) - middle);
+    fftw_execute(plan);
+    fftw_destroy_plan(plan);
+
+    const double width = 1.0 / (period * static_cast<double>(count));
+    double       sum   = 0;
+    for (size_t m = 1; 2 * m < count; ++m) {
+        const double f = static_cast<double>(m) * width;
+        if (f >= band.low_hz && f <= band.high_hz)
+            sum += 2 * (bins[m][0] * bins[m][0] + bins[m][1] * bins[m][1]) /
+                   (static_cast<double>(count) * static_cast<double>(count));
+    }
+    return std::sqrt(sum);
+}
+
 // ---------------------------------------------------------------------------
 // Budget
 // ---------------------------------------------------------------------------
@@ -464,14 +526,21 @@ JitterBudget jitter_budget(const LoopParams& params, const NoiseParams& noise,
     budget.reference_s = rms_time(integrate(
         [&](double f) { return nf * nf * reference.s_phi(f) * loop.detector(f); }, band));
 
-    // Quantisation residual, the worst record
+    // Quantisation residual, the worst record. The model's own edges carry
+    // the charge error and also the timing of UP against the DAC's window
+    // within each cycle, which the charge of a cycle leaves out, so they
+    // give the budget's figure and the charge route its share.
     for (const QuantRecord& record : quant) {
-        const double seconds = rms_time(quant_variance(record, loop, point, params.fref_hz, band));
-        budget.quant_records.emplace_back(record.label, seconds);
-        if (budget.quant_label.empty() || seconds > budget.quant_s) {
-            budget.quant_s     = seconds;
-            budget.quant_label = record.label;
+        JitterBudget::Quant entry;
+        entry.label    = record.label;
+        entry.edges_s  = record.edges_rms_s;
+        entry.charge_s = rms_time(quant_variance(record, loop, point, params.fref_hz, band));
+        budget.quant_records.push_back(entry);
+        if (budget.quant_label.empty() || entry.edges_s > budget.quant_s) {
+            budget.quant_s     = entry.edges_s;
+            budget.quant_label = entry.label;
         }
+        budget.quant_charge_s = std::max(budget.quant_charge_s, entry.charge_s);
     }
     return budget;
 }

@@ -41,11 +41,14 @@ struct NoiseParams
 NoiseParams parse_noise(const std::string& text, const std::string& source);
 NoiseParams read_noise(const std::string& path);
 
-// Charge error after the DAC, one reference cycle a line: p in VCO periods
-// and the charge in coulombs, as the model's trim writes it
+// Fractional-N residual of a trim at its held code, as the model's trim
+// writes it: one line "edges_rms_s = VALUE", the in-band rms of the model's
+// own edges (edge_band_rms_s), and the charge error after the DAC, one
+// reference cycle a line, p in VCO periods and the charge in coulombs.
 struct QuantRecord
 {
     std::string         label;   // file name without folder and extension
+    double              edges_rms_s = 0;
     std::vector<double> p;
     std::vector<double> charge_c;
 };
@@ -138,6 +141,12 @@ double integrate(const std::function<double(double)>& spectrum, const Band& band
 double quant_variance(const QuantRecord& record, const LoopTransfer& loop, const OperatingPoint& point,
                       double fref_hz, const Band& band);
 
+// rms within the band of the edges' time error against the straight line
+// fitted to them, from a periodogram at the mean edge rate. The loop model
+// has no random source, so on its edges at a held code this is the
+// fractional-N residual as the whole model carries it.
+double edge_band_rms_s(const std::vector<double>& edges, const Band& band = {});
+
 // rms jitter of each source in seconds at the output
 struct JitterBudget
 {
@@ -146,13 +155,21 @@ struct JitterBudget
     double         ring_s       = 0;
     double         pump_s       = 0;
     double         resistor_s   = 0;
-    double         quant_s      = 0;   // worst record
+    double         quant_s      = 0;   // worst record's edges_rms_s
+    double         quant_charge_s = 0; // worst record's charge error through the loop
     double         divider_s    = 0;
     double         detector_s   = 0;
     double         buffer_s     = 0;
     double         reference_s  = 0;
     std::string    quant_label;
-    std::vector<std::pair<std::string, double>> quant_records;   // label, seconds
+
+    struct Quant
+    {
+        std::string label;
+        double      edges_s  = 0;
+        double      charge_s = 0;
+    };
+    std::vector<Quant> quant_records;
 
     double no_reference_s() const;
     double total_s() const;

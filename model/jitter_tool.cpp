@@ -21,8 +21,9 @@ const char* const usage =
     "\n"
     "  point   band and vctrl of the operating point at N.F, from the fitted blocks\n"
     "  budget  rms jitter of each source from 10 kHz to 100 MHz in ps, with the\n"
-    "          quantisation residual of the worst record, and the sum with and\n"
-    "          without the assumed reference\n";
+    "          quantisation residual of the worst record (its edges, and its charge\n"
+    "          error through the loop), and the sum with and without the assumed\n"
+    "          reference\n";
 
 struct UsageError : std::runtime_error
 {
@@ -119,9 +120,12 @@ int budget(const Options& options)
     figure("jitter_icp_ua", result.point.icp_a * 1e6, "%.2f");
     figure("jitter_bandwidth_mhz", result.bandwidth_hz * 1e-6, "%.3f");
 
-    for (const auto& [label, seconds] : result.quant_records)
-        picoseconds("rj_quant_" + label + "_ps", seconds);
+    for (const JitterBudget::Quant& record : result.quant_records) {
+        picoseconds("rj_quant_" + record.label + "_ps", record.edges_s);
+        picoseconds("rj_quant_charge_" + record.label + "_ps", record.charge_s);
+    }
     std::printf("# worst quantisation record: %s\n", result.quant_label.c_str());
+    picoseconds("rj_quant_charge_ps", result.quant_charge_s);
 
     picoseconds("rj_ring_ps", result.ring_s);
     picoseconds("rj_pump_ps", result.pump_s);

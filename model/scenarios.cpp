@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "scenarios.hpp"
 
+#include "jitter.hpp"
 #include "loop_measure.hpp"
 
 #include <algorithm>
@@ -165,7 +166,8 @@ SpurRun spur_at_code(LoopModel& model, const TrimOptions& options, int code,
 
     SpurRun run;
     run.code = code;
-    run.spur = extract_spur(model.record().ring, settings);
+    run.spur       = extract_spur(model.record().ring, settings);
+    run.band_rms_s = edge_band_rms_s(model.record().ring);
     model.clear_record();
     return run;
 }
@@ -231,6 +233,7 @@ TrimResult run_trim(const LoopParams& params, const TrimOptions& options)
     // Spur at the trimmed code and at mid-code
     result.trimmed = spur_at_code(model, options, static_cast<int>(std::lround(result.trimmed_code)),
                                   &result.quant);
+    result.quant_edges_s = result.trimmed.band_rms_s;
     result.middle  = spur_at_code(model, options, 128);
     return result;
 }

@@ -94,6 +94,7 @@ struct SpurRun
 {
     int        code = 0;
     SpurResult spur;
+    double     band_rms_s = 0;   // edge_band_rms_s of the record
 };
 
 // Charge left in one reference cycle after the DAC's cancellation: the
@@ -120,6 +121,7 @@ struct TrimResult
     SpurRun    trimmed;
     SpurRun    middle;
     std::vector<QuantCycle> quant;   // over the spur record at the trimmed code
+    double     quant_edges_s = 0;       // edge_band_rms_s of that record
 };
 
 TrimResult run_trim(const LoopParams& params, const TrimOptions& options);

@@ -82,10 +82,11 @@ std::string quant_error(const std::string& text)
 // Time error of amplitude seconds at each listed bin of a record of count
 // cycles, as charge at the pump current of the operating point
 QuantRecord sine_record(const std::string& label, size_t count, double icp_a,
-                        const std::vector<std::pair<int, double>>& tones)
+                        const std::vector<std::pair<int, double>>& tones, double edges_s = 0.5e-12)
 {
     QuantRecord record;
-    record.label = label;
+    record.label       = label;
+    record.edges_rms_s = edges_s;
     for (size_t k = 0; k < count; ++k) {
         double seconds = 0;
         for (const auto& [bin, amplitude] : tones)
@@ -242,9 +243,11 @@ void test_sources()
                               integrate([&](double f) { return LoopTransfer(params, point).resistor(f); }, high);
     CHECK_NEAR(std::pow(above.resistor_s, 2) * omega * omega / r_variance, 1.0, 0.01);
 
-    // A 1 ps sine at 30.5 kHz passes whole, as 1 ps / sqrt 2 rms
+    // A 1 ps sine at 30.5 kHz passes whole, as 1 ps / sqrt 2 rms, and the
+    // edges' own figure is the quantisation share
     const JitterBudget standard = jitter_budget(params, noise, quant, nf);
-    CHECK_NEAR(standard.quant_s / (1e-12 / std::sqrt(2.0)), 1.0, 0.01);
+    CHECK_NEAR(standard.quant_charge_s / (1e-12 / std::sqrt(2.0)), 1.0, 0.01);
+    CHECK_NEAR(standard.quant_s, 0.5e-12, 1e-18);
 
     // The sum with and without the reference
     const double parts = std::pow(standard.ring_s, 2) + std::pow(standard.pump_s, 2) +
@@ -313,7 +316,8 @@ void test_factor_two()
     for (double& charge : twice.charge_c)
         charge *= 2;
     const JitterBudget stronger = jitter_budget(params, read_noise(cases + "/jitter_typical.noise"), {twice}, nf);
-    CHECK_NEAR(std::pow(stronger.quant_s / base.quant_s, 2), 4.0, 0.01);
+    CHECK_NEAR(std::pow(stronger.quant_charge_s / base.quant_charge_s, 2), 4.0, 0.01);
+    CHECK_NEAR(stronger.quant_s, base.quant_s, 1e-18);
 
     // The filter resistor follows the corner's temperature
     LoopParams hot = params;
@@ -328,16 +332,19 @@ void test_worst_record()
     const LoopParams     params = read_params(cases + "/typical.params");
     const NoiseParams    noise  = read_noise(cases + "/jitter_typical.noise");
     const OperatingPoint point  = operating_point(AnalogBlocks(params), nf);
-    const QuantRecord    small  = sine_record("small", 4096, point.icp_a, {{3, 1e-12}});
-    const QuantRecord    large  = sine_record("large", 4096, point.icp_a, {{3, 2e-12}});
+    const QuantRecord    small  = sine_record("small", 4096, point.icp_a, {{3, 1e-12}}, 0.7e-12);
+    const QuantRecord    large  = sine_record("large", 4096, point.icp_a, {{3, 2e-12}}, 0.4e-12);
 
+    // The edges' worst and the charge's worst are each kept
     const JitterBudget first  = jitter_budget(params, noise, {small, large}, nf);
     const JitterBudget second = jitter_budget(params, noise, {large, small}, nf);
-    CHECK(first.quant_label == "large");
-    CHECK(second.quant_label == "large");
-    CHECK_NEAR(first.quant_s, second.quant_s, 1e-18);
-    CHECK_NEAR(first.quant_s / (2e-12 / std::sqrt(2.0)), 1.0, 0.01);
-    CHECK(first.quant_records.size() == 2 && first.quant_records[0].first == "small");
+    CHECK(first.quant_label == "small");
+    CHECK(second.quant_label == "small");
+    CHECK_NEAR(first.quant_s, 0.7e-12, 1e-18);
+    CHECK_NEAR(second.quant_s, 0.7e-12, 1e-18);
+    CHECK_NEAR(first.quant_charge_s, second.quant_charge_s, 1e-18);
+    CHECK_NEAR(first.quant_charge_s / (2e-12 / std::sqrt(2.0)), 1.0, 0.01);
+    CHECK(first.quant_records.size() == 2 && first.quant_records[0].label == "small");
 }
 
 // ---------------------------------------------------------------------------
@@ -373,15 +380,20 @@ void test_inputs()
     CHECK(absent);
 
     // Quantisation records
-    std::string good;
+    std::string good = "edges_rms_s = 4e-13\n";
     for (int k = 0; k < 1100; ++k)
         good += "0.5 -3.6e-14\n";
     CHECK(quant_error(good).empty());
+    CHECK(quant_error(good.substr(good.find('\n') + 1)).find("missing key 'edges_rms_s'") != std::string::npos);
+    CHECK(quant_error(good + "edges_rms_s = 4e-13\n").find("repeated") != std::string::npos);
+    CHECK(quant_error(good + "edges_s = 4e-13\n").find("unknown key 'edges_s'") != std::string::npos);
+    CHECK(quant_error("edges_rms_s = 0.4p\n" + good.substr(good.find('\n') + 1)).find("'0.4p'") !=
+          std::string::npos);
     CHECK(quant_error(good + "0.5 -3.6O-14\n").find("is not a number") != std::string::npos);
     CHECK(quant_error(good + "0.5 -3.6e-14 1\n").find("found 3 values") != std::string::npos);
     CHECK(quant_error(good + "2.5 -3.6e-14\n").find("outside the MASH's range") != std::string::npos);
     CHECK(quant_error(good.substr(0, 13 * 1000)).find("at least 1024") != std::string::npos);
-    CHECK(quant_error(text_of(cases + "/jitter_garbled.quant")).find(":7: '-3.6O-14'") != std::string::npos);
+    CHECK(quant_error(text_of(cases + "/jitter_garbled.quant")).find(":8: '-3.6O-14'") != std::string::npos);
 
     // A noise file of another corner and a ring far from the operating point
     const LoopParams params = read_params(cases + "/typical.params");
@@ -425,7 +437,8 @@ void test_tool()
             parts += std::pow(values.count(name) ? values.at(name) : 0, 2);
     }
     CHECK(values.count("rj_no_ref_ps") == 1 && values.count("rj_ps") == 1);
-    CHECK(values.count("rj_quant_jitter_sine_ps") == 1);
+    CHECK(values.count("rj_quant_jitter_sine_ps") && values.at("rj_quant_jitter_sine_ps") == 0.5);
+    CHECK(values.count("rj_quant_charge_jitter_sine_ps") == 1 && values.count("rj_quant_charge_ps") == 1);
     if (values.count("rj_no_ref_ps") && values.count("rj_ps") && values.count("rj_reference_ps")) {
         CHECK_NEAR(values.at("rj_no_ref_ps"), std::sqrt(parts), 2e-4);
         CHECK_NEAR(values.at("rj_ps"),
@@ -441,6 +454,8 @@ void test_tool()
         CHECK_NEAR(values.at("rj_ps"), budget.total_s() * 1e12, 1e-4);
         CHECK_NEAR(values.at("rj_quant_ps"), budget.quant_s * 1e12, 1e-4);
     }
+    if (values.count("rj_quant_charge_ps"))
+        CHECK_NEAR(values.at("rj_quant_charge_ps"), budget.quant_charge_s * 1e12, 1e-4);
 
     CHECK(run(tool + " point" + params + n) == 0);
     const auto at = figures();
@@ -463,6 +478,54 @@ void test_tool()
         CHECK(run(tool + arguments) != 0);
         CHECK(text_of(output + "/run.log").find("rj_ps") == std::string::npos);
     }
+}
+
+// ---------------------------------------------------------------------------
+// Band rms of clock edges
+// ---------------------------------------------------------------------------
+
+void test_edges()
+{
+    // A time error of 0.8 ps at 702 kHz and 0.3 ps at 150 MHz on 5.75 GHz
+    // edges, both on whole bins, and a straight line of any slope
+    const size_t count  = 65536;
+    const double period = 1 / 5.75e9;
+    const double span   = period * static_cast<double>(count);
+    const auto   clock  = [&](double inside, double outside) {
+        std::vector<double> edges;
+        for (size_t n = 0; n < count; ++n) {
+            const double t = period * static_cast<double>(n);
+            edges.push_back(1e-9 + 1.0001 * t + inside * std::sin(2 * pi * 8 / span * t + 0.3) +
+                            outside * std::sin(2 * pi * std::round(150e6 * span) / span * t));
+        }
+        return edges;
+    };
+    CHECK_NEAR(edge_band_rms_s(clock(0.8e-12, 0)) / (0.8e-12 / std::sqrt(2.0)), 1.0, 0.01);
+    CHECK_NEAR(edge_band_rms_s(clock(0.8e-12, 0.3e-12)) / (0.8e-12 / std::sqrt(2.0)), 1.0, 0.01);
+    CHECK_NEAR(edge_band_rms_s(clock(1.6e-12, 0)) / (1.6e-12 / std::sqrt(2.0)), 1.0, 0.01);
+    CHECK(edge_band_rms_s(clock(0, 0)) < 1e-16);
+
+    Band wide;
+    wide.high_hz = 200e6;
+    CHECK_NEAR(edge_band_rms_s(clock(0.8e-12, 0.3e-12), wide), std::hypot(0.8e-12, 0.3e-12) / std::sqrt(2.0),
+               0.01 * 0.8e-12);
+
+    // Edges out of order or too few
+    std::vector<double> swapped = clock(0.8e-12, 0);
+    std::swap(swapped[100], swapped[101]);
+    bool refused_order = false, refused_short = false;
+    try {
+        edge_band_rms_s(swapped);
+    } catch (const JitterError& error) {
+        refused_order = std::string(error.what()).find("edge 102") != std::string::npos;
+    }
+    try {
+        edge_band_rms_s(std::vector<double>(swapped.begin(), swapped.begin() + 500));
+    } catch (const JitterError&) {
+        refused_short = true;
+    }
+    CHECK(refused_order);
+    CHECK(refused_short);
 }
 
 // ---------------------------------------------------------------------------
@@ -512,6 +575,11 @@ void test_model_record()
     CHECK(std::fabs(slope) < 0.02 * share);
     CHECK(std::sqrt(scatter) < 0.01 * share * std::sqrt(pp / count));
     CHECK(std::sqrt(pp / count) > 0.2);
+
+    // The edges' figure is written into the record as printed
+    CHECK(values.count("quant_edges_ps") && values.at("quant_edges_ps") > 0);
+    if (values.count("quant_edges_ps"))
+        CHECK_NEAR(record.edges_rms_s * 1e12, values.at("quant_edges_ps"), 1e-4);
 }
 
 }  // namespace
@@ -535,6 +603,7 @@ int main(int argc, char** argv)
     test_worst_record();
     test_inputs();
     test_tool();
+    test_edges();
     test_model_record();
     return check_summary("jitter_test");
 }
