@@ -41,6 +41,30 @@ figure() {   # name log: the one value printed as "name = value", failing when a
 calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
 
 # ---------------------------------------------------------------------------
+# Doubled wire load
+# ---------------------------------------------------------------------------
+# Copies a corner header with its one cwire line doubled and prints cwire_f
+# of the copy. A header without exactly one plain numeric cwire line fails.
+
+double_wire_load() {   # header copy
+    local lines value doubled
+    [ -s "$1" ] || { echo "missing header $1" >&2; exit 1; }
+    lines=$(grep -cE '^\.param cwire\s*=' "$1" || true)
+    if [ "$lines" != 1 ]; then
+        echo "header $1 has $lines cwire lines, not one" >&2
+        exit 1
+    fi
+    value=$(sed -nE 's/^\.param cwire\s*=\s*([0-9.]+([eE][-+]?[0-9]+)?)\s*$/\1/p' "$1")
+    if [ -z "$value" ]; then
+        echo "cwire in $1 is not a plain number: $(grep -E '^\.param cwire' "$1")" >&2
+        exit 1
+    fi
+    doubled=$(calc "2 * $value")
+    sed -E "s/^\.param cwire\s*=.*$/.param cwire=$doubled/" "$1" > "$2"
+    echo "cwire_f = $(awk -v c="$doubled" 'BEGIN { printf "%.4f", c * 1e15 }')"
+}
+
+# ---------------------------------------------------------------------------
 # Parallel jobs
 # ---------------------------------------------------------------------------
 # A job runs one command in its own folder, at most bench_jobs at once, and

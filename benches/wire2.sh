@@ -1,0 +1,91 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# wire2.sh        Ring, ripple and model benches with wire loads doubled
+# ---------------------------------------------------------------------------
+# usage: bash benches/wire2.sh ring|ripple|model
+set -euo pipefail
+
+root=$PWD
+run=${SIGNOFF_DIR:?run from signoff}
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
+source "$root/benches/lib.sh"
+
+bench=${1:-}
+case "$bench" in
+    ring|ripple|model) ;;
+    *) echo "usage: bash benches/wire2.sh ring|ripple|model" >&2; exit 1 ;;
+esac
+
+# ---------------------------------------------------------------------------
+# Doubled header
+# ---------------------------------------------------------------------------
+
+header=$run/header_wire2.spice
+double_wire_load "$SIGNOFF_HEADER" "$header"
+
+# Figure lines of a bench's log, as they are, failing on a log without any
+reprint() {   # log
+    if ! grep -qE '^[A-Za-z_][A-Za-z0-9_]* = ' "$1"; then
+        echo "no figures in $1" >&2
+        exit 1
+    fi
+    grep -E '^([A-Za-z_][A-Za-z0-9_]* = |# )' "$1"
+}
+
+# ---------------------------------------------------------------------------
+# Ring deck
+# ---------------------------------------------------------------------------
+# The deck's own includes of spice/ are replaced by the doubled header and
+# the netlist, behind its title line, as signoff does for a deck bench.
+
+ring() {
+    local deck=$root/benches/ring.sp folder=$run/ring
+    mkdir -p "$folder"
+    if ! grep -qE '^\.include spice/' "$deck"; then
+        echo "$deck has no .include spice/ line to replace" >&2
+        exit 1
+    fi
+    {
+        head -n 1 "$deck"
+        echo ".include $header"
+        echo ".include $SIGNOFF_NETLIST"
+        tail -n +2 "$deck" | grep -vE '^\.include spice/'
+    } > "$folder/run.sp"
+    (cd "$folder" && simulate run.sp run.log)
+    for name in fmin_ghz fmax_ghz overlap_pct power_mw; do
+        echo "$name = $(figure "$name" "$folder/run.log")"
+    done
+    local band
+    for band in $(seq 0 15); do
+        for name in f_lo_b${band}_ghz f_hi_b${band}_ghz kvco_b${band}_ghz_per_v; do
+            echo "$name = $(figure "$name" "$folder/run.log")"
+        done
+    done
+}
+
+# ---------------------------------------------------------------------------
+# Ripple and model benches
+# ---------------------------------------------------------------------------
+# Both run as they are under the doubled header, each in its own folder.
+# The model runs mismatch seeds 1 and 4 only, to keep to about 40 % of the
+# five-seed bench's 20 CPU minutes a corner. Seed 4 gave the worst residual
+# at ff (2.74 %, the nearest to its limit) and seed 1 the worst at tt.
+
+command_bench() {   # script [name=value...]
+    local script=$1 folder=$run/$bench
+    shift
+    mkdir -p "$folder"
+    if ! env "$@" SIGNOFF_HEADER="$header" SIGNOFF_DIR="$folder" \
+            bash "$root/benches/$script" > "$folder/command.log" 2>&1; then
+        tail -20 "$folder/command.log" >&2
+        echo "benches/$script failed with the doubled wire load" >&2
+        exit 1
+    fi
+    reprint "$folder/command.log"
+}
+
+case "$bench" in
+    ring)   ring ;;
+    ripple) command_bench ripple.sh ;;
+    model)  command_bench model.sh MODEL_SEEDS="1 4" ;;
+esac
