@@ -540,8 +540,11 @@ void test_model_record()
 {
     const std::string path = output + "/typical.quant";
     CHECK(run(model + " trim --params " + cases + "/typical.params --nf 23.015625 --quant " + path) == 0);
+    // The first window of the spur record counts only when its smp fell
+    // inside the record, which depends on the divider's phase against REF.
     const auto values = figures();
-    CHECK(values.count("quant_cycles") && values.at("quant_cycles") == 8192);
+    CHECK(values.count("quant_cycles") &&
+          (values.at("quant_cycles") == 8191 || values.at("quant_cycles") == 8192));
 
     QuantRecord record;
     try {
@@ -549,7 +552,7 @@ void test_model_record()
     } catch (const JitterError& error) {
         std::fprintf(stderr, "%s\n", error.what());
     }
-    CHECK(record.p.size() == 8192);
+    CHECK(values.count("quant_cycles") && record.p.size() == values.at("quant_cycles"));
     if (record.p.size() < minimum_quant_cycles)
         return;
 
