@@ -1,0 +1,288 @@
+Detector noise: jitter of the UP and DN rising edges
+* --------------------------------------------------------------------------
+* noise_detector.sp Edge noise of the detector's UP and DN edges
+* --------------------------------------------------------------------------
+
+.option method=trap
+
+* In lock REF leads DIV by about 2 TVCO
+.param tvco = {1/(23*250e6)}
+.param lead = {2*tvco}
+.include fit.inc
+
+* The default sparse solver, because KLU gives wrong .noise results. Every
+* node gets 1 GOhm to ground, so the dynamic nodes have an operating point,
+* and its noise is some six orders below a stage's.
+.option sparse rshunt=1e9
+
+.csparam vsup = {vdd}
+
+* --------------------------------------------------------------------------
+* Supply
+* --------------------------------------------------------------------------
+
+Vsupply   vdd    0      {vdd}
+
+* --------------------------------------------------------------------------
+* Edges
+* --------------------------------------------------------------------------
+* Both inputs come through a copy of the divider's div driver into 5 fF, so
+* the detector sees equal edges.
+
+Vref      refin  0      pulse({vdd} 0 1n 18p 18p {2n-18p} 4n)
+Vdiv      divin  0      pulse({vdd} 0 {1n+lead} 18p 18p {2n-18p} 4n)
+Nrefp     ref    refin  vdd  vdd  pmos_lvt nfin=4 l=21n   $ as the divider's div driver
+Nrefn     ref    refin  0    0    nmos_lvt nfin=4 l=21n   $ as the divider's div driver
+Ndivp     div    divin  vdd  vdd  pmos_lvt nfin=4 l=21n   $ as the divider's div driver
+Ndivn     div    divin  0    0    nmos_lvt nfin=4 l=21n   $ as the divider's div driver
+Cref      ref    0      5f
+Cdiv      div    0      5f
+
+* --------------------------------------------------------------------------
+* Detector and the pump switch gates
+* --------------------------------------------------------------------------
+
+Xdetector vdd 0 ref div vdd up dn  pfd
+Cup       up     0      1f
+Cdn       dn     0      1f
+
+* --------------------------------------------------------------------------
+* Holds for the noise runs
+* --------------------------------------------------------------------------
+* Open in the transient and 1 Ohm in the noise runs, and noiseless. Hm*
+* gives the noise current into a held output as a voltage (1 V per A).
+
+Vhref     href   0      0
+Vhuparm   huparm 0      0
+Vhupb     hupb   0      0
+Vhup      hup    0      0
+Vhdiv     hdiv   0      0
+Vhdnarm   hdnarm 0      0
+Vhdnb     hdnb   0      0
+Vhdn      hdn    0      0
+Rhref     href   ref               1e12  noisy=0
+Rhuparm   huparm xdetector.uparm   1e12  noisy=0
+Rhupb     hupb   xdetector.upb     1e12  noisy=0
+Rhup      hup    up                1e12  noisy=0
+Rhdiv     hdiv   div               1e12  noisy=0
+Rhdnarm   hdnarm xdetector.dnarm   1e12  noisy=0
+Rhdnb     hdnb   xdetector.dnb     1e12  noisy=0
+Rhdn      hdn    dn                1e12  noisy=0
+Hmupb     mupb   0      Vhupb   1
+Hmup      mup    0      Vhup    1
+Hmdnb     mdnb   0      Vhdnb   1
+Hmdn      mdn    0      Vhdn    1
+
+* Input of the noise runs, which only report output noise
+Vnin      nin    0      dc 0 ac 1
+Rnin      nin    0      1k  noisy=0
+
+.control
+set noaskquit
+let half   = vsup/2
+let stageu = vector(4)
+let stagea = vector(4)
+let stages = vector(4)
+let stagew = vector(4)
+let stagei = vector(4)
+let reset  = 0
+
+* --------------------------------------------------------------------------
+* Run
+* --------------------------------------------------------------------------
+* The dynamic flip-flops have no DC solution, so the run starts with uic.
+* The edges are read in the third cycle.
+
+tran 1p 13n 0 2p uic
+let from = 8.5n
+let c1 = -1
+let c0 = -1
+let c3 = -1
+let c2 = -1
+let e3 = -1
+meas tran c1 when v(up)=$&half rise=1 td=$&from > /dev/null
+meas tran c0 when v(xdetector.upb)=$&half fall=1 td=$&from > /dev/null
+meas tran c3 when v(dn)=$&half rise=1 td=$&from > /dev/null
+meas tran c2 when v(xdetector.dnb)=$&half fall=1 td=$&from > /dev/null
+meas tran e3 when v(dn)=$&half fall=1 td=$&from > /dev/null
+if c0 < 0 | c1 <= c0 | c2 < 0 | c3 <= c2 | e3 <= c3
+  echo "error: the UP and DN edges' crossings were not found in order"
+  quit 1
+end
+let const.reset = e3 - c3
+
+* Input and arm node of each stage when its output crosses half the supply
+let cross = vector(4)
+let cross[0] = c0
+let cross[1] = c1
+let cross[2] = c2
+let cross[3] = c3
+let u0 = -99
+let u1 = -99
+let u2 = -99
+let u3 = -99
+let a0 = -99
+let a2 = -99
+meas tran u0 find v(ref) at=$&c0 > /dev/null
+meas tran a0 find v(xdetector.uparm) at=$&c0 > /dev/null
+meas tran u1 find v(xdetector.upb) at=$&c1 > /dev/null
+meas tran u2 find v(div) at=$&c2 > /dev/null
+meas tran a2 find v(xdetector.dnarm) at=$&c2 > /dev/null
+meas tran u3 find v(xdetector.dnb) at=$&c3 > /dev/null
+if u0 eq -99 | u1 eq -99 | u2 eq -99 | u3 eq -99 | a0 eq -99 | a2 eq -99
+  echo "error: the stages' inputs were not read"
+  quit 1
+end
+let const.stageu[0] = u0
+let const.stageu[1] = u1
+let const.stageu[2] = u2
+let const.stageu[3] = u3
+let const.stagea[0] = a0
+let const.stagea[2] = a2
+
+* Slopes from the values 1 ps either side of the crossing
+let ya0 = -1
+let yb0 = -1
+let ya1 = -1
+let yb1 = -1
+let ya2 = -1
+let yb2 = -1
+let ya3 = -1
+let yb3 = -1
+let tsa = c0 - 1p
+let tsb = c0 + 1p
+meas tran ya0 find v(xdetector.upb) at=$&tsa > /dev/null
+meas tran yb0 find v(xdetector.upb) at=$&tsb > /dev/null
+let tsa = c1 - 1p
+let tsb = c1 + 1p
+meas tran ya1 find v(up) at=$&tsa > /dev/null
+meas tran yb1 find v(up) at=$&tsb > /dev/null
+let tsa = c2 - 1p
+let tsb = c2 + 1p
+meas tran ya2 find v(xdetector.dnb) at=$&tsa > /dev/null
+meas tran yb2 find v(xdetector.dnb) at=$&tsb > /dev/null
+let tsa = c3 - 1p
+let tsb = c3 + 1p
+meas tran ya3 find v(dn) at=$&tsa > /dev/null
+meas tran yb3 find v(dn) at=$&tsb > /dev/null
+let s0 = (yb0 - ya0)/2p
+let s1 = (yb1 - ya1)/2p
+let s2 = (yb2 - ya2)/2p
+let s3 = (yb3 - ya3)/2p
+if s0 >= 0 | s1 <= 0 | s2 >= 0 | s3 <= 0
+  echo "error: a stage's slope has the wrong sign or was not read"
+  quit 1
+end
+let const.stages[0] = abs(s0)
+let const.stages[1] = abs(s1)
+let const.stages[2] = abs(s2)
+let const.stages[3] = abs(s3)
+setplot const
+destroy all
+
+* --------------------------------------------------------------------------
+* Stage noise
+* --------------------------------------------------------------------------
+* A stage's output node integrates its white noise current W over the time
+* tau it takes to reach half the supply, tau = (vdd/2)/slope, so the edge
+* moves by sqrt(W tau/2)/I, with I the stage's current at the crossing.
+* The flip-flop stages of both sides are held together, then both
+* drivers, since a stage's output is the next one's input.
+
+let fl = 1e3
+let fh = 1e7
+
+let x = stageu[0]
+alter vhref dc = $&x
+let x = stagea[0]
+alter vhuparm dc = $&x
+alter vhupb dc = $&half
+let x = stageu[2]
+alter vhdiv dc = $&x
+let x = stagea[2]
+alter vhdnarm dc = $&x
+alter vhdnb dc = $&half
+alter rhref resistance = 1
+alter rhuparm resistance = 1
+alter rhupb resistance = 1
+alter rhdiv resistance = 1
+alter rhdnarm resistance = 1
+alter rhdnb resistance = 1
+op
+let const.stagei[0] = abs(i(vhupb))
+let const.stagei[2] = abs(i(vhdnb))
+setplot const
+destroy all
+noise v(mupb) vnin dec 1 $&fl $&fh
+setplot previous
+let n = onoise_spectrum^2
+let const.stagew[0] = n[4] - (n[0] - n[4])/(1/const.fl - 1/const.fh)/const.fh
+setplot const
+destroy all
+noise v(mdnb) vnin dec 1 $&fl $&fh
+setplot previous
+let n = onoise_spectrum^2
+let const.stagew[2] = n[4] - (n[0] - n[4])/(1/const.fl - 1/const.fh)/const.fh
+setplot const
+destroy all
+
+alter rhref resistance = 1e12
+alter rhuparm resistance = 1e12
+alter rhdiv resistance = 1e12
+alter rhdnarm resistance = 1e12
+let x = stageu[1]
+alter vhupb dc = $&x
+alter vhup dc = $&half
+let x = stageu[3]
+alter vhdnb dc = $&x
+alter vhdn dc = $&half
+alter rhup resistance = 1
+alter rhdn resistance = 1
+op
+let const.stagei[1] = abs(i(vhup))
+let const.stagei[3] = abs(i(vhdn))
+setplot const
+destroy all
+noise v(mup) vnin dec 1 $&fl $&fh
+setplot previous
+let n = onoise_spectrum^2
+let const.stagew[1] = n[4] - (n[0] - n[4])/(1/const.fl - 1/const.fh)/const.fh
+setplot const
+destroy all
+noise v(mdn) vnin dec 1 $&fl $&fh
+setplot previous
+let n = onoise_spectrum^2
+let const.stagew[3] = n[4] - (n[0] - n[4])/(1/const.fl - 1/const.fh)/const.fh
+setplot const
+destroy all
+
+* --------------------------------------------------------------------------
+* Figures
+* --------------------------------------------------------------------------
+* Both edges of a comparison count, so the detector's jitter a reference
+* cycle is the UP and DN edges' jitter summed in power.
+
+if vecmin(stagew) <= 0 | vecmin(stagei) < 1u
+  echo "error: a stage's noise or current is not positive"
+  quit 1
+end
+let tau    = half/stages
+let stagej = sqrt(stagew*tau/2)/stagei
+let upj    = sqrt(stagej[0]^2 + stagej[1]^2)
+let dnj    = sqrt(stagej[2]^2 + stagej[3]^2)
+let detj   = sqrt(upj^2 + dnj^2)
+let j = 0
+while j < 4
+  let sj = stagej[j]
+  let ij = stagei[j]
+  echo "detector_stage{$&j}_jitter_s = $&sj"
+  echo "detector_stage{$&j}_current_a = $&ij"
+  let j = j + 1
+end
+echo "detector_up_jitter_s = $&upj"
+echo "detector_dn_jitter_s = $&dnj"
+echo "detector_jitter_s = $&detj"
+echo "detector_reset_s = $&reset"
+.endc
+
+.end
