@@ -22,6 +22,7 @@ esac
 
 header=$run/header_wire2.spice
 double_wire_load "$SIGNOFF_HEADER" "$header"
+cwire=$(sed -nE 's/^\.param cwire=//p' "$header")
 
 # Figure lines of a bench's log, as they are, failing on a log without any
 reprint() {   # log
@@ -66,16 +67,17 @@ ring() {
 # ---------------------------------------------------------------------------
 # Ripple and model benches
 # ---------------------------------------------------------------------------
-# Both run as they are under the doubled header, each in its own folder.
-# The model runs mismatch seeds 1 and 4 only, to keep to about 40 % of the
-# five-seed bench's 20 CPU minutes a corner. Seed 4 gave the worst residual
-# at ff (2.74 %, the nearest to its limit) and seed 1 the worst at tt.
+# Both run as they are under the doubled header, each in its own folder,
+# with SIGNOFF_CWIRE doubled as well. The model runs mismatch seeds 1 and 4
+# only, about 12 CPU minutes a corner against 20 for all five. Seed 4 gave
+# the worst residual at ff (2.74 %, the nearest to its limit) and seed 1 the
+# worst at tt.
 
 command_bench() {   # script [name=value...]
     local script=$1 folder=$run/$bench
     shift
     mkdir -p "$folder"
-    if ! env "$@" SIGNOFF_HEADER="$header" SIGNOFF_DIR="$folder" \
+    if ! env "$@" SIGNOFF_HEADER="$header" SIGNOFF_CWIRE="$cwire" SIGNOFF_DIR="$folder" \
             bash "$root/benches/$script" > "$folder/command.log" 2>&1; then
         tail -20 "$folder/command.log" >&2
         echo "benches/$script failed with the doubled wire load" >&2
