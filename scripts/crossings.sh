@@ -15,9 +15,9 @@ corners=(ss_cold ff_hot_low ss_passive_low ff_passive_high)
 read -ra benches <<< "${CROSSINGS_BENCHES:-ring divider detector pump bias sensor_hold sensor}"
 parallel=${CROSSINGS_JOBS:-2}
 
-# A command bench starts its own simulations one at a time, so that at most
-# CROSSINGS_JOBS ngspice run at once.
-export BENCH_JOBS=1
+# A command bench starts its own simulations one at a time unless BENCH_JOBS
+# is given, so that at most CROSSINGS_JOBS ngspice run at once.
+export BENCH_JOBS=${BENCH_JOBS:-1}
 
 command -v signoff > /dev/null || { echo "signoff is not installed" >&2; exit 1; }
 mkdir -p "$out"
@@ -31,9 +31,11 @@ mkdir -p "$out"
 # a bench with no row exited non-zero.
 
 run_bench() {   # bench
-    local bench=$1 corner rc status folder log
+    local bench=$1 corner rc status folder log commit changed
     for corner in "${corners[@]}"; do
         rm -f "$out/${bench}_${corner}".*
+        commit=$(git rev-parse --short HEAD)
+        changed=$(git status --porcelain -- spice benches src signoff | cut -c4- | tr '\n' ' ')
         rc=0
         signoff sim "$config" "$bench" --corner "$corner" > "$out/${bench}_${corner}.out" 2>&1 || rc=$?
 
@@ -56,7 +58,11 @@ run_bench() {   # bench
             status=failed
         fi
 
-        echo "$bench $corner $status" > "$out/${bench}_${corner}.status"
+        {
+            echo "$bench $corner $status"
+            echo "commit $commit"
+            [ -z "$changed" ] || echo "changed since the commit: $changed"
+        } > "$out/${bench}_${corner}.status"
         echo "$bench $corner: $status"
     done
 }
@@ -74,9 +80,6 @@ stop_jobs() {
 }
 trap stop_jobs EXIT
 
-commit=$(git rev-parse --short HEAD)
-changed=$(git diff --name-only HEAD -- spice benches | tr '\n' ' ')
-
 for bench in "${benches[@]}"; do
     while (( $(jobs -rp | wc -l) >= parallel )); do
         wait -n || true
@@ -88,26 +91,32 @@ wait
 # ---------------------------------------------------------------------------
 # Summary
 # ---------------------------------------------------------------------------
-# A run that left no status line failed.
+# The summary holds every run kept in the folder, each with the commit it
+# ran at, since benches can be rerun alone. Only the runs of this call count
+# towards the exit code, and one that left no status line failed.
 
 failures=0
-{
-    echo "commit $commit"
-    [ -z "$changed" ] || echo "changed since the commit: $changed"
-    for bench in "${benches[@]}"; do
-        for corner in "${corners[@]}"; do
-            if [ -f "$out/${bench}_${corner}.status" ]; then
-                read -r _ _ status < "$out/${bench}_${corner}.status"
-            else
-                status=failed
-            fi
-            [ "$status" = failed ] && failures=$((failures + 1))
-            echo "$bench $corner $status"
-            grep -E "^$bench $corner|^row " "$out/${bench}_${corner}.out" 2> /dev/null | sed 's/^/    /' || true
-        done
+for bench in "${benches[@]}"; do
+    for corner in "${corners[@]}"; do
+        status=failed
+        [ -f "$out/${bench}_${corner}.status" ] && read -r _ _ status < "$out/${bench}_${corner}.status"
+        if [ "$status" = failed ]; then
+            failures=$((failures + 1))
+        fi
     done
-} > "$out/summary.txt"
+done
 trap - EXIT
+
+pattern=$(IFS='|'; echo "${corners[*]}")
+kept=$(ls "$out"/*.status 2> /dev/null | sed -E "s#.*/##; s#_($pattern)\.status\$##" | sort -u)
+for bench in $kept; do
+    for corner in "${corners[@]}"; do
+        if [ -f "$out/${bench}_${corner}.status" ]; then
+            cat "$out/${bench}_${corner}.status"
+            grep -E "^$bench $corner|^row " "$out/${bench}_${corner}.out" 2> /dev/null | sed 's/^/    /' || true
+        fi
+    done
+done > "$out/summary.txt"
 
 cat "$out/summary.txt"
 if (( failures > 0 )); then
