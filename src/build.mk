@@ -86,3 +86,24 @@ test-fit-tools: $(BUILD)/bin/mismatch $(BUILD)/bin/residual $(BUILD)/tests/misma
                 $(BUILD)/tests/residual_test
 	$(BUILD)/tests/mismatch_test $(BUILD)/bin/mismatch $(BUILD)/tests
 	$(BUILD)/tests/residual_test $(BUILD)/bin/residual tests/cases $(BUILD)/tests
+
+# ---------------------------------------------------------------------------
+# Time-interval error tool of the ripple bench
+# ---------------------------------------------------------------------------
+
+.PHONY: test-tie
+cpp: $(BUILD)/bin/tiemeasure
+test: test-tie
+
+TIE_OBJ := $(MEASURE_OBJ)/src/tie.o $(MEASURE_OBJ)/src/edges.o $(MEASURE_OBJ)/src/wrdata.o
+
+$(BUILD)/bin/tiemeasure: $(MEASURE_OBJ)/src/tiemeasure.o $(TIE_OBJ)
+	@mkdir -p $(@D)
+	$(CXX) $(MEASURE_FLAGS) -o $@ $^
+
+$(BUILD)/tests/tie_test: $(MEASURE_OBJ)/tests/tie_test.o $(MEASURE_OBJ)/tests/synthetic_clock.o $(TIE_OBJ)
+	@mkdir -p $(@D)
+	$(CXX) $(MEASURE_FLAGS) -o $@ $^
+
+test-tie: $(BUILD)/bin/tiemeasure $(BUILD)/tests/tie_test
+	$(BUILD)/tests/tie_test $(BUILD)/bin/tiemeasure tests/cases $(BUILD)/tests
