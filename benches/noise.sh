@@ -39,10 +39,10 @@ decks=$root/benches
 # The edge decks hold every inner node of a cell at its value at a crossing,
 # which gives the dynamic nodes an operating point. hold_file writes a
 # source Vfz_NODE and an open resistor Rfz_NODE for each node found in the
-# cell's device lines, and the list of nodes as holdnodes.
+# cell's device lines, and the list of nodes as a control variable.
 
-hold_file() {   # cell instance file
-    awk -v cell="$1" -v inst="$2" '
+hold_file() {   # cell instance file variable
+    awk -v cell="$1" -v inst="$2" -v list="$4" '
         tolower($1) == ".subckt" && $2 == cell { inside = 1; for (i = 3; i <= NF; i++) port[$i] = 1; next }
         inside && tolower($1) == ".ends" { inside = 0; next }
         inside && /^[NnRrCc]/ {
@@ -56,7 +56,7 @@ hold_file() {   # cell instance file
                 printf "Vfz_%s fz_%s 0 0\n", order[k], order[k]
                 printf "Rfz_%s fz_%s %s.%s 1e12 noisy=0\n", order[k], order[k], inst, order[k]
             }
-            printf ".control\nset holdnodes = ("
+            printf ".control\nset %s = (", list
             for (k = 1; k <= count; k++) printf " %s", order[k]
             printf " )\n.endc\n"
         }' "$SIGNOFF_NETLIST" > "$3" || { echo "no cell $1 with inner nodes in $SIGNOFF_NETLIST" >&2; exit 1; }
@@ -68,8 +68,10 @@ hold_file() {   # cell instance file
 
 deck_start "$out/ring" "$decks/noise_ring.sp" "$SIGNOFF_NETLIST" band="$band" vctrl="$vctrl" fvco="$fvco"
 deck_start "$out/pump" "$decks/noise_pump.sp" "$SIGNOFF_NETLIST" vctrl="$vctrl"
-mkdir -p "$out/divider"
-hold_file div xdivider "$out/divider/holds.inc"
+mkdir -p "$out/divider" "$out/detector"
+hold_file div xdivider "$out/divider/holds_div.inc" divnodes
+hold_file pfd xdetector "$out/divider/holds_pfd.inc" pfdnodes
+hold_file pfd xdetector "$out/detector/holds_pfd.inc" pfdnodes
 deck_start "$out/divider" "$decks/noise_divider.sp" "$SIGNOFF_NETLIST"
 deck_start "$out/detector" "$decks/noise_detector.sp" "$SIGNOFF_NETLIST" tvco="$tvco"
 job_wait

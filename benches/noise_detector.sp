@@ -10,10 +10,8 @@ Detector noise: jitter of the UP and DN rising edges
 .param lead = {2*tvco}
 .include fit.inc
 
-* The default sparse solver, because KLU gives wrong .noise results. Every
-* node gets 1 GOhm to ground, so the dynamic nodes have an operating point,
-* and its noise is some six orders below a stage's.
-.option sparse rshunt=1e9
+* The default sparse solver, because KLU gives wrong .noise results
+.option sparse
 
 .csparam vsup = {vdd}
 
@@ -49,29 +47,24 @@ Cdn       dn     0      1f
 * --------------------------------------------------------------------------
 * Holds for the noise runs
 * --------------------------------------------------------------------------
-* Open in the transient and 1 Ohm in the noise runs, and noiseless. Hm*
-* gives the noise current into a held output as a voltage (1 V per A).
+* holds_pfd.inc ties every inner node of the detector to a source Vfz_NODE
+* through Rfz_NODE, open in the transient and 1 Ohm in the noise runs, and
+* lists the nodes in pfdnodes. The outer nets get their own. Hm* gives the
+* noise current into a held output as a voltage (1 V per A).
 
-Vhref     href   0      0
-Vhuparm   huparm 0      0
-Vhupb     hupb   0      0
-Vhup      hup    0      0
-Vhdiv     hdiv   0      0
-Vhdnarm   hdnarm 0      0
-Vhdnb     hdnb   0      0
-Vhdn      hdn    0      0
-Rhref     href   ref               1e12  noisy=0
-Rhuparm   huparm xdetector.uparm   1e12  noisy=0
-Rhupb     hupb   xdetector.upb     1e12  noisy=0
-Rhup      hup    up                1e12  noisy=0
-Rhdiv     hdiv   div               1e12  noisy=0
-Rhdnarm   hdnarm xdetector.dnarm   1e12  noisy=0
-Rhdnb     hdnb   xdetector.dnb     1e12  noisy=0
-Rhdn      hdn    dn                1e12  noisy=0
-Hmupb     mupb   0      Vhupb   1
-Hmup      mup    0      Vhup    1
-Hmdnb     mdnb   0      Vhdnb   1
-Hmdn      mdn    0      Vhdn    1
+.include holds_pfd.inc
+Vfz_ref   fz_ref  0     0
+Vfz_div   fz_div  0     0
+Vfz_up    fz_up   0     0
+Vfz_dn    fz_dn   0     0
+Rfz_ref   fz_ref  ref   1e12  noisy=0
+Rfz_div   fz_div  div   1e12  noisy=0
+Rfz_up    fz_up   up    1e12  noisy=0
+Rfz_dn    fz_dn   dn    1e12  noisy=0
+Hmupb     mupb    0     Vfz_upb  1
+Hmup      mup     0     Vfz_up   1
+Hmdnb     mdnb    0     Vfz_dnb  1
+Hmdn      mdn     0     Vfz_dn   1
 
 * Input of the noise runs, which only report output noise
 Vnin      nin    0      dc 0 ac 1
@@ -80,12 +73,15 @@ Rnin      nin    0      1k  noisy=0
 .control
 set noaskquit
 let half   = vsup/2
-let stageu = vector(4)
-let stagea = vector(4)
+let cross  = vector(4)
 let stages = vector(4)
 let stagew = vector(4)
 let stagei = vector(4)
 let reset  = 0
+let fl     = 1e3
+let fh     = 1e7
+let fails  = 0
+let s      = 0
 
 * --------------------------------------------------------------------------
 * Run
@@ -94,6 +90,7 @@ let reset  = 0
 * The edges are read in the third cycle.
 
 tran 1p 13n 0 2p uic
+set tranplot = "$curplot"
 let from = 8.5n
 let c1 = -1
 let c0 = -1
@@ -110,35 +107,10 @@ if c0 < 0 | c1 <= c0 | c2 < 0 | c3 <= c2 | e3 <= c3
   quit 1
 end
 let const.reset = e3 - c3
-
-* Input and arm node of each stage when its output crosses half the supply
-let cross = vector(4)
-let cross[0] = c0
-let cross[1] = c1
-let cross[2] = c2
-let cross[3] = c3
-let u0 = -99
-let u1 = -99
-let u2 = -99
-let u3 = -99
-let a0 = -99
-let a2 = -99
-meas tran u0 find v(ref) at=$&c0 > /dev/null
-meas tran a0 find v(xdetector.uparm) at=$&c0 > /dev/null
-meas tran u1 find v(xdetector.upb) at=$&c1 > /dev/null
-meas tran u2 find v(div) at=$&c2 > /dev/null
-meas tran a2 find v(xdetector.dnarm) at=$&c2 > /dev/null
-meas tran u3 find v(xdetector.dnb) at=$&c3 > /dev/null
-if u0 eq -99 | u1 eq -99 | u2 eq -99 | u3 eq -99 | a0 eq -99 | a2 eq -99
-  echo "error: the stages' inputs were not read"
-  quit 1
-end
-let const.stageu[0] = u0
-let const.stageu[1] = u1
-let const.stageu[2] = u2
-let const.stageu[3] = u3
-let const.stagea[0] = a0
-let const.stagea[2] = a2
+let const.cross[0] = c0
+let const.cross[1] = c1
+let const.cross[2] = c2
+let const.cross[3] = c3
 
 * Slopes from the values 1 ps either side of the crossing
 let ya0 = -1
@@ -177,84 +149,71 @@ let const.stages[0] = abs(s0)
 let const.stages[1] = abs(s1)
 let const.stages[2] = abs(s2)
 let const.stages[3] = abs(s3)
-setplot const
-destroy all
 
 * --------------------------------------------------------------------------
 * Stage noise
 * --------------------------------------------------------------------------
-* A stage's output node integrates its white noise current W over the time
-* tau it takes to reach half the supply, tau = (vdd/2)/slope, so the edge
-* moves by sqrt(W tau/2)/I, with I the stage's current at the crossing.
-* The flip-flop stages of both sides are held together, then both
-* drivers, since a stage's output is the next one's input.
+* Stages: 0 ref to upb, 1 upb to up, 2 div to dnb, 3 dnb to dn. At each
+* stage's crossing every node of the detector is held at its value in the
+* run, except the node inside the stage's own stack, so each operating
+* point is the state of the edge. A stage's output node integrates its
+* white noise current W over the time tau it takes to reach half the
+* supply, tau = (vdd/2)/slope, so the edge moves by sqrt(W tau/2)/I, with
+* I the stage's current at the crossing, which flows into the output's
+* hold.
 
-let fl = 1e3
-let fh = 1e7
-
-let x = stageu[0]
-alter vhref dc = $&x
-let x = stagea[0]
-alter vhuparm dc = $&x
-alter vhupb dc = $&half
-let x = stageu[2]
-alter vhdiv dc = $&x
-let x = stagea[2]
-alter vhdnarm dc = $&x
-alter vhdnb dc = $&half
-alter rhref resistance = 1
-alter rhuparm resistance = 1
-alter rhupb resistance = 1
-alter rhdiv resistance = 1
-alter rhdnarm resistance = 1
-alter rhdnb resistance = 1
-op
-let const.stagei[0] = abs(i(vhupb))
-let const.stagei[2] = abs(i(vhdnb))
+while const.s < 4
+  setplot $tranplot
+  let tc = const.cross[const.s]
+  foreach node $pfdnodes
+    let x = -99
+    meas tran x find v(xdetector.$node) at=$&tc > /dev/null
+    let const.fails = const.fails + (x eq -99)
+    alter vfz_$node dc = $&x
+    alter rfz_$node resistance = 1
+  end
+  foreach node ref div up dn
+    let x = -99
+    meas tran x find v($node) at=$&tc > /dev/null
+    let const.fails = const.fails + (x eq -99)
+    alter vfz_$node dc = $&x
+    alter rfz_$node resistance = 1
+  end
+  if const.s = 0
+    alter rfz_upstack resistance = 1e12
+  end
+  if const.s = 2
+    alter rfz_dnstack resistance = 1e12
+  end
+  op
+  if const.s = 0
+    let const.stagei[0] = abs(i(vfz_upb))
+    noise v(mupb) vnin dec 1 $&fl $&fh
+  end
+  if const.s = 1
+    let const.stagei[1] = abs(i(vfz_up))
+    noise v(mup) vnin dec 1 $&fl $&fh
+  end
+  if const.s = 2
+    let const.stagei[2] = abs(i(vfz_dnb))
+    noise v(mdnb) vnin dec 1 $&fl $&fh
+  end
+  if const.s = 3
+    let const.stagei[3] = abs(i(vfz_dn))
+    noise v(mdn) vnin dec 1 $&fl $&fh
+  end
+  setplot previous
+  let n = onoise_spectrum^2
+  let const.stagew[const.s] = n[4] - (n[0] - n[4])/(1/const.fl - 1/const.fh)/const.fh
+  alter rfz_upstack resistance = 1
+  alter rfz_dnstack resistance = 1
+  let const.s = const.s + 1
+end
 setplot const
-destroy all
-noise v(mupb) vnin dec 1 $&fl $&fh
-setplot previous
-let n = onoise_spectrum^2
-let const.stagew[0] = n[4] - (n[0] - n[4])/(1/const.fl - 1/const.fh)/const.fh
-setplot const
-destroy all
-noise v(mdnb) vnin dec 1 $&fl $&fh
-setplot previous
-let n = onoise_spectrum^2
-let const.stagew[2] = n[4] - (n[0] - n[4])/(1/const.fl - 1/const.fh)/const.fh
-setplot const
-destroy all
-
-alter rhref resistance = 1e12
-alter rhuparm resistance = 1e12
-alter rhdiv resistance = 1e12
-alter rhdnarm resistance = 1e12
-let x = stageu[1]
-alter vhupb dc = $&x
-alter vhup dc = $&half
-let x = stageu[3]
-alter vhdnb dc = $&x
-alter vhdn dc = $&half
-alter rhup resistance = 1
-alter rhdn resistance = 1
-op
-let const.stagei[1] = abs(i(vhup))
-let const.stagei[3] = abs(i(vhdn))
-setplot const
-destroy all
-noise v(mup) vnin dec 1 $&fl $&fh
-setplot previous
-let n = onoise_spectrum^2
-let const.stagew[1] = n[4] - (n[0] - n[4])/(1/const.fl - 1/const.fh)/const.fh
-setplot const
-destroy all
-noise v(mdn) vnin dec 1 $&fl $&fh
-setplot previous
-let n = onoise_spectrum^2
-let const.stagew[3] = n[4] - (n[0] - n[4])/(1/const.fl - 1/const.fh)/const.fh
-setplot const
-destroy all
+if fails > 0
+  echo "error: $&fails node values of the run were not read"
+  quit 1
+end
 
 * --------------------------------------------------------------------------
 * Figures

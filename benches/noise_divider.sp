@@ -58,20 +58,26 @@ Cdn       dn     0      1f
 * --------------------------------------------------------------------------
 * Holds for the noise runs
 * --------------------------------------------------------------------------
-* holds.inc ties every inner node of the divider to a source Vfz_NODE
-* through Rfz_NODE, open in the transient and 1 Ohm in the noise runs, and
-* lists the nodes in holdnodes. The divider's outer nets get their own. Hm*
-* gives the noise current into a held output as a voltage (1 V per A).
+* holds_div.inc and holds_pfd.inc tie every inner node of the divider and
+* the detector to a source Vfz_NODE through Rfz_NODE, open in the transient
+* and 1 Ohm in the noise runs, and list the nodes in divnodes and pfdnodes.
+* The outer nets get their own. Hm* gives the noise current into a held
+* output as a voltage (1 V per A).
 
-.include holds.inc
+.include holds_div.inc
+.include holds_pfd.inc
 Vfz_clk   fz_clk  0     0
 Vfz_div   fz_div  0     0
 Vfz_win   fz_win  0     0
 Vfz_smp   fz_smp  0     0
+Vfz_up    fz_up   0     0
+Vfz_dn    fz_dn   0     0
 Rfz_clk   fz_clk  clk   1e12  noisy=0
 Rfz_div   fz_div  div   1e12  noisy=0
 Rfz_win   fz_win  win   1e12  noisy=0
 Rfz_smp   fz_smp  smp   1e12  noisy=0
+Rfz_up    fz_up   up    1e12  noisy=0
+Rfz_dn    fz_dn   dn    1e12  noisy=0
 Hmclkt    mclkt   0     Vfz_clkt  1
 Hmdivb    mdivb   0     Vfz_divb  1
 Hmdiv     mdiv    0     Vfz_div   1
@@ -154,10 +160,10 @@ let const.stages[2] = abs(s3)
 * --------------------------------------------------------------------------
 * Stage noise
 * --------------------------------------------------------------------------
-* At each stage's crossing every node of the divider is held at its value
-* in the run, except the nodes inside the stage's own stack, so each
-* operating point is the state of the edge. The dynamic nodes have no DC
-* solution of their own. A stage's output node integrates its white noise
+* At each stage's crossing every node of the divider and the detector is
+* held at its value in the run, except the nodes inside the stage's own
+* stack, so each operating point is the state of the edge. The dynamic
+* nodes have no DC solution of their own. A stage's output node integrates its white noise
 * current W over the time tau it takes to reach half the supply,
 * tau = (vdd/2)/slope, so the edge moves by sqrt(W tau/2)/I, with I the
 * stage's current at the crossing, which flows into the output's hold.
@@ -165,14 +171,21 @@ let const.stages[2] = abs(s3)
 while const.s < 3
   setplot $tranplot
   let tc = const.cross[const.s]
-  foreach node $holdnodes
+  foreach node $divnodes
     let x = -99
     meas tran x find v(xdivider.$node) at=$&tc > /dev/null
     let const.fails = const.fails + (x eq -99)
     alter vfz_$node dc = $&x
     alter rfz_$node resistance = 1
   end
-  foreach node clk div win smp
+  foreach node $pfdnodes
+    let x = -99
+    meas tran x find v(xdetector.$node) at=$&tc > /dev/null
+    let const.fails = const.fails + (x eq -99)
+    alter vfz_$node dc = $&x
+    alter rfz_$node resistance = 1
+  end
+  foreach node clk div win smp up dn
     let x = -99
     meas tran x find v($node) at=$&tc > /dev/null
     let const.fails = const.fails + (x eq -99)

@@ -150,7 +150,8 @@ let e0 = -1
 let e1 = -1
 meas tran e0 when v(clkout)=$&const.half rise=1 td=$&const.settle > /dev/null
 let nper = nk*gap
-meas tran e1 when v(clkout)=$&const.half rise=$&nper td=$&e0 > /dev/null
+let tde  = e0 - tnom/4
+meas tran e1 when v(clkout)=$&const.half rise=$&nper td=$&tde > /dev/null
 if e0 < 0 | e1 <= e0
   echo "error: too few CLKOUT edges in the reference run"
   quit 1
