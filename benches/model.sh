@@ -55,7 +55,12 @@ model_start() {   # name command options...
 model_start margin margin --params "$params"
 for seed in "${seeds[@]}"; do
     for f in f1 f2; do
-        model_start "seed${seed}_$f" trim --params "$run/fit/seed$seed.params" --nf "${fraction[$f]}"
+        quant=()
+        if [ "$f" = f1 ]; then
+            quant=(--quant "$run/model/seed${seed}_f1.quant")
+        fi
+        model_start "seed${seed}_$f" trim --params "$run/fit/seed$seed.params" --nf "${fraction[$f]}" \
+            "${quant[@]}"
     done
 done
 for f in low high; do
@@ -129,6 +134,29 @@ for folder in "${job_folders[@]}"; do
     deck_done "$folder"
     sed -nE 's/^lock_charge = (.*)$/\1/p' "$folder/run.log" > "$folder.txt"
 done
+
+# ---------------------------------------------------------------------------
+# Random jitter
+# ---------------------------------------------------------------------------
+# An estimate from .noise and sensitivities, not a transient with noise. The
+# noise decks run in the band that the cold start's band search chose for
+# N.F = 23 + 1/64, at the vctrl where the fitted band reaches it, and the
+# jitter tool takes each source through the fitted loop, with the
+# quantisation residual of every seed's trim at that N.F.
+
+jitter=$root/build/bin/jitter
+[ -x "$jitter" ] || { echo "missing $jitter: run make all" >&2; exit 1; }
+"$jitter" point --params "$params" --nf "${fraction[f1]}" --band "$(model_figure coldstart_band coldstart)" \
+    > "$run/jitter_point.txt"
+jitter_band=$(figure jitter_band "$run/jitter_point.txt")
+jitter_vctrl=$(figure jitter_vctrl_v "$run/jitter_point.txt")
+bash "$root/benches/noise.sh" "$run/noise" "$jitter_band" "$jitter_vctrl"
+quant=()
+for seed in "${seeds[@]}"; do
+    quant+=(--quant "$run/model/seed${seed}_f1.quant")
+done
+"$jitter" budget --params "$params" --noise "$run/noise/noise.params" --nf "${fraction[f1]}" \
+    --band "$jitter_band" "${quant[@]}" > "$run/jitter.txt"
 
 # ---------------------------------------------------------------------------
 # Figures
@@ -211,6 +239,23 @@ sed -nE 's/^(coldstart_[a-z_]+ = .*)$/\1/p' "$run/model/coldstart/run.log"
 sed -nE 's/^(spread_[a-z_]+ = .*)$/\1/p' "$run/model/spread/run.log"
 
 echo "sensor_noise_uv = $(calc "$noise_v * 1e6")"
+
+# Random jitter at the operating point of f1, each source and the sums with
+# and without the assumed reference
+grep -E '^# (jitter estimate|reference assumed|worst quantisation)' "$run/jitter.txt"
+for name in jitter_band jitter_vctrl_v jitter_kvco_ghz_per_v jitter_icp_ua jitter_bandwidth_mhz; do
+    echo "$name = $(figure "$name" "$run/jitter.txt")"
+done
+for seed in "${seeds[@]}"; do
+    for part in quant quant_charge; do
+        echo "rj_${part}_seed${seed}_f1_ps = $(figure "rj_${part}_seed${seed}_f1_ps" "$run/jitter.txt")"
+    done
+done
+for source in ring pump resistor quant quant_charge divider detector buffer reference no_ref; do
+    echo "rj_${source}_ps = $(figure "rj_${source}_ps" "$run/jitter.txt")"
+done
+echo "rj_ps = $(figure rj_ps "$run/jitter.txt")"
+echo "noise_cpu_s = $(figure noise_cpu_s "$run/jitter.txt")"
 
 # CPU of the fits, the model runs and the lock reruns
 for part in fit model lock; do

@@ -253,9 +253,11 @@ double ReferenceProfile::s_phi(double f) const
 // Operating point and transfers
 // ---------------------------------------------------------------------------
 
-OperatingPoint operating_point(const AnalogBlocks& blocks, double nf, double window_low_v,
+OperatingPoint operating_point(const AnalogBlocks& blocks, double nf, int band_given, double window_low_v,
                                double window_high_v)
 {
+    if (band_given >= ring_bands)
+        throw JitterError("band " + std::to_string(band_given) + " does not exist");
     const LoopParams& params = blocks.params();
     const double      target = nf * params.fref_hz;
     const double      middle = 0.5 * (window_low_v + window_high_v);
@@ -265,6 +267,8 @@ OperatingPoint operating_point(const AnalogBlocks& blocks, double nf, double win
     point.fout_hz = target;
     double nearest = -1;
     for (int band = 0; band < ring_bands; ++band) {
+        if (band_given >= 0 && band != band_given)
+            continue;
         double vctrl = 0;
         if (!blocks.band(band).vctrl_for(target, window_low_v, window_high_v, vctrl))
             continue;
@@ -276,7 +280,9 @@ OperatingPoint operating_point(const AnalogBlocks& blocks, double nf, double win
         }
     }
     if (nearest < 0)
-        throw JitterError("no band reaches " + std::to_string(target * 1e-9) + " GHz from " +
+        throw JitterError((band_given >= 0 ? "band " + std::to_string(band_given) : std::string("no band")) +
+                          (band_given >= 0 ? " does not reach " : " reaches ") +
+                          std::to_string(target * 1e-9) + " GHz from " +
                           std::to_string(window_low_v) + " to " + std::to_string(window_high_v) + " V");
 
     point.kvco_hz_per_v = blocks.band(point.band).gain_hz_per_v(point.vctrl_v);
@@ -468,7 +474,7 @@ double JitterBudget::total_s() const
 
 JitterBudget jitter_budget(const LoopParams& params, const NoiseParams& noise,
                            const std::vector<QuantRecord>& quant, double nf,
-                           const ReferenceProfile& reference, const Band& band)
+                           const ReferenceProfile& reference, const Band& band, int ring_band)
 {
     if (noise.corner != params.corner)
         throw JitterError(noise.source + " is of corner " + noise.corner + ", the parameters of " +
@@ -478,7 +484,7 @@ JitterBudget jitter_budget(const LoopParams& params, const NoiseParams& noise,
 
     const AnalogBlocks blocks(params);
     JitterBudget       budget;
-    budget.point = operating_point(blocks, nf);
+    budget.point = operating_point(blocks, nf, ring_band);
     const OperatingPoint& point = budget.point;
     const LoopTransfer    loop(params, point);
     budget.bandwidth_hz = loop.bandwidth_hz();

@@ -86,9 +86,10 @@ struct OperatingPoint
 
 // The band that band search keeps, the one whose frequency at the window's
 // middle lies nearest N.F x fref among those that reach it inside the
-// window, and the vctrl where it does
-OperatingPoint operating_point(const AnalogBlocks& blocks, double nf, double window_low_v = 0.20,
-                               double window_high_v = 0.45);
+// window, and the vctrl where it does. A band of 0 or more is taken as
+// given, as the model's own band search chose it.
+OperatingPoint operating_point(const AnalogBlocks& blocks, double nf, int band = -1,
+                               double window_low_v = 0.20, double window_high_v = 0.45);
 
 // Closed-loop transfers to the output phase in rad, from the open-loop gain
 // that the phase margin uses, with N.F in place of N:
@@ -177,4 +178,5 @@ struct JitterBudget
 
 JitterBudget jitter_budget(const LoopParams& params, const NoiseParams& noise,
                            const std::vector<QuantRecord>& quant, double nf,
-                           const ReferenceProfile& reference = {}, const Band& band = {});
+                           const ReferenceProfile& reference = {}, const Band& band = {},
+                           int ring_band = -1);

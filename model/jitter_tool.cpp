@@ -16,10 +16,11 @@
 namespace {
 
 const char* const usage =
-    "usage: jitter point  --params P --nf X\n"
-    "       jitter budget --params P --noise F --nf X --quant Q [--quant Q ...]\n"
+    "usage: jitter point  --params P --nf X [--band B]\n"
+    "       jitter budget --params P --noise F --nf X --quant Q [--quant Q ...] [--band B]\n"
     "\n"
-    "  point   band and vctrl of the operating point at N.F, from the fitted blocks\n"
+    "  point   band and vctrl of the operating point at N.F, from the fitted blocks,\n"
+    "          at the band given or else the one nearest N.F x fref at 0.325 V\n"
     "  budget  rms jitter of each source from 10 kHz to 100 MHz in ps, with the\n"
     "          quantisation residual of the worst record (its edges, and its charge\n"
     "          error through the loop), and the sum with and without the assumed\n"
@@ -71,6 +72,20 @@ public:
         return result;
     }
 
+    int band() const
+    {
+        if (!values_.count("band"))
+            return -1;
+        const std::string value = text("band");
+        char*             end   = nullptr;
+        errno                   = 0;
+        const long result       = std::strtol(value.c_str(), &end, 10);
+        if (value.empty() || *end != '\0' || errno != 0 || result < 0 || result >= ring_bands)
+            throw UsageError("--band needs a band from 0 to " + std::to_string(ring_bands - 1) + ", not '" +
+                             value + "'");
+        return static_cast<int>(result);
+    }
+
 private:
     std::map<std::string, std::vector<std::string>> values_;
 };
@@ -90,7 +105,7 @@ void picoseconds(const std::string& name, double seconds)
 int point(const Options& options)
 {
     const AnalogBlocks   blocks(read_params(options.text("params")));
-    const OperatingPoint at = operating_point(blocks, options.nf());
+    const OperatingPoint at = operating_point(blocks, options.nf(), options.band());
     figure("jitter_band", at.band, "%.0f");
     figure("jitter_vctrl_v", at.vctrl_v, "%.5f");
     return 0;
@@ -106,7 +121,8 @@ int budget(const Options& options)
 
     const ReferenceProfile reference;
     const Band             band;
-    const JitterBudget     result = jitter_budget(params, noise, quant, options.nf(), reference, band);
+    const JitterBudget     result =
+        jitter_budget(params, noise, quant, options.nf(), reference, band, options.band());
 
     std::printf("# jitter estimate at %s from .noise and sensitivities through the fitted loop, "
                 "%.0f kHz to %.0f MHz, S_phi = 2 L(f)\n",
@@ -148,9 +164,9 @@ int main(int argc, char** argv)
     try {
         const std::string command = argc > 1 ? argv[1] : "";
         if (command == "point")
-            return point(Options(argc, argv, {"params", "nf"}));
+            return point(Options(argc, argv, {"params", "nf", "band"}));
         if (command == "budget")
-            return budget(Options(argc, argv, {"params", "noise", "nf", "quant"}));
+            return budget(Options(argc, argv, {"params", "noise", "nf", "quant", "band"}));
         throw UsageError(command.empty() ? "a command is needed" : "unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::fprintf(stderr, "jitter: %s\n\n%s", error.what(), usage);

@@ -159,8 +159,19 @@ void test_transfers()
     const OperatingPoint point = operating_point(blocks, nf);
     const LoopTransfer   loop(params, point);
 
-    // Band 9 runs 5.7338 GHz at the window's middle, nearest 5.7539 GHz
+    // Band 9 runs 5.7338 GHz at the window's middle, nearest 5.7539 GHz.
+    // Band 10 reaches it near the window's bottom, band 12 not at all.
     CHECK(point.band == 9);
+    const OperatingPoint given = operating_point(blocks, nf, 10);
+    CHECK(given.band == 10 && given.vctrl_v < point.vctrl_v);
+    CHECK_NEAR(blocks.band(10).hz(given.vctrl_v), nf * 250e6, 1e3);
+    bool unreached = false;
+    try {
+        operating_point(blocks, nf, 12);
+    } catch (const JitterError& error) {
+        unreached = std::string(error.what()).find("band 12 does not reach") != std::string::npos;
+    }
+    CHECK(unreached);
     CHECK_NEAR(blocks.band(point.band).hz(point.vctrl_v), nf * 250e6, 1e3);
     CHECK_NEAR(point.fout_hz, nf * 250e6, 1e-3);
 
@@ -462,6 +473,12 @@ void test_tool()
     CHECK(at.count("jitter_band") && at.at("jitter_band") == budget.point.band);
     CHECK(at.count("jitter_vctrl_v") && std::fabs(at.at("jitter_vctrl_v") - budget.point.vctrl_v) < 1e-5);
 
+    // A band given is kept, in both commands
+    CHECK(run(tool + " point" + params + n + " --band 10") == 0);
+    CHECK(figures().count("jitter_band") && figures().at("jitter_band") == 10);
+    CHECK(run(tool + " budget" + params + noise + n + quant + " --band 10") == 0);
+    CHECK(figures().count("jitter_band") && figures().at("jitter_band") == 10);
+
     // Missing or garbled input fails and prints no figure
     const std::vector<std::string> bad = {
         " budget" + params + " --noise " + cases + "/jitter_absent.noise" + n + quant,
@@ -473,6 +490,9 @@ void test_tool()
         " budget" + params + noise + " --nf 27" + quant,
         " budget" + noise + n + quant,
         " point --params " + cases + "/jitter_typical.noise" + n,
+        " point" + params + n + " --band 12",
+        " point" + params + n + " --band 16",
+        " budget" + params + noise + n + quant + " --band 12",
     };
     for (const std::string& arguments : bad) {
         CHECK(run(tool + arguments) != 0);
