@@ -94,7 +94,7 @@ awk -v f="$ring_hz" -v t="$fvco" 'BEGIN { exit !(f > 0.9 * t && f < 1.1 * t) }' 
 }
 linearity=$(key ring_isf_linearity ring)
 awk -v x="$linearity" 'BEGIN { exit !(x < 0.1) }' || {
-    echo "doubled kicks moved the ring's phase by $linearity of the largest shift away from twice" >&2
+    echo "doubled kicks moved the ring's phase $linearity rms away from twice the single kicks" >&2
     exit 1
 }
 
