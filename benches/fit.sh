@@ -62,6 +62,7 @@ detector_pid=${job_pids[-1]}
 deck_start "$out/divider" "$decks/fit_divider.sp" "$SIGNOFF_NETLIST"
 divider_pid=${job_pids[-1]}
 deck_start "$out/filter" "$decks/fit_filter.sp" "$SIGNOFF_NETLIST"
+deck_start "$out/preset" "$decks/fit_preset.sp" "$SIGNOFF_NETLIST"
 
 # A seed runs the pump and DAC decks at the middle control voltage only,
 # since mismatch hardly moves their slope in vctrl. Its end points are
@@ -249,6 +250,12 @@ write_params() {   # net
         row "$k" "$(figure "$k" "$out/sensor_$net/run.log")"
     done
     row sensor_noise_v "$(figure sensor_noise_v "$out/sensor_nominal/run.log")"
+
+    echo
+    echo "# Preset at $SIGNOFF_CORNER, no seed"
+    for k in preset_level_v preset_tau_s preset_release_vctrl_v preset_release_v1_v; do
+        row "$k" "$(figure "$k" "$out/preset/run.log")"
+    done
 }
 
 nominal_full=()

@@ -215,12 +215,23 @@ double LoopModel::ring_hz_at(double vctrl) const
 // step while vctrl moves by up to 50 mV within a window.
 LoopFilter::Segment LoopModel::segment_for(double h) const
 {
-    if (held()) {
+    if (filter_held_) {
         LoopFilter::Segment still;
         still.alpha = state_.vctrl;
         still.d_end = state_.vctrl - state_.v1;
         still.tau   = filter_.tau();
         return still;
+    }
+
+    // The preset pulls both nodes towards its level with one time constant,
+    // so their difference decays with it too.
+    if (presetting()) {
+        LoopFilter::Segment settle;
+        settle.alpha  = params_.preset_level_v;
+        settle.gamma  = state_.vctrl - params_.preset_level_v;
+        settle.d_step = state_.vctrl - state_.v1;
+        settle.tau    = params_.preset_tau_s;
+        return settle;
     }
 
     const double start   = source_current(state_.vctrl);
@@ -323,8 +334,10 @@ void LoopModel::apply_logic()
     logic_->apply(inputs_);
     const LogicOutputs& out = logic_->outputs();
 
-    if (settings_.preset_circuit && out.preset && !preset_)
-        state_ = {settings_.preset_v, settings_.preset_v};
+    if (presetting() && !out.preset && !filter_held_) {
+        state_.vctrl += params_.preset_release_vctrl_v;
+        state_.v1    += params_.preset_release_v1_v;
+    }
     preset_ = out.preset;
 
     if (pfd_enabled_ && !out.pfd_en)

@@ -22,7 +22,6 @@ struct ModelSettings
     uint64_t sensor_seed       = 1;
     double   start_vctrl_v     = 0.325;
     double   start_v1_v        = 0.325;
-    double   preset_v          = 0.325;   // middle of the control window
     bool     preset_circuit    = true;    // preset drives vctrl and v1 while asserted
     double   first_ref_s       = 1e-9;    // first REF rising edge
     double   first_count_phase = 20;      // ring cycles from time zero to the first count end
@@ -155,7 +154,8 @@ private:
     using EventQueue = std::priority_queue<Event, std::vector<Event>, std::greater<Event>>;
 
     // Time stepping
-    bool held() const { return filter_held_ || (settings_.preset_circuit && preset_); }
+    bool presetting() const { return settings_.preset_circuit && preset_; }
+    bool held() const { return filter_held_ || presetting(); }
     void                advance(double t_stop);
     LoopFilter::Segment segment_for(double h) const;
     double              source_current(double vctrl) const;

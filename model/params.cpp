@@ -275,6 +275,16 @@ LoopParams parse_params(const std::string& text, const std::string& source)
     reader.require(params.sensor_feedback_v > 0, "sensor_feedback_v", "must be positive");
     reader.require(params.sensor_noise_v >= 0, "sensor_noise_v", "must not be negative");
 
+    // Preset
+    params.preset_level_v         = reader.number("preset_level_v");
+    params.preset_tau_s           = reader.number("preset_tau_s");
+    params.preset_release_vctrl_v = reader.number("preset_release_vctrl_v");
+    params.preset_release_v1_v    = reader.number("preset_release_v1_v");
+    reader.require(params.preset_level_v > 0 && params.preset_level_v < params.vdd_v, "preset_level_v",
+                   "must lie between 0 and vdd_v");
+    reader.require(params.preset_tau_s > 2 * params.vco_pole_s, "preset_tau_s",
+                   "must be positive and above twice vco_pole_s");
+
     reader.finish();
     return params;
 }

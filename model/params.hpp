@@ -67,6 +67,13 @@ struct LoopParams
     double sensor_offset_ahead_v = 0;   // sensor_offset_ahead_v
     double sensor_offset_after_v = 0;   // sensor_offset_after_v
     double sensor_noise_v        = 0;   // sensor_noise_v
+
+    // Preset, vctrl and v1 relax towards the level while preset is high and
+    // step by the release values when it falls
+    double preset_level_v         = 0;   // preset_level_v
+    double preset_tau_s           = 0;   // preset_tau_s
+    double preset_release_vctrl_v = 0;   // preset_release_vctrl_v
+    double preset_release_v1_v    = 0;   // preset_release_v1_v
 };
 
 // Charge a selected thermometer cell sinks in a window of length W at gain

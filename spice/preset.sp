@@ -7,13 +7,14 @@
 * --------------------------------------------------------------------------
 * Enable buffer
 * --------------------------------------------------------------------------
-* preb and pren switch together within a few ps, so the two halves of each
-* pass gate inject opposite charge at release.
+* pren follows preb by one inverter delay, a few ps, so the two halves of
+* each pass gate turn off together and their opposite charges cancel at
+* release.
 
-Nebp  preb  pre   vdd   vdd  pmos_lvt nfin=2 l=21n     $ drives 22 fins of gate in about 10 ps
-Nebn  preb  pre   vss   vss  nmos_lvt nfin=2 l=21n     $ drives 22 fins of gate in about 10 ps
-Nenp  pren  preb  vdd   vdd  pmos_lvt nfin=2 l=21n     $ drives 22 fins of gate in about 10 ps
-Nenn  pren  preb  vss   vss  nmos_lvt nfin=2 l=21n     $ drives 22 fins of gate in about 10 ps
+Nebp  preb  pre   vdd   vdd  pmos_lvt nfin=2 l=21n     $ 29 fins of PMOS gate, edges of a few ps
+Nebn  preb  pre   vss   vss  nmos_lvt nfin=2 l=21n     $ 29 fins of PMOS gate, edges of a few ps
+Nenp  pren  preb  vdd   vdd  pmos_lvt nfin=2 l=21n     $ 25 fins of NMOS gate, edges of a few ps
+Nenn  pren  preb  vss   vss  nmos_lvt nfin=2 l=21n     $ 25 fins of NMOS gate, edges of a few ps
 
 * --------------------------------------------------------------------------
 * Level divider
@@ -38,8 +39,8 @@ Ndvn  bot   pren  vss   vss  nmos_lvt nfin=16 l=21n    $ 3 % of the lower resist
 * minimum one. The filter resistor then carries no current at the end of
 * the preset, and v1 and vctrl settle to the same level.
 
-Npvn  v1    pren  tap   vss  nmos_slvt nfin=8 l=21n    $ low Vt, 1 kOhm with Npvp at mid-rail and ss
-Npvp  v1    preb  tap   vdd  pmos_slvt nfin=8 l=21n    $ low Vt, 1 kOhm with Npvn at mid-rail and ss
+Npvn  v1    pren  tap   vss  nmos_slvt nfin=8 l=21n    $ low Vt, about 1 kOhm with Npvp at mid-rail at ss
+Npvp  v1    preb  tap   vdd  pmos_slvt nfin=8 l=21n    $ low Vt, about 1 kOhm with Npvn at mid-rail at ss
 Npcn  vctrl pren  tap   vss  nmos_slvt nfin=1 l=21n    $ minimum, injects into C2 alone
 Npcp  vctrl preb  tap   vdd  pmos_slvt nfin=1 l=21n    $ minimum, injects into C2 alone
 
@@ -54,7 +55,7 @@ Nwip  winb  win   vdd   vdd  pmos_lvt nfin=1 l=21n     $ minimum load on the div
 Nwin  winb  win   vss   vss  nmos_lvt nfin=1 l=21n     $ minimum load on the divider's window tap
 Nwgp  wpu   pre   vdd   vdd  pmos_lvt nfin=4 l=21n     $ series pair, rise matched to Nwgn fall
 Nwgq  wsink winb  wpu   vdd  pmos_lvt nfin=4 l=21n     $ series pair, rise matched to Nwgn fall
-Nwgn  wsink winb  vss   vss  nmos_lvt nfin=3 l=21n     $ 1.5 fF of sink switch gates in about 10 ps
+Nwgn  wsink winb  vss   vss  nmos_lvt nfin=3 l=21n     $ fall matched to the series pair, width within 2 ps
 Nwgm  wsink pre   vss   vss  nmos_lvt nfin=1 l=21n     $ holds wsink low, not timed
 
 * --------------------------------------------------------------------------

@@ -342,6 +342,74 @@ void test_phase()
 }
 
 // ---------------------------------------------------------------------------
+// Preset level, settling and release
+// ---------------------------------------------------------------------------
+// The two nodes start apart and on opposite sides of their release values,
+// so a swapped node, a sign or a factor of 2 in the time constant shows.
+
+void test_preset()
+{
+    const std::string missing = parse_error(edited("preset_tau_s", ""));
+    const std::string garbled = parse_error(edited("preset_level_v", "preset_level_v = 0.32V"));
+    const std::string outside = parse_error(edited("preset_level_v", "preset_level_v = 0.9"));
+    CHECK(missing.find("missing key 'preset_tau_s'") != std::string::npos);
+    CHECK(garbled.find("'preset_level_v': '0.32V' is not a number") != std::string::npos);
+    CHECK(outside.find("'preset_level_v' must lie between 0 and vdd_v") != std::string::npos);
+    std::ofstream(output + "/no_preset.params") << edited("preset_release_v1_v", "");
+    CHECK(run(tool + " margin --params " + output + "/no_preset.params") != 0);
+    CHECK(text_of(output + "/run.log").find("preset_release_v1_v") != std::string::npos);
+
+    LoopParams params             = read_params(cases + "/typical.params");
+    params.preset_level_v         = 0.31;
+    params.preset_tau_s           = 80e-9;
+    params.preset_release_vctrl_v = 2e-3;
+    params.preset_release_v1_v    = -1e-3;
+    ModelSettings settings;
+    settings.start_vctrl_v = 0.20;
+    settings.start_v1_v    = 0.40;
+
+    // Settling from the first REF edge of reset, where preset rises
+    LoopModel model(params, settings);
+    model.set_rst_n(false);
+    for (int step = 0; step < 100 && !model.logic().preset; ++step)
+        model.run_for(0.1e-9);
+    CHECK(model.logic().preset);
+    const FilterState start = model.filter_state();
+    CHECK(start.v1 - start.vctrl > 0.05);
+    model.run_for(80e-9);
+    CHECK(model.logic().preset);
+    CHECK_NEAR(model.filter_state().vctrl, 0.31 + (start.vctrl - 0.31) * std::exp(-1.0), 1e-9);
+    CHECK_NEAR(model.filter_state().v1, 0.31 + (start.v1 - 0.31) * std::exp(-1.0), 1e-9);
+
+    // Release steps at the REF edge where preset falls
+    FilterState before, after;
+    bool        released = false, presetting = true;
+    model.on_reference_edge = [&] {
+        if (presetting && !model.logic().preset && !released) {
+            after    = model.filter_state();
+            released = true;
+        }
+        presetting = model.logic().preset;
+        if (presetting)
+            before = model.filter_state();
+    };
+    Setup setup;
+    setup.band_override = true;
+    setup.band          = 9;
+    setup.cal_mode      = cal_override;
+    setup.settle_cycles = 250;
+    setup.preset_cycles = 16;
+    configure(model, setup);
+    model.run_ref_cycles(400);
+    model.on_reference_edge = nullptr;
+    CHECK(released);
+    CHECK_NEAR(before.vctrl, 0.31, 1e-6);
+    CHECK_NEAR(before.v1, 0.31, 1e-6);
+    CHECK_NEAR(after.vctrl, 0.312, 1e-6);
+    CHECK_NEAR(after.v1, 0.309, 1e-6);
+}
+
+// ---------------------------------------------------------------------------
 // Locked loop independent of the step between events
 // ---------------------------------------------------------------------------
 // Steps end at events only, so a loop cut into 0.2 ns steps must follow the
@@ -551,6 +619,7 @@ int main(int argc, char** argv)
     test_window_charge();
     test_filter();
     test_phase();
+    test_preset();
     test_step_independence();
     test_margin();
     test_mash_strap();

@@ -182,7 +182,6 @@ std::unique_ptr<Run> held_loop(Bench& bench, double nf, double ppm)
     ModelSettings settings;
     settings.start_vctrl_v = vctrl;
     settings.start_v1_v    = vctrl;
-    settings.preset_v      = vctrl;
     auto run = std::make_unique<Run>(bench.params(), settings);
     run->model().set_filter_held(true);
     run->model().set_ring_offset_ppm(ppm);
