@@ -107,9 +107,11 @@ foreach name y1 y2 y3 level vc_b vc_a v1_b v1_a
   end
 end
 
+* A ratio of 1.05 or less is a time constant above 820 ns, which no longer
+* settles within the preset, or no exponential at all
 let ratio = (y1 - y2) / (y2 - y3)
-if ratio le 1
-  echo "error: v1 does not settle exponentially ($&y1, $&y2, $&y3 V)"
+if ratio le 1.05
+  echo "error: v1 does not settle within the preset ($&y1, $&y2, $&y3 V)"
   quit 1
 end
 let tau = 40n / ln(ratio)
