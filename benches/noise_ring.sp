@@ -405,11 +405,15 @@ let linearity = sqrt(mean(hd^2)/mean(h0^2))
 * stay apart. The operating points start with source stepping, since
 * gmin stepping fails on the ring and only costs time. The tail's noise
 * into vring barely moves with the ring's phase, so it is taken at every
-* fifth point, once the ring's own PMOS are taken out.
+* fifth point, once the ring's own PMOS are taken out. It falls by about
+* half from 10 to 100 MHz, where the loop passes the ring's noise, so its
+* white part is the mean of the flicker-free spectrum over that decade,
+* weighted by 1/f^2 as the ring turns it into phase.
 
 option gminsteps=0
-let fl = 1e3
-let fh = 1e7
+let fl   = 1e3
+let fh   = 1e7
+let ftop = 1e8
 let wn1 = vector(nk)
 let wn2 = vector(nk)
 let wn3 = vector(nk)
@@ -470,13 +474,15 @@ while k < nk
   destroy all
 
   if k = 5*floor(k/5)
-    noise v(mvr) vnin dec 1 $&fl $&fh 1
+    noise v(mvr) vnin dec 5 $&fl $&ftop 1
     setplot previous
     let ring = onoise_n.xvco.nn1^2 + onoise_n.xvco.np1^2 + onoise_n.xvco.nn2^2
     let ring = ring + onoise_n.xvco.np2^2 + onoise_n.xvco.nn3^2 + onoise_n.xvco.np3^2
     let n = onoise_spectrum^2 - ring
-    let f = (n[0] - n[4])/(1/const.fl - 1/const.fh)
-    let const.wtail = const.wtail + n[4] - f/const.fh
+    let f = (n[0] - n[20])/(1/const.fl - 1/const.fh)
+    let band = frequency[20,25]
+    let white = n[20,25] - f/band
+    let const.wtail = const.wtail + mean(white/band)/mean(1/band)
     let const.ftail = const.ftail + f
     let const.ntail = const.ntail + 1
     setplot const
