@@ -23,7 +23,8 @@ Ring noise: impulse sensitivity, device noise along the cycle, tail and buffer
 * Supply, control voltage and band
 * --------------------------------------------------------------------------
 * vctrl is held by a source, so the filter resistor's noise stays out of
-* every run here.
+* every run here. A 6 ps pulse on band0 starts the ring from its balance
+* point, as in the ring bench.
 
 Vsupply   vdd    0      {vdd}
 Vctrl     vctrl  0      {vctrl}
@@ -94,7 +95,6 @@ Hmclk     mclk   0      Vhclk   1
 * Input of the noise runs, which only report output noise
 Vnin      nin    0      dc 0 ac 1
 Rnin      nin    0      1k  noisy=0
-
 
 .control
 set noaskquit
