@@ -60,11 +60,11 @@ std::vector<double> modulated_edges(double hz, double amplitude, double first, d
 
 struct ClockPlan
 {
-    double hz               = 4e9;
-    double amplitude        = 4e-12;
-    double ripple           = 0.010;
-    double clock_stops_at   = INFINITY;
-    bool   skip_one_edge    = false;
+    double hz             = 4e9;
+    double amplitude      = 4e-12;
+    double ripple         = 0.010;
+    double clock_stops_at = INFINITY;
+    bool   skip_one_edge  = false;
 };
 
 Trace clock_of(const ClockPlan& plan)
@@ -108,7 +108,7 @@ void write_case(const std::string& name, const ClockPlan& plan)
 void test_known_modulation()
 {
     for (double amplitude : {5e-12, 10e-12}) {
-        const auto all   = modulated_edges(5.75e9, amplitude, 0.1e-9, record);
+        const auto          all = modulated_edges(5.75e9, amplitude, 0.1e-9, record);
         std::vector<double> edges;
         for (double t : all)
             if (t >= start && t <= stop)
@@ -187,7 +187,7 @@ void test_sampled_run()
     CHECK_NEAR(figures.ripple_amplitude, plan.ripple, 1e-3 * plan.ripple);
     CHECK_NEAR(figures.supply_mean, vdd, 1e-4);
 
-    ClockPlan stopped     = plan;
+    ClockPlan stopped      = plan;
     stopped.clock_stops_at = 0.5 * (start + stop);
     CHECK(throws([&] { measure(stopped); }));
 
@@ -273,6 +273,20 @@ void write_damaged(const std::string& source, const std::string& name, int line_
         out << (n == line_number ? edit(line) : line) << "\n";
 }
 
+// Copy of a case with line number and the next one in each other's place
+void write_swapped(const std::string& source, const std::string& name, int line_number)
+{
+    std::ifstream            in(cases + "/" + source);
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(in, line);)
+        lines.push_back(line);
+    std::swap(lines.at(line_number - 1), lines.at(line_number));
+
+    std::ofstream out(cases + "/" + name);
+    for (const std::string& line : lines)
+        out << line << "\n";
+}
+
 void test_tool()
 {
     ClockPlan low, high;
@@ -312,28 +326,10 @@ void test_tool()
     // Damaged and absent files
     write_damaged("tie_low.data", "tie_garbled.data", 400, [](const std::string& line) {
         std::string garbled = line;
-        garbled[garbled.find('e', 5)]  = 'x';
+        garbled[garbled.find('e', 5)] = 'x';
         return garbled;
     });
-    std::string held_line;
-    write_damaged("tie_low.data", "tie_swapped.data", 400, [&](const std::string& line) {
-        held_line = line;
-        return std::string();
-    });
-    {
-        std::ifstream in(cases + "/tie_swapped.data");
-        std::vector<std::string> lines;
-        for (std::string line; std::getline(in, line);)
-            if (!line.empty())
-                lines.push_back(line);
-        in.close();
-        std::ofstream out(cases + "/tie_swapped.data");
-        for (size_t n = 0; n < lines.size(); ++n) {
-            out << lines[n] << "\n";
-            if (n == 399)
-                out << held_line << "\n";
-        }
-    }
+    write_swapped("tie_low.data", "tie_swapped.data", 400);
     std::ofstream(cases + "/tie_empty.data").close();
 
     CHECK(refused(run_tool("garbled", {"garbled=" + cases + "/tie_garbled.data"})));
