@@ -159,6 +159,13 @@ test: test-fit-sensor
 test-fit-sensor:
 	bash tests/fit_sensor_test.sh
 
+# Preset bench and fit deck against an ideal preset of known keys
+.PHONY: test-preset
+test: test-preset
+
+test-preset:
+	bash tests/preset_test.sh
+
 # ---------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration
 # ---------------------------------------------------------------------------
