@@ -111,10 +111,13 @@ option gminsteps=0
 * --------------------------------------------------------------------------
 * Runs: 0 UP alone, 1 DN alone, 2 offset sink alone (window with the DAC
 * word at zero), 3 offset sink and DAC at mid-code. Each gives the current
-* that flows and a spectrum S(f) = W + F/f fitted through 1 kHz and 10 MHz.
+* that flows and a spectrum S(f) = W + F/f fitted through 1 kHz and 1 MHz.
+* The loop passes pump noise up to about 10 MHz, and the bias mirrors' noise
+* falls by a fifth from 1 to 10 MHz, so a white part read at 10 MHz would
+* understate the band.
 
 let fl   = 1e3
-let fh   = 1e7
+let fh   = 1e6
 let nrun = 4
 let idc  = vector(nrun)
 let wrun = vector(nrun)
@@ -136,8 +139,8 @@ while run < nrun
   noise v(meas) vnin dec 1 $&fl $&fh
   setplot previous
   let n = onoise_spectrum^2
-  let const.frun[const.run] = (n[0] - n[4])/(1/const.fl - 1/const.fh)
-  let const.wrun[const.run] = n[4] - const.frun[const.run]/const.fh
+  let const.frun[const.run] = (n[0] - n[3])/(1/const.fl - 1/const.fh)
+  let const.wrun[const.run] = n[3] - const.frun[const.run]/const.fh
   setplot const
   destroy all
   let run = run + 1
