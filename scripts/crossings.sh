@@ -11,8 +11,9 @@ set -euo pipefail
 
 config=benches/crossings.toml
 out=build/crossings
-corners=(ss_cold ff_hot_low ss_passive_low ff_passive_high)
-read -ra benches <<< "${CROSSINGS_BENCHES:-ring divider detector pump bias sensor_hold sensor}"
+crossings=(ss_cold ff_hot_low ss_passive_low ff_passive_high)
+read -ra corners <<< "${CROSSINGS_CORNERS:-${crossings[*]}}"
+read -ra benches <<< "${CROSSINGS_BENCHES:-ring ripple divider detector pump bias preset sensor_hold sensor}"
 parallel=${CROSSINGS_JOBS:-2}
 
 # A command bench starts its own simulations one at a time unless BENCH_JOBS
@@ -107,10 +108,10 @@ for bench in "${benches[@]}"; do
 done
 trap - EXIT
 
-pattern=$(IFS='|'; echo "${corners[*]}")
+pattern=$(IFS='|'; echo "${crossings[*]}")
 kept=$(ls "$out"/*.status 2> /dev/null | sed -E "s#.*/##; s#_($pattern)\.status\$##" | sort -u)
 for bench in $kept; do
-    for corner in "${corners[@]}"; do
+    for corner in "${crossings[@]}"; do
         if [ -f "$out/${bench}_${corner}.status" ]; then
             cat "$out/${bench}_${corner}.status"
             grep -E "^$bench $corner|^row " "$out/${bench}_${corner}.out" 2> /dev/null | sed 's/^/    /' || true
