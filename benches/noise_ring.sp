@@ -506,6 +506,10 @@ end
 * White noise adds mean(h^2 W)/(2 pi f)^2 to S_phi and a device's flicker
 * mean(h sqrt(F))^2/f/(2 pi f)^2, as in Hajimiri and Lee. The tail adds
 * kring^2 S_i/f^2. S_phi is one-sided, twice the single-sideband L(f).
+* Checked once at tt, band 8, against transients with a seeded white
+* current of 1e-19 A^2/Hz into n1 (three seeds) and into vring (one seed):
+* the CLKOUT edges' random walk over 2 to 20 periods came within 0.95 to
+* 1.2 and 0.7 to 1.4 of these formulas.
 
 let hvr = twopi*kring
 let g1 = h1 - hvr
