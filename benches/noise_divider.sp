@@ -93,8 +93,9 @@ let half = vsup/2
 * --------------------------------------------------------------------------
 * Run to the first DIV rising edge
 * --------------------------------------------------------------------------
-* The dynamic nodes have no DC solution, so the run starts with uic. DIV
-* first rises near 22 clock periods, already at its period of 23.
+* The dynamic nodes have no DC solution, so the run starts with uic. The
+* first clocked DIV edge came by 22 clock periods at every corner tried,
+* with the wire loads doubled too.
 
 let stages = vector(3)
 let stagew = vector(3)
@@ -112,11 +113,15 @@ set tranplot = "$curplot"
 * DIV rises as clk rises: clkt follows clk through the pass gate, divb
 * falls and the driver lifts div. Each stage's output crosses half the
 * supply at cross[s], and its slope there comes from the values 1 ps
-* either side.
+* either side. div also rises within the first period as the driver leaves
+* its uic state, so the edge is sought from two periods on. Any clocked
+* edge will do, a start-up pulse included, since the retiming stage makes
+* every one.
 let c3 = -1
 let c2 = -1
 let c1 = -1
-meas tran c3 when v(div)=$&half rise=1 > /dev/null
+let tdc = 2*tck
+meas tran c3 when v(div)=$&half rise=1 td=$&tdc > /dev/null
 let tdc = c3 - tck/2
 meas tran c2 when v(xdivider.divb)=$&half fall=1 td=$&tdc > /dev/null
 let tdc = c2 - tck/2
