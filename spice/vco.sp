@@ -7,18 +7,17 @@
 * --------------------------------------------------------------------------
 * Reference current
 * --------------------------------------------------------------------------
-* The current is Vgs(Nr1)/Rref. Nr1 runs below its zero-temperature-coefficient
-* density, so the current falls by about a fifth from -40 C to 100 C. That
-* cancels most of the rise of the ring frequency per unit current with
-* temperature. A PTAT reference in its place moves the ring by about half of
-* its frequency over that range.
+* The current is Vgs(Nr1)/Rref. Nr1 runs far below its zero-temperature-
+* coefficient density, so the current falls by about 30 % from -40 C to
+* 100 C. The band currents below take their slopes from it. A PTAT reference
+* in its place moves the ring by about half of its frequency over that range.
 
 Nrp1  pref   pref   vdd    vdd   pmos_lvt  nfin=16  l=42n   $ wide, keeps pref high for the Nr2 drain
 Nrp2  qref   pref   vdd    vdd   pmos_lvt  nfin=16  l=42n   $ matches Nrp1, 1:1 copy into Nr1
 Nrq   dref   pref   qref   vdd   pmos_slvt nfin=32  l=42n   $ low-Vt cascode, holds Nrp2 Vsd against vdd
-Nr1   dref   vref   vss    vss   nmos_slvt nfin=5   l=42n   $ 0.9 uA per fin, sets the temperature slope
+Nr1   dref   vref   vss    vss   nmos_slvt nfin=16  l=42n   $ 0.35 uA per fin, sets the temperature slope
 Nr2   pref   dref   vref   vss   nmos_slvt nfin=8   l=42n   $ follower, drives Rref with Vgs(Nr1)
-Rref  vref   vss    {42k*rscale}
+Rref  vref   vss    {36k*rscale}
 
 * start-up
 Rsu   vdd    start  {10meg*rscale}
@@ -32,18 +31,37 @@ Nrd   ncas   ncas   vss    vss   nmos_rvt  nfin=1   l=200n  $ weak diode lifts n
 * --------------------------------------------------------------------------
 * Band currents
 * --------------------------------------------------------------------------
-* Every finger fin carries a fifth of the Nr1 current. band3..band0 switch
-* 16, 8, 4 and 2 fins, so the tail sees equal current steps per code.
+* From -40 C to 100 C the ring runs 16 to 26 % faster per unit current, most
+* in the low bands, where the fixed band capacitance weighs more, and the
+* V-to-I current at a fixed vctrl rises by about 1 uA. An slvt fin on vref
+* copies the reference and falls by 30 %. An lvt fin on the same gate carries
+* about a twentieth of an slvt fin's current at -40 C and an eighth at 100 C,
+* so its current rises by 80 %. Each current mixes the two: the base falls
+* fast enough to cancel the V-to-I rise, and the steps fall less. With slvt
+* fins alone bands 0 to 4 drifted 5.5 to 10 % over that range at tt.
+*
+* The reference's slope follows Vt, so no one mix holds the bands at every
+* corner. From -40 C to 100 C they move by -0.2 to -0.8 % at tt, +0.2 to
+* +1.1 % at ss and -1.0 to -1.4 % at ff, and the lvt shares are set to split
+* the band temperature margin between ss and ff.
+*
+* band3..band0 switch 8, 4, 2 and 1 steps of 3 slvt and 18 lvt fins, so the
+* tail sees equal current steps per code.
 
-Nob   nsum   vref   vss    vss   nmos_slvt nfin=27  l=42n   $ base current, sets the bottom of band 0
-Nb0   dbit0  vref   vss    vss   nmos_slvt nfin=2   l=42n   $ one step
-Nb1   dbit1  vref   vss    vss   nmos_slvt nfin=4   l=42n   $ two steps
-Nb2   dbit2  vref   vss    vss   nmos_slvt nfin=8   l=42n   $ four steps
-Nb3   dbit3  vref   vss    vss   nmos_slvt nfin=16  l=42n   $ eight steps
-Ns0   nsum   band0  dbit0  vss   nmos_lvt  nfin=2   l=21n   $ switch, drop about 10 mV
-Ns1   nsum   band1  dbit1  vss   nmos_lvt  nfin=2   l=21n   $ switch, drop about 10 mV
-Ns2   nsum   band2  dbit2  vss   nmos_lvt  nfin=4   l=21n   $ switch, drop about 10 mV
-Ns3   nsum   band3  dbit3  vss   nmos_lvt  nfin=8   l=21n   $ switch, drop about 10 mV
+Nob   nsum   vref   vss    vss   nmos_slvt nfin=100 l=42n   $ base current, sets the bottom of band 0
+Nobt  nsum   vref   vss    vss   nmos_lvt  nfin=48  l=42n   $ base share rising with temperature
+Nb0   dbit0  vref   vss    vss   nmos_slvt nfin=3   l=42n   $ one step
+Nbt0  dbit0  vref   vss    vss   nmos_lvt  nfin=18  l=42n   $ one step, share rising with temperature
+Nb1   dbit1  vref   vss    vss   nmos_slvt nfin=6   l=42n   $ two steps
+Nbt1  dbit1  vref   vss    vss   nmos_lvt  nfin=36  l=42n   $ two steps, share rising with temperature
+Nb2   dbit2  vref   vss    vss   nmos_slvt nfin=12  l=42n   $ four steps
+Nbt2  dbit2  vref   vss    vss   nmos_lvt  nfin=72  l=42n   $ four steps, share rising with temperature
+Nb3   dbit3  vref   vss    vss   nmos_slvt nfin=24  l=42n   $ eight steps
+Nbt3  dbit3  vref   vss    vss   nmos_lvt  nfin=144 l=42n   $ eight steps, share rising with temperature
+Ns0   nsum   band0  dbit0  vss   nmos_lvt  nfin=2   l=21n   $ switch, drop under 10 mV
+Ns1   nsum   band1  dbit1  vss   nmos_lvt  nfin=2   l=21n   $ switch, drop under 10 mV
+Ns2   nsum   band2  dbit2  vss   nmos_lvt  nfin=4   l=21n   $ switch, drop under 10 mV
+Ns3   nsum   band3  dbit3  vss   nmos_lvt  nfin=8   l=21n   $ switch, drop under 10 mV
 Nc    pgate  ncas   nsum   vss   nmos_lvt  nfin=32  l=21n   $ cascode, keeps the fingers off the vdd-tracking pgate
 
 * --------------------------------------------------------------------------
@@ -88,12 +106,14 @@ Np3   n3     n2     vring  vring pmos_lvt  nfin=256 l=42n   $ twice minimum leng
 * --------------------------------------------------------------------------
 * A band bit at 0 connects its capacitor to vdd, so a higher code is faster.
 * The capacitors fall as the band currents rise and hold Kvco flat over the
-* codes. Rcb keeps a DC path on a switched-off bottom plate.
+* codes, and Cbf stays on in every band. Rcb keeps a DC path on a
+* switched-off bottom plate.
 
-Cb0   n1     cbot0  {3f*cscale}
-Cb1   n1     cbot1  {6f*cscale}
-Cb2   n1     cbot2  {12f*cscale}
-Cb3   n1     cbot3  {24f*cscale}
+Cbf   n1     vss    {8f*cscale}
+Cb0   n1     cbot0  {2f*cscale}
+Cb1   n1     cbot1  {4f*cscale}
+Cb2   n1     cbot2  {8f*cscale}
+Cb3   n1     cbot3  {16f*cscale}
 Nw0   cbot0  band0  vdd    vdd   pmos_lvt  nfin=8   l=21n   $ Ron x C under 10 ps
 Nw1   cbot1  band1  vdd    vdd   pmos_lvt  nfin=16  l=21n   $ Ron x C under 10 ps
 Nw2   cbot2  band2  vdd    vdd   pmos_lvt  nfin=32  l=21n   $ Ron x C under 10 ps

@@ -107,3 +107,22 @@ $(BUILD)/tests/tie_test: $(MEASURE_OBJ)/tests/tie_test.o $(MEASURE_OBJ)/tests/sy
 
 test-tie: $(BUILD)/bin/tiemeasure $(BUILD)/tests/tie_test
 	$(BUILD)/tests/tie_test $(BUILD)/bin/tiemeasure tests/cases $(BUILD)/tests
+
+# ---------------------------------------------------------------------------
+# Band temperature margin tool of the temperature bench
+# ---------------------------------------------------------------------------
+
+.PHONY: test-band-margin
+cpp: $(BUILD)/bin/bandmargin
+test: test-band-margin
+
+$(BUILD)/bin/bandmargin: $(MEASURE_OBJ)/src/bandmargin.o $(MEASURE_OBJ)/src/band_margin.o
+	@mkdir -p $(@D)
+	$(CXX) $(MEASURE_FLAGS) -o $@ $^
+
+$(BUILD)/tests/band_margin_test: $(MEASURE_OBJ)/tests/band_margin_test.o $(MEASURE_OBJ)/src/band_margin.o
+	@mkdir -p $(@D)
+	$(CXX) $(MEASURE_FLAGS) -o $@ $^
+
+test-band-margin: $(BUILD)/bin/bandmargin $(BUILD)/tests/band_margin_test
+	$(BUILD)/tests/band_margin_test $(BUILD)/bin/bandmargin tests/cases $(BUILD)/tests
