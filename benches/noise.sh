@@ -66,12 +66,13 @@ hold_file() {   # cell instance file variable
 # Decks
 # ---------------------------------------------------------------------------
 
-deck_start "$out/ring" "$decks/noise_ring.sp" "$SIGNOFF_NETLIST" band="$band" vctrl="$vctrl" fvco="$fvco"
-deck_start "$out/pump" "$decks/noise_pump.sp" "$SIGNOFF_NETLIST" vctrl="$vctrl"
 mkdir -p "$out/divider" "$out/detector"
 hold_file div xdivider "$out/divider/holds_div.inc" divnodes
 hold_file pfd xdetector "$out/divider/holds_pfd.inc" pfdnodes
 hold_file pfd xdetector "$out/detector/holds_pfd.inc" pfdnodes
+
+deck_start "$out/ring" "$decks/noise_ring.sp" "$SIGNOFF_NETLIST" band="$band" vctrl="$vctrl" fvco="$fvco"
+deck_start "$out/pump" "$decks/noise_pump.sp" "$SIGNOFF_NETLIST" vctrl="$vctrl"
 deck_start "$out/divider" "$decks/noise_divider.sp" "$SIGNOFF_NETLIST"
 deck_start "$out/detector" "$decks/noise_detector.sp" "$SIGNOFF_NETLIST" tvco="$tvco"
 job_wait
