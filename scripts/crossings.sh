@@ -13,7 +13,7 @@ config=benches/crossings.toml
 out=build/crossings
 crossings=(ss_cold ff_hot_low ss_passive_low ff_passive_high)
 read -ra corners <<< "${CROSSINGS_CORNERS:-${crossings[*]}}"
-read -ra benches <<< "${CROSSINGS_BENCHES:-ring ripple divider detector pump bias preset sensor_hold sensor}"
+read -ra benches <<< "${CROSSINGS_BENCHES:-ring ripple temperature divider detector pump bias preset sensor_hold sensor}"
 parallel=${CROSSINGS_JOBS:-2}
 
 # A command bench starts its own simulations one at a time unless BENCH_JOBS
