@@ -166,6 +166,13 @@ test: test-preset
 test-preset:
 	bash tests/preset_test.sh
 
+# Noise bench's pump deck on diodes of known noise, and inputs that must fail
+.PHONY: test-noise
+test: test-noise
+
+test-noise:
+	bash tests/noise_test.sh
+
 # ---------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration
 # ---------------------------------------------------------------------------

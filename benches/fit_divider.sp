@@ -64,8 +64,9 @@ let fails = 0
 * Run
 * --------------------------------------------------------------------------
 * The dynamic nodes have no DC solution, so the run starts with uic. The
-* first cycle after the start can be a period short (ss), so E is the
-* second win edge and the count is taken to the third.
+* chain can give one or two short win pulses as it leaves its start state
+* (ff with the wire loads doubled), so E is the first win edge after 20
+* clock periods and the count is taken to the next.
 
 let tstop = 70*tck
 let tmax  = tck/50
@@ -73,10 +74,11 @@ tran 2p $&tstop 0 $&tmax uic
 
 let e1 = -1
 let e2 = -1
-meas tran e1 when v(win)=$&half rise=2 > /dev/null
-meas tran e2 when v(win)=$&half rise=3 > /dev/null
+let tskip = 20*tck
+meas tran e1 when v(win)=$&half rise=1 td=$&tskip > /dev/null
+meas tran e2 when v(win)=$&half rise=2 td=$&tskip > /dev/null
 if e1 < 0 | e2 < 0
-  echo "error: fewer than three win edges"
+  echo "error: fewer than two win edges after the start"
   quit 1
 end
 
