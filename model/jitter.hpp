@@ -59,7 +59,8 @@ QuantRecord parse_quant(const std::string& text, const std::string& source);
 QuantRecord read_quant(const std::string& path);
 
 // Reference phase noise, which the specification leaves open: a clean
-// 250 MHz source of L(f) = floor + close (close_hz / f)^2 in power.
+// 250 MHz source of L(f) = floor + close (close_hz / f)^2 in power, taken as
+// seen at the detector, with nothing folded in from above fref / 2.
 struct ReferenceProfile
 {
     double floor_dbc = -150;   // dBc/Hz far out
