@@ -65,7 +65,7 @@ let fails = 0
 * --------------------------------------------------------------------------
 * Every band at both window ends. The pgate mirror settles within 1.4 ns
 * of the start, and six periods are measured after that. The step is a
-* fiftieth of the shortest period the band can have at any corner, and the
+* fiftieth of the shortest period the band can have at any corner or crossing, and the
 * run is long enough for the longest one.
 * --------------------------------------------------------------------------
 set settle = 1.4n
@@ -78,8 +78,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vband1 dc = $&b1
   alter vband2 dc = $&b2
   alter vband3 dc = $&b3
-  let tstep = 1/(50*(4.6e9 + 0.36e9*$band))
-  let tstop = 1.4e-9 + 7/(2.2e9 + 0.26e9*$band)
+  let tstep = 1/(50*(5.6e9 + 0.3e9*$band))
+  let tstop = 1.4e-9 + 7/(1.6e9 + 0.2e9*$band)
   set tstep = "$&tstep"
   set tstop = "$&tstop"
 
@@ -118,8 +118,8 @@ alter vband1 dc = 0
 alter vband2 dc = 0
 alter vband3 dc = $vsup
 alter vctrl dc = 0.325
-let tstep = 1/(50*(4.6e9 + 0.36e9*8))
-let tstop = 1.4e-9 + 7/(2.2e9 + 0.26e9*8)
+let tstep = 1/(50*(5.6e9 + 0.3e9*8))
+let tstop = 1.4e-9 + 7/(1.6e9 + 0.2e9*8)
 set tstep = "$&tstep"
 set tstop = "$&tstop"
 tran $tstep $tstop
