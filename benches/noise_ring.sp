@@ -332,6 +332,17 @@ while run < 4
   end
   let tstop = tref[last] + tper/2
   tran $&tmax $&tstop 0 $&tmax
+
+  * The ring's start-up phase can differ between runs by some 0.7 ps,
+  * since each operating point starts from the last one's solution, so the
+  * delays count from the CLKOUT edge just ahead of the first kick.
+  let tr = -1
+  let tdj = t0 - tper/4
+  meas tran tr when v(clkout)=$&const.half rise=1 td=$&tdj > /dev/null
+  if tr < 0
+    let const.fails = const.fails + 1
+  end
+  let start = tr - t0
   let j = 0
   while j <= last
     let tr = -1
@@ -341,16 +352,16 @@ while run < 4
       let const.fails = const.fails + 1
     end
     if run = 0
-      let const.d1[j] = tr - tref[j]
+      let const.d1[j] = tr - tref[j] - start
     end
     if run = 1
-      let const.d2[j] = tr - tref[j]
+      let const.d2[j] = tr - tref[j] - start
     end
     if run = 2
-      let const.d3[j] = tr - tref[j]
+      let const.d3[j] = tr - tref[j] - start
     end
     if run = 3
-      let const.dlin[j] = tr - tref[j]
+      let const.dlin[j] = tr - tref[j] - start
     end
     let j = j + 1
   end
