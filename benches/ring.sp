@@ -65,8 +65,8 @@ let fails = 0
 * --------------------------------------------------------------------------
 * Every band at both window ends. The pgate mirror settles within 1.4 ns
 * of the start, and six periods are measured after that. The step is a
-* fiftieth of the shortest period the band can have at any corner or crossing, and the
-* run is long enough for the longest one.
+* fiftieth of the shortest period the band can have at any corner or
+* crossing, and the run is long enough for the longest one.
 * --------------------------------------------------------------------------
 set settle = 1.4n
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
