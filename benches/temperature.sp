@@ -62,8 +62,10 @@ let fails = 0
 * --------------------------------------------------------------------------
 * The ring's supply node settles with a time constant near 1 ns after the
 * start, so four periods are measured from 3.5 ns, where band 0 at ss,
-* 100 C and 0.45 V runs 0.16 % above its final frequency and band 8 0.06 %. The step is a fiftieth
-* of the shortest period the band can have at any corner and temperature.
+* 100 C and 0.45 V runs 0.16 % above its final frequency and band 8
+* 0.06 %. The step is a fiftieth of the shortest period the band can have
+* at any corner and temperature, except band 0 at ff and 0.45 V, which gets
+* 49.5 steps a period.
 
 * The parameter can arrive a hair below its integer value, so it is rounded
 * before its bits are read.
