@@ -24,6 +24,17 @@ Rsu   vdd    start  {10meg*rscale}
 Nsd   start  vref   vss    vss   nmos_slvt nfin=2   l=42n   $ clamps start low once vref is up, at ss too
 Nsi   pref   start  vss    vss   nmos_lvt  nfin=1   l=42n   $ pulls pref down only while the reference is off
 
+* reference filter
+* The fingers carry many times the current of Nr1, so the reference's own
+* noise would reach the tail almost unattenuated. Rflt and Cflt take it out
+* above 80 kHz, far inside the loop bandwidth, below which the loop
+* suppresses the ring's noise. The gates draw no DC current, so Rflt drops
+* under 0.1 mV. Rflt's own noise passes in full below the corner, so Rflt is
+* kept low and Cflt made large.
+
+Rflt  vref   vbias  {200k*rscale}
+Cflt  vbias  vss    {10p*cscale}
+
 * cascode bias, about 0.45 V
 Nrp3  ncas   pref   vdd    vdd   pmos_lvt  nfin=4   l=42n   $ quarter of the reference current
 Nrd   ncas   ncas   vss    vss   nmos_rvt  nfin=1   l=200n  $ weak diode lifts ncas above the finger drains
@@ -45,24 +56,26 @@ Nrd   ncas   ncas   vss    vss   nmos_rvt  nfin=1   l=200n  $ weak diode lifts n
 * +1.1 % at ss and -1.0 to -1.4 % at ff, and the lvt shares are set to split
 * the band temperature margin between ss and ff.
 *
-* band3..band0 switch 8, 4, 2 and 1 steps of 3 slvt and 18 lvt fins, so the
-* tail sees equal current steps per code.
+* band3..band0 switch 8, 4, 2 and 1 steps of 21 slvt and 126 lvt fins, so
+* the tail sees equal current steps per code. The fingers and the V-to-I carry
+* the whole tail current and the tail mirror is 1:1, because the bias chain's
+* noise reaches the ring multiplied by the mirror ratio.
 
-Nob   nsum   vref   vss    vss   nmos_slvt nfin=100 l=42n   $ base current, sets the bottom of band 0
-Nobt  nsum   vref   vss    vss   nmos_lvt  nfin=48  l=42n   $ base share rising with temperature
-Nb0   dbit0  vref   vss    vss   nmos_slvt nfin=3   l=42n   $ one step
-Nbt0  dbit0  vref   vss    vss   nmos_lvt  nfin=18  l=42n   $ one step, share rising with temperature
-Nb1   dbit1  vref   vss    vss   nmos_slvt nfin=6   l=42n   $ two steps
-Nbt1  dbit1  vref   vss    vss   nmos_lvt  nfin=36  l=42n   $ two steps, share rising with temperature
-Nb2   dbit2  vref   vss    vss   nmos_slvt nfin=12  l=42n   $ four steps
-Nbt2  dbit2  vref   vss    vss   nmos_lvt  nfin=72  l=42n   $ four steps, share rising with temperature
-Nb3   dbit3  vref   vss    vss   nmos_slvt nfin=24  l=42n   $ eight steps
-Nbt3  dbit3  vref   vss    vss   nmos_lvt  nfin=144 l=42n   $ eight steps, share rising with temperature
-Ns0   nsum   band0  dbit0  vss   nmos_lvt  nfin=2   l=21n   $ switch, drop under 10 mV
-Ns1   nsum   band1  dbit1  vss   nmos_lvt  nfin=2   l=21n   $ switch, drop under 10 mV
-Ns2   nsum   band2  dbit2  vss   nmos_lvt  nfin=4   l=21n   $ switch, drop under 10 mV
-Ns3   nsum   band3  dbit3  vss   nmos_lvt  nfin=8   l=21n   $ switch, drop under 10 mV
-Nc    pgate  ncas   nsum   vss   nmos_lvt  nfin=32  l=21n   $ cascode, keeps the fingers off the vdd-tracking pgate
+Nob   nsum   vbias  vss    vss   nmos_slvt nfin=700 l=42n   $ base current, sets the bottom of band 0
+Nobt  nsum   vbias  vss    vss   nmos_lvt  nfin=336 l=42n   $ base share rising with temperature
+Nb0   dbit0  vbias  vss    vss   nmos_slvt nfin=21  l=42n   $ one step
+Nbt0  dbit0  vbias  vss    vss   nmos_lvt  nfin=126 l=42n   $ one step, share rising with temperature
+Nb1   dbit1  vbias  vss    vss   nmos_slvt nfin=42  l=42n   $ two steps
+Nbt1  dbit1  vbias  vss    vss   nmos_lvt  nfin=252 l=42n   $ two steps, share rising with temperature
+Nb2   dbit2  vbias  vss    vss   nmos_slvt nfin=84  l=42n   $ four steps
+Nbt2  dbit2  vbias  vss    vss   nmos_lvt  nfin=504 l=42n   $ four steps, share rising with temperature
+Nb3   dbit3  vbias  vss    vss   nmos_slvt nfin=168 l=42n   $ eight steps
+Nbt3  dbit3  vbias  vss    vss   nmos_lvt  nfin=1008 l=42n  $ eight steps, share rising with temperature
+Ns0   nsum   band0  dbit0  vss   nmos_lvt  nfin=14  l=21n   $ switch, drop under 10 mV
+Ns1   nsum   band1  dbit1  vss   nmos_lvt  nfin=14  l=21n   $ switch, drop under 10 mV
+Ns2   nsum   band2  dbit2  vss   nmos_lvt  nfin=28  l=21n   $ switch, drop under 10 mV
+Ns3   nsum   band3  dbit3  vss   nmos_lvt  nfin=56  l=21n   $ switch, drop under 10 mV
+Nc    pgate  ncas   nsum   vss   nmos_lvt  nfin=224 l=21n   $ cascode, keeps the fingers off the vdd-tracking pgate
 
 * --------------------------------------------------------------------------
 * V-to-I
@@ -70,21 +83,21 @@ Nc    pgate  ncas   nsum   vss   nmos_lvt  nfin=32  l=21n   $ cascode, keeps the
 * Rv sets the gain, so Kvco scales with the resistor spread and stays flat
 * over temperature. The only load on vctrl is the gate of Nv.
 
-Nv    pgate  vctrl  vsrc   vss   nmos_slvt nfin=8   l=42n   $ low Vt keeps it conducting at vctrl 0.2 V
-Rv    vsrc   vss    {40.4k*rscale}
+Nv    pgate  vctrl  vsrc   vss   nmos_slvt nfin=56  l=42n   $ low Vt keeps it conducting at vctrl 0.2 V
+Rv    vsrc   vss    {5.771k*rscale}
 
 * --------------------------------------------------------------------------
 * Stacked PMOS tail
 * --------------------------------------------------------------------------
 * Nptc is a low-Vt cascode driven from pgate, so Npt keeps 0.1 V or more of
 * Vsd at ss. Cpg and Cpref make the mirror gates follow vdd ripple, which
-* the mirrors then reject. Cpg is kept small because pgate is in the tuning
-* path (pole near 350 MHz).
+* the mirrors then reject. pgate is in the tuning path, so Cpg is sized
+* with Npd to hold its pole near the one the loop was designed with.
 
-Npd   pgate  pgate  vdd    vdd   pmos_lvt  nfin=32  l=42n   $ diode of the summed current, 20 to 50 uA
-Npt   ptail  pgate  vdd    vdd   pmos_lvt  nfin=224 l=42n   $ 7x the diode, 140 to 350 uA into the ring
+Npd   pgate  pgate  vdd    vdd   pmos_lvt  nfin=224 l=42n   $ diode of the summed current, 140 to 350 uA
+Npt   ptail  pgate  vdd    vdd   pmos_lvt  nfin=224 l=42n   $ 1:1 with the diode, so its noise is not multiplied
 Nptc  vring  pgate  ptail  vdd   pmos_slvt nfin=896 l=42n   $ cascode, 4x wider than Npt for a small Vsg
-Cpg   vdd    pgate  {300f*cscale}
+Cpg   vdd    pgate  {2.1p*cscale}
 Cpref vdd    pref   {2p*cscale}
 Cring vring  vss    {200f*cscale}
 
@@ -166,5 +179,6 @@ Cw22  cbot3  vss    {cwire*cscale}
 Cw23  rin    vss    {cwire*cscale}
 Cw24  rout   vss    {cwire*cscale}
 Cw25  out    vss    {cwire*cscale}
+Cw26  vbias  vss    {cwire*cscale}
 
 .ends vco
