@@ -419,7 +419,11 @@ let linearity = sqrt(mean(hd^2)/mean(h0^2))
 * fifth point, once the ring's own PMOS are taken out. It falls by about
 * half from 10 to 100 MHz, where the loop passes the ring's noise, so its
 * white part is the mean of the flicker-free spectrum over that decade,
-* weighted by 1/f^2 as the ring turns it into phase.
+* weighted by 1/f^2 as the ring turns it into phase. Below the corner of
+* the band fingers' gate filter the spectrum has a plateau that W + F/f
+* understates up to tenfold (10 to 500 kHz at ss). The loop takes the
+* ring's noise down by (f/bandwidth)^4 there, so that adds well under
+* 0.1 ps.
 
 option gminsteps=0
 let fl   = 1e3
