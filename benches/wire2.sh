@@ -69,9 +69,10 @@ ring() {
 # ---------------------------------------------------------------------------
 # Both run as they are under the doubled header, each in its own folder,
 # with SIGNOFF_CWIRE doubled as well. The model runs mismatch seeds 1 and 4
-# only, about 12 CPU minutes a corner against 20 for all five. Seed 4 gave
-# the worst residual at ff (2.74 %, the nearest to its limit) and seed 1 the
-# worst at tt.
+# only, about 12 CPU minutes a corner before the noise runs, against 20 for
+# all five. In a five-seed run of the model bench, seeds 1 and 4 gave the
+# worst residuals at tt and ff, and ff came nearest to its limit (2.74 % at
+# seed 4).
 
 command_bench() {   # script [name=value...]
     local script=$1 folder=$run/$bench
