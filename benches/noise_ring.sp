@@ -421,9 +421,10 @@ let linearity = sqrt(mean(hd^2)/mean(h0^2))
 * white part is the mean of the flicker-free spectrum over that decade,
 * weighted by 1/f^2 as the ring turns it into phase. Below the corner of
 * the band fingers' gate filter the spectrum has a plateau that W + F/f
-* understates up to tenfold (10 to 500 kHz at ss). The loop takes the
-* ring's noise down by (f/bandwidth)^4 there, so that adds well under
-* 0.1 ps.
+* understates, up to 25 times from 10 kHz to 4 MHz at ss. The loop takes
+* the ring's noise down by about (f/bandwidth)^4 there, and through an
+* 18.5 MHz loop the tail's jitter at ss came to 1.50 ps from either
+* spectrum.
 
 option gminsteps=0
 let fl   = 1e3
