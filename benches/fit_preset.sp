@@ -58,7 +58,7 @@ Rpre  pres  pre   1k
 Vwin  wins  0     PULSE(0 {vdd} {twin} {edge} {edge} {4*tvco-edge} {tref})
 Rwin  wins  win   1k
 
-Xpre  vdd 0 pre win wsink vctrl v1 preset
+Xpre  vdd 0 iref pre win wsink vctrl v1 preset
 
 .control
 set noaskquit

@@ -77,7 +77,7 @@ Rpre  pres  pre   1k
 Vwin  wins  0     PULSE(0 {vdd} {twin} {edge} {edge} {4*tvco-edge} {tref})
 Rwin  wins  win   1k
 
-Xpre  vddp 0 pre win wsink vctrl v1 preset
+Xpre  vddp 0 iref pre win wsink vctrl v1 preset
 
 .csparam vsupply = {vdd}
 .csparam tref  = {tref}
@@ -91,6 +91,9 @@ Xpre  vddp 0 pre win wsink vctrl v1 preset
 .control
 set noaskquit
 let starts      = 3
+* The ripple's peaks stay inside 0.20 to 0.45 V for a mean vctrl of about
+* 0.215 to 0.408 V, whose middle is the level's target.
+let middle      = 0.311
 let level_worst = 0
 let error_worst = 0
 let settle      = 0
@@ -169,9 +172,9 @@ while run < starts
   end
   let settle_run = last - tpre
 
-  let error_run = abs(level_c - 0.325)
-  if abs(level_1 - 0.325) gt error_run
-    let error_run = abs(level_1 - 0.325)
+  let error_run = abs(level_c - middle)
+  if abs(level_1 - middle) gt error_run
+    let error_run = abs(level_1 - middle)
   end
   let release_run = abs(vc_a - vc_b)
   if abs(v1_a - v1_b) gt release_run
@@ -182,7 +185,7 @@ while run < starts
   if error_run ge error_worst
     let error_worst = error_run
     let level_worst = level_c
-    if abs(level_1 - 0.325) gt abs(level_c - 0.325)
+    if abs(level_1 - middle) gt abs(level_c - middle)
       let level_worst = level_1
     end
   end

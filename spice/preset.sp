@@ -2,7 +2,7 @@
 * preset.sp        Filter preset and sink enable for band search
 * --------------------------------------------------------------------------
 
-.subckt preset vdd vss pre win wsink vctrl v1
+.subckt preset vdd vss iref pre win wsink vctrl v1
 
 * --------------------------------------------------------------------------
 * Enable buffer
@@ -17,20 +17,30 @@ Nenp  pren  preb  vdd   vdd  pmos_lvt nfin=2 l=21n     $ 25 fins of NMOS gate, e
 Nenn  pren  preb  vss   vss  nmos_lvt nfin=2 l=21n     $ 25 fins of NMOS gate, edges of a few ps
 
 * --------------------------------------------------------------------------
-* Level divider
+* Level network
 * --------------------------------------------------------------------------
-* The level is a ratio of resistors, so it holds against their spread and
-* moves with vdd by 16 mV at either end of the supply range. The ratio is
-* 0.468, 2.6 mV above the window's middle at 0.7 V, because the weaker
-* PMOS enable and the leakage at ss pull the tap 4 mV lower still, and the
-* errors at ss and ff then come out alike. The divider is cut at both ends
-* while pre is low, so the tap floats behind two off devices and nothing
-* leaks from the filter.
+* The level sits near 0.311 V, the middle of the range of mean vctrl that
+* keeps the ripple's peaks inside 0.20 to 0.45 V, where band search leaves
+* the most room over temperature. A plain ratio of vdd would put the fast
+* corner 35 mV above the slow one, so a copy of the 20 uA reference is
+* sourced into the tap as well. The 84 mV it adds across the divider's
+* 4.2 kOhm follows R, which runs opposite to vdd at the corners, and
+* neither part moves with temperature. The network and the copy are cut
+* while pre is low, so the tap floats behind off devices and nothing leaks
+* from the filter.
 
-Ndvp  top   preb  vdd   vdd  pmos_lvt nfin=16 l=21n    $ 3 % of the upper resistor, as Ndvn below
-Rdvt  top   tap   {7.5k*rscale}
-Rdvb  tap   bot   {6.6k*rscale}
-Ndvn  bot   pren  vss   vss  nmos_lvt nfin=16 l=21n    $ 3 % of the lower resistor, as Ndvp above
+Ndvp  top   preb  vdd   vdd  pmos_lvt nfin=16 l=21n    $ 2 % of the divider's resistance
+Rdvt  top   tap   {12.92k*rscale}                       $ with Rdvb, 0.325 of vdd and 4.2 kOhm at the tap
+Rdvb  tap   bot   {6.22k*rscale}                        $ with Rdvt, 0.325 of vdd and 4.2 kOhm at the tap
+Ndvn  bot   pren  vss   vss  nmos_lvt nfin=16 l=21n    $ 2 % of the divider's resistance
+
+Nmrn  msw   iref  smr   vss  nmos_lvt nfin=8 l=42n     $ 20 uA, four of the reference's instances
+Rmrn  smr   vss   {6k*rscale}                           $ 120 mV of degeneration, as in bias
+Nmsw  mpd   pren  msw   vss  nmos_lvt nfin=4 l=21n     $ cuts the copy while pre is low
+Nmpd  mpd   mpd   smp   vdd  pmos_lvt nfin=8 l=42n     $ 20 uA diode, as in bias
+Rmpd  vdd   smp   {2k*rscale}                           $ 40 mV of degeneration, as in bias
+Nmpo  tap   mpd   smo   vdd  pmos_lvt nfin=8 l=42n     $ 20 uA into the tap, matched to Nmpd
+Rmpo  vdd   smo   {2k*rscale}                           $ 40 mV of degeneration, as in bias
 
 * --------------------------------------------------------------------------
 * Pass gates to the filter
@@ -70,5 +80,8 @@ Cw5   bot   vss   {cwire*cscale}
 Cw6   winb  vss   {cwire*cscale}
 Cw7   wpu   vss   {cwire*cscale}
 Cw8   wsink vss   {cwire*cscale}
+Cw9   msw   vss   {cwire*cscale}
+Cw10  mpd   vss   {cwire*cscale}
+Cw11  smr   vss   {cwire*cscale}
 
 .ends preset

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -14,8 +15,10 @@ namespace {
 
 const char* const usage =
     "usage: bandmargin --ripple HZ UP DOWN [--ripple ...] [--window LOW HIGH] [--search V]\n"
-    "                  [--ref HZ] [--count N] [--targets FROM TO STEP] TABLE TABLE\n"
-    "       bandmargin --chosen [--search V] [--ref HZ] [--count N] [--targets ...] TABLE TABLE\n"
+    "                  [--search-cold V] [--search-hot V] [--ref HZ] [--count N]\n"
+    "                  [--targets FROM TO STEP] TABLE TABLE\n"
+    "       bandmargin --chosen [--search V] [--search-cold V] [--search-hot V] [--ref HZ]\n"
+    "                  [--count N] [--targets ...] TABLE TABLE\n"
     "\n"
     "  Each table holds the band curves at one temperature (see band_margin.hpp).\n"
     "  For every target, every band the band search can choose at one temperature\n"
@@ -26,6 +29,8 @@ const char* const usage =
     "  at one ring frequency, and they are interpolated between frequencies.\n"
     "  --chosen prints, on one line after the word chosen, every band the search\n"
     "  can choose at either temperature, for the runs that give its curve.\n"
+    "  --search sets the control voltage of the search at both temperatures,\n"
+    "  --search-cold and --search-hot at the colder or hotter table's alone.\n"
     "  Defaults: window 0.20 0.45, search 0.325, ref 250e6, count 128, targets\n"
     "  5.0e9 6.5e9 25e6.\n";
 
@@ -47,6 +52,8 @@ double number_of(const char* text, const std::string& what)
 int run(int argc, char** argv)
 {
     SearchSettings           settings;
+    double                   search_cold = settings.search_v;
+    double                   search_hot  = settings.search_v;
     Window                   window;
     double                   from = 5.0e9, to = 6.5e9, step = 25e6;
     std::vector<std::string> paths;
@@ -76,7 +83,12 @@ int run(int argc, char** argv)
             window.low_v  = value("two voltages");
             window.high_v = value("two voltages");
         } else if (option == "--search") {
-            settings.search_v = value("a voltage");
+            search_cold = value("a voltage");
+            search_hot  = search_cold;
+        } else if (option == "--search-cold") {
+            search_cold = value("a voltage");
+        } else if (option == "--search-hot") {
+            search_hot = value("a voltage");
         } else if (option == "--ref") {
             settings.ref_hz = value("a frequency");
         } else if (option == "--count") {
@@ -114,17 +126,25 @@ int run(int argc, char** argv)
     if (hot.temp_c < cold.temp_c)
         std::swap(cold, hot);
 
+    SearchSettings settings_cold = settings;
+    SearchSettings settings_hot  = settings;
+    settings_cold.search_v       = search_cold;
+    settings_hot.search_v        = search_hot;
+
     if (list_chosen) {
+        std::set<int> chosen = chosen_bands(cold, cold, targets, settings_cold);
+        const std::set<int> chosen_hot = chosen_bands(hot, hot, targets, settings_hot);
+        chosen.insert(chosen_hot.begin(), chosen_hot.end());
         std::printf("chosen");
-        for (int band : chosen_bands(cold, hot, targets, settings))
+        for (int band : chosen)
             std::printf(" %d", band);
         std::printf("\n");
         return 0;
     }
 
-    const Margin searched_cold = worst_margin_one_way(cold, hot, targets, settings, window);
-    const Margin searched_hot  = worst_margin_one_way(hot, cold, targets, settings, window);
-    const Margin worst = worst_margin(cold, hot, targets, settings, window);
+    const Margin searched_cold = worst_margin_one_way(cold, hot, targets, settings_cold, window);
+    const Margin searched_hot  = worst_margin_one_way(hot, cold, targets, settings_hot, window);
+    const Margin worst = searched_hot.margin_v < searched_cold.margin_v ? searched_hot : searched_cold;
 
     std::printf("window_margin_mv = %.3f\n", worst.margin_v * 1e3);
     std::printf("worst_target_ghz = %.4f\n", worst.target_hz / 1e9);

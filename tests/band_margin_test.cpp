@@ -169,6 +169,34 @@ int main(int argc, char** argv)
     std::getline(chosen_file, chosen_line);
     CHECK(chosen_line == "chosen 8 9");
 
+    // Each temperature searched at its own voltage. Late at 0.375 V, band 8
+    // counts 126 and band 9 132, so 8 is chosen and sits 12 mV over cold.
+    // Cold at 0.375 V, band 7 is chosen and needs 0.575 V late.
+    Run hot_only = run(ripple + one_target + "--search-hot 0.375 " + table("cold") + " " +
+                       table("late"));
+    CHECK(hot_only.status == 0);
+    CHECK_NEAR(hot_only.figures["margin_searched_hot_mv"], -12, 1e-3);
+    CHECK_NEAR(hot_only.figures["margin_searched_cold_mv"], -12, 1e-3);
+    CHECK_NEAR(hot_only.figures["window_margin_mv"], -12, 1e-3);
+
+    Run cold_only = run(ripple + one_target + "--search-cold 0.375 " + table("late") + " " +
+                        table("cold"));
+    CHECK(cold_only.status == 0);
+    CHECK_NEAR(cold_only.figures["margin_searched_cold_mv"], -162, 1e-3);
+    CHECK_NEAR(cold_only.figures["margin_searched_hot_mv"], -88, 1e-3);
+    CHECK_NEAR(cold_only.figures["worst_band"], 7, 0);
+    CHECK_NEAR(cold_only.figures["worst_search_temp_c"], -40, 0);
+
+    const std::string hot_chosen_command = tool + " --chosen --search-hot 0.375 " + one_target +
+                                           table("cold") + " " + table("late") + " > " +
+                                           chosen_path;
+    CHECK(std::system(hot_chosen_command.c_str()) == 0);
+    std::ifstream hot_chosen_file(chosen_path);
+    std::getline(hot_chosen_file, chosen_line);
+    CHECK(chosen_line == "chosen 8");
+    CHECK(run(ripple + "--search-hot x " + table("cold") + " " + table("hot")).status != 0);
+    CHECK(run(ripple + "--search-cold " + table("cold") + " " + table("hot")).status != 0);
+
     // A chosen band needs its curve, while the others may hold one point
     CHECK(run(ripple + one_target + table("cold") + " " + table("sparse")).status == 0);
     CHECK(run(ripple + one_target + table("cold") + " " + table("thin")).status != 0);

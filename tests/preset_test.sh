@@ -149,7 +149,7 @@ release_v() {   # release share: the step of v1, which sets the worst
 run_bench bench_typical "$model"
 expect_clean bench_typical
 expect bench_typical level_mv        300    0.1
-expect bench_typical level_error_mv  25     0.1
+expect bench_typical level_error_mv  11     0.1
 expect bench_typical settle_ns       "$(settle_ns 0.30 5e3 0.01)"  "$(awk -v s="$(settle_ns 0.30 5e3 0.01)" 'BEGIN { print 0.02 * s }')"
 expect bench_typical release_mv      "$(awk -v v="$(release_v 1 0.01)" 'BEGIN { print -v * 1000 }')"  0.15
 expect bench_typical idd_on_ua       30     0.3
@@ -161,7 +161,7 @@ expect bench_typical win_width_ps    0      1
 run_bench bench_other "$model" level=0.34 rpreset=2k release=-1 delay=20p ron_load=70k roff_load=35k
 expect_clean bench_other
 expect bench_other level_mv          340    0.1
-expect bench_other level_error_mv    15     0.1
+expect bench_other level_error_mv    29     0.1
 expect bench_other settle_ns         "$(settle_ns 0.34 2e3 0.01)"  "$(awk -v s="$(settle_ns 0.34 2e3 0.01)" 'BEGIN { print 0.02 * s }')"
 expect bench_other release_mv        "$(awk -v v="$(release_v -1 0.01)" 'BEGIN { print v * 1000 }')"  0.15
 expect bench_other idd_on_ua         30     0.3

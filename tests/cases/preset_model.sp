@@ -53,7 +53,7 @@ Rbit  bit   vss   1meg
 * falls, by -release * vdd * share / (1 + share) less the loads' part. A
 * matched line delays the window by delay.
 
-.subckt preset vdd vss pre win wsink vctrl v1
+.subckt preset vdd vss iref pre win wsink vctrl v1
 .model closed sw vt={vdd/2} vh=0.01 ron=1 roff=1e12
 
 Vlev  lev   vss   {level}
