@@ -420,11 +420,13 @@ let linearity = sqrt(mean(hd^2)/mean(h0^2))
 * half from 10 to 100 MHz, where the loop passes the ring's noise, so its
 * white part is the mean of the flicker-free spectrum over that decade,
 * weighted by 1/f^2 as the ring turns it into phase. Below the corner of
-* the band fingers' gate filter the spectrum has a plateau that W + F/f
-* understates, up to 25 times from 10 kHz to 4 MHz at ss. The loop takes
-* the ring's noise down by about (f/bandwidth)^4 there, and through an
-* 18.5 MHz loop the tail's jitter at ss came to 1.50 ps from either
-* spectrum.
+* the band fingers' gate filter the spectrum has a plateau that a flicker
+* fit at 1 kHz understates, up to 25 times from 10 kHz to 4 MHz at ss, and
+* the loop already passes a tenth of the ring's noise at 3 MHz. So F is
+* raised where needed until W + F/f covers the spectrum from 2.5 to 10 MHz,
+* a quarter of the design bandwidth and up. Through the fitted loop at ss
+* that put the tail's jitter 9 % above the one from the simulated spectrum,
+* where the 1 kHz fit alone came 27 % below.
 
 option gminsteps=0
 let fl   = 1e3
@@ -498,8 +500,10 @@ while k < nk
     let f = (n[0] - n[20])/(1/const.fl - 1/const.fh)
     let band = frequency[20,25]
     let white = n[20,25] - f/band
-    let const.wtail = const.wtail + mean(white/band)/mean(1/band)
-    let const.ftail = const.ftail + f
+    let w = mean(white/band)/mean(1/band)
+    let cover = vecmax((n[17,20] - w)*frequency[17,20])
+    let const.wtail = const.wtail + w
+    let const.ftail = const.ftail + max(f, cover)
     let const.ntail = const.ntail + 1
     setplot const
     destroy all
