@@ -27,16 +27,16 @@ Nsi   pref   start  vss    vss   nmos_lvt  nfin=1   l=42n   $ pulls pref down on
 * reference filter
 * The fingers carry many times the current of Nr1, so the reference's own
 * noise would reach the tail almost unattenuated. Rflt and Cflt take it out
-* above 400 kHz, far inside the loop bandwidth, below which the loop
+* above 80 kHz, far inside the loop bandwidth, below which the loop
 * suppresses the ring's noise. The gates draw no DC current, so Rflt drops
-* under 0.1 mV.
+* under 0.1 mV. Rflt's own noise passes in full below the corner, so Rflt is
+* kept low and Cflt made large.
 *
-* The time constant, 0.58 us at ss, must let vbias settle to about 0.1 mV
-* within the sequencer's 1000-cycle bias settle (4 us) ahead of band search,
-* so the corner is not set lower. Cflt is large because Rflt's own noise at
-* 10 MHz falls with 1/R C^2.
+* The time constant is 2.9 us at ss, so after power-up vbias needs about
+* 25 us to come within 0.1 mV of vref. The bias settle ahead of band search
+* must be at least that long.
 
-Rflt  vref   vbias  {40k*rscale}
+Rflt  vref   vbias  {200k*rscale}
 Cflt  vbias  vss    {10p*cscale}
 
 * cascode bias, about 0.45 V
