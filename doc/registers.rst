@@ -129,7 +129,7 @@ are given below.
      - 0, 0, 4000
      - CTRL.ssc_enable, SSC_STEP, SSC_HALF
    * - ``RESET_SETTLE``, ``RESET_PRESET``
-     - 1000, 250
+     - 6400, 250
      - TIMERS
    * - ``RESET_ACC1``, ``RESET_ACC2``
      - 0, 0

@@ -57,7 +57,7 @@ struct Setup
     int      band           = 8;
     int      cal_mode       = cal_run;
     int      gain_code      = 128;
-    int      settle_cycles  = 1000;
+    int      settle_cycles  = 6400;     // RESET_SETTLE
     int      preset_cycles  = 250;
     uint32_t acc1           = 0;
     uint32_t acc2           = 0;

@@ -14,7 +14,7 @@ module bausyn_logic #(
   parameter logic        RESET_SSC_ENABLE    = 1'b0,
   parameter logic [19:0] RESET_SSC_STEP      = 20'd0,
   parameter logic [12:0] RESET_SSC_HALF      = 13'd4000,    // 31.25 kHz
-  parameter logic [15:0] RESET_SETTLE        = 16'd1000,
+  parameter logic [15:0] RESET_SETTLE        = 16'd6400,
   parameter logic [15:0] RESET_PRESET        = 16'd250,
   parameter logic [19:0] RESET_ACC1          = 20'd0,
   parameter logic [19:0] RESET_ACC2          = 20'd0,

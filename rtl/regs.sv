@@ -13,7 +13,7 @@ module regs #(
   parameter logic [12:0] RESET_SSC_HALF      = 13'd4000,
   parameter logic [3:0]  RESET_BAND          = 4'd8,
   parameter logic [7:0]  RESET_GAIN          = 8'd128,
-  parameter logic [15:0] RESET_SETTLE        = 16'd1000,
+  parameter logic [15:0] RESET_SETTLE        = 16'd6400,
   parameter logic [15:0] RESET_PRESET        = 16'd250,
   parameter logic [19:0] RESET_ACC1          = 20'd0,
   parameter logic [19:0] RESET_ACC2          = 20'd0
