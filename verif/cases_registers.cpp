@@ -23,7 +23,7 @@ const Field fields[] = {
     {"ssc_half", reg::ssc_half, 4000,       0x00001FFF},
     {"band",     reg::band,     8,          0x0000000F},
     {"gain",     reg::gain,     128,        0x000000FF},
-    {"timers",   reg::timers,   250u << 16 | 1000, 0xFFFFFFFF},
+    {"timers",   reg::timers,   250u << 16 | 6400, 0xFFFFFFFF},
     {"acc1",     reg::acc1,     0,          0x000FFFFF},
     {"acc2",     reg::acc2,     0,          0x000FFFFF},
 };
