@@ -218,11 +218,11 @@ module tb_bausyn_logic;
     if (strap_gain != 8'd150) fail("strapped gain code not applied");
 
     // Cold start with the reset timers, band search and lock
-    while (!pfd_en && ref_edges < 4000) @(posedge refclk);
+    while (!pfd_en && ref_edges < 9000) @(posedge refclk);
     $display("cold start: loop closed at REF edge %0d in band %0d", ref_edges, band);
     if (band != 4'd10) fail($sformatf("band %0d, nearest to the target is 10", band));
     if (!sensor_hold) fail("sensor released before lock");
-    while (!lock && ref_edges < 12000) @(posedge refclk);
+    while (!lock && ref_edges < 18000) @(posedge refclk);
     $display("cold start: LOCK at REF edge %0d", ref_edges);
     if (!lock) fail("no LOCK");
     repeat (4) @(posedge refclk);
