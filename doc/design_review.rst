@@ -142,11 +142,19 @@ shortest run that shows it. The table gives the state of each.
      - serious
      - The detector has an enable, driven by the sequencer's ``pfd_en``,
        which holds both flip-flops in reset, and the sequencer drives
-       ``preset`` through band search. The transistor preset of vctrl and
-       v1, and the enables of pump and DAC, are not built yet.
-     - Both loop runs close the loop with ``pfd_en`` at every corner, and
-       hold vctrl and v1 with a source until then. The preset circuit is
-       listed as ``preset_circuit`` in the pending list.
+       ``preset`` through band search. The ``preset`` block drives vctrl and
+       v1 to 0.311 V, the middle of the window that keeps the pump's ripple
+       peaks inside 0.20 to 0.45 V, through pass gates while ``preset`` is
+       high, and
+       gates the window that reaches the offset sink and the DAC, which
+       serves as their enable.
+     - Bench ``preset`` (schematic) with rows ``preset_level``,
+       ``preset_settling``, ``preset_release``, ``preset_off_current`` and
+       ``preset_window_width`` at every corner. The model's preset settles
+       to the fitted level with the fitted time constant and adds the
+       fitted release step. Both loop runs still hold vctrl and v1 with a
+       source until ``pfd_en`` rises, because the block is not yet in the
+       top (``preset_in_loop`` in the pending list).
    * - S2
      - The chop sign changed at the sensor's sample, where the word register
        loads p[k+1], so the sensor could chop with the next sign.
@@ -184,12 +192,17 @@ shortest run that shows it. The table gives the state of each.
      - A band chosen at one temperature extreme has too little range left
        for the ring's drift to the other.
      - serious
-     - Ring drift from -40 to 100 C at tt was measured: 2.2 % in band 8,
-       where the step is 4.8 % and the range 8.6 %, so range covers step and
-       drift from band 5 up. Bands 0 to 4 drift 5.5 to 10 % and fall short,
-       and 5.0 GHz at tt lies in bands 4 to 6.
-     - Still open and listed: ``band_temperature_margin``, with the row that
-       selects a band at one extreme and holds it to the other.
+     - Each band current mixes slvt fins on the reference gate, whose
+       current falls with temperature, with lvt fins on the same gate, whose
+       current rises, and the steps are 3.1 to 4.3 %. From -40 to 100 C the
+       bands at tt now drift -0.2 to -0.8 % (band 0 drifted +10.3 % before).
+       Band search counts at the preset's level, held near the middle of the
+       window that keeps the pump's ripple peaks inside 0.20 to 0.45 V.
+     - Row ``band_temperature_margin`` (``temperature`` bench, schematic) at
+       every corner: for targets every 25 MHz from 5.0 to 6.5 GHz, the band
+       the search chooses at one temperature end must reach the target at
+       the other with the ripple's peaks inside the window. The narrower
+       steps cost range at the passive crossings (README section 2.8).
    * - S6
      - The residual figure is signed, so a DAC at 0.90 of the pump's slope
        reads -10 % and passes an upper limit of 3 %.

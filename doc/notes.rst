@@ -644,3 +644,129 @@ and the fix that was kept. Entries are grouped by the part they concern.
    mismatch the cells a start selects move the DAC slope by 0.5 to 1.1 %
    rms (+2.08 % at seed 2, tt). The deck starts the rotation where the
    fitted cell currents give the mean cell's slope.
+
+10. Margins
+===========
+
+10.1 Band drift over temperature
+   Every band current was a copy of one Vgs/R reference, whose current falls
+   about 20 % from -40 to 100 C, while the ring's frequency per unit current
+   rises 16 to 26 % over that range, most in the low bands, and the V-to-I
+   current at a fixed vctrl rises as Vgs(Nv) falls. One slope could not
+   cancel both, so at tt band 0 drifted +10.3 % and band 15 -2.1 %. Each band
+   current now mixes slvt fins on the reference gate (falling about 30 %)
+   with lvt fins on the same gate (rising about 80 %), the steps were cut to
+   3.1 to 4.3 %, and every band drifts -0.2 to -0.8 % at tt. The mix follows
+   Vt, so the bands still move +0.2 to +1.1 % at ss and -1.0 to -1.4 % at ff.
+
+10.2 Narrower span misses the passive crossings
+   With the steps cut for the temperature margin, each corner's fmax/fmin
+   fell from 2.1 to 2.65 to 1.76 to 1.93. Every current of the ring is set by
+   a resistor while its capacitance is mostly gate capacitance, so the
+   frequency goes as 1/rscale, and the locked corners pair the passives with
+   the process so that the two partly cancel. At the passive crossings the
+   ring misses its range (README section 2.8). Not fixed: the ring needs a wider
+   total range or currents that track the resistors less.
+
+10.3 Pump ripple about the cycle's mean
+   The pump bench prints the extremes of vctrl, and in its runs the cycle's
+   mean sits up to 12 mV inside the window's end, so those extremes
+   understate the excursion about the mean. The excursions were measured
+   about each cycle's mean (+42/-14 mV at 5.0 GHz at tt, +52/-21 mV at ff)
+   and the temperature bench takes them for its corner. A copy of a run.sp
+   written by signoff also keeps the tt run's trailing ``.param`` lines,
+   which override the corner's header, and must have them removed.
+
+10.4 Band mask read a hair low
+   A ``.csparam`` of 255 reached the control section slightly below 255, so
+   the bit test gave 0 and band 0 was never run. The temperature bench
+   caught it by counting the frequencies printed against the bands asked
+   for. The deck rounds the mask before it reads the bits.
+
+10.5 The ring's bias sets its phase noise
+   The first noise estimate gave 19.5 to 20.8 ps rms (model estimate, tt,
+   ss and ff) against the 5 ps row, 99 % of it from current noise into the
+   ring's supply node. The reference's noise on vref reached the band
+   fingers unfiltered and was multiplied by about 60 in current through the
+   fingers and the x7 tail mirror. The ring's own devices alone gave about
+   2 ps. The fix is in section 10.10.
+
+10.6 Divider start-up edges taken for clocked edges
+   From uic the divider chain gives one or two short pulses on win and div
+   as it leaves its start state, two at ff with the wire loads doubled. The
+   divider fit took the second win rise for E and counted 7.3 periods, and
+   the noise deck took a start-up DIV rise with no divb edge before it. The
+   fit takes E after 20 clock periods (figures at 1x unchanged to the last
+   digit), and the noise deck seeks the DIV edge from two periods on.
+
+10.7 Noise runs of the ring
+   A kick's charge on a high ring node passes into vring and moves the
+   frequency for a few periods, so a PMOS of the ring sees its node's
+   sensitivity less that of vring. The ring's period was first read 2.5 %
+   long because a measure that starts on a crossing does not count it, which
+   placed every kick late in the cycle. Each kicked run also counts its
+   delays from its own CLKOUT edge, because each operating point starts from
+   the last one's solution. The held operating points converge only by
+   source stepping, so gmin stepping is switched off there (0.15 s a point
+   against 0.8 s). The divider's operating point for its edge noise needs
+   every inner node held at its value at the crossing.
+
+10.8 Quantisation share from charge alone
+   The charge each cycle leaves after the DAC carries no timing, while UP
+   ends at DIV and the DAC sinks over the four-period window, so vctrl's
+   pulse and the phase gained in the cycle still depend on p. From charge
+   alone the share was 0.07 ps against 0.64 ps from the model's own edges.
+   The jitter budget takes the in-band rms of the model's CLKOUT edges at
+   the trimmed code, with the charge route printed beside it.
+
+10.9 Preset bench and supply-ripple bench
+   The preset bench stopped with a collapsed step reported at node iref: the
+   sensor loaded on the filter had its comparator evaluating from a balanced
+   point with smp low. The bench holds smp high and starts the latch reset.
+   Steps of 200 to 500 ps failed at the first window edge after a quiet
+   stretch, so the bench takes the loop decks' tolerances and 100 ps at
+   most. A control vector named after a node (vdd) resolves to the node's
+   voltage and breaks measures, so the supply is passed as ``vsupply``. In
+   the ripple bench a tail cascode biased from ncas, first tried as the
+   planted fault, also slowed the ring by two bands, so the fault returns
+   Cpg to vss instead, which leaves the bands unchanged.
+
+10.10 Filtered band fingers and a 1:1 tail mirror
+   An RC low-pass (200 kOhm, 10 pF, corner 80 kHz) now sits between the
+   reference's vref and the gates of every band finger, and the tail mirror
+   is 1:1, with the fingers, the cascode and the V-to-I scaled by seven so
+   that the tail current, the band steps and Kvco are unchanged. The tail's
+   white current noise at ss fell from 5.9e-21 to 1.35e-22 A^2/Hz, and the
+   model estimate of random jitter at ss from 19.6 to 4.2 ps. Cpg grew with
+   the diode, so the vctrl to pgate pole stays above 200 MHz. A first filter
+   of 1 MOhm and 4 pF passed its own 4kTR below the corner, which the noise
+   fit read as flicker.
+
+10.11 Filter time constant against the bias settle
+   The finger filter's time constant is 2.9 us at ss, and the ring has no
+   enable, so with the old bias settle of 1000 reference cycles (4 us) the
+   band fingers would still be settling during band search. Filters of
+   40 and 30 kOhm lost the ripple bench's operating point at one search
+   point each ("Timestep too small" at the initial time point), and the
+   cause was not found. The filter stays at 200 kOhm, and the bias settle's
+   reset value is 6400 reference cycles (25.6 us), which brings vbias within
+   0.1 mV at ss.
+
+10.12 Preset level for band search
+   The band temperature margin depends on the control voltage at which band
+   search counts, and the usable span of that voltage is about 0.300 to
+   0.327 V at ss and 0.303 to 0.327 V at ff (estimate from the temperature
+   bench's tables). A ratio of vdd moves 35 mV from ss to ff, so no ratio
+   serves both, and a diode in the level network followed its own current.
+   The preset sources a copy of the reference current into its divider tap,
+   whose I x R runs opposite to vdd at the locked corners, so the level is
+   within a few mV of 0.311 V at tt, ss and ff. At the passive crossings the
+   two parts add (about 287 and 343 mV).
+
+10.13 Crossings
+   The ring bench sized each band's run for the old bands and stopped short
+   at ff with R and C at 1.2 instead of printing a range miss. It now sizes
+   the step and the stop time for every corner and crossing. The
+   temperature bench took the pump's ripple excursions from a table of the
+   locked corners and ran at no crossing, so it was run there with the
+   table of the corner of the same passives.
