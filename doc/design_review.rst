@@ -243,9 +243,9 @@ the schematic benches named, at tt, ss and ff.
        The full run stays as ``make loop-full``.
      - Each run prints its CPU seconds, and the README records the CI
        run's wall time and the summed CPU of its benches: the loop bench
-       took 20 to 28 CPU minutes a corner in the CI run of commit 332fb0e,
-       and CI as a whole 234 CPU minutes, which leaves a 2-core machine
-       no margin (pending ``ci_time_two_cores``).
+       took 21 to 30 CPU minutes a corner in the CI run of commit 7643b99,
+       and CI as a whole 399 CPU minutes with the margin benches, more than
+       a 2-core machine can run in CI's time (pending ``ci_time``).
    * - F2
      - With about 0.4 mV of noise a sample, a block eight codes from balance
        decided right with a probability of 0.67, so the four-of-four check

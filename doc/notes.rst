@@ -770,3 +770,14 @@ and the fix that was kept. Entries are grouped by the part they concern.
    temperature bench took the pump's ripple excursions from a table of the
    locked corners and ran at no crossing, so it was run there with the
    table of the corner of the same passives.
+
+10.14 Model agreement lost with the filtered ring
+   With the band fingers filtered and the tail mirror 1:1, the gap between
+   the model's step response and the transistor run grew to 26.7 % (tt),
+   20.5 % (ss) and 29.0 % (ff) against the 20 % row (CI run of commit
+   7643b99), from 11.6, 12.5 and 6.7 % before and 14.2 % at tt with the
+   band redesign alone. In the transistor run's open stretch at tt the ring
+   runs at 5.803 GHz at 0.327 V, 0.85 % above the fitted band 8, while the
+   ring bench and the ring fit agree within 0.05 % at 0.20 V. The run starts
+   vbias and vref from the bias preset's operating point (0.1717 V). The
+   cause of the offset is not found, and the row stands in the pending list.

@@ -43,17 +43,18 @@ runs.
 | `cp` | `spice/cp.sp` | 14 | 200 uA pump, class-A offset sink of Icp/4 in the window |
 | `dac` | `spice/dac.sp` | 108 | 31 thermometer and 3 binary sinks, gain trim 0.6 to 1.4 |
 | `lf` | `spice/lf.sp` | 0 | 3.85 kOhm, 16.5 pF, 1.1 pF |
-| `vco` | `spice/vco.sp` | 37 | current-fed three-stage ring, 16 bands, stacked-PMOS tail |
+| `vco` | `spice/vco.sp` | 42 | current-fed three-stage ring, 16 bands, filtered band currents, stacked-PMOS tail |
 | `div` | `spice/div.sp` | 145 | four TSPC 2/3 cells, DIV retimed by 2 TVCO, win and smp taps |
 | `buf` | `spice/buf.sp` | 4 | inverter chain into 20 fF |
 | `sensor` | `spice/sensor.sp` | 52 | follower on the C1:C2 charge sum held at its bias until LOCK, chopped delta-sigma stage |
+| `preset` | `spice/preset.sp` | 20 | holds vctrl and v1 at 0.311 V during band search and gates the sink window |
 
 ## 2. Results
 
 Every figure below names the bench that made it and says whether it comes
 from the schematic (transistors in ngspice) or from the C++ loop model. No
 layout is drawn on ASAP7. Rows not met or not yet built stand in
-`signoff/pending`. The figures in sections 2.1 to 2.4 are those of the
+`signoff/pending`. The figures in sections 2.1 to 2.7 are those of the
 `signoff run` of the CI run recorded in section 5.
 
 Corners: tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +20 %), ff
@@ -87,16 +88,22 @@ The table gives the loop bench's figures.
 
 | Figure | tt | ss | ff | Run | Limit |
 |---|---|---|---|---|---|
-| Frequency error (ppm) | -4.83 | -13.69 | -3.25 | Settling run, schematic | within 100 (`lock_typical`, `lock_corners`) |
+| Frequency error (ppm) | -7.09 | -14.42 | -3.26 | Settling run, schematic | within 100 (`lock_typical`, `lock_corners`) |
 | VCO count errors, sign errors | 0, 0 | 0, 0 | 0, 0 | Transistor run, schematic | 0 (`loop_divider_counts`, `loop_correction_sign`) |
-| Supply power (mW) | 0.489 | 0.429 | 0.554 | Transistor run, schematic | at most 36 at tt (`power`) |
-| Model against transistors (%) | 11.6 | 12.5 | 6.7 | Model and transistor run | at most 20 (`model_agreement`) |
-| Band, lock control voltage (V) | 8, 0.297 | 10, 0.350 | 5, 0.288 | Fit | |
+| Supply power (mW) | 0.655 | 0.564 | 0.750 | Transistor run, schematic | at most 36 at tt (`power`) |
+| Model against transistors (%) | 26.7 | 20.5 | 29.0 | Model and transistor run | at most 20 (`model_agreement`) |
+| Band, lock control voltage (V) | 8, 0.327 | 12, 0.296 | 3, 0.351 | Fit | |
 
 The power is the analog supply alone, and the logic's share waits for the
-flow. The model's gap comes mostly from the transistor run's ring, which
-starts 1.2 % below the fitted band and is still 0.35 % below it at the
-close, while the fitted ring holds its frequency from 4 ns on. The lock
+flow. It rose by about 0.17 mW at tt when the ring's tail mirror was made
+1:1 for noise (section 2.6). The model misses `model_agreement` at every
+corner, and the row stands in the pending list. In the transistor run's
+open stretch at tt the ring runs at 5.803 GHz at 0.327 V, 0.85 % above the
+fitted band, so the transistors' DIV - REF falls about 0.1 ns below the
+model's by the ninth cycle. On the ring before its band currents were
+filtered and its tail mirror made 1:1 the gap was 11.6, 12.5 and 6.7 %,
+with that ring 1.2 to 0.35 % below its fitted band. The cause of the
+offset between the ring's fit and the transistor run is not found. The lock
 transient of the settling run at tt is in `doc/plots/lock_tt.png`, and the
 step response of the transistor run and the model in
 `doc/plots/step_tt.png`. DIV is the retimed divider edge, two VCO periods
@@ -111,8 +118,9 @@ same step. Its results are in the table below.
 | ss | 50 | -14.55 | 0, 0 | 0.424 | 5727 | `make loop-full CORNER=ss`, schematic |
 | ff | 100 | -4.61 | 0, 0 | 0.549 | about 5500 | first pass of `make loop-full CORNER=ff`, schematic, measured by hand |
 
-These runs were made at commit 7ec9c1f, before the loop decks ended in
-`quit` (`doc/notes.rst`, 1.21), so ngspice ran each a second time after
+These runs were made at commit 7ec9c1f, on the ring before its band
+currents were remixed for temperature and its tail filtered for noise, and
+before the loop decks ended in `quit` (`doc/notes.rst`, 1.21), so ngspice ran each a second time after
 writing its data and discarded that pass. The CPU of tt and ss counts
 both passes, about half of it the discarded one, on a machine shared with
 a CI run. At ff the discarded pass could not finish within this
@@ -141,22 +149,23 @@ largest over seeds and both fractions.
 
 | Figure | tt | ss | ff | Run | Limit |
 |---|---|---|---|---|---|
-| Phase margin, worst over N = 20 to 26 and bands (deg) | 51.1 | 47.2 | 50.2 | Model | at least 45 (`phase_margin`) |
-| Fractional spur at 23 + 1/64 after trim (dBc) | -42.7 | -45.1 | -40.5 | Model | at most -35 (`fractional_spur`) |
-| The same at code 128 (dBc) | -41.2 | -44.4 | -38.6 | Model | |
-| Trim from code 128 to cal_done (us) | 564 | 529 | 616 | Model | at most 1000 (`lms_convergence`) |
-| Residual mismatch after trim (%) | 1.25 | 0.97 | 2.74 | Pump and DAC, schematic, at the model's code | at most 3 (`residual_mismatch`) |
-| Trimmed less balanced code near 5.0 and 6.5 GHz | +5.8, +1.9 | +0.3, -1.3 | +5.0, +4.8 | Model and schematic | |
-| Cold start, LOCK and cal_done (us) | 24.7, 435 | 24.7, 393 | 24.7, 398 | Model | |
+| Phase margin, worst over N = 20 to 26 and bands (deg) | 51.0 | 48.0 | 50.3 | Model | at least 45 (`phase_margin`) |
+| Fractional spur at 23 + 1/64 after trim (dBc) | -42.5 | -45.6 | -39.9 | Model | at most -35 (`fractional_spur`) |
+| The same at code 128 (dBc) | -41.4 | -44.5 | -37.9 | Model | |
+| Trim from code 128 to cal_done (us) | 570 | 549 | 620 | Model | at most 1000 (`lms_convergence`) |
+| Residual mismatch after trim (%) | 1.77 | 1.19 | 1.73 | Pump and DAC, schematic, at the model's code | at most 3 (`residual_mismatch`) |
+| Trimmed less balanced code near 5.0 and 6.5 GHz | +4.4, -0.6 | +1.9, +5.1 | +6.0, +4.2 | Model and schematic | |
+| Cold start, LOCK and cal_done (us) | 46.3, 415 | 46.3, 420 | 46.3, 479 | Model | |
 | Sensor noise a sample (uV rms) | 755 | 775 | 752 | Fit, schematic | |
 
 The phase margin is that of the fitted loop gain Icp Kvco Z(s)/(N s), with
 the ring's tuning pole and half a reference period of delay, at every N from
 20 to 26 and every band that reaches N x 250 MHz inside 0.20 to 0.45 V. The
 spur is read from the model's VCO edge times at the fractional offset, and
-meets the stretch goal of -40 dBc at every corner, by 0.47 dB at ff. With
-5000 ppm of spread the trim held `cal_done` and LOCK at every corner.
-Random jitter (`rj_ps`) is not estimated yet.
+meets the stretch goal of -40 dBc at tt and ss but misses it by 0.11 dB at
+ff. With 5000 ppm of spread the trim held `cal_done` and LOCK at every
+corner. The cold start's LOCK includes the bias settle of 6400 reference
+cycles (25.6 us). Random jitter is in section 2.6.
 
 ### 2.3 Logic
 
@@ -175,19 +184,174 @@ each must meet.
 The register map, the start-up sequence and the trim's error rates are in
 `doc/registers.rst`.
 
-### 2.4 Tuning range
+### 2.4 Tuning range and temperature margin
 
 The `ring` bench runs every band at 0.20 and 0.45 V of control voltage.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest frequency (GHz) | 3.51 | 3.17 | 4.11 | at most 5.0 (`range_low`) |
-| Highest frequency (GHz) | 8.26 | 7.49 | 9.36 | at least 6.5 (`range_high`) |
-| Least band overlap (%) | 32.5 | 26.1 | 40.6 | at least 10 (`band_overlap`) |
+| Lowest frequency (GHz) | 4.03 | 3.44 | 4.84 | at most 5.0 (`range_low`) |
+| Highest frequency (GHz) | 7.45 | 6.65 | 8.42 | at least 6.5 (`range_high`) |
+| Least band overlap (%) | 56.0 | 50.7 | 63.3 | at least 10 (`band_overlap`) |
+| Kvco, bands 0 and 15 (GHz/V) | 2.04, 1.95 | 1.79, 1.71 | 2.43, 2.31 | |
 
-The tuning curves are in `doc/plots/tuning.png` (`make plots`).
+The bands are 3.1 to 4.3 % apart, so that a band keeps its margin over
+temperature. The `temperature` bench runs every band at the corner's process
+and supply at -40 C and at 100 C, with band search counting at the level
+that the `preset` block gives at each temperature. For every target from
+5.0 to 6.5 GHz in 25 MHz steps it follows the search's choice at one
+temperature end and finds the control voltage that holds the target at the
+other. The margin is the least distance, over targets and both directions,
+between that voltage and the ends of the window for the cycle's mean
+vctrl, which are 0.20 and 0.45 V less the pump's ripple excursion about the
+mean at the corner (+42/-14 mV at 5.0 GHz at tt).
 
-### 2.5 Design-review benches
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Window margin (mV) | 18.4 | 14.1 | 11.0 | at least 0 (`band_temperature_margin`) |
+| Worst target (GHz), band | 6.400, 11 | 5.125, 8 | 5.100, 1 | |
+| Search level at -40 and 100 C (V) | 0.315, 0.314 | 0.312, 0.311 | 0.312, 0.311 | |
+
+The tuning curves are in `doc/plots/tuning.png` (`make plots` at commit
+7643b99, schematic).
+
+### 2.5 Supply ripple and preset
+
+The `ripple` bench runs the ring with its reference and tail, the buffer
+into 20 fF and the divider's first stage, with 10 mV at 50 MHz on the supply
+through 1 Ohm, at the bands that serve 5.0, 5.75 and 6.5 GHz. Each run
+takes 200 steps a VCO period over five ripple periods, and the figure is
+the peak-to-peak time-interval error of CLKOUT after the mean frequency is
+removed.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Deterministic jitter, worst (ps pp) | 5.67 | 7.45 | 4.82 | at most 25 (`supply_jitter`) |
+| At 5.0, 5.75 and 6.5 GHz (ps pp) | 5.67, 5.29, 5.17 | 7.05, 7.13, 7.45 | 4.82, 4.47, 4.24 | |
+| Bands | 4, 8, 12 | 8, 12, 15 | 0, 3, 7 | |
+
+The `preset` bench drives `pre` on the real filter with pump, DAC, sensor
+and the ring's V-to-I as loads, from vctrl and v1 at 0, 0.20 and 0.45 V.
+The level is the middle of the window for the mean vctrl (0.311 V), set by
+a resistor ratio of vdd with a copy of the reference current into its tap,
+which cancel each other at the corners.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Level (mV) | 315.1 | 312.0 | 311.6 | within 25 of 311 (`preset_level`) |
+| Settling to 5 mV, worst start (ns) | 364 | 527 | 230 | at most 750 (`preset_settling`) |
+| Step at release (mV) | 0.035 | 0.115 | 0.010 | at most 5 (`preset_release`) |
+| Supply current off, on (uA) | 0.33, 67.6 | 0.34, 57.6 | 0.38, 79.5 | off at most 1 (`preset_off_current`) |
+
+The preset time of 250 reference cycles (1 us) covers the worst settling
+with margin, and the bias settle ahead of it is 6400 cycles (25.6 us), the
+time the ring's band-finger filter needs after power-up at ss. The loop
+runs do not contain the block yet (`preset_in_loop` in the pending list).
+
+### 2.6 Random jitter
+
+ngspice devices are silent in transient, so random jitter is an estimate.
+The `noise` runs inside the `model` bench give the ring's impulse
+sensitivity from small charge kicks on each ring node and its device noise
+from `.noise` at bias points along the cycle, the pump, offset sink, DAC
+and bias noise at their on-state bias weighted by their duty, and the edge
+noise of divider, detector and buffer. The model's fitted loop carries each
+source to the output, and the phase noise is integrated from 10 kHz to
+100 MHz at N.F = 23 + 1/64. The quantisation share is the in-band rms of
+the model's own CLKOUT edges at the trimmed code. The reference's phase
+noise is not given by the specification, and a clean 250 MHz reference is
+assumed (-150 dBc/Hz floor, -130 dBc/Hz at 10 kHz falling 20 dB a decade).
+
+| Source (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| Ring | 3.74 | 4.06 | 3.95 |
+| Pump, offset sink, DAC and bias | 0.92 | 0.89 | 0.95 |
+| Filter resistor | 0.19 | 0.20 | 0.19 |
+| Quantisation after trim, worst seed | 0.79 | 0.57 | 1.10 |
+| Divider, detector, buffer | 0.10, 0.12, 0.02 | 0.17, 0.21, 0.04 | 0.07, 0.08, 0.02 |
+| Reference (assumed profile) | 0.14 | 0.14 | 0.15 |
+| Total without the reference | 3.93 | 4.21 | 4.21 |
+| Total | 3.94 | **4.21** | 4.22 |
+
+The row `random_jitter` holds the total at ss to 5 ps, and the stretch row
+to 4 ps. The ring's share comes mostly from its tail current. The band
+fingers' gates are filtered from the reference (200 kOhm, 10 pF) and the
+tail mirror is 1:1, which cut the tail's white noise at ss from 5.9e-21 to
+1.35e-22 A^2/Hz and the estimate at ss from 19.6 to 4.2 ps (model bench
+runs on the ring before and after that change, `doc/notes.rst` 10.5 and
+10.10).
+
+### 2.7 Every wire load doubled
+
+No analog block is drawn on ASAP7, so the layout step is a rerun of the
+ring, ripple and model benches with `cwire` doubled in a copy of each
+corner's header (`ring_wire2`, `ripple_wire2`, `model_wire2`). The model
+rerun fits every block with the doubled load, trims at mismatch seeds 1
+and 4, which gave the worst residuals at tt and ff, reruns pump and DAC at
+the trimmed codes and repeats the noise estimate. Rows `wire2_*` hold the
+specification's limits with the loads doubled.
+
+| Margin | tt 1x, 2x | ss 1x, 2x | ff 1x, 2x | Limit |
+|---|---|---|---|---|
+| Lowest frequency (GHz) | 4.03, 4.01 | 3.44, 3.42 | 4.84, 4.83 | at most 5.0 |
+| Highest frequency (GHz) | 7.45, 7.39 | 6.65, 6.58 | 8.42, 8.37 | at least 6.5 |
+| Least band overlap (%) | 56.0, 55.5 | 50.7, 50.6 | 63.3, 62.8 | at least 10 |
+| Kvco of band 8 (GHz/V) | 1.98, 1.97 | 1.72, 1.71 | 2.35, 2.35 | |
+| Phase margin (deg) | 51.0, 50.9 | 48.0, 48.0 | 50.3, 50.4 | at least 45 |
+| Residual mismatch (%) | 1.77, 1.09 | 1.19, 0.67 | 1.73, 1.52 | at most 3 |
+| Supply jitter (ps pp) | 5.67, 5.74 | 7.45, 7.72 | 4.82, 4.87 | at most 25 |
+| Random jitter (ps rms) | 3.94, 3.87 | 4.21, 4.18 | 4.22, 4.41 | at most 5 at ss |
+
+The 1x residual is the worst of five seeds and the 2x residual the worst of
+seeds 1 and 4.
+
+### 2.8 Crossings
+
+`make crossings` runs every block's shortest bench at the four crossings
+that the specification's ranges allow, under `benches/crossings.toml`,
+which adds these corners to CI's configuration so that every bench and row
+is CI's own: ss at -40 C (`ss_cold`), ff at 100 C and 0.665 V
+(`ff_hot_low`), ss with R and C at 0.8 (`ss_passive_low`) and ff with R
+and C at 1.2 (`ff_passive_high`). The ring, ripple and temperature figures
+below are on the ring of commit faf31cd (the devices of the final ring),
+run at commit 4dcf565. The preset figures are on the preset before its
+level moved to 0.311 V (0.468 of vdd), and the other blocks were run at
+commits 670747d to 80c39ae, whose cells they use have not changed since.
+Every figure is schematic. The target was run bench by bench while the
+ring changed, and not whole on the final commit.
+
+| Row (limit) | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|
+| `range_low`, GHz (at most 5.0) | 3.442 | 4.725 | **5.260, missed** | 3.094 |
+| `range_high`, GHz (at least 6.5) | 6.653 | 8.262 | 9.280 | **5.939, missed** |
+| `band_overlap`, % (at least 10) | 49.3 | 64.5 | 50.2 | 59.8 |
+| `supply_jitter`, ps (at most 25) | **no figure**, see below | 5.62 | no figure, 5.0 GHz out of range | no figure, 6.5 GHz out of range |
+| `band_temperature_margin`, mV (at least 0), by hand | +0.20 | **-0.06, missed** | **-200.6, missed** | not run |
+| `preset_level`, mV (at most 25), level at 0.468 of vdd | 15.4 | 18.4 | 19.1 | 18.5 |
+
+The ring's currents are set by resistors while its capacitance is mostly
+gate capacitance, so its frequency goes nearly as 1/R, and the locked
+corners pair ss with high R and C, which hides that spread. Over the
+crossings the lowest frequency spans 3.09 to 5.26 GHz, so each corner
+needs a ratio fmax/fmin of about 2.2, while the bands narrowed for the
+temperature margin give 1.75 to 1.93 (the ring before them met both range
+rows there). At `ss_cold` the ripple bench's 6.5 GHz search run finds no
+operating point. The temperature bench picks its ripple excursions by
+corner name, so it was run by hand with those of the locked corner of the
+same passives, and with band search at 0.325 V. The preset's level now
+cancels vdd against R as the locked corners pair them, and by operating
+point it is about 287 mV at `ss_passive_low` and 343 mV at
+`ff_passive_high`, which would miss `preset_level` there. Each miss stands
+in the pending list (`crossing_range`, `crossing_ripple_cold`,
+`crossing_temperature`, `crossing_preset`).
+
+The divider counted every modulus at every crossing (no count errors, taps
+at 3.99 to 4.00, 1.97 to 2.01 and 7.98 to 8.00 VCO periods), the detector
+gave no wrong cycle (reset 34 to 56 ps), the bias currents stayed within
+about 7 % of their targets, and the sensor's balanced code ran from 118.0
+to 143.7, inside the gain code's range.
+
+### 2.9 Design-review benches
 
 These benches are run by `make review` and are not part of CI. The pump
 figures come from the run of the first loop (ss and ff), the sensor figures
@@ -220,8 +384,8 @@ PDK under `PDK_ROOT`, which this machine has, and gnuplot, FFTW3 and Eigen,
 which they install with apt-get if missing (`.ci/run` installs them the same
 way). Other targets are `make ring`, `make review` (the design-review
 benches), `make plots` (the tuning curves), `make loop-behavioural` (the
-settling run alone) and `make loop-full` (the whole 128-cycle transistor
-run).
+settling run alone), `make loop-full` (the whole 128-cycle transistor
+run) and `make crossings` (the block benches at the corner crossings).
 
 ## 4. Sign-off
 
@@ -234,32 +398,38 @@ ends `SIGNOFF OPEN`, which CI accepts, and the pending list is printed by CI.
 
 ## 5. Run time of CI
 
-`.ci/run` was run whole in a fresh clone of commit 332fb0e with `../shared`
+`.ci/run` was run whole in a fresh clone of commit 7643b99 with `../shared`
 beside it and an empty HOME, on this machine's 8 cores with nothing else
-running. It ended `SIGNOFF OPEN` with exit code 0 after 41 min: 4 for the
-packages' check, the build and the unit tests, 24 for the benches of the
-specification's rows and 13 for the planted faults. The figures of
-sections 2.1 to 2.4 are those of this run.
+running. It took 61 min: 6 for the packages' check, the build and the unit
+tests, 37 for the benches of the specification's rows and 18 for the
+planted faults. It ended `SIGNOFF FAIL` on `model_agreement` alone, which
+now stands in the pending list, and every planted fault was caught. The
+figures of sections 2.1 to 2.7 are those of this run.
 
 `signoff` runs up to eight bench runs at once (a bench at one corner is one
-run), and each command bench runs up to four simulations at once. The
-table gives the CPU seconds that each bench printed in this run.
+run), and each command bench runs up to four simulations at once. The table
+gives the CPU seconds that each command bench printed in this run.
 
-| Bench | tt | ss | ff | Parts at ff |
-|---|---|---|---|---|
-| `loop` | 1298 | 1222 | 1704 | fit 386, settling run 569, transistor run 623 at 100 steps a VCO period, its timing run 102 |
-| `model` | 1182 | 1166 | 1237 | block fits 963, model runs 128, pump and DAC at the trimmed codes 131 |
-| `model` under the fault `sensor_swapped_coupling` | 1272 | 1234 | 1307 | |
-| `logic` (no corners) | 517 | | | 139 cases in four processes |
-| `logic` under the fault `chop_previous_word` | 1172 | | | the failing trims run to their cycle limits |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` | 1427 | 1278 | 1782 |
+| `model` | 1377 | 1310 | 1435 |
+| `model_wire2` | 903 | 861 | 974 |
+| `ripple` | 549 | 542 | 540 |
+| `ripple_wire2` | 506 | 511 | 562 |
+| `temperature` | 244 | 225 | 230 |
+| `model` under the fault `sensor_swapped_coupling` | 1151 | 1078 | 1408 |
+| `ripple` under the fault `tail_gate_cap_on_ground` | 462 | 468 | 446 |
 
-The benches sum to 13 310 CPU seconds, and the machine's counters gave
-14 030 s of user and system time over the whole run with the build and unit
-tests, or 234 CPU minutes. On a 2-core machine CI would take about 117
-minutes, within the 120 allowed but with no margin. This stands in
-`signoff/pending` as `ci_time_two_cores`. The largest part left to shorten
-is the model bench's block fits, which run twice at every corner (once
-under the residual fault).
+The machine's counters gave 399 CPU minutes of user and system time over
+the whole run, the deck benches (`ring`, `ring_wire2`, `preset`), the logic
+bench and its fault, the build and the unit tests included. That is above
+the 30 to 45 minutes aimed at on 8 cores, and a 2-core machine would take
+about 200 minutes against CI's 120. This stands in `signoff/pending` as
+`ci_time`. The largest parts to shorten are the model bench's block fits,
+which run three times at every corner (with the loads doubled and under
+the residual fault), and the ripple bench's 105 ns runs at 200 steps a VCO
+period.
 
 The whole 128-cycle transistor run of `make loop-full` is not part of CI.
 Its one simulated pass takes about 50 minutes of one core at tt and ss and
@@ -273,10 +443,10 @@ The repository holds sources, benches, tests and a few small plots.
 |---|---|
 | `spice/` | one subcircuit a block, the top `bausyn.sp`, and the settling run's behavioural ring and divider in `spice/behav/` |
 | `rtl/` | the logic, one module a file under `bausyn_logic` |
-| `model/` | the event-driven C++ loop model, its parameter reader, phase margin, spur extractor and the `bausynmodel` tool |
-| `benches/` | ngspice decks, the fit decks and command benches (`fit.sh`, `model.sh`, `loop.sh`, `logic.sh`, `units.sh`), the d_cosim wrappers of the logic |
+| `model/` | the event-driven C++ loop model, its parameter reader, phase margin, spur and jitter extractors, and the `bausynmodel` and `jitter` tools |
+| `benches/` | ngspice decks, the fit and noise decks and command benches (`fit.sh`, `model.sh`, `noise.sh`, `loop.sh`, `ripple.sh`, `temperature.sh`, `wire2.sh`, `logic.sh`, `units.sh`), the d_cosim wrappers of the logic, the crossings configuration |
 | `verif/` | the logic bench around the model and its case list |
-| `src/` | C++ measurement tools: loop edges and counts (`loopmeasure`), mismatch netlists (`mismatch`), residual slopes (`residual`) |
+| `src/` | C++ measurement tools: loop edges and counts (`loopmeasure`), mismatch netlists (`mismatch`), residual slopes (`residual`), time-interval error (`tiemeasure`), band temperature margin (`bandmargin`) |
 | `tests/` | unit tests of the measurement, the model and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | logic datasheet, design notes, design review record, plots |
