@@ -4,11 +4,13 @@
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
+test_name=fit_sensor_test
+source "$PWD/tests/deck_check.sh"
+
 root=$PWD
 deck=$root/benches/fit_sensor.sp
 model=$root/tests/cases/sensor_model.sp
 work=$root/build/tests/fit_sensor
-failures=0
 
 command -v ngspice > /dev/null || { echo "fit_sensor_test: ngspice is missing" >&2; exit 1; }
 for file in "$deck" "$model"; do
@@ -20,8 +22,6 @@ mkdir -p "$work"
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
-
-error_pattern='^\s*(Error|ERROR|Fatal)|error:|simulation\(s\) aborted|Timestep too small|doAnalyses|Undefined parameter|Unable to open|measure.*failed|meas.*fail'
 
 run_case() {   # name param=value...: runs the deck, sets status and log
     local name=$1 setting
@@ -36,37 +36,6 @@ run_case() {   # name param=value...: runs the deck, sets status and log
     log=$work/$name/run.log
     status=0
     (cd "$work/$name" && ngspice -b "$deck" > run.log 2>&1) || status=$?
-}
-
-fail() { echo "fit_sensor_test: $*"; failures=$((failures + 1)); }
-
-figure() {   # key: the value printed once under the key, or empty
-    local values
-    values=$(sed -nE "s/^$1 = ([-+0-9.eE]+)\s*$/\1/p" "$log")
-    [ "$(wc -l <<< "$values")" -eq 1 ] && echo "$values"
-}
-
-expect() {   # case key value tolerance (absolute)
-    local value
-    value=$(figure "$2")
-    if [ -z "$value" ]; then
-        fail "$1: $2 missing or printed twice"
-    elif ! awk -v a="$value" -v b="$3" -v t="$4" 'BEGIN { exit !((a - b) <= t && (b - a) <= t) }'; then
-        fail "$1: $2 = $value, expected $3 within $4"
-    fi
-}
-
-expect_clean() {   # case
-    [ "$status" -eq 0 ] || fail "$1: ngspice exited with $status"
-    if grep -qiE "$error_pattern" "$log"; then
-        fail "$1: error in the log: $(grep -iE "$error_pattern" "$log" | head -1)"
-    fi
-}
-
-expect_failure() {   # case
-    if [ "$status" -eq 0 ] && ! grep -qiE "$error_pattern" "$log"; then
-        fail "$1: the deck passed"
-    fi
 }
 
 # ---------------------------------------------------------------------------
@@ -114,8 +83,4 @@ status=0
 (cd "$work/missing" && ngspice -b "$deck" > run.log 2>&1) || status=$?
 expect_failure missing
 
-if [ "$failures" -ne 0 ]; then
-    echo "fit_sensor_test: $failures failures"
-    exit 1
-fi
-echo "fit_sensor_test: PASS"
+finish

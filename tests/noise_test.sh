@@ -4,11 +4,13 @@
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
+test_name=noise_test
+source "$PWD/tests/deck_check.sh"
+
 root=$PWD
 deck=$root/benches/noise_pump.sp
 model=$root/tests/cases/noise_pump_model.sp
 work=$root/build/tests/noise
-failures=0
 
 command -v ngspice > /dev/null || { echo "noise_test: ngspice is missing" >&2; exit 1; }
 : "${PDK_ROOT:?noise_test: PDK_ROOT is not set}"
@@ -25,8 +27,6 @@ init="osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # Helpers
 # ---------------------------------------------------------------------------
 
-error_pattern='^\s*(Error|ERROR|Fatal)|error:|simulation\(s\) aborted|Timestep too small|doAnalyses|Undefined parameter|Unable to open|measure.*failed|meas.*fail'
-
 run_case() {   # name param=value...: runs the pump deck on case_model, sets status and log
     local name=$1 setting
     shift
@@ -42,37 +42,6 @@ run_case() {   # name param=value...: runs the pump deck on case_model, sets sta
     log=$work/$name/run.log
     status=0
     (cd "$work/$name" && SPICE_USERINIT_DIR=. ngspice -b "$deck" > run.log 2>&1) || status=$?
-}
-
-fail() { echo "noise_test: $*"; failures=$((failures + 1)); }
-
-figure() {   # key: the value printed once under the key, or empty
-    local values
-    values=$(sed -nE "s/^$1 = ([-+0-9.eE]+)\s*$/\1/p" "$log")
-    [ -n "$values" ] && [ "$(wc -l <<< "$values")" -eq 1 ] && echo "$values"
-}
-
-expect() {   # case key value: within 1 % of the value
-    local value
-    value=$(figure "$2")
-    if [ -z "$value" ]; then
-        fail "$1: $2 missing or printed twice"
-    elif ! awk -v a="$value" -v b="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= 0.01 * (b < 0 ? -b : b)) }'; then
-        fail "$1: $2 = $value, expected $3 within 1 %"
-    fi
-}
-
-expect_clean() {   # case
-    [ "$status" -eq 0 ] || fail "$1: ngspice exited with $status"
-    if grep -qiE "$error_pattern" "$log"; then
-        fail "$1: error in the log: $(grep -iE "$error_pattern" "$log" | head -1)"
-    fi
-}
-
-expect_failure() {   # case
-    if [ "$status" -eq 0 ] && ! grep -qiE "$error_pattern" "$log"; then
-        fail "$1: the deck passed"
-    fi
 }
 
 # ---------------------------------------------------------------------------
@@ -93,15 +62,15 @@ known() {   # case kf_up kf_dn kf_offset kf_dac
         return
     fi
     q=1.602176634e-19
-    expect "$1" pump_up_white_a2hz       "$(awk -v i="$up" -v q="$q" 'BEGIN { printf "%.6e", 2 * q * i }')"
-    expect "$1" pump_dn_white_a2hz       "$(awk -v i="$dn" -v q="$q" 'BEGIN { printf "%.6e", 2 * q * i }')"
-    expect "$1" pump_offset_white_a2hz   "$(awk -v i="$offset" -v q="$q" 'BEGIN { printf "%.6e", 2 * q * i }')"
-    expect "$1" pump_window_white_a2hz   "$(awk -v i="$window" -v q="$q" 'BEGIN { printf "%.6e", 2 * q * i }')"
-    expect "$1" pump_up_flicker_a2       "$(awk -v i="$up" -v k="$2" 'BEGIN { printf "%.6e", k * i }')"
-    expect "$1" pump_dn_flicker_a2       "$(awk -v i="$dn" -v k="$3" 'BEGIN { printf "%.6e", k * i }')"
-    expect "$1" pump_offset_flicker_a2   "$(awk -v i="$offset" -v k="$4" 'BEGIN { printf "%.6e", k * i }')"
-    expect "$1" pump_window_flicker_a2 \
-        "$(awk -v o="$offset" -v w="$window" -v a="$4" -v b="$5" 'BEGIN { printf "%.6e", a * o + b * (w - o) }')"
+    expect_percent "$1" pump_up_white_a2hz       "$(awk -v i="$up" -v q="$q" 'BEGIN { printf "%.6e", 2 * q * i }')" 1
+    expect_percent "$1" pump_dn_white_a2hz       "$(awk -v i="$dn" -v q="$q" 'BEGIN { printf "%.6e", 2 * q * i }')" 1
+    expect_percent "$1" pump_offset_white_a2hz   "$(awk -v i="$offset" -v q="$q" 'BEGIN { printf "%.6e", 2 * q * i }')" 1
+    expect_percent "$1" pump_window_white_a2hz   "$(awk -v i="$window" -v q="$q" 'BEGIN { printf "%.6e", 2 * q * i }')" 1
+    expect_percent "$1" pump_up_flicker_a2       "$(awk -v i="$up" -v k="$2" 'BEGIN { printf "%.6e", k * i }')" 1
+    expect_percent "$1" pump_dn_flicker_a2       "$(awk -v i="$dn" -v k="$3" 'BEGIN { printf "%.6e", k * i }')" 1
+    expect_percent "$1" pump_offset_flicker_a2   "$(awk -v i="$offset" -v k="$4" 'BEGIN { printf "%.6e", k * i }')" 1
+    expect_percent "$1" pump_window_flicker_a2 \
+        "$(awk -v o="$offset" -v w="$window" -v a="$4" -v b="$5" 'BEGIN { printf "%.6e", a * o + b * (w - o) }')" 1
 }
 
 run_case typical
@@ -162,8 +131,4 @@ if (cd "$root" && SIGNOFF_HEADER=/dev/null SIGNOFF_NETLIST=/dev/null SIGNOFF_COR
     fail "no_cells: noise.sh passed on a netlist without the divider and detector"
 fi
 
-if [ "$failures" -ne 0 ]; then
-    echo "noise_test: $failures failures"
-    exit 1
-fi
-echo "noise_test: PASS"
+finish

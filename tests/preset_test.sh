@@ -4,13 +4,15 @@
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
+test_name=preset_test
+source "$PWD/tests/deck_check.sh"
+
 root=$PWD
 bench=$root/benches/preset.sp
 fit=$root/benches/fit_preset.sp
 model=$root/tests/cases/preset_model.sp
 filter=$root/spice/lf.sp
 work=$root/build/tests/preset
-failures=0
 
 command -v ngspice > /dev/null || { echo "preset_test: ngspice is missing" >&2; exit 1; }
 : "${PDK_ROOT:?preset_test: PDK_ROOT is not set}"
@@ -24,8 +26,6 @@ mkdir -p "$work"
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
-
-error_pattern='^\s*(Error|ERROR|Fatal)|error:|simulation\(s\) aborted|Timestep too small|doAnalyses|Undefined parameter|Unable to open|measure.*failed|meas.*fail'
 
 header() {   # stand-in file, then .param settings
     local setting
@@ -65,37 +65,6 @@ run_fit() {   # name stand-in param=value...: the fit deck on fit.inc
     header "$@" > "$work/$name/fit.inc"
     status=0
     (cd "$work/$name" && ngspice -b "$fit" > run.log 2>&1) || status=$?
-}
-
-fail() { echo "preset_test: $*"; failures=$((failures + 1)); }
-
-figure() {   # key: the value printed once under the key, or empty
-    local values
-    values=$(sed -nE "s/^$1 = ([-+0-9.eE]+)\s*$/\1/p" "$log")
-    [ "$(wc -l <<< "$values")" -eq 1 ] && echo "$values"
-}
-
-expect() {   # case key value tolerance (absolute)
-    local value
-    value=$(figure "$2")
-    if [ -z "$value" ]; then
-        fail "$1: $2 missing or printed twice"
-    elif ! awk -v a="$value" -v b="$3" -v t="$4" 'BEGIN { exit !((a - b) <= t && (b - a) <= t) }'; then
-        fail "$1: $2 = $value, expected $3 within $4"
-    fi
-}
-
-expect_clean() {   # case
-    [ "$status" -eq 0 ] || fail "$1: ngspice exited with $status"
-    if grep -qiE "$error_pattern" "$log"; then
-        fail "$1: error in the log: $(grep -iE "$error_pattern" "$log" | head -1)"
-    fi
-}
-
-expect_failure() {   # case
-    if [ "$status" -eq 0 ] && ! grep -qiE "$error_pattern" "$log"; then
-        fail "$1: the deck passed"
-    fi
 }
 
 # ---------------------------------------------------------------------------
@@ -203,8 +172,4 @@ expect_failure fit_ramp
 run_fit fit_missing "$work/no_preset.sp"
 expect_failure fit_missing
 
-if [ "$failures" -ne 0 ]; then
-    echo "preset_test: $failures failures"
-    exit 1
-fi
-echo "preset_test: PASS"
+finish
