@@ -13,9 +13,9 @@ source "$root/benches/lib.sh"
 # Settings
 # ---------------------------------------------------------------------------
 # MODEL_SEEDS narrows the mismatch seeds for a rerun that names them, such as
-# the one with every wire load doubled. f1 is the spur row's fraction and f2 a round one, where a near-zero p
-# once biased the trim. low and high lie next to 5.0 and 6.5 GHz, where the
-# trim runs only at a fraction.
+# the one with every wire load doubled. f1 is the spur row's fraction and f2
+# a round one, where a near-zero p once biased the trim. low and high lie
+# next to 5.0 and 6.5 GHz, where the trim runs only at a fraction.
 
 read -ra seeds <<< "${MODEL_SEEDS:-1 2 3 4 5}"
 (( ${#seeds[@]} > 0 )) || { echo "MODEL_SEEDS names no seed" >&2; exit 1; }
