@@ -3,12 +3,11 @@
 // ---------------------------------------------------------------------------
 #include "band_margin.hpp"
 #include "check.hpp"
+#include "run_tool.hpp"
 
 #include <cstdlib>
 #include <fstream>
-#include <map>
 #include <string>
-#include <sys/wait.h>
 
 namespace {
 
@@ -16,27 +15,9 @@ std::string tool;
 std::string cases;
 std::string output;
 
-struct Run
-{
-    int                           status = -1;
-    std::map<std::string, double> figures;
-};
-
 Run run(const std::string& arguments)
 {
-    const std::string path    = output + "/bandmargin_out.txt";
-    const std::string command = tool + " " + arguments + " > " + path + " 2> /dev/null";
-    const int         status  = std::system(command.c_str());
-    Run               result;
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    std::ifstream file(path);
-    std::string   line;
-    while (std::getline(file, line)) {
-        const std::size_t equals = line.find(" = ");
-        if (equals != std::string::npos)
-            result.figures[line.substr(0, equals)] = std::atof(line.c_str() + equals + 3);
-    }
-    return result;
+    return run_tool(tool + " " + arguments, output + "/bandmargin_out.txt");
 }
 
 std::string table(const std::string& name)
