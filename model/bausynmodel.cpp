@@ -2,16 +2,14 @@
 // bausynmodel.cpp  Command-line tool of the loop model
 // ---------------------------------------------------------------------------
 #include "margin.hpp"
+#include "options.hpp"
 #include "params.hpp"
 #include "scenarios.hpp"
 #include "spur.hpp"
 
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <ctime>
-#include <map>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -33,74 +31,6 @@ const char* const usage =
     "            [--max-offset-hz F]\n"
     "\n"
     "Figures are printed as 'name = value' lines. Any bad input exits non-zero.\n";
-
-struct UsageError : std::runtime_error
-{
-    using std::runtime_error::runtime_error;
-};
-
-class Options
-{
-public:
-    Options(int argc, char** argv, const std::set<std::string>& known)
-    {
-        for (int i = 2; i < argc; i += 2) {
-            const std::string option = argv[i];
-            if (option.rfind("--", 0) != 0 || !known.count(option.substr(2)))
-                throw UsageError("unknown option '" + option + "'");
-            if (i + 1 >= argc)
-                throw UsageError(option + " needs a value");
-            if (!values_.emplace(option.substr(2), argv[i + 1]).second)
-                throw UsageError(option + " given twice");
-        }
-    }
-
-    bool has(const std::string& name) const { return values_.count(name) != 0; }
-
-    std::string text(const std::string& name) const
-    {
-        const auto found = values_.find(name);
-        if (found == values_.end())
-            throw UsageError("--" + name + " is required");
-        return found->second;
-    }
-
-    double number(const std::string& name) const
-    {
-        const std::string value = text(name);
-        char*             end   = nullptr;
-        errno                   = 0;
-        const double result     = std::strtod(value.c_str(), &end);
-        if (value.empty() || *end != '\0' || errno != 0 || !std::isfinite(result))
-            throw UsageError("--" + name + " needs a number, not '" + value + "'");
-        return result;
-    }
-
-    double number(const std::string& name, double otherwise) const
-    {
-        return has(name) ? number(name) : otherwise;
-    }
-
-    long whole(const std::string& name, long low, long high) const
-    {
-        const std::string value = text(name);
-        char*             end   = nullptr;
-        errno                   = 0;
-        const long result       = std::strtol(value.c_str(), &end, 0);
-        if (value.empty() || *end != '\0' || errno != 0 || result < low || result > high)
-            throw UsageError("--" + name + " needs a whole number from " + std::to_string(low) +
-                             " to " + std::to_string(high) + ", not '" + value + "'");
-        return result;
-    }
-
-    long whole(const std::string& name, long low, long high, long otherwise) const
-    {
-        return has(name) ? whole(name, low, high) : otherwise;
-    }
-
-private:
-    std::map<std::string, std::string> values_;
-};
 
 double cpu_seconds()
 {

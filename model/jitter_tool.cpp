@@ -2,13 +2,11 @@
 // jitter_tool.cpp  Command-line tool of the random-jitter budget
 // ---------------------------------------------------------------------------
 #include "jitter.hpp"
+#include "options.hpp"
 
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <map>
-#include <set>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -26,69 +24,26 @@ const char* const usage =
     "          error through the loop), and the sum with and without the assumed\n"
     "          reference\n";
 
-struct UsageError : std::runtime_error
+double nf_option(const Options& options)
 {
-    using std::runtime_error::runtime_error;
-};
+    const std::string&          value  = options.text("nf");
+    const std::optional<double> result = parse_number(value);
+    if (!result || !(*result >= 20 && *result <= 26))
+        throw UsageError("--nf needs a number from 20 to 26, not '" + value + "'");
+    return *result;
+}
 
-// Every option takes one value, and only --quant may be repeated
-class Options
+int band_option(const Options& options)
 {
-public:
-    Options(int argc, char** argv, const std::set<std::string>& known)
-    {
-        for (int i = 2; i < argc; i += 2) {
-            const std::string option = argv[i];
-            const std::string name   = option.rfind("--", 0) == 0 ? option.substr(2) : "";
-            if (!known.count(name))
-                throw UsageError("unknown option '" + option + "'");
-            if (i + 1 >= argc)
-                throw UsageError(option + " needs a value");
-            auto& values = values_[name];
-            if (!values.empty() && name != "quant")
-                throw UsageError(option + " given twice");
-            values.push_back(argv[i + 1]);
-        }
-    }
-
-    std::vector<std::string> texts(const std::string& name) const
-    {
-        const auto found = values_.find(name);
-        if (found == values_.end())
-            throw UsageError("--" + name + " is required");
-        return found->second;
-    }
-
-    std::string text(const std::string& name) const { return texts(name).front(); }
-
-    double nf() const
-    {
-        const std::string value = text("nf");
-        char*             end   = nullptr;
-        errno                   = 0;
-        const double result     = std::strtod(value.c_str(), &end);
-        if (value.empty() || *end != '\0' || errno != 0 || !(result >= 20 && result <= 26))
-            throw UsageError("--nf needs a number from 20 to 26, not '" + value + "'");
-        return result;
-    }
-
-    int band() const
-    {
-        if (!values_.count("band"))
-            return -1;
-        const std::string value = text("band");
-        char*             end   = nullptr;
-        errno                   = 0;
-        const long result       = std::strtol(value.c_str(), &end, 10);
-        if (value.empty() || *end != '\0' || errno != 0 || result < 0 || result >= ring_bands)
-            throw UsageError("--band needs a band from 0 to " + std::to_string(ring_bands - 1) + ", not '" +
-                             value + "'");
-        return static_cast<int>(result);
-    }
-
-private:
-    std::map<std::string, std::vector<std::string>> values_;
-};
+    if (!options.has("band"))
+        return -1;
+    const std::string&        value  = options.text("band");
+    const std::optional<long> result = parse_whole(value, 10);
+    if (!result || *result < 0 || *result >= ring_bands)
+        throw UsageError("--band needs a band from 0 to " + std::to_string(ring_bands - 1) + ", not '" +
+                         value + "'");
+    return static_cast<int>(*result);
+}
 
 void figure(const std::string& name, double value, const char* format)
 {
@@ -105,7 +60,7 @@ void picoseconds(const std::string& name, double seconds)
 int point(const Options& options)
 {
     const AnalogBlocks   blocks(read_params(options.text("params")));
-    const OperatingPoint at = operating_point(blocks, options.nf(), options.band());
+    const OperatingPoint at = operating_point(blocks, nf_option(options), band_option(options));
     figure("jitter_band", at.band, "%.0f");
     figure("jitter_vctrl_v", at.vctrl_v, "%.5f");
     return 0;
@@ -122,7 +77,7 @@ int budget(const Options& options)
     const ReferenceProfile reference;
     const Band             band;
     const JitterBudget     result =
-        jitter_budget(params, noise, quant, options.nf(), reference, band, options.band());
+        jitter_budget(params, noise, quant, nf_option(options), reference, band, band_option(options));
 
     std::printf("# jitter estimate at %s from .noise and sensitivities through the fitted loop, "
                 "%.0f kHz to %.0f MHz, S_phi = 2 L(f)\n",
@@ -166,7 +121,7 @@ int main(int argc, char** argv)
         if (command == "point")
             return point(Options(argc, argv, {"params", "nf", "band"}));
         if (command == "budget")
-            return budget(Options(argc, argv, {"params", "noise", "nf", "quant", "band"}));
+            return budget(Options(argc, argv, {"params", "noise", "nf", "quant", "band"}, {"quant"}));
         throw UsageError(command.empty() ? "a command is needed" : "unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::fprintf(stderr, "jitter: %s\n\n%s", error.what(), usage);

@@ -4,15 +4,15 @@
 #include "edges.hpp"
 #include "loop_checks.hpp"
 #include "loop_measure.hpp"
+#include "usage.hpp"
 #include "vcd.hpp"
 #include "wrdata.hpp"
 
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -53,29 +53,12 @@ const char* const usage =
     "  --vdd sets the edge threshold at vdd/2 (default 0.7), --hysteresis the half-width\n"
     "  of the edge band (default vdd/10), --fref the reference (default 250e6).\n";
 
-struct UsageError : std::runtime_error
-{
-    using std::runtime_error::runtime_error;
-};
-
-double number(const std::string& option, const std::string& text)
-{
-    char*        end   = nullptr;
-    errno              = 0;
-    const double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || errno != 0 || !std::isfinite(value))
-        throw UsageError(option + " needs a number, not '" + text + "'");
-    return value;
-}
-
 int whole_number(const std::string& option, const std::string& text)
 {
-    char*      end   = nullptr;
-    errno            = 0;
-    const long value = std::strtol(text.c_str(), &end, 10);
-    if (text.empty() || *end != '\0' || errno != 0 || value < 1 || value > 1000000)
+    const std::optional<long> value = parse_whole(text, 10);
+    if (!value || *value < 1 || *value > 1000000)
         throw UsageError(option + " needs a whole number from 1, not '" + text + "'");
-    return static_cast<int>(value);
+    return static_cast<int>(*value);
 }
 
 // ---------------------------------------------------------------------------
@@ -369,12 +352,10 @@ double number_or_nan(const std::string& cell, const std::string& path, long line
 {
     if (cell == "nan")
         return std::nan("");
-    char*        end   = nullptr;
-    errno              = 0;
-    const double value = std::strtod(cell.c_str(), &end);
-    if (cell.empty() || *end != '\0' || errno != 0 || !std::isfinite(value))
+    const std::optional<double> value = parse_number(cell);
+    if (!value)
         throw std::runtime_error(path + ":" + std::to_string(line) + ": cannot read '" + cell + "'");
-    return value;
+    return *value;
 }
 
 std::vector<CycleValue> read_column(const std::string& path, const std::string& column)

@@ -2,14 +2,13 @@
 // tiemeasure.cpp     Supply-ripple jitter figures of clock runs
 // ---------------------------------------------------------------------------
 #include "tie.hpp"
+#include "usage.hpp"
 #include "wrdata.hpp"
 
 #include <algorithm>
 #include <cctype>
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -27,21 +26,6 @@ const char* const usage =
     "  must lie within --tolerance (default 0.01) of --ripple-v (default 0.01) as a\n"
     "  share. Prints dj_pp_LABEL_ps, ripple_LABEL_mv, vdd_LABEL_v and f_LABEL_ghz for\n"
     "  each run, then dj_pp_ps, the largest of the runs. Any failed run prints nothing.\n";
-
-struct UsageError : std::runtime_error
-{
-    using std::runtime_error::runtime_error;
-};
-
-double number(const std::string& option, const std::string& text)
-{
-    char*        end   = nullptr;
-    errno              = 0;
-    const double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || errno != 0 || !std::isfinite(value))
-        throw UsageError(option + " needs a number, not '" + text + "'");
-    return value;
-}
 
 struct Run
 {
