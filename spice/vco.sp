@@ -60,10 +60,18 @@ Nrd   ncas   ncas   vss    vss   nmos_rvt  nfin=1   l=200n  $ weak diode lifts n
 * +1.1 % at ss and -1.0 to -1.4 % at ff, and the lvt shares are set to split
 * the band temperature margin between ss and ff.
 *
-* band3..band0 switch 8, 4, 2 and 1 steps of 21 slvt and 126 lvt fins, so
+* band3..band0 steer 8, 4, 2 and 1 steps of 21 slvt and 126 lvt fins, so
 * the tail sees equal current steps per code. The fingers and the V-to-I carry
 * the whole tail current and the tail mirror is 1:1, because the bias chain's
 * noise reaches the ring multiplied by the mirror ratio.
+*
+* vbias sits behind the 2 us filter, so any charge that the finger gates take
+* or give back stays on it for microseconds as a frequency error. Every
+* finger therefore runs at all times at the same current and drain voltage:
+* each group has its own cascode at the base group's current density, and a
+* switch pair above the cascode steers the group's current into pgate or
+* into a dummy diode that sits near pgate. A band switch then moves only the
+* cascode drains, which the cascodes keep off the fingers.
 
 Nob   nsum   vbias  vss    vss   nmos_slvt nfin=700 l=42n   $ base current, sets the bottom of band 0
 Nobt  nsum   vbias  vss    vss   nmos_lvt  nfin=336 l=42n   $ base share rising with temperature
@@ -75,11 +83,26 @@ Nb2   dbit2  vbias  vss    vss   nmos_slvt nfin=84  l=42n   $ four steps
 Nbt2  dbit2  vbias  vss    vss   nmos_lvt  nfin=504 l=42n   $ four steps, share rising with temperature
 Nb3   dbit3  vbias  vss    vss   nmos_slvt nfin=168 l=42n   $ eight steps
 Nbt3  dbit3  vbias  vss    vss   nmos_lvt  nfin=1008 l=42n  $ eight steps, share rising with temperature
-Ns0   nsum   band0  dbit0  vss   nmos_lvt  nfin=14  l=21n   $ switch, drop under 10 mV
-Ns1   nsum   band1  dbit1  vss   nmos_lvt  nfin=14  l=21n   $ switch, drop under 10 mV
-Ns2   nsum   band2  dbit2  vss   nmos_lvt  nfin=28  l=21n   $ switch, drop under 10 mV
-Ns3   nsum   band3  dbit3  vss   nmos_lvt  nfin=56  l=21n   $ switch, drop under 10 mV
-Nc    pgate  ncas   nsum   vss   nmos_lvt  nfin=224 l=21n   $ cascode, keeps the fingers off the vdd-tracking pgate
+
+* cascodes, 1.4 uA a fin in every group so all finger drains sit alike
+Nc    pgate  ncas   nsum   vss   nmos_lvt  nfin=132 l=21n   $ base, keeps the fingers off the vdd-tracking pgate
+Nc0   cbit0  ncas   dbit0  vss   nmos_lvt  nfin=6   l=21n   $ one step
+Nc1   cbit1  ncas   dbit1  vss   nmos_lvt  nfin=12  l=21n   $ two steps
+Nc2   cbit2  ncas   dbit2  vss   nmos_lvt  nfin=24  l=21n   $ four steps
+Nc3   cbit3  ncas   dbit3  vss   nmos_lvt  nfin=48  l=21n   $ eight steps
+
+* steering pairs, an NMOS to the ring and a PMOS to the dummy on the same
+* band bit, so no inverter is needed and both are off for a few ps at a
+* switch, which the cascode drain rides out
+Nsr0  pgate  band0  cbit0  vss   nmos_slvt nfin=6   l=21n   $ to the ring, 20 mV at ss keeps the cascode saturated
+Nsd0  ndum   band0  cbit0  vdd   pmos_slvt nfin=4   l=21n   $ to the dummy, 30 mV at ss keeps the cascode saturated
+Nsr1  pgate  band1  cbit1  vss   nmos_slvt nfin=12  l=21n   $ to the ring, 20 mV at ss keeps the cascode saturated
+Nsd1  ndum   band1  cbit1  vdd   pmos_slvt nfin=8   l=21n   $ to the dummy, 30 mV at ss keeps the cascode saturated
+Nsr2  pgate  band2  cbit2  vss   nmos_slvt nfin=24  l=21n   $ to the ring, 20 mV at ss keeps the cascode saturated
+Nsd2  ndum   band2  cbit2  vdd   pmos_slvt nfin=16  l=21n   $ to the dummy, 30 mV at ss keeps the cascode saturated
+Nsr3  pgate  band3  cbit3  vss   nmos_slvt nfin=48  l=21n   $ to the ring, 20 mV at ss keeps the cascode saturated
+Nsd3  ndum   band3  cbit3  vdd   pmos_slvt nfin=32  l=21n   $ to the dummy, 30 mV at ss keeps the cascode saturated
+Ndd   ndum   ndum   vdd    vdd   pmos_lvt  nfin=96  l=42n   $ dummy diode at Npd's density for 15 steps
 
 * --------------------------------------------------------------------------
 * V-to-I
@@ -184,5 +207,10 @@ Cw23  rin    vss    {cwire*cscale}
 Cw24  rout   vss    {cwire*cscale}
 Cw25  out    vss    {cwire*cscale}
 Cw26  vbias  vss    {cwire*cscale}
+Cw27  cbit0  vss    {cwire*cscale}
+Cw28  cbit1  vss    {cwire*cscale}
+Cw29  cbit2  vss    {cwire*cscale}
+Cw30  cbit3  vss    {cwire*cscale}
+Cw31  ndum   vss    {cwire*cscale}
 
 .ends vco
