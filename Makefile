@@ -95,10 +95,10 @@ define loop_library
 endef
 
 $(COSIM_DIR)/loop_osc.so: benches/loop_logic_osc.sv $(LOGIC_TOP) $(LOGIC_RTL) $(COSIM_DIR)/src/verilator_shim.cpp Makefile
-	$(call loop_library,loop_osc,loop_logic_osc,$(filter %.sv,$^),16 15 56)
+	$(call loop_library,loop_osc,loop_logic_osc,$(filter %.sv,$^),16 15 57)
 
 $(COSIM_DIR)/loop_run.so: $(LOGIC_TOP) $(LOGIC_RTL) $(COSIM_DIR)/src/verilator_shim.cpp Makefile
-	$(call loop_library,loop_run,loop_logic,$(filter %.sv,$^),_ 16 53)
+	$(call loop_library,loop_run,loop_logic,$(filter %.sv,$^),_ 16 54)
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)

@@ -87,7 +87,7 @@ finish() {
 
 cell() {   # name: one block from the signoff netlist, which marks each with "* NAME"
     grep -qx "\* $1" "$SIGNOFF_NETLIST" || { echo "no cell $1 in $SIGNOFF_NETLIST" >&2; exit 1; }
-    awk -v block="$1" '/^\* (bias|pfd|cp|dac|lf|vco|div|buf|sensor)$/ { keep = ($0 == "* " block) } keep' \
+    awk -v block="$1" '/^\* (bias|pfd|cp|dac|lf|vco|div|buf|sensor|preset)$/ { keep = ($0 == "* " block) } keep' \
         "$SIGNOFF_NETLIST"
 }
 
@@ -156,21 +156,24 @@ read -r tap_div tap_win_rise tap_win_fall tap_smp <<< "$(awk -v t="$tvco" -v d="
     }')"
 [ -n "$tap_smp" ] || { echo "no divider tap delays from $params" >&2; exit 1; }
 
-echo "preset_band = $band"
-echo "preset_vctrl_v = $vlock"
+echo "run_band = $band"
+echo "lock_vctrl_v = $vlock"
 
 # ---------------------------------------------------------------------------
-# Bias preset
+# Operating point of the start
 # ---------------------------------------------------------------------------
+# Both runs start with the preset holding vctrl and v1 at its level, as band
+# search leaves them, and the transistor runs with the ring's bias at its
+# operating point.
 
 mkdir -p bias
 {
     echo ".include $SIGNOFF_HEADER"
-    for block in bias cp dac lf vco sensor; do cell $block; done > bias/cells.spice
+    for block in bias cp dac lf preset vco sensor; do cell $block; done > bias/cells.spice
     echo ".include $run/bias/cells.spice"
     echo ".include $root/spice/behav/idle.sp"
     echo ".include $root/spice/bausyn.sp"
-    echo ".param vlock=$vlock band=$band gain_code=$gain_code"
+    echo ".param band=$band gain_code=$gain_code"
 } > bias/loop_values.spice
 (cd bias && run_deck . loop_bias.sp)
 
@@ -178,13 +181,25 @@ mkdir -p bias
 # and oscillates at once. vdd is listed too: with uic a capacitor to a node
 # without .ic starts as if that node were at 0 V.
 sed -nE 's/^(vdd|iref|xpll\.[A-Za-z0-9_.]+) = ([-+0-9.eE]+)$/.ic v(\1)=\2/p' bias/run.log \
-    | grep -vE 'xpll\.(x(div|pfd|buf)\.|xvco\.(n[123]|rin|rout)\)|ring\)|clkout\)|vctrl\)|v1\))' > transistor.ic
+    | grep -vE 'xpll\.(x(div|pfd|buf)\.|xvco\.(n[123]|rin|rout)\)|ring\)|clkout\))' > transistor.ic
 grep -vE 'xpll\.xvco\.' transistor.ic > settle.ic
 cp settle.ic settle_timing.ic
 grep -E 'v\((vdd|xpll\.xvco\.[^)]*)\)' transistor.ic > transistor_timing.ic
-for block in bias cp dac vco sensor; do
-    grep -q "xpll\.x$block\." transistor.ic || { echo "the bias preset gave no node of $block" >&2; exit 1; }
+for block in bias cp dac preset vco sensor; do
+    grep -q "xpll\.x$block\." transistor.ic || { echo "the operating point gave no node of $block" >&2; exit 1; }
 done
+
+operating() {   # node: its value at the operating point, printed once
+    local values
+    values=$(sed -nE "s/^xpll\.$1 = ([-+0-9.eE]+)$/\1/p" bias/run.log)
+    [ "$(wc -w <<< "$values")" = 1 ] || { echo "no single operating point of xpll.$1 in bias/run.log" >&2; exit 1; }
+    echo "$values"
+}
+vstart=$(operating vctrl)
+v1start=$(operating v1)
+vbias_start=$(operating xvco.vbias)
+echo "start_vctrl_v = $vstart"
+echo "start_v1_v = $v1start"
 
 # ---------------------------------------------------------------------------
 # Runs
@@ -218,7 +233,7 @@ values() {   # form ref_on ref_first tstop tmax: the run values of a settle or t
         echo ".include $root/spice/bausyn.sp"
         echo ".model logic d_cosim simulation=\"$root/build/cosim/loop_run.so\" delay=10p"
     fi
-    echo ".param vlock=$vlock band=$band gain_code=$gain_code release=$release"
+    echo ".param vstart=$vstart vbias_start=$vbias_start band=$band gain_code=$gain_code release=$release"
     echo ".param ref_on=$2 ref_first=$3 tstop=$4 tmax=$5"
 }
 
@@ -251,7 +266,7 @@ case $SIGNOFF_CORNER in
 esac
 transistor_tmax=$(calc "$tvco / $steps")
 
-{ for block in bias pfd cp dac lf sensor buf; do cell $block; done
+{ for block in bias pfd cp dac lf preset sensor buf; do cell $block; done
   cat "$root/spice/behav/vco.sp" "$root/spice/behav/div.sp"; } > settle_cells.spice
 
 jobs_failed=0
@@ -389,7 +404,7 @@ model_step=$(calc "$first_lead * 1e-9 - 2 * $tvco")
 release_lead=$(calc "$(figure ref_first_s transistor_timing/placement.txt) - $release")
 edges_before=$(figure divider_edges_before transistor_timing/placement.txt)
 "$root/build/bin/bausynmodel" step --params "$params" --nf "$ratio" --band "$band" --gain "$gain_code" \
-    --vctrl "$vlock" --v1 "$vlock" --phase-step "$model_step" --mash-acc1 "$acc1" --mash-acc2 "$acc2" \
+    --vctrl "$vstart" --v1 "$v1start" --phase-step "$model_step" --mash-acc1 "$acc1" --mash-acc2 "$acc2" \
     --release-lead "$release_lead" --divider-edges-before "$edges_before" --cycles $compare_cycles \
     --csv model.csv > model.txt
 [ "$(figure enable_ref_edge model.txt)" = "$enabled_edge" ] \

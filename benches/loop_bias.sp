@@ -4,15 +4,16 @@
 * Run values
 * --------------------------------------------------------------------------
 * loop.sh writes loop_values.spice: the corner header, the cells bias, cp,
-* dac, lf, vco and sensor, spice/behav/idle.sp for the divider, detector and
-* buffer, spice/bausyn.sp, and .param lines that override the defaults.
+* dac, lf, preset, vco and sensor, spice/behav/idle.sp for the divider,
+* detector and buffer, spice/bausyn.sp, and .param lines that override the
+* defaults.
 *
 * Started from uic, bias, pump, DAC and sensor take 40 to 400 ns to settle,
 * and the ring's reference longer. The loop runs start those nodes from the
-* operating point printed here, with vctrl at the preset and the logic's
-* outputs at their values after reset.
+* operating point printed here, with the preset holding vctrl and v1 and the
+* logic's outputs at their values after reset.
 
-.param vlock=0.288 band=8 gain_code=128
+.param band=8 gain_code=128
 .include loop_values.spice
 
 Vsupply  vdd      0        {vdd}
@@ -22,12 +23,12 @@ Xpll     vdd 0 refclk iref en clkout m0 m1 m2 m3
 +        th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15
 +        th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
 +        bn0 bn1 bn2 gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
-+        band0 band1 band2 band3 chop win smp bit hold bausyn
++        band0 band1 band2 band3 chop win smp bit hold pre bausyn
 
 Vrefclk  refclk   0        0
 Ven      en       0        0
 Vhold    hold     0        {vdd}
-Vlock    xpll.vctrl  0     {vlock}
+Vpre     pre      0        {vdd}
 
 * Mid-scale word as after reset (cells 0 to 15), modulus inputs low
 Vm3    m3    0  0

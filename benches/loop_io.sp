@@ -2,8 +2,9 @@
 * loop_io.sp       Reset, presets and output bridges of the loop logic
 * --------------------------------------------------------------------------
 * Included by the loop decks around their own d_cosim instance, which reads
-* bit_d, ref_d, reset_d, bp3_d .. bp0_d and gp7_d .. gp0_d and drives m3_d ..
-* sensor_hold_d. Needs the parameters vdd, release, band and gain_code.
+* bit_d, ref_d, reset_d, bp3_d .. bp0_d and gp7_d .. gp0_d and drives
+* preset_d, m3_d .. sensor_hold_d. Needs the parameters vdd, release, band
+* and gain_code.
 
 * rst_n is driven high at time zero and then low, since the compiled model
 * starts with every input at zero and needs a falling edge to reset.
@@ -28,17 +29,18 @@ Ain      [bit refclk reset_src bp3 bp2 bp1 bp0 gp7 gp6 gp5 gp4 gp3 gp2 gp1 gp0]
 +        bridge_in
 
 * Outputs to the blocks, each through 1 kOhm
-Aout     [m3_d m2_d m1_d m0_d
+Aout     [preset_d m3_d m2_d m1_d m0_d
 +         th30_d th29_d th28_d th27_d th26_d th25_d th24_d th23_d th22_d th21_d th20_d th19_d th18_d th17_d th16_d
 +         th15_d th14_d th13_d th12_d th11_d th10_d th9_d th8_d th7_d th6_d th5_d th4_d th3_d th2_d th1_d th0_d
 +         bn2_d bn1_d bn0_d gain7_d gain6_d gain5_d gain4_d gain3_d gain2_d gain1_d gain0_d
 +         band3_d band2_d band1_d band0_d chop_d pfd_en_d sensor_hold_d]
-+        [m3_o m2_o m1_o m0_o
++        [pre_o m3_o m2_o m1_o m0_o
 +         th30_o th29_o th28_o th27_o th26_o th25_o th24_o th23_o th22_o th21_o th20_o th19_o th18_o th17_o th16_o
 +         th15_o th14_o th13_o th12_o th11_o th10_o th9_o th8_o th7_o th6_o th5_o th4_o th3_o th2_o th1_o th0_o
 +         bn2_o bn1_o bn0_o gain7_o gain6_o gain5_o gain4_o gain3_o gain2_o gain1_o gain0_o
 +         band3_o band2_o band1_o band0_o chop_o en_o hold_o]
 +        bridge_out
+Rpre   pre_o   pre   1k
 Rm3    m3_o    m3    1k
 Rm2    m2_o    m2    1k
 Rm1    m1_o    m1    1k

@@ -7,15 +7,16 @@
 //
 //   Input list (din)                    Output list (dout)
 //   pos     bit     signal              pos      bit       signal
-//   0       16      win                 0..3     53..50    m3..m0
-//   1       15      smp                 4..34    49..19    th30..th0
-//   2       14      bit                 35..37   18..16    bn2..bn0
-//   3       13      rst_n               38..45   15..8     gain7..gain0
-//   4       12      refclk              46..49   7..4      band3..band0
-//   5..8    11..8   band_preset3..0     50       3         chop
-//   9..16   7..0    gain_preset7..0     51       2         pfd_en
-//                                       52       1         sensor_hold
-//                                       53       0         lock
+//   0       16      win                 0        54        preset
+//   1       15      smp                 1..4     53..50    m3..m0
+//   2       14      bit                 5..35    49..19    th30..th0
+//   3       13      rst_n               36..38   18..16    bn2..bn0
+//   4       12      refclk              39..46   15..8     gain7..gain0
+//   5..8    11..8   band_preset3..0     47..50   7..4      band3..band0
+//   9..16   7..0    gain_preset7..0     51       3         chop
+//                                       52       2         pfd_en
+//                                       53       1         sensor_hold
+//                                       54       0         lock
 //
 // Parameters, set with -G when the library is built:
 //
@@ -39,10 +40,11 @@
 // run. From then on both fields are the logic's own outputs.
 //
 // REF edges are counted from the first rising edge of refclk after rst_n
-// rises. pfd_en rises at the falling edge of refclk after edge 4 + SETTLE +
-// PRESET, so the detector first sees the next REF edge. The MASH first steps
-// at the third rising edge of win after rst_n rises. Release rst_n away from a
-// refclk and a win edge so that the count is exact.
+// rises. pfd_en rises and preset falls at the falling edge of refclk after
+// edge 4 + SETTLE + PRESET, so the detector first sees the next REF edge.
+// The MASH first steps at the third rising edge of win after rst_n rises.
+// Release rst_n away from a refclk and a win edge so that the count is
+// exact.
 //
 // Drive rst_n high at time zero and then low. The compiled model starts with
 // every input at zero, so a reset that is low from the start never gives the
@@ -62,7 +64,7 @@ module loop_logic #(
   parameter int LATENCY  = 0
 ) (
   input  logic [16:0] din,
-  output logic [53:0] dout
+  output logic [54:0] dout
 );
 
   localparam int HANDOVER = 32;
@@ -164,11 +166,11 @@ module loop_logic #(
   assign band_out    = handed_over ? band : band_preset;
   assign gain_out    = handed_over ? gain : gain_preset;
 
-  assign dout = {m, th, bn, gain_out, band_out, chop, pfd_en, sensor_hold, lock};
+  assign dout = {preset, m, th, bn, gain_out, band_out, chop, pfd_en, sensor_hold, lock};
 
   // Outputs that the loop run does not carry
   logic unused_outputs;
 
-  assign unused_outputs = ^{prdata, pready, pslverr, preset, cal_done, cal_fail, cal_idle};
+  assign unused_outputs = ^{prdata, pready, pslverr, cal_done, cal_fail, cal_idle};
 
 endmodule

@@ -9,10 +9,10 @@
 //
 //   Input list (din)                    Output list (dout)
 //   pos     bit     signal              pos      bit       signal
-//   0       15      clk (d_osc)         0..53    56..3     as loop_logic
-//   1       14      bit                 54       2         div
-//   2       13      rst_n               55       1         win
-//   3       12      refclk              56       0         smp
+//   0       15      clk (d_osc)         0..54    57..3     as loop_logic
+//   1       14      bit                 55       2         div
+//   2       13      rst_n               56       1         win
+//   3       12      refclk              57       0         smp
 //   4..7    11..8   band_preset3..0
 //   8..15   7..0    gain_preset7..0
 //
@@ -40,12 +40,12 @@ module loop_logic_osc #(
   parameter int LATENCY  = 0
 ) (
   input  logic [15:0] din,
-  output logic [56:0] dout
+  output logic [57:0] dout
 );
 
   logic        clk, bit_in, rst_n, refclk;
   logic [11:0] presets;
-  logic [53:0] logic_out;
+  logic [54:0] logic_out;
   logic        div, win, smp;
 
   assign {clk, bit_in, rst_n, refclk, presets} = din;

@@ -36,7 +36,7 @@ module sensor_chop_logic #(
   output logic [46:0] dout
 );
 
-  logic [56:0] loop_out;
+  logic [57:0] loop_out;
 
   loop_logic_osc #(
     .N        (N),
@@ -77,6 +77,6 @@ module sensor_chop_logic #(
   // Outputs that the bench does not carry
   logic unused_outputs;
 
-  assign unused_outputs = ^{loop_out[56:53], loop_out[10:7], loop_out[4:3]};
+  assign unused_outputs = ^{loop_out[57:53], loop_out[10:7], loop_out[4:3]};
 
 endmodule

@@ -246,8 +246,8 @@ TrimResult run_trim(const LoopParams& params, const TrimOptions& options)
 // divider edge after the release. Here the registers are written over APB
 // with the sequencer idle, the enable follows once the crossings have
 // settled, and the run's own timeline is laid back from the first enabled
-// REF edge. vctrl and v1 are held until pfd_en rises, as the transistor run
-// holds them in place of the preset circuit, and the MASH is set to the
+// REF edge. vctrl and v1 are held at their start until pfd_en rises, as the
+// preset block holds them in the transistor run, and the MASH is set to the
 // strapped state after the second divider edge that follows the release.
 
 namespace {

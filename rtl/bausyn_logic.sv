@@ -210,7 +210,7 @@ module bausyn_logic #(
 
   logic [9:0] div_edges;
   logic [3:0] search_band;
-  logic       search_run, search_done, detect_run, loss, locked, close_loop;
+  logic       search_run, search_done, detect_run, loss, locked, close_loop, preset_run;
 
   div_count #(.WIDTH(10)) u_div_count (
     .win       (win),
@@ -251,19 +251,26 @@ module bausyn_logic #(
     .search_run    (search_run),
     .detect_run    (detect_run),
     .pfd_en        (close_loop),
-    .preset        (preset),
+    .preset        (preset_run),
     .sensor_hold   (sensor_hold),
     .locked        (locked)
   );
 
-  // Detector enable at the falling edge
+  // Detector enable and preset at the falling edge
   // The enable then rises half a period ahead of the REF edge it first
   // admits, after the previous cycle's DIV edge, so the first edge the
   // detector sees is REF and not a late DIV edge that would pump DN for
-  // most of a cycle.
+  // most of a cycle. The preset lets go at the same edge, since a window
+  // between its release and the enable would sink the offset's and the
+  // DAC's charge with no UP to match, some 40 mV on vctrl.
   always_ff @(negedge refclk or negedge ref_rst_n) begin
-    if (!ref_rst_n) pfd_en <= 1'b0;
-    else            pfd_en <= close_loop;
+    if (!ref_rst_n) begin
+      pfd_en <= 1'b0;
+      preset <= 1'b1;
+    end else begin
+      pfd_en <= close_loop;
+      preset <= preset_run;
+    end
   end
 
   always_ff @(posedge refclk or negedge ref_rst_n) begin

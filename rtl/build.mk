@@ -18,7 +18,7 @@ test: test-logic synth-logic
 # d_cosim library
 # ---------------------------------------------------------------------------
 # The shim that ngspice ships shifts a plain int when it packs a port into
-# bits, so every bit above 31 of the 54-bit output vector comes out wrong. A
+# bits, so every bit above 31 of the 55-bit output vector comes out wrong. A
 # copy with 64-bit shifts is built instead. vlnggen finds it because the
 # current directory leads ngspice's source path. The libraries themselves are
 # built by the Makefile's loop_library.
