@@ -3,7 +3,8 @@
 # ripple.sh       Supply-ripple jitter of the ring at three frequencies
 # ---------------------------------------------------------------------------
 # Run by signoff from the project's root with the corner's SIGNOFF_*
-# variables set. Every run folder is written under SIGNOFF_DIR.
+# variables set. Every run folder is written under SIGNOFF_DIR. Arguments
+# name the targets to run (5g0, 5g75, 6g5), all three by default.
 set -euo pipefail
 
 root=$PWD
@@ -19,12 +20,18 @@ deck=$root/benches/ripple.sp
 # Settings
 # ---------------------------------------------------------------------------
 # Without ripple the time-interval error stays under 0.3 ps from 5 ns on,
-# so the start-up is over by then.
+# so the start-up is over by then. The error repeats with the ripple, and
+# over the first two of five ripple periods it came within 0.2 ps of the
+# five-period figure at every corner (doc/notes.rst).
 
 settle=5e-9
-periods=5
+periods=2
 declare -A target=([5g0]=5.0e9 [5g75]=5.75e9 [6g5]=6.5e9)
-labels=(5g0 5g75 6g5)
+labels=("$@")
+(( ${#labels[@]} > 0 )) || labels=(5g0 5g75 6g5)
+for label in "${labels[@]}"; do
+    [ -n "${target[$label]:-}" ] || { echo "unknown target '$label': give 5g0, 5g75 or 6g5" >&2; exit 1; }
+done
 declare -A band vctrl
 
 # ---------------------------------------------------------------------------
