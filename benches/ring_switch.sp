@@ -54,8 +54,7 @@ set vh = "$&vh"
 * switches at 4 ns, once the ring has found its running level. A reference
 * run starts in the second band. Both are measured over the 16 reference
 * cycles from the eighth after the switch, 36 to 100 ns, with the same
-* number of whole periods. The step is a fiftieth of the shortest period of
-* either band at any corner.
+* number of whole periods.
 
 set tsw   = 4n
 set tfrom = 36n
@@ -67,10 +66,40 @@ let fails = 0
 let freq  = vector(7)
 let from  = vector(7)
 let to    = vector(7)
+let fast  = vector(16)
 compose from values 8 8 0 15 0 15 8
 compose to   values 0 15 8 8 0 15 8
 let const.from = from
 let const.to   = to
+
+* A short run of bands 0, 8 and 15 at a fiftieth of the shortest period
+* they can have at any corner gives their frequency, and every run then
+* takes a fiftieth of its faster band's period as its largest step.
+foreach band 0 8 15
+  foreach bit 0 1 2 3
+    let v0 = $vsup*(floor($band/2^$bit) - 2*floor($band/2^($bit+1)))
+    alter @vband{$bit}[pwl] = [ 0 $&v0 1 $&v0 ]
+  end
+  let tstep = 1/(50*(5.6e9 + 0.3e9*$band))
+  set tstep = "$&tstep"
+  tran $tstep 3.5n
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(clkout)=$vh rise=1 td=1.4n > /dev/null
+  meas tran tb when v(clkout)=$vh rise=5 td=1.4n > /dev/null
+  if ta < 0 | tb <= ta
+    echo "error: band $band: fewer than five CLKOUT edges in its short run"
+    let const.fails = const.fails + 1
+  else
+    let const.fast[$band] = 4/(tb - ta)
+  end
+  destroy
+end
+setplot const
+if fails > 0
+  echo "error: $&fails short runs failed, no figures printed"
+  quit 1
+end
 
 foreach run 0 1 2 3 4 5 6
   let bf = const.from[$run]
@@ -81,8 +110,7 @@ foreach run 0 1 2 3 4 5 6
     let v1 = $vsup*(floor(bt/2^$bit) - 2*floor(bt/2^($bit+1)))
     alter @vband{$bit}[pwl] = [ 0 $&v0 $tsw $&v0 $&tedge $&v1 1 $&v1 ]
   end
-  let top = max(bf, bt)
-  let tstep = 1/(50*(5.6e9 + 0.3e9*top))
+  let tstep = 1/(50*max(const.fast[bf], const.fast[bt]))
   set tstep = "$&tstep"
   tran $tstep $tstop
 
