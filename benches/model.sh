@@ -13,12 +13,19 @@ source "$root/benches/lib.sh"
 # Settings
 # ---------------------------------------------------------------------------
 # MODEL_SEEDS narrows the mismatch seeds for a rerun that names them, such as
-# the one with every wire load doubled. f1 is the spur row's fraction and f2
-# a round one, where a near-zero p once biased the trim. low and high lie
-# next to 5.0 and 6.5 GHz, where the trim runs only at a fraction.
+# the one with every wire load doubled. MODEL_JITTER=0 leaves out the cold
+# start and the noise runs, and MODEL_EXTRAS=0 the trims next to 5.0 and
+# 6.5 GHz and the spread run, for a rerun whose rows use neither. f1 is the
+# spur row's fraction and f2 a round one, where a near-zero p once biased
+# the trim. low and high lie next to 5.0 and 6.5 GHz, where the trim runs
+# only at a fraction.
 
 read -ra seeds <<< "${MODEL_SEEDS:-1 2 3 4 5}"
 (( ${#seeds[@]} > 0 )) || { echo "MODEL_SEEDS names no seed" >&2; exit 1; }
+jitter_part=${MODEL_JITTER:-1}
+extras_part=${MODEL_EXTRAS:-1}
+[[ $jitter_part =~ ^[01]$ && $extras_part =~ ^[01]$ ]] \
+    || { echo "MODEL_JITTER and MODEL_EXTRAS must be 0 or 1" >&2; exit 1; }
 fref=250e6
 declare -A fraction=([f1]=23.015625 [f2]=23.4 [low]=20.015625 [high]=25.984375)
 spread_ppm=5000
@@ -63,23 +70,29 @@ for seed in "${seeds[@]}"; do
             "${quant[@]}"
     done
 done
-for f in low high; do
-    model_start "nominal_$f" trim --params "$params" --nf "${fraction[$f]}"
-done
-model_start spread spread --params "$params" --nf "${fraction[f1]}" --ppm "$spread_ppm"
+if (( extras_part )); then
+    for f in low high; do
+        model_start "nominal_$f" trim --params "$params" --nf "${fraction[$f]}"
+    done
+    model_start spread spread --params "$params" --nf "${fraction[f1]}" --ppm "$spread_ppm"
+fi
 checked=("${job_folders[@]}")
 
 # The cold start exits 1 when it misses LOCK or cal_done, after printing its
 # figures, which are then reported as they are.
-model_start coldstart coldstart --params "$params" --nf "${fraction[f1]}"
+if (( jitter_part )); then
+    model_start coldstart coldstart --params "$params" --nf "${fraction[f1]}"
+fi
 job_wait
 for folder in "${checked[@]}"; do
     job_done "$folder"
 done
-if ! grep -qx '[01]' "$run/model/coldstart/rc"; then
-    job_done "$run/model/coldstart"
+if (( jitter_part )); then
+    if ! grep -qx '[01]' "$run/model/coldstart/rc"; then
+        job_done "$run/model/coldstart"
+    fi
+    figure coldstart_locked "$run/model/coldstart/run.log" > /dev/null
 fi
-figure coldstart_locked "$run/model/coldstart/run.log" > /dev/null
 job_folders=()
 
 model_figure() { figure "$1" "$run/model/$2/run.log"; }
@@ -121,6 +134,7 @@ for seed in "${seeds[@]}"; do
     done
 done
 for f in low high; do
+    (( extras_part )) || break
     name=nominal_$f
     trimmed=$(model_figure trimmed_code "$name")
     code=$(code_of "$trimmed")
@@ -144,19 +158,21 @@ done
 # jitter tool takes each source through the fitted loop, with the
 # quantisation residual of every seed's trim at that N.F.
 
-jitter=$root/build/bin/jitter
-[ -x "$jitter" ] || { echo "missing $jitter: run make all" >&2; exit 1; }
-"$jitter" point --params "$params" --nf "${fraction[f1]}" --band "$(model_figure coldstart_band coldstart)" \
-    > "$run/jitter_point.txt"
-jitter_band=$(figure jitter_band "$run/jitter_point.txt")
-jitter_vctrl=$(figure jitter_vctrl_v "$run/jitter_point.txt")
-bash "$root/benches/noise.sh" "$run/noise" "$jitter_band" "$jitter_vctrl"
-quant=()
-for seed in "${seeds[@]}"; do
-    quant+=(--quant "$run/model/seed${seed}_f1.quant")
-done
-"$jitter" budget --params "$params" --noise "$run/noise/noise.params" --nf "${fraction[f1]}" \
-    --band "$jitter_band" "${quant[@]}" > "$run/jitter.txt"
+if (( jitter_part )); then
+    jitter=$root/build/bin/jitter
+    [ -x "$jitter" ] || { echo "missing $jitter: run make all" >&2; exit 1; }
+    "$jitter" point --params "$params" --nf "${fraction[f1]}" --band "$(model_figure coldstart_band coldstart)" \
+        > "$run/jitter_point.txt"
+    jitter_band=$(figure jitter_band "$run/jitter_point.txt")
+    jitter_vctrl=$(figure jitter_vctrl_v "$run/jitter_point.txt")
+    bash "$root/benches/noise.sh" "$run/noise" "$jitter_band" "$jitter_vctrl"
+    quant=()
+    for seed in "${seeds[@]}"; do
+        quant+=(--quant "$run/model/seed${seed}_f1.quant")
+    done
+    "$jitter" budget --params "$params" --noise "$run/noise/noise.params" --nf "${fraction[f1]}" \
+        --band "$jitter_band" "${quant[@]}" > "$run/jitter.txt"
+fi
 
 # ---------------------------------------------------------------------------
 # Figures
@@ -222,6 +238,7 @@ echo "lock_net_fc_worst = $(calc "$net_worst * 1e15")"
 
 # Trimmed code against the balanced code next to 5.0 and 6.5 GHz
 for f in low high; do
+    (( extras_part )) || break
     name=nominal_$f
     code=$(model_figure trimmed_code "$name")
     "$root/build/bin/residual" balance \
@@ -235,27 +252,33 @@ for f in low high; do
 done
 
 # Cold start and spread from the nominal fit
-sed -nE 's/^(coldstart_[a-z_]+ = .*)$/\1/p' "$run/model/coldstart/run.log"
-sed -nE 's/^(spread_[a-z_]+ = .*)$/\1/p' "$run/model/spread/run.log"
+if (( jitter_part )); then
+    sed -nE 's/^(coldstart_[a-z_]+ = .*)$/\1/p' "$run/model/coldstart/run.log"
+fi
+if (( extras_part )); then
+    sed -nE 's/^(spread_[a-z_]+ = .*)$/\1/p' "$run/model/spread/run.log"
+fi
 
 echo "sensor_noise_uv = $(calc "$noise_v * 1e6")"
 
 # Random jitter at the operating point of f1, each source and the sums with
 # and without the assumed reference
-grep -E '^# (jitter estimate|reference assumed|worst quantisation)' "$run/jitter.txt"
-for name in jitter_band jitter_vctrl_v jitter_kvco_ghz_per_v jitter_icp_ua jitter_bandwidth_mhz; do
-    echo "$name = $(figure "$name" "$run/jitter.txt")"
-done
-for seed in "${seeds[@]}"; do
-    for part in quant quant_charge; do
-        echo "rj_${part}_seed${seed}_f1_ps = $(figure "rj_${part}_seed${seed}_f1_ps" "$run/jitter.txt")"
+if (( jitter_part )); then
+    grep -E '^# (jitter estimate|reference assumed|worst quantisation)' "$run/jitter.txt"
+    for name in jitter_band jitter_vctrl_v jitter_kvco_ghz_per_v jitter_icp_ua jitter_bandwidth_mhz; do
+        echo "$name = $(figure "$name" "$run/jitter.txt")"
     done
-done
-for source in ring pump resistor quant quant_charge divider detector buffer reference no_ref; do
-    echo "rj_${source}_ps = $(figure "rj_${source}_ps" "$run/jitter.txt")"
-done
-echo "rj_ps = $(figure rj_ps "$run/jitter.txt")"
-echo "noise_cpu_s = $(figure noise_cpu_s "$run/jitter.txt")"
+    for seed in "${seeds[@]}"; do
+        for part in quant quant_charge; do
+            echo "rj_${part}_seed${seed}_f1_ps = $(figure "rj_${part}_seed${seed}_f1_ps" "$run/jitter.txt")"
+        done
+    done
+    for source in ring pump resistor quant quant_charge divider detector buffer reference no_ref; do
+        echo "rj_${source}_ps = $(figure "rj_${source}_ps" "$run/jitter.txt")"
+    done
+    echo "rj_ps = $(figure rj_ps "$run/jitter.txt")"
+    echo "noise_cpu_s = $(figure noise_cpu_s "$run/jitter.txt")"
+fi
 
 # CPU of the fits, the model runs and the lock reruns
 for part in fit model lock; do
