@@ -381,27 +381,29 @@ void test_preset()
     CHECK_NEAR(model.filter_state().vctrl, 0.31 + (start.vctrl - 0.31) * std::exp(-1.0), 1e-9);
     CHECK_NEAR(model.filter_state().v1, 0.31 + (start.v1 - 0.31) * std::exp(-1.0), 1e-9);
 
-    // Release steps at the REF edge where preset falls
+    // Release steps at the falling REF edge where preset falls. They are read
+    // at that edge, since the detector's enable rises with it and the pump
+    // moves vctrl before the next rising edge.
     FilterState before, after;
-    bool        released = false, presetting = true;
-    model.on_reference_edge = [&] {
-        if (presetting && !model.logic().preset && !released) {
-            after    = model.filter_state();
-            released = true;
-        }
-        presetting = model.logic().preset;
-        if (presetting)
-            before = model.filter_state();
-    };
-    Setup setup;
+    bool        released = false;
+    Setup       setup;
     setup.band_override = true;
     setup.band          = 9;
     setup.cal_mode      = cal_override;
     setup.settle_cycles = 250;
     setup.preset_cycles = 16;
     configure(model, setup);
-    model.run_ref_cycles(400);
-    model.on_reference_edge = nullptr;
+    for (int cycle = 0; cycle < 400 && !released; ++cycle) {
+        model.run_ref_cycles(1);
+        if (!model.logic().preset)
+            continue;
+        before = model.filter_state();
+        model.run_until_time(model.time() + 0.5 * model.reference_period());
+        if (!model.logic().preset) {
+            after    = model.filter_state();
+            released = true;
+        }
+    }
     CHECK(released);
     CHECK_NEAR(before.vctrl, 0.31, 1e-6);
     CHECK_NEAR(before.v1, 0.31, 1e-6);
