@@ -6,12 +6,15 @@ Ring fit: frequency of every band at one control voltage
 .option method=trap
 
 * cdiv draws the charge that the divider's clock input draws at each edge,
-* measured by fit_divider.sp at the same corner.
+* measured by fit_divider.sp at the same corner. A band from 0 to 15 is run
+* alone, and -1 runs all 16.
 .param vctrl = 0.325
 .param cdiv  = 2f
+.param band  = -1
 .include fit.inc
 
 .csparam vsup = {vdd}
+.csparam only = {band}
 
 * --------------------------------------------------------------------------
 * Supply and control voltage through the filter resistor, loaded by C2
@@ -53,7 +56,7 @@ let half  = vsup/2
 let fails = 0
 
 * --------------------------------------------------------------------------
-* Every band
+* Bands
 * --------------------------------------------------------------------------
 * The frequency falls by about 0.5 % over the first 3 ns after the start,
 * while the ring's supply node finds its running level, so five periods
@@ -61,9 +64,20 @@ let fails = 0
 * the band can have at any corner, and the run is long enough for the
 * longest.
 
+if only > 15 | (only < 0 & only <> -1) | only <> floor(only)
+  echo "error: band must be a band from 0 to 15 or -1 for all, not $&only"
+  quit 1
+end
+let first = 0
+let last  = 15
+if only >= 0
+  let first = only
+  let last  = only
+end
+
 let fband = vector(16)
-let band = 0
-while band < 16
+let band = first
+while band <= last
   let b0 = vsup*(band - 2*floor(band/2))
   let b1 = vsup*(floor(band/2) - 2*floor(band/4))
   let b2 = vsup*(floor(band/4) - 2*floor(band/8))
@@ -93,8 +107,8 @@ if fails > 0
   quit 1
 end
 
-let band = 0
-while band < 16
+let band = first
+while band <= last
   let f = fband[band]
   echo "vco_b{$&band}_hz = $&f"
   let band = band + 1
