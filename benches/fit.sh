@@ -3,6 +3,7 @@
 # fit.sh          Block fits of the loop model at one corner
 # ---------------------------------------------------------------------------
 # usage: bash benches/fit.sh DIR [SEED...]
+#        bash benches/fit.sh DIR --loop TARGET_HZ
 # Run from the project's root with the corner's SIGNOFF_* variables set.
 # Writes DIR/nominal.params and DIR/seedN.params for each seed given.
 set -euo pipefail
@@ -11,9 +12,22 @@ root=$PWD
 source "$root/benches/lib.sh"
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
 
-out=${1:?usage: fit.sh DIR [SEED...]}
+out=${1:?usage: fit.sh DIR [SEED...] or fit.sh DIR --loop TARGET_HZ}
 shift
-seeds=("$@")
+
+# The loop scope fits only what the step run of the loop bench uses, for the
+# band nearest the target: no sensor, preset, gain law or seeds.
+scope=full
+seeds=()
+if [ "${1:-}" = --loop ]; then
+    scope=loop
+    [ $# = 2 ] || { echo "fit.sh DIR --loop takes one target frequency in Hz" >&2; exit 1; }
+    target=$2
+    [[ $target =~ ^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]] \
+        || { echo "target '$target' is not a frequency in Hz" >&2; exit 1; }
+else
+    seeds=("$@")
+fi
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 
@@ -30,8 +44,10 @@ sigma=0.01
 decks=$root/benches
 sensor_deck=$decks/fit_sensor.sp
 
-[ -x "$root/build/bin/mismatch" ] || { echo "missing build/bin/mismatch: run make all" >&2; exit 1; }
-[ -e "$sensor_deck" ] || { echo "missing $sensor_deck" >&2; exit 1; }
+if [ $scope = full ]; then
+    [ -x "$root/build/bin/mismatch" ] || { echo "missing build/bin/mismatch: run make all" >&2; exit 1; }
+    [ -e "$sensor_deck" ] || { echo "missing $sensor_deck" >&2; exit 1; }
+fi
 for seed in "${seeds[@]}"; do
     [[ $seed =~ ^[1-9][0-9]?$ ]] || { echo "seed '$seed' is not a number from 1 to 99" >&2; exit 1; }
 done
@@ -62,19 +78,26 @@ detector_pid=${job_pids[-1]}
 deck_start "$out/divider" "$decks/fit_divider.sp" "$SIGNOFF_NETLIST"
 divider_pid=${job_pids[-1]}
 deck_start "$out/filter" "$decks/fit_filter.sp" "$SIGNOFF_NETLIST"
-deck_start "$out/preset" "$decks/fit_preset.sp" "$SIGNOFF_NETLIST"
+if [ $scope = full ]; then
+    deck_start "$out/preset" "$decks/fit_preset.sp" "$SIGNOFF_NETLIST"
+fi
 
 # A seed runs the pump and DAC decks at the middle control voltage only,
 # since mismatch hardly moves their slope in vctrl. Its end points are
 # carried from the nominal netlist when the files are written.
 points_of() { [ "$1" = nominal ] && echo 0 1 2 || echo 1; }
 
+# The loop scope measures the DAC cells at code 128 alone, where the gain
+# law is 1 by its normalisation, so it runs no gain law.
 dac_jobs() {   # net
-    local j
+    local j law
     for j in $(points_of "$1"); do
+        law=$(( j == 1 ))
+        [ $scope = full ] || law=0
         deck_start "$out/dac_$1_$j" "$decks/fit_dac.sp" "${netlist[$1]}" tvco="$tvco" \
-            vctrl="${vctrl_points[j]}" gainlaw=$(( j == 1 ))
+            vctrl="${vctrl_points[j]}" gaincode=128 gainlaw=$law
     done
+    [ $scope = full ] || return 0
     # The noise a sample comes from the nominal netlist alone, since a
     # threshold offset hardly moves kT/C and the devices' noise.
     deck_start "$out/sensor_$1" "$sensor_deck" "${netlist[$1]}" \
@@ -88,10 +111,21 @@ deck_done "$out/divider"
 reset_s=$(figure pfd_reset_s "$out/detector/run.log")
 clock_load=$(figure div_clock_load_f "$out/divider/run.log")
 
-for j in 0 1 2; do
-    deck_start "$out/ring_$j" "$decks/fit_ring.sp" "$SIGNOFF_NETLIST" vctrl="${vctrl_points[j]}" \
-        cdiv="$clock_load"
-done
+ring_start() {   # point band: the ring at one control voltage, -1 for every band
+    local folder=$out/ring_$1
+    [ "$2" = -1 ] || folder=${folder}_b$2
+    deck_start "$folder" "$decks/fit_ring.sp" "$SIGNOFF_NETLIST" vctrl="${vctrl_points[$1]}" \
+        cdiv="$clock_load" band="$2"
+}
+
+if [ $scope = full ]; then
+    for j in 0 1 2; do
+        ring_start $j -1
+    done
+else
+    ring_start 1 -1
+    ring_pid=${job_pids[-1]}
+fi
 deck_start "$out/ringstep" "$decks/fit_ringstep.sp" "$SIGNOFF_NETLIST" cdiv="$clock_load"
 
 pump_jobs() {   # net
@@ -106,6 +140,21 @@ for net in "${nets[@]:1}"; do
     dac_jobs "$net"
     pump_jobs "$net"
 done
+
+# Band nearest the target at mid-window, then its end points
+if [ $scope = loop ]; then
+    wait "$ring_pid" || true
+    deck_done "$out/ring_1"
+    : > "$out/bands.txt"
+    for b in $(seq 0 15); do
+        hz=$(figure "vco_b${b}_hz" "$out/ring_1/run.log")
+        echo "$b $hz" >> "$out/bands.txt"
+    done
+    band=$(awk -v t="$target" '{ d = $2 > t ? $2 - t : t - $2; if (NR == 1 || d < best) { best = d; band = $1 } }
+                               END { print band }' "$out/bands.txt")
+    ring_start 0 "$band"
+    ring_start 2 "$band"
+fi
 job_wait
 
 for folder in "${job_folders[@]}"; do
@@ -200,6 +249,7 @@ write_params() {   # net
 
     echo "# $net.params     loop model parameters fitted at $SIGNOFF_CORNER"
     echo
+    row fit_scope "$scope"
     row corner "$SIGNOFF_CORNER"
     row vdd_v "$SIGNOFF_VDD"
     row temp_c "$SIGNOFF_TEMP"
@@ -212,9 +262,15 @@ write_params() {   # net
     echo "# Ring at $SIGNOFF_CORNER, no seed"
     row vco_points 3
     row vco_vctrl_v "${vctrl_points[*]}"
-    for b in $(seq 0 15); do
-        row "vco_b${b}_hz" "$(list "vco_b${b}_hz" ring_0 ring_1 ring_2)"
-    done
+    if [ $scope = full ]; then
+        for b in $(seq 0 15); do
+            row "vco_b${b}_hz" "$(list "vco_b${b}_hz" ring_0 ring_1 ring_2)"
+        done
+    else
+        row vco_band "$band"
+        row "vco_b${band}_hz" "$(list "vco_b${band}_hz" "ring_0_b$band" ring_1 "ring_2_b$band")"
+        row vco_mid_hz "$(awk '{ print $2 }' "$out/bands.txt" | paste -sd ' ')"
+    fi
     row vco_pole_s "$(figure vco_pole_s "$out/ringstep/run.log")"
 
     echo
@@ -233,8 +289,10 @@ write_params() {   # net
     for k in 0 1 2; do
         row "dac_bn${k}_a" "$(cell_points "dac_bn${k}_a" "$net")"
     done
-    row dac_gain_codes "$(seq -s ' ' 0 255)"
-    row dac_gain_factor "$(gain_law "$out/dac_${net}_1/run.log")"
+    if [ $scope = full ]; then
+        row dac_gain_codes "$(seq -s ' ' 0 255)"
+        row dac_gain_factor "$(gain_law "$out/dac_${net}_1/run.log")"
+    fi
 
     echo
     echo "# Divider and detector at $SIGNOFF_CORNER, no seed"
@@ -242,6 +300,7 @@ write_params() {   # net
         row "$k" "$(figure "$k" "$out/divider/run.log")"
     done
     row pfd_reset_s "$reset_s"
+    [ $scope = full ] || return 0
 
     echo
     echo "# Sensor at $net"
@@ -270,7 +329,7 @@ for net in "${nets[@]}"; do
     write_params "$net" > "$out/$net.params"
     awk '/^#/ || NF == 0 { next }
          $2 != "=" || NF < 3 { bad = bad "\n" $0; next }
-         $1 == "corner" { next }
+         $1 == "corner" || $1 == "fit_scope" { next }
          { for (i = 3; i <= NF; i++) if ($i !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) bad = bad "\n" $0 }
          END { if (bad != "") { print "unusable lines:" bad > "/dev/stderr"; exit 1 } }' "$out/$net.params"
 done

@@ -165,7 +165,7 @@ int step(const Options& options)
     if (!(settings.release_lead_s > 0 && settings.release_lead_s < 4e-9))
         throw UsageError("--release-lead must lie inside one reference period");
 
-    const StepResult result = run_step(read_params(options.text("params")), settings);
+    const StepResult result = run_step(read_params(options.text("params"), FitScope::loop), settings);
 
     std::FILE* file = std::fopen(csv.c_str(), "w");
     if (file == nullptr)

@@ -179,8 +179,13 @@ AnalogBlocks::AnalogBlocks(const LoopParams& params) : params_(params)
     using Rail = CurrentTable::Rail;
     const double vdd = params.vdd_v;
 
-    for (int band = 0; band < ring_bands; ++band)
-        bands_[band] = BandCurve(params.vco_vctrl_v, params.vco_hz[band]);
+    const std::vector<double> middle{params.vco_vctrl_v[params.vco_vctrl_v.size() / 2]};
+    for (int band = 0; band < ring_bands; ++band) {
+        if (!params.vco_hz[band].empty())
+            bands_[band] = BandCurve(params.vco_vctrl_v, params.vco_hz[band]);
+        else
+            bands_[band] = BandCurve(middle, {params.vco_mid_hz.at(band)});
+    }
 
     vctrl_fit_ = QuadraticFit(params.cp_vctrl_v);
     up_        = CurrentTable(vctrl_fit_, params.cp_up_a, Rail::supply, vdd);
@@ -193,6 +198,9 @@ AnalogBlocks::AnalogBlocks(const LoopParams& params) : params_(params)
 
 double AnalogBlocks::gain_factor(int code) const
 {
+    require_gain_code(params_, code);
+    if (params_.scope == FitScope::loop)
+        return 1;
     return interpolate(params_.dac_gain_codes, params_.dac_gain_factor, std::clamp(code, 0, 255));
 }
 

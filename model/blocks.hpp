@@ -98,14 +98,26 @@ public:
     explicit AnalogBlocks(const LoopParams& params);
 
     const LoopParams& params() const { return params_; }
-    const BandCurve&  band(int index) const { return bands_.at(index); }
+
+    // Throws ParamsError for a band that was not fitted
+    const BandCurve& band(int index) const
+    {
+        if (!params_.band_fitted(index))
+            require_band(params_, index);
+        return bands_[index];
+    }
+
+    // Ring of a band under a held filter. A loop fit runs the bands it lacks
+    // at their mid-window frequency, whatever vctrl is.
+    const BandCurve& held_band(int index) const { return bands_.at(index); }
 
     double up_a(double vctrl) const { return up_.at(vctrl); }
     double dn_a(double vctrl) const { return dn_.at(vctrl); }
     double offset_a(double vctrl) const { return offset_.at(vctrl); }
     double reset_charge_c(double vctrl) const { return up_fixed_.at(vctrl) + reset_.at(vctrl); }
 
-    // DAC gain law at a code, interpolated between the fitted codes
+    // DAC gain law at a code, interpolated between the fitted codes. A loop
+    // fit refuses any code but cell_gain_code, where the law is 1.
     double gain_factor(int code) const;
 
     // Sink current of the selected cells at a gain code against vctrl. The

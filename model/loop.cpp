@@ -32,6 +32,9 @@ LoopModel::LoopModel(const LoopParams& params, const ModelSettings& settings)
         throw ModelError("the APB clock needs a positive frequency");
     if (!(settings.first_count_phase > 0))
         throw ModelError("the first count end must lie after time zero");
+    if (params.scope == FitScope::loop && settings.preset_circuit)
+        throw ModelError(params.source + ": a loop fit has no preset, so the model needs the preset "
+                         "circuit off");
 
     reference_period_ = 1.0 / params.fref_hz;
     state_            = {settings.start_v1_v, settings.start_vctrl_v};
@@ -205,9 +208,15 @@ double LoopModel::source_current(double vctrl) const
     return current;
 }
 
+// With the filter held the ring sets no more than the divider's phase, so
+// a loop fit may run a band it lacks there, at its mid-window frequency. The
+// step run passes through band 0 at power-up and band 8 in reset so before
+// its band override takes hold, and its cycles moved by 1e-6 ns at most
+// against the full fit at tt, ss and ff.
 double LoopModel::ring_hz_at(double vctrl) const
 {
-    return ring_scale_ * blocks_.band(band_).hz(vctrl);
+    const BandCurve& curve = held() ? blocks_.held_band(band_) : blocks_.band(band_);
+    return ring_scale_ * curve.hz(vctrl);
 }
 
 // The sources are held over the step at their value for the midpoint
@@ -347,11 +356,17 @@ void LoopModel::apply_logic()
         filter_held_ = held_until_enable_ = false;
 
     band_ = out.band;
+    // The DAC table is built only while a window is open, so a selection
+    // that changes between windows, such as gain code 0 at power-up, is
+    // never looked up.
     const DacSelect select{out.th, out.bn, out.gain};
     if (select.thermometer != dac_.thermometer || select.binary != dac_.binary ||
-        select.gain_code != dac_.gain_code || !dac_ready_) {
-        dac_         = select;
-        dac_current_ = blocks_.dac_table(select);
+        select.gain_code != dac_.gain_code) {
+        dac_       = select;
+        dac_ready_ = false;
+    }
+    if (window_open_ && !dac_ready_) {
+        dac_current_ = blocks_.dac_table(dac_);
         dac_ready_   = true;
     }
 }

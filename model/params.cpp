@@ -69,6 +69,8 @@ public:
 
     double number(const std::string& key) { return numbers(key, 1)[0]; }
 
+    int line(const std::string& key) { return take(key).line; }
+
     std::vector<double> numbers(const std::string& key, size_t count)
     {
         const Entry& entry = take(key);
@@ -169,11 +171,20 @@ bool all_at_least_zero(const std::vector<double>& values)
 
 }  // namespace
 
-LoopParams parse_params(const std::string& text, const std::string& source)
+LoopParams parse_params(const std::string& text, const std::string& source, FitScope needed)
 {
     Reader     reader(text, source);
     LoopParams params;
     params.source = source;
+
+    // Scope
+    const std::string scope = reader.name("fit_scope");
+    reader.require(scope == "full" || scope == "loop", "fit_scope", "must be full or loop");
+    params.scope = scope == "full" ? FitScope::full : FitScope::loop;
+    const bool full = params.scope == FitScope::full;
+    if (!full && needed == FitScope::full)
+        throw ParamsError(source + ":" + std::to_string(reader.line("fit_scope")) +
+                          ": a loop fit serves the step command alone, and this needs fit_scope = full");
 
     // Corner and filter
     params.corner  = reader.name("corner");
@@ -193,10 +204,32 @@ LoopParams parse_params(const std::string& text, const std::string& source)
     const int vco_points = reader.count("vco_points", minimum_points);
     params.vco_vctrl_v   = reader.numbers("vco_vctrl_v", vco_points);
     reader.require(increasing(params.vco_vctrl_v), "vco_vctrl_v", "must increase");
-    for (int band = 0; band < ring_bands; ++band) {
+    std::vector<int> bands;
+    if (full) {
+        for (int band = 0; band < ring_bands; ++band)
+            bands.push_back(band);
+    } else {
+        const double band = reader.number("vco_band");
+        reader.require(band == std::floor(band) && band >= 0 && band < ring_bands, "vco_band",
+                       "must be a band from 0 to " + std::to_string(ring_bands - 1));
+        params.vco_band = static_cast<int>(band);
+        bands           = {params.vco_band};
+    }
+    for (int band : bands) {
         const std::string key = "vco_b" + std::to_string(band) + "_hz";
         params.vco_hz[band]   = reader.numbers(key, vco_points);
         reader.require(all_positive(params.vco_hz[band]), key, "must be positive");
+    }
+
+    // Every band at the middle point of the window, which the fitted band
+    // must repeat
+    if (!full) {
+        reader.require(vco_points % 2 == 1, "vco_points", "must be odd in a loop fit");
+        params.vco_mid_hz = reader.numbers("vco_mid_hz", ring_bands);
+        reader.require(all_positive(params.vco_mid_hz), "vco_mid_hz", "must be positive");
+        reader.require(params.vco_mid_hz[params.vco_band] == params.vco_hz[params.vco_band][vco_points / 2],
+                       "vco_mid_hz", "must hold the middle point of vco_b" + std::to_string(params.vco_band) +
+                                         "_hz in band " + std::to_string(params.vco_band));
     }
     params.vco_pole_s = reader.number("vco_pole_s");
     reader.require(params.vco_pole_s >= 0, "vco_pole_s", "must not be negative");
@@ -226,23 +259,27 @@ LoopParams parse_params(const std::string& text, const std::string& source)
     }
     params.dac_window_c = reader.numbers("dac_window_c", cp_points);
 
-    params.dac_gain_codes = reader.list("dac_gain_codes");
-    const auto& codes     = params.dac_gain_codes;
-    reader.require(codes.size() >= static_cast<size_t>(minimum_gain_codes), "dac_gain_codes",
-                   "needs at least " + std::to_string(minimum_gain_codes) + " codes");
-    reader.require(increasing(codes), "dac_gain_codes", "must increase");
-    std::set<double> listed(codes.begin(), codes.end());
-    reader.require(listed.count(0) && listed.count(128) && listed.count(255), "dac_gain_codes",
-                   "must hold 0, 128 and 255");
-    for (double code : codes)
-        reader.require(code == std::floor(code) && code >= 0 && code <= 255, "dac_gain_codes",
-                       "must hold whole codes from 0 to 255");
-    params.dac_gain_factor = reader.numbers("dac_gain_factor", codes.size());
-    reader.require(all_positive(params.dac_gain_factor), "dac_gain_factor", "must be positive");
-    // A weak bit can make the law fall at its carry, as the real DAC does at
-    // some seeds, so only the span from the first code to the last must rise.
-    reader.require(params.dac_gain_factor.front() < params.dac_gain_factor.back(), "dac_gain_factor",
-                   "must rise from the first code to the last");
+    // Gain law
+    if (full) {
+        params.dac_gain_codes = reader.list("dac_gain_codes");
+        const auto& codes     = params.dac_gain_codes;
+        reader.require(codes.size() >= static_cast<size_t>(minimum_gain_codes), "dac_gain_codes",
+                       "needs at least " + std::to_string(minimum_gain_codes) + " codes");
+        reader.require(increasing(codes), "dac_gain_codes", "must increase");
+        std::set<double> listed(codes.begin(), codes.end());
+        reader.require(listed.count(0) && listed.count(cell_gain_code) && listed.count(255), "dac_gain_codes",
+                       "must hold 0, 128 and 255");
+        for (double code : codes)
+            reader.require(code == std::floor(code) && code >= 0 && code <= 255, "dac_gain_codes",
+                           "must hold whole codes from 0 to 255");
+        params.dac_gain_factor = reader.numbers("dac_gain_factor", codes.size());
+        reader.require(all_positive(params.dac_gain_factor), "dac_gain_factor", "must be positive");
+        // A weak bit can make the law fall at its carry, as the real DAC does
+        // at some seeds, so only the span from the first code to the last
+        // must rise.
+        reader.require(params.dac_gain_factor.front() < params.dac_gain_factor.back(), "dac_gain_factor",
+                       "must rise from the first code to the last");
+    }
 
     // Divider and detector
     params.div_e_delay_s = reader.number("div_e_delay_s");
@@ -264,6 +301,10 @@ LoopParams parse_params(const std::string& text, const std::string& source)
     const double filter_tau = params.r_ohm * params.c1_f * params.c2_f / (params.c1_f + params.c2_f);
     reader.require(params.vco_pole_s < 0.5 * filter_tau, "vco_pole_s",
                    "must lie below half the filter's R C1 C2 / (C1 + C2)");
+    if (!full) {
+        reader.finish();
+        return params;
+    }
 
     // Sensor
     params.sensor_gain_v1        = reader.number("sensor_gain_v1");
@@ -289,7 +330,7 @@ LoopParams parse_params(const std::string& text, const std::string& source)
     return params;
 }
 
-LoopParams read_params(const std::string& path)
+LoopParams read_params(const std::string& path, FitScope needed)
 {
     std::ifstream file(path);
     if (!file)
@@ -298,5 +339,28 @@ LoopParams read_params(const std::string& path)
     text << file.rdbuf();
     if (file.bad())
         throw ParamsError(path + ": read error");
-    return parse_params(text.str(), path);
+    return parse_params(text.str(), path, needed);
+}
+
+// ---------------------------------------------------------------------------
+// Scope
+// ---------------------------------------------------------------------------
+
+void require_band(const LoopParams& params, int band)
+{
+    if (params.band_fitted(band))
+        return;
+    std::string message = params.source + ": band " + std::to_string(band) + " was not fitted";
+    if (params.scope == FitScope::loop)
+        message += ": this loop fit holds band " + std::to_string(params.vco_band) +
+                   " alone, and the others at mid-window for a held filter";
+    throw ParamsError(message);
+}
+
+void require_gain_code(const LoopParams& params, int code)
+{
+    if (params.scope == FitScope::loop && code != cell_gain_code)
+        throw ParamsError(params.source + ": gain code " + std::to_string(code) +
+                          " has no gain law in this loop fit, whose DAC cells were measured at code " +
+                          std::to_string(cell_gain_code) + " alone");
 }

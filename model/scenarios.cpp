@@ -482,6 +482,9 @@ StepResult run_step_counted(const LoopParams& params, const StepOptions& options
 
 StepResult run_step(const LoopParams& params, const StepOptions& options)
 {
+    require_band(params, options.band);
+    require_gain_code(params, options.gain_code);
+
     const StepCase run        = step_case(params, options);
     const double   ref_enable = first_enabled_reference(params, run);
     if (options.divider_edges_before > 0)

@@ -493,11 +493,16 @@ void test_tool()
         " point" + params + n + " --band 12",
         " point" + params + n + " --band 16",
         " budget" + params + noise + n + quant + " --band 12",
+        " budget --params " + cases + "/loop_fit.params" + noise + n + quant,
     };
     for (const std::string& arguments : bad) {
         CHECK(run(tool + arguments) != 0);
         CHECK(text_of(output + "/run.log").find("rj_ps") == std::string::npos);
     }
+
+    // A loop fit is refused by name
+    CHECK(run(tool + " point --params " + cases + "/loop_fit.params" + n) != 0);
+    CHECK(text_of(output + "/run.log").find("needs fit_scope = full") != std::string::npos);
 }
 
 // ---------------------------------------------------------------------------

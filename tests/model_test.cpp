@@ -16,6 +16,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <string>
 #include <sys/stat.h>
@@ -38,10 +39,11 @@ std::string text_of(const std::string& path)
     return text.str();
 }
 
-// Typical file with one line replaced, or dropped when replacement is empty
-std::string edited(const std::string& key, const std::string& replacement)
+// A case file with one line replaced, or dropped when replacement is empty
+std::string edited(const std::string& key, const std::string& replacement,
+                   const std::string& file = "typical.params")
 {
-    std::istringstream lines(text_of(cases + "/typical.params"));
+    std::istringstream lines(text_of(cases + "/" + file));
     std::string        result, line;
     while (std::getline(lines, line)) {
         const bool match = line.rfind(key + " ", 0) == 0 || line.rfind(key + "=", 0) == 0;
@@ -54,10 +56,10 @@ std::string edited(const std::string& key, const std::string& replacement)
 }
 
 // Message of the error that parsing text gives, empty when it parses
-std::string parse_error(const std::string& text)
+std::string parse_error(const std::string& text, FitScope needed = FitScope::full)
 {
     try {
-        parse_params(text, "case.params");
+        parse_params(text, "case.params", needed);
     } catch (const ParamsError& error) {
         return error.what();
     }
@@ -603,6 +605,112 @@ void test_step_count()
     CHECK(refused);
 }
 
+// ---------------------------------------------------------------------------
+// Loop fit
+// ---------------------------------------------------------------------------
+// Band 9 and the DAC at code 128 of the typical set, which the step run
+// uses, and nothing else
+
+void test_loop_fit()
+{
+    const std::string file   = cases + "/loop_fit.params";
+    const LoopParams  params = read_params(file, FitScope::loop);
+    CHECK(params.scope == FitScope::loop && params.vco_band == 9);
+    CHECK(params.vco_hz[8].empty() && params.dac_gain_factor.empty());
+    CHECK_NEAR(params.vco_mid_hz[3], 4.3278e9, 1);
+    CHECK(read_params(cases + "/typical.params", FitScope::loop).scope == FitScope::full);
+
+    // A reader of the full fit refuses it, and a scope must be given and known
+    const auto loop_error = [](const std::string& text) { return parse_error(text, FitScope::loop); };
+    const std::string text = text_of(file);
+    CHECK(loop_error(text).empty());
+    CHECK(parse_error(text).find("case.params:5: a loop fit serves the step command alone") == 0);
+    CHECK(parse_error(edited("fit_scope", "")).find("missing key 'fit_scope'") != std::string::npos);
+    for (const char* base : {"typical.params", "loop_fit.params"})
+        CHECK(loop_error(edited("fit_scope", "fit_scope = partial", base))
+                  .find("'fit_scope' must be full or loop") != std::string::npos);
+
+    // Each key of the scope is needed, and one beyond it is unknown
+    for (const std::string key : {"vco_band", "vco_b9_hz", "vco_mid_hz", "dac_window_c", "dac_th30_a",
+                                  "pfd_reset_s"})
+        CHECK(loop_error(edited(key, "", "loop_fit.params")).find("missing key '" + key + "'") !=
+              std::string::npos);
+    const std::vector<std::pair<std::string, std::string>> beyond = {
+        {"vco_b8_hz", "vco_b8_hz = 5.2046e9 5.4711e9 5.7126e9"},
+        {"dac_gain_codes", "dac_gain_codes = 0 64 128 192 255"},
+        {"sensor_noise_v", "sensor_noise_v = 7.55e-4"},
+        {"preset_tau_s", "preset_tau_s = 76.5e-9"},
+    };
+    for (const auto& [key, line] : beyond)
+        CHECK(loop_error(text + line + "\n").find("unknown key '" + key + "'") != std::string::npos);
+
+    // The keys it holds are checked as in a full fit
+    const auto loop_edited = [&](const std::string& key, const std::string& replacement) {
+        return loop_error(edited(key, replacement, "loop_fit.params"));
+    };
+    const std::string band   = loop_edited("vco_band", "vco_band = 16");
+    const std::string count  = loop_edited("vco_mid_hz", "vco_mid_hz = 3.76e9 3.94e9");
+    const std::string middle = loop_edited("vco_b9_hz", "vco_b9_hz = 5.4668e9 5.7300e9 5.9758e9");
+    const std::string sign   = loop_edited("cp_dn_a", "cp_dn_a = -197e-6 -200e-6 -201e-6");
+    CHECK(band.find("'vco_band' must be a band from 0 to 15") != std::string::npos);
+    CHECK(count.find("'vco_mid_hz' needs 16 numbers, found 2") != std::string::npos);
+    CHECK(middle.find("'vco_mid_hz' must hold the middle point of vco_b9_hz") != std::string::npos);
+    CHECK(sign.find("'cp_dn_a'") != std::string::npos);
+
+    // Blocks refuse what was not fitted
+    const AnalogBlocks blocks(params);
+    CHECK_NEAR(blocks.band(9).hz(0.325), 5.7338e9, 1);
+    CHECK_NEAR(blocks.held_band(3).hz(0.30), 4.3278e9, 1);
+    CHECK_NEAR(blocks.gain_factor(128), 1.0, 0);
+    const auto refusal = [](const std::function<void()>& use) {
+        try {
+            use();
+        } catch (const std::exception& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    CHECK(refusal([&] { blocks.band(8); }).find("band 8 was not fitted") != std::string::npos);
+    CHECK(refusal([&] { blocks.gain_factor(127); }).find("gain code 127") != std::string::npos);
+    CHECK(refusal([&] { LoopModel model(params); }).find("no preset") != std::string::npos);
+
+    // The step run gives the cycles of the full fit
+    StepOptions options;
+    options.nf                   = 23 + 1.0 / 64;
+    options.band                 = 9;
+    options.vctrl_v              = 0.33491;
+    options.v1_v                 = options.vctrl_v;
+    options.acc1                 = 524288;
+    options.acc2                 = 262144;
+    options.phase_step_s         = 0.4e-9;
+    options.release_lead_s       = 1.2e-9;
+    options.divider_edges_before = 4;
+    options.cycles               = 8;
+    const auto loop_cycles = run_step(params, options).cycles;
+    const auto full_cycles = run_step(read_params(cases + "/typical.params"), options).cycles;
+    CHECK(loop_cycles.size() == 8 && full_cycles.size() == 8);
+    for (size_t j = 0; j < loop_cycles.size() && j < full_cycles.size(); ++j) {
+        CHECK(loop_cycles[j].modulus == full_cycles[j].modulus);
+        CHECK_NEAR(loop_cycles[j].div_minus_ref_s, full_cycles[j].div_minus_ref_s, 1e-15);
+    }
+
+    // The tool runs step on it and refuses every other use
+    const std::string step = tool + " step --params " + file + " --nf 23.015625 --vctrl 0.33491 --v1 0.33491 "
+                             "--phase-step 0.4e-9 --mash-acc1 524288 --mash-acc2 262144 --release-lead 1.2e-9 "
+                             "--divider-edges-before 4 --cycles 4 --csv " + output + "/loop_step.csv";
+    CHECK(run(step + " --band 9 --gain 128") == 0);
+    CHECK(text_of(output + "/run.log").find("divider_edges_before = 4") != std::string::npos);
+    CHECK(run(step + " --band 10 --gain 128") != 0);
+    CHECK(text_of(output + "/run.log").find("band 10 was not fitted") != std::string::npos);
+    CHECK(run(step + " --band 9 --gain 127") != 0);
+    CHECK(text_of(output + "/run.log").find("gain code 127") != std::string::npos);
+    for (const char* command : {"trim --nf 23.015625", "coldstart --nf 23.015625", "margin",
+                                "spread --nf 23.015625 --ppm 5000"}) {
+        CHECK(run(tool + " " + command + " --params " + file) != 0);
+        CHECK(text_of(output + "/run.log").find("needs fit_scope = full") != std::string::npos);
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -626,5 +734,6 @@ int main(int argc, char** argv)
     test_margin();
     test_mash_strap();
     test_step_count();
+    test_loop_fit();
     return check_summary("model_test");
 }
