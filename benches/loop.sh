@@ -95,11 +95,12 @@ cell() {   # name: one block from the signoff netlist, which marks each with "* 
 # Fit at the corner
 # ---------------------------------------------------------------------------
 # The ring's band frequencies and the divider's delays come from the fit
-# decks of the model bench, run here again. Benches share no results.
+# decks of the model bench, run here again in the loop scope, which fits
+# only what the model's step run uses. Benches share no results.
 
 mkdir -p fit
-{ TIMEFORMAT='%3U %3S'; time env -C "$root" bash benches/fit.sh "$run/fit" > fit/fit.log 2>&1; } 2> fit/times \
-    || { tail -20 fit/fit.log >&2; exit 1; }
+{ TIMEFORMAT='%3U %3S'; time env -C "$root" bash benches/fit.sh "$run/fit" --loop "$target" > fit/fit.log 2>&1; } \
+    2> fit/times || { tail -20 fit/fit.log >&2; exit 1; }
 params=$run/fit/nominal.params
 [ -s "$params" ] || { echo "the fit wrote no $params" >&2; exit 1; }
 fit_cpu=$(awk 'NF == 2 { printf "%.1f", $1 + $2 }' fit/times)
@@ -112,19 +113,17 @@ key() {   # name: value list of a key of the parameter file
     echo "$value"
 }
 
-# Band nearest the target at mid-window, and the control voltage that gives
-# the target on it, from the quadratic through the band's three points
+# Band nearest the target at mid-window, as the fit chose it, and the
+# control voltage that gives the target on it, from the quadratic through
+# the band's three points
+[ "$(key fit_scope)" = loop ] || { echo "$params is not a loop-scope fit" >&2; exit 1; }
 read -r v_low v_mid v_high <<< "$(key vco_vctrl_v)"
 [ "$(key vco_points)" = 3 ] || { echo "the loop runs need vco_points = 3" >&2; exit 1; }
-: > bands.txt
-for b in $(seq 0 15); do
-    frequencies=$(key vco_b${b}_hz)
-    [ "$(wc -w <<< "$frequencies")" = 3 ] || { echo "vco_b${b}_hz needs three values" >&2; exit 1; }
-    echo "$b $frequencies" >> bands.txt
-done
-band=$(awk -v t="$target" '{ d = $3 > t ? $3 - t : t - $3; if (NR == 1 || d < best) { best = d; band = $1 } }
-                           END { print band }' bands.txt)
-read -r f_low f_mid f_high <<< "$(key vco_b${band}_hz)"
+band=$(key vco_band)
+[[ $band =~ ^([0-9]|1[0-5])$ ]] || { echo "vco_band = $band is no band from 0 to 15" >&2; exit 1; }
+frequencies=$(key vco_b${band}_hz)
+[ "$(wc -w <<< "$frequencies")" = 3 ] || { echo "vco_b${band}_hz needs three values" >&2; exit 1; }
+read -r f_low f_mid f_high <<< "$frequencies"
 vlock=$(awk -v t="$target" -v x0="$v_low" -v x1="$v_mid" -v x2="$v_high" -v y0="$f_low" -v y1="$f_mid" -v y2="$f_high" '
     function f(x,    a, b, c) {
         a = y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))

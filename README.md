@@ -65,7 +65,11 @@ Corners: tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +20 %), ff
 The `loop` bench takes the specification's two-run form. Both runs use
 N.F = 23 + 1/64 (5.7539 GHz), the band and control voltage of the fit at
 that corner, gain code 128 and a 0.4 ns phase step with REF early against
-its locked position.
+its locked position. The bench fits only what these runs use (`fit.sh
+--loop`): every band at 0.325 V and the band nearest the target at 0.20 and
+0.45 V, the tuning lag, divider taps, detector reset, filter, pump and DAC
+cells at code 128, without the sensor, preset, gain law or seeds of the
+`model` bench.
 
 - The settling run has a behavioural ring (an XSPICE `d_osc` on vctrl with
   the fitted tuning curve of the band) and a behavioural divider in the
