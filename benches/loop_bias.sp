@@ -30,6 +30,11 @@ Ven      en       0        0
 Vhold    hold     0        {vdd}
 Vpre     pre      0        {vdd}
 
+* The sensor's output latch starts reset, as in the fit decks, since at its
+* balanced point it would stop ngspice at its first decision. bit has no .ic
+* and starts at 0 V in the runs, as here.
+Vbit     bit      0        0
+
 * Mid-scale word as after reset (cells 0 to 15), modulus inputs low
 Vm3    m3    0  0
 Vm2    m2    0  0

@@ -62,13 +62,9 @@ Ataps    [div_t win_t smp_t] [behav_div behav_win behav_smp] bridge_out
 * step at the detector's reset and at the latch's decision. 1e-18 makes the
 * step control follow them. ngspice lowers trtol to 1 in a deck with XSPICE
 * devices, and xtrtol=7 restores the default. Against 1e-16 at trtol 1 no
-* DIV edge of the run moved by more than a picosecond. The sensor is held
-* until LOCK, so its integrator drifts towards balance, and at tt the
-* comparator met a near-exact balance at 89 ns and the step collapsed under
-* trap. Gear integration resolves the decision, and the ring, which the
-* trap rule keeps undamped, is a d_osc here.
+* DIV edge of the run moved by more than a picosecond.
 .include loop_ic.spice
-.options method=gear abstol=1e-13 chgtol=1e-18 xtrtol=7
+.options method=trap abstol=1e-13 chgtol=1e-18 xtrtol=7
 .tran 1p {tstop} 0 {tmax} uic
 
 .control

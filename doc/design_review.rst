@@ -306,3 +306,101 @@ the schematic benches named, at tt, ss and ff.
      - The logic's share will come from the flow's power report and be
        added in the datasheet. The row stays on transistors.
      - Not built yet: the flow is listed as ``flow`` in the pending list.
+
+4. Review after the margins
+===========================
+
+After the margins were built, a reviewer who had no part in the design read
+the specification, the plan, the netlists, the logic and the results, and
+the ring was run alone from its operating point and from the loop runs'
+start. Ten findings, M1 to M10, were checked against the files or by the
+runs named before they were accepted. Items not built yet stand in
+``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The band fingers' gates sit behind a 2 us filter. A ``uic`` start of
+       the loop runs kicked vbias by 0.43 mV and the ring ran 0.85 % fast,
+       so ``model_agreement`` rose to 20.5 to 29.0 %, and a band switch
+       kicked it by 0.2 mV and the ring by 0.43 % through band search's
+       counts.
+     - serious
+     - Every finger group has its own cascode and steers its current
+       between pgate and a dummy diode, so the finger drains stay put
+       whatever the band (``doc/notes.rst`` 10.15). The timing and
+       transistor runs hold vbias at its operating point for the first
+       2 ns (10.16).
+     - Row ``band_switch_error`` of the ``ring_switch`` bench at every
+       corner, and row ``model_agreement`` of the ``loop`` bench at every
+       corner.
+   * - M2
+     - The pump's DN and offset sinks run undegenerated in weak inversion,
+       and one seed of 10 mV took DN from 196 to 75 uA.
+     - serious
+     - Not built yet. Strong inversion with source degeneration, as the UP
+       side.
+     - Pending ``pump_sink_mismatch``.
+   * - M3
+     - At F = 0.5 the trim took more than 1 ms in 23 of 300 behavioural
+       starts, and the sensor's late charge falls under the opposite chop
+       there, which the model leaves out.
+     - serious
+     - Not built yet. Sampling that settles within its pulse, the late
+       charge in the model, and the block sized for F = 0.5.
+     - Pending ``trim_half_fraction`` and ``sensor_late_charge``.
+   * - M4
+     - Band search counts at the top of the down-spread, so with 5000 ppm
+       vctrl must fall about 15 mV, against a margin of 9.8 mV at ss.
+     - serious at the limit
+     - Not built yet. Band search counts at the spread's middle, and the
+       temperature bench takes the margin at both ends of the spread.
+     - Pending ``spread_temperature_margin``.
+   * - M5
+     - The ring misses its range where R and C spread against the process.
+     - serious
+     - Not built yet. Wider coverage of the ring, scheduled after the flow.
+     - Pending ``crossing_range``.
+   * - M6
+     - The calibration check holds the gain code 48 codes off balance for
+       about 200 us after LOCK.
+     - moderate
+     - Not built yet. A ready bit of LOCK and ``cal_done``, and the spur and
+       jitter rows stated from it.
+     - Pending ``ready_bit``.
+   * - M7
+     - CI needed about 200 minutes on the machine kind's two cores, against
+       120.
+     - serious for delivery
+     - Faults aimed at short benches, each bench fitting only the blocks its
+       rows use, and cuts shown to move their figures by less than a tenth
+       of the margin (``doc/notes.rst`` section 11).
+     - ``.ci/run`` pinned to two cores, its wall time in the README,
+       section 5.
+   * - M8
+     - The preset block was not in the loop, which held vctrl and v1 with
+       ideal sources.
+     - moderate
+     - ``spice/bausyn.sp`` holds ``preset``, driven by the logic's preset
+       output, which now falls with ``pfd_en`` (``doc/notes.rst`` 1.22),
+       and both loop runs start from it.
+     - Every row of the ``loop`` bench at every corner.
+   * - M9
+     - The gain-trim DAC's fitted law falls at its major carries at ss.
+     - moderate
+     - Not built yet. Headroom for the upper bits or a segmented top.
+     - Pending ``gain_trim_monotonic``.
+   * - M10
+     - The sensor's offset after the flip reaches 3.3 mV against a feedback
+       level of 2.95 to 4.6 mV, so it saturates and the trim hangs.
+     - serious
+     - Not built yet. Range for the worst offset plus the trim's signal,
+       and ``cal_fail`` after a stated number of blocks without a decision.
+     - Pending ``sensor_range``.

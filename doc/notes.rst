@@ -172,6 +172,29 @@ and the fix that was kept. Entries are grouped by the part they concern.
    ``Timestep too small`` at 44.3 ns, so the collapse of 1.12 does not come
    from the discarded pass, and ff keeps 100 steps.
 
+1.22 Window between the preset's release and the detector's enable
+   The sequencer let the preset go at the rising REF edge that ends the
+   preset, and ``pfd_en`` rose at the falling edge after it. With the preset
+   block in the loop, the window that opened between the two sank the
+   offset's and the DAC's charge with no UP from the detector, and vctrl
+   fell by 38 mV at tt just before the loop closed. The preset output is now
+   registered at the falling edge with ``pfd_en``, so both change together.
+
+1.23 Balanced comparator in the start of the loop runs
+   With the preset block in the loop, the settling run at tt stopped at
+   89.2 ns with ``Timestep too small`` at a decision of the sensor's
+   comparator, whose two outputs had stayed equal through every decision
+   before it while inta and intb drifted to 20 uV apart. The operating
+   point that starts the runs held smp low, so the comparator sat at its
+   balanced point (5.9), and the runs never left it. The same deck with
+   ``rshunt=1e12`` stopped at the same time and with ``chgtol=1e-17`` at
+   133 ns, while ``gmin=1e-11`` ran through and ``method=gear`` ran through
+   at 54 % more time points. The operating point now holds smp high, where the
+   comparator is precharged, and the output latch reset, and the settling
+   run at tt ran through under trap. A transistor run at ff with 50 steps
+   a VCO period still stopped at 26.2 ns, at a DIV edge with smp low, so
+   ff keeps 100 (1.12).
+
 2. Ring oscillator and buffer
 =============================
 
@@ -781,3 +804,80 @@ and the fix that was kept. Entries are grouped by the part they concern.
    ring bench and the ring fit agree within 0.05 % at 0.20 V. The run starts
    vbias and vref from the bias preset's operating point (0.1717 V). The
    cause of the offset is not found, and the row stands in the pending list.
+
+10.15 Band switches kicked the filtered bias
+   Each band finger was switched at its drain, which fell to 0 V while the
+   finger was off, so the charge of the finger gates on the filtered vbias
+   followed the band code. A switch moved vbias by about 0.2 mV, which the
+   2 us filter then held through band search's counts. The ``ring_switch``
+   bench, run at tt on the ring of 7643b99, gave 0.40, 0.32, 0.42 and
+   0.32 % for the switches 8 to 0, 8 to 15, 0 to 8 and 15 to 8, against
+   the 0.15 % row. The fingers now run at all times: each group has its own
+   cascode at the base group's current density, and an NMOS to pgate and a
+   PMOS to a dummy diode on the same band bit steer its current. A single
+   cascode for all groups would not do, since its source moved by 20 mV
+   between band 0 and band 15 with its current. The finger drains now move
+   by 0.2 mV (tt) and 0.4 mV (ss) between band 0 and band 15, and the bench
+   gives 0.014, 0.012 and 0.013 % at tt, ss and ff. A first form with PMOS
+   pairs needed four band inverters, which the pair on one bit leaves out,
+   and the ring has 51 devices against 42 before. The dummy current raises the supply current at low bands by up to 126 uA at
+   tt. The band temperature margin moved from 18.4, 14.1 and 11.0 mV to
+   14.9, 9.8 and 15.0 mV (temperature bench, tt, ss and ff).
+
+10.16 The start of the transistor run kicked the filtered bias
+   The transistor run started from uic with the operating point of the bias
+   and the ring's reference, and ``uic`` starts every BSIM-CMG device's
+   internal nodes at 0 V, which ``.ic`` cannot reach. The charge they drew
+   in the first picoseconds stayed on vbias behind the 2 us filter, and the
+   ring ran 0.85 % above its fitted band, which broke ``model_agreement``
+   (10.14). The timing and transistor runs hold vbias at its operating point
+   with a source for 1 ns and let go over the next 1 ns, long before the
+   first compared edge. In the open stretch at tt the ring then runs at
+   5.705 GHz at a mean vctrl of 0.3122 V, 0.09 % below the fit at that
+   voltage, and the gap between the model and the transistor run fell to
+   5.7, 6.7 and 4.9 % at tt, ss and ff (loop bench runs of d48801e, the tt
+   figure taken by hand from its transistor run).
+
+11. Run time of CI
+=================
+
+11.1 Planted faults on long benches
+   The residual fault reran the whole model bench at three corners, 61 of
+   the 399 CPU minutes of a CI run, the ripple fault the whole ripple bench
+   and the logic fault the logic bench. Each now aims at a short bench of its
+   own: the sensor's charge share (1336 % against the 10 % row under the
+   fault at tt, 42 CPU s), one ripple run at 5.75 GHz at tt (116.9 ps
+   against 25 ps, 78 CPU s) and the logic unit tests (2156 errors of the DAC
+   word test).
+
+11.2 Ripple over two periods
+   The time-interval error of the ripple runs repeats with the ripple. Over
+   the first two of the five ripple periods the worst figure came 0.17,
+   0.19 and 0.17 ps above the five-period one at tt, ss and ff, against a
+   tenth of the margin of about 1.8 ps, and the runs take two periods.
+
+11.3 Settling run kept at 128 cycles
+   The settling run starts at the preset's level, up to 52 mV from the lock
+   value, and the filter's zero (R C1, 64 ns) leaves a slow tail. Cut to 96
+   cycles, with the last 64 measured, the frequency error at ss came to
+   -92.8 ppm against -18.7 ppm over 128 cycles, so the run keeps 128.
+
+11.4 Fits of the loop bench
+   The loop bench ran the whole block fit, sensor, preset and gain law over
+   256 codes included, which its rows do not use. It now fits every band at
+   0.325 V, picks the band and fits that band alone at 0.20 and 0.45 V, with
+   the ring's step, divider, detector, filter, pump and DAC at code 128.
+   The parameter file names its scope, and the model refuses a loop-scope
+   file for any command but ``step``, a band that was not fitted while the
+   filter is free, and a gain code other than 128. Before the band override
+   the model's step case passes through band 0 and band 8 with the filter
+   held, where it takes their 0.325 V frequency. The step cycles matched
+   those from the whole fit at tt, ss and ff within 1e-6 ns, and the fit
+   took 136 against 290 CPU s at tt.
+
+11.5 Doubled-load model rerun
+   The rows of the doubled-load model rerun take the phase margin and the
+   residual at every corner and the random jitter at ss alone. It leaves out
+   the trims next to 5.0 and 6.5 GHz and the spread run, and makes the cold
+   start and the noise runs at ss only.
+
