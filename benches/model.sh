@@ -13,16 +13,16 @@ source "$root/benches/lib.sh"
 # Settings
 # ---------------------------------------------------------------------------
 # MODEL_SEEDS narrows the mismatch seeds for a rerun that names them, such as
-# the one with every wire load doubled. MODEL_JITTER=0 leaves out the cold
-# start and the noise runs, and MODEL_EXTRAS=0 the trims next to 5.0 and
-# 6.5 GHz and the spread run, for a rerun whose rows use neither. f1 is the
-# spur row's fraction and f2 a round one, where a near-zero p once biased
-# the trim. low and high lie next to 5.0 and 6.5 GHz, where the trim runs
-# only at a fraction.
+# the one with every wire load doubled, and MODEL_EXTRAS=0 leaves out the
+# trims next to 5.0 and 6.5 GHz and the spread run. The random-jitter rows
+# hold at ss alone, so the cold start and the noise runs are made at ss
+# unless MODEL_JITTER says otherwise. f1 is the spur row's fraction and f2
+# a round one, where a near-zero p once biased the trim. low and high lie
+# next to 5.0 and 6.5 GHz, where the trim runs only at a fraction.
 
 read -ra seeds <<< "${MODEL_SEEDS:-1 2 3 4 5}"
 (( ${#seeds[@]} > 0 )) || { echo "MODEL_SEEDS names no seed" >&2; exit 1; }
-jitter_part=${MODEL_JITTER:-1}
+jitter_part=${MODEL_JITTER:-$([ "$SIGNOFF_CORNER" = ss ] && echo 1 || echo 0)}
 extras_part=${MODEL_EXTRAS:-1}
 [[ $jitter_part =~ ^[01]$ && $extras_part =~ ^[01]$ ]] \
     || { echo "MODEL_JITTER and MODEL_EXTRAS must be 0 or 1" >&2; exit 1; }

@@ -51,14 +51,13 @@ set vh = "$&vh"
 * Runs
 * --------------------------------------------------------------------------
 * A switched run starts from the operating point in the first band and
-* switches at 4 ns, once the ring has found its running level. A reference
-* run starts in the second band. Both are measured over the 16 reference
-* cycles from the eighth after the switch, 36 to 100 ns, with the same
-* number of whole periods.
+* switches at 4 ns, once the ring has found its running level, and is
+* measured over the 16 reference cycles from the eighth after the switch,
+* 36 to 100 ns. A reference run starts in the second band and is measured
+* over 16 reference cycles from 4 ns, since nothing moves its bias after
+* the start.
 
 set tsw   = 4n
-set tfrom = 36n
-set tstop = 100.5n
 set edge  = 15p
 
 setplot const
@@ -109,6 +108,13 @@ foreach run 0 1 2 3 4 5 6
     let v0 = $vsup*(floor(bf/2^$bit) - 2*floor(bf/2^($bit+1)))
     let v1 = $vsup*(floor(bt/2^$bit) - 2*floor(bt/2^($bit+1)))
     alter @vband{$bit}[pwl] = [ 0 $&v0 $tsw $&v0 $&tedge $&v1 1 $&v1 ]
+  end
+  if bf = bt
+    set tfrom = 4n
+    set tstop = 68.5n
+  else
+    set tfrom = 36n
+    set tstop = 100.5n
   end
   let tstep = 1/(50*max(const.fast[bf], const.fast[bt]))
   set tstep = "$&tstep"

@@ -72,10 +72,8 @@ ring() {
 # only, about 12 CPU minutes a corner before the noise runs, against 20 for
 # all five. In a five-seed run of the model bench, seeds 1 and 4 gave the
 # worst residuals at tt and ff, and ff came nearest to its limit (2.74 % at
-# seed 4). Its rows take the phase margin and the residual at every corner
-# and the random jitter at ss alone, so the trims next to 5.0 and 6.5 GHz
-# and the spread run are left out, and the cold start and the noise runs
-# are made at ss only.
+# seed 4). Its rows take the phase margin and the residual, so the trims
+# next to 5.0 and 6.5 GHz and the spread run are left out.
 
 command_bench() {   # script [name=value...]
     local script=$1 folder=$run/$bench
@@ -93,8 +91,5 @@ command_bench() {   # script [name=value...]
 case "$bench" in
     ring)   ring ;;
     ripple) command_bench ripple.sh ;;
-    model)
-        jitter=0
-        [ "$SIGNOFF_CORNER" = ss ] && jitter=1
-        command_bench model.sh MODEL_SEEDS="1 4" MODEL_EXTRAS=0 MODEL_JITTER="$jitter" ;;
+    model)  command_bench model.sh MODEL_SEEDS="1 4" MODEL_EXTRAS=0 ;;
 esac
