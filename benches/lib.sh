@@ -72,7 +72,10 @@ double_wire_load() {   # header copy
 # cpu_s there. Callers wait and then check every job with job_done, so a
 # failed job is never skipped.
 
-bench_jobs=${BENCH_JOBS:-4}
+# signoff runs as many benches at once as it has cores, so a bench starts no
+# more jobs than that either, and four at most.
+cores=$(nproc)
+bench_jobs=${BENCH_JOBS:-$(( cores < 4 ? cores : 4 ))}
 job_pids=()
 job_folders=()
 

@@ -15,8 +15,8 @@ source "$root/benches/lib.sh"
 # MODEL_SEEDS narrows the mismatch seeds for a rerun that names them, such as
 # the one with every wire load doubled, and MODEL_EXTRAS=0 leaves out the
 # trims next to 5.0 and 6.5 GHz and the spread run. The random-jitter rows
-# hold at ss alone, so the cold start and the noise runs are made at ss
-# unless MODEL_JITTER says otherwise. f1 is the spur row's fraction and f2
+# hold at ss alone, so the noise runs are made at ss unless MODEL_JITTER
+# says otherwise. f1 is the spur row's fraction and f2
 # a round one, where a near-zero p once biased the trim. low and high lie
 # next to 5.0 and 6.5 GHz, where the trim runs only at a fraction.
 
@@ -80,19 +80,15 @@ checked=("${job_folders[@]}")
 
 # The cold start exits 1 when it misses LOCK or cal_done, after printing its
 # figures, which are then reported as they are.
-if (( jitter_part )); then
-    model_start coldstart coldstart --params "$params" --nf "${fraction[f1]}"
-fi
+model_start coldstart coldstart --params "$params" --nf "${fraction[f1]}"
 job_wait
 for folder in "${checked[@]}"; do
     job_done "$folder"
 done
-if (( jitter_part )); then
-    if ! grep -qx '[01]' "$run/model/coldstart/rc"; then
-        job_done "$run/model/coldstart"
-    fi
-    figure coldstart_locked "$run/model/coldstart/run.log" > /dev/null
+if ! grep -qx '[01]' "$run/model/coldstart/rc"; then
+    job_done "$run/model/coldstart"
 fi
+figure coldstart_locked "$run/model/coldstart/run.log" > /dev/null
 job_folders=()
 
 model_figure() { figure "$1" "$run/model/$2/run.log"; }
@@ -252,9 +248,7 @@ for f in low high; do
 done
 
 # Cold start and spread from the nominal fit
-if (( jitter_part )); then
-    sed -nE 's/^(coldstart_[a-z_]+ = .*)$/\1/p' "$run/model/coldstart/run.log"
-fi
+sed -nE 's/^(coldstart_[a-z_]+ = .*)$/\1/p' "$run/model/coldstart/run.log"
 if (( extras_part )); then
     sed -nE 's/^(spread_[a-z_]+ = .*)$/\1/p' "$run/model/spread/run.log"
 fi

@@ -43,6 +43,12 @@ Cdivider  out    0      2f
 Xbuf      vdd 0 out clkout  buf
 Cclkout   clkout 0      20f
 
+* Bands run, all of them unless a short check names a span
+.param first_band = 0
+.param last_band  = 15
+.csparam first = {first_band}
+.csparam last  = {last_band}
+
 .option method=trap
 
 .control
@@ -70,6 +76,9 @@ let fails = 0
 * --------------------------------------------------------------------------
 set settle = 1.4n
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if ($band < const.first) | ($band > const.last)
+    continue
+  end
   let b0 = $vsup*($band - 2*floor($band/2))
   let b1 = $vsup*(floor($band/2) - 2*floor($band/4))
   let b2 = $vsup*(floor($band/4) - 2*floor($band/8))
@@ -147,22 +156,31 @@ end
 * Figures. Overlap is the shared span of two adjacent bands over the wider
 * of their two ranges, negative for a gap.
 * --------------------------------------------------------------------------
-let range   = fhi - flo
-let kvco    = range/0.25
-let fmin    = vecmin(flo)
-let fmax    = vecmax(fhi)
-let overlap = vector(15)
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let next = $band + 1
-  let wide = max(range[$band], range[next])
-  let overlap[$band] = 100*(fhi[$band] - flo[next])/wide
+let range = fhi - flo
+let kvco  = range/0.25
+let fmin  = flo[first]
+let fmax  = fhi[last]
+let ovmin = 1e9
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if ($band < first) | ($band > last)
+    continue
+  end
+  let fmin = min(fmin, flo[$band])
+  let fmax = max(fmax, fhi[$band])
+  if $band < last
+    let next  = $band + 1
+    let wide  = max(range[$band], range[next])
+    let ovmin = min(ovmin, 100*(fhi[$band] - flo[next])/wide)
+  end
 end
-let ovmin = vecmin(overlap)
 
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
 echo "overlap_pct = $&ovmin"
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if ($band < first) | ($band > last)
+    continue
+  end
   let lo   = flo[$band]
   let hi   = fhi[$band]
   let gain = kvco[$band]

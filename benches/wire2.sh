@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # wire2.sh        Ring, ripple and model benches with wire loads doubled
 # ---------------------------------------------------------------------------
-# usage: bash benches/wire2.sh ring|ripple|model
+# usage: bash benches/wire2.sh ring [FIRST LAST]|ripple|model
 set -euo pipefail
 
 root=$PWD
@@ -13,8 +13,17 @@ source "$root/benches/lib.sh"
 bench=${1:-}
 case "$bench" in
     ring|ripple|model) ;;
-    *) echo "usage: bash benches/wire2.sh ring|ripple|model" >&2; exit 1 ;;
+    *) echo "usage: bash benches/wire2.sh ring [FIRST LAST]|ripple|model" >&2; exit 1 ;;
 esac
+
+# A span of bands for a short check of the ring, all 16 by default
+first_band=${2:-0}
+last_band=${3:-15}
+if ! [[ $first_band =~ ^([0-9]|1[0-5])$ && $last_band =~ ^([0-9]|1[0-5])$ ]] \
+        || (( first_band >= last_band )) || { [ "$bench" != ring ] && (( $# > 1 )); }; then
+    echo "give the ring two bands from 0 to 15, the first below the last, and the others none" >&2
+    exit 1
+fi
 
 # ---------------------------------------------------------------------------
 # Doubled header
@@ -50,14 +59,17 @@ ring() {
         head -n 1 "$deck"
         echo ".include $header"
         echo ".include $SIGNOFF_NETLIST"
-        tail -n +2 "$deck" | grep -vE '^\.include spice/'
+        tail -n +2 "$deck" | grep -vE '^\.include spice/' \
+            | sed "s/^\.control\$/.param first_band=$first_band last_band=$last_band\n.control/"
     } > "$folder/run.sp"
+    grep -qx ".param first_band=$first_band last_band=$last_band" "$folder/run.sp" \
+        || { echo "$deck has no .control line for the band span" >&2; exit 1; }
     (cd "$folder" && simulate run.sp run.log)
     for name in fmin_ghz fmax_ghz overlap_pct power_mw; do
         echo "$name = $(figure "$name" "$folder/run.log")"
     done
     local band
-    for band in $(seq 0 15); do
+    for band in $(seq "$first_band" "$last_band"); do
         for name in f_lo_b${band}_ghz f_hi_b${band}_ghz kvco_b${band}_ghz_per_v; do
             echo "$name = $(figure "$name" "$folder/run.log")"
         done

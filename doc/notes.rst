@@ -875,9 +875,20 @@ and the fix that was kept. Entries are grouped by the part they concern.
    those from the whole fit at tt, ss and ff within 1e-6 ns, and the fit
    took 136 against 290 CPU s at tt.
 
-11.5 Doubled-load model rerun
-   The rows of the doubled-load model rerun take the phase margin and the
-   residual at every corner and the random jitter at ss alone. It leaves out
-   the trims next to 5.0 and 6.5 GHz and the spread run, and makes the cold
-   start and the noise runs at ss only.
+11.5 Random jitter at ss, and the doubled-load model rerun
+   The random-jitter rows hold at ss alone, so the model bench and its
+   doubled-load rerun make the noise runs at ss only, 70 to 95 CPU s a
+   corner. The rows of the doubled-load rerun take the phase margin and the
+   residual, and it leaves out the trims next to 5.0 and 6.5 GHz and the
+   spread run.
+
+11.6 Faults on a short ring bench and jobs within the cores
+   The wire-load fault of the band plate reran the doubled-load ring bench,
+   every band at both window ends, at three corners. It now aims at bands 6
+   to 9 alone at ss (-7.9 % against the 10 % row under the fault, 52.6 %
+   without), which holds the step at the band MSB. signoff runs as many
+   benches at once as it has cores, and each command bench started four
+   simulations besides, so on two cores eight or more ngspice shared them,
+   and the model bench's fits took 634 CPU s at tt against 550 s run alone.
+   A bench now starts no more simulations than there are cores.
 
