@@ -888,7 +888,6 @@ and the fix that was kept. Entries are grouped by the part they concern.
    to 9 alone at ss (-7.9 % against the 10 % row under the fault, 52.6 %
    without), which holds the step at the band MSB. signoff runs as many
    benches at once as it has cores, and each command bench started four
-   simulations besides, so on two cores eight or more ngspice shared them,
-   and the model bench's fits took 634 CPU s at tt against 550 s run alone.
+   simulations besides, so on two cores eight or more ngspice shared them.
    A bench now starts no more simulations than there are cores.
 

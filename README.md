@@ -43,11 +43,11 @@ runs.
 | `cp` | `spice/cp.sp` | 14 | 200 uA pump, class-A offset sink of Icp/4 in the window |
 | `dac` | `spice/dac.sp` | 108 | 31 thermometer and 3 binary sinks, gain trim 0.6 to 1.4 |
 | `lf` | `spice/lf.sp` | 0 | 3.85 kOhm, 16.5 pF, 1.1 pF |
-| `vco` | `spice/vco.sp` | 42 | current-fed three-stage ring, 16 bands, filtered band currents, stacked-PMOS tail |
+| `vco` | `spice/vco.sp` | 51 | current-fed three-stage ring, 16 bands of filtered currents steered between ring and dummy, stacked-PMOS tail |
 | `div` | `spice/div.sp` | 145 | four TSPC 2/3 cells, DIV retimed by 2 TVCO, win and smp taps |
 | `buf` | `spice/buf.sp` | 4 | inverter chain into 20 fF |
 | `sensor` | `spice/sensor.sp` | 52 | follower on the C1:C2 charge sum held at its bias until LOCK, chopped delta-sigma stage |
-| `preset` | `spice/preset.sp` | 20 | holds vctrl and v1 at 0.311 V during band search and gates the sink window |
+| `preset` | `spice/preset.sp` | 20 | holds vctrl and v1 at 0.311 V until the loop closes and gates the sink window |
 
 ## 2. Results
 
@@ -63,9 +63,13 @@ Corners: tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +20 %), ff
 ### 2.1 Closed loop
 
 The `loop` bench takes the specification's two-run form. Both runs use
-N.F = 23 + 1/64 (5.7539 GHz), the band and control voltage of the fit at
-that corner, gain code 128 and a 0.4 ns phase step with REF early against
-its locked position. The bench fits only what these runs use (`fit.sh
+N.F = 23 + 1/64 (5.7539 GHz), the fitted band nearest the target at
+mid-window, gain code 128 and a 0.4 ns phase step with REF early against
+its locked position. Both start as band search leaves the loop: the logic
+holds `preset` until it enables the detector, and the preset block holds
+vctrl and v1 at its level (about 0.311 V) and keeps the sink window shut.
+The loop then pulls in from that level as well as from the phase step. The
+bench fits only what these runs use (`fit.sh
 --loop`): every band at 0.325 V and the band nearest the target at 0.20 and
 0.45 V, the tuning lag, divider taps, detector reset, filter, pump and DAC
 cells at code 128, without the sensor, preset, gain law or seeds of the
@@ -74,12 +78,15 @@ cells at code 128, without the sensor, preset, gain law or seeds of the
 - The settling run has a behavioural ring (an XSPICE `d_osc` on vctrl with
   the fitted tuning curve of the band) and a behavioural divider in the
   logic's d_cosim library, with the fitted tap delays. Bias, detector,
-  pump, DAC, filter, sensor and buffer are on transistors. It runs 128
-  reference cycles, and the frequency error is the mean over the last 64.
+  pump, DAC, filter, preset, sensor and buffer are on transistors. It runs
+  128 reference cycles, and the frequency error is the mean over the last
+  64.
 - The transistor run has every block on transistors and the logic
-  Verilated in d_cosim. It starts in lock with the MASH 32 steps into its
-  pattern, holds vctrl and v1 at the lock value until the logic enables
-  the detector, and runs 11 reference cycles. Every cycle's VCO count is
+  Verilated in d_cosim. It starts with the MASH 32 steps into its pattern
+  and runs 11 reference cycles after the logic enables the detector. A
+  source holds the ring's filtered bias at its operating point for the
+  first 2 ns, since the devices' inner nodes start at 0 V under `uic` and
+  would kick it for microseconds (`doc/notes.rst` 10.16). Every cycle's VCO count is
   checked against the modulus the logic sent, and every DAC correction
   (|p| of 2/256 or more) against the sign of the divider's accumulated
   error. The run fails unless it holds moduli below and above N and p of
@@ -224,9 +231,12 @@ The tuning curves are in `doc/plots/tuning.png` (`make plots` at commit
 The `ripple` bench runs the ring with its reference and tail, the buffer
 into 20 fF and the divider's first stage, with 10 mV at 50 MHz on the supply
 through 1 Ohm, at the bands that serve 5.0, 5.75 and 6.5 GHz. Each run
-takes 200 steps a VCO period over five ripple periods, and the figure is
+takes 200 steps a VCO period over two ripple periods, and the figure is
 the peak-to-peak time-interval error of CLKOUT after the mean frequency is
-removed.
+removed. Over two periods the figure came within 0.2 ps of the one over
+five at every corner (`doc/notes.rst` 11.2). The `ripple_mid` bench runs
+the 5.75 GHz case alone at tt, as a short check of the supply rejection
+(row `supply_jitter_mid`).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -249,8 +259,9 @@ which cancel each other at the corners.
 
 The preset time of 250 reference cycles (1 us) covers the worst settling
 with margin, and the bias settle ahead of it is 6400 cycles (25.6 us), the
-time the ring's band-finger filter needs after power-up at ss. The loop
-runs do not contain the block yet (`preset_in_loop` in the pending list).
+time the ring's band-finger filter needs after power-up at ss. Both loop
+runs hold the block, driven by the logic's preset output, which falls with
+the detector's enable (section 2.1).
 
 ### 2.6 Random jitter
 
@@ -316,37 +327,33 @@ that the specification's ranges allow, under `benches/crossings.toml`,
 which adds these corners to CI's configuration so that every bench and row
 is CI's own: ss at -40 C (`ss_cold`), ff at 100 C and 0.665 V
 (`ff_hot_low`), ss with R and C at 0.8 (`ss_passive_low`) and ff with R
-and C at 1.2 (`ff_passive_high`). The ring, ripple and temperature figures
-below are on the ring of commit faf31cd (the devices of the final ring),
-run at commit 4dcf565. The preset figures are on the preset before its
-level moved to 0.311 V (0.468 of vdd), and the other blocks were run at
-commits 670747d to 80c39ae, whose cells they use have not changed since.
-Every figure is schematic. The target was run bench by bench while the
-ring changed, and not whole on the final commit.
+and C at 1.2 (`ff_passive_high`). The ring, ripple and preset figures below
+come from `make crossings` with those three benches at commit 0046741, on
+the ring with steered band fingers. The temperature margin was taken by
+hand on the ring of commit faf31cd, before the fingers were steered, and
+the other blocks were run at commits 670747d to 80c39ae, whose cells they
+use have not changed since. Every figure is schematic.
 
 | Row (limit) | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|
-| `range_low`, GHz (at most 5.0) | 3.442 | 4.725 | **5.260, missed** | 3.094 |
-| `range_high`, GHz (at least 6.5) | 6.653 | 8.262 | 9.280 | **5.939, missed** |
-| `band_overlap`, % (at least 10) | 49.3 | 64.5 | 50.2 | 59.8 |
-| `supply_jitter`, ps (at most 25) | **no figure**, see below | 5.62 | no figure, 5.0 GHz out of range | no figure, 6.5 GHz out of range |
-| `band_temperature_margin`, mV (at least 0), by hand | +0.20 | **-0.06, missed** | **-200.6, missed** | not run |
-| `preset_level`, mV (at most 25), level at 0.468 of vdd | 15.4 | 18.4 | 19.1 | 18.5 |
+| `range_low`, GHz (at most 5.0) | 3.414 | 4.683 | **5.215, missed** | 3.070 |
+| `range_high`, GHz (at least 6.5) | 6.658 | 8.266 | 9.294 | **5.941, missed** |
+| `band_overlap`, % (at least 10) | 48.6 | 63.7 | 48.9 | 59.3 |
+| `supply_jitter`, ps (at most 25) | 6.89 | 6.37 | no figure, 5.0 GHz out of range | no figure, 6.5 GHz out of range |
+| `band_temperature_margin`, mV (at least 0), by hand, ring of faf31cd | +0.20 | **-0.06, missed** | **-200.6, missed** | not run |
+| `preset_level`, mV (at most 25) | 1.1 | 24.8 | 24.2 | **31.7, missed** |
 
 The ring's currents are set by resistors while its capacitance is mostly
 gate capacitance, so its frequency goes nearly as 1/R, and the locked
 corners pair ss with high R and C, which hides that spread. Over the
-crossings the lowest frequency spans 3.09 to 5.26 GHz, so each corner
+crossings the lowest frequency spans 3.07 to 5.22 GHz, so each corner
 needs a ratio fmax/fmin of about 2.2, while the bands narrowed for the
-temperature margin give 1.75 to 1.93 (the ring before them met both range
-rows there). At `ss_cold` the ripple bench's 6.5 GHz search run finds no
-operating point. The temperature bench picks its ripple excursions by
-corner name, so it was run by hand with those of the locked corner of the
-same passives, and with band search at 0.325 V. The preset's level now
-cancels vdd against R as the locked corners pair them, and by operating
-point it is about 287 mV at `ss_passive_low` and 343 mV at
-`ff_passive_high`, which would miss `preset_level` there. Each miss stands
-in the pending list (`crossing_range`, `crossing_ripple_cold`,
+temperature margin give 1.77 to 1.95 (the ring before them met both range
+rows there). The temperature bench picks its ripple excursions by corner
+name, so it was run by hand with those of the locked corner of the same
+passives, and with band search at 0.325 V. The preset's level cancels vdd
+against R as the locked corners pair them, and misses `preset_level` at
+`ff_passive_high`. Each miss stands in the pending list (`crossing_range`,
 `crossing_temperature`, `crossing_preset`).
 
 The divider counted every modulus at every crossing (no count errors, taps
