@@ -382,8 +382,8 @@ runs named before they were accepted. Items not built yet stand in
      - Faults aimed at short benches, each bench fitting only the blocks its
        rows use, and cuts shown to move their figures by less than a tenth
        of the margin (``doc/notes.rst`` section 11).
-     - ``.ci/run`` pinned to two cores, its wall time in the README,
-       section 5.
+     - ``.ci/run`` pinned to two cores in a fresh clone: 81.5 minutes and
+       157 CPU minutes at commit 7b6b555 (README, section 5).
    * - M8
      - The preset block was not in the loop, which held vctrl and v1 with
        ideal sources.

@@ -55,7 +55,8 @@ Every figure below names the bench that made it and says whether it comes
 from the schematic (transistors in ngspice) or from the C++ loop model. No
 layout is drawn on ASAP7. Rows not met or not yet built stand in
 `signoff/pending`. The figures in sections 2.1 to 2.7 are those of the
-`signoff run` of the CI run recorded in section 5.
+`signoff run` of the CI run of commit 7b6b555 recorded in section 5, unless
+a figure names another run.
 
 Corners: tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +20 %), ff
 (0.735 V, -40 C, R and C -20 %).
@@ -99,26 +100,27 @@ The table gives the loop bench's figures.
 
 | Figure | tt | ss | ff | Run | Limit |
 |---|---|---|---|---|---|
-| Frequency error (ppm) | -7.09 | -14.42 | -3.26 | Settling run, schematic | within 100 (`lock_typical`, `lock_corners`) |
+| Frequency error (ppm) | -3.45 | -19.22 | -4.52 | Settling run, schematic | within 100 (`lock_typical`, `lock_corners`) |
 | VCO count errors, sign errors | 0, 0 | 0, 0 | 0, 0 | Transistor run, schematic | 0 (`loop_divider_counts`, `loop_correction_sign`) |
-| Supply power (mW) | 0.655 | 0.564 | 0.750 | Transistor run, schematic | at most 36 at tt (`power`) |
-| Model against transistors (%) | 26.7 | 20.5 | 29.0 | Model and transistor run | at most 20 (`model_agreement`) |
-| Band, lock control voltage (V) | 8, 0.327 | 12, 0.296 | 3, 0.351 | Fit | |
+| Supply power (mW) | 0.701 | 0.581 | 0.844 | Transistor run, schematic | at most 36 at tt (`power`) |
+| Model against transistors (%) | 5.71 | 6.71 | 4.90 | Model and transistor run | at most 20 (`model_agreement`) |
+| Band, lock control voltage (V) | 8, 0.334 | 12, 0.298 | 3, 0.363 | Fit | |
+| Start of vctrl at the preset's level (V) | 0.315 | 0.311 | 0.312 | Operating point, schematic | |
 
 The power is the analog supply alone, and the logic's share waits for the
-flow. It rose by about 0.17 mW at tt when the ring's tail mirror was made
-1:1 for noise (section 2.6). The model misses `model_agreement` at every
-corner, and the row stands in the pending list. In the transistor run's
-open stretch at tt the ring runs at 5.803 GHz at 0.327 V, 0.85 % above the
-fitted band, so the transistors' DIV - REF falls about 0.1 ns below the
-model's by the ninth cycle. On the ring before its band currents were
-filtered and its tail mirror made 1:1 the gap was 11.6, 12.5 and 6.7 %,
-with that ring 1.2 to 0.35 % below its fitted band. The cause of the
-offset between the ring's fit and the transistor run is not found. The lock
-transient of the settling run at tt is in `doc/plots/lock_tt.png`, and the
-step response of the transistor run and the model in
-`doc/plots/step_tt.png`. DIV is the retimed divider edge, two VCO periods
-after the raw one, so the locked DIV - REF sits near 2 TVCO (0.35 ns).
+flow. It includes the band currents that are steered into the dummy diode
+(section 2.4), about 0.04 mW at band 8 at tt. The loop closes up to 52 mV
+from its lock value (ff), and the filter's zero at 64 ns leaves a slow tail,
+so the settling run needs its 128 cycles (`doc/notes.rst` 11.3). In the
+open stretch of the transistor run at tt the ring ran 0.09 % below its
+fitted band (measured by hand on a run of d48801e, `doc/notes.rst` 10.16),
+and the model follows the transistors within 0.03 ns in every
+compared cycle at every corner. The step responses of the transistor run
+and the model are in `doc/plots/step_tt.png`, `step_ss.png` and
+`step_ff.png`, and the lock transient of the settling run at tt in
+`doc/plots/lock_tt.png`, all from the loop bench of the CI run. DIV is the
+retimed divider edge, two VCO periods after the raw one, so the locked
+DIV - REF sits near 2 TVCO (0.35 ns).
 
 `make loop-full CORNER=...` keeps the whole 128-cycle transistor run with the
 same step. Its results are in the table below.
@@ -160,23 +162,27 @@ largest over seeds and both fractions.
 
 | Figure | tt | ss | ff | Run | Limit |
 |---|---|---|---|---|---|
-| Phase margin, worst over N = 20 to 26 and bands (deg) | 51.0 | 48.0 | 50.3 | Model | at least 45 (`phase_margin`) |
-| Fractional spur at 23 + 1/64 after trim (dBc) | -42.5 | -45.6 | -39.9 | Model | at most -35 (`fractional_spur`) |
-| The same at code 128 (dBc) | -41.4 | -44.5 | -37.9 | Model | |
-| Trim from code 128 to cal_done (us) | 570 | 549 | 620 | Model | at most 1000 (`lms_convergence`) |
-| Residual mismatch after trim (%) | 1.77 | 1.19 | 1.73 | Pump and DAC, schematic, at the model's code | at most 3 (`residual_mismatch`) |
-| Trimmed less balanced code near 5.0 and 6.5 GHz | +4.4, -0.6 | +1.9, +5.1 | +6.0, +4.2 | Model and schematic | |
-| Cold start, LOCK and cal_done (us) | 46.3, 415 | 46.3, 420 | 46.3, 479 | Model | |
+| Phase margin, worst over N = 20 to 26 and bands (deg) | 50.85 | 47.97 | 50.54 | Model | at least 45 (`phase_margin`) |
+| Fractional spur at 23 + 1/64 after trim (dBc) | -42.42 | -45.56 | -40.59 | Model | at most -35 (`fractional_spur`) |
+| The same at code 128 (dBc) | -41.40 | -44.48 | -38.65 | Model | |
+| Trim from code 128 to cal_done (us) | 590 | 549 | 599 | Model | at most 1000 (`lms_convergence`) |
+| Residual mismatch after trim (%) | 1.27 | 0.96 | 2.29 | Pump and DAC, schematic, at the model's code | at most 3 (`residual_mismatch`) |
+| Trimmed less balanced code near 5.0 and 6.5 GHz | +4.2, +2.0 | +2.5, +3.1 | +5.8, +4.2 | Model and schematic | |
+| Cold start, LOCK and cal_done (us) | 46.3, 415 | 46.3, 420 | 46.3, 480 | Model | |
 | Sensor noise a sample (uV rms) | 755 | 775 | 752 | Fit, schematic | |
+| C2's share of the sensor's reading, error (%) | -0.37 | -0.13 | -0.15 | Sensor fit, schematic | within 10 (`sensor_charge_share`) |
 
 The phase margin is that of the fitted loop gain Icp Kvco Z(s)/(N s), with
 the ring's tuning pole and half a reference period of delay, at every N from
 20 to 26 and every band that reaches N x 250 MHz inside 0.20 to 0.45 V. The
 spur is read from the model's VCO edge times at the fractional offset, and
-meets the stretch goal of -40 dBc at tt and ss but misses it by 0.11 dB at
-ff. With 5000 ppm of spread the trim held `cal_done` and LOCK at every
-corner. The cold start's LOCK includes the bias settle of 6400 reference
-cycles (25.6 us). Random jitter is in section 2.6.
+meets the stretch goal of -40 dBc at every corner. With 5000 ppm of spread
+the trim held `cal_done` and LOCK at every corner. The cold start's LOCK
+includes the bias settle of 6400 reference cycles (25.6 us). The
+`sensor_share` bench runs the sensor fit alone and holds C2's share of what
+the sensor reads to C2/(C1 + C2), since an error e in that share moves the
+trim's null by e/16 of what a sensor on vctrl alone would. Random jitter is
+in section 2.6.
 
 ### 2.3 Logic
 
@@ -201,10 +207,29 @@ The `ring` bench runs every band at 0.20 and 0.45 V of control voltage.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest frequency (GHz) | 4.03 | 3.44 | 4.84 | at most 5.0 (`range_low`) |
-| Highest frequency (GHz) | 7.45 | 6.65 | 8.42 | at least 6.5 (`range_high`) |
-| Least band overlap (%) | 56.0 | 50.7 | 63.3 | at least 10 (`band_overlap`) |
-| Kvco, bands 0 and 15 (GHz/V) | 2.04, 1.95 | 1.79, 1.71 | 2.43, 2.31 | |
+| Lowest frequency (GHz) | 3.99 | 3.41 | 4.81 | at most 5.0 (`range_low`) |
+| Highest frequency (GHz) | 7.46 | 6.66 | 8.43 | at least 6.5 (`range_high`) |
+| Least band overlap (%) | 55.1 | 49.7 | 62.6 | at least 10 (`band_overlap`) |
+| Kvco, bands 0 and 15 (GHz/V) | 2.05, 1.95 | 1.80, 1.71 | 2.44, 2.31 | |
+
+Every band finger runs at all times behind a cascode of its own, and a
+switch pair on its band bit steers its current into the ring or into a
+dummy diode, so the fingers' gate charge on the filtered bias does not
+follow the band. The `ring_switch` bench switches the ring between bands at
+0.325 V and compares its mean frequency over the 16 reference cycles from
+the eighth after the switch with the same band started from its operating
+point. The table gives the errors.
+
+| Switch | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| 8 to 0 (%) | 0.015 | 0.025 | 0.008 | |
+| 8 to 15 (%) | -0.003 | -0.003 | -0.004 | |
+| 0 to 8 (%) | 0.002 | 0.003 | 0.002 | |
+| 15 to 8 (%) | 0.021 | 0.029 | 0.013 | |
+| Worst (%) | 0.021 | 0.029 | 0.013 | at most 0.15 (`band_switch_error`) |
+
+The ring before the fingers were steered switched them off at their
+drains and gave 0.40, 0.32, 0.42 and 0.32 % at tt (`doc/notes.rst` 10.15).
 
 The bands are 3.1 to 4.3 % apart, so that a band keeps its margin over
 temperature. The `temperature` bench runs every band at the corner's process
@@ -219,12 +244,17 @@ mean at the corner (+42/-14 mV at 5.0 GHz at tt).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Window margin (mV) | 18.4 | 14.1 | 11.0 | at least 0 (`band_temperature_margin`) |
-| Worst target (GHz), band | 6.400, 11 | 5.125, 8 | 5.100, 1 | |
+| Window margin (mV) | 14.9 | 9.8 | 15.0 | at least 0 (`band_temperature_margin`) |
+| Worst target (GHz), band | 6.400, 11 | 5.625, 12 | 5.650, 4 | |
 | Search level at -40 and 100 C (V) | 0.315, 0.314 | 0.312, 0.311 | 0.312, 0.311 | |
 
+With the fingers steered the margin fell by 3.5 and 4.3 mV at tt and ss
+and rose by 4.0 mV at ff. Spread spectrum moves vctrl by about 15 mV after
+band search, which the margin does not hold yet at ss (pending
+`spread_temperature_margin`).
+
 The tuning curves are in `doc/plots/tuning.png` (`make plots` at commit
-7643b99, schematic).
+7b6b555, schematic).
 
 ### 2.5 Supply ripple and preset
 
@@ -240,9 +270,10 @@ the 5.75 GHz case alone at tt, as a short check of the supply rejection
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Deterministic jitter, worst (ps pp) | 5.67 | 7.45 | 4.82 | at most 25 (`supply_jitter`) |
-| At 5.0, 5.75 and 6.5 GHz (ps pp) | 5.67, 5.29, 5.17 | 7.05, 7.13, 7.45 | 4.82, 4.47, 4.24 | |
+| Deterministic jitter, worst (ps pp) | 6.25 | 7.58 | 5.44 | at most 25 (`supply_jitter`) |
+| At 5.0, 5.75 and 6.5 GHz (ps pp) | 6.25, 5.77, 5.52 | 7.58, 7.48, 7.31 | 5.44, 5.05, 4.71 | |
 | Bands | 4, 8, 12 | 8, 12, 15 | 0, 3, 7 | |
+| 5.75 GHz alone (ps pp) | 5.77 | | | at most 25 (`supply_jitter_mid`) |
 
 The `preset` bench drives `pre` on the real filter with pump, DAC, sensor
 and the ring's V-to-I as loads, from vctrl and v1 at 0, 0.20 and 0.45 V.
@@ -252,7 +283,7 @@ which cancel each other at the corners.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Level (mV) | 315.1 | 312.0 | 311.6 | within 25 of 311 (`preset_level`) |
+| Level (mV) | 315.1 | 312.0 | 311.7 | within 25 of 311 (`preset_level`) |
 | Settling to 5 mV, worst start (ns) | 364 | 527 | 230 | at most 750 (`preset_settling`) |
 | Step at release (mV) | 0.035 | 0.115 | 0.010 | at most 5 (`preset_release`) |
 | Supply current off, on (uA) | 0.33, 67.6 | 0.34, 57.6 | 0.38, 79.5 | off at most 1 (`preset_off_current`) |
@@ -276,20 +307,23 @@ source to the output, and the phase noise is integrated from 10 kHz to
 the model's own CLKOUT edges at the trimmed code. The reference's phase
 noise is not given by the specification, and a clean 250 MHz reference is
 assumed (-150 dBc/Hz floor, -130 dBc/Hz at 10 kHz falling 20 dB a decade).
+The rows hold at ss, so CI runs the noise at ss alone. The figures at tt
+and ff come from `signoff sim` runs of the model bench at commit 2cb8bfd,
+whose ring, fits and model are those of the CI run.
 
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| Ring | 3.74 | 4.06 | 3.95 |
-| Pump, offset sink, DAC and bias | 0.92 | 0.89 | 0.95 |
-| Filter resistor | 0.19 | 0.20 | 0.19 |
-| Quantisation after trim, worst seed | 0.79 | 0.57 | 1.10 |
-| Divider, detector, buffer | 0.10, 0.12, 0.02 | 0.17, 0.21, 0.04 | 0.07, 0.08, 0.02 |
+| Ring | 3.75 | 4.09 | 4.23 |
+| Pump, offset sink, DAC and bias | 0.92 | 0.89 | 0.91 |
+| Filter resistor | 0.19 | 0.20 | 0.18 |
+| Quantisation after trim, worst seed | 0.80 | 0.57 | 1.02 |
+| Divider, detector, buffer | 0.10, 0.12, 0.02 | 0.17, 0.21, 0.04 | 0.07, 0.07, 0.02 |
 | Reference (assumed profile) | 0.14 | 0.14 | 0.15 |
-| Total without the reference | 3.93 | 4.21 | 4.21 |
-| Total | 3.94 | **4.21** | 4.22 |
+| Total without the reference | 3.95 | 4.23 | 4.45 |
+| Total | 3.95 | **4.24** | 4.45 |
 
-The row `random_jitter` holds the total at ss to 5 ps, and the stretch row
-to 4 ps. The ring's share comes mostly from its tail current. The band
+The row `random_jitter` holds the total at ss to 5 ps, which it meets, and
+the stretch row to 4 ps, which it misses by 0.24 ps. The ring's share comes mostly from its tail current. The band
 fingers' gates are filtered from the reference (200 kOhm, 10 pF) and the
 tail mirror is 1:1, which cut the tail's white noise at ss from 5.9e-21 to
 1.35e-22 A^2/Hz and the estimate at ss from 19.6 to 4.2 ps (model bench
@@ -302,23 +336,26 @@ No analog block is drawn on ASAP7, so the layout step is a rerun of the
 ring, ripple and model benches with `cwire` doubled in a copy of each
 corner's header (`ring_wire2`, `ripple_wire2`, `model_wire2`). The model
 rerun fits every block with the doubled load, trims at mismatch seeds 1
-and 4, which gave the worst residuals at tt and ff, reruns pump and DAC at
-the trimmed codes and repeats the noise estimate. Rows `wire2_*` hold the
-specification's limits with the loads doubled.
+and 4, which gave the worst residuals at tt and ff on an earlier ring,
+reruns pump and DAC at the trimmed codes and repeats the noise estimate at
+ss. Rows `wire2_*` hold the specification's limits with the loads doubled.
+The `ring_wire2_mid` bench runs bands 6 to 9 alone at ss, a short check of
+the steps around the band MSB (row `wire2_band_overlap_mid`).
 
 | Margin | tt 1x, 2x | ss 1x, 2x | ff 1x, 2x | Limit |
 |---|---|---|---|---|
-| Lowest frequency (GHz) | 4.03, 4.01 | 3.44, 3.42 | 4.84, 4.83 | at most 5.0 |
-| Highest frequency (GHz) | 7.45, 7.39 | 6.65, 6.58 | 8.42, 8.37 | at least 6.5 |
-| Least band overlap (%) | 56.0, 55.5 | 50.7, 50.6 | 63.3, 62.8 | at least 10 |
-| Kvco of band 8 (GHz/V) | 1.98, 1.97 | 1.72, 1.71 | 2.35, 2.35 | |
-| Phase margin (deg) | 51.0, 50.9 | 48.0, 48.0 | 50.3, 50.4 | at least 45 |
-| Residual mismatch (%) | 1.77, 1.09 | 1.19, 0.67 | 1.73, 1.52 | at most 3 |
-| Supply jitter (ps pp) | 5.67, 5.74 | 7.45, 7.72 | 4.82, 4.87 | at most 25 |
-| Random jitter (ps rms) | 3.94, 3.87 | 4.21, 4.18 | 4.22, 4.41 | at most 5 at ss |
+| Lowest frequency (GHz) | 3.99, 3.98 | 3.41, 3.39 | 4.81, 4.79 | at most 5.0 |
+| Highest frequency (GHz) | 7.46, 7.40 | 6.66, 6.59 | 8.43, 8.38 | at least 6.5 |
+| Least band overlap (%) | 55.1, 54.8 | 49.7, 49.8 | 62.6, 62.3 | at least 10 |
+| Kvco of band 8 (GHz/V) | 1.98, 1.97 | 1.73, 1.72 | 2.36, 2.35 | |
+| Phase margin (deg) | 50.85, 50.78 | 47.97, 48.14 | 50.54, 50.46 | at least 45 |
+| Residual mismatch (%) | 1.27, 1.18 | 0.96, 0.59 | 2.29, 1.51 | at most 3 |
+| Supply jitter (ps pp) | 6.25, 6.32 | 7.58, 7.73 | 5.44, 5.48 | at most 25 |
+| Random jitter (ps rms) | | 4.24, 4.21 | | at most 5 at ss |
 
 The 1x residual is the worst of five seeds and the 2x residual the worst of
-seeds 1 and 4.
+seeds 1 and 4. On the current ring the worst 1x seeds are 1 at tt and 4 at
+ff, as the rerun takes them.
 
 ### 2.8 Crossings
 
@@ -409,38 +446,50 @@ ends `SIGNOFF OPEN`, which CI accepts, and the pending list is printed by CI.
 
 ## 5. Run time of CI
 
-`.ci/run` was run whole in a fresh clone of commit 7643b99 with `../shared`
-beside it and an empty HOME, on this machine's 8 cores with nothing else
-running. It took 61 min: 6 for the packages' check, the build and the unit
-tests, 37 for the benches of the specification's rows and 18 for the
-planted faults. It ended `SIGNOFF FAIL` on `model_agreement` alone, which
-now stands in the pending list, and every planted fault was caught. The
-figures of sections 2.1 to 2.7 are those of this run.
+`.ci/run` was run whole in a fresh clone of commit 7b6b555 with `../shared`
+beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on
+this machine, whose other cores ran other work. It took 81.5 minutes of
+wall time and 157 CPU minutes: 2.8 for the packages' check, the build on
+both cores and the unit tests, 76.8 for the benches of the specification's
+rows and 1.9 for the planted faults. It ended `SIGNOFF OPEN` with the three
+flow rows open, and every planted fault was caught. The figures of sections
+2.1 to 2.7 are those of this run. A run of commit 0046741 before it, with
+the band-plate fault on the whole doubled-load ring and four simulations a
+bench, took 89.5 minutes and gave the same figures.
 
-`signoff` runs up to eight bench runs at once (a bench at one corner is one
-run), and each command bench runs up to four simulations at once. The table
-gives the CPU seconds that each command bench printed in this run.
+`signoff` runs as many bench runs at once as it has cores (a bench at one
+corner is one run), and each command bench runs as many simulations at
+once, four at most. The table gives each bench's CPU seconds at each
+corner. The command benches printed theirs in the pinned run. The deck
+benches print none, and their figures are the user and system time of
+`signoff sim` of each at commit 7b6b555 on free cores, as is the `units`
+bench's.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 1427 | 1278 | 1782 |
-| `model` | 1377 | 1310 | 1435 |
-| `model_wire2` | 903 | 861 | 974 |
-| `ripple` | 549 | 542 | 540 |
-| `ripple_wire2` | 506 | 511 | 562 |
-| `temperature` | 244 | 225 | 230 |
-| `model` under the fault `sensor_swapped_coupling` | 1151 | 1078 | 1408 |
-| `ripple` under the fault `tail_gate_cap_on_ground` | 462 | 468 | 446 |
+| `loop` | 778 | 675 | 876 |
+| `model` | 748 | 789 | 793 |
+| `model_wire2` | 332 | 363 | 410 |
+| `ripple` | 214 | 184 | 183 |
+| `ripple_wire2` | 147 | 146 | 163 |
+| `ripple_mid` | 58 | | |
+| `temperature` | 133 | 127 | 151 |
+| `sensor_share` | 33 | 35 | 27 |
+| `ring`, deck | 99 | 65 | 104 |
+| `ring_switch`, deck | 236 | 211 | 282 |
+| `preset`, deck | 157 | 149 | 156 |
+| `ring_wire2` | 102 | 71 | 104 |
+| `ring_wire2_mid` | | 17 | |
+| `units` | 45 | | |
 
-The machine's counters gave 399 CPU minutes of user and system time over
-the whole run, the deck benches (`ring`, `ring_wire2`, `preset`), the logic
-bench and its fault, the build and the unit tests included. That is above
-the 30 to 45 minutes aimed at on 8 cores, and a 2-core machine would take
-about 200 minutes against CI's 120. This stands in `signoff/pending` as
-`ci_time`. The largest parts to shorten are the model bench's block fits,
-which run three times at every corner (with the loads doubled and under
-the residual fault), and the ripple bench's 105 ns runs at 200 steps a VCO
-period.
+The logic bench prints no CPU figure, and a `signoff sim` of it at
+commit 514d846, with four shards on free cores, took 309 CPU s. The loop
+bench's settling run takes 39 to 48 % of its time and the transistor run
+30 to 42 %, and the model bench's block fits 72 to 80 % of its own. The flow
+of the logic has about 8 minutes of the 90 left, and the largest parts to
+shorten next are the transistor run at ff, which takes 100 steps a VCO
+period (pending `ff_step_collapse`), and the sensor and DAC fits at the
+model bench's five seeds.
 
 The whole 128-cycle transistor run of `make loop-full` is not part of CI.
 Its one simulated pass takes about 50 minutes of one core at tt and ss and
@@ -455,7 +504,7 @@ The repository holds sources, benches, tests and a few small plots.
 | `spice/` | one subcircuit a block, the top `bausyn.sp`, and the settling run's behavioural ring and divider in `spice/behav/` |
 | `rtl/` | the logic, one module a file under `bausyn_logic` |
 | `model/` | the event-driven C++ loop model, its parameter reader, phase margin, spur and jitter extractors, and the `bausynmodel` and `jitter` tools |
-| `benches/` | ngspice decks, the fit and noise decks and command benches (`fit.sh`, `model.sh`, `noise.sh`, `loop.sh`, `ripple.sh`, `temperature.sh`, `wire2.sh`, `logic.sh`, `units.sh`), the d_cosim wrappers of the logic, the crossings configuration |
+| `benches/` | ngspice decks, the fit and noise decks and command benches (`fit.sh`, `model.sh`, `noise.sh`, `loop.sh`, `ripple.sh`, `temperature.sh`, `wire2.sh`, `sensor_share.sh`, `logic.sh`, `units.sh`), the d_cosim wrappers of the logic, the crossings configuration |
 | `verif/` | the logic bench around the model and its case list |
 | `src/` | C++ measurement tools: loop edges and counts (`loopmeasure`), mismatch netlists (`mismatch`), residual slopes (`residual`), time-interval error (`tiemeasure`), band temperature margin (`bandmargin`) |
 | `tests/` | unit tests of the measurement, the model and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
