@@ -16,9 +16,9 @@ source "$root/benches/lib.sh"
 # the one with every wire load doubled, and MODEL_EXTRAS=0 leaves out the
 # trims next to 5.0 and 6.5 GHz and the spread run. The random-jitter rows
 # hold at ss alone, so the noise runs are made at ss unless MODEL_JITTER
-# says otherwise. f1 is the spur row's fraction and f2
-# a round one, where a near-zero p once biased the trim. low and high lie
-# next to 5.0 and 6.5 GHz, where the trim runs only at a fraction.
+# says otherwise. f1 is the spur row's fraction and f2 a round one, where a
+# near-zero p once biased the trim. low and high lie next to 5.0 and
+# 6.5 GHz, where the trim runs only at a fraction.
 
 read -ra seeds <<< "${MODEL_SEEDS:-1 2 3 4 5}"
 (( ${#seeds[@]} > 0 )) || { echo "MODEL_SEEDS names no seed" >&2; exit 1; }
