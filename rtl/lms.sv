@@ -197,14 +197,33 @@ module lms #(
   // ---------------------------------------------------------------------------
   // Decision
   // ---------------------------------------------------------------------------
+  // The block's verdict is registered and acted on one edge later, so the
+  // sensor bit only reaches the count within its own cycle. The next block
+  // has then taken one sample with the old code.
 
-  logic       decide, up, down, held, coasting, step_up, step_down, push;
+  logic       judged, judged_idle, judged_stuck, up, down;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      judged       <= 1'b0;
+      judged_idle  <= 1'b0;
+      judged_stuck <= 1'b0;
+      up           <= 1'b0;
+      down         <= 1'b0;
+    end else begin
+      judged       <= block_end;
+      judged_idle  <= block_idle;
+      judged_stuck <= block_stuck;
+      up           <= total_next > 0;
+      down         <= total_next < 0;
+    end
+  end
+
+  logic       decide, held, coasting, step_up, step_down, push;
   logic [7:0] code, code_step, center;
   logic       last_up, last_valid;
 
-  assign decide = block_end && !block_idle;
-  assign up     = total_next > 0;
-  assign down   = total_next < 0;
+  assign decide = judged && !judged_idle;
   assign held   = !up && !down;
 
   // In the search a held decision repeats the last step, so that a quiet
@@ -311,7 +330,7 @@ module lms #(
 
     // A block whose bits never change carries no sign at all, as from a
     // stuck bit, and fails like a check.
-    end else if (block_end && block_stuck) begin
+    end else if (judged && judged_stuck) begin
       failures   <= failures + 2'd1;
       seen       <= '0;
       last_valid <= 1'b0;
@@ -324,7 +343,7 @@ module lms #(
         code  <= gain_preset;
       end
 
-    end else if (block_end && block_idle) begin
+    end else if (judged && judged_idle) begin
       cal_idle <= 1'b1;
       if (checking) begin
         state      <= SEARCH;
@@ -394,12 +413,11 @@ module lms #(
         end else if (state == AVERAGING) begin
           code_sum <= code_sum + 12'(code_step);
           averaged <= averaged + 5'd1;
+          // The centre is registered here and RESTART moves the code to the
+          // first check one edge later, to keep the average off that path.
           if (averaged == 5'(AVERAGE - 1)) begin
-            state  <= CHECK_HIGH;
+            state  <= RESTART;
             center <= average_code;
-            code   <= average_code > 8'(255 - CHECK_OFFSET) ? 8'd255 : average_code + 8'(CHECK_OFFSET);
-            blocks <= '0;
-            votes  <= '0;
           end
         end
       end

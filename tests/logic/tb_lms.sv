@@ -402,10 +402,10 @@ module tb_lms;
     first_step("high gain, F 2^-20, ahead 3 mV", 96.0, 3.0e-3,  0.0,     1,      EIGHTH, -1);
 
     // Integer setting with the full blocks: no decision, the code held
-    // The first block opens two edges after run rises and decides one edge
+    // The first block opens two edges after run rises and decides two edges
     // after its 4096th sample.
     start(1'b0, MODEL, 160.0, 0, 0);
-    run_cycles(4097);
+    run_cycles(4098);
     if (cal_idle) fail("cal_idle before the end of the first block");
     run_cycles(1);
     report("integer setting");
