@@ -173,6 +173,18 @@ test: test-noise
 test-noise:
 	bash tests/noise_test.sh
 
+# Flow figures from a finished flow of known values, and reports that must fail
+.PHONY: test-flow-figures
+test: test-flow-figures
+
+test-flow-figures:
+	bash tests/flow_figures_test.sh
+
+# Stock ORFS flow of the logic, outside sign-off
+.PHONY: flow
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
 # ---------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration
 # ---------------------------------------------------------------------------
