@@ -146,6 +146,32 @@ for folder in "${job_folders[@]}"; do
 done
 
 # ---------------------------------------------------------------------------
+# Spur spectra
+# ---------------------------------------------------------------------------
+# The seed that sets the spur row is run again with its gain code held at
+# 128 and at its trimmed code, over a record as long as the trim's, and the
+# phase spectrum of each run is kept.
+
+spectrum_seed=${seeds[0]}
+spectrum_level=$(model_figure spur_dbc "seed${spectrum_seed}_f1")
+for seed in "${seeds[@]}"; do
+    level=$(model_figure spur_dbc "seed${seed}_f1")
+    if awk -v a="$level" -v b="$spectrum_level" 'BEGIN { exit !(a > b) }'; then
+        spectrum_seed=$seed
+        spectrum_level=$level
+    fi
+done
+
+held_spectrum() {   # name code
+    { echo "# seed${spectrum_seed}_f1"
+      "$model" held --params "$run/fit/seed$spectrum_seed.params" --nf "${fraction[f1]}" --code "$2" \
+          --spectrum "$run/spur_spectrum_$1.txt"
+    } > "$run/spur_spectrum_$1.log"
+}
+held_spectrum mid 128
+held_spectrum trimmed "$(code_of "$(model_figure trimmed_code "seed${spectrum_seed}_f1")")"
+
+# ---------------------------------------------------------------------------
 # Random jitter
 # ---------------------------------------------------------------------------
 # An estimate from .noise and sensitivities, not a transient with noise. The
@@ -167,7 +193,7 @@ if (( jitter_part )); then
         quant+=(--quant "$run/model/seed${seed}_f1.quant")
     done
     "$jitter" budget --params "$params" --noise "$run/noise/noise.params" --nf "${fraction[f1]}" \
-        --band "$jitter_band" "${quant[@]}" > "$run/jitter.txt"
+        --band "$jitter_band" "${quant[@]}" --psd "$run/phase_noise.txt" > "$run/jitter.txt"
 fi
 
 # ---------------------------------------------------------------------------

@@ -13,6 +13,7 @@
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace {
 
@@ -28,7 +29,8 @@ const char* const usage =
     "  coldstart --params P --nf X [--seed S]\n"
     "  spread    --params P --nf X --ppm PPM [--seed S]\n"
     "  spur      --edges FILE [--nominal-hz F] [--spacing-hz F] [--min-offset-hz F]\n"
-    "            [--max-offset-hz F]\n"
+    "            [--max-offset-hz F] [--spectrum OUT]\n"
+    "  held      --params P --nf X --code C --spectrum OUT\n"
     "\n"
     "Figures are printed as 'name = value' lines. Any bad input exits non-zero.\n";
 
@@ -246,7 +248,17 @@ int spur(const Options& options)
         settings.max_offset_hz < 0)
         throw UsageError("frequencies must not be negative");
 
-    const SpurResult result = extract_spur(read_edges(options.text("edges")), settings);
+    const std::vector<double> edges  = read_edges(options.text("edges"));
+    const SpurResult          result = extract_spur(edges, settings);
+
+    if (options.has("spectrum")) {
+        char heading[160];
+        std::snprintf(heading, sizeof heading,
+                      "phase spectrum of %zu edges at %.6f GHz, flat-top window, bins of %.1f Hz", result.edges,
+                      result.frequency_hz * 1e-9, result.resolution_hz);
+        write_spectrum(options.text("spectrum"), spur_spectrum(edges, settings), heading);
+    }
+
     figure("edges", static_cast<double>(result.edges), "%.0f");
     figure("frequency_hz", result.frequency_hz, "%.9e");
     if (settings.nominal_hz > 0)
@@ -256,6 +268,59 @@ int spur(const Options& options)
     figure("spur_dbc", result.spur_dbc, "%.3f");
     figure("spur_phase_deg", result.spur_phase_deg, "%.2f");
     figure("spur_reference_s", result.reference_s, "%.9e");
+    return 0;
+}
+
+// Spur record of the trim at a gain code held from the start, with the trim's
+// settling and record lengths
+int held(const Options& options)
+{
+    const TrimOptions trim_settings;
+    const LoopParams  params = read_params(options.text("params"));
+    const double      nf     = nf_option(options);
+    const int         code   = static_cast<int>(options.whole("code", 0, 255));
+    const std::string path   = options.text("spectrum");
+
+    LoopModel model(params, ModelSettings{});
+    Setup     setup;
+    setup.nf            = nf;
+    setup.cal_mode      = cal_override;
+    setup.gain_code     = code;
+    setup.settle_cycles = 16;
+    setup.preset_cycles = 16;
+    configure(model, setup);
+    if (!model.run_until([&] { return !model.logic().sensor_hold; }, trim_settings.lock_cycles))
+        throw std::runtime_error("no LOCK within " + std::to_string(trim_settings.lock_cycles) +
+                                 " reference cycles");
+    model.run_ref_cycles(trim_settings.settle_cycles);
+    if (model.logic().gain != code)
+        throw std::runtime_error("the DAC gain code is " + std::to_string(model.logic().gain) + ", not " +
+                                 std::to_string(code));
+
+    model.record_ring_edges(true);
+    model.run_ref_cycles(trim_settings.spur_cycles);
+    model.record_ring_edges(false);
+    if (!model.logic().lock)
+        throw std::runtime_error("LOCK fell during the spur record");
+
+    SpurSettings settings;
+    settings.nominal_hz    = nf * params.fref_hz;
+    settings.min_offset_hz = trim_settings.spur_min_hz;
+    settings.max_offset_hz = params.fref_hz / 2;
+    const std::vector<double>& edges  = model.record().ring;
+    const SpurResult           result = extract_spur(edges, settings);
+
+    char heading[200];
+    std::snprintf(heading, sizeof heading,
+                  "phase spectrum of the model at %s, N.F %.6f, band %d, gain code %d held, %zu edges, "
+                  "flat-top window, bins of %.1f Hz",
+                  params.corner.c_str(), nf, model.logic().band, code, result.edges, result.resolution_hz);
+    write_spectrum(path, spur_spectrum(edges, settings), heading);
+
+    figure("band", model.logic().band, "%.0f");
+    figure("held_code", code, "%.0f");
+    figure("spur_dbc", result.spur_dbc, "%.2f");
+    figure("spur_hz", result.spur_hz, "%.6e");
     return 0;
 }
 
@@ -282,7 +347,9 @@ int main(int argc, char** argv)
             return spread(Options(argc, argv, {"params", "nf", "ppm", "seed"}));
         if (command == "spur")
             return spur(Options(argc, argv, {"edges", "nominal-hz", "spacing-hz", "min-offset-hz",
-                                             "max-offset-hz"}));
+                                             "max-offset-hz", "spectrum"}));
+        if (command == "held")
+            return held(Options(argc, argv, {"params", "nf", "code", "spectrum"}));
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::fprintf(stderr, "bausynmodel: %s\n\n%s", error.what(), usage);

@@ -64,7 +64,7 @@ $(MODEL_OBJ)/model/%.o: model/%.cpp $(MODEL_LOGIC)/libVbausyn_logic.a
 
 test-model: $(BUILD)/bin/bausynmodel $(MODEL_TESTS) $(BUILD)/bin/jitter $(BUILD)/tests/jitter_test
 	$(BUILD)/tests/model_test $(BUILD)/bin/bausynmodel tests/cases $(BUILD)/tests/model
-	$(BUILD)/tests/spur_test $(BUILD)/bin/bausynmodel $(BUILD)/tests/spur
+	$(BUILD)/tests/spur_test $(BUILD)/bin/bausynmodel tests/cases $(BUILD)/tests/spur
 	$(BUILD)/tests/jitter_test $(BUILD)/bin/jitter $(BUILD)/bin/bausynmodel tests/cases $(BUILD)/tests/jitter
 
 $(MODEL_TESTS): $(BUILD)/tests/%: $(MODEL_OBJ)/tests/%.o $(MODEL_CORE_OBJ) $(MODEL_MEASURE) \

@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <map>
@@ -472,6 +473,74 @@ double JitterBudget::total_s() const
     return std::sqrt(rest * rest + reference_s * reference_s);
 }
 
+// ---------------------------------------------------------------------------
+// Output noise of each source
+// ---------------------------------------------------------------------------
+
+OutputNoise::OutputNoise(const LoopParams& params, const NoiseParams& noise, const OperatingPoint& point,
+                         const ReferenceProfile& reference)
+    : params_(params), noise_(noise), point_(point), reference_(reference), loop_(params, point)
+{
+    if (std::fabs(noise.ring_freq_hz / point.fout_hz - 1) > ring_freq_tolerance)
+        throw JitterError(noise.source + ": the ring ran at " + std::to_string(noise.ring_freq_hz * 1e-9) +
+                          " GHz, not near the operating point's " + std::to_string(point.fout_hz * 1e-9) +
+                          " GHz");
+    omega_   = 2 * pi * point.fout_hz;
+    scale_   = std::pow(point.fout_hz / noise.ring_freq_hz, 2);
+    thermal_ = 4 * boltzmann * (params.temp_c + kelvin) * params.r_ohm;
+}
+
+// Ring, scaled to the output frequency at the same timing noise
+double OutputNoise::ring(double f) const
+{
+    return scale_ * (noise_.ring_white_rad2hz / (f * f) + noise_.ring_flicker_rad2hz2 / (f * f * f)) *
+           loop_.ring(f);
+}
+
+double OutputNoise::pump(double f) const
+{
+    return (noise_.pump_white_a2hz + noise_.pump_flicker_a2 / f) * loop_.pump(f);
+}
+
+double OutputNoise::resistor(double f) const
+{
+    return thermal_ * loop_.resistor(f);
+}
+
+// Divider and detector, white once a reference cycle
+double OutputNoise::divider(double f) const
+{
+    return omega_ * omega_ * noise_.divider_jitter_s * noise_.divider_jitter_s * 2.0 / params_.fref_hz *
+           loop_.detector(f);
+}
+
+double OutputNoise::detector(double f) const
+{
+    return omega_ * omega_ * noise_.detector_jitter_s * noise_.detector_jitter_s * 2.0 / params_.fref_hz *
+           loop_.detector(f);
+}
+
+// Buffer, white at every VCO edge
+double OutputNoise::buffer(double) const
+{
+    return omega_ * omega_ * noise_.buffer_jitter_s * noise_.buffer_jitter_s * 2.0 / point_.fout_hz;
+}
+
+// Reference, at N.F times its phase
+double OutputNoise::reference(double f) const
+{
+    return point_.nf * point_.nf * reference_.s_phi(f) * loop_.detector(f);
+}
+
+double OutputNoise::total(double f) const
+{
+    return ring(f) + pump(f) + resistor(f) + divider(f) + detector(f) + buffer(f) + reference(f);
+}
+
+// ---------------------------------------------------------------------------
+// Budget
+// ---------------------------------------------------------------------------
+
 JitterBudget jitter_budget(const LoopParams& params, const NoiseParams& noise,
                            const std::vector<QuantRecord>& quant, double nf,
                            const ReferenceProfile& reference, const Band& band, int ring_band)
@@ -488,49 +557,24 @@ JitterBudget jitter_budget(const LoopParams& params, const NoiseParams& noise,
     const OperatingPoint& point = budget.point;
     const LoopTransfer    loop(params, point);
     budget.bandwidth_hz = loop.bandwidth_hz();
-
-    if (std::fabs(noise.ring_freq_hz / point.fout_hz - 1) > ring_freq_tolerance)
-        throw JitterError(noise.source + ": the ring ran at " + std::to_string(noise.ring_freq_hz * 1e-9) +
-                          " GHz, not near the operating point's " + std::to_string(point.fout_hz * 1e-9) +
-                          " GHz");
+    const OutputNoise output(params, noise, point, reference);
 
     const double omega    = 2 * pi * point.fout_hz;
     const double to_time  = 1.0 / omega;
     const auto   rms_time = [&](double variance) { return std::sqrt(variance) * to_time; };
-
-    // Ring, scaled to the output frequency at the same timing noise
-    const double scale = std::pow(point.fout_hz / noise.ring_freq_hz, 2);
-    budget.ring_s = rms_time(integrate(
-        [&](double f) {
-            return scale * (noise.ring_white_rad2hz / (f * f) + noise.ring_flicker_rad2hz2 / (f * f * f)) *
-                   loop.ring(f);
-        },
-        band));
-
-    // Pump, offset sink, DAC and bias current into vctrl
-    budget.pump_s = rms_time(integrate(
-        [&](double f) { return (noise.pump_white_a2hz + noise.pump_flicker_a2 / f) * loop.pump(f); }, band));
-
-    // Filter resistor, 4kTR at the corner's temperature
-    const double thermal = 4 * boltzmann * (params.temp_c + kelvin) * params.r_ohm;
-    budget.resistor_s = rms_time(integrate([&](double f) { return thermal * loop.resistor(f); }, band));
-
-    // Divider and detector, white once a reference cycle
-    const double per_hz = 2.0 / params.fref_hz;
-    const auto   edge_variance = [&](double sigma) {
-        return integrate([&](double f) { return omega * omega * sigma * sigma * per_hz * loop.detector(f); },
-                         band);
+    const auto   rms_of   = [&](double (OutputNoise::*source)(double) const) {
+        return rms_time(integrate([&](double f) { return (output.*source)(f); }, band));
     };
-    budget.divider_s  = rms_time(edge_variance(noise.divider_jitter_s));
-    budget.detector_s = rms_time(edge_variance(noise.detector_jitter_s));
 
-    // Buffer, white at every VCO edge and outside the loop
-    budget.buffer_s = rms_time(omega * omega * noise.buffer_jitter_s * noise.buffer_jitter_s * 2.0 /
-                               point.fout_hz * (band.high_hz - band.low_hz));
+    budget.ring_s      = rms_of(&OutputNoise::ring);
+    budget.pump_s      = rms_of(&OutputNoise::pump);
+    budget.resistor_s  = rms_of(&OutputNoise::resistor);
+    budget.divider_s   = rms_of(&OutputNoise::divider);
+    budget.detector_s  = rms_of(&OutputNoise::detector);
+    budget.reference_s = rms_of(&OutputNoise::reference);
 
-    // Reference, at N.F times its phase
-    budget.reference_s = rms_time(integrate(
-        [&](double f) { return nf * nf * reference.s_phi(f) * loop.detector(f); }, band));
+    // The buffer's white density integrates in closed form
+    budget.buffer_s = rms_time(output.buffer(band.low_hz) * (band.high_hz - band.low_hz));
 
     // Quantisation residual, the worst record. The model's own edges carry
     // the charge error and also the timing of UP against the DAC's window
@@ -549,4 +593,54 @@ JitterBudget jitter_budget(const LoopParams& params, const NoiseParams& noise,
         budget.quant_charge_s = std::max(budget.quant_charge_s, entry.charge_s);
     }
     return budget;
+}
+
+// ---------------------------------------------------------------------------
+// Phase noise by source
+// ---------------------------------------------------------------------------
+
+std::vector<PhaseNoisePoint> phase_noise(const OutputNoise& noise, const Band& band, int points_per_decade)
+{
+    if (!(band.low_hz > 0 && band.high_hz > band.low_hz && points_per_decade >= 1))
+        throw JitterError("the phase noise needs 0 < low < high and a point a decade at least");
+    const int steps =
+        std::max(1, static_cast<int>(std::ceil(std::log10(band.high_hz / band.low_hz) * points_per_decade)));
+    std::vector<PhaseNoisePoint> points;
+    for (int i = 0; i <= steps; ++i) {
+        const double    f = band.low_hz * std::pow(band.high_hz / band.low_hz, static_cast<double>(i) / steps);
+        PhaseNoisePoint point;
+        point.offset_hz = f;
+        point.ring      = noise.ring(f);
+        point.pump      = noise.pump(f);
+        point.resistor  = noise.resistor(f);
+        point.divider   = noise.divider(f);
+        point.detector  = noise.detector(f);
+        point.buffer    = noise.buffer(f);
+        point.reference = noise.reference(f);
+        point.total     = noise.total(f);
+        points.push_back(point);
+    }
+    return points;
+}
+
+void write_phase_noise(const std::string& path, const std::vector<PhaseNoisePoint>& points,
+                       const std::string& heading)
+{
+    if (points.empty())
+        throw JitterError(path + ": no points to write");
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (file == nullptr)
+        throw JitterError(path + ": cannot write file");
+
+    // L(f) = S_phi / 2
+    const auto dbc = [](double s_phi) { return 10 * std::log10(s_phi / 2); };
+    std::fprintf(file, "# %s\n", heading.c_str());
+    std::fprintf(file, "# offset_hz ring pump resistor divider detector buffer reference total\n");
+    for (const PhaseNoisePoint& point : points)
+        std::fprintf(file, "%.6e %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f\n", point.offset_hz, dbc(point.ring),
+                     dbc(point.pump), dbc(point.resistor), dbc(point.divider), dbc(point.detector),
+                     dbc(point.buffer), dbc(point.reference), dbc(point.total));
+    const bool failed = std::ferror(file) != 0;
+    if (std::fclose(file) != 0 || failed)
+        throw JitterError(path + ": write error");
 }

@@ -122,6 +122,35 @@ private:
     OperatingPoint point_;
 };
 
+// One-sided phase noise S_phi(f) at the output of each continuous source in
+// rad^2/Hz. The quantisation residual is left out, since at a fraction such
+// as 1/64 it is a set of lines and not a density.
+class OutputNoise
+{
+public:
+    OutputNoise(const LoopParams& params, const NoiseParams& noise, const OperatingPoint& point,
+                const ReferenceProfile& reference = {});
+
+    double ring(double f) const;
+    double pump(double f) const;       // pump, offset sink, DAC and bias
+    double resistor(double f) const;
+    double divider(double f) const;
+    double detector(double f) const;
+    double buffer(double f) const;     // white, outside the loop
+    double reference(double f) const;
+    double total(double f) const;
+
+private:
+    LoopParams       params_;
+    NoiseParams      noise_;
+    OperatingPoint   point_;
+    ReferenceProfile reference_;
+    LoopTransfer     loop_;
+    double           omega_   = 0;
+    double           scale_   = 0;   // ring spectrum to the output frequency
+    double           thermal_ = 0;   // 4kTR of the filter resistor
+};
+
 // ---------------------------------------------------------------------------
 // Budget
 // ---------------------------------------------------------------------------
@@ -181,3 +210,28 @@ JitterBudget jitter_budget(const LoopParams& params, const NoiseParams& noise,
                            const std::vector<QuantRecord>& quant, double nf,
                            const ReferenceProfile& reference = {}, const Band& band = {},
                            int ring_band = -1);
+
+// ---------------------------------------------------------------------------
+// Phase noise by source
+// ---------------------------------------------------------------------------
+
+struct PhaseNoisePoint
+{
+    double offset_hz = 0;
+    double ring      = 0;   // S_phi, rad^2/Hz
+    double pump      = 0;
+    double resistor  = 0;
+    double divider   = 0;
+    double detector  = 0;
+    double buffer    = 0;
+    double reference = 0;
+    double total     = 0;
+};
+
+// Points spaced evenly in log f over the band, both ends included
+std::vector<PhaseNoisePoint> phase_noise(const OutputNoise& noise, const Band& band, int points_per_decade = 20);
+
+// One offset a line with each source's L(f) = S_phi / 2 in dBc/Hz, under
+// comment lines of heading and the column names
+void write_phase_noise(const std::string& path, const std::vector<PhaseNoisePoint>& points,
+                       const std::string& heading);

@@ -16,13 +16,14 @@ namespace {
 const char* const usage =
     "usage: jitter point  --params P --nf X [--band B]\n"
     "       jitter budget --params P --noise F --nf X --quant Q [--quant Q ...] [--band B]\n"
+    "                     [--psd OUT]\n"
     "\n"
     "  point   band and vctrl of the operating point at N.F, from the fitted blocks,\n"
     "          at the band given or else the one nearest N.F x fref at 0.325 V\n"
     "  budget  rms jitter of each source from 10 kHz to 100 MHz in ps, with the\n"
     "          quantisation residual of the worst record (its edges, and its charge\n"
     "          error through the loop), and the sum with and without the assumed\n"
-    "          reference\n";
+    "          reference, and with --psd each continuous source's L(f) in dBc/Hz\n";
 
 double nf_option(const Options& options)
 {
@@ -79,6 +80,17 @@ int budget(const Options& options)
     const JitterBudget     result =
         jitter_budget(params, noise, quant, nf_option(options), reference, band, band_option(options));
 
+    // Written ahead of the figures, so that a failed write prints none
+    if (options.has("psd")) {
+        char heading[200];
+        std::snprintf(heading, sizeof heading,
+                      "L(f) in dBc/Hz at %s, N.F %.6f, band %d, %.4f GHz, from .noise and sensitivities "
+                      "through the fitted loop, reference assumed",
+                      params.corner.c_str(), result.point.nf, result.point.band, result.point.fout_hz * 1e-9);
+        write_phase_noise(options.text("psd"),
+                          phase_noise(OutputNoise(params, noise, result.point, reference), band), heading);
+    }
+
     std::printf("# jitter estimate at %s from .noise and sensitivities through the fitted loop, "
                 "%.0f kHz to %.0f MHz, S_phi = 2 L(f)\n",
                 params.corner.c_str(), band.low_hz * 1e-3, band.high_hz * 1e-6);
@@ -121,7 +133,8 @@ int main(int argc, char** argv)
         if (command == "point")
             return point(Options(argc, argv, {"params", "nf", "band"}));
         if (command == "budget")
-            return budget(Options(argc, argv, {"params", "noise", "nf", "quant", "band"}, {"quant"}));
+            return budget(Options(argc, argv, {"params", "noise", "nf", "quant", "band", "psd"},
+                                          {"quant"}));
         throw UsageError(command.empty() ? "a command is needed" : "unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::fprintf(stderr, "jitter: %s\n\n%s", error.what(), usage);

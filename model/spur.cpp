@@ -6,13 +6,16 @@
 #include <Eigen/Dense>
 #include <fftw3.h>
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <complex>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <memory>
 #include <sstream>
+#include <utility>
 
 namespace {
 
@@ -36,9 +39,20 @@ double window_value(size_t n, size_t length)
            flat_top[3] * std::cos(3 * x) + flat_top[4] * std::cos(4 * x);
 }
 
-}  // namespace
+// Phase of the edges against their fitted line, windowed, and its spectrum
+struct PhaseSpectrum
+{
+    size_t                            count      = 0;
+    double                            middle     = 0;   // index of the middle edge
+    double                            period     = 0;
+    double                            start      = 0;   // t0 of the line, from the first edge
+    double                            window_sum = 0;
+    std::vector<std::complex<double>> bins;
 
-SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& settings)
+    double amplitude(size_t k) const { return 2.0 * std::abs(bins[k]) / window_sum; }
+};
+
+PhaseSpectrum phase_spectrum(const std::vector<double>& edges)
 {
     const size_t count = edges.size();
     if (count < minimum_edges)
@@ -52,55 +66,74 @@ SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& se
     }
 
     // Straight line t = t0 + n T, fitted about the middle edge
-    const double    middle = 0.5 * static_cast<double>(count - 1);
+    PhaseSpectrum spectrum;
+    spectrum.count  = count;
+    spectrum.middle = 0.5 * static_cast<double>(count - 1);
     Eigen::MatrixXd design(count, 2);
     Eigen::VectorXd times(count);
     for (size_t n = 0; n < count; ++n) {
         design(n, 0) = 1.0;
-        design(n, 1) = static_cast<double>(n) - middle;
+        design(n, 1) = static_cast<double>(n) - spectrum.middle;
         times(n)     = edges[n] - edges[0];
     }
-    const Eigen::Vector2d line   = design.colPivHouseholderQr().solve(times);
-    const double          period = line(1);
-    if (!(period > 0))
+    const Eigen::Vector2d line = design.colPivHouseholderQr().solve(times);
+    spectrum.start  = line(0);
+    spectrum.period = line(1);
+    if (!(spectrum.period > 0))
         throw SpurError("the edges give no positive period");
-
-    SpurResult result;
-    result.edges         = count;
-    result.frequency_hz  = 1.0 / period;
-    result.offset_ppm    = settings.nominal_hz > 0 ? (result.frequency_hz / settings.nominal_hz - 1) * 1e6 : 0;
-    result.resolution_hz = result.frequency_hz / static_cast<double>(count);
-    result.reference_s   = edges[0] + line(0);
 
     // Windowed phase and its spectrum
     std::unique_ptr<double, FftwFree> input_memory(fftw_alloc_real(count));
     std::unique_ptr<fftw_complex, FftwFree> output_memory(fftw_alloc_complex(count / 2 + 1));
-    double* input  = input_memory.get();
-    auto*   output = reinterpret_cast<std::complex<double>*>(output_memory.get());
-    double  window_sum = 0;
+    double* input = input_memory.get();
     for (size_t n = 0; n < count; ++n) {
-        const double residual = times(n) - line(0) - line(1) * (static_cast<double>(n) - middle);
+        const double residual = times(n) - line(0) - line(1) * (static_cast<double>(n) - spectrum.middle);
         const double w        = window_value(n, count);
-        input[n]              = -2 * pi * residual / period * w;
-        window_sum += w;
+        input[n]              = -2 * pi * residual / spectrum.period * w;
+        spectrum.window_sum += w;
     }
     fftw_plan plan = fftw_plan_dft_r2c_1d(static_cast<int>(count), input, output_memory.get(),
                                           FFTW_ESTIMATE);
     fftw_execute(plan);
     fftw_destroy_plan(plan);
 
-    const auto amplitude = [&](size_t k) { return 2.0 * std::abs(output[k]) / window_sum; };
-    const size_t last_bin = count / 2;
+    const auto* output = reinterpret_cast<const std::complex<double>*>(output_memory.get());
+    spectrum.bins.assign(output, output + count / 2 + 1);
+    return spectrum;
+}
 
-    // Search range in bins
-    const double bins_per_hz = 1.0 / result.resolution_hz;
+// First and last bin searched
+std::pair<size_t, size_t> search_range(const PhaseSpectrum& spectrum, double resolution_hz,
+                                       const SpurSettings& settings)
+{
+    const double bins_per_hz = 1.0 / resolution_hz;
     size_t       first       = static_cast<size_t>(std::ceil(settings.min_offset_hz * bins_per_hz));
     first                    = std::max<size_t>(first, main_lobe_bins);
-    size_t last              = last_bin - main_lobe_bins;
+    size_t last              = spectrum.count / 2 - main_lobe_bins;
     if (settings.max_offset_hz > 0)
         last = std::min(last, static_cast<size_t>(std::floor(settings.max_offset_hz * bins_per_hz)));
     if (first > last)
         throw SpurError("the record is too short for the offsets searched");
+    return {first, last};
+}
+
+}  // namespace
+
+SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& settings)
+{
+    const PhaseSpectrum spectrum = phase_spectrum(edges);
+    const size_t        count    = spectrum.count;
+
+    SpurResult result;
+    result.edges         = count;
+    result.frequency_hz  = 1.0 / spectrum.period;
+    result.offset_ppm    = settings.nominal_hz > 0 ? (result.frequency_hz / settings.nominal_hz - 1) * 1e6 : 0;
+    result.resolution_hz = result.frequency_hz / static_cast<double>(count);
+    result.reference_s   = edges[0] + spectrum.start;
+
+    const auto amplitude = [&](size_t k) { return spectrum.amplitude(k); };
+    const double bins_per_hz = 1.0 / result.resolution_hz;
+    const auto [first, last] = search_range(spectrum, result.resolution_hz, settings);
 
     // Largest line, among whole multiples of the spacing when one is given
     size_t best = 0;
@@ -126,11 +159,43 @@ SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& se
     // The window is even about the middle edge, so the bin turned back by the
     // middle's delay holds the line's phase there.
     const std::complex<double> centred =
-        output[best] * std::polar(1.0, 2 * pi * static_cast<double>(best) * middle / static_cast<double>(count));
+        spectrum.bins[best] *
+        std::polar(1.0, 2 * pi * static_cast<double>(best) * spectrum.middle / static_cast<double>(count));
     result.spur_hz        = static_cast<double>(best) * result.resolution_hz;
     result.spur_dbc       = 20 * std::log10(amplitude(best) / 2);
     result.spur_phase_deg = std::arg(centred) * 180 / pi;
     return result;
+}
+
+std::vector<SpectrumBin> spur_spectrum(const std::vector<double>& edges, const SpurSettings& settings)
+{
+    const PhaseSpectrum spectrum   = phase_spectrum(edges);
+    const double        resolution = 1.0 / (spectrum.period * static_cast<double>(spectrum.count));
+    const auto [first, last]       = search_range(spectrum, resolution, settings);
+
+    std::vector<SpectrumBin> result;
+    for (size_t k = first; k <= last; ++k) {
+        const double level = 20 * std::log10(spectrum.amplitude(k) / 2);
+        result.push_back({static_cast<double>(k) * resolution, std::max(level, spectrum_floor_dbc)});
+    }
+    return result;
+}
+
+void write_spectrum(const std::string& path, const std::vector<SpectrumBin>& spectrum,
+                    const std::string& heading)
+{
+    if (spectrum.empty())
+        throw SpurError(path + ": no bins to write");
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (file == nullptr)
+        throw SpurError(path + ": cannot write file");
+    std::fprintf(file, "# %s\n", heading.c_str());
+    std::fprintf(file, "# offset_hz level_dbc\n");
+    for (const SpectrumBin& bin : spectrum)
+        std::fprintf(file, "%.6e %.2f\n", bin.offset_hz, bin.level_dbc);
+    const bool failed = std::ferror(file) != 0;
+    if (std::fclose(file) != 0 || failed)
+        throw SpurError(path + ": write error");
 }
 
 std::vector<double> read_edges(const std::string& path)

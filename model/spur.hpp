@@ -40,5 +40,23 @@ struct SpurError : std::runtime_error
 
 SpurResult extract_spur(const std::vector<double>& edges, const SpurSettings& settings);
 
+// Every bin of the offsets that extract_spur searches, at the level a line
+// in that bin reads, so the largest bin is the spur when no spacing is
+// given. Between lines a bin reads the noise in its flat-top bandwidth,
+// about 3.8 bins wide, and not in dBc/Hz.
+struct SpectrumBin
+{
+    double offset_hz = 0;
+    double level_dbc = 0;
+};
+
+constexpr double spectrum_floor_dbc = -200;   // level written for an empty bin
+
+std::vector<SpectrumBin> spur_spectrum(const std::vector<double>& edges, const SpurSettings& settings);
+
+// One bin a line, "offset_hz level_dbc", under a comment line of heading
+void write_spectrum(const std::string& path, const std::vector<SpectrumBin>& spectrum,
+                    const std::string& heading);
+
 // One time in seconds a line, "#" starting a comment
 std::vector<double> read_edges(const std::string& path);

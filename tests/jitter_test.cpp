@@ -506,6 +506,109 @@ void test_tool()
 }
 
 // ---------------------------------------------------------------------------
+// Phase noise by source
+// ---------------------------------------------------------------------------
+
+// Columns of a phase-noise file, offset first, every line checked for nine
+// numbers
+std::vector<std::vector<double>> psd_rows(const std::string& path)
+{
+    std::vector<std::vector<double>> rows;
+    std::istringstream               lines(text_of(path));
+    std::string                      line;
+    while (std::getline(lines, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream  words(line);
+        std::vector<double> row;
+        for (double value; words >> value;)
+            row.push_back(value);
+        if (row.size() != 9 || !words.eof())
+            return {};
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+// rms seconds of one column of L(f) in dBc/Hz, trapezoids in log f
+double psd_rms_s(const std::vector<std::vector<double>>& rows, size_t column, double fout_hz)
+{
+    double variance = 0;
+    for (size_t i = 1; i < rows.size(); ++i) {
+        const double a = 2 * std::pow(10, rows[i - 1][column] / 10) * rows[i - 1][0];
+        const double b = 2 * std::pow(10, rows[i][column] / 10) * rows[i][0];
+        variance += 0.5 * (a + b) * std::log(rows[i][0] / rows[i - 1][0]);
+    }
+    return std::sqrt(variance) / (2 * pi * fout_hz);
+}
+
+void test_phase_noise()
+{
+    const LoopParams     params = read_params(cases + "/typical.params");
+    const NoiseParams    noise  = read_noise(cases + "/jitter_typical.noise");
+    const OperatingPoint point  = operating_point(AnalogBlocks(params), nf);
+    const OutputNoise    sources(params, noise, point);
+    const double         omega = 2 * pi * point.fout_hz;
+
+    // The buffer's white L(f) and the reference deep inside the loop, where
+    // it passes at N.F times its phase
+    const double buffer = omega * omega * std::pow(noise.buffer_jitter_s, 2) / point.fout_hz;
+    CHECK_NEAR(10 * std::log10(sources.buffer(3e6) / 2), 10 * std::log10(buffer), 1e-9);
+    const double reference = 10 * std::log10(1e-13 + 1e-15) + 20 * std::log10(nf);
+    CHECK_NEAR(10 * std::log10(sources.reference(1e4) / 2), reference, 0.02);
+
+    // Twice the ring's noise is 3 dB on the ring alone
+    const std::vector<std::string> ring_keys = {"ring_white_rad2hz", "ring_flicker_rad2hz2"};
+    const OutputNoise doubled(params, parse_noise(scaled(ring_keys, 2), "case.noise"), point);
+    for (double f : {1e4, 1e6, 1e8}) {
+        CHECK_NEAR(10 * std::log10(doubled.ring(f) / sources.ring(f)), 3.0103, 1e-6);
+        CHECK_NEAR(doubled.pump(f), sources.pump(f), 1e-30);
+    }
+
+    // Points at 20 a decade integrate to the budget's figures
+    const std::vector<PhaseNoisePoint> points = phase_noise(sources, Band{});
+    CHECK(points.size() == 81);
+    CHECK(points.front().offset_hz == 1e4);
+    CHECK_NEAR(points.back().offset_hz, 1e8, 1e-3);
+    for (const PhaseNoisePoint& at : points)
+        CHECK_NEAR(at.total, at.ring + at.pump + at.resistor + at.divider + at.detector + at.buffer + at.reference,
+                   1e-12 * at.total);
+
+    // The tool's file, against the budget it printed
+    const std::string path   = output + "/typical.psd";
+    const std::string common = " budget --params " + cases + "/typical.params --noise " + cases +
+                               "/jitter_typical.noise --nf 23.015625 --quant " + cases + "/jitter_sine.quant";
+    std::remove(path.c_str());
+    CHECK(run(tool + common + " --psd " + path) == 0);
+    const auto values = figures();
+    const auto rows   = psd_rows(path);
+    CHECK(rows.size() == 81);
+    CHECK(text_of(path).find("# offset_hz ring pump resistor divider detector buffer reference total") !=
+          std::string::npos);
+    const std::vector<std::pair<size_t, std::string>> columns = {
+        {1, "rj_ring_ps"},     {2, "rj_pump_ps"},   {3, "rj_resistor_ps"}, {4, "rj_divider_ps"},
+        {5, "rj_detector_ps"}, {6, "rj_buffer_ps"}, {7, "rj_reference_ps"}};
+    double parts = 0;
+    for (const auto& [column, name] : columns) {
+        if (rows.size() != 81 || !values.count(name))
+            continue;
+        CHECK_NEAR(psd_rms_s(rows, column, point.fout_hz) * 1e12 / values.at(name), 1.0, 0.005);
+        parts += std::pow(values.at(name), 2);
+    }
+    if (rows.size() == 81)
+        CHECK_NEAR(psd_rms_s(rows, 8, point.fout_hz) * 1e12 / std::sqrt(parts), 1.0, 0.005);
+
+    // A file that cannot be written, or a garbled noise file, fails with no
+    // figure and no file
+    CHECK(run(tool + common + " --psd " + output + "/absent/typical.psd") != 0);
+    CHECK(text_of(output + "/run.log").find("rj_ps") == std::string::npos);
+    std::remove(path.c_str());
+    CHECK(run(tool + " budget --params " + cases + "/typical.params --noise " + cases +
+              "/jitter_garbled.noise --nf 23.015625 --quant " + cases + "/jitter_sine.quant --psd " + path) != 0);
+    CHECK(!std::ifstream(path).good());
+}
+
+// ---------------------------------------------------------------------------
 // Band rms of clock edges
 // ---------------------------------------------------------------------------
 
@@ -631,6 +734,7 @@ int main(int argc, char** argv)
     test_worst_record();
     test_inputs();
     test_tool();
+    test_phase_noise();
     test_edges();
     test_model_record();
     return check_summary("jitter_test");

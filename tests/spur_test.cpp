@@ -5,6 +5,7 @@
 
 #include "spur.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -23,6 +24,7 @@ constexpr double carrier = 23.015625 * 250e6;
 constexpr double spacing = 250e6 / 64;
 
 std::string tool;
+std::string cases;
 std::string output;
 
 struct Tone
@@ -84,11 +86,15 @@ std::map<std::string, double> figures_of(const std::string& path)
     return figures;
 }
 
+int run_command(const std::string& arguments)
+{
+    const int status = std::system((tool + " " + arguments + " > " + output + "/run.log 2>&1").c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
 int run(const std::string& arguments)
 {
-    const int status =
-        std::system((tool + " spur " + arguments + " > " + output + "/run.log 2>&1").c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return run_command("spur " + arguments);
 }
 
 void write_edges(const std::string& path, const std::vector<double>& edges)
@@ -215,21 +221,160 @@ void test_command_line()
     CHECK(run("") != 0);
 }
 
+// ---------------------------------------------------------------------------
+// Spectrum of the edges
+// ---------------------------------------------------------------------------
+
+// Rows of a spectrum file, empty when any line is not two numbers
+std::vector<SpectrumBin> spectrum_rows(const std::string& path)
+{
+    std::vector<SpectrumBin> rows;
+    std::ifstream            file(path);
+    std::string              line;
+    while (std::getline(file, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream words(line);
+        SpectrumBin        bin;
+        std::string        extra;
+        if (!(words >> bin.offset_hz >> bin.level_dbc) || (words >> extra))
+            return {};
+        rows.push_back(bin);
+    }
+    return rows;
+}
+
+const SpectrumBin* largest(const std::vector<SpectrumBin>& bins)
+{
+    const SpectrumBin* best = nullptr;
+    for (const SpectrumBin& bin : bins)
+        if (best == nullptr || bin.level_dbc > best->level_dbc)
+            best = &bin;
+    return best;
+}
+
+// Level of the largest bin within two bins of an offset
+double level_near(const std::vector<SpectrumBin>& bins, double offset_hz, double resolution_hz)
+{
+    double level = spectrum_floor_dbc;
+    for (const SpectrumBin& bin : bins)
+        if (std::fabs(bin.offset_hz - offset_hz) <= 2 * resolution_hz)
+            level = std::max(level, bin.level_dbc);
+    return level;
+}
+
+void test_spectrum()
+{
+    SpurSettings settings;
+    settings.nominal_hz    = carrier;
+    settings.min_offset_hz = 1e6;
+    settings.max_offset_hz = 125e6;
+
+    // 10 mrad at the fractional offset and 4 mrad at twice it read -46.02
+    // and -53.98 dBc in their bins, and the largest bin is the spur
+    const std::vector<Tone>        tones = {{0.010, spacing, 0.3}, {0.004, 2 * spacing, -0.7}};
+    const std::vector<double>      edges = modulated_clock(carrier, tones, 100000);
+    const std::vector<SpectrumBin> bins  = spur_spectrum(edges, settings);
+    const SpurResult               spur  = extract_spur(edges, settings);
+    CHECK(!bins.empty());
+    if (bins.empty())
+        return;
+    CHECK_NEAR(bins.front().offset_hz, 1e6, spur.resolution_hz);
+    CHECK(bins.back().offset_hz <= 125e6);
+    CHECK_NEAR(bins[1].offset_hz - bins[0].offset_hz, spur.resolution_hz, 1e-6 * spur.resolution_hz);
+    CHECK_NEAR(largest(bins)->level_dbc, spur.spur_dbc, 1e-9);
+    CHECK_NEAR(largest(bins)->offset_hz, spacing, spur.resolution_hz);
+    CHECK_NEAR(level_near(bins, spacing, spur.resolution_hz), level(0.010), 0.1);
+    CHECK_NEAR(level_near(bins, 2 * spacing, spur.resolution_hz), level(0.004), 0.1);
+    CHECK(level_near(bins, 1.5 * spacing, spur.resolution_hz) < -100);
+
+    // Twice the modulation is 6 dB up in the same bins
+    const std::vector<SpectrumBin> twice =
+        spur_spectrum(modulated_clock(carrier, {{0.020, spacing, 0.3}, {0.008, 2 * spacing, -0.7}}, 100000),
+                      settings);
+    CHECK_NEAR(level_near(twice, spacing, spur.resolution_hz) - level_near(bins, spacing, spur.resolution_hz),
+               6.02, 0.05);
+    CHECK_NEAR(level_near(twice, 2 * spacing, spur.resolution_hz) -
+                   level_near(bins, 2 * spacing, spur.resolution_hz),
+               6.02, 0.05);
+
+    // Through the tool, the file's largest bin is the printed spur
+    const std::string good = output + "/spectrum.edges";
+    const std::string path = output + "/spectrum.txt";
+    write_edges(good, modulated_clock(carrier, tones, 60000));
+    std::remove(path.c_str());
+    CHECK(run("--edges " + good + " --min-offset-hz 1e6 --spectrum " + path) == 0);
+    const auto                     figures = figures_of(output + "/run.log");
+    const std::vector<SpectrumBin> rows    = spectrum_rows(path);
+    CHECK(rows.size() > 1000);
+    CHECK(figures.count("spur_dbc") == 1 && figures.count("spur_hz") == 1);
+    if (!rows.empty() && figures.count("spur_dbc") && figures.count("spur_hz")) {
+        CHECK_NEAR(largest(rows)->level_dbc, figures.at("spur_dbc"), 0.01);
+        CHECK_NEAR(largest(rows)->offset_hz, figures.at("spur_hz"), 1.0);
+        CHECK_NEAR(largest(rows)->level_dbc, level(0.010), 0.1);
+    }
+
+    // Garbled edges or a file that cannot be written fail with no figure,
+    // and the garbled edges leave no file
+    std::remove(path.c_str());
+    std::ofstream(output + "/spectrum_garbled.edges") << "1.0e-9\n1.2e-9\n1.3e-9 x\n";
+    CHECK(run("--edges " + output + "/spectrum_garbled.edges --spectrum " + path) != 0);
+    CHECK(!std::ifstream(path).good());
+    CHECK(run("--edges " + good + " --spectrum " + output + "/absent/spectrum.txt") != 0);
+    CHECK(figures_of(output + "/run.log").count("spur_dbc") == 0);
+}
+
+// ---------------------------------------------------------------------------
+// Spur record at a held gain code
+// ---------------------------------------------------------------------------
+
+void test_held()
+{
+    const std::string params = " --params " + cases + "/typical.params --nf 23.015625";
+    const std::string path   = output + "/held.txt";
+    std::remove(path.c_str());
+    CHECK(run_command("held" + params + " --code 128 --spectrum " + path) == 0);
+    const auto                     figures = figures_of(output + "/run.log");
+    const std::vector<SpectrumBin> rows    = spectrum_rows(path);
+    CHECK(figures.count("held_code") && figures.at("held_code") == 128);
+    CHECK(figures.count("spur_dbc") == 1 && figures.count("spur_hz") == 1);
+    CHECK(rows.size() > 1000);
+    if (!rows.empty() && figures.count("spur_dbc") && figures.count("spur_hz")) {
+        CHECK_NEAR(largest(rows)->level_dbc, figures.at("spur_dbc"), 0.01);
+        CHECK_NEAR(largest(rows)->offset_hz, figures.at("spur_hz"), 1.0);
+        CHECK(rows.front().offset_hz >= 1e6 && rows.back().offset_hz <= 125e6);
+    }
+
+    // A code out of range, a missing option or a garbled parameter file fails
+    // with no figure and no file
+    std::remove(path.c_str());
+    for (const std::string& arguments :
+         {"held" + params + " --code 256 --spectrum " + path, "held" + params + " --spectrum " + path,
+          "held --params " + cases + "/logic_garbled.params --nf 23.015625 --code 128 --spectrum " + path}) {
+        CHECK(run_command(arguments) != 0);
+        CHECK(figures_of(output + "/run.log").count("spur_dbc") == 0);
+        CHECK(!std::ifstream(path).good());
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
-    if (argc != 3) {
-        std::fprintf(stderr, "usage: spur_test TOOL OUTPUT\n");
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: spur_test TOOL CASES OUTPUT\n");
         return 2;
     }
     tool   = argv[1];
-    output = argv[2];
+    cases  = argv[2];
+    output = argv[3];
     mkdir(output.c_str(), 0755);
 
     test_known_tone();
     test_frequency_offset();
     test_largest_line();
     test_command_line();
+    test_spectrum();
+    test_held();
     return check_summary("spur_test");
 }
