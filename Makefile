@@ -9,7 +9,7 @@ CONFIG  := signoff/bausyn.toml
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test setup loop loop-behavioural loop-full ring review plots crossings clean
+.PHONY: all test setup loop loop-behavioural loop-full ring review plots datasheet crossings clean
 all:
 
 include src/build.mk
@@ -117,6 +117,29 @@ plots: setup
 	    $(call keep_log,ring,$$corner,$(BUILD)/plots) || exit 1; \
 	done
 	bash scripts/plot_tuning.sh $(BUILD)/plots doc/plots/tuning.png
+
+# ---------------------------------------------------------------------------
+# Datasheet tables and plots from a signoff run
+# ---------------------------------------------------------------------------
+# RUN is the folder build/signoff/bausyn of a whole signoff run. The phase
+# noise and spur plots are the model bench's at ss, where the random-jitter
+# rows are, and every plot names the commit of the run.
+
+DATASHEET_LOGS := $(BUILD)/datasheet
+
+datasheet: setup
+	@test -n "$(RUN)" || { echo "make datasheet needs RUN=path/to/build/signoff/bausyn" >&2; exit 1; }
+	python3 scripts/datasheet.py $(RUN) doc/datasheet_tables.rst
+	commit=$$(git -C $(RUN)/../../.. rev-parse --short HEAD) && \
+	bash scripts/plot_phase_noise.sh $(RUN)/spec/model/ss doc/plots/phase_noise_ss.png "model bench, commit $$commit" && \
+	bash scripts/plot_spur.sh $(RUN)/spec/model/ss doc/plots/spur_ss.png "model bench, commit $$commit" && \
+	rm -rf $(DATASHEET_LOGS) && mkdir -p $(DATASHEET_LOGS) && \
+	for corner in tt ss ff; do \
+	    cp $(RUN)/spec/ring/$$corner/run.log $(DATASHEET_LOGS)/ring_$$corner.log || exit 1; \
+	done && \
+	bash scripts/plot_tuning.sh $(DATASHEET_LOGS) doc/plots/tuning.png "ring bench, commit $$commit"
+	cp $(RUN)/spec/loop/tt/lock.png doc/plots/lock_tt.png
+	for corner in tt ss ff; do cp $(RUN)/spec/loop/$$corner/step.png doc/plots/step_$$corner.png || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Review benches, at the corners of the design review

@@ -9,6 +9,7 @@ set -euo pipefail
 
 logs=${1:?folder of ring_CORNER.log}
 output=${2:?output png}
+label=${3:-ring bench}
 data=$(mktemp -d)
 trap 'rm -rf "$data"' EXIT
 
@@ -27,7 +28,7 @@ done
 gnuplot <<EOF
 set terminal pngcairo size 800,600 font ",10"
 set output "$output"
-set title "Ring tuning curves, bands 0 to 15 (schematic, ring bench)"
+set title "Ring tuning curves, bands 0 to 15 (schematic, $label)"
 set xlabel "vctrl (V)"
 set ylabel "frequency (GHz)"
 set grid
