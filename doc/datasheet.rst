@@ -461,8 +461,8 @@ the mean frequency is removed. The results are given below (schematic).
 
 The ``model`` bench trims the DAC gain from code 128 at five mismatch seeds
 (10 mV sigma on every device's threshold) and reads the largest line of the
-CLKOUT phase spectrum at N.F = 23 + 1/64, with the gain code held at the
-trimmed code and at 128. The seed that sets the row is then run again with
+CLKOUT phase spectrum from 1 to 125 MHz off the carrier at
+N.F = 23 + 1/64, with the gain code held at the trimmed code and at 128. The seed that sets the row is then run again with
 its code held from the start, and its spectra are kept for the plot. The
 figures are given below (model).
 
