@@ -70,6 +70,18 @@ for seed in "${seeds[@]}"; do
             "${quant[@]}"
     done
 done
+# The requantiser against plain rounding, on the nominal fit. At f1 every
+# p is a multiple of 2^14 and the words are exact either way, so the pair
+# at f2 is the one that shows the shaping.
+declare -A requant_of=([nominal]=1 [norequant]=0)
+for f in f1 f2; do
+    for mode in nominal norequant; do
+        name=nominal_$f
+        [ "$mode" = nominal ] || name+=_norequant
+        model_start "$name" trim --params "$params" --nf "${fraction[$f]}" --requant "${requant_of[$mode]}" \
+            --quant "$run/model/$name.quant"
+    done
+done
 if (( extras_part )); then
     for f in low high; do
         model_start "nominal_$f" trim --params "$params" --nf "${fraction[$f]}"
@@ -168,6 +180,14 @@ if (( jitter_part )); then
     done
     "$jitter" budget --params "$params" --noise "$run/noise/noise.params" --nf "${fraction[f1]}" \
         --band "$jitter_band" "${quant[@]}" > "$run/jitter.txt"
+
+    # The same budget on the nominal trim at f1, with the requantiser and without
+    for mode in nominal norequant; do
+        record=$run/model/nominal_f1.quant
+        [ "$mode" = nominal ] || record=$run/model/nominal_f1_norequant.quant
+        "$jitter" budget --params "$params" --noise "$run/noise/noise.params" --nf "${fraction[f1]}" \
+            --band "$jitter_band" --quant "$record" > "$run/jitter_$mode.txt"
+    done
 fi
 
 # ---------------------------------------------------------------------------
@@ -210,6 +230,19 @@ done
 echo "trims_without_cal_done = $not_done"
 echo "spur_dbc = $spur_worst"
 echo "spur_mid_dbc = $spur_mid_worst"
+
+# Nominal trims with the requantiser and without, spur and quantisation
+# edges side by side
+for f in f1 f2; do
+    for mode in nominal norequant; do
+        name=nominal_$f
+        [ "$mode" = nominal ] || name+=_norequant
+        spur=$(model_figure spur_dbc "$name")
+        edges=$(model_figure quant_edges_ps "$name")
+        echo "spur_${f}_${mode}_dbc = $spur"
+        echo "quant_edges_${f}_${mode}_ps = $edges"
+    done
+done
 
 # A trim that never reached cal_done has no convergence time to give
 if (( not_done == 0 )); then
@@ -271,6 +304,14 @@ if (( jitter_part )); then
         echo "rj_${source}_ps = $(figure "rj_${source}_ps" "$run/jitter.txt")"
     done
     echo "rj_ps = $(figure rj_ps "$run/jitter.txt")"
+    for mode in nominal norequant; do
+        for part in quant quant_charge; do
+            value=$(figure "rj_${part}_ps" "$run/jitter_$mode.txt")
+            echo "rj_${part}_${mode}_ps = $value"
+        done
+        value=$(figure rj_ps "$run/jitter_$mode.txt")
+        echo "rj_${mode}_ps = $value"
+    done
     echo "noise_cpu_s = $(figure noise_cpu_s "$run/jitter.txt")"
 fi
 

@@ -6,7 +6,7 @@
 # a test without a verdict fails the bench.
 set -euo pipefail
 
-for test in mash dac_word lms ssc band_search lock_detect sequencer regs cdc_bundle bausyn_logic reset; do
+for test in mash requant dac_word lms ssc band_search lock_detect sequencer regs cdc_bundle bausyn_logic reset; do
     make -s "build/tests/logic/tb_$test.vvp" >&2
     log=${SIGNOFF_DIR:?run from signoff}/tb_$test.log
     vvp -n "build/tests/logic/tb_$test.vvp" > "$log" 2>&1 || true

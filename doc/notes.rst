@@ -542,6 +542,33 @@ and the fix that was kept. Entries are grouped by the part they concern.
    ends when 4 of the last 16 decisions settle and the code has moved by no
    more than 2 over them.
 
+6.15 Requantiser idle at F = 1/64
+   The requantiser was to be judged at N.F = 23 + 1/64, but there every p
+   from a zero start is a multiple of 2^14 and the plain rounding drops
+   nothing, so the words and the model's trim were the same with it and
+   without it (spur -44.18 dBc both ways at tt). The logic bench shapes at
+   F = 0.4 and checks at 1/64 only that the exact words are left alone,
+   and the model bench compares a pair of nominal trims at each of f1 and
+   f2.
+
+6.16 Clamp at the ends of the word
+   At F = 0.4 the logic bench saw the word's error below fref/32 fall by
+   26 dB, not the 50 dB that (1 - z^-1)^3 gives a white error. In a cycle
+   model of the modulator, 20 of 39000 requantised words ran past 0 or 255
+   near the ends of p's range, and the part that the clamp cuts is not fed
+   back. Feeding the clamped error back reached the full shaping there but
+   let the word move 8 LSB from the plain rounding and the error grow to
+   2.9 LSB at F = 0.3, so the error is still taken before the clamp.
+
+6.17 Feedback summed in front of the word adder
+   Holding the dropped bits of the last three words and forming
+   3 e[n-1] - 3 e[n-2] + e[n-3] from them left one adder after p on paper,
+   but ABC merged that sum into the word adder. Mapped for delay with
+   generic gates, the path from p to the cells took 47 levels against 24
+   for the plain rounding. The offset is now a register of its own, loaded
+   with the next cycle's feedback, which gave 34 levels to the cells and
+   33 to the offset register.
+
 7. Measurement
 ==============
 

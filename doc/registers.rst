@@ -128,6 +128,9 @@ are given below.
    * - ``RESET_SSC_ENABLE``, ``RESET_SSC_STEP``, ``RESET_SSC_HALF``
      - 0, 0, 4000
      - CTRL.ssc_enable, SSC_STEP, SSC_HALF
+   * - ``RESET_REQUANT``
+     - 1
+     - CTRL.requant
    * - ``RESET_SETTLE``, ``RESET_PRESET``
      - 6400, 250
      - TIMERS
@@ -171,6 +174,11 @@ ignore writes. The map is given below.
      -
      - 4
      - ``ssc_enable``: spread runs while LOCK is held
+   * -
+     -
+     - 5
+     - ``requant``: 1 sends the requantised DAC word, 0 the plain rounding
+       of p (section 8)
    * - 0x04
      - FREQ
      - 24:0
@@ -494,11 +502,75 @@ together stay below the feedback step, because the stage overloads beyond
 it. With 3 mV ahead and 3 mV after at once the tracked code lay 29 codes
 off.
 
-8. Verification
+8. DAC word
+===========
+
+The DAC sinks the pump's share of the modulator's accumulated error p,
+counted in 2\ :sup:`-20` of a VCO period. Its 8-bit word holds p in steps
+of 2\ :sup:`13`, so the plain word is 128 + p / 2\ :sup:`13` rounded and
+clamped to 0 to 255, and the 13 bits below it are dropped.
+
+With ``requant`` set, which is the reset value, a third-order requantiser
+forms the word instead. It subtracts 3 e[n-1] - 3 e[n-2] + e[n-3] from p
+before the rounding, where e is the rounding error of each word before the
+clamp, so the error of the word sent is e through (1 - z\ :sup:`-1`)\ :sup:`3`
+and lies mostly above the loop's bandwidth. The word sent lies within
+4 LSB of the plain word, and the structure is stable for every input. The
+state updates at each ``smp`` edge with the word register and rests at
+zero while ``requant`` is 0, when the word is exactly the plain rounding.
+The sign and strong flags of the trim (section 7) are taken from the plain
+word in either case.
+
+The requantiser acts only where p has bits below the word. At F = 1/64
+from a zero start every p is a multiple of 2\ :sup:`14`, so the word is
+exact and the same either way. Near either end of the range the clamp can
+cut the requantised word, and that part of the error is not shaped. The
+table below gives the word's error below fref/32 in the logic bench and
+the model's spur, quantisation edges and random jitter, with the
+requantiser and without.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 10 19 19
+
+   * - Figure
+     - Corner
+     - Plain rounding
+     - Requantised
+   * - Word error below fref/32 at F = 0.4, logic bench
+     - tt
+     - 3.25e-3 LSB\ :sup:`2`
+     - 7.9e-6 LSB\ :sup:`2`
+   * - Spur at N.F = 23 + 1/64, nominal fit
+     - tt, ss
+     - -44.18, -47.04 dBc
+     - -44.18, -47.04 dBc
+   * - Spur at N.F = 23.4, nominal fit
+     - tt, ss
+     - -44.33, -44.81 dBc
+     - -44.26, -44.87 dBc
+   * - Quantisation edges at N.F = 23 + 1/64, 10 kHz to 100 MHz
+     - tt, ss
+     - 0.633, 0.470 ps
+     - 0.633, 0.470 ps
+   * - Quantisation edges at N.F = 23.4, 10 kHz to 100 MHz
+     - tt, ss
+     - 0.617, 0.512 ps
+     - 0.621, 0.517 ps
+   * - Random jitter at N.F = 23 + 1/64, nominal trim
+     - ss
+     - 4.224 ps
+     - 4.224 ps
+
+The model's spur and its quantisation edges stay where they were at 23.4,
+where the word moves, so they are set by the charge left within each cycle
+and not by the dropped bits.
+
+9. Verification
 ===============
 
 Every module passes ``verilator --lint-only -Wall``, the whole logic
-synthesises with Yosys (``make synth-logic``, 7847 generic cells, no
+synthesises with Yosys (``make synth-logic``, 8502 generic cells, no
 latch), and the Icarus unit tests below run under ``make test-logic`` and
 the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
 ``tb_NAME: N errors``.
@@ -512,8 +584,15 @@ the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
    * - ``tb_mash``
      - Modulus range, mean and exact error over eight N.F, start state from
        straps and from a load against a reference
+   * - ``tb_requant``
+     - Twelve constant inputs over 32768 words each, a random and a ramped
+       input, with the mean word equal to the input to 2\ :sup:`-13` LSB and
+       the three running sums of the word's error within 2, 1 and 1/2 LSB,
+       every word within 4 LSB of the plain rounding over the whole range,
+       and the plain rounding exactly while off
    * - ``tb_dac_word``
-     - Word rounding and clamping, strong flag at the 8-code edges, cell
+     - Word rounding and clamping, the requantised word against a
+       reference, strong flag at the 8-code edges of the plain word, cell
        rotation, chop registered at E[k] and held through ``smp``
    * - ``tb_lms``
      - First step either side of balance against offsets at F = 1/64, 0.4,
@@ -541,7 +620,9 @@ the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
        changes made while either side is in reset
    * - ``tb_bausyn_logic``
      - Strapped start with ``pfd_en`` at edge 4, cold start through band
-       search to LOCK, APB overrides, spread mean, refusal, loss and relock
+       search to LOCK, requantiser on from reset, APB overrides, spread
+       mean, words within 4 LSB of the rounded p at N.F = 23.4 and equal to
+       it with ``requant`` cleared, refusal, loss and relock
    * - ``tb_reset``
      - Reset asserted with every clock running, unknown output bits counted
        (``reset_unknowns``)

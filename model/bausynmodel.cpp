@@ -21,7 +21,7 @@ const char* const usage =
     "\n"
     "  margin    --params P\n"
     "  trim      --params P --nf X [--noise-scale K] [--seed S] [--from-code C]\n"
-    "            [--quant OUT]\n"
+    "            [--quant OUT] [--requant 0|1]\n"
     "  step      --params P --nf X --band B --gain G --vctrl V --v1 V --phase-step S\n"
     "            --mash-acc1 A --mash-acc2 B --cycles N --csv OUT [--release-lead S]\n"
     "            [--enable-edge E] [--divider-edges-before K]\n"
@@ -120,10 +120,12 @@ int trim(const Options& options)
     settings.noise_scale = options.number("noise-scale", 1.0);
     settings.seed        = static_cast<uint64_t>(options.whole("seed", 0, 1L << 40, 1));
     settings.from_code   = static_cast<int>(options.whole("from-code", 0, 255, 128));
+    settings.requant     = options.whole("requant", 0, 1, 1) == 1;
     if (!(settings.noise_scale >= 0))
         throw UsageError("--noise-scale must not be negative");
 
     const TrimResult result = run_trim(read_params(options.text("params")), settings);
+    figure("requant", settings.requant ? 1 : 0, "%.0f");
     figure("band", result.band, "%.0f");
     figure("lock_us", result.lock_us, "%.3f");
     figure("lms_us", result.lms_us, "%.3f");
@@ -271,7 +273,8 @@ int main(int argc, char** argv)
         if (command == "margin")
             return margin(Options(argc, argv, {"params"}));
         if (command == "trim")
-            return trim(Options(argc, argv, {"params", "nf", "noise-scale", "seed", "from-code", "quant"}));
+            return trim(Options(argc, argv, {"params", "nf", "noise-scale", "seed", "from-code", "quant",
+                                             "requant"}));
         if (command == "step")
             return step(Options(argc, argv, {"params", "nf", "band", "gain", "vctrl", "v1", "phase-step",
                                              "mash-acc1", "mash-acc2", "cycles", "csv", "release-lead",

@@ -87,6 +87,10 @@ void Logic::set_mash_state(uint32_t acc1, uint32_t acc2, int modulus_less_16)
     root->bausyn_logic__DOT__u_mash__DOT__carry2 = 0;
     root->bausyn_logic__DOT__u_mash__DOT__error  = 0;
     root->bausyn_logic__DOT__u_mash__DOT__m      = static_cast<uint8_t>(modulus_less_16 & 0xF);
+
+    root->bausyn_logic__DOT__u_dac_word__DOT__u_requant__DOT__offset  = 4096;
+    root->bausyn_logic__DOT__u_dac_word__DOT__u_requant__DOT__error_1 = 0;
+    root->bausyn_logic__DOT__u_dac_word__DOT__u_requant__DOT__error_2 = 0;
     core_->top.eval();
     outputs_.m = core_->top.m;
     outputs_.p = mash_error(core_->top);

@@ -56,9 +56,10 @@ public:
     void apply(const LogicInputs& inputs);
 
     // Puts the MASH in the state that a strap of its reset values gives
-    // (accumulators, no carry, zero error, modulus N). A run compared with a
-    // strapped d_cosim run needs it, because the start registers written
-    // through APB load only after the crossings settle.
+    // (accumulators, no carry, zero error, modulus N), with the requantiser
+    // at rest as a reset leaves it. A run compared with a strapped d_cosim
+    // run needs it, because the start registers written through APB load
+    // only after the crossings settle.
     void set_mash_state(uint32_t acc1, uint32_t acc2, int modulus_less_16);
     const LogicInputs&  inputs() const { return inputs_; }
     const LogicOutputs& outputs() const { return outputs_; }

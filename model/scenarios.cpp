@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <limits>
 
 namespace {
@@ -62,7 +63,7 @@ uint32_t control_word(const Setup& setup)
 {
     return (setup.enable ? 1u : 0u) | (setup.band_override ? 1u << 1 : 0u) |
            (static_cast<uint32_t>(setup.cal_mode & 3) << 2) |
-           (setup.ssc_enable ? 1u << 4 : 0u);
+           (setup.ssc_enable ? 1u << 4 : 0u) | (setup.requant ? 1u << 5 : 0u);
 }
 
 void configure(LoopModel& model, const Setup& setup, bool release)
@@ -97,13 +98,16 @@ void configure(LoopModel& model, const Setup& setup, bool release)
 
 namespace {
 
-// DAC word of p as dac_word forms it, for the check that each window's cells
-// belong to the p that was read for it
+// DAC word of p as dac_word rounds it, for the check that each window's cells
+// belong to the p that was read for it. The requantiser moves the word sent
+// by 4 LSB at most, and a window paired with the wrong p misses by far more.
 int dac_word_of(int32_t p)
 {
     const int level = 128 + ((p + 4096) >> 13);
     return std::clamp(level, 0, 255);
 }
+
+constexpr int requant_reach = 4;
 
 int word_of(const LogicOutputs& out)
 {
@@ -118,6 +122,7 @@ SpurRun spur_at_code(LoopModel& model, const TrimOptions& options, int code,
     write(model, reg::gain, static_cast<uint32_t>(code));
     Setup held;
     held.cal_mode = cal_override;
+    held.requant  = options.requant;
     write(model, reg::ctrl, control_word(held));
     model.run_ref_cycles(options.settle_cycles);
     if (model.logic().gain != code)
@@ -138,7 +143,8 @@ SpurRun spur_at_code(LoopModel& model, const TrimOptions& options, int code,
             const LogicOutputs& out = model.logic();
             if (!loaded)
                 return;
-            if (word_of(out) != dac_word_of(p_raw))
+            const int miss = std::abs(word_of(out) - dac_word_of(p_raw));
+            if (miss > (options.requant ? requant_reach : 0))
                 throw ModelError("the DAC cells of a window do not match the word of its p");
             const DacSelect select{out.th, out.bn, out.gain};
             const double    vctrl = model.filter_state().vctrl;
@@ -186,6 +192,7 @@ TrimResult run_trim(const LoopParams& params, const TrimOptions& options)
     setup.gain_code     = options.from_code;
     setup.settle_cycles = 16;
     setup.preset_cycles = 16;
+    setup.requant       = options.requant;
     configure(model, setup);
     const double release = model.time();
 

@@ -16,7 +16,7 @@
 
 namespace reg {
 
-constexpr uint8_t ctrl     = 0x00;   // enable, band override, cal mode, ssc enable
+constexpr uint8_t ctrl     = 0x00;   // enable, band override, cal mode, ssc enable, requantiser
 constexpr uint8_t freq     = 0x04;   // N[24:20], F[19:0]
 constexpr uint8_t ssc_step = 0x08;
 constexpr uint8_t ssc_half = 0x0C;
@@ -64,6 +64,7 @@ struct Setup
     bool     ssc_enable     = false;
     double   ssc_ppm        = 0;
     int      ssc_half       = 4000;
+    bool     requant        = true;     // RESET_REQUANT
 };
 
 uint32_t control_word(const Setup& setup);
@@ -88,6 +89,7 @@ struct TrimOptions
     long     settle_cycles  = 2048;     // after a code is forced
     long     spur_cycles    = 8192;     // record of each spur
     double   spur_min_hz    = 1e6;
+    bool     requant        = true;
 };
 
 struct SpurRun

@@ -12,6 +12,7 @@ module bausyn_logic #(
   parameter logic [1:0]  RESET_CAL_MODE      = 2'd0,        // run, freeze, override
   parameter logic [7:0]  RESET_GAIN          = 8'd128,
   parameter logic        RESET_SSC_ENABLE    = 1'b0,
+  parameter logic        RESET_REQUANT       = 1'b1,
   parameter logic [19:0] RESET_SSC_STEP      = 20'd0,
   parameter logic [12:0] RESET_SSC_HALF      = 13'd4000,    // 31.25 kHz
   parameter logic [15:0] RESET_SETTLE        = 16'd6400,
@@ -65,7 +66,7 @@ module bausyn_logic #(
   // Register block
   // ---------------------------------------------------------------------------
 
-  logic        enable, band_override, ssc_enable;
+  logic        enable, band_override, ssc_enable, requant;
   logic [1:0]  cal_mode;
   logic [4:0]  n;
   logic [19:0] f, ssc_step, acc1, acc2;
@@ -80,6 +81,7 @@ module bausyn_logic #(
     .RESET_BAND_OVERRIDE (RESET_BAND_OVERRIDE),
     .RESET_CAL_MODE      (RESET_CAL_MODE),
     .RESET_SSC_ENABLE    (RESET_SSC_ENABLE),
+    .RESET_REQUANT       (RESET_REQUANT),
     .RESET_N             (RESET_N),
     .RESET_F             (RESET_F),
     .RESET_SSC_STEP      (RESET_SSC_STEP),
@@ -105,6 +107,7 @@ module bausyn_logic #(
     .band_override (band_override),
     .cal_mode      (cal_mode),
     .ssc_enable    (ssc_enable),
+    .requant       (requant),
     .n             (n),
     .f             (f),
     .ssc_step      (ssc_step),
@@ -134,7 +137,7 @@ module bausyn_logic #(
   logic unused_ref_load, unused_div_load, unused_band_load, unused_gain_load;
 
   localparam int REF_WIDTH  = 38;
-  localparam int DIV_WIDTH  = 69;
+  localparam int DIV_WIDTH  = 70;
   localparam int MASH_WIDTH = 40;
 
   logic        ref_enable, ref_band_override;
@@ -158,20 +161,21 @@ module bausyn_logic #(
   logic [19:0] div_f, div_step;
   logic [1:0]  div_cal_mode;
   logic [7:0]  div_gain_code;
-  logic        div_ssc_enable;
+  logic        div_ssc_enable, div_requant;
   logic [12:0] div_half;
 
   cdc_bundle #(
     .WIDTH (DIV_WIDTH),
     .RESET ({RESET_N, RESET_F, RESET_CAL_MODE, RESET_GAIN, RESET_SSC_ENABLE, RESET_SSC_STEP,
-             RESET_SSC_HALF})
+             RESET_SSC_HALF, RESET_REQUANT})
   ) u_div_config (
     .src_clk   (pclk),
     .src_rst_n (presetn),
-    .src_data  ({n, f, cal_mode, gain_code, ssc_enable, ssc_step, ssc_half}),
+    .src_data  ({n, f, cal_mode, gain_code, ssc_enable, ssc_step, ssc_half, requant}),
     .dst_clk   (win),
     .dst_rst_n (div_rst_n),
-    .dst_data  ({div_n, div_f, div_cal_mode, div_gain_code, div_ssc_enable, div_step, div_half}),
+    .dst_data  ({div_n, div_f, div_cal_mode, div_gain_code, div_ssc_enable, div_step, div_half,
+                 div_requant}),
     .dst_load  (unused_div_load)
   );
 
@@ -354,6 +358,7 @@ module bausyn_logic #(
     .smp           (smp),
     .rst_n         (div_rst_n),
     .p             (p),
+    .requant       (div_requant),
     .invert_next   (invert_next),
     .demod_next    (demod_next),
     .gain_in       (trim_code),

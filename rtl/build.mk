@@ -2,11 +2,11 @@
 # build.mk     Verilated logic for the loop run
 # ---------------------------------------------------------------------------
 
-LOGIC_MODULES := sync_bit reset_sync cdc_bundle div_count mash dac_word lms ssc \
+LOGIC_MODULES := sync_bit reset_sync cdc_bundle div_count mash requant dac_word lms ssc \
                  band_search lock_detect sequencer regs bausyn_logic
 LOGIC_RTL     := $(LOGIC_MODULES:%=rtl/%.sv)
 LOGIC_TOP     := benches/loop_logic.sv
-LOGIC_TESTS   := mash dac_word lms ssc band_search lock_detect sequencer regs cdc_bundle bausyn_logic reset
+LOGIC_TESTS   := mash requant dac_word lms ssc band_search lock_detect sequencer regs cdc_bundle bausyn_logic reset
 COSIM_DIR     := $(BUILD)/cosim
 LOGIC_RUN     := $(BUILD)/tests/logic
 NGSPICE_SRC   ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src

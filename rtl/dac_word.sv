@@ -10,6 +10,7 @@ module dac_word #(
   input  logic               smp,
   input  logic               rst_n,
   input  logic signed [21:0] p,
+  input  logic               requant,
   input  logic               invert_next,
   input  logic               demod_next,
   input  logic        [7:0]  gain_in,
@@ -25,14 +26,22 @@ module dac_word #(
 
   localparam int CELLS = 31;
 
-  // Offset-binary word
+  // Offset-binary words, rounded and requantised
   logic signed [9:0] level;
-  logic        [7:0] word;
+  logic        [7:0] rounded, word;
 
   assign level = 10'sd128 + 10'((p + 22'sd4096) >>> 13);
 
-  assign word = (level < 10'sd0)   ? 8'd0   :
-                (level > 10'sd255) ? 8'd255 : level[7:0];
+  assign rounded = (level < 10'sd0)   ? 8'd0   :
+                   (level > 10'sd255) ? 8'd255 : level[7:0];
+
+  requant u_requant (
+    .clk    (smp),
+    .rst_n  (rst_n),
+    .enable (requant),
+    .p      (p),
+    .word   (word)
+  );
 
   // Data-weighted averaging of the thermometer cells
   logic [4:0]  cells;
@@ -55,11 +64,13 @@ module dac_word #(
   // sinks its mid-scale charge. The sign and the strong flag are taken from
   // the rounded word, because a p that rounds near mid-scale gives the
   // sensor little or no signal, and giving it the sign of its word lets an
-  // offset ahead of the flip bias the trim.
+  // offset ahead of the flip bias the trim. The rule is about p, and the
+  // word sent keeps the sign, since a strong word lies 8 or more LSB from
+  // mid-scale and the requantiser moves it by 4 at most.
   logic       strong_next, gain_loaded;
   logic [7:0] gain_held;
 
-  assign strong_next = word >= 8'(128 + STRONG) || word <= 8'(128 - STRONG);
+  assign strong_next = rounded >= 8'(128 + STRONG) || rounded <= 8'(128 - STRONG);
 
   always_ff @(posedge smp or negedge rst_n) begin
     if (!rst_n) begin
@@ -74,7 +85,7 @@ module dac_word #(
       th            <= th_next;
       bn            <= word[2:0];
       pointer       <= pointer_next;
-      word_positive <= word > 8'd128;
+      word_positive <= rounded > 8'd128;
       word_strong   <= strong_next;
       gain_held     <= gain_in;
       gain_loaded   <= 1'b1;

@@ -7,6 +7,7 @@ module regs #(
   parameter logic        RESET_BAND_OVERRIDE = 1'b0,
   parameter logic [1:0]  RESET_CAL_MODE      = 2'd0,
   parameter logic        RESET_SSC_ENABLE    = 1'b0,
+  parameter logic        RESET_REQUANT       = 1'b1,
   parameter logic [4:0]  RESET_N             = 5'd23,
   parameter logic [19:0] RESET_F             = 20'd16384,
   parameter logic [19:0] RESET_SSC_STEP      = 20'd0,
@@ -33,6 +34,7 @@ module regs #(
   output logic        band_override,
   output logic [1:0]  cal_mode,
   output logic        ssc_enable,
+  output logic        requant,
   output logic [4:0]  n,
   output logic [19:0] f,
   output logic [19:0] ssc_step,
@@ -133,6 +135,7 @@ module regs #(
       band_override <= RESET_BAND_OVERRIDE;
       cal_mode      <= RESET_CAL_MODE;
       ssc_enable    <= RESET_SSC_ENABLE;
+      requant       <= RESET_REQUANT;
       n             <= RESET_N;
       f             <= RESET_F;
       ssc_step      <= RESET_SSC_STEP;
@@ -153,6 +156,7 @@ module regs #(
           band_override <= pwdata[1];
           cal_mode      <= pwdata[3:2];
           ssc_enable    <= pwdata[4];
+          requant       <= pwdata[5];
         end
         FREQ:     {n, f}                         <= pwdata[24:0];
         SSC_STEP: ssc_step                       <= pwdata[19:0];
@@ -174,7 +178,7 @@ module regs #(
 
   always_comb begin
     case (paddr)
-      CTRL:     prdata = {27'd0, ssc_enable, cal_mode, band_override, enable};
+      CTRL:     prdata = {26'd0, requant, ssc_enable, cal_mode, band_override, enable};
       FREQ:     prdata = {7'd0, n, f};
       SSC_STEP: prdata = {12'd0, ssc_step};
       SSC_HALF: prdata = {19'd0, ssc_half};

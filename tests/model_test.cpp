@@ -11,6 +11,7 @@
 #include "phase.hpp"
 #include "scenarios.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -515,6 +516,73 @@ void test_mash_strap()
 }
 
 // ---------------------------------------------------------------------------
+// Requantiser under a strap
+// ---------------------------------------------------------------------------
+// A strap set while the requantiser holds the state of F = 0.4 must leave it
+// at rest, as a reset does, so the words that follow are those of a
+// requantiser from rest fed with the p that each smp reads.
+
+int requantised(int32_t p, int64_t (&fed_back)[3])
+{
+    const int64_t value = p - (3 * fed_back[0] - 3 * fed_back[1] + fed_back[2]);
+    const int64_t level = static_cast<int64_t>(std::floor(static_cast<double>(value) / 8192.0 + 0.5));
+    fed_back[2] = fed_back[1];
+    fed_back[1] = fed_back[0];
+    fed_back[0] = level * 8192 - value;
+    return static_cast<int>(std::clamp<int64_t>(128 + level, 0, 255));
+}
+
+void test_requant_strap()
+{
+    LoopParams params = read_params(cases + "/typical.params");
+    LoopModel  model(params);
+    model.set_filter_held(true);
+
+    Setup setup;
+    setup.nf            = 23.4;
+    setup.band_override = true;
+    setup.band          = 9;
+    setup.cal_mode      = cal_override;
+    setup.settle_cycles = 0;
+    setup.preset_cycles = 0;
+    configure(model, setup);
+    model.run_ref_cycles(64);
+
+    bool                 strapped = false;
+    std::vector<int32_t> read;
+    std::vector<int>     words;
+    model.on_divider_edge = [&] {
+        if (strapped) {
+            words.push_back(8 * __builtin_popcount(model.logic().th) + static_cast<int>(model.logic().bn));
+            return;
+        }
+        model.set_mash_state(0x3A5C1, 0x81F07, 23);
+        strapped = true;
+    };
+    model.on_sample = [&] {
+        if (strapped)
+            read.push_back(model.logic().p);
+    };
+    model.run_ref_cycles(200);
+    model.on_divider_edge = nullptr;
+    model.on_sample       = nullptr;
+
+    int64_t fed_back[3] = {0, 0, 0};
+    int     mismatches = 0, moved = 0;
+    CHECK(words.size() > 150 && read.size() >= words.size());
+    for (size_t j = 0; j < words.size() && j < read.size(); ++j) {
+        mismatches += words[j] != requantised(read[j], fed_back);
+        moved += words[j] != std::clamp(128 + ((read[j] + 4096) >> 13), 0, 255);
+    }
+    CHECK(mismatches == 0);
+    CHECK(moved > 50);
+
+    // The tool takes 0 or 1 alone
+    CHECK(run(tool + " trim --params " + cases + "/typical.params --nf 23.4 --requant 2") == 2);
+    CHECK(text_of(output + "/run.log").find("--requant needs a whole number from 0 to 1") != std::string::npos);
+}
+
+// ---------------------------------------------------------------------------
 // Step case with a given count of divider edges
 // ---------------------------------------------------------------------------
 // The MASH steps at the third to the K-th divider edge, so cycle j of the
@@ -733,6 +801,7 @@ int main(int argc, char** argv)
     test_step_independence();
     test_margin();
     test_mash_strap();
+    test_requant_strap();
     test_step_count();
     test_loop_fit();
     return check_summary("model_test");

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <bitset>
+#include <cmath>
 #include <cstdarg>
 #include <cstdio>
 
@@ -113,6 +114,11 @@ int dac_word(const LogicOutputs& out)
     return static_cast<int>(std::bitset<31>(out.th).count()) * 8 + static_cast<int>(out.bn & 7);
 }
 
+int rounded_word(int32_t p)
+{
+    return std::clamp(128 + static_cast<int>(std::floor(p / 8192.0 + 0.5)), 0, 255);
+}
+
 Run::Run(const LoopParams& params, const ModelSettings& settings)
     : gain_v1_(params.sensor_gain_v1),
       gain_vctrl_(params.sensor_gain_vctrl),
@@ -197,7 +203,10 @@ void Run::reference_edge()
 // The word and gain code seen at E[k] are those of window k.
 void Run::divider_edge()
 {
-    word_ = dac_word(out());
+    word_    = dac_word(out());
+    rounded_ = have_p_ ? rounded_word(p_read_) : word_;
+    if (have_p_ && on_window)
+        on_window(p_read_, word_);
     const int gain = out().gain;
     if (code_ >= 0 && gain != code_ && on_code_step)
         on_code_step(code_, gain);
@@ -206,10 +215,13 @@ void Run::divider_edge()
 
 void Run::sample()
 {
+    p_read_ = out().p;
+    have_p_ = true;
+
     const LoopModel::Sample& taken = model_->last_sample();
     const double q = gain_v1_ * taken.v1 + gain_vctrl_ * taken.vctrl;
     if (have_q_) {
-        const int distance = word_ - 128;
+        const int distance = rounded_ - 128;
         if (distance >= strong_distance || distance <= -strong_distance) {
             signal_.sum += (distance > 0 ? 1.0 : -1.0) * (q - last_q_);
             ++signal_.strong;

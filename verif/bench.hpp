@@ -76,9 +76,11 @@ struct Events
 };
 
 // Mean of s (vq[k] - vq[k-1]) over strong samples, where s is the sign of
-// the DAC word of the sample's own window and vq the sensor's input. It is
-// taken from the loop's voltages and the word, so neither the chop that the
-// logic sends nor the sensor's noise and offsets enter it.
+// the rounded word of the p of the sample's own window and vq the sensor's
+// input. It is taken from the loop's voltages and p, so neither the chop
+// that the logic sends nor the sensor's noise and offsets enter it. The
+// rounded word, and not the requantised word sent, is the one the logic
+// judges samples by.
 struct SignalSum
 {
     double sum    = 0;
@@ -125,6 +127,10 @@ public:
     // Called at a divider edge where the DAC gain code has changed
     std::function<void(int before, int after)> on_code_step;
 
+    // Called at each divider edge with the word of the window that opens
+    // and the MASH error that the word register read for it at smp
+    std::function<void(int32_t p, int word)> on_window;
+
     void             clear_signal() { signal_ = SignalSum(); }
     const SignalSum& signal() const { return signal_; }
 
@@ -140,6 +146,9 @@ private:
     LogicOutputs               last_;
     int                        code_   = -1;
     int                        word_   = 128;
+    int                        rounded_ = 128;
+    int32_t                    p_read_ = 0;
+    bool                       have_p_ = false;
     bool                       have_q_ = false;
     double                     last_q_ = 0;
     SignalSum                  signal_;
@@ -147,6 +156,9 @@ private:
 
 // DAC word from the thermometer and binary cells
 int dac_word(const LogicOutputs& out);
+
+// Plain rounding of p to the DAC word
+int rounded_word(int32_t p);
 
 // Sample weight of a word: strong words carry the trim's signal
 constexpr int strong_distance = 8;

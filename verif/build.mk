@@ -7,7 +7,7 @@ all: verif
 test: test-verif
 
 VERIF_OBJ   := $(BUILD)/obj/verif
-VERIF_CORE  := bench measure cases_start cases_registers cases_trim
+VERIF_CORE  := bench measure cases_start cases_registers cases_trim cases_requant
 VERIF_LIB   := $(VERIF_CORE:%=$(VERIF_OBJ)/%.o)
 VERIF_BENCH := $(BUILD)/bin/logicbench
 VERIF_TEST  := $(BUILD)/tests/verif_test

@@ -8,6 +8,7 @@
 void add_start_cases(Bench& bench);
 void add_register_cases(Bench& bench);
 void add_trim_cases(Bench& bench);
+void add_requant_cases(Bench& bench);
 
 // ---------------------------------------------------------------------------
 // Limits shared by the cases, in reference cycles

@@ -17,7 +17,7 @@ struct Field
 
 // Reset values are the parameters of bausyn_logic.
 const Field fields[] = {
-    {"ctrl",     reg::ctrl,     0x00000001, 0x0000001F},
+    {"ctrl",     reg::ctrl,     0x00000021, 0x0000003F},
     {"freq",     reg::freq,     23u << 20 | 16384, 0x01FFFFFF},
     {"ssc_step", reg::ssc_step, 0,          0x000FFFFF},
     {"ssc_half", reg::ssc_half, 4000,       0x00001FFF},

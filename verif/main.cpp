@@ -27,6 +27,7 @@ int main(int argc, char** argv)
         add_start_cases(bench);
         add_register_cases(bench);
         add_trim_cases(bench);
+        add_requant_cases(bench);
 
         std::vector<std::string> only;
         for (int i = 2; i < argc; ++i) {

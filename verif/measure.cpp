@@ -118,6 +118,37 @@ std::vector<size_t> triangle_minima(const std::vector<double>& values)
     return minima;
 }
 
+double low_band_power(const std::vector<double>& values, size_t taps)
+{
+    if (taps == 0)
+        throw MeasureError("a running mean needs one tap or more");
+    if (values.size() < 4 * taps)
+        throw MeasureError("a low-band power over " + std::to_string(taps) + " taps needs " +
+                           std::to_string(4 * taps) + " values, not " + std::to_string(values.size()));
+    for (size_t i = 0; i < values.size(); ++i)
+        if (!std::isfinite(values[i]))
+            throw MeasureError("entry " + std::to_string(i) + " is not a number");
+
+    // Each window is summed afresh, since a running sum would carry its
+    // rounding into outputs some 1e-4 of the values.
+    std::vector<double> stage = values;
+    for (int pass = 0; pass < 3; ++pass) {
+        std::vector<double> means;
+        for (size_t end = taps; end <= stage.size(); ++end) {
+            double sum = 0;
+            for (size_t i = end - taps; i < end; ++i)
+                sum += stage[i];
+            means.push_back(sum / static_cast<double>(taps));
+        }
+        stage = std::move(means);
+    }
+
+    double power = 0;
+    for (double value : stage)
+        power += value * value;
+    return power / static_cast<double>(stage.size());
+}
+
 double mean_spacing(const std::vector<double>& positions)
 {
     if (positions.size() < 2)

@@ -65,3 +65,8 @@ std::vector<size_t> triangle_minima(const std::vector<double>& values);
 
 // Mean spacing of ascending positions
 double mean_spacing(const std::vector<double>& positions);
+
+// Mean square of a sequence through three running means of taps samples
+// in cascade, a sinc^3 low-pass with its first null at 1/taps of the sample
+// rate, over the outputs whose windows lie wholly inside the sequence
+double low_band_power(const std::vector<double>& values, size_t taps);

@@ -129,6 +129,59 @@ void test_triangle()
 }
 
 // ---------------------------------------------------------------------------
+// Low-band power
+// ---------------------------------------------------------------------------
+
+std::vector<double> sine(double amplitude, double period, size_t count)
+{
+    std::vector<double> values;
+    for (size_t i = 0; i < count; ++i)
+        values.push_back(amplitude * std::sin(2 * M_PI * static_cast<double>(i) / period + 0.3));
+    return values;
+}
+
+void test_low_band()
+{
+    // A constant passes whole, either sign
+    CHECK_NEAR(low_band_power(std::vector<double>(4096, -0.3), 32), 0.09, 1e-12);
+
+    // A slow sine over whole periods of output keeps A^2 / 2 times the
+    // filter's power gain, (sin(pi f L) / (L sin(pi f)))^6
+    const double gain = std::pow(std::sin(M_PI * 32 / 4096) / (32 * std::sin(M_PI / 4096)), 6);
+    CHECK_NEAR(low_band_power(sine(0.8, 4096, 4 * 4096 + 3 * 31), 32), 0.32 * gain, 1e-9);
+
+    // Nothing at the first null or at half the sample rate
+    CHECK_NEAR(low_band_power(sine(1.0, 32, 4096), 32), 0, 1e-20);
+    std::vector<double> alternate;
+    for (int i = 0; i < 4096; ++i)
+        alternate.push_back(i % 2 ? 1.0 : -1.0);
+    CHECK_NEAR(low_band_power(alternate, 32), 0, 1e-20);
+
+    // A third difference of an error within 1/2 leaves at most
+    // (8 x 1/2 / 32^3)^2, against some 1/12 x 0.55 / 32 for the error itself
+    std::vector<double> error, shaped;
+    unsigned            state = 12345;
+    for (int i = 0; i < 8192; ++i) {
+        state = state * 1103515245u + 12345u;
+        error.push_back(static_cast<double>(state >> 8) / 16777216.0 - 0.5);
+    }
+    for (size_t i = 3; i < error.size(); ++i)
+        shaped.push_back(error[i] - 3 * error[i - 1] + 3 * error[i - 2] - error[i - 3]);
+    CHECK(low_band_power(shaped, 32) <= std::pow(4.0 / 32768, 2));
+    const double plain = low_band_power(error, 32);
+    CHECK(plain > 0.5 / 12 * 0.55 / 32 && plain < 2.0 / 12 * 0.55 / 32);
+
+    // Too short, no taps, or not a number
+    CHECK(throws([] { low_band_power(std::vector<double>(127, 1.0), 32); }));
+    CHECK(throws([] { low_band_power(std::vector<double>(128, 1.0), 0); }));
+    CHECK(throws([] {
+        std::vector<double> garbled(4096, 0.1);
+        garbled[2000] = NAN;
+        low_band_power(garbled, 32);
+    }));
+}
+
+// ---------------------------------------------------------------------------
 // Runner
 // ---------------------------------------------------------------------------
 
@@ -171,6 +224,7 @@ int main(int argc, char** argv)
     test_steps();
     test_extremes();
     test_triangle();
+    test_low_band();
     test_runner(argv[1], argv[2]);
     return check_summary("verif_test");
 }

@@ -190,6 +190,23 @@ module tb_bausyn_logic;
     end
   endtask
 
+  // Words sent against the rounded p at smp, exact and within 4 LSB
+  task automatic compare_words(input int edges, output int exact, output int near);
+    exact = 0;
+    near  = 0;
+    repeat (edges) begin
+      real level;
+      int  rounded, word;
+      @(posedge smp);
+      level   = 128.0 + $floor(real'(dut.p) / 8192.0 + 0.5);
+      rounded = level < 0.0 ? 0 : level > 255.0 ? 255 : int'(level);
+      #1;
+      word = 8 * $countones(th) + int'(bn);
+      exact += int'(word == rounded);
+      near  += int'(word <= rounded + 4 && word + 4 >= rounded);
+    end
+  endtask
+
   // ---------------------------------------------------------------------------
   // Cases
   // ---------------------------------------------------------------------------
@@ -198,6 +215,7 @@ module tb_bausyn_logic;
   logic [31:0] status;
   longint      total;
   real         mean, expected;
+  int          exact, near;
 
   always @(posedge refclk) ref_edges++;
 
@@ -235,10 +253,15 @@ module tb_bausyn_logic;
     modulus_sum(640, total);
     if (total != 640 * 23 + 10) fail($sformatf("modulus sum %0d over 640 cycles, expected %0d", total, 640 * 23 + 10));
 
+    // Requantiser on from reset, leaving the exact words of F = 1/64 alone
+    if (dut.div_requant !== 1'b1) fail("requantiser off after reset");
+    compare_words(640, exact, near);
+    if (exact != 640) fail($sformatf("requantiser moved %0d of 640 exact words", 640 - exact));
+
     // Band and gain code overridden over APB
     write(BAND, 32'd12);
     write(GAIN, 32'd77);
-    write(CTRL, 32'h0b);
+    write(CTRL, 32'h2b);
     repeat (20) @(posedge win);
     if (band != 4'd12) fail($sformatf("band %0d after override", band));
     if (gain != 8'd77) fail($sformatf("gain %0d after override", gain));
@@ -251,18 +274,29 @@ module tb_bausyn_logic;
     ratio = 23.4;
     write(SSC_HALF, 32'd4000);
     write(SSC_STEP, 32'd125627);
-    write(CTRL, 32'h1b);
+    write(CTRL, 32'h3b);
     repeat (40) @(posedge win);
     modulus_sum(8000, total);
     mean     = real'(total) / 8000.0;
     expected = (23.0 + 419430.0 / 1048576.0) * (1.0 - 0.0025);
     $display("spread on: mean modulus %.6f, expected %.6f", mean, expected);
     if (mean > expected + 0.0005 || mean < expected - 0.0005) fail("spread mean off");
-    write(CTRL, 32'h0b);
+    write(CTRL, 32'h2b);
     repeat (40) @(posedge win);
     modulus_sum(1000, total);
     mean = real'(total) / 1000.0;
     if (mean > 23.4 + 0.003 || mean < 23.4 - 0.003) fail($sformatf("mean %.6f after spread off", mean));
+
+    // At N.F 23.4 the requantiser moves words by 4 LSB at most, and off it
+    // sends the rounded p
+    compare_words(640, exact, near);
+    $display("requantiser on: %0d of 640 words rounded, %0d within 4 LSB", exact, near);
+    if (near != 640 || exact == 640) fail("words of the requantiser out of bounds or not moved");
+    write(CTRL, 32'h0b);
+    repeat (20) @(posedge win);
+    compare_words(640, exact, near);
+    if (exact != 640) fail($sformatf("requantiser off: %0d of 640 words rounded", exact));
+    write(CTRL, 32'h2b);
 
     // A setting outside 20 to 26 is refused with the error bit
     write(FREQ, {7'd0, 5'd27, 20'd0}, 1'b1);
@@ -272,7 +306,7 @@ module tb_bausyn_logic;
     // Loss: the divider parked 0.32 % off opens the loop; with the band
     // automatic again the search runs before the loop closes
     write(STATUS, 32'h80);
-    write(CTRL, 32'h01);
+    write(CTRL, 32'h21);
     offset_ppm = 3200.0;
     while (lock && ref_edges < 200000) @(posedge refclk);
     $display("parked 0.32 %% off: loss at REF edge %0d", ref_edges);

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// tb_dac_word.sv   Word clamping, cell rotation and chop timing
+// tb_dac_word.sv   Word rounding, requantiser, cell rotation and chop timing
 // ---------------------------------------------------------------------------
 
 `timescale 1ps / 1ps
@@ -17,6 +17,7 @@ module tb_dac_word;
   logic               smp = 1'b0;
   logic               rst_n;
   logic signed [21:0] p = '0;
+  logic               requant = 1'b0;
   logic               invert_next = 1'b0;
   logic               demod_next = 1'b0;
   logic        [7:0]  gain_in = 8'd77;
@@ -32,6 +33,7 @@ module tb_dac_word;
     .smp           (smp),
     .rst_n         (rst_n),
     .p             (p),
+    .requant       (requant),
     .invert_next   (invert_next),
     .demod_next    (demod_next),
     .gain_in       (gain_in),
@@ -57,6 +59,22 @@ module tb_dac_word;
     if (level < 0.0)   return 0;
     if (level > 255.0) return 255;
     return int'(level);
+  endfunction
+
+  // Requantiser reference: error feedback through 3 z^-1 - 3 z^-2 + z^-3
+  longint fed_back[3];
+
+  function automatic int shaped_word(input longint value);
+    longint level, error;
+    value -= 3 * fed_back[0] - 3 * fed_back[1] + fed_back[2];
+    level = longint'($floor(real'(value) / 8192.0 + 0.5));
+    error = level * 8192 - value;
+    fed_back[2] = fed_back[1];
+    fed_back[1] = fed_back[0];
+    fed_back[0] = error;
+    if (level < -128) return 0;
+    if (level > 127)  return 255;
+    return int'(128 + level);
   endfunction
 
   function automatic int ones(input logic [30:0] bits);
@@ -95,14 +113,17 @@ module tb_dac_word;
     p_word    = 0;
     gain_word = gain_in;
     foreach (usage[i]) usage[i] = 0;
+    foreach (fed_back[i]) fed_back[i] = 0;
 
-    for (int k = 0; k < values.size(); k++) begin
+    // Every value with the requantiser off, then again with it on
+    for (int k = 0; k < 2 * values.size(); k++) begin
+      longint      value;
       logic [30:0] th_before;
       logic [2:0]  bn_before;
       logic [7:0]  gain_before;
       logic        chop_before;
       logic        invert_sent, demod_sent;
-      int          word, cells;
+      int          word, rounded, cells;
 
       // Divider edge
       th_before   = th;
@@ -124,7 +145,9 @@ module tb_dac_word;
 
       // New error and gain, then the next invert
       #(P_DELAY - 1);
-      p           = 22'(values[k]);
+      value       = values[k % values.size()];
+      requant     = k >= values.size();
+      p           = 22'(value);
       gain_in     = 8'($urandom_range(255, 0));
       invert_next = 1'($urandom_range(1, 0));
       demod_next  = 1'($urandom_range(1, 0));
@@ -137,10 +160,13 @@ module tb_dac_word;
       smp = 1'b1;
       #1;
       if (chop != chop_before) fail("chop changed at the smp edge");
-      word  = expected_word(values[k]);
-      cells = word >> 3;
-      if (bn != 3'(word & 7)) fail($sformatf("p %0d: bn %0d, word %0d", values[k], bn, word));
-      if (ones(th) != cells) fail($sformatf("p %0d: %0d cells on, word %0d", values[k], ones(th), word));
+      rounded = expected_word(value);
+      word    = requant ? shaped_word(value) : rounded;
+      cells   = word >> 3;
+      if (word > rounded + 4 || word + 4 < rounded)
+        fail($sformatf("p %0d: requantised word %0d, rounding gives %0d", value, word, rounded));
+      if (bn != 3'(word & 7)) fail($sformatf("p %0d: bn %0d, word %0d", value, bn, word));
+      if (ones(th) != cells) fail($sformatf("p %0d: %0d cells on, word %0d", value, ones(th), word));
       for (int i = 0; i < CELLS; i++) begin
         int offset;
         offset = (i - pointer + CELLS) % CELLS;
@@ -150,8 +176,11 @@ module tb_dac_word;
         end
       end
       if (gain != gain_in) fail("gain code not retimed at smp");
-      if (word_positive !== (word > 128)) fail($sformatf("positive flag %b for word %0d", word_positive, word));
-      if (word_strong !== (word >= 136 || word <= 120)) fail($sformatf("strong flag %b for word %0d", word_strong, word));
+      // Flags of the rounded word, whatever was sent
+      if (word_positive !== (rounded > 128))
+        fail($sformatf("positive flag %b for rounded word %0d", word_positive, rounded));
+      if (word_strong !== (rounded >= 136 || rounded <= 120))
+        fail($sformatf("strong flag %b for rounded word %0d", word_strong, rounded));
       for (int i = 0; i < CELLS; i++) usage[i] += int'(th[i]);
       pointer   = (pointer + cells) % CELLS;
       p_word    = p;
@@ -170,7 +199,7 @@ module tb_dac_word;
         if (usage[i] < low)  low  = usage[i];
         if (usage[i] > high) high = usage[i];
       end
-      $display("cell usage over %0d words: %0d..%0d", values.size(), low, high);
+      $display("cell usage over %0d words: %0d..%0d", 2 * values.size(), low, high);
       if (high - low > 1) fail("cell usage not averaged");
     end
 

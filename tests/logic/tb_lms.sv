@@ -55,6 +55,7 @@ module trim_chain #(
     .smp           (smp),
     .rst_n         (rst_n),
     .p             (p),
+    .requant       (1'b1),
     .invert_next   (invert_next),
     .demod_next    (demod_next),
     .gain_in       (trim_code),

@@ -30,7 +30,7 @@ module tb_regs;
   logic [31:0] prdata;
   logic        pready, pslverr;
 
-  logic        enable, band_override, ssc_enable;
+  logic        enable, band_override, ssc_enable, requant;
   logic [1:0]  cal_mode;
   logic [4:0]  n;
   logic [19:0] f, ssc_step, acc1, acc2;
@@ -50,6 +50,7 @@ module tb_regs;
     .RESET_BAND_OVERRIDE (1'b1),
     .RESET_CAL_MODE      (2'd2),
     .RESET_SSC_ENABLE    (1'b1),
+    .RESET_REQUANT       (1'b0),
     .RESET_N             (5'd24),
     .RESET_F             (20'd12345),
     .RESET_SSC_STEP      (20'd1000),
@@ -75,6 +76,7 @@ module tb_regs;
     .band_override (band_override),
     .cal_mode      (cal_mode),
     .ssc_enable    (ssc_enable),
+    .requant       (requant),
     .n             (n),
     .f             (f),
     .ssc_step      (ssc_step),
@@ -188,14 +190,14 @@ module tb_regs;
     presetn = 1'b1;
     #100 presetn = 1'b0;
     #100;
-    if ((^{prdata, pready, pslverr, enable, band_override, cal_mode, ssc_enable, n, f, ssc_step, ssc_half,
+    if ((^{prdata, pready, pslverr, enable, band_override, cal_mode, ssc_enable, requant, n, f, ssc_step, ssc_half,
            band_code, gain_code, settle_cycles, preset_cycles, acc1, acc2}) === 1'bx)
       fail("unknown output in reset");
     #100 presetn = 1'b1;
 
     // Reset values are the straps
     take(snapshot);
-    if (snapshot[0] != 32'h1a) fail($sformatf("CTRL reset %h", snapshot[0]));
+    if (snapshot[0] != 32'h1a || requant) fail($sformatf("CTRL reset %h", snapshot[0]));
     if (snapshot[1] != nf(24, 12345)) fail($sformatf("FREQ reset %h", snapshot[1]));
     if (snapshot[2] != 32'd1000 || snapshot[3] != 32'd3900) fail("SSC reset");
     if (snapshot[4] != 32'd5 || snapshot[5] != 32'd140) fail($sformatf("BAND %h, GAIN %h in reset", snapshot[4], snapshot[5]));
@@ -207,7 +209,7 @@ module tb_regs;
     if (value != {8'd0, 8'd77, 4'd0, 4'd9, 1'b0, 7'b1010101}) fail($sformatf("STATUS %h", value));
 
     // Every register written and read back, spread off first
-    expect_accepted("CTRL",     CTRL,     32'hffff_ffe9, 32'h1f & ~32'h10);
+    expect_accepted("CTRL",     CTRL,     32'hffff_ffe9, 32'h3f & ~32'h10);
     expect_accepted("FREQ",     FREQ,     nf(22, 345678), 32'h1ff_ffff);
     expect_accepted("SSC_STEP", SSC_STEP, 32'hfff9_ffff, 32'hf_ffff);
     expect_accepted("SSC_HALF", SSC_HALF, 32'hffff_e123, 32'h1fff);
@@ -217,7 +219,7 @@ module tb_regs;
     expect_accepted("ACC1",     ACC1,     32'hfffa_bcde, 32'hf_ffff);
     expect_accepted("ACC2",     ACC2,     32'h0001_2345, 32'hf_ffff);
     if (n != 5'd22 || f != 20'd345678 || band_code != 4'd3 || gain_code != 8'h5a || settle_cycles != 16'h5678
-        || preset_cycles != 16'h1234 || acc1 != 20'habcde || acc2 != 20'h12345 || cal_mode != 2'd2)
+        || preset_cycles != 16'h1234 || acc1 != 20'habcde || acc2 != 20'h12345 || cal_mode != 2'd2 || !requant)
       fail("register outputs do not follow the writes");
 
     // Unmapped addresses and a misaligned one

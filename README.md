@@ -32,8 +32,8 @@ runs.
       +-----------------| TSPC 2/3 chain, 4 cells, taps|<------------------------+
                         +------------------------------+
                              ^ modulus 19..28     win, smp --> logic
-      logic (SystemVerilog, bausyn_logic): mash, dac_word (DWA, chop), lms, ssc,
-      band_search, lock_detect, sequencer, regs (APB3)
+      logic (SystemVerilog, bausyn_logic): mash, dac_word (DWA, chop, requant),
+      lms, ssc, band_search, lock_detect, sequencer, regs (APB3)
 ```
 
 | Block | File | Devices | Function |
