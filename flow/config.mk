@@ -7,7 +7,7 @@ export DESIGN_NAME        = bausyn_logic
 export DESIGN_NICKNAME    = bausyn_logic
 
 export VERILOG_FILES      = $(addprefix $(BAUSYN_ROOT)/rtl/,sync_bit.sv reset_sync.sv cdc_bundle.sv \
-                              div_count.sv mash.sv dac_word.sv lms.sv ssc.sv band_search.sv \
+                              div_count.sv mash.sv requant.sv dac_word.sv lms.sv ssc.sv band_search.sv \
                               lock_detect.sv sequencer.sv regs.sv bausyn_logic.sv)
 export SDC_FILE           = $(BAUSYN_ROOT)/flow/bausyn_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
@@ -17,6 +17,10 @@ export CORNER             = WC
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
+
+# Adders from Yosys's own parallel-prefix mapping: the kit's full-adder
+# cells make ripple chains that miss the divider cycle at the slow corner.
+export ADDER_MAP_FILE     =
 
 export CORE_UTILIZATION   = 40
 export PLACE_DENSITY      = 0.60

@@ -28,11 +28,20 @@ int32_t mash_error(const Vbausyn_logic& top)
 Logic::Logic() : core_(std::make_unique<Core>())
 {
     // Start with the resets high, so that the first assertion is a falling
-    // edge that the asynchronous reset branches see.
+    // edge that the asynchronous reset branches see. The reset synchronisers
+    // start at zero, so two edges of each clock fill them first, or the
+    // registers on a synchronised reset would keep their zeros until their
+    // own clock came.
     auto& top   = core_->top;
     top.rst_n   = 1;
     top.presetn = 1;
     top.eval();
+    for (int edge = 0; edge < 2; ++edge) {
+        top.refclk = top.win = top.pclk = 1;
+        top.eval();
+        top.refclk = top.win = top.pclk = 0;
+        top.eval();
+    }
     apply(inputs_);
 }
 
@@ -91,6 +100,8 @@ void Logic::set_mash_state(uint32_t acc1, uint32_t acc2, int modulus_less_16)
     root->bausyn_logic__DOT__u_dac_word__DOT__u_requant__DOT__offset  = 4096;
     root->bausyn_logic__DOT__u_dac_word__DOT__u_requant__DOT__error_1 = 0;
     root->bausyn_logic__DOT__u_dac_word__DOT__u_requant__DOT__error_2 = 0;
+    root->bausyn_logic__DOT__u_dac_word__DOT__rounded                 = 128;
+    root->bausyn_logic__DOT__u_dac_word__DOT__word                    = 128;
     core_->top.eval();
     outputs_.m = core_->top.m;
     outputs_.p = mash_error(core_->top);

@@ -289,7 +289,7 @@ module bausyn_logic #(
   logic               div_locked;
   logic [4:0]         spread_n;
   logic [19:0]        spread_f;
-  logic signed [21:0] p;
+  logic signed [21:0] p_next, unused_p;
   logic [7:0]         trim_code;
   logic               invert_next, demod_next, word_positive, word_strong, sample_strong, sample_invert;
 
@@ -329,7 +329,8 @@ module bausyn_logic #(
     .acc1_start (div_acc1),
     .acc2_start (div_acc2),
     .m          (m),
-    .p          (p)
+    .p          (unused_p),
+    .p_next     (p_next)
   );
 
   lms u_lms (
@@ -353,11 +354,13 @@ module bausyn_logic #(
     .cal_fail      (cal_fail)
   );
 
-  dac_word u_dac_word (
+  dac_word #(
+    .GAIN_RESET (RESET_GAIN)
+  ) u_dac_word (
     .clk           (win),
     .smp           (smp),
     .rst_n         (div_rst_n),
-    .p             (p),
+    .p_next        (p_next),
     .requant       (div_requant),
     .invert_next   (invert_next),
     .demod_next    (demod_next),

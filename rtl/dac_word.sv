@@ -4,12 +4,13 @@
 
 module dac_word #(
   // Words this far from mid-scale or farther carry the trim's signal
-  parameter int STRONG = 8
+  parameter int         STRONG     = 8,
+  parameter logic [7:0] GAIN_RESET = 8'd128
 ) (
   input  logic               clk,
   input  logic               smp,
   input  logic               rst_n,
-  input  logic signed [21:0] p,
+  input  logic signed [21:0] p_next,
   input  logic               requant,
   input  logic               invert_next,
   input  logic               demod_next,
@@ -27,21 +28,34 @@ module dac_word #(
   localparam int CELLS = 31;
 
   // Offset-binary words, rounded and requantised
+  // Both are formed from the modulator's next error and registered at the
+  // divider edge with it, so that the path into the smp registers holds the
+  // cell rotation alone. The requantiser steps at the same edge.
   logic signed [9:0] level;
-  logic        [7:0] rounded, word;
+  logic        [7:0] rounded_next, word_next, rounded, word;
 
-  assign level = 10'sd128 + 10'((p + 22'sd4096) >>> 13);
+  assign level = 10'sd128 + 10'((p_next + 22'sd4096) >>> 13);
 
-  assign rounded = (level < 10'sd0)   ? 8'd0   :
-                   (level > 10'sd255) ? 8'd255 : level[7:0];
+  assign rounded_next = (level < 10'sd0)   ? 8'd0   :
+                        (level > 10'sd255) ? 8'd255 : level[7:0];
 
   requant u_requant (
-    .clk    (smp),
+    .clk    (clk),
     .rst_n  (rst_n),
     .enable (requant),
-    .p      (p),
-    .word   (word)
+    .p      (p_next),
+    .word   (word_next)
   );
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rounded <= 8'd128;
+      word    <= 8'd128;
+    end else begin
+      rounded <= rounded_next;
+      word    <= word_next;
+    end
+  end
 
   // Data-weighted averaging of the thermometer cells
   logic [4:0]  cells;
@@ -60,15 +74,15 @@ module dac_word #(
   assign th_next = 31'(({span, span} << pointer) >> CELLS);
 
   // Word register at smp
-  // The reset state is the word of p = 0 so that the first window already
-  // sinks its mid-scale charge. The sign and the strong flag are taken from
+  // The gain code is retimed here with the word, so that every DAC input
+  // changes outside the window. The reset state is the word of p = 0 so
+  // that the first window already sinks its mid-scale charge. The sign and the strong flag are taken from
   // the rounded word, because a p that rounds near mid-scale gives the
   // sensor little or no signal, and giving it the sign of its word lets an
   // offset ahead of the flip bias the trim. The rule is about p, and the
   // word sent keeps the sign, since a strong word lies 8 or more LSB from
   // mid-scale and the requantiser moves it by 4 at most.
-  logic       strong_next, gain_loaded;
-  logic [7:0] gain_held;
+  logic       strong_next;
 
   assign strong_next = rounded >= 8'(128 + STRONG) || rounded <= 8'(128 - STRONG);
 
@@ -79,22 +93,16 @@ module dac_word #(
       pointer       <= 5'd16;
       word_positive <= 1'b0;
       word_strong   <= 1'b0;
-      gain_held     <= 8'd0;
-      gain_loaded   <= 1'b0;
+      gain          <= GAIN_RESET;
     end else begin
       th            <= th_next;
       bn            <= word[2:0];
       pointer       <= pointer_next;
       word_positive <= rounded > 8'd128;
       word_strong   <= strong_next;
-      gain_held     <= gain_in;
-      gain_loaded   <= 1'b1;
+      gain          <= gain_in;
     end
   end
-
-  // Retime the gain code at smp so that every DAC input changes outside the
-  // window. Until the first smp edge the code passes straight through.
-  assign gain = gain_loaded ? gain_held : gain_in;
 
   // Chop and sample flags at the divider edge
   // Register them here, because the word register changes at the very smp

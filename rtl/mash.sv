@@ -16,7 +16,8 @@ module mash #(
   input  logic        [19:0] acc1_start,
   input  logic        [19:0] acc2_start,
   output logic        [3:0]  m,
-  output logic signed [21:0] p
+  output logic signed [21:0] p,
+  output logic signed [21:0] p_next
 );
 
   // Accumulators
@@ -63,9 +64,11 @@ module mash #(
   // Error aligned to the cycle that the modulus governs
   // With LATENCY 1 the divider applies each modulus one cycle late, so the
   // error is held one more cycle to meet the window of the same edge.
+  // p_next is the value p takes at the next edge.
   generate
     if (LATENCY == 0) begin : g_direct
-      assign p = error;
+      assign p      = error;
+      assign p_next = load ? 22'sd0 : error_next;
     end else begin : g_delayed
       logic signed [21:0] error_delayed;
 
@@ -74,7 +77,8 @@ module mash #(
         else        error_delayed <= error;
       end
 
-      assign p = error_delayed;
+      assign p      = error_delayed;
+      assign p_next = error;
     end
   endgenerate
 

@@ -198,7 +198,7 @@ module tb_bausyn_logic;
       real level;
       int  rounded, word;
       @(posedge smp);
-      level   = 128.0 + $floor(real'(dut.p) / 8192.0 + 0.5);
+      level   = 128.0 + $floor(real'(dut.u_mash.error) / 8192.0 + 0.5);
       rounded = level < 0.0 ? 0 : level > 255.0 ? 255 : int'(level);
       #1;
       word = 8 * $countones(th) + int'(bn);

@@ -16,7 +16,7 @@ module tb_dac_word;
   logic               clk = 1'b0;
   logic               smp = 1'b0;
   logic               rst_n;
-  logic signed [21:0] p = '0;
+  logic signed [21:0] p_next = '0;
   logic               requant = 1'b0;
   logic               invert_next = 1'b0;
   logic               demod_next = 1'b0;
@@ -32,7 +32,7 @@ module tb_dac_word;
     .clk           (clk),
     .smp           (smp),
     .rst_n         (rst_n),
-    .p             (p),
+    .p_next        (p_next),
     .requant       (requant),
     .invert_next   (invert_next),
     .demod_next    (demod_next),
@@ -104,7 +104,7 @@ module tb_dac_word;
     if ((^{th, bn, gain, word_positive, word_strong, chop, sample_strong, sample_invert}) === 1'bx)
       fail("unknown output in reset");
     if (th != 31'h0000_ffff || bn != 3'd0) fail($sformatf("reset word th %h bn %0d", th, bn));
-    if (gain != gain_in) fail("gain does not follow its input before the first smp");
+    if (gain != 8'd128) fail("gain is not its reset code before the first smp");
     if (chop || sample_strong || sample_invert || word_positive || word_strong) fail("flags set in reset");
     #100 rst_n = 1'b1;
     #1000;
@@ -125,6 +125,13 @@ module tb_dac_word;
       logic        invert_sent, demod_sent;
       int          word, rounded, cells;
 
+      // The error of this cycle ahead of the divider edge, which registers
+      // the word
+      value   = values[k % values.size()];
+      requant = k >= values.size();
+      p_next  = 22'(value);
+      #1;
+
       // Divider edge
       th_before   = th;
       bn_before   = bn;
@@ -143,11 +150,8 @@ module tb_dac_word;
         fail($sformatf("strong flag %b for p %0d", sample_strong, p_word));
       if (sample_invert !== invert_sent) fail("invert flag not registered at the divider edge");
 
-      // New error and gain, then the next invert
+      // New gain, then the next invert
       #(P_DELAY - 1);
-      value       = values[k % values.size()];
-      requant     = k >= values.size();
-      p           = 22'(value);
       gain_in     = 8'($urandom_range(255, 0));
       invert_next = 1'($urandom_range(1, 0));
       demod_next  = 1'($urandom_range(1, 0));
@@ -183,11 +187,11 @@ module tb_dac_word;
         fail($sformatf("strong flag %b for rounded word %0d", word_strong, rounded));
       for (int i = 0; i < CELLS; i++) usage[i] += int'(th[i]);
       pointer   = (pointer + cells) % CELLS;
-      p_word    = p;
+      p_word    = p_next;
       gain_word = gain_in;
 
       #(WIDTH - 1) smp = 1'b0;
-      #(PERIOD - SMP_DELAY - WIDTH);
+      #(PERIOD - SMP_DELAY - WIDTH - 1);
     end
 
     // Every cell used within one of the others

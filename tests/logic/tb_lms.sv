@@ -32,6 +32,7 @@ module trim_chain #(
   output logic               cal_fail
 );
 
+  logic signed [21:0] p_next;
   logic [3:0]  m;
   logic [30:0] th;
   logic [2:0]  bn;
@@ -47,14 +48,15 @@ module trim_chain #(
     .acc1_start (acc1_start),
     .acc2_start (20'd0),
     .m          (m),
-    .p          (p)
+    .p          (p),
+    .p_next     (p_next)
   );
 
   dac_word u_dac_word (
     .clk           (win),
     .smp           (smp),
     .rst_n         (rst_n),
-    .p             (p),
+    .p_next        (p_next),
     .requant       (1'b1),
     .invert_next   (invert_next),
     .demod_next    (demod_next),
@@ -330,7 +332,7 @@ module tb_lms;
     #100 rst_n   = 1'b0;
     #100;
     if ((^{gain, chop, cal_idle, cal_done, cal_fail}) === 1'bx) fail("unknown output in reset");
-    if (gain != gain_preset) fail($sformatf("gain %0d in reset, preset %0d", gain, gain_preset));
+    if (gain != 8'd128) fail($sformatf("gain %0d in reset, not the reset code 128", gain));
     #100 rst_n   = 1'b1;
     cycle        = 0;
     #(PERIOD - 300);
