@@ -61,7 +61,8 @@ are driven by flip-flops.
        ``pwdata``, ``prdata``, ``pready``, ``pslverr``
      - 8, 32
      - in, out
-     - APB3 slave with 8-bit address and 32-bit data, no wait states
+     - APB3 slave with 8-bit address and 32-bit data, wait states only on a
+       write that leaves the spread on (section 4)
    * - ``m``
      - 4
      - out
@@ -258,6 +259,10 @@ misaligned address also answers with ``pslverr`` and changes nothing.
 
 To move between settings that are valid only without spread, spread must be
 turned off first.
+
+A write that leaves the spread on is answered after 14 wait states
+(``pready`` low), while the depth is formed one bit of SSC_HALF a ``pclk``
+cycle. Every other access, reads included, has no wait state.
 
 5. Start-up and lock
 ====================

@@ -77,7 +77,6 @@ module regs #(
   localparam logic [24:0] NF_HIGH   = 25'd26 << 20;
   localparam logic [12:0] HALF_LOW  = 13'd3788;   // 33 kHz at 250 MHz
   localparam logic [12:0] HALF_HIGH = 13'd4166;   // 30 kHz at 250 MHz
-  localparam int          PPM_SHARE = 200;        // 5000 ppm
 
   logic mapped, error;
 
@@ -102,15 +101,48 @@ module regs #(
   assign next_half       = paddr == SSC_HALF ? pwdata[12:0] : ssc_half;
 
   // Deepest spread in units of 2^-32 and 2^-20
+  // A write that leaves the spread on waits while step x half is formed by
+  // shift and add, one bit of half a PCLK cycle, since a multiplier of 20 by
+  // 13 bits was a third of the logic. APB holds the candidate steady through
+  // the wait states.
+  logic        access, check_needed, check_busy, check_done;
+  logic [3:0]  check_bit;
   logic [32:0] depth;
   logic [20:0] depth_nf;
   logic [40:0] depth_share;
   logic [36:0] nf_scaled;
   logic        spread_ok, valid;
 
-  assign depth       = 33'(next_step) * 33'(next_half);
+  assign access       = psel && penable;
+  assign check_needed = access && pwrite && mapped && next_ssc_enable;
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      check_busy <= 1'b0;
+      check_done <= 1'b0;
+      check_bit  <= '0;
+      depth      <= '0;
+    end else if (!check_needed) begin
+      check_busy <= 1'b0;
+      check_done <= 1'b0;
+    end else if (!check_busy && !check_done) begin
+      check_busy <= 1'b1;
+      check_bit  <= 4'd12;
+      depth      <= '0;
+    end else if (check_busy) begin
+      depth <= {depth[31:0], 1'b0} + (next_half[check_bit] ? 33'(next_step) : 33'd0);
+      if (check_bit == 4'd0) begin
+        check_busy <= 1'b0;
+        check_done <= 1'b1;
+      end else begin
+        check_bit <= check_bit - 4'd1;
+      end
+    end
+  end
+
+  // 200 parts of the deepest spread against N.F is 5000 ppm
   assign depth_nf    = 21'(depth >> 12);
-  assign depth_share = 41'(depth) * 41'(PPM_SHARE);
+  assign depth_share = (41'(depth) << 7) + (41'(depth) << 6) + (41'(depth) << 3);
   assign nf_scaled   = {next_nf, 12'd0};
 
   assign spread_ok = !next_ssc_enable
@@ -126,7 +158,8 @@ module regs #(
 
   logic write, reject;
 
-  assign write  = psel && penable && pwrite;
+  assign pready = !check_needed || check_done;
+  assign write  = access && pwrite && pready;
   assign reject = write && mapped && !valid;
 
   always_ff @(posedge pclk or negedge presetn) begin
@@ -193,7 +226,6 @@ module regs #(
     endcase
   end
 
-  assign pready  = 1'b1;
-  assign pslverr = psel && penable && (!mapped || reject);
+  assign pslverr = access && pready && (!mapped || reject);
 
 endmodule

@@ -164,6 +164,8 @@ module tb_bausyn_logic;
     @(negedge pclk);
     penable = 1'b1;
     @(posedge pclk);
+    for (int waits = 0; !pready && waits < 100; waits++) @(posedge pclk);
+    if (!pready) fail($sformatf("PREADY held low on write of %h to %h", data, address));
     if (pslverr != refused) fail($sformatf("PSLVERR %b on write of %h to %h", pslverr, data, address));
     @(negedge pclk);
     {psel, penable} = 2'b00;

@@ -105,8 +105,10 @@ module tb_regs;
 
   always #2000 pclk = ~pclk;
 
-  // APB transfers: setup, then access, completed at the next rising edge
+  // APB transfers: setup, then access, completed at the first rising edge
+  // with PREADY high
   logic last_error;
+  int   last_waits;
 
   task automatic write(input logic [7:0] address, input logic [31:0] data);
     @(negedge pclk);
@@ -117,9 +119,14 @@ module tb_regs;
     pwdata  = data;
     @(negedge pclk);
     penable = 1'b1;
+    last_waits = 0;
     @(posedge pclk);
+    while (!pready && last_waits < 100) begin
+      last_waits++;
+      @(posedge pclk);
+    end
     last_error = pslverr;
-    if (!pready) fail("pready low");
+    if (!pready) fail("pready held low");
     @(negedge pclk);
     psel    = 1'b0;
     penable = 1'b0;
@@ -136,6 +143,7 @@ module tb_regs;
     @(posedge pclk);
     data       = prdata;
     last_error = pslverr;
+    if (!pready) fail("read with a wait state");
     @(negedge pclk);
     psel    = 1'b0;
     penable = 1'b0;
@@ -254,8 +262,10 @@ module tb_regs;
     // Spread of 5000 ppm at 31.25 kHz: step x half = N.F / 200 in 2^-32
     expect_accepted("N.F 23.4", FREQ, nf(23, 419430), 32'h1ff_ffff);
     expect_accepted("SSC_HALF 4000", SSC_HALF, 32'd4000, 32'h1fff);
+    if (last_waits != 0) fail($sformatf("%0d wait states with the spread off", last_waits));
     expect_accepted("SSC_STEP 5000 ppm", SSC_STEP, 32'd123276, 32'hf_ffff);
     expect_accepted("spread on", CTRL, 32'h11, 32'h1f);
+    if (last_waits != 14) fail($sformatf("%0d wait states for a checked write, not 14", last_waits));
     expect_rejected("N.F 20.000 with full spread", FREQ, nf(20, 0));
     expect_rejected("N.F 20.05 with full spread", FREQ, nf(20, 52429));
     expect_rejected("N.F 22.9 with a fixed depth", FREQ, nf(22, 943718));
