@@ -416,7 +416,7 @@ operating point given below.
    :end-before: .. ---- end operating ----
 
 The jitter from 10 kHz to 100 MHz is given below for each source, with the
-wire loads as estimated and doubled (section 6.9). The quantisation share is
+wire loads as estimated and doubled (section 6.11). The quantisation share is
 the in-band rms of the model's own CLKOUT edges at the trimmed code of the
 worst mismatch seed. The reference's phase noise is not specified, and a
 clean source of -150 dBc/Hz far out and -130 dBc/Hz at 10 kHz, falling
@@ -478,20 +478,57 @@ The spectra of the rerun at ss are shown below.
    N.F = 23 + 1/64, ``model`` bench (model). The plot names the commit of
    its run.
 
-6.8 Power
+6.8 DAC word requantiser
+------------------------
+
+The DAC word is the modulator's error p rounded to 8 bits through a
+third-order error-feedback requantiser (``rtl/requant.sv``), which moves the
+error of the dropped bits to high offsets, where the loop filters it. The
+word stays within 4 LSB of the plain rounding. CTRL.requant turns it off.
+At N.F = 23 + 1/64 every p from a zero start is a multiple of 2\ :sup:`-6`
+of a VCO period, so nothing is dropped and the two settings give the same
+words. The ``model`` bench trims the nominal fit with the requantiser and
+without it at both fractions, and the figures are given below.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. ---- requant ----
+   :end-before: .. ---- end requant ----
+
+6.9 Power
 ---------
 
 The analog power is the supply current of the ``loop`` bench's transistor
 run times VDD, with the band currents steered into the dummy included. The
 logic's power comes from the power report of the ``flow`` bench on the
-routed logic at its slow and fast corners. The figures are given below.
+routed logic at its slow and fast corners, with the clocks of the SDC
+(the divider clocks at 585 MHz, 2.3 times their locked rate) and the
+flow's default switching activity, so it bounds the logic's share from
+above. The figures are given below.
 
 .. include:: datasheet_tables.rst
    :start-after: .. ---- power ----
    :end-before: .. ---- end power ----
 
-6.9 Margins with doubled wire loads
------------------------------------
+6.10 Logic
+----------
+
+The logic goes through the PDK's stock OpenROAD flow (``flow/run.sh`` with
+``flow/config.mk`` and ``flow/bausyn_logic.sdc``), synthesised at the slow
+corner and repaired and timed at the slow and fast corners with a 5 %
+derate, early and late. The divider cycle is timed at its shortest
+modulus, 19 VCO periods of 90 ps (11 GHz, the highest clock of the divider
+bench), with the DAC inputs due 11 periods after smp and the modulus 15
+periods after the divider edge. REFCLK is timed at 250 MHz and ``pclk`` at
+100 MHz, with 30 % of the period on each side of the APB port. Crossings
+between the three clocks are bounded to one divider cycle. The results of
+the routed logic and of the logic bench are given below.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. ---- logic ----
+   :end-before: .. ---- end logic ----
+
+6.11 Margins with doubled wire loads
+------------------------------------
 
 No analog block is laid out, so the layout step is a rerun of the ``ring``,
 ``ripple`` and ``model`` benches with the wire load of every local net
@@ -529,8 +566,9 @@ The requirements on the SoC, as the design assumes them, are given below.
    * - CLKOUT
      - 20 fF of load, the buffer's design load in every bench
    * - APB
-     - APB3 without wait states. The logic's model runs ``pclk`` at
-       25 MHz.
+     - APB3 at up to 100 MHz of ``pclk``, the rate the flow times. A
+       write that leaves the spread on takes 14 wait states. The logic's
+       model runs ``pclk`` at 25 MHz.
    * - Reset
      - ``rst_n`` must be released away from a REFCLK edge for the start-up
        count to be exact. ``presetn`` resets the register block alone.
@@ -546,8 +584,9 @@ The following items are not measured:
   alone
 - the reference's own phase noise, which the estimate assumes
 - supply noise other than the 10 mV, 50 MHz ripple
-- the highest ``pclk`` frequency and the logic's timing, which the ``flow``
-  bench's rows judge
+- the logic's power at the locked clock rates, since the flow's report
+  takes the divider clocks at the 585 MHz of the SDC and its default
+  switching activity
 - CLKOUT duty cycle and edge rates
 - the loop's behaviour at the corner crossings (``signoff/pending`` lists
   the rows missed there)

@@ -303,9 +303,11 @@ the schematic benches named, at tt, ss and ff.
    * - F7
      - The power row covers the analog blocks only.
      - minor
-     - The logic's share will come from the flow's power report and be
-       added in the datasheet. The row stays on transistors.
-     - Not built yet: the flow is listed as ``flow`` in the pending list.
+     - The logic's share comes from the flow's power report and is added
+       in the datasheet. The row stays on transistors.
+     - The ``flow`` bench prints ``power_slow_uw`` and ``power_fast_uw``
+       from the routed logic, and ``scripts/datasheet.py`` adds them to the
+       ``loop`` bench's figure in the datasheet's power table.
 
 4. Review after the margins
 ===========================

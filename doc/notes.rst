@@ -918,3 +918,51 @@ and the fix that was kept. Entries are grouped by the part they concern.
    simulations besides, so on two cores eight or more ngspice shared them.
    A bench now starts no more simulations than there are cores.
 
+
+12. Logic flow
+==============
+
+12.1 Trim decision across one divider cycle
+   The first pass of the stock flow, with the divider cycle timed at 19
+   ticks of 90 ps (1.71 ns), ended 1083 ps short at the slow corner with 117
+   failing endpoints. The sensor bit ran through the block count, the
+   decision, the settling history, the average and the first check code
+   into the gain code in one cycle, 2.9 ns at placement. The block's
+   verdict is now registered and acted on one edge later, and RESTART sets
+   the first check code from the registered centre, so the code moves one
+   or two divider cycles later in a block of thousands. ``tb_lms`` waits
+   one more edge for the first idle decision.
+
+12.2 Ripple adders of the kit's full-adder cells
+   The platform maps adders to its full-adder cells, which gave ripple
+   chains: the modulus register missed by 69 ps and the word path by 426 ps
+   at placement. With ``ADDER_MAP_FILE`` empty, Yosys's own parallel-prefix
+   adders left the modulus met and the word path 50 ps short.
+
+12.3 DAC word formed in the window's half-cycle
+   The word register at smp took p from the divider edge through the
+   rounding, the clamp and the cell rotation, within eight ticks (720 ps).
+   With the clock trees built it missed by 202 ps, since the DIVCLK tree
+   was 136 ps slower than smp's, and the requantiser would have added its
+   adder. The word and the rounded word are now formed from the modulator's
+   next error and registered at the divider edge with it, the requantiser
+   steps at that edge, and smp takes the cell rotation alone. The gain code
+   passed straight through until the first smp edge, a path from DIVCLK to
+   the DAC that no edge bounded (367 ps short). It is now a register at smp
+   that resets to ``RESET_GAIN``. ``tb_dac_word`` presents the error ahead
+   of the divider edge, and the chop fault patch was redrawn on the new
+   file (4312 errors of the same test).
+
+12.4 The model's logic never saw its synchronised resets
+   With the gain code a register, the model's step case looked up gain code
+   0 in its first window and stopped. Verilator starts every register at
+   zero, the reset synchronisers' outputs too, so asserting ``rst_n`` gave
+   them no falling edge and the registers behind them kept their zeros
+   until their own clock came. The model now clocks each clock twice with
+   the resets high before the first reset.
+
+12.5 Multiplier of the spread check
+   The register block's check of the spread depth, SSC_STEP x SSC_HALF, was
+   a 20 by 13 bit multiplier and a third of the generic cells. It is now
+   formed by shift and add over 14 wait states of a write that leaves the
+   spread on, which took the mapped cells from 10148 to 9145.

@@ -435,6 +435,42 @@ def power_table(run):
     return table("power", ["Supply power", "mW", "Run"], rows, [40, 15, 45])
 
 
+def logic_table(run):
+    flow = lambda key: run.figure("flow", "tt", key)
+    rows = [
+        ["Route, antenna, slew, capacitance and fanout violations",
+         f"{flow('route_violations'):.0f} ({flow('drc_violations'):.0f}, {flow('antenna_violations'):.0f}, "
+         f"{flow('max_slew_violations'):.0f}, {flow('max_cap_violations'):.0f}, "
+         f"{flow('max_fanout_violations'):.0f})",
+         "``flow``, routed logic", run.limit("flow_route")],
+        ["Worst setup slack, slow and fast corners (ps)", fixed(flow("setup_slack_ps"), 1),
+         "``flow``, routed logic", run.limit("flow_setup")],
+        ["Worst hold slack, slow and fast corners (ps)", fixed(flow("hold_slack_ps"), 1),
+         "``flow``, routed logic", run.limit("flow_hold")],
+        ["Logic bench cases run", fixed(run.value("logic_cases", "tt"), 0), "``logic``, model",
+         run.limit("logic_cases")],
+        ["Logic bench cases failed", fixed(run.value("logic_bench", "tt"), 0), "``logic``, model",
+         run.limit("logic_bench")],
+    ]
+    return table("logic", ["Figure", "Value", "Run", "Limit"], rows, [40, 18, 20, 22])
+
+
+def requant_table(run):
+    model = lambda key: lambda corner: run.figure("model", corner, key)
+    rows = []
+    for fraction, label in (("f1", "23 + 1/64"), ("f2", "23.4")):
+        for mode, text in (("nominal", "with"), ("norequant", "without")):
+            rows.append([f"Spur at {label}, {text} the requantiser (dBc)",
+                         *per_corner(model(f"spur_{fraction}_{mode}_dbc"), 2)])
+        for mode, text in (("nominal", "with"), ("norequant", "without")):
+            rows.append([f"Quantisation jitter at {label}, {text} it (ps rms)",
+                         *per_corner(model(f"quant_edges_{fraction}_{mode}_ps"), 3)])
+    for mode, text in (("nominal", "with"), ("norequant", "without")):
+        rows.append([f"Random jitter at 23 + 1/64, {text} it (ps rms)", "not run",
+                     fixed(run.figure("model", "ss", f"rj_{mode}_ps"), 2), "not run"])
+    return table("requant", ["Figure, nominal fit", "tt", "ss", "ff"], rows, [46, 18, 18, 18])
+
+
 def wire_table(run):
     value = run.value
     both = lambda one, two, digits: [f"{fixed(one(corner), digits)}, {fixed(two(corner), digits)}"
@@ -487,7 +523,8 @@ def main(arguments):
         ]
         body = []
         for part in (run_fields, results_table, loop_table, startup_table, tuning_table, operating_table,
-                     jitter_table, phase_noise_table, supply_table, spur_table, power_table, wire_table):
+                     jitter_table, phase_noise_table, supply_table, spur_table, requant_table, power_table,
+                     logic_table, wire_table):
             body += part(run)
     except InputError as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
