@@ -58,6 +58,10 @@ module dac_word #(
   end
 
   // Data-weighted averaging of the thermometer cells
+  // The pointer steps at the divider edge past the cells of the word that
+  // the last smp sent, so that the smp path holds the rotation alone and no
+  // adder after the DIVCLK tree, whose latency exceeds smp's. Its reset
+  // state is the start of the mid-scale word of the reset.
   logic [4:0]  cells;
   logic [4:0]  pointer;
   logic [5:0]  pointer_sum;
@@ -65,23 +69,29 @@ module dac_word #(
   logic [30:0] span;
   logic [30:0] th_next;
 
-  assign cells        = word[7:3];
-  assign pointer_sum  = {1'b0, pointer} + {1'b0, cells};
+  assign pointer_sum  = {1'b0, pointer} + {1'b0, word[7:3]};
   assign pointer_next = (pointer_sum >= 6'(CELLS)) ? 5'(pointer_sum - 6'(CELLS)) : pointer_sum[4:0];
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) pointer <= 5'd0;
+    else        pointer <= pointer_next;
+  end
+
   // Span of cells from the pointer, rotated through a doubled vector
+  assign cells   = word[7:3];
   assign span    = 31'((32'd1 << cells) - 32'd1);
   assign th_next = 31'(({span, span} << pointer) >> CELLS);
 
   // Word register at smp
   // The gain code is retimed here with the word, so that every DAC input
   // changes outside the window. The reset state is the word of p = 0 so
-  // that the first window already sinks its mid-scale charge. The sign and the strong flag are taken from
-  // the rounded word, because a p that rounds near mid-scale gives the
-  // sensor little or no signal, and giving it the sign of its word lets an
-  // offset ahead of the flip bias the trim. The rule is about p, and the
-  // word sent keeps the sign, since a strong word lies 8 or more LSB from
-  // mid-scale and the requantiser moves it by 4 at most.
+  // that the first window already sinks its mid-scale charge. The sign and
+  // the strong flag are taken from the rounded word, because a p that
+  // rounds near mid-scale gives the sensor little or no signal, and giving
+  // it the sign of its word lets an offset ahead of the flip bias the trim.
+  // The rule is about p, and the word sent keeps the sign, since a strong
+  // word lies 8 or more LSB from mid-scale and the requantiser moves it by
+  // 4 at most.
   logic       strong_next;
 
   assign strong_next = rounded >= 8'(128 + STRONG) || rounded <= 8'(128 - STRONG);
@@ -90,14 +100,12 @@ module dac_word #(
     if (!rst_n) begin
       th            <= 31'h0000_ffff;
       bn            <= 3'd0;
-      pointer       <= 5'd16;
       word_positive <= 1'b0;
       word_strong   <= 1'b0;
       gain          <= GAIN_RESET;
     end else begin
       th            <= th_next;
       bn            <= word[2:0];
-      pointer       <= pointer_next;
       word_positive <= rounded > 8'd128;
       word_strong   <= strong_next;
       gain          <= gain_in;
