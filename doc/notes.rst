@@ -945,8 +945,11 @@ and the fix that was kept. Entries are grouped by the part they concern.
    With the clock trees built it missed by 202 ps, since the DIVCLK tree
    was 136 ps slower than smp's, and the requantiser would have added its
    adder. The word and the rounded word are now formed from the modulator's
-   next error and registered at the divider edge with it, the requantiser
-   steps at that edge, and smp takes the cell rotation alone. The gain code
+   next error and registered at the divider edge with it, and the
+   requantiser steps at that edge. The pointer's adder behind the word
+   register still missed by 40 ps in a later placement, so the pointer now
+   steps at the divider edge past the cells of the word that the last smp
+   sent, and smp takes the cell rotation alone. The gain code
    passed straight through until the first smp edge, a path from DIVCLK to
    the DAC that no edge bounded (367 ps short). It is now a register at smp
    that resets to ``RESET_GAIN``. ``tb_dac_word`` presents the error ahead

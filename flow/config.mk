@@ -24,5 +24,6 @@ export ADDER_MAP_FILE     =
 
 export CORE_UTILIZATION   = 40
 export PLACE_DENSITY      = 0.60
+export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
 export OR_SEED            = 1

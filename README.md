@@ -6,7 +6,10 @@ PDK at 0.7 V. A 20-bit MASH 1-1 sets the divider modulus every reference
 cycle, and its accumulated quantisation error is cancelled in the charge
 domain by an 8-bit current DAC that fires for exactly four VCO periods. A
 sign-sign LMS loop trims the DAC gain against the pump through a chopped
-sensor on the loop filter's total charge.
+sensor on the loop filter's total charge. The DAC word is requantised by a
+third-order error-feedback modulator, so the error of its dropped bits lies
+at high offsets. `doc/datasheet.rst` is the datasheet for integration, with
+its tables generated from a sign-off run.
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, the logic is
 synthesisable SystemVerilog in `rtl/`, and the closed loop runs in ngspice with
@@ -427,13 +430,17 @@ A fresh machine needs two commands, run from the repository's root:
 | `make loop` | Main job. Builds the measurement tools, the model and the Verilated logic, runs the `loop` bench at the typical corner (fit, settling run, transistor run and model comparison), prints its figures and writes `doc/plots/lock_tt.png` and `doc/plots/step_tt.png`. |
 | `make test` | Builds everything, runs the unit tests of the logic, the model and the measurement code and the synthesis check, then `signoff run` on each configuration in `signoff/`. |
 
-Both need ngspice 45, Verilator, Icarus Verilog, Yosys, g++ and the ASAP7
-PDK under `PDK_ROOT`, which this machine has, and gnuplot, FFTW3 and Eigen,
+Both need ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, g++ and the ASAP7 PDK under
+`PDK_ROOT`, which this machine has, and gnuplot, FFTW3 and Eigen,
 which they install with apt-get if missing (`.ci/run` installs them the same
 way). Other targets are `make ring`, `make review` (the design-review
 benches), `make plots` (the tuning curves), `make loop-behavioural` (the
 settling run alone), `make loop-full` (the whole 128-cycle transistor
-run) and `make crossings` (the block benches at the corner crossings).
+run), `make crossings` (the block benches at the corner crossings), `make
+flow` (the logic's flow outside sign-off, in `build/flow`) and `make
+datasheet RUN=build/signoff/bausyn` (the datasheet's tables and plots from
+a sign-off run).
 
 ## 4. Sign-off
 
@@ -503,10 +510,12 @@ The repository holds sources, benches, tests and a few small plots.
 |---|---|
 | `spice/` | one subcircuit a block, the top `bausyn.sp`, and the settling run's behavioural ring and divider in `spice/behav/` |
 | `rtl/` | the logic, one module a file under `bausyn_logic` |
+| `flow/` | the stock OpenROAD flow of the logic: `config.mk`, the SDC, `run.sh` and the figures it reads from the flow's reports |
 | `model/` | the event-driven C++ loop model, its parameter reader, phase margin, spur and jitter extractors, and the `bausynmodel` and `jitter` tools |
 | `benches/` | ngspice decks, the fit and noise decks and command benches (`fit.sh`, `model.sh`, `noise.sh`, `loop.sh`, `ripple.sh`, `temperature.sh`, `wire2.sh`, `sensor_share.sh`, `logic.sh`, `units.sh`), the d_cosim wrappers of the logic, the crossings configuration |
 | `verif/` | the logic bench around the model and its case list |
 | `src/` | C++ measurement tools: loop edges and counts (`loopmeasure`), mismatch netlists (`mismatch`), residual slopes (`residual`), time-interval error (`tiemeasure`), band temperature margin (`bandmargin`) |
 | `tests/` | unit tests of the measurement, the model and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | logic datasheet, design notes, design review record, plots |
+| `doc/` | datasheet and its generated tables, register map (`registers.rst`), design notes, design review record, plots |
+| `scripts/` | the datasheet's table writer and the plot scripts |
