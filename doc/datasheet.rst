@@ -150,8 +150,9 @@ and ``smp`` and the sensor bit) stay inside.
    * - ``pready``, ``pslverr``
      - 1, 1
      - out
-     - APB3 response, no wait states. ``pslverr`` answers a refused write
-       and an unmapped or misaligned address.
+     - APB3 response. A write that leaves the spread on takes 14 wait
+       states, and every other access none. ``pslverr`` answers a refused
+       write and an unmapped or misaligned address.
 
 3. Registers
 ============

@@ -968,4 +968,17 @@ and the fix that was kept. Entries are grouped by the part they concern.
    The register block's check of the spread depth, SSC_STEP x SSC_HALF, was
    a 20 by 13 bit multiplier and a third of the generic cells. It is now
    formed by shift and add over 14 wait states of a write that leaves the
-   spread on, which took the mapped cells from 10148 to 9145.
+   spread on, which took the mapped cells from 10148 to 9145. The flow's
+   power report at its default activity had given the multiplier's glitches
+   most of the logic's power: 18.5 and 30.5 mW at the slow and fast
+   corners before, 2.82 and 4.58 mW after.
+
+12.6 Run time of the flow
+   Detailed routing takes three quarters of the flow. On the logic before
+   the requantiser its first pass cost 11.0 CPU minutes and left 2193
+   violations with the cells at 40 % of the core and a placement density of
+   0.5, 12.8 minutes and 2066 violations at 25 % and 0.35, and 10.9 minutes
+   and 2218 violations with a layer adjustment of 0.7 at 40 % and 0.6. No
+   setting helped, so the flow keeps 40 % and 0.6. Pinned to two free cores
+   the whole flow took 30 minutes and 53 CPU minutes on the logic of commit
+   6972098.

@@ -57,12 +57,67 @@ runs.
 Every figure below names the bench that made it and says whether it comes
 from the schematic (transistors in ngspice) or from the C++ loop model. No
 layout is drawn on ASAP7. Rows not met or not yet built stand in
-`signoff/pending`. The figures in sections 2.1 to 2.7 are those of the
-`signoff run` of the CI run of commit 7b6b555 recorded in section 5, unless
-a figure names another run.
+`signoff/pending`. The figures of the loop and the model in sections 2.1 to
+2.3 are those of the release run of commit db99a1d (section 4), and the
+other figures of sections 2.4 to 2.7, whose blocks that run did not change,
+those of the CI run of commit 7b6b555, unless a figure names another run.
 
 Corners: tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +20 %), ff
 (0.735 V, -40 C, R and C -20 %).
+
+The table below gives every row of `signoff/bausyn.toml` at each corner it
+holds, from the run `signoff run signoff/bausyn.toml --release` of commit
+db99a1d (section 4), which ended `SIGNOFF PASS`. The sections after it give
+each part's figures with the run that made them, and `doc/datasheet.rst`
+gives the same run's figures in the datasheet's tables.
+
+| Row | tt | ss | ff | Limit | Bench, source |
+|---|---|---|---|---|---|
+| `range_low` | 3.99 | 3.41 | 4.81 | at most 5 GHz | ring, schematic |
+| `range_high` | 7.46 | 6.66 | 8.43 | at least 6.5 GHz | ring, schematic |
+| `band_overlap` | 55.14 | 49.73 | 62.59 | at least 10 % | ring, schematic |
+| `residual_mismatch` | 1.54 | 0.958 | 2.29 | at most 3 % | model, pump and DAC on schematic |
+| `phase_margin` | 50.85 | 47.97 | 50.54 | at least 45 deg | model |
+| `fractional_spur` | -42.43 | -45.55 | -40.63 | at most -35 dBc | model |
+| `random_jitter` |  | 4.24 |  | at most 5 ps at ss | model, estimate |
+| `supply_jitter` | 6.25 | 7.58 | 5.44 | at most 25 ps | ripple, schematic |
+| `lms_convergence` | 576.0 | 543.9 | 632.8 | at most 1000 us | model |
+| `power` | 0.701 |  |  | at most 36 mW at tt | loop, transistor run, schematic |
+| `random_jitter_stretch` |  | 4.24 |  | at most 4 ps at ss | model, estimate |
+| `fractional_spur_stretch` | -42.43 | -45.55 | -40.63 | at most -40 dBc | model |
+| `lock_typical` | -2.8 |  |  | at most 100 ppm at tt | loop, settling run, schematic |
+| `lock_corners` | -2.8 | -19.51 | -5.18 | at most 100 ppm | loop, settling run, schematic |
+| `model_agreement` | 5.71 | 6.71 | 4.9 | at most 20 % | loop, model and transistor run |
+| `logic_bench` | 0 |  |  | at most 0 at tt | logic, model |
+| `logic_cases` | 141 |  |  | at least 6 at tt | logic, model |
+| `logic_reset` | 0 |  |  | at most 0 at tt | logic, Icarus |
+| `flow_route` | 0 |  |  | at most 0 at tt | flow, routed logic |
+| `flow_setup` | 53.95 |  |  | at least 0 ps at tt | flow, routed logic |
+| `flow_hold` | 18.57 |  |  | at least 0 ps at tt | flow, routed logic |
+| `chop_held_through_sample` | 0 |  |  | at most 0 at tt | units, Icarus |
+| `trim_unit_test` | 0 |  |  | at most 0 at tt | units, Icarus |
+| `band_switch_error` | 0.0209 | 0.0286 | 0.0131 | at most 0.15 % | ring_switch, schematic |
+| `supply_jitter_mid` | 5.77 |  |  | at most 25 ps at tt | ripple_mid, schematic |
+| `sensor_charge_share` | -0.365 | -0.129 | -0.151 | at least -10 and at most 10 % | sensor_share, schematic |
+| `loop_divider_counts` | 0 | 0 | 0 | at most 0 | loop, transistor run, schematic |
+| `loop_correction_sign` | 0 | 0 | 0 | at most 0 | loop, transistor run, schematic |
+| `band_temperature_margin` | 14.87 | 9.77 | 15.00 | at least 0 mV | temperature, schematic |
+| `preset_level` | 4.12 | 0.964 | 0.65 | at most 25 mV | preset, schematic |
+| `preset_settling` | 363.7 | 527.2 | 230.2 | at most 750 ns | preset, schematic |
+| `preset_release` | 0.0354 | 0.115 | 0.0104 | at most 5 mV | preset, schematic |
+| `preset_off_current` | 0.329 | 0.341 | 0.382 | at most 1 uA | preset, schematic |
+| `preset_window_width` | 1 | 2 | 2 | at least -5 and at most 5 ps | preset, schematic |
+| `wire2_range_low` | 3.98 | 3.39 | 4.79 | at most 5 GHz | ring_wire2, schematic |
+| `wire2_range_high` | 7.4 | 6.59 | 8.38 | at least 6.5 GHz | ring_wire2, schematic |
+| `wire2_band_overlap` | 54.84 | 49.82 | 62.26 | at least 10 % | ring_wire2, schematic |
+| `wire2_band_overlap_mid` |  | 52.64 |  | at least 10 % at ss | ring_wire2_mid, schematic |
+| `wire2_supply_jitter` | 6.32 | 7.73 | 5.48 | at most 25 ps | ripple_wire2, schematic |
+| `wire2_phase_margin` | 50.78 | 48.14 | 50.46 | at least 45 deg | model_wire2, model |
+| `wire2_residual_mismatch` | 1.31 | 0.59 | 1.51 | at most 3 % | model_wire2, pump and DAC on schematic |
+| `wire2_random_jitter` |  | 4.21 |  | at most 5 ps at ss | model_wire2, estimate |
+
+The stretch row `random_jitter_stretch` is missed at ss, 4.24 ps against
+4 ps, which signoff reports as a note and not as a failure.
 
 ### 2.1 Closed loop
 
@@ -103,7 +158,7 @@ The table gives the loop bench's figures.
 
 | Figure | tt | ss | ff | Run | Limit |
 |---|---|---|---|---|---|
-| Frequency error (ppm) | -3.45 | -19.22 | -4.52 | Settling run, schematic | within 100 (`lock_typical`, `lock_corners`) |
+| Frequency error (ppm) | -2.80 | -19.51 | -5.18 | Settling run, schematic | within 100 (`lock_typical`, `lock_corners`) |
 | VCO count errors, sign errors | 0, 0 | 0, 0 | 0, 0 | Transistor run, schematic | 0 (`loop_divider_counts`, `loop_correction_sign`) |
 | Supply power (mW) | 0.701 | 0.581 | 0.844 | Transistor run, schematic | at most 36 at tt (`power`) |
 | Model against transistors (%) | 5.71 | 6.71 | 4.90 | Model and transistor run | at most 20 (`model_agreement`) |
@@ -166,11 +221,11 @@ largest over seeds and both fractions.
 | Figure | tt | ss | ff | Run | Limit |
 |---|---|---|---|---|---|
 | Phase margin, worst over N = 20 to 26 and bands (deg) | 50.85 | 47.97 | 50.54 | Model | at least 45 (`phase_margin`) |
-| Fractional spur at 23 + 1/64 after trim (dBc) | -42.42 | -45.56 | -40.59 | Model | at most -35 (`fractional_spur`) |
-| The same at code 128 (dBc) | -41.40 | -44.48 | -38.65 | Model | |
-| Trim from code 128 to cal_done (us) | 590 | 549 | 599 | Model | at most 1000 (`lms_convergence`) |
-| Residual mismatch after trim (%) | 1.27 | 0.96 | 2.29 | Pump and DAC, schematic, at the model's code | at most 3 (`residual_mismatch`) |
-| Trimmed less balanced code near 5.0 and 6.5 GHz | +4.2, +2.0 | +2.5, +3.1 | +5.8, +4.2 | Model and schematic | |
+| Fractional spur at 23 + 1/64 after trim (dBc) | -42.43 | -45.55 | -40.63 | Model | at most -35 (`fractional_spur`) |
+| The same at code 128 (dBc) | -41.38 | -44.48 | -38.61 | Model | |
+| Trim from code 128 to cal_done (us) | 576 | 544 | 633 | Model | at most 1000 (`lms_convergence`) |
+| Residual mismatch after trim (%) | 1.54 | 0.96 | 2.29 | Pump and DAC, schematic, at the model's code | at most 3 (`residual_mismatch`) |
+| Trimmed less balanced code near 5.0 and 6.5 GHz | +4.6, +2.0 | +2.8, +3.1 | +5.9, +4.2 | Model and schematic | |
 | Cold start, LOCK and cal_done (us) | 46.3, 415 | 46.3, 420 | 46.3, 480 | Model | |
 | Sensor noise a sample (uV rms) | 755 | 775 | 752 | Fit, schematic | |
 | C2's share of the sensor's reading, error (%) | -0.37 | -0.13 | -0.15 | Sensor fit, schematic | within 10 (`sensor_charge_share`) |
@@ -196,20 +251,51 @@ each must meet.
 
 | Figure | Value | Run | Limit |
 |---|---|---|---|
-| Cases run | 139 | Logic bench, model | at least 6 (`logic_cases`) |
+| Cases run | 141 | Logic bench, model | at least 6 (`logic_cases`) |
 | Failed cases | 0 | Logic bench, model | 0 (`logic_bench`) |
 | Unknown output bits after reset | 0 | Icarus reset test | 0 (`logic_reset`) |
 | Seeds reaching cal_done at 1 and 2 times the sensor noise | 1.00, 1.00 | Logic bench, model | |
 
 The register map, the start-up sequence and the trim's error rates are in
-`doc/registers.rst`.
+`doc/registers.rst`. The logic bench's figures above are those of the
+release run of db99a1d.
+
+The `flow` bench (no corners) runs the PDK's stock OpenROAD flow on
+`bausyn_logic` with `flow/run.sh`: synthesis at the slow corner, then
+placement, clock trees, routing and the final report with repair and timing
+at the slow (0.63 V, 100 C) and fast (0.77 V, 25 C) Liberty corners, a 5 %
+derate early and late, and repair to 20 ps of setup and hold margin.
+`flow/bausyn_logic.sdc` times the divider cycle at its shortest modulus, 19
+ticks of 90 ps, since the divider bench runs the chain to 11 GHz at the fast
+corner, the top of band search. The DAC inputs are due 11 ticks after smp,
+the modulus 15 ticks after the divider edge and the chop sign 8 ticks after
+it. REFCLK is timed at 250 MHz, `pclk` at 100 MHz with 30 % of the period
+on each side of the APB port, and crossings between the three clocks are
+bounded to one divider cycle. The figures below come from the routed logic
+of the release run of db99a1d.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Route DRC, antenna, slew, capacitance and fanout violations | 0, 0, 0, 0, 0 | 0 in all (`flow_route`) |
+| Worst setup slack over both corners (ps) | 53.95 | at least 0 (`flow_setup`) |
+| Worst hold slack over both corners (ps) | 18.57 | at least 0 (`flow_hold`) |
+| Cells after synthesis | 9145 | |
+| Logic power at the slow and fast corners (mW) | 2.82, 4.58 | |
+
+The power is the flow's report with the SDC's clocks, the divider clocks at
+585 MHz where the locked loop runs them at 250 MHz, and the flow's default
+switching activity, so it bounds the logic's share from above. Notes 12.1
+to 12.5 of `doc/notes.rst` give the timing failures of the first passes and
+their fixes. The flow alone, pinned to two free cores, took 30 minutes of
+wall time and 53 CPU minutes on the logic of commit 6972098, 38 of them in
+detailed routing.
 
 ### 2.4 Tuning range and temperature margin
 
 The `ring` bench runs every band at 0.20 and 0.45 V of control voltage.
 
 | Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Lowest frequency (GHz) | 3.99 | 3.41 | 4.81 | at most 5.0 (`range_low`) |
 | Highest frequency (GHz) | 7.46 | 6.66 | 8.43 | at least 6.5 (`range_high`) |
 | Least band overlap (%) | 55.1 | 49.7 | 62.6 | at least 10 (`band_overlap`) |
@@ -224,7 +310,7 @@ the eighth after the switch with the same band started from its operating
 point. The table gives the errors.
 
 | Switch | tt | ss | ff | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 8 to 0 (%) | 0.015 | 0.025 | 0.008 | |
 | 8 to 15 (%) | -0.003 | -0.003 | -0.004 | |
 | 0 to 8 (%) | 0.002 | 0.003 | 0.002 | |
@@ -246,7 +332,7 @@ vctrl, which are 0.20 and 0.45 V less the pump's ripple excursion about the
 mean at the corner (+42/-14 mV at 5.0 GHz at tt).
 
 | Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Window margin (mV) | 14.9 | 9.8 | 15.0 | at least 0 (`band_temperature_margin`) |
 | Worst target (GHz), band | 6.400, 11 | 5.625, 12 | 5.650, 4 | |
 | Search level at -40 and 100 C (V) | 0.315, 0.314 | 0.312, 0.311 | 0.312, 0.311 | |
@@ -272,7 +358,7 @@ the 5.75 GHz case alone at tt, as a short check of the supply rejection
 (row `supply_jitter_mid`).
 
 | Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Deterministic jitter, worst (ps pp) | 6.25 | 7.58 | 5.44 | at most 25 (`supply_jitter`) |
 | At 5.0, 5.75 and 6.5 GHz (ps pp) | 6.25, 5.77, 5.52 | 7.58, 7.48, 7.31 | 5.44, 5.05, 4.71 | |
 | Bands | 4, 8, 12 | 8, 12, 15 | 0, 3, 7 | |
@@ -285,7 +371,7 @@ a resistor ratio of vdd with a copy of the reference current into its tap,
 which cancel each other at the corners.
 
 | Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Level (mV) | 315.1 | 312.0 | 311.7 | within 25 of 311 (`preset_level`) |
 | Settling to 5 mV, worst start (ns) | 364 | 527 | 230 | at most 750 (`preset_settling`) |
 | Step at release (mV) | 0.035 | 0.115 | 0.010 | at most 5 (`preset_release`) |
@@ -346,15 +432,18 @@ The `ring_wire2_mid` bench runs bands 6 to 9 alone at ss, a short check of
 the steps around the band MSB (row `wire2_band_overlap_mid`).
 
 | Margin | tt 1x, 2x | ss 1x, 2x | ff 1x, 2x | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Lowest frequency (GHz) | 3.99, 3.98 | 3.41, 3.39 | 4.81, 4.79 | at most 5.0 |
 | Highest frequency (GHz) | 7.46, 7.40 | 6.66, 6.59 | 8.43, 8.38 | at least 6.5 |
 | Least band overlap (%) | 55.1, 54.8 | 49.7, 49.8 | 62.6, 62.3 | at least 10 |
 | Kvco of band 8 (GHz/V) | 1.98, 1.97 | 1.73, 1.72 | 2.36, 2.35 | |
 | Phase margin (deg) | 50.85, 50.78 | 47.97, 48.14 | 50.54, 50.46 | at least 45 |
-| Residual mismatch (%) | 1.27, 1.18 | 0.96, 0.59 | 2.29, 1.51 | at most 3 |
+| Residual mismatch (%) | 1.54, 1.31 | 0.96, 0.59 | 2.29, 1.51 | at most 3 |
 | Supply jitter (ps pp) | 6.25, 6.32 | 7.58, 7.73 | 5.44, 5.48 | at most 25 |
 | Random jitter (ps rms) | | 4.24, 4.21 | | at most 5 at ss |
+
+The residual figures are those of the release run of db99a1d, and the
+others those of the CI run of 7b6b555, whose blocks were the same.
 
 The 1x residual is the worst of five seeds and the 2x residual the worst of
 seeds 1 and 4. On the current ring the worst 1x seeds are 1 at tt and 4 at
@@ -375,7 +464,7 @@ the other blocks were run at commits 670747d to 80c39ae, whose cells they
 use have not changed since. Every figure is schematic.
 
 | Row (limit) | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | `range_low`, GHz (at most 5.0) | 3.414 | 4.683 | **5.215, missed** | 3.070 |
 | `range_high`, GHz (at least 6.5) | 6.658 | 8.266 | 9.294 | **5.941, missed** |
 | `band_overlap`, % (at least 10) | 48.6 | 63.7 | 48.9 | 59.3 |
@@ -415,7 +504,7 @@ from runs at tt, ss and ff at commit 40bf5a7.
 | DAC cells, largest departure of a thermometer cell (%) | 0.24 | 0.17 | `pump` |
 
 | Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Balanced gain code, static | 131.4 | 132.6 | 127.0 | `sensor` |
 | Follower gate from its bias point when hold falls (uV) | -5 | -23 | -2 | `sensor_hold` |
 | The same with the gate never held (mV) | -255 | -223 | -273 | `sensor_hold` |
@@ -450,6 +539,19 @@ of the specification (`signoff/bausyn.limits.toml`, an exact copy of the
 locked file) and lists the leaf blocks as cells. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run
 ends `SIGNOFF OPEN`, which CI accepts, and the pending list is printed by CI.
+
+`signoff run signoff/bausyn.toml --release` was run once, at commit db99a1d
+on six cores of this machine (`taskset -c 2-7`), and its last line was
+`SIGNOFF PASS bausyn: 3 passed`. Its spec check met 40 of 40 rows, every
+planted fault was caught (4 of 4, 98 s), and its notes name the one missed
+stretch row, `random_jitter_stretch` at ss (4.24 ps against 4). No row of the
+specification stands in `signoff/pending`. The items there have keys without
+a colon, which signoff prints and does not judge: the range, temperature
+margin and preset at the passive crossings, the step collapse of the
+transistor runs at ff, the pump's charge loss that the model leaves out,
+and the findings of the review after the margins
+that are not built yet (M2, M3, M4, M6, M9 and M10 of
+`doc/design_review.rst`).
 
 ## 5. Run time of CI
 
