@@ -555,35 +555,39 @@ that are not built yet (M2, M3, M4, M6, M9 and M10 of
 
 ## 5. Run time of CI
 
-`.ci/run` was run whole in a fresh clone of commit 7b6b555 with `../shared`
+`.ci/run` was run whole in a fresh clone of commit db99a1d with `../shared`
 beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on
-this machine, whose other cores ran other work. It took 81.5 minutes of
-wall time and 157 CPU minutes: 2.8 for the packages' check, the build on
-both cores and the unit tests, 76.8 for the benches of the specification's
-rows and 1.9 for the planted faults. It ended `SIGNOFF OPEN` with the three
-flow rows open, and every planted fault was caught. The figures of sections
-2.1 to 2.7 are those of this run. A run of commit 0046741 before it, with
-the band-plate fault on the whole doubled-load ring and four simulations a
-bench, took 89.5 minutes and gave the same figures.
+this machine. For its first 45 minutes the other six cores ran the release
+run of section 4, and then they were idle. It took 80.8 minutes of wall
+time and 155 CPU minutes: 2.4 for the packages' check, the build on both
+cores and the unit tests, 77.0 for the benches of the specification's rows
+and 1.4 for the planted faults. It ended `SIGNOFF PASS`, every planted fault
+was caught, and its figures equal those of the release run. The same
+benches took about a third less CPU time than in the pinned run of commit
+7b6b555 (81.5 minutes, 157 CPU minutes without the flow), whose other cores
+ran other work throughout, so the wall time depends on the machine's load
+by several minutes.
 
 `signoff` runs as many bench runs at once as it has cores (a bench at one
 corner is one run), and each command bench runs as many simulations at
 once, four at most. The table gives each bench's CPU seconds at each
-corner. The command benches printed theirs in the pinned run. The deck
-benches print none, and their figures are the user and system time of
-`signoff sim` of each at commit 7b6b555 on free cores, as is the `units`
+corner. The command benches printed theirs in the pinned run, and the
+`flow` bench's are the user and system time of the flow's own stage logs.
+The deck benches print none, and their figures are the user and system time
+of `signoff sim` of each at commit 7b6b555 on free cores, as is the `units`
 bench's.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 778 | 675 | 876 |
-| `model` | 748 | 789 | 793 |
-| `model_wire2` | 332 | 363 | 410 |
-| `ripple` | 214 | 184 | 183 |
-| `ripple_wire2` | 147 | 146 | 163 |
-| `ripple_mid` | 58 | | |
-| `temperature` | 133 | 127 | 151 |
-| `sensor_share` | 33 | 35 | 27 |
+| `loop` | 507 | 456 | 701 |
+| `model` | 547 | 544 | 547 |
+| `model_wire2` | 329 | 354 | 340 |
+| `flow` (no corners) | 1950 | | |
+| `ripple` | 126 | 118 | 131 |
+| `ripple_wire2` | 121 | 119 | 134 |
+| `ripple_mid` | 42 | | |
+| `temperature` | 112 | 112 | 120 |
+| `sensor_share` | 25 | 27 | 25 |
 | `ring`, deck | 99 | 65 | 104 |
 | `ring_switch`, deck | 236 | 211 | 282 |
 | `preset`, deck | 157 | 149 | 156 |
@@ -592,13 +596,13 @@ bench's.
 | `units` | 45 | | |
 
 The logic bench prints no CPU figure, and a `signoff sim` of it at
-commit 514d846, with four shards on free cores, took 309 CPU s. The loop
-bench's settling run takes 39 to 48 % of its time and the transistor run
-30 to 42 %, and the model bench's block fits 72 to 80 % of its own. The flow
-of the logic has about 8 minutes of the 90 left, and the largest parts to
-shorten next are the transistor run at ff, which takes 100 steps a VCO
-period (pending `ff_step_collapse`), and the sensor and DAC fits at the
-model bench's five seeds.
+commit 514d846, with four shards on free cores, took 309 CPU s. The flow
+took 32.4 minutes of the run's wall time, three quarters of it in detailed
+routing (note 12.6). The loop bench's settling run takes 40 to 50 % of its
+time and the transistor run 28 to 38 %. The run is within the 90 minutes by
+9 minutes, and the largest parts to shorten next are the transistor run at
+ff, which takes 100 steps a VCO period (pending `ff_step_collapse`), and the
+sensor and DAC fits at the model bench's five seeds.
 
 The whole 128-cycle transistor run of `make loop-full` is not part of CI.
 Its one simulated pass takes about 50 minutes of one core at tt and ss and
