@@ -279,7 +279,7 @@ of the release run of db99a1d.
 | Route DRC, antenna, slew, capacitance and fanout violations | 0, 0, 0, 0, 0 | 0 in all (`flow_route`) |
 | Worst setup slack over both corners (ps) | 53.95 | at least 0 (`flow_setup`) |
 | Worst hold slack over both corners (ps) | 18.57 | at least 0 (`flow_hold`) |
-| Cells after synthesis | 9145 | |
+| Cells after synthesis | 8975 | |
 | Logic power at the slow and fast corners (mW) | 2.82, 4.58 | |
 
 The power is the flow's report with the SDC's clocks, the divider clocks at
