@@ -11,13 +11,13 @@ MODEL_OBJ       := $(BUILD)/obj/model
 MODEL_LOGIC     := $(BUILD)/model/logic
 MODEL_RTL       ?= $(wildcard rtl/*.sv)
 VERILATOR_ROOT  ?= $(shell verilator --getenv VERILATOR_ROOT)
-MODEL_INCLUDES  := -Imodel -Isrc -isystem /usr/include/eigen3 -isystem $(MODEL_LOGIC) \
+MODEL_INCLUDES  := -Imodel -Ilib -isystem /usr/include/eigen3 -isystem $(MODEL_LOGIC) \
                    -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 MODEL_LIBS      := $(MODEL_LOGIC)/libVbausyn_logic.a $(MODEL_LOGIC)/libverilated.a -lfftw3 -pthread
 
 MODEL_CORE      := params blocks filter sensor logic loop margin spur jitter scenarios
 MODEL_CORE_OBJ  := $(MODEL_CORE:%=$(MODEL_OBJ)/model/%.o)
-MODEL_MEASURE   := $(MEASURE_OBJ)/src/loop_measure.o $(MEASURE_OBJ)/src/edges.o
+MODEL_MEASURE   := $(MEASURE_OBJ)/lib/loop_measure.o $(MEASURE_OBJ)/lib/edges.o
 MODEL_TESTS     := $(BUILD)/tests/model_test $(BUILD)/tests/spur_test
 
 # ---------------------------------------------------------------------------

@@ -6,11 +6,11 @@
 all: cpp
 test: test-cpp
 
-MEASURE_FLAGS := -O2 -std=c++17 -Wall -Wextra -MMD -MP
+MEASURE_FLAGS := -O2 -std=c++17 -Wall -Wextra -MMD -MP -Ilib
 MEASURE_OBJ   := $(BUILD)/obj/measure
-MEASURE_LIB   := $(MEASURE_OBJ)/src/wrdata.o $(MEASURE_OBJ)/src/edges.o $(MEASURE_OBJ)/src/vcd.o \
+MEASURE_LIB   := $(MEASURE_OBJ)/src/wrdata.o $(MEASURE_OBJ)/lib/edges.o $(MEASURE_OBJ)/src/vcd.o \
                  $(MEASURE_OBJ)/src/loop_checks.o \
-                 $(MEASURE_OBJ)/src/loop_measure.o
+                 $(MEASURE_OBJ)/lib/loop_measure.o
 MEASURE_TESTS := $(BUILD)/tests/edges_test $(BUILD)/tests/loopmeasure_test
 
 # ---------------------------------------------------------------------------
@@ -19,11 +19,15 @@ MEASURE_TESTS := $(BUILD)/tests/edges_test $(BUILD)/tests/loopmeasure_test
 
 cpp: $(BUILD)/bin/loopmeasure
 
-$(BUILD)/bin/loopmeasure: $(MEASURE_OBJ)/src/loopmeasure.o $(MEASURE_LIB)
+$(BUILD)/bin/loopmeasure: $(MEASURE_OBJ)/src/loop_measure_tool.o $(MEASURE_LIB)
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ $^
 
 $(MEASURE_OBJ)/src/%.o: src/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(MEASURE_FLAGS) -c -o $@ $<
+
+$(MEASURE_OBJ)/lib/%.o: lib/%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -c -o $@ $<
 
@@ -51,7 +55,7 @@ $(MEASURE_OBJ)/tests/%.o: tests/%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -Isrc -c -o $@ $<
 
--include $(wildcard $(MEASURE_OBJ)/src/*.d $(MEASURE_OBJ)/tests/*.d)
+-include $(wildcard $(MEASURE_OBJ)/src/*.d $(MEASURE_OBJ)/lib/*.d $(MEASURE_OBJ)/tests/*.d)
 
 # ---------------------------------------------------------------------------
 # Mismatch and residual tools of the model bench
@@ -61,18 +65,18 @@ $(MEASURE_OBJ)/tests/%.o: tests/%.cpp
 cpp: $(BUILD)/bin/mismatch $(BUILD)/bin/residual
 test: test-fit-tools
 
-$(BUILD)/bin/mismatch: $(MEASURE_OBJ)/src/mismatch.o $(MEASURE_OBJ)/src/device_mismatch.o
+$(BUILD)/bin/mismatch: $(MEASURE_OBJ)/src/device_mismatch_tool.o $(MEASURE_OBJ)/src/device_mismatch.o
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ $^
 
 # The lock point reads the parameter file through the model's own blocks
-$(BUILD)/bin/residual: $(MEASURE_OBJ)/src/residual.o $(MEASURE_OBJ)/src/charge_residual.o \
+$(BUILD)/bin/residual: $(MEASURE_OBJ)/src/charge_residual_tool.o $(MEASURE_OBJ)/src/charge_residual.o \
                        $(MEASURE_OBJ)/src/lock_point.o $(BUILD)/obj/model/model/params.o \
                        $(BUILD)/obj/model/model/blocks.o
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ $^
 
-$(MEASURE_OBJ)/src/residual.o $(MEASURE_OBJ)/src/lock_point.o: MEASURE_FLAGS += -Imodel
+$(MEASURE_OBJ)/src/charge_residual_tool.o $(MEASURE_OBJ)/src/lock_point.o: MEASURE_FLAGS += -Imodel
 
 $(BUILD)/tests/mismatch_test: $(MEASURE_OBJ)/tests/mismatch_test.o $(MEASURE_OBJ)/src/device_mismatch.o
 	@mkdir -p $(@D)
@@ -95,9 +99,9 @@ test-fit-tools: $(BUILD)/bin/mismatch $(BUILD)/bin/residual $(BUILD)/tests/misma
 cpp: $(BUILD)/bin/tiemeasure
 test: test-tie
 
-TIE_OBJ := $(MEASURE_OBJ)/src/tie.o $(MEASURE_OBJ)/src/edges.o $(MEASURE_OBJ)/src/wrdata.o
+TIE_OBJ := $(MEASURE_OBJ)/src/tie.o $(MEASURE_OBJ)/lib/edges.o $(MEASURE_OBJ)/src/wrdata.o
 
-$(BUILD)/bin/tiemeasure: $(MEASURE_OBJ)/src/tiemeasure.o $(TIE_OBJ)
+$(BUILD)/bin/tiemeasure: $(MEASURE_OBJ)/src/tie_tool.o $(TIE_OBJ)
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ $^
 
@@ -116,7 +120,7 @@ test-tie: $(BUILD)/bin/tiemeasure $(BUILD)/tests/tie_test
 cpp: $(BUILD)/bin/bandmargin
 test: test-band-margin
 
-$(BUILD)/bin/bandmargin: $(MEASURE_OBJ)/src/bandmargin.o $(MEASURE_OBJ)/src/band_margin.o
+$(BUILD)/bin/bandmargin: $(MEASURE_OBJ)/src/band_margin_tool.o $(MEASURE_OBJ)/src/band_margin.o
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ $^
 

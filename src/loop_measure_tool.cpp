@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// loopmeasure.cpp     Figures of the loop runs
+// loop_measure_tool.cpp     Figures of the loop runs
 // ---------------------------------------------------------------------------
 #include "edges.hpp"
 #include "loop_checks.hpp"

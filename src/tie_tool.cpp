@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// tiemeasure.cpp     Supply-ripple jitter figures of clock runs
+// tie_tool.cpp     Supply-ripple jitter figures of clock runs
 // ---------------------------------------------------------------------------
 #include "tie.hpp"
 #include "usage.hpp"

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// residual.cpp     Residual mismatch and balanced code from lock cycles
+// charge_residual_tool.cpp     Residual mismatch and balanced code from lock cycles
 // ---------------------------------------------------------------------------
 #include "charge_residual.hpp"
 #include "lock_point.hpp"

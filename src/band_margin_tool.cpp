@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// bandmargin.cpp     Temperature margin of the chosen band
+// band_margin_tool.cpp     Temperature margin of the chosen band
 // ---------------------------------------------------------------------------
 #include "band_margin.hpp"
 

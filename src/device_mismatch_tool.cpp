@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// mismatch.cpp     Seeded threshold mismatch for a netlist
+// device_mismatch_tool.cpp     Seeded threshold mismatch for a netlist
 // ---------------------------------------------------------------------------
 #include "device_mismatch.hpp"
 
