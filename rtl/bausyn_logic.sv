@@ -304,15 +304,16 @@ module bausyn_logic #(
     .RESET_N (RESET_N),
     .RESET_F (RESET_F)
   ) u_ssc (
-    .clk   (win),
-    .rst_n (div_rst_n),
-    .run   (div_locked && div_ssc_enable),
-    .n     (div_n),
-    .f     (div_f),
-    .step  (div_step),
-    .half  (div_half),
-    .n_out (spread_n),
-    .f_out (spread_f)
+    .clk    (win),
+    .rst_n  (div_rst_n),
+    .enable (div_ssc_enable),
+    .run    (div_locked),
+    .n      (div_n),
+    .f      (div_f),
+    .step   (div_step),
+    .half   (div_half),
+    .n_out  (spread_n),
+    .f_out  (spread_f)
   );
 
   mash #(

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "cases.hpp"
 
+#include "band_margin.hpp"
+
 #include <cmath>
 
 namespace {
@@ -341,6 +343,112 @@ void spread_on_off(Bench& bench, int half)
             "LOCK fell or band search restarted under the spread");
 }
 
+// ---------------------------------------------------------------------------
+// Band search under the spread
+// ---------------------------------------------------------------------------
+
+constexpr double search_spread_ppm = 5000;
+
+// Bands that a search at the preset level can end in for hz. Each trial's
+// count is widened by 0.3 of an edge either way, for the MASH's phase error
+// at the count's ends.
+std::set<int> searchable_bands(const Bench& bench, double hz)
+{
+    const AnalogBlocks blocks(bench.params());
+    SearchSettings     settings;
+    settings.ref_hz   = bench.params().fref_hz;
+    settings.search_v = bench.params().preset_level_v;
+
+    TuningTable table;
+    table.source = "model bands";
+    table.bands.resize(ring_bands);
+    for (int band = 0; band < ring_bands; ++band)
+        table.bands[band].push_back({settings.search_v, blocks.band(band).hz(settings.search_v)});
+
+    std::set<int> bands;
+    for (double widen : {-0.3, 0.0, 0.3}) {
+        const std::set<int> some = searched_bands(table, hz * (1 + widen / settings.count), settings);
+        bands.insert(some.begin(), some.end());
+    }
+    return bands;
+}
+
+// Spread of a depth at 31.25 kHz. A depth of zero gives the register
+// transfers and wait states of a spread with N.F held at its top, which is
+// where band search counted before it moved to the middle.
+Setup spread_setup(double nf, double ppm)
+{
+    Setup setup      = short_setup(nf);
+    setup.ssc_enable = true;
+    setup.ssc_ppm    = ppm;
+    setup.ssc_half   = 4000;
+    return setup;
+}
+
+int top_searched_band(Bench& bench, double nf, double phase)
+{
+    ModelSettings settings;
+    settings.first_count_phase = phase;
+    Run run(bench.params(), settings);
+    run.start(spread_setup(nf, 0));
+    require(run.until([&] { return run.out().pfd_en; }, lock_limit),
+            text("the loop did not close from start phase %.1f", phase));
+    return run.out().band;
+}
+
+// The setting is the first N.F from 20.25 up, in steps of 2^-10, where
+// every search at the spread's middle ends in one band, and where a search
+// at its top, as band search made before it counted at the middle, ends in
+// another band from at least one start phase. The spread must then move
+// the search to the middle's band from every phase.
+void spread_search_middle(Bench& bench)
+{
+    double nf       = 0;
+    int    expected = -1;
+    for (int step = 0; step < 5 * 1024 && expected < 0; ++step) {
+        nf                         = 20.25 + step / 1024.0;
+        const double        top_hz = target_hz(bench, nf);
+        const std::set<int> middle = searchable_bands(bench, top_hz * (1 - 0.5e-6 * search_spread_ppm));
+        const std::set<int> top    = searchable_bands(bench, top_hz);
+        if (middle.size() != 1 || top.size() < 2)
+            continue;
+        for (double phase : start_phases) {
+            const int band = top_searched_band(bench, nf, phase);
+            if (band != *middle.begin()) {
+                bench.note(text("spread search at N.F %.6f: band %d at the middle, %d at the top from start "
+                                "phase %.1f", nf, *middle.begin(), band, phase));
+                expected = *middle.begin();
+                break;
+            }
+        }
+    }
+    require(expected >= 0, "no N.F separates the searches at the spread's top and middle");
+
+    const double top_hz = target_hz(bench, nf);
+    const double low_hz = top_hz * (1 - 1e-6 * search_spread_ppm);
+    for (double phase : start_phases) {
+        ModelSettings settings;
+        settings.first_count_phase = phase;
+        Run         run(bench.params(), settings);
+        const Setup setup = spread_setup(nf, search_spread_ppm);
+        run.start(setup);
+
+        require(run.until([&] { return run.out().pfd_en; }, lock_limit),
+                text("the loop did not close from start phase %.1f", phase));
+        const int band = run.out().band;
+        require(band == expected, text("band search chose %d, not %d of the spread's middle (start phase %.1f)",
+                                       band, expected, phase));
+        run.lock(lock_limit);
+        require(band_reaches(bench, band, top_hz) && band_reaches(bench, band, low_hz),
+                text("band %d misses an end of the spread inside the window", band));
+
+        // One spread period under LOCK
+        run.cycles(2 * setup.ssc_half);
+        require(run.events().lock_falls == 0 && run.events().preset_rises == 0,
+                text("LOCK fell or band search restarted under the spread (start phase %.1f)", phase));
+    }
+}
+
 }  // namespace
 
 void add_start_cases(Bench& bench)
@@ -359,4 +467,5 @@ void add_start_cases(Bench& bench)
     bench.add("band_overridden", band_overridden);
     bench.add("spread_30_khz", [](Bench& b) { spread_on_off(b, 4166); });
     bench.add("spread_33_khz", [](Bench& b) { spread_on_off(b, 3788); });
+    bench.add("spread_search_middle", spread_search_middle);
 }

@@ -306,14 +306,21 @@ module tb_bausyn_logic;
     if (!status[7]) fail("no error bit for N.F 27");
 
     // Loss: the divider parked 0.32 % off opens the loop; with the band
-    // automatic again the search runs before the loop closes
+    // automatic again the search runs before the loop closes. The spread
+    // stays on, so the open loop runs at the spread's middle.
     write(STATUS, 32'h80);
-    write(CTRL, 32'h21);
+    write(CTRL, 32'h31);
     offset_ppm = 3200.0;
     while (lock && ref_edges < 200000) @(posedge refclk);
     $display("parked 0.32 %% off: loss at REF edge %0d", ref_edges);
     repeat (4) @(posedge refclk);
     if (pfd_en || !preset || !sensor_hold) fail("loss did not open the loop for preset");
+    repeat (32) @(posedge win);
+    modulus_sum(512, total);
+    mean     = real'(total) / 512.0;
+    expected = (23.0 + 419430.0 / 1048576.0) * (1.0 - 0.0025);
+    $display("loop open, spread on: mean modulus %.6f, expected %.6f", mean, expected);
+    if (mean > expected + 0.01 || mean < expected - 0.01) fail("open-loop modulus not at the spread's middle");
     offset_ppm = 0.0;
     while (!pfd_en && ref_edges < 400000) @(posedge refclk);
     if (!pfd_en || band != 4'd11) fail($sformatf("no relock search, band %0d for N.F 23.4", band));

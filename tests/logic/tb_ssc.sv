@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// tb_ssc.sv        Triangle depth, period and return to N.F
+// tb_ssc.sv        Triangle depth, period, middle and return to N.F
 // ---------------------------------------------------------------------------
 
 `timescale 1ps / 1ps
@@ -10,6 +10,7 @@ module tb_ssc;
 
   logic        clk = 1'b0;
   logic        rst_n;
+  logic        enable = 1'b0;
   logic        run = 1'b0;
   logic [4:0]  n = 5'd23;
   logic [19:0] f = 20'd16384;
@@ -21,15 +22,16 @@ module tb_ssc;
   int errors = 0;
 
   ssc dut (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .run   (run),
-    .n     (n),
-    .f     (f),
-    .step  (step),
-    .half  (half),
-    .n_out (n_out),
-    .f_out (f_out)
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (enable),
+    .run    (run),
+    .n      (n),
+    .f      (f),
+    .step   (step),
+    .half   (half),
+    .n_out  (n_out),
+    .f_out  (f_out)
   );
 
   task automatic fail(input string message);
@@ -49,8 +51,8 @@ module tb_ssc;
   // One spread setting: depth in ppm of N.F and half period in cycles
   task automatic run_case(input int n_value, input int f_value, input int ppm, input int half_cycles);
     longint nf, depth, lowest, highest, value, previous;
-    longint step_value, expected_peak;
-    int     turns, first_turn, second_turn, cycle;
+    longint step_value, expected_peak, middle, sum, largest_move, tolerance;
+    int     turns, first_turn, second_turn, cycle, moved;
     logic   falling;
 
     n     = 5'(n_value);
@@ -62,24 +64,47 @@ module tb_ssc;
     step  = 20'(step_value);
     half  = 13'(half_cycles);
 
-    run = 1'b0;
+    // Spread off, loop open or locked
+    enable = 1'b0;
+    run    = 1'b0;
     repeat (3) tick();
     if (spread() != nf) fail($sformatf("output %0d with spread off, N.F %0d", spread(), nf));
+    run = 1'b1;
+    repeat (3) tick();
+    if (spread() != nf) fail($sformatf("output %0d with spread off and run, N.F %0d", spread(), nf));
 
-    run         = 1'b1;
-    lowest      = nf;
-    highest     = 0;
-    previous    = nf;
-    turns       = 0;
-    first_turn  = 0;
-    second_turn = 0;
-    falling     = 1'b1;
+    // Spread on with the loop open: the middle within one pass of 12 cycles
+    run    = 1'b0;
+    enable = 1'b1;
+    middle = nf - ((step_value * longint'(half_cycles / 2)) >> 12);
+    repeat (14) tick();
+    if (spread() != middle) fail($sformatf("output %0d with the loop open, middle %0d", spread(), middle));
+    moved = 0;
+    for (cycle = 0; cycle < 64; cycle++) begin
+      tick();
+      if (spread() != middle) moved++;
+    end
+    if (moved != 0) fail($sformatf("open-loop output left the middle in %0d cycles", moved));
+
+    run          = 1'b1;
+    lowest       = nf;
+    highest      = 0;
+    previous     = middle;
+    sum          = 0;
+    largest_move = 0;
+    turns        = 0;
+    first_turn   = 0;
+    second_turn  = 0;
+    falling      = 1'b1;
     for (cycle = 0; cycle < 5 * half_cycles; cycle++) begin
       tick();
       value = spread();
       if (value < lowest)  lowest  = value;
       if (value > highest) highest = value;
       if (value > nf) fail("spread above N.F");
+      if (value - previous > largest_move) largest_move = value - previous;
+      if (previous - value > largest_move) largest_move = previous - value;
+      if (cycle < 4 * half_cycles) sum += value;
 
       // A turn at the bottom of the triangle
       if (falling && value > previous) begin
@@ -100,8 +125,22 @@ module tb_ssc;
     if (ppm != 0 && second_turn - first_turn != 2 * half_cycles)
       fail($sformatf("period %0d", second_turn - first_turn));
 
-    // Return to N.F when the spread stops
+    // The triangle starts at the middle with no step, and two whole periods
+    // average to it within one LSB, or half a step more for an odd half
+    // period, whose triangle passes no point at its exact mean
+    tolerance = longint'(4 * half_cycles) * ((half_cycles % 2 == 1 ? step_value >> 13 : 0) + 1);
+    if (largest_move > (step_value >> 12) + 1) fail($sformatf("output stepped by %0d", largest_move));
+    if (sum - middle * longint'(4 * half_cycles) > tolerance
+        || middle * longint'(4 * half_cycles) - sum > tolerance)
+      fail($sformatf("mean %0d over two periods, middle %0d", sum / (4 * half_cycles), middle));
+
+    // Back to the middle when the loop opens, to N.F when the spread stops
     run = 1'b0;
+    repeat (14) tick();
+    if (spread() != middle) fail("spread did not return to the middle with the loop open");
+    run = 1'b1;
+    repeat (5) tick();
+    enable = 1'b0;
     repeat (2) tick();
     if (spread() != nf) fail("spread did not return to N.F");
   endtask
@@ -116,6 +155,7 @@ module tb_ssc;
 
     run_case(23, 16384,  5000, 4166);    // 30 kHz
     run_case(23, 16384,  5000, 3788);    // 33 kHz
+    run_case(23, 16384,  5000, 3789);
     run_case(26, 0,      5000, 4000);
     run_case(20, 131072, 5000, 4000);
     run_case(21, 419430, 2500, 3900);
