@@ -19,8 +19,12 @@ source "$root/benches/lib.sh"
 # over both window ends and p from -1 to +1. They follow R and C, so each
 # corner has its own.
 
+# With the spread at its deepest, band search counts at the spread's middle
+# and the band must hold both of its ends. The margin without the spread is
+# printed beside it.
 temperatures=(-40 100)
 curve_points=(0.20 0.45)
+spread_ppm=5000
 case ${SIGNOFF_CORNER:-} in
     tt) ripple=(--ripple 5.0e9 0.0422 0.0140 --ripple 6.5e9 0.0337 0.0098) ;;
     ss) ripple=(--ripple 5.0e9 0.0350 0.0107 --ripple 6.5e9 0.0278 0.0075) ;;
@@ -153,12 +157,21 @@ for temp in "${temperatures[@]}"; do
     collect_run "$temp" "${search_v[$temp]}" 16
 done
 
-# Both window ends of every band the search can choose
-chosen=$("$margin_tool" --chosen "${search[@]}" "${tables[@]}" | sed -n 's/^chosen //p')
-[ -n "$chosen" ] || { echo "no band can be chosen" >&2; exit 1; }
+# Both window ends of every band the search can choose, with the spread or
+# without it
 mask=0
-for band in $chosen; do
-    mask=$(( mask | (1 << band) ))
+for spread in 0 "$spread_ppm"; do
+    chosen=$("$margin_tool" --chosen --spread "$spread" "${search[@]}" "${tables[@]}" | sed -n 's/^chosen //p')
+    [ -n "$chosen" ] || { echo "no band can be chosen with a spread of $spread ppm" >&2; exit 1; }
+    for band in $chosen; do
+        mask=$(( mask | (1 << band) ))
+    done
+done
+chosen=""
+for band in $(seq 0 15); do
+    if (( (mask >> band) & 1 )); then
+        chosen+=" $band"
+    fi
 done
 for vctrl in "${curve_points[@]}"; do
     for temp in "${temperatures[@]}"; do
@@ -176,9 +189,14 @@ done
 # Margin
 # ---------------------------------------------------------------------------
 
-"$margin_tool" "${ripple[@]}" "${search[@]}" "${tables[@]}" > "$out/margin.txt"
+"$margin_tool" "${ripple[@]}" "${search[@]}" --spread "$spread_ppm" "${tables[@]}" > "$out/margin.txt"
 cat "$out/margin.txt"
 figure window_margin_mv "$out/margin.txt" > /dev/null
+"$margin_tool" "${ripple[@]}" "${search[@]}" --spread 0 "${tables[@]}" > "$out/margin_no_spread.txt"
+plain_margin=$(figure window_margin_mv "$out/margin_no_spread.txt")
+plain_target=$(figure worst_target_ghz "$out/margin_no_spread.txt")
+echo "margin_no_spread_mv = $plain_margin"
+echo "worst_target_no_spread_ghz = $plain_target"
 echo "chosen_bands = $(wc -w <<< "$chosen")"
 cpu=$(cat "$out"/t*/cpu_s "$out"/preset_t*/cpu_s | awk '{ total += $1 } END { printf "%.1f", total }')
 echo "cpu_s = $cpu"

@@ -174,7 +174,7 @@ ignore writes. The map is given below.
    * -
      -
      - 4
-     - ``ssc_enable``: spread runs while LOCK is held
+     - ``ssc_enable``: spread runs while LOCK is held, and is held at its middle while LOCK is low
    * -
      -
      - 5
@@ -302,8 +302,10 @@ first edge the detector sees is the next REF edge and not a late DIV edge. ``rst
 third rising edge of ``win`` after ``rst_n`` rises.
 
 Band search holds ``preset`` so that vctrl sits at the middle of the window.
-It sets the four band bits from the top by counting divider edges over
-128 REF cycles, after 8 cycles of settling at each trial band. A bit is kept
+With ``ssc_enable`` set it counts at the middle of the spread, N.F less half
+the depth (section 6). It sets the four band bits from the top by counting
+divider edges over 128 REF cycles, after 8 cycles of settling at each trial
+band. A bit is kept
 while the count is 128 or less. The result is then counted again, its
 neighbour on the side of the target is counted, and the band whose count is
 nearer 128 is kept. The search takes 816 REF cycles.
@@ -322,9 +324,18 @@ asserts LOCK, and a loop parked 0.32 % off slips within 625 cycles.
 The spread is a triangle subtracted from N.F on DIVCLK. It rises by
 SSC_STEP each cycle for SSC_HALF cycles, then falls for as many, so its
 period is 2 x SSC_HALF DIVCLK cycles and its mean is half the depth. It runs
-only while LOCK is held and ``ssc_enable`` is set, and N.F returns to its
-setting as soon as either falls. For 5000 ppm at N.F = 23.4 and 31.25 kHz,
-SSC_HALF is 4000 and SSC_STEP is 125627.
+only while LOCK is held and ``ssc_enable`` is set. For 5000 ppm at
+N.F = 23.4 and 31.25 kHz, SSC_HALF is 4000 and SSC_STEP is 125627.
+
+While ``ssc_enable`` is set and LOCK is low, the spread is held at
+SSC_STEP x floor(SSC_HALF / 2), the triangle's mean, so that band search and
+lock acquisition run at the middle of the spread. The hold value is formed
+by shift and add within 14 DIVCLK cycles of the loop opening or of a new
+setting. After LOCK the triangle starts from this point and rises, so N.F
+does not step. N.F returns to its setting as soon as ``ssc_enable`` falls.
+A spread turned on while LOCK is held starts from N.F and keeps the band
+that was searched without it, so the spread is best set before band search
+starts.
 
 7. Calibration
 ==============

@@ -188,7 +188,7 @@ std::set<int> searched_bands(const TuningTable& table, double target_hz,
 }
 
 // ---------------------------------------------------------------------------
-// Margins
+// Ripple excursions
 // ---------------------------------------------------------------------------
 
 RipplePoint ripple_at(const std::vector<RipplePoint>& ripple, double freq_hz)
@@ -211,9 +211,42 @@ RipplePoint ripple_at(const std::vector<RipplePoint>& ripple, double freq_hz)
     return {freq_hz, a.up_v + share * (b.up_v - a.up_v), a.down_v + share * (b.down_v - a.down_v)};
 }
 
+// ---------------------------------------------------------------------------
+// Spread
+// ---------------------------------------------------------------------------
+
+namespace {
+
+void check_spread(double spread_ppm)
+{
+    if (!(spread_ppm >= 0 && spread_ppm <= 100000))
+        throw BandMarginError("spread of " + std::to_string(spread_ppm) + " ppm is not 0 to 100000");
+}
+
+}   // namespace
+
+double search_hz(double target_hz, double spread_ppm)
+{
+    check_spread(spread_ppm);
+    return target_hz * (1 - 0.5e-6 * spread_ppm);
+}
+
+std::vector<double> spread_ends_hz(double target_hz, double spread_ppm)
+{
+    check_spread(spread_ppm);
+    if (spread_ppm == 0)
+        return {target_hz};
+    return {target_hz, target_hz * (1 - 1e-6 * spread_ppm)};
+}
+
+// ---------------------------------------------------------------------------
+// Margins
+// ---------------------------------------------------------------------------
+
 Margin worst_margin_one_way(const TuningTable& search, const TuningTable& held,
                             const std::vector<double>& targets_hz,
-                            const SearchSettings& settings, const Window& window)
+                            const SearchSettings& settings, const Window& window,
+                            double spread_ppm)
 {
     if (search.bands.size() != held.bands.size() ||
         static_cast<int>(search.bands.size()) != band_count)
@@ -224,27 +257,31 @@ Margin worst_margin_one_way(const TuningTable& search, const TuningTable& held,
     Margin worst;
     bool   first = true;
     for (double target : targets_hz) {
-        const RipplePoint ripple = ripple_at(window.ripple, target);
-        const double      low    = window.low_v + ripple.down_v;
-        const double      high   = window.high_v - ripple.up_v;
-        auto inside = [&](double vctrl) { return std::min(vctrl - low, high - vctrl); };
-
-        for (int band : searched_bands(search, target, settings)) {
+        for (int band : searched_bands(search, search_hz(target, spread_ppm), settings)) {
             if (search.bands[band].size() < 2 || held.bands[band].size() < 2)
                 throw BandMarginError("band " + std::to_string(band) +
                                       " can be chosen but has fewer than two points");
-            const double at_search = band_vctrl(search.bands[band], target);
-            const double at_held   = band_vctrl(held.bands[band], target);
-            const double margin    = std::min(inside(at_search), inside(at_held));
-            if (first || margin < worst.margin_v) {
-                const bool held_worse = inside(at_held) <= inside(at_search);
-                worst = {margin,
-                         target,
-                         band,
-                         search.temp_c,
-                         held_worse ? held.temp_c : search.temp_c,
-                         held_worse ? at_held : at_search};
-                first = false;
+
+            for (double freq : spread_ends_hz(target, spread_ppm)) {
+                const RipplePoint ripple = ripple_at(window.ripple, freq);
+                const double      low    = window.low_v + ripple.down_v;
+                const double      high   = window.high_v - ripple.up_v;
+                auto inside = [&](double vctrl) { return std::min(vctrl - low, high - vctrl); };
+
+                const double at_search = band_vctrl(search.bands[band], freq);
+                const double at_held   = band_vctrl(held.bands[band], freq);
+                const double margin    = std::min(inside(at_search), inside(at_held));
+                if (first || margin < worst.margin_v) {
+                    const bool held_worse = inside(at_held) <= inside(at_search);
+                    worst = {margin,
+                             target,
+                             freq,
+                             band,
+                             search.temp_c,
+                             held_worse ? held.temp_c : search.temp_c,
+                             held_worse ? at_held : at_search};
+                    first = false;
+                }
             }
         }
     }
@@ -252,12 +289,13 @@ Margin worst_margin_one_way(const TuningTable& search, const TuningTable& held,
 }
 
 std::set<int> chosen_bands(const TuningTable& first, const TuningTable& second,
-                           const std::vector<double>& targets_hz, const SearchSettings& settings)
+                           const std::vector<double>& targets_hz, const SearchSettings& settings,
+                           double spread_ppm)
 {
     std::set<int> chosen;
     for (double target : targets_hz) {
         for (const TuningTable* table : {&first, &second}) {
-            const std::set<int> bands = searched_bands(*table, target, settings);
+            const std::set<int> bands = searched_bands(*table, search_hz(target, spread_ppm), settings);
             chosen.insert(bands.begin(), bands.end());
         }
     }
@@ -266,9 +304,9 @@ std::set<int> chosen_bands(const TuningTable& first, const TuningTable& second,
 
 Margin worst_margin(const TuningTable& first, const TuningTable& second,
                     const std::vector<double>& targets_hz, const SearchSettings& settings,
-                    const Window& window)
+                    const Window& window, double spread_ppm)
 {
-    const Margin forward  = worst_margin_one_way(first, second, targets_hz, settings, window);
-    const Margin backward = worst_margin_one_way(second, first, targets_hz, settings, window);
+    const Margin forward  = worst_margin_one_way(first, second, targets_hz, settings, window, spread_ppm);
+    const Margin backward = worst_margin_one_way(second, first, targets_hz, settings, window, spread_ppm);
     return backward.margin_v < forward.margin_v ? backward : forward;
 }

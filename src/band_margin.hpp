@@ -60,6 +60,7 @@ struct Margin
 {
     double margin_v      = 0;   // negative when the mean leaves the usable window
     double target_hz     = 0;
+    double freq_hz       = 0;   // where the margin is least, the target or the spread's bottom
     int    band          = -1;
     double search_temp_c = 0;   // where the band was chosen
     double at_temp_c     = 0;   // where the margin is least
@@ -84,17 +85,28 @@ double band_vctrl(const std::vector<TuningPoint>& curve, double freq_hz);
 std::set<int> searched_bands(const TuningTable& table, double target_hz,
                              const SearchSettings& settings);
 
+// Spread
+// A down-spread of spread_ppm below each target moves the search to the
+// spread's middle, target x (1 - spread_ppm/2 x 1e-6), and the margin is
+// then taken at the target and at target x (1 - spread_ppm x 1e-6). A
+// spread of zero searches and holds at the target alone.
+double search_hz(double target_hz, double spread_ppm);
+std::vector<double> spread_ends_hz(double target_hz, double spread_ppm);
+
 // Every band the search can choose at either temperature for any target
 std::set<int> chosen_bands(const TuningTable& first, const TuningTable& second,
-                           const std::vector<double>& targets_hz, const SearchSettings& settings);
+                           const std::vector<double>& targets_hz, const SearchSettings& settings,
+                           double spread_ppm = 0);
 
 // Least margin of every target, over each band the search can choose at one
-// temperature, held at both temperatures. Throws BandMarginError when the
-// tables' band counts differ, no target or ripple point is given, or a band
-// that can be chosen has fewer than two points.
+// temperature, held at both temperatures and both ends of the spread. Throws
+// BandMarginError when the tables' band counts differ, no target or ripple
+// point is given, the spread lies outside 0 to 100000 ppm, or a band that
+// can be chosen has fewer than two points.
 Margin worst_margin(const TuningTable& first, const TuningTable& second,
                     const std::vector<double>& targets_hz, const SearchSettings& settings,
-                    const Window& window);
+                    const Window& window, double spread_ppm = 0);
 Margin worst_margin_one_way(const TuningTable& search, const TuningTable& held,
                             const std::vector<double>& targets_hz,
-                            const SearchSettings& settings, const Window& window);
+                            const SearchSettings& settings, const Window& window,
+                            double spread_ppm = 0);

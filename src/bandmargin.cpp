@@ -16,9 +16,9 @@ namespace {
 const char* const usage =
     "usage: bandmargin --ripple HZ UP DOWN [--ripple ...] [--window LOW HIGH] [--search V]\n"
     "                  [--search-cold V] [--search-hot V] [--ref HZ] [--count N]\n"
-    "                  [--targets FROM TO STEP] TABLE TABLE\n"
+    "                  [--targets FROM TO STEP] [--spread PPM] TABLE TABLE\n"
     "       bandmargin --chosen [--search V] [--search-cold V] [--search-hot V] [--ref HZ]\n"
-    "                  [--count N] [--targets ...] TABLE TABLE\n"
+    "                  [--count N] [--targets ...] [--spread PPM] TABLE TABLE\n"
     "\n"
     "  Each table holds the band curves at one temperature (see band_margin.hpp).\n"
     "  For every target, every band the band search can choose at one temperature\n"
@@ -29,10 +29,13 @@ const char* const usage =
     "  at one ring frequency, and they are interpolated between frequencies.\n"
     "  --chosen prints, on one line after the word chosen, every band the search\n"
     "  can choose at either temperature, for the runs that give its curve.\n"
+    "  --spread gives the depth of a down-spread below each target. The search\n"
+    "  then counts at the spread's middle, and the margin is the least at the\n"
+    "  target and at the spread's bottom.\n"
     "  --search sets the control voltage of the search at both temperatures,\n"
     "  --search-cold and --search-hot at the colder or hotter table's alone.\n"
     "  Defaults: window 0.20 0.45, search 0.325, ref 250e6, count 128, targets\n"
-    "  5.0e9 6.5e9 25e6.\n";
+    "  5.0e9 6.5e9 25e6, spread 0.\n";
 
 struct UsageError : std::runtime_error
 {
@@ -56,6 +59,7 @@ int run(int argc, char** argv)
     double                   search_hot  = settings.search_v;
     Window                   window;
     double                   from = 5.0e9, to = 6.5e9, step = 25e6;
+    double                   spread_ppm = 0;
     std::vector<std::string> paths;
     bool                     list_chosen = false;
 
@@ -96,6 +100,10 @@ int run(int argc, char** argv)
             if (count != std::floor(count) || count < 1 || count > 255)
                 throw UsageError("--count needs a whole number from 1 to 255");
             settings.count = static_cast<int>(count);
+        } else if (option == "--spread") {
+            spread_ppm = value("a depth in ppm");
+            if (!(spread_ppm >= 0 && spread_ppm <= 100000))
+                throw UsageError("--spread needs a depth from 0 to 100000 ppm");
         } else if (option == "--targets") {
             from = value("three frequencies");
             to   = value("three frequencies");
@@ -132,8 +140,8 @@ int run(int argc, char** argv)
     settings_hot.search_v        = search_hot;
 
     if (list_chosen) {
-        std::set<int> chosen = chosen_bands(cold, cold, targets, settings_cold);
-        const std::set<int> chosen_hot = chosen_bands(hot, hot, targets, settings_hot);
+        std::set<int> chosen = chosen_bands(cold, cold, targets, settings_cold, spread_ppm);
+        const std::set<int> chosen_hot = chosen_bands(hot, hot, targets, settings_hot, spread_ppm);
         chosen.insert(chosen_hot.begin(), chosen_hot.end());
         std::printf("chosen");
         for (int band : chosen)
@@ -142,12 +150,15 @@ int run(int argc, char** argv)
         return 0;
     }
 
-    const Margin searched_cold = worst_margin_one_way(cold, hot, targets, settings_cold, window);
-    const Margin searched_hot  = worst_margin_one_way(hot, cold, targets, settings_hot, window);
+    const Margin searched_cold =
+        worst_margin_one_way(cold, hot, targets, settings_cold, window, spread_ppm);
+    const Margin searched_hot =
+        worst_margin_one_way(hot, cold, targets, settings_hot, window, spread_ppm);
     const Margin worst = searched_hot.margin_v < searched_cold.margin_v ? searched_hot : searched_cold;
 
     std::printf("window_margin_mv = %.3f\n", worst.margin_v * 1e3);
     std::printf("worst_target_ghz = %.4f\n", worst.target_hz / 1e9);
+    std::printf("worst_freq_ghz = %.4f\n", worst.freq_hz / 1e9);
     std::printf("worst_band = %d\n", worst.band);
     std::printf("worst_search_temp_c = %g\n", worst.search_temp_c);
     std::printf("worst_at_temp_c = %g\n", worst.at_temp_c);
@@ -155,6 +166,7 @@ int run(int argc, char** argv)
     std::printf("margin_searched_cold_mv = %.3f\n", searched_cold.margin_v * 1e3);
     std::printf("margin_searched_hot_mv = %.3f\n", searched_hot.margin_v * 1e3);
     std::printf("targets = %zu\n", targets.size());
+    std::printf("spread_ppm = %g\n", spread_ppm);
     return 0;
 }
 

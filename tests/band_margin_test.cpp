@@ -183,6 +183,92 @@ int main(int argc, char** argv)
     CHECK(run(ripple + one_target + table("cold") + " " + table("thin")).status != 0);
 
     // ---------------------------------------------------------------------
+    // Spread
+    // ---------------------------------------------------------------------
+    // A 2 % spread below 6.4 GHz searches at 6.336 GHz and holds at 6.4 and
+    // 6.272 GHz.
+    CHECK_NEAR(search_hz(6.4e9, 20000), 6.336e9, 1e-3);
+    const std::vector<double> ends = spread_ends_hz(6.4e9, 20000);
+    CHECK(ends.size() == 2);
+    CHECK_NEAR(ends.at(0), 6.4e9, 1e-3);
+    CHECK_NEAR(ends.at(1), 6.272e9, 1e-3);
+    CHECK(spread_ends_hz(6.4e9, 0).size() == 1);
+    CHECK_NEAR(search_hz(6.4e9, 0), 6.4e9, 0);
+
+    // Cold, band 8 counts 125 at 6.4 GHz and band 9 130, so 9 is chosen
+    // without the spread. At 6.336 GHz they count 126 or 127 and 131 or 132,
+    // so 8 is chosen. Hot, band 9 wins at both. Window less ripple 0.213 to
+    // 0.413 V as above.
+    const TuningTable spread_cold = read_tuning_table(table("spread_cold"));
+    const TuningTable spread_hot  = read_tuning_table(table("spread_hot"));
+    CHECK(searched_bands(spread_cold, 6.4e9, settings) == std::set<int>{9});
+    CHECK(searched_bands(spread_cold, 6.336e9, settings) == std::set<int>{8});
+    CHECK(searched_bands(spread_hot, 6.336e9, settings) == std::set<int>{9});
+    CHECK(chosen_bands(spread_cold, spread_hot, target, settings, 20000) == (std::set<int>{8, 9}));
+    CHECK(chosen_bands(spread_cold, spread_hot, target, settings) == std::set<int>{9});
+
+    // Without the spread band 9 sits at 0.275 V cold, 62 mV above the bottom
+    const Margin plain = worst_margin(spread_cold, spread_hot, target, settings, window);
+    CHECK_NEAR(plain.margin_v, 0.062, 1e-9);
+    CHECK(plain.band == 9);
+
+    // Searched cold, band 8 needs 0.575 V hot at the top, 162 mV over.
+    // Searched hot, band 9 needs 0.197 V hot at the bottom, 16 mV under,
+    // while its top end sits inside. The least of both wins in either order.
+    const Margin cold_first = worst_margin_one_way(spread_cold, spread_hot, target, settings, window, 20000);
+    CHECK_NEAR(cold_first.margin_v, -0.162, 1e-9);
+    CHECK(cold_first.band == 8);
+    CHECK_NEAR(cold_first.freq_hz, 6.4e9, 1e-3);
+    CHECK_NEAR(cold_first.at_temp_c, 100, 0);
+    CHECK_NEAR(cold_first.vctrl_v, 0.575, 1e-9);
+    const Margin hot_first = worst_margin_one_way(spread_hot, spread_cold, target, settings, window, 20000);
+    CHECK_NEAR(hot_first.margin_v, -0.016, 1e-9);
+    CHECK(hot_first.band == 9);
+    CHECK_NEAR(hot_first.freq_hz, 6.272e9, 1e-3);
+    CHECK_NEAR(hot_first.target_hz, 6.4e9, 1e-3);
+    CHECK_NEAR(hot_first.at_temp_c, 100, 0);
+    CHECK_NEAR(hot_first.vctrl_v, 0.197, 1e-9);
+    CHECK_NEAR(worst_margin(spread_cold, spread_hot, target, settings, window, 20000).margin_v, -0.162, 1e-9);
+    CHECK_NEAR(worst_margin(spread_hot, spread_cold, target, settings, window, 20000).margin_v, -0.162, 1e-9);
+
+    const std::string spread_tables = table("spread_cold") + " " + table("spread_hot");
+    const std::string spread_swapped = table("spread_hot") + " " + table("spread_cold");
+    Run spread_run = run(ripple + one_target + "--spread 20000 " + spread_tables);
+    CHECK(spread_run.status == 0);
+    CHECK_NEAR(spread_run.figures["window_margin_mv"], -162, 1e-3);
+    CHECK_NEAR(spread_run.figures["worst_freq_ghz"], 6.4, 1e-9);
+    CHECK_NEAR(spread_run.figures["margin_searched_hot_mv"], -16, 1e-3);
+    CHECK_NEAR(spread_run.figures["spread_ppm"], 20000, 0);
+    Run spread_back = run(ripple + one_target + "--spread 20000 " + spread_swapped);
+    CHECK(spread_back.status == 0);
+    CHECK_NEAR(spread_back.figures["window_margin_mv"], -162, 1e-3);
+    CHECK_NEAR(spread_back.figures["margin_searched_cold_mv"], -162, 1e-3);
+    CHECK_NEAR(spread_back.figures["margin_searched_hot_mv"], -16, 1e-3);
+    Run spread_none = run(ripple + one_target + spread_tables);
+    CHECK(spread_none.status == 0);
+    CHECK_NEAR(spread_none.figures["window_margin_mv"], 62, 1e-3);
+    CHECK_NEAR(spread_none.figures["spread_ppm"], 0, 0);
+
+    const std::string spread_chosen_command = tool + " --chosen --spread 20000 " + one_target +
+                                              spread_tables + " > " + chosen_path;
+    CHECK(std::system(spread_chosen_command.c_str()) == 0);
+    std::ifstream spread_chosen_file(chosen_path);
+    std::getline(spread_chosen_file, chosen_line);
+    CHECK(chosen_line == "chosen 8 9");
+
+    CHECK(run(ripple + "--spread " + spread_tables).status != 0);
+    CHECK(run(ripple + "--spread x " + spread_tables).status != 0);
+    CHECK(run(ripple + "--spread -5000 " + spread_tables).status != 0);
+    CHECK(run(ripple + "--spread 200000 " + spread_tables).status != 0);
+    bool refused = false;
+    try {
+        search_hz(6.4e9, -1);
+    } catch (const BandMarginError&) {
+        refused = true;
+    }
+    CHECK(refused);
+
+    // ---------------------------------------------------------------------
     // Missing or garbled input fails
     // ---------------------------------------------------------------------
     CHECK(run(ripple + table("cold") + " " + table("absent")).status != 0);
