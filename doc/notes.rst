@@ -569,6 +569,25 @@ and the fix that was kept. Entries are grouped by the part they concern.
    with the next cycle's feedback, which gave 34 levels to the cells and
    33 to the offset register.
 
+6.18 Band search at the top of the down-spread
+   The spread was held at zero until LOCK, so band search counted against
+   N.F, the top of a down-spread. With 5000 ppm the loop then had to pull
+   vctrl down by about 15 mV below the point the band was chosen at. While
+   ``ssc_enable`` is set and LOCK is low, ``ssc`` now holds the offset at
+   SSC_STEP x floor(SSC_HALF / 2), the triangle's mean, and at LOCK the
+   triangle starts from there, rising, so N.F does not step. The product
+   is formed by shift and add in the offset register, one bit of SSC_HALF a
+   DIVCLK cycle, on the triangle's own adder, and the output register holds
+   the last whole pass. A separate product register cost 398 generic cells
+   in ``make synth-logic`` (7199 to 7597), and the shared form costs 214.
+   The logic bench's case ``spread_search_middle`` first took its
+   reference search with the spread off, and it passed on the old logic
+   too, because the CTRL write that turns the spread on takes 14 wait
+   states and so moves the start phase of every count. The reference is
+   now a spread of zero depth, which keeps the transfers alike, and the
+   old logic then fails the case (band 9 at N.F 22.418, where the middle
+   gives band 8).
+
 7. Measurement
 ==============
 
@@ -864,6 +883,22 @@ and the fix that was kept. Entries are grouped by the part they concern.
    voltage, and the gap between the model and the transistor run fell to
    5.7, 6.7 and 4.9 % at tt, ss and ff (loop bench runs of d48801e, the tt
    figure taken by hand from its transistor run).
+
+10.17 Spread in the band temperature margin
+   A band chosen at the spread's middle (6.18) must hold the target and the
+   spread's bottom, so the temperature bench searches at
+   target x (1 - 2500 ppm) and takes the margin at the target and at
+   target x (1 - 5000 ppm). It simulates the bands chosen with and without
+   the spread. The margin went from 14.871, 9.765 and 15.000 mV without the
+   spread to 14.871, 7.773 and 3.859 mV with it at tt, ss and ff
+   (temperature bench, tree of commit 69bc1e8, schematic). At tt the least
+   case stays at the 6.4 GHz target. At ss band 12, chosen at -40 C for
+   5.65 GHz, needs 0.2171 V at 100 C at the spread's bottom, 17.3 mV below
+   its need at the target. At ff band 1, chosen at 100 C for 5.075 GHz,
+   needs 0.2243 V at -40 C at the bottom, 11.2 mV below. In both cases the
+   spread leaves the band unchanged, and the loss is the vctrl that the
+   spread's depth takes. The bench took 115.6, 116.7 and 130.9 CPU s, and
+   116.1 s at tt before the change on the same machine.
 
 11. Run time of CI
 =================
