@@ -410,7 +410,7 @@ void spread_search_middle(Bench& bench)
         const double        top_hz = target_hz(bench, nf);
         const std::set<int> middle = searchable_bands(bench, top_hz * (1 - 0.5e-6 * search_spread_ppm));
         const std::set<int> top    = searchable_bands(bench, top_hz);
-        if (middle.size() != 1 || top.size() < 2)
+        if (middle.size() != 1 || top == middle)
             continue;
         for (double phase : start_phases) {
             const int band = top_searched_band(bench, nf, phase);
