@@ -580,6 +580,9 @@ and the fix that was kept. Entries are grouped by the part they concern.
    DIVCLK cycle, on the triangle's own adder, and the output register holds
    the last whole pass. A separate product register cost 398 generic cells
    in ``make synth-logic`` (7199 to 7597), and the shared form costs 214.
+   The stock flow (``flow/run.sh`` on two cores, logic of commit 79b26a1)
+   gave 9470 cells after synthesis against 8975, a worst setup slack of
+   60.35 ps, a worst hold slack of 19.02 ps and no violations.
    The logic bench's case ``spread_search_middle`` first took its
    reference search with the spread off, and it passed on the old logic
    too, because the CTRL write that turns the spread on takes 14 wait
