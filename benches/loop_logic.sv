@@ -110,7 +110,7 @@ module loop_logic #(
   logic [30:0] th;
   logic [2:0]  bn;
   logic [7:0]  gain;
-  logic        chop, pfd_en, preset, sensor_hold, lock, cal_done, cal_fail, cal_idle;
+  logic        chop, pfd_en, preset, sensor_hold, lock, cal_done, cal_fail, cal_idle, ready;
 
   bausyn_logic #(
     .RESET_ENABLE        (1'b1),
@@ -151,7 +151,8 @@ module loop_logic #(
     .lock        (lock),
     .cal_done    (cal_done),
     .cal_fail    (cal_fail),
-    .cal_idle    (cal_idle)
+    .cal_idle    (cal_idle),
+    .ready       (ready)
   );
 
   // ---------------------------------------------------------------------------
@@ -171,6 +172,6 @@ module loop_logic #(
   // Outputs that the loop run does not carry
   logic unused_outputs;
 
-  assign unused_outputs = ^{prdata, pready, pslverr, cal_done, cal_fail, cal_idle};
+  assign unused_outputs = ^{prdata, pready, pslverr, cal_done, cal_fail, cal_idle, ready};
 
 endmodule

@@ -70,7 +70,7 @@ set_output_delay -clock win -min 0                          [get_ports {cal_done
 set_output_delay -clock refclk -max 1000 [get_ports {pfd_en preset}]
 set_output_delay -clock refclk -min 0    [get_ports {pfd_en preset}]
 
-set ref_outputs [get_ports {band[*] lock sensor_hold}]
+set ref_outputs [get_ports {band[*] lock ready sensor_hold}]
 set_output_delay -clock refclk -max [expr {0.3 * $ref_period}] $ref_outputs
 set_output_delay -clock refclk -min 0                          $ref_outputs
 

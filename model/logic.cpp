@@ -85,6 +85,7 @@ void Logic::apply(const LogicInputs& inputs)
     outputs_.cal_done    = top.cal_done;
     outputs_.cal_fail    = top.cal_fail;
     outputs_.cal_idle    = top.cal_idle;
+    outputs_.ready       = top.ready;
 }
 
 // The names below are made public by model/logic.vlt.

@@ -41,6 +41,7 @@ struct LogicOutputs
     bool     cal_done    = false;
     bool     cal_fail    = false;
     bool     cal_idle    = false;
+    bool     ready       = false;
 };
 
 // Every change of an input is followed by an evaluation, so each clock edge

@@ -35,6 +35,7 @@ constexpr uint32_t status_cal_done    = 1u << 4;
 constexpr uint32_t status_cal_fail    = 1u << 5;
 constexpr uint32_t status_cal_idle    = 1u << 6;
 constexpr uint32_t status_error       = 1u << 7;
+constexpr uint32_t status_ready       = 1u << 12;
 
 }  // namespace reg
 

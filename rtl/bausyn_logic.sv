@@ -50,7 +50,8 @@ module bausyn_logic #(
   output logic        lock,
   output logic        cal_done,
   output logic        cal_fail,
-  output logic        cal_idle
+  output logic        cal_idle,
+  output logic        ready
 );
 
   // ---------------------------------------------------------------------------
@@ -74,7 +75,7 @@ module bausyn_logic #(
   logic [3:0]  band_code, band_status;
   logic [7:0]  gain_code, gain_status;
   logic [15:0] settle_cycles, preset_cycles;
-  logic [6:0]  flags_status;
+  logic [7:0]  flags_status;
 
   regs #(
     .RESET_ENABLE        (RESET_ENABLE),
@@ -125,6 +126,7 @@ module bausyn_logic #(
     .cal_done      (flags_status[4]),
     .cal_fail      (flags_status[5]),
     .cal_idle      (flags_status[6]),
+    .ready         (flags_status[7]),
     .band          (band_status),
     .gain          (gain_status)
   );
@@ -282,6 +284,23 @@ module bausyn_logic #(
     else            band <= ref_band_override ? ref_band_code : search_band;
   end
 
+  // Ready for the PHY
+  // cal_done reaches REFCLK two edges late, so READY rises three edges
+  // after it and one after LOCK, and falls one edge after LOCK falls.
+  logic ref_cal_done;
+
+  sync_bit u_cal_done (
+    .clk   (refclk),
+    .rst_n (ref_rst_n),
+    .d     (cal_done),
+    .q     (ref_cal_done)
+  );
+
+  always_ff @(posedge refclk or negedge ref_rst_n) begin
+    if (!ref_rst_n) ready <= 1'b0;
+    else            ready <= lock && ref_cal_done;
+  end
+
   // ---------------------------------------------------------------------------
   // DIVCLK domain
   // ---------------------------------------------------------------------------
@@ -380,12 +399,12 @@ module bausyn_logic #(
   // ---------------------------------------------------------------------------
 
   sync_bit #(
-    .WIDTH (7),
-    .RESET (7'b0001100)
+    .WIDTH (8),
+    .RESET (8'b00001100)
   ) u_flags (
     .clk   (pclk),
     .rst_n (presetn),
-    .d     ({cal_idle, cal_fail, cal_done, sensor_hold, preset, pfd_en, lock}),
+    .d     ({ready, cal_idle, cal_fail, cal_done, sensor_hold, preset, pfd_en, lock}),
     .q     (flags_status)
   );
 

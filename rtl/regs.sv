@@ -53,6 +53,7 @@ module regs #(
   input  logic        cal_done,
   input  logic        cal_fail,
   input  logic        cal_idle,
+  input  logic        ready,
   input  logic [3:0]  band,
   input  logic [7:0]  gain
 );
@@ -220,7 +221,7 @@ module regs #(
       TIMERS:   prdata = {preset_cycles, settle_cycles};
       ACC1:     prdata = {12'd0, acc1};
       ACC2:     prdata = {12'd0, acc2};
-      STATUS:   prdata = {8'd0, gain, 4'd0, band, error, cal_idle, cal_fail, cal_done,
+      STATUS:   prdata = {8'd0, gain, 3'd0, ready, band, error, cal_idle, cal_fail, cal_done,
                           sensor_hold, preset, pfd_en, lock};
       default:  prdata = '0;
     endcase

@@ -197,7 +197,25 @@ void Run::reference_edge()
     events_.cal_done_rises += now.cal_done && !last_.cal_done;
     events_.cal_fail_rises += now.cal_fail && !last_.cal_fail;
     events_.cal_idle_rises += now.cal_idle && !last_.cal_idle;
+    events_.ready_rises += now.ready && !last_.ready;
+    events_.ready_falls += !now.ready && last_.ready;
+
+    // READY is registered at this edge from LOCK of the edge before and from
+    // cal_done after two synchroniser flops. cal_done moves only at divider
+    // edges, so its value here is the one the first flop takes.
+    if (now.ready != (lock_before_ && done_before_[1]) && ready_mismatches_++ == 0)
+        first_ready_mismatch_ = cycle();
+    done_before_[1] = done_before_[0];
+    done_before_[0] = now.cal_done;
+    lock_before_    = now.lock;
     last_ = now;
+}
+
+void require_ready_followed(const Run& run)
+{
+    require(run.ready_mismatches() == 0,
+            text("READY differed from LOCK and cal_done at %ld REF edges, the first at cycle %ld",
+                 run.ready_mismatches(), run.first_ready_mismatch()));
 }
 
 // The word and gain code seen at E[k] are those of window k.

@@ -73,6 +73,8 @@ struct Events
     long cal_done_rises = 0;
     long cal_fail_rises = 0;
     long cal_idle_rises = 0;
+    long ready_rises    = 0;
+    long ready_falls    = 0;
 };
 
 // Mean of s (vq[k] - vq[k-1]) over strong samples, where s is the sign of
@@ -122,6 +124,11 @@ public:
     double window_hz(long count);
 
     const Events& events() const { return events_; }
+
+    // REF edges since construction at which READY differed from LOCK of the
+    // edge before and cal_done of two edges before
+    long ready_mismatches() const { return ready_mismatches_; }
+    long first_ready_mismatch() const { return first_ready_mismatch_; }
     int           code() const { return code_; }
 
     // Called at a divider edge where the DAC gain code has changed
@@ -152,7 +159,14 @@ private:
     bool                       have_q_ = false;
     double                     last_q_ = 0;
     SignalSum                  signal_;
+    bool                       lock_before_          = false;
+    bool                       done_before_[2]       = {false, false};
+    long                       ready_mismatches_     = 0;
+    long                       first_ready_mismatch_ = -1;
 };
+
+// Fails the case unless READY followed LOCK and cal_done at every REF edge
+void require_ready_followed(const Run& run);
 
 // DAC word from the thermometer and binary cells
 int dac_word(const LogicOutputs& out);

@@ -204,6 +204,7 @@ void direction_case(Bench& bench, const Condition& condition, double ahead_v, do
                           run.code(), run.code() - reference.null_code, reference.null_code,
                           direction_limit));
     require(run.events().cal_fail_rises == 0, "cal_fail was reported");
+    require_ready_followed(run);
 }
 
 // Noise on, from mid-code: the search, the average and the check
@@ -225,6 +226,8 @@ void settle_case(Bench& bench, const Condition& condition, double ahead_v, doubl
     require_settled(bench, outcome, reference, gain_trim_limit);
     require(run.events().cal_fail_rises == 0, "cal_fail was reported");
     require(run.events().lock_falls == 0, "LOCK fell during the trim");
+    require(run.out().ready, "READY is low after cal_done");
+    require_ready_followed(run);
 }
 
 // Noise off, from mid-code. Without noise nothing dithers the delta-sigma
@@ -259,6 +262,8 @@ void quiet_case(Bench& bench, const Condition& condition, double ahead_v, double
             text("tracked code %.1f lies %+.1f codes from the null at %.1f", outcome.track_mean, track_off,
                  reference.null_code));
     require(run.events().lock_falls == 0, "LOCK fell during the trim");
+    require(run.out().ready, "READY is low after cal_done");
+    require_ready_followed(run);
 }
 
 // ---------------------------------------------------------------------------
@@ -278,6 +283,8 @@ void dead_sensor_case(Bench& bench, SensorBit mode)
     require(run.out().cal_fail, text("cal_fail is low after 200000 cycles (%ld reports)",
                                      run.events().cal_fail_rises));
     require(run.events().lock_falls == 0, "LOCK fell");
+    require(run.events().ready_rises == 0, "READY rose");
+    require_ready_followed(run);
 }
 
 // A DAC scaled beyond the trim's range pushes the code against one end.
@@ -295,6 +302,8 @@ void unreachable_case(Bench& bench, double gain_error, int start_code, int end_c
     require(run.out().gain == end_code, text("cal_fail at code %d, not at the end %d", run.out().gain,
                                              end_code));
     require(run.events().cal_done_rises == 0, "cal_done was reported");
+    require(run.events().ready_rises == 0, "READY rose");
+    require_ready_followed(run);
 }
 
 // ---------------------------------------------------------------------------
@@ -336,6 +345,7 @@ void hold_during_check(Bench& bench, bool through_override)
     run.start(setup);
     run.lock(lock_limit);
     const CheckStart check = wait_for_check(run);
+    require(run.out().lock && !run.out().ready, "READY is high while the check holds the code off balance");
 
     // Into the check by four blocks, then hold
     run.cycles(4096);
@@ -371,6 +381,75 @@ void hold_during_check(Bench& bench, bool through_override)
             text("the release went to code %d, not to the first check code %d", first_after,
                  check.centre + check_offset));
     require(run.events().cal_fail_rises == 0, "cal_fail was reported");
+    run.cycles(4);
+    require(run.out().ready, "READY is low after cal_done");
+    require_ready_followed(run);
+}
+
+// ---------------------------------------------------------------------------
+// READY against a loss of LOCK and a fall of cal_done
+// ---------------------------------------------------------------------------
+
+constexpr long ready_latency = 3;   // REF edges from cal_done to READY
+
+void ready_until_done(Run& run)
+{
+    run.start(short_setup(23 + fraction_64th));
+    run.lock(lock_limit);
+    require(run.until([&] { return run.out().cal_done; }, trim_limit),
+            text("no cal_done within %ld cycles of LOCK", trim_limit));
+    require(!run.out().ready, "READY rose with cal_done, ahead of its synchroniser");
+    run.cycles(ready_latency);
+    require(run.out().ready, text("READY is low %ld REF edges after cal_done", ready_latency));
+
+    const uint32_t status = run.read(reg::status);
+    const uint32_t wanted = reg::status_lock | reg::status_cal_done | reg::status_ready;
+    require((status & wanted) == wanted, text("status 0x%08x with READY high", status));
+}
+
+// A jump of N.F that no band reaches ends LOCK. The trim holds cal_done
+// through the loss, so READY follows LOCK down and up again.
+void ready_with_lock(Bench& bench)
+{
+    Run run(bench.params());
+    ready_until_done(run);
+
+    run.write(reg::freq, frequency_word(20 + fraction_64th));
+    require(run.until([&] { return !run.out().lock; }, 4096), "no loss within 4096 cycles of the change");
+    require(run.out().cal_done, "cal_done fell with LOCK");
+    run.cycles(1);
+    require(!run.out().ready, "READY is high one REF edge after the loss");
+    const uint32_t status = run.read(reg::status);
+    require((status & reg::status_ready) == 0 && (status & reg::status_cal_done) != 0,
+            text("status 0x%08x after the loss", status));
+    require(run.until([&] { return run.out().lock; }, cold_lock_limit),
+            text("no LOCK within %ld cycles of the loss", cold_lock_limit));
+    run.cycles(1);
+    require(run.out().cal_done && run.out().ready, "READY is low one REF edge after the relock");
+    require(run.events().ready_rises == 2 && run.events().ready_falls == 1,
+            text("READY rose %ld times and fell %ld times", run.events().ready_rises, run.events().ready_falls));
+    require_ready_followed(run);
+}
+
+// A stuck sensor bit fails the first block of the tracking and clears
+// cal_done while LOCK holds.
+void ready_with_cal_done(Bench& bench)
+{
+    Run run(bench.params());
+    ready_until_done(run);
+
+    run.model().set_sensor_bit(SensorBit::stuck_high);
+    require(run.until([&] { return !run.out().cal_done; }, 8192),
+            "cal_done held for 8192 cycles with the sensor bit stuck");
+    require(run.out().lock, "LOCK fell with cal_done");
+    run.cycles(ready_latency);
+    require(!run.out().ready, text("READY is high %ld REF edges after cal_done fell", ready_latency));
+    const uint32_t status = run.read(reg::status);
+    require((status & reg::status_ready) == 0 && (status & reg::status_lock) != 0,
+            text("status 0x%08x after cal_done fell", status));
+    require(run.events().ready_falls == 1 && run.events().lock_falls == 0,
+            text("READY fell %ld times and LOCK %ld times", run.events().ready_falls, run.events().lock_falls));
+    require_ready_followed(run);
 }
 
 // ---------------------------------------------------------------------------
@@ -390,6 +469,7 @@ double cal_done_share(Bench& bench, double scale)
         run.start(short_setup(23 + fraction_64th));
         run.lock(lock_limit);
         reached += run.until([&] { return run.out().cal_done; }, trim_limit);
+        require_ready_followed(run);
     }
     return static_cast<double>(reached) / noise_seeds;
 }
@@ -477,6 +557,10 @@ void add_trim_cases(Bench& bench)
     // Freeze and override in the check
     bench.add("freeze_during_check", [](Bench& b) { hold_during_check(b, false); });
     bench.add("override_during_check", [](Bench& b) { hold_during_check(b, true); });
+
+    // READY against LOCK and cal_done
+    bench.add("ready_with_lock", ready_with_lock);
+    bench.add("ready_with_cal_done", ready_with_cal_done);
 
     // Noise at one and two times the estimate
     bench.add("noise_1x", [](Bench& b) {

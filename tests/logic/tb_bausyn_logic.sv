@@ -35,7 +35,7 @@ module tb_bausyn_logic;
   logic [30:0] th;
   logic [2:0]  bn;
   logic [7:0]  gain;
-  logic        chop, pfd_en, preset, sensor_hold, lock, cal_done, cal_fail, cal_idle;
+  logic        chop, pfd_en, preset, sensor_hold, lock, cal_done, cal_fail, cal_idle, ready;
 
   // Strapped instance: band overridden, minimal timers, no APB
   logic [3:0]  strap_m, strap_band;
@@ -73,7 +73,8 @@ module tb_bausyn_logic;
     .lock        (lock),
     .cal_done    (cal_done),
     .cal_fail    (cal_fail),
-    .cal_idle    (cal_idle)
+    .cal_idle    (cal_idle),
+    .ready       (ready)
   );
 
   bausyn_logic #(
@@ -111,7 +112,8 @@ module tb_bausyn_logic;
     .lock        (),
     .cal_done    (),
     .cal_fail    (),
-    .cal_idle    ()
+    .cal_idle    (),
+    .ready       ()
   );
 
   assign unused_strap = ^{strap_m, strap_preset};
@@ -210,6 +212,55 @@ module tb_bausyn_logic;
   endtask
 
   // ---------------------------------------------------------------------------
+  // READY monitor
+  // ---------------------------------------------------------------------------
+  // Sampled just after each REF edge, READY must equal LOCK of the edge
+  // before and cal_done of two edges before. cal_done is only moved away
+  // from REF edges, so its sample is the value the synchroniser takes.
+
+  logic lock_seen = 1'b0;
+  logic done_seen[2] = '{1'b0, 1'b0};
+  int   ready_errors = 0, ready_rises = 0, ready_falls = 0;
+  logic ready_seen = 1'b0;
+  logic monitor_on = 1'b0;
+
+  always @(posedge refclk) begin
+    #1;
+    if (monitor_on) begin
+      if (ready !== (lock_seen && done_seen[1])) begin
+        ready_errors++;
+        if (ready_errors <= 5)
+          fail($sformatf("READY %b after LOCK %b and cal_done %b at %0t", ready, lock_seen, done_seen[1],
+                         $time));
+      end
+      ready_rises += int'(ready && !ready_seen);
+      ready_falls += int'(!ready && ready_seen);
+    end
+    ready_seen   = ready;
+    done_seen[1] = done_seen[0];
+    done_seen[0] = cal_done;
+    lock_seen    = lock;
+  end
+
+  // cal_done forced half a period after a REF edge
+  task automatic set_cal_done(input logic value);
+    @(posedge refclk);
+    #(PERIOD / 2);
+    if (value) force dut.u_lms.cal_done = 1'b1;
+    else       force dut.u_lms.cal_done = 1'b0;
+  endtask
+
+  // REF edges until READY reads value
+  task automatic edges_until_ready(input logic value, output int edges);
+    edges = 0;
+    while (ready !== value && edges < 16) begin
+      @(posedge refclk);
+      #2;
+      edges++;
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Cases
   // ---------------------------------------------------------------------------
 
@@ -217,13 +268,14 @@ module tb_bausyn_logic;
   logic [31:0] status;
   longint      total;
   real         mean, expected;
-  int          exact, near;
+  int          exact, near, edges;
 
   always @(posedge refclk) ref_edges++;
 
   initial begin
     #(64'd9_100_000) rst_n = 1'b0;
-    presetn = 1'b0;
+    presetn    = 1'b0;
+    monitor_on = 1'b1;
     #(64'd20_000_000);
 
     // Release between REF edges, then count edges until the strapped loop closes
@@ -250,6 +302,24 @@ module tb_bausyn_logic;
     read(STATUS, status);
     if (status[0] != 1'b1 || status[1] != 1'b1 || status[11:8] != 4'd10 || status[3] != 1'b0)
       fail($sformatf("status %h after lock", status));
+
+    // READY from LOCK and cal_done. A random sensor bit never passes the
+    // check, so the trim's cal_done is forced.
+    if (ready || status[12]) fail("READY high without cal_done");
+    set_cal_done(1'b1);
+    edges_until_ready(1'b1, edges);
+    $display("cal_done forced high: READY after %0d REF edges", edges);
+    if (edges != 3) fail($sformatf("READY rose %0d REF edges after cal_done, expected 3", edges));
+    read(STATUS, status);
+    if (!status[12] || !status[4] || !status[0]) fail($sformatf("status %h with READY", status));
+    set_cal_done(1'b0);
+    edges_until_ready(1'b0, edges);
+    if (edges != 3) fail($sformatf("READY fell %0d REF edges after cal_done, expected 3", edges));
+    read(STATUS, status);
+    if (status[12] || status[4]) fail($sformatf("status %h after cal_done fell", status));
+    set_cal_done(1'b1);
+    edges_until_ready(1'b1, edges);
+    if (!ready) fail("READY did not rise again");
 
     // Modulus mean over whole MASH periods
     modulus_sum(640, total);
@@ -310,13 +380,19 @@ module tb_bausyn_logic;
     write(STATUS, 32'h80);
     write(CTRL, 32'h21);
     offset_ppm = 3200.0;
+    if (!ready) fail("READY low before the loss");
     while (lock && ref_edges < 200000) @(posedge refclk);
     $display("parked 0.32 %% off: loss at REF edge %0d", ref_edges);
     repeat (4) @(posedge refclk);
     if (pfd_en || !preset || !sensor_hold) fail("loss did not open the loop for preset");
+    if (ready || !cal_done) fail("READY held through the loss");
     offset_ppm = 0.0;
     while (!pfd_en && ref_edges < 400000) @(posedge refclk);
     if (!pfd_en || band != 4'd11) fail($sformatf("no relock search, band %0d for N.F 23.4", band));
+    release dut.u_lms.cal_done;
+
+    $display("READY: %0d rises, %0d falls, %0d mismatches", ready_rises, ready_falls, ready_errors);
+    if (ready_rises != 2 || ready_falls != 2) fail("READY did not follow LOCK and cal_done");
 
     if (errors != 0) begin
       $display("tb_bausyn_logic: %0d errors", errors);

@@ -39,7 +39,7 @@ module tb_regs;
   logic [7:0]  gain_code;
   logic [15:0] settle_cycles, preset_cycles;
 
-  logic [6:0] flags = 7'b1010101;
+  logic [7:0] flags = 8'b11010101;
   logic [3:0] band = 4'd9;
   logic [7:0] gain = 8'd77;
 
@@ -94,6 +94,7 @@ module tb_regs;
     .cal_done      (flags[4]),
     .cal_fail      (flags[5]),
     .cal_idle      (flags[6]),
+    .ready         (flags[7]),
     .band          (band),
     .gain          (gain)
   );
@@ -214,7 +215,10 @@ module tb_regs;
 
     // Status
     read(STATUS, value);
-    if (value != {8'd0, 8'd77, 4'd0, 4'd9, 1'b0, 7'b1010101}) fail($sformatf("STATUS %h", value));
+    if (value != {8'd0, 8'd77, 3'd0, 1'b1, 4'd9, 1'b0, 7'b1010101}) fail($sformatf("STATUS %h", value));
+    flags = 8'b00101010;
+    read(STATUS, value);
+    if (value != {8'd0, 8'd77, 3'd0, 1'b0, 4'd9, 1'b0, 7'b0101010}) fail($sformatf("STATUS %h", value));
 
     // Every register written and read back, spread off first
     expect_accepted("CTRL",     CTRL,     32'hffff_ffe9, 32'h3f & ~32'h10);

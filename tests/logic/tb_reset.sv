@@ -6,7 +6,7 @@
 
 module tb_reset;
 
-  localparam int OUTPUTS = 32 + 2 + 4 + 31 + 3 + 8 + 4 + 8;
+  localparam int OUTPUTS = 32 + 2 + 4 + 31 + 3 + 8 + 4 + 9;
 
   logic        rst_n = 1'b1;
   logic        presetn = 1'b1;
@@ -25,7 +25,7 @@ module tb_reset;
   logic [30:0] th;
   logic [2:0]  bn;
   logic [7:0]  gain;
-  logic        chop, pfd_en, preset, sensor_hold, lock, cal_done, cal_fail, cal_idle;
+  logic        chop, pfd_en, preset, sensor_hold, lock, cal_done, cal_fail, cal_idle, ready;
 
   bausyn_logic dut (
     .rst_n       (rst_n),
@@ -55,7 +55,8 @@ module tb_reset;
     .lock        (lock),
     .cal_done    (cal_done),
     .cal_fail    (cal_fail),
-    .cal_idle    (cal_idle)
+    .cal_idle    (cal_idle),
+    .ready       (ready)
   );
 
   // Clocks run from time zero: REF, the divider taps a little slower, and
@@ -78,7 +79,7 @@ module tb_reset;
   logic [OUTPUTS-1:0] outputs, unknown = '0;
 
   assign outputs = {prdata, pready, pslverr, m, th, bn, gain, band, chop, pfd_en, preset, sensor_hold, lock,
-                    cal_done, cal_fail, cal_idle};
+                    cal_done, cal_fail, cal_idle, ready};
 
   // Bit by bit, because $isunknown gave wrong answers on concatenations in
   // Icarus 13
