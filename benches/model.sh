@@ -162,7 +162,9 @@ done
 # ---------------------------------------------------------------------------
 # The seed that sets the spur row is run again with its gain code held at
 # 128 and at its trimmed code, over a record as long as the trim's, and the
-# phase spectrum of each run is kept.
+# phase spectrum of each run is kept. It is also run at the two codes of the
+# calibration check, the trimmed code plus and minus CHECK_OFFSET of
+# rtl/lms.sv, and with the DAC off.
 
 spectrum_seed=${seeds[0]}
 spectrum_level=$(model_figure spur_dbc "seed${spectrum_seed}_f1")
@@ -174,14 +176,20 @@ for seed in "${seeds[@]}"; do
     fi
 done
 
-held_spectrum() {   # name code
+held_spectrum() {   # name code [dac]
     { echo "# seed${spectrum_seed}_f1"
       "$model" held --params "$run/fit/seed$spectrum_seed.params" --nf "${fraction[f1]}" --code "$2" \
-          --spectrum "$run/spur_spectrum_$1.txt"
+          --spectrum "$run/spur_spectrum_$1.txt" --dac "${3:-on}"
     } > "$run/spur_spectrum_$1.log"
 }
+check_offset=$(sed -nE 's/^\s*parameter int CHECK_OFFSET\s*=\s*([0-9]+),?\s*$/\1/p' "$root/rtl/lms.sv")
+[[ $check_offset =~ ^[0-9]+$ ]] || { echo "no CHECK_OFFSET in rtl/lms.sv" >&2; exit 1; }
+spectrum_code=$(code_of "$(model_figure trimmed_code "seed${spectrum_seed}_f1")")
 held_spectrum mid 128
-held_spectrum trimmed "$(code_of "$(model_figure trimmed_code "seed${spectrum_seed}_f1")")"
+held_spectrum trimmed "$spectrum_code"
+held_spectrum check_high $(( spectrum_code > 255 - check_offset ? 255 : spectrum_code + check_offset ))
+held_spectrum check_low $(( spectrum_code < check_offset ? 0 : spectrum_code - check_offset ))
+held_spectrum dac_off "$spectrum_code" off
 
 # ---------------------------------------------------------------------------
 # Random jitter
@@ -256,6 +264,20 @@ done
 echo "trims_without_cal_done = $not_done"
 echo "spur_dbc = $spur_worst"
 echo "spur_mid_dbc = $spur_mid_worst"
+
+# Spur of the spectrum seed while the check holds the code off balance, the
+# worse side, and with the DAC off
+check_low_code=$(figure held_code "$run/spur_spectrum_check_low.log")
+check_high_code=$(figure held_code "$run/spur_spectrum_check_high.log")
+spur_check_low=$(figure spur_dbc "$run/spur_spectrum_check_low.log")
+spur_check_high=$(figure spur_dbc "$run/spur_spectrum_check_high.log")
+spur_check=$(awk -v a="$spur_check_high" -v b="$spur_check_low" 'BEGIN { print (a > b ? a : b) }')
+spur_dac_off=$(figure spur_dbc "$run/spur_spectrum_dac_off.log")
+echo "# spur_check from seed${spectrum_seed}_f1 held at codes $check_low_code and $check_high_code, spur_dac_off at $spectrum_code"
+echo "spur_check_low_dbc = $spur_check_low"
+echo "spur_check_high_dbc = $spur_check_high"
+echo "spur_check_dbc = $spur_check"
+echo "spur_dac_off_dbc = $spur_dac_off"
 
 # Nominal trims with the requantiser and without, spur and quantisation
 # edges side by side

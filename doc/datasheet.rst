@@ -127,6 +127,10 @@ and ``smp`` and the sensor bit) stay inside.
      - 1
      - out
      - Asserted when the loop has held frequency lock for 4096 REF cycles
+   * - ``READY`` (``ready``)
+     - 1
+     - out
+     - LOCK and ``cal_done`` together, for the PHY
    * - ``cal_done``, ``cal_fail``, ``cal_idle``
      - 1, 1, 1
      - out
@@ -195,7 +199,8 @@ values.
      - Modulator accumulators
    * - 0x24
      - STATUS
-     - LOCK, loop and trim status, band and gain code in use, write error
+     - LOCK, READY, loop and trim status, band and gain code in use, write
+       error
 
 4. Modes
 ========
@@ -317,7 +322,7 @@ values.
 
 The check that precedes ``cal_done`` moves the gain code 48 codes to each
 side of the trim's centre, so the spur and jitter figures of section 6 hold
-from ``cal_done`` and not from LOCK. The cold-start times of the model are
+from READY and not from LOCK. The cold-start times of the model are
 given in section 6.4.
 
 6. Results
@@ -574,9 +579,8 @@ The requirements on the SoC, as the design assumes them, are given below.
      - ``rst_n`` must be released away from a REFCLK edge for the start-up
        count to be exact. ``presetn`` resets the register block alone.
    * - Ready
-     - The clock meets the spur and jitter figures from ``cal_done``,
-       which follows LOCK by the trim's time (section 6.4). No ready bit
-       combines the two yet.
+     - The clock meets the spur and jitter figures from READY, which
+       follows LOCK by the trim's time (section 6.4).
 
 The following items are not measured:
 

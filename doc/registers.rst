@@ -99,6 +99,11 @@ are driven by flip-flops.
      - 1, 1, 1
      - out
      - Trim status, see section 7
+   * - ``ready``
+     - 1
+     - out
+     - READY, LOCK and ``cal_done`` together, changes at a REFCLK edge
+       (section 7)
 
 3. Straps
 =========
@@ -229,6 +234,10 @@ ignore writes. The map is given below.
      -
      - 11:8
      - Band in use (read only)
+   * -
+     -
+     - 12
+     - ``ready``: LOCK and ``cal_done`` together (read only)
    * -
      -
      - 23:16
@@ -376,6 +385,15 @@ from its first block on release. Outside the check a loss of LOCK holds the
 code and the status flags until LOCK returns. Outside a block the sum of
 signs runs free under the same rule, so the chop pattern under freeze or
 override depends on the bound of 16.
+
+The check holds the gain code 48 codes from the centre for 24 blocks on
+each side, so the spur and jitter rows hold from READY and not from LOCK.
+READY is LOCK and ``cal_done`` together, registered at REFCLK, and is
+meant for the PHY. ``cal_done`` reaches REFCLK through a two-flop
+synchroniser. READY therefore rises one REF edge after LOCK or three after
+``cal_done``, whichever comes later, and falls one REF edge after LOCK
+falls or three after ``cal_done`` falls. The STATUS bit follows the port
+through the same synchronisers as the other flags.
 
 The block length, offset and vote were sized for the sensor measured at tt
 (6 uV per code and unit p, 0.755 mV rms of noise on each sample and a
@@ -575,7 +593,7 @@ and not by the dropped bits.
 ===============
 
 Every module passes ``verilator --lint-only -Wall``, the whole logic
-synthesises with Yosys (``make synth-logic``, 8502 generic cells, no
+synthesises with Yosys (``make synth-logic``, 7262 generic cells, no
 latch), and the Icarus unit tests below run under ``make test-logic`` and
 the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
 ``tb_NAME: N errors``.
@@ -618,8 +636,9 @@ the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
    * - ``tb_sequencer``
      - Order, timers, relock, acquisition time-out and ``enable``
    * - ``tb_regs``
-     - Reset values, every register written and read back, unmapped
-       addresses, every refusal rule
+     - Reset values, every register written and read back, the status
+       flags in two opposite patterns, unmapped addresses, every refusal
+       rule
    * - ``tb_cdc_bundle``
      - Changes fast and slow between unrelated clocks, no torn value,
        changes made while either side is in reset
@@ -627,7 +646,9 @@ the ``units`` bench. Each test prints ``tb_NAME: PASS`` or
      - Strapped start with ``pfd_en`` at edge 4, cold start through band
        search to LOCK, requantiser on from reset, APB overrides, spread
        mean, words within 4 LSB of the rounded p at N.F = 23.4 and equal to
-       it with ``requant`` cleared, refusal, loss and relock
+       it with ``requant`` cleared, refusal, loss and relock, READY against
+       LOCK and a forced ``cal_done`` at every REF edge, its latencies and
+       its STATUS bit
    * - ``tb_reset``
      - Reset asserted with every clock running, unknown output bits counted
        (``reset_unknowns``)

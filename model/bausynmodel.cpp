@@ -30,7 +30,7 @@ const char* const usage =
     "  spread    --params P --nf X --ppm PPM [--seed S]\n"
     "  spur      --edges FILE [--nominal-hz F] [--spacing-hz F] [--min-offset-hz F]\n"
     "            [--max-offset-hz F] [--spectrum OUT]\n"
-    "  held      --params P --nf X --code C --spectrum OUT\n"
+    "  held      --params P --nf X --code C --spectrum OUT [--dac on|off]\n"
     "\n"
     "Figures are printed as 'name = value' lines. Any bad input exits non-zero.\n";
 
@@ -274,7 +274,8 @@ int spur(const Options& options)
 }
 
 // Spur record of the trim at a gain code held from the start, with the trim's
-// settling and record lengths
+// settling and record lengths. With the DAC off the loop keeps the pump and
+// its offset sink, and the DAC's cells sink nothing whatever the word.
 int held(const Options& options)
 {
     const TrimOptions trim_settings;
@@ -282,8 +283,14 @@ int held(const Options& options)
     const double      nf     = nf_option(options);
     const int         code   = static_cast<int>(options.whole("code", 0, 255));
     const std::string path   = options.text("spectrum");
+    const std::string dac    = options.has("dac") ? options.text("dac") : "on";
+    if (dac != "on" && dac != "off")
+        throw UsageError("--dac must be on or off, not '" + dac + "'");
+    const bool dac_on = dac == "on";
 
     LoopModel model(params, ModelSettings{});
+    if (!dac_on)
+        model.set_dac_gain_error(-1.0);   // every cell scaled to zero
     Setup     setup;
     setup.nf            = nf;
     setup.cal_mode      = cal_override;
@@ -314,13 +321,15 @@ int held(const Options& options)
 
     char heading[200];
     std::snprintf(heading, sizeof heading,
-                  "phase spectrum of the model at %s, N.F %.6f, band %d, gain code %d held, %zu edges, "
+                  "phase spectrum of the model at %s, N.F %.6f, band %d, gain code %d held, DAC %s, %zu edges, "
                   "flat-top window, bins of %.1f Hz",
-                  params.corner.c_str(), nf, model.logic().band, code, result.edges, result.resolution_hz);
+                  params.corner.c_str(), nf, model.logic().band, code, dac.c_str(), result.edges,
+                  result.resolution_hz);
     write_spectrum(path, spur_spectrum(edges, settings), heading);
 
     figure("band", model.logic().band, "%.0f");
     figure("held_code", code, "%.0f");
+    figure("dac_on", dac_on ? 1 : 0, "%.0f");
     figure("spur_dbc", result.spur_dbc, "%.2f");
     figure("spur_hz", result.spur_hz, "%.6e");
     return 0;
@@ -352,7 +361,7 @@ int main(int argc, char** argv)
             return spur(Options(argc, argv, {"edges", "nominal-hz", "spacing-hz", "min-offset-hz",
                                              "max-offset-hz", "spectrum"}));
         if (command == "held")
-            return held(Options(argc, argv, {"params", "nf", "code", "spectrum"}));
+            return held(Options(argc, argv, {"params", "nf", "code", "spectrum", "dac"}));
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::fprintf(stderr, "bausynmodel: %s\n\n%s", error.what(), usage);

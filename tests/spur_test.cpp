@@ -344,13 +344,35 @@ void test_held()
         CHECK_NEAR(largest(rows)->offset_hz, figures.at("spur_hz"), 1.0);
         CHECK(rows.front().offset_hz >= 1e6 && rows.back().offset_hz <= 125e6);
     }
+    CHECK(figures.count("dac_on") && figures.at("dac_on") == 1);
 
-    // A code out of range, a missing option or a garbled parameter file fails
-    // with no figure and no file
+    // With the DAC off the pump's fractional error goes uncancelled, so the
+    // spur rises by far more than a factor of 2, and the held code no longer
+    // matters
+    const double spur_on = figures.count("spur_dbc") ? figures.at("spur_dbc") : 0;
+    double    spur_off[2] = {0, 0};
+    const int codes[2]    = {128, 40};
+    for (int i = 0; i < 2; ++i) {
+        std::remove(path.c_str());
+        CHECK(run_command("held" + params + " --code " + std::to_string(codes[i]) + " --spectrum " + path +
+                          " --dac off") == 0);
+        const auto off = figures_of(output + "/run.log");
+        CHECK(off.count("dac_on") && off.at("dac_on") == 0);
+        CHECK(off.count("spur_dbc") == 1);
+        CHECK(std::ifstream(path).good());
+        spur_off[i] = off.count("spur_dbc") ? off.at("spur_dbc") : 0;
+    }
+    CHECK(spur_off[0] > spur_on + 10);
+    CHECK_NEAR(spur_off[0], spur_off[1], 0.01);
+
+    // A code out of range, a missing option, a garbled parameter file or a
+    // DAC setting other than on or off fails with no figure and no file
     std::remove(path.c_str());
     for (const std::string& arguments :
          {"held" + params + " --code 256 --spectrum " + path, "held" + params + " --spectrum " + path,
-          "held --params " + cases + "/logic_garbled.params --nf 23.015625 --code 128 --spectrum " + path}) {
+          "held --params " + cases + "/logic_garbled.params --nf 23.015625 --code 128 --spectrum " + path,
+          "held" + params + " --code 128 --spectrum " + path + " --dac maybe",
+          "held" + params + " --code 128 --spectrum " + path + " --dac"}) {
         CHECK(run_command(arguments) != 0);
         CHECK(figures_of(output + "/run.log").count("spur_dbc") == 0);
         CHECK(!std::ifstream(path).good());
