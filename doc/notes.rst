@@ -569,6 +569,12 @@ and the fix that was kept. Entries are grouped by the part they concern.
    with the next cycle's feedback, which gave 34 levels to the cells and
    33 to the offset register.
 
+6.18 Force on a driven output port
+   ``tb_bausyn_logic`` forced ``cal_done`` at the top's port to test READY,
+   since a random sensor bit never passes the check. Icarus refused to
+   elaborate a force on an output variable driven by the ``lms`` instance,
+   so the test forces the register inside ``lms`` instead.
+
 7. Measurement
 ==============
 

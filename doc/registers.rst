@@ -395,6 +395,32 @@ synchroniser. READY therefore rises one REF edge after LOCK or three after
 falls or three after ``cal_done`` falls. The STATUS bit follows the port
 through the same synchronisers as the other flags.
 
+The model bench prints the spur of the seed that sets the spur row with its
+gain code held at each of the check's codes (the trimmed code plus and
+minus 48) and with the DAC's cells off, at N.F = 23 + 1/64. The table
+below gives the figures of the ``model`` bench at tt, commit ecd6ab6
+(model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Gain code
+     - Figure
+     - Spur
+   * - Trimmed, worst of five seeds
+     - ``spur_dbc``
+     - -42.43 dBc
+   * - 128, worst of five seeds
+     - ``spur_mid_dbc``
+     - -41.38 dBc
+   * - Check codes 103 and 199 of seed 5, the worse
+     - ``spur_check_dbc``
+     - -38.97 dBc
+   * - DAC off, seed 5
+     - ``spur_dac_off_dbc``
+     - -24.06 dBc
+
 The block length, offset and vote were sized for the sensor measured at tt
 (6 uV per code and unit p, 0.755 mV rms of noise on each sample and a
 3.229 mV feedback step). The figures below come from the Verilated ``mash``,
