@@ -285,8 +285,8 @@ module bausyn_logic #(
   end
 
   // Ready for the PHY
-  // cal_done reaches REFCLK two edges late, so READY rises three edges
-  // after it and one after LOCK, and falls one edge after LOCK falls.
+  // cal_done reaches REFCLK two edges late, so READY follows it by three
+  // REF edges and LOCK by one, in both directions.
   logic ref_cal_done;
 
   sync_bit u_cal_done (

@@ -124,12 +124,12 @@ public:
     double window_hz(long count);
 
     const Events& events() const { return events_; }
+    int           code() const { return code_; }
 
     // REF edges since construction at which READY differed from LOCK of the
     // edge before and cal_done of two edges before
     long ready_mismatches() const { return ready_mismatches_; }
     long first_ready_mismatch() const { return first_ready_mismatch_; }
-    int           code() const { return code_; }
 
     // Called at a divider edge where the DAC gain code has changed
     std::function<void(int before, int after)> on_code_step;
