@@ -591,6 +591,12 @@ and the fix that was kept. Entries are grouped by the part they concern.
    old logic then fails the case (band 9 at N.F 22.418, where the middle
    gives band 8).
 
+6.19 Force on a driven output port
+   ``tb_bausyn_logic`` forced ``cal_done`` at the top's port to test READY,
+   since a random sensor bit never passes the check. Icarus refused to
+   elaborate a force on an output variable driven by the ``lms`` instance,
+   so the test forces the register inside ``lms`` instead.
+
 7. Measurement
 ==============
 
