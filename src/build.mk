@@ -120,11 +120,11 @@ test-tie: $(BUILD)/bin/tiemeasure $(BUILD)/tests/tie_test
 cpp: $(BUILD)/bin/bandmargin
 test: test-band-margin
 
-$(BUILD)/bin/bandmargin: $(MEASURE_OBJ)/src/band_margin_tool.o $(MEASURE_OBJ)/src/band_margin.o
+$(BUILD)/bin/bandmargin: $(MEASURE_OBJ)/src/band_margin_tool.o $(MEASURE_OBJ)/lib/band_margin.o
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ $^
 
-$(BUILD)/tests/band_margin_test: $(MEASURE_OBJ)/tests/band_margin_test.o $(MEASURE_OBJ)/src/band_margin.o
+$(BUILD)/tests/band_margin_test: $(MEASURE_OBJ)/tests/band_margin_test.o $(MEASURE_OBJ)/lib/band_margin.o
 	@mkdir -p $(@D)
 	$(CXX) $(MEASURE_FLAGS) -o $@ $^
 

@@ -15,7 +15,7 @@ VERIF_TEST  := $(BUILD)/tests/verif_test
 verif: $(VERIF_BENCH) $(VERIF_TEST)
 
 $(VERIF_BENCH): $(VERIF_OBJ)/main.o $(VERIF_LIB) $(MODEL_CORE_OBJ) $(MODEL_MEASURE) \
-                $(MEASURE_OBJ)/src/band_margin.o $(MODEL_LOGIC)/libVbausyn_logic.a
+                $(MEASURE_OBJ)/lib/band_margin.o $(MODEL_LOGIC)/libVbausyn_logic.a
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_FLAGS) -o $@ $(filter %.o,$^) $(MODEL_LIBS)
 

@@ -621,7 +621,7 @@ The repository holds sources, benches, tests and a few small plots.
 | `benches/` | ngspice decks, the fit and noise decks and command benches (`fit.sh`, `model.sh`, `noise.sh`, `loop.sh`, `ripple.sh`, `temperature.sh`, `wire2.sh`, `sensor_share.sh`, `logic.sh`, `units.sh`), the d_cosim wrappers of the logic, the crossings configuration |
 | `verif/` | the logic bench around the model and its case list |
 | `src/` | C++ measurement tools, each main in a `*_tool.cpp` beside its library: loop edges and counts (`loopmeasure`), mismatch netlists (`mismatch`), residual slopes (`residual`), time-interval error (`tiemeasure`), band temperature margin (`bandmargin`) |
-| `lib/` | code shared by the model and the tools: VCO edge times, loop figures from them, command-line usage |
+| `lib/` | code shared by the model, the logic bench and the tools: VCO edge times, loop figures from them, the band temperature margin, command-line usage |
 | `tests/` | unit tests of the measurement, the model and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | datasheet and its generated tables, register map (`registers.rst`), design notes, design review record, plots |
