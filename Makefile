@@ -196,6 +196,14 @@ test: test-noise
 test-noise:
 	bash tests/noise_test.sh
 
+# Pump spread deviations and worst seed on tables of known values, and tables
+# that must fail
+.PHONY: test-pump-spread
+test: test-pump-spread
+
+test-pump-spread:
+	bash tests/pump_spread_test.sh
+
 # Flow figures from a finished flow of known values, and reports that must fail
 .PHONY: test-flow-figures
 test: test-flow-figures

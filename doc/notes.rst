@@ -312,6 +312,29 @@ and the fix that was kept. Entries are grouped by the part they concern.
    such as ``5g0`` read as 5e9, and a ``meas`` window past the end of the run
    returned 0 instead of failing. Each is avoided in the deck.
 
+3.13 Pump sinks in weak inversion
+   The DN sink and the offset sink mirror ioff from one undegenerated diode
+   at a gm/Id of about 20. Over mismatch seeds 1 to 20 of 10 mV delvtrand
+   the offset sink moves by up to 71.6, 54.6 and 95.9 % at tt, ss and ff,
+   DN by up to 61.6, 51.3 and 72.7 % and UP by up to 15.5, 11.9 and 20.4 %
+   (``pump_spread`` bench of commit cc4e4ae at each corner, schematic). A
+   first rework split the diode, both sinks, UP and the bias mirrors into
+   some 300 degenerated instances, most of one fin at 84 nm, and brought the
+   largest deviation of UP, DN and the offset to 7.07, 4.80 and 9.48 %. It
+   was not kept, for two reasons. The bench draws one 10 mV offset for
+   each instance whatever its area, and a one-fin device at 84 nm is
+   smaller than the devices that figure suits, so most of the gain came
+   from the count of draws rather than from the gate area. And bias and cp
+   grew from 32 to 346 devices, which made the model bench take 1558 CPU s
+   at tt against 547 s, far beyond what CI on two cores can carry. The
+   sinks stay as they are, and ``pump_sink_mismatch`` stays open with these
+   figures.
+
+3.14 Operating points in the spread deck
+   Separate operating points for each current each went through gmin
+   stepping and took 4.4 s a deck. One DC sweep through twelve states starts
+   each from the last and takes 1.7 s.
+
 4. Divider and detector
 =======================
 
