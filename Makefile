@@ -196,6 +196,13 @@ test: test-noise
 test-noise:
 	bash tests/noise_test.sh
 
+# Gain steps of the model bench on laws of known steps, and inputs that must fail
+.PHONY: test-gain-steps
+test: test-gain-steps
+
+test-gain-steps:
+	bash tests/gain_steps_test.sh
+
 # Flow figures from a finished flow of known values, and reports that must fail
 .PHONY: test-flow-figures
 test: test-flow-figures

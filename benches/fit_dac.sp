@@ -309,20 +309,24 @@ end
 * Gain law
 * --------------------------------------------------------------------------
 * The full-scale current is measured at every multiple of 32 and at the
-* codes of the five low bits alone. A code is its multiple of 32 plus the
-* low bits' increments over code 0, so the steps that mismatch leaves at
-* the carries of the three high bits are measured, not interpolated (seed 4
-* at tt falls 1.2 % from code 191 to 192). Code 255 is measured as a check
-* of that sum. Each code starts from its own operating point, so the cell
-* bias has settled, and its two slots hold an empty window and word 255.
-* A slot of word 255 ahead of them moved no factor by more than 0.01 %
-* (seed 4 at tt), so it is left out. The factor is the full-scale
-* current over that at code 128, both without the 31 thermometer cells'
-* fixed window charge, which the model adds unscaled.
+* codes of the five low bits alone, over code 0 and over code 224. A code
+* is its multiple of 32 plus the low bits' increments, taken on a line
+* between those at code 0 and those at code 224 by the high bits' value.
+* The low bits give some 3 % less at the top, where the cell bias diode sits
+* 66 mV higher (ss), and their increments at code 0 alone once put false
+* falls of up to 0.4 LSB at the carries into 192 and 224. The steps that
+* mismatch leaves at the carries of the three high bits are measured, not
+* interpolated (seed 4 at tt falls 1.2 % from code 191 to 192). Codes 191
+* and 255 are measured as checks of that sum. Each code starts from its own
+* operating point, so the cell bias has settled, and its two slots hold an
+* empty window and word 255. A slot of word 255 ahead of them moved no
+* factor by more than 0.01 % (seed 4 at tt), so it is left out. The factor
+* is the full-scale current over that at code 128, both without the 31
+* thermometer cells' fixed window charge, which the model adds unscaled.
 
 setplot const
 if gainlaw = 1
-  compose codes values 0 1 2 4 8 16 32 64 96 128 160 192 224 255
+  compose codes values 0 1 2 4 8 16 32 64 96 128 160 192 224 225 226 228 232 240 191 255
   let ncode = length(codes)
   let iful = vector(ncode)
   let j = 0
@@ -379,14 +383,18 @@ if gainlaw = 1
     quit 1
   end
 
-  * iful holds codes 0, 1, 2, 4, 8, 16, then 32 to 224 at 6 to 12, and 255
-  let low = vector(5)
+  * iful holds codes 0, 1, 2, 4, 8, 16, then 32 to 224 at 6 to 12, the low
+  * bits over 224 at 13 to 17, and the checks 191 and 255 at 18 and 19
+  let lowbase = vector(5)
+  let lowtop  = vector(5)
   let k = 0
   while k < 5
-    let low[k] = iful[k + 1] - iful[0]
+    let lowbase[k] = iful[k + 1] - iful[0]
+    let lowtop[k]  = iful[k + 13] - iful[12]
     let k = k + 1
   end
   let middle = iful[9]
+  let full191 = 0
   let code = 0
   while code < 256
     let high = floor(code/32)
@@ -396,14 +404,20 @@ if gainlaw = 1
     end
     let k = 0
     while k < 5
-      let full = full + low[k]*(floor(code/2^k) - 2*floor(code/2^(k + 1)))
+      let low = lowbase[k] + (lowtop[k] - lowbase[k])*high/7
+      let full = full + low*(floor(code/2^k) - 2*floor(code/2^(k + 1)))
       let k = k + 1
+    end
+    if code = 191
+      let full191 = full
     end
     let factor = (full - fixedfull)/(middle - fixedfull)
     echo "dac_gain_factor_$&code = $&factor"
     let code = code + 1
   end
-  let check = 100*(full/iful[13] - 1)
+  let check = 100*(full191/iful[18] - 1)
+  echo "dac_gain_sum_check_191_pct = $&check"
+  let check = 100*(full/iful[19] - 1)
   echo "dac_gain_sum_check_255_pct = $&check"
 end
 .endc

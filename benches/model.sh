@@ -47,6 +47,12 @@ noise_v=$(awk '$1 == "sensor_noise_v" { print $3 }' "$params")
 [ -n "$reset_s" ] || { echo "no pfd_reset_s in $params" >&2; exit 1; }
 [ -n "$noise_v" ] || { echo "no sensor_noise_v in $params" >&2; exit 1; }
 
+# Steps of the fitted gain law, nominal and at every seed
+bash "$root/benches/gain_steps.sh" "$params" > "$run/gain_steps.txt"
+for seed in "${seeds[@]}"; do
+    bash "$root/benches/gain_steps.sh" "$run/fit/seed$seed.params" > "$run/gain_steps_seed$seed.txt"
+done
+
 # ---------------------------------------------------------------------------
 # Model runs
 # ---------------------------------------------------------------------------
@@ -221,6 +227,19 @@ fi
 # ---------------------------------------------------------------------------
 
 echo "# model at $SIGNOFF_CORNER with seeds ${seeds[*]} of 10 mV delvtrand, f1 is N.F ${fraction[f1]} and f2 is ${fraction[f2]}"
+
+# Gain law of the nominal fit, and the least step at each seed
+for name in gain_factor_0 gain_factor_255 gain_step_min_lsb gain_step_min_code gain_step_max_lsb \
+            gain_step_max_code; do
+    value=$(figure "$name" "$run/gain_steps.txt")
+    echo "$name = $value"
+done
+for seed in "${seeds[@]}"; do
+    for name in gain_step_min_lsb gain_step_min_code; do
+        value=$(figure "$name" "$run/gain_steps_seed$seed.txt")
+        echo "seed${seed}_$name = $value"
+    done
+done
 
 # Phase margin, from the nominal fit
 sed -nE 's/^(pm_[a-z_]+ = .*)$/\1/p' "$run/model/margin/run.log"
