@@ -312,8 +312,8 @@ end
 * codes of the five low bits alone, over code 0 and over code 224. A code
 * is its multiple of 32 plus the low bits' increments, taken on a line
 * between those at code 0 and those at code 224 by the high bits' value.
-* The low bits give some 3 % less at the top, where the cell bias diode sits
-* 66 mV higher (ss), and their increments at code 0 alone once put false
+* The low bits give 2 to 5 % less at the top, where the cell bias diode
+* sits higher (66 mV at ss), and their increments at code 0 alone put false
 * falls of up to 0.4 LSB at the carries into 192 and 224. The steps that
 * mismatch leaves at the carries of the three high bits are measured, not
 * interpolated (seed 4 at tt falls 1.2 % from code 191 to 192). Codes 191

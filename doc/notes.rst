@@ -312,6 +312,58 @@ and the fix that was kept. Entries are grouped by the part they concern.
    such as ``5g0`` read as 5e9, and a ``meas`` window past the end of the run
    returned 0 instead of failing. Each is avoided in the deck.
 
+3.13 False falls of the fitted gain law
+   The gain law of the DAC fit fell into codes 224 and 192 at ss (-0.35 and
+   -0.09 LSB) while an operating-point sweep of all 256 codes of the
+   schematic (``dac.sp`` of a063d34, ss) rises by 0.96 to 1.03 LSB at every
+   code. The fit added the five low bits' increments, measured over code 0,
+   to every multiple of 32. The cell bias diode rises by 66 mV from code 0 to
+   255, and over the code range this shrinks the step by some 3 % through the
+   gain sources and some 4 % through the cells, whose drains are held at
+   vctrl. The low bits therefore counted 1.35 LSB high at code 223. The
+   sources keep 0.12 V from source to drain at ss, and the schematic's law
+   rises without more headroom, so no device was changed. The fit takes the
+   low bits' increments over code 0 and over code 224 and sets each group's
+   on a line between them, and codes 191 and 255 are measured as checks of
+   the sum (within 0.04 % at every corner and seed run). The least step of
+   the fitted law is now 0.944, 0.963 and 0.970 LSB at ss, tt and ff (into
+   codes 240, 224 and 160) and the largest 1.027, 1.013 and 1.011 LSB (DAC
+   fit of a39c901 on the schematic, at ss within the model bench).
+
+3.14 Cell mirrors left in weak inversion
+   At ss, vctrl 0.20 V and code 128 a thermometer cell's drain sits at
+   0.165 V and its source at 0.041 V, with Vgs 0.232 V against a threshold
+   of 0.287 V and gm/Id of 24 /V, so 10 mV of threshold moves a cell by
+   12 % through its degeneration. Strong inversion needs some 0.1 V of
+   Vdsat, and degeneration that holds 3 sigma to a few per cent needs some
+   0.3 V across the resistor, which the 0.165 V at the drain cannot hold.
+   The cell bias would also rise from 0.27 V to about 0.5 V, above the
+   0.43 V at the gain sources' own source nodes. The cells and the cell
+   bias stay in weak inversion with 37 mV of degeneration.
+
+3.15 Full-scale spread over mismatch
+   Over twenty seeds of 10 mV delvtrand at ss the full-scale current lies
+   from -11.2 % (seed 20) to +12.6 % (seed 19) of nominal, against a target
+   of 10 % (cell run of the DAC fit at vctrl 0.325 V on the bias and DAC of
+   a063d34, schematic). With the offsets on the DAC alone the range is -11.3
+   to +12.9 %, so the bias adds next to nothing. The cell bias diode sets
+   most of it, because its eight instances move every cell together. Their
+   mean offset is -8.2 mV at seed 19 and +7.5 mV at seed 20, against +1.6 and
+   +0.7 mV for the 31 thermometer cells. Splitting the diode into more
+   instances of fewer fins would lower the figure only because each instance
+   draws one offset whatever its fins, so it was not done, and more
+   degeneration is ruled out by the cells' headroom (3.14).
+
+3.16 Gain carries under mismatch
+   With the fit's gain law corrected, the nominal law at ss rises by 0.944 to
+   1.027 LSB, but the five mismatch seeds of the model bench at ss (a39c901,
+   gain law of the DAC fit on the schematic) still fall at the carries of
+   bits 6 and 7. Seed 4 falls 4.28 LSB into code 64 and rises 5.71 LSB into
+   code 128, and seeds 1 and 2 fall 1.37 and 1.05 LSB into code 64. Each of
+   the 32-unit source instances carries its own offset through 200 mV of
+   degeneration, so a carry that swaps one group of instances for another
+   moves by some LSB. This is left open, and no row holds the seeds' steps.
+
 4. Divider and detector
 =======================
 
