@@ -325,10 +325,10 @@ and the fix that was kept. Entries are grouped by the part they concern.
    rises without more headroom, so no device was changed. The fit takes the
    low bits' increments over code 0 and over code 224 and sets each group's
    on a line between them, and codes 191 and 255 are measured as checks of
-   the sum (within 0.04 % at every corner and seed run). The least step of
-   the fitted law is now 0.944, 0.963 and 0.970 LSB at ss, tt and ff (into
-   codes 240, 224 and 160) and the largest 1.027, 1.013 and 1.011 LSB (DAC
-   fit of a39c901 on the schematic, at ss within the model bench).
+   the sum (within 0.04 % at every corner and seed). The least step of the
+   fitted law is now 0.944, 0.963 and 0.970 LSB at ss, tt and ff (into codes
+   240, 224 and 160) and the largest 1.027, 1.013 and 1.011 LSB (model bench
+   of a39c901 at each corner, gain law of the DAC fit on the schematic).
 
 3.14 Cell mirrors left in weak inversion
    At ss, vctrl 0.20 V and code 128 a thermometer cell's drain sits at
@@ -355,14 +355,15 @@ and the fix that was kept. Entries are grouped by the part they concern.
    degeneration is ruled out by the cells' headroom (3.14).
 
 3.16 Gain carries under mismatch
-   With the fit's gain law corrected, the nominal law at ss rises by 0.944 to
-   1.027 LSB, but the five mismatch seeds of the model bench at ss (a39c901,
-   gain law of the DAC fit on the schematic) still fall at the carries of
-   bits 6 and 7. Seed 4 falls 4.28 LSB into code 64 and rises 5.71 LSB into
-   code 128, and seeds 1 and 2 fall 1.37 and 1.05 LSB into code 64. Each of
-   the 32-unit source instances carries its own offset through 200 mV of
-   degeneration, so a carry that swaps one group of instances for another
-   moves by some LSB. This is left open, and no row holds the seeds' steps.
+   With the fit's gain law corrected, the nominal law rises at every code and
+   corner, but the five mismatch seeds of the model bench (a39c901, gain law
+   of the DAC fit on the schematic) still fall at the carries of bits 6 and
+   7. Seed 4 falls 4.28, 5.32 and 6.81 LSB into code 64 at ss, tt and ff and
+   rises 5.71 LSB into code 128 at ss, and seeds 1 and 2 fall by 1.0 to 2.5
+   LSB into code 64 or 128 at every corner. Each of the 32-unit source
+   instances carries its own offset through 200 mV of degeneration, so a
+   carry that swaps one group of instances for another moves by some LSB.
+   This is left open, and no row holds the seeds' steps.
 
 4. Divider and detector
 =======================
