@@ -347,9 +347,14 @@ runs named before they were accepted. Items not built yet stand in
      - The pump's DN and offset sinks run undegenerated in weak inversion,
        and one seed of 10 mV took DN from 196 to 75 uA.
      - serious
-     - Not built yet. Strong inversion with source degeneration, as the UP
-       side.
-     - Pending ``pump_sink_mismatch``.
+     - Not built yet. The ``pump_spread`` bench measures UP, DN, the offset
+       sink and the DAC's full scale over mismatch seeds 1 to 20 at 0.20,
+       0.325 and 0.45 V, and gives up to 95.9 % for the offset sink at ff. A
+       rework into some 300 one-fin instances met 10 % on that bench but
+       was not kept, since it rests on one draw an instance whatever its
+       area and tripled the model bench's CPU (``doc/notes.rst`` 3.17).
+     - Pending ``pump_sink_mismatch``, with the ``pump_spread`` bench as a
+       review bench until its row lands with the mirrors.
    * - M3
      - At F = 0.5 the trim took more than 1 ms in 23 of 300 behavioural
        starts, and the sensor's late charge falls under the opposite chop
@@ -362,9 +367,15 @@ runs named before they were accepted. Items not built yet stand in
      - Band search counts at the top of the down-spread, so with 5000 ppm
        vctrl must fall about 15 mV, against a margin of 9.8 mV at ss.
      - serious at the limit
-     - Not built yet. Band search counts at the spread's middle, and the
-       temperature bench takes the margin at both ends of the spread.
-     - Pending ``spread_temperature_margin``.
+     - While the spread is on and the loop is not locked, ``ssc`` holds N.F
+       at the triangle's mean, N.F less half the depth, so band search and
+       lock run at the spread's middle, and at LOCK the triangle starts
+       there with no step (``doc/notes.rst`` 6.18). The temperature bench
+       searches at the target less 2500 ppm and holds the band at the
+       target and at the target less 5000 ppm (10.17).
+     - Row ``band_temperature_margin`` with a 5000 ppm spread at every
+       corner, and the logic bench case ``spread_search_middle``, which
+       fails on the logic that held the spread at zero, with ``tb_ssc``.
    * - M5
      - The ring misses its range where R and C spread against the process.
      - serious
@@ -374,9 +385,16 @@ runs named before they were accepted. Items not built yet stand in
      - The calibration check holds the gain code 48 codes off balance for
        about 200 us after LOCK.
      - moderate
-     - Not built yet. A ready bit of LOCK and ``cal_done``, and the spur and
-       jitter rows stated from it.
-     - Pending ``ready_bit``.
+     - ``bausyn_logic`` has a ``ready`` output and STATUS bit 12 of LOCK and
+       ``cal_done`` together, registered at REFCLK with ``cal_done`` through
+       a two-flop synchroniser. ``doc/registers.rst`` and the datasheet
+       state that the spur and jitter rows hold from READY.
+     - The logic bench checks READY against LOCK and ``cal_done`` at every
+       REF edge of its trim cases and in ``ready_with_lock`` and
+       ``ready_with_cal_done``, ``tb_bausyn_logic`` and ``tb_regs`` check
+       the port and the bit, and the model bench prints the spur during the
+       check (``spur_check_dbc``) and with the DAC off
+       (``spur_dac_off_dbc``) beside the spur at code 128 and after trim.
    * - M7
      - CI needed about 200 minutes on the machine kind's two cores, against
        120.
