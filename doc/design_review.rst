@@ -415,8 +415,18 @@ runs named before they were accepted. Items not built yet stand in
    * - M9
      - The gain-trim DAC's fitted law falls at its major carries at ss.
      - moderate
-     - Not built yet. Headroom for the upper bits or a segmented top.
-     - Pending ``gain_trim_monotonic``.
+     - The fall came from the DAC fit, not the schematic. The fit added the
+       low bits' increments, taken at code 0, to every multiple of 32,
+       while the step shrinks by some 7 % over the codes as the cell bias
+       rises. An operating-point sweep of all 256 codes rises by 0.96 to
+       1.03 LSB at ss. The fit now sets the low bits' increments on a line
+       between codes 0 and 224 and checks codes 191 and 255, and no device
+       was changed (``doc/notes.rst`` 3.13). Falls at the carries under
+       mismatch stay open (3.16).
+     - Rows ``gain_trim_step_min`` (at least 0.5 LSB) and
+       ``gain_trim_step_max`` (at most 1.5 LSB) on the model bench's fitted
+       law at every corner, with ``make test-gain-steps``. Pending
+       ``gain_trim_mismatch``.
    * - M10
      - The sensor's offset after the flip reaches 3.3 mV against a feedback
        level of 2.95 to 4.6 mV, so it saturates and the trim hangs.
