@@ -352,7 +352,19 @@ and the fix that was kept. Entries are grouped by the part they concern.
    +0.7 mV for the 31 thermometer cells. Splitting the diode into more
    instances of fewer fins would lower the figure only because each instance
    draws one offset whatever its fins, so it was not done, and more
-   degeneration is ruled out by the cells' headroom (3.14).
+   degeneration is ruled out by the cells' headroom (3.14). The
+   ``pump_spread`` bench, with the bias's offsets too, gives 15.5, 12.5 and
+   19.6 % at tt, ss and ff (commit cc4e4ae).
+
+   A second attempt freed 19 mV at the select switches (4 fins), moved the
+   cells and their diode to super-low-threshold devices and raised their
+   degeneration to 81 mV at tt. The spread fell to 10.9, 8.5 and 13.4 % at
+   tt, ss and ff (DAC alone, seeds 1 to 20, vctrl 0.20 to 0.45 V), and the
+   model bench's rows stayed met, but a window with every cell on then drew
+   0.9 to 1.5 % less charge at ss than the sum of its cells, the residual
+   at ss rose from 0.96 to 1.50 %, and the DAC fit stopped with a collapsed
+   time step at ff and 0.20 V at five of the twenty seeds. It is kept on
+   the branch ``dac`` (commit 1bce965) and not in the netlist.
 
 3.16 Gain carries under mismatch
    With the fit's gain law corrected, the nominal law rises at every code and

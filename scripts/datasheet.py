@@ -246,8 +246,16 @@ def results_table(run):
          "``loop``, transistor run, schematic", run.limit("power")],
         ["Band switch error, worst (%)", *per_corner(lambda c: value("band_switch_error", c), 3),
          "``ring_switch``, schematic", run.limit("band_switch_error")],
-        ["Band temperature margin (mV)", *per_corner(lambda c: value("band_temperature_margin", c), 1),
+        ["Band temperature margin, 5000 ppm spread (mV)",
+         *per_corner(lambda c: value("band_temperature_margin", c), 1),
          "``temperature``, schematic", run.limit("band_temperature_margin")],
+        ["The same without spread (mV)",
+         *per_corner(lambda c: run.figure("temperature", c, "margin_no_spread_mv"), 1),
+         "``temperature``, schematic", "none"],
+        ["Gain trim, least step (LSB)", *per_corner(lambda c: value("gain_trim_step_min", c), 3),
+         "``model``, DAC fit on schematic", run.limit("gain_trim_step_min")],
+        ["Gain trim, largest step (LSB)", *per_corner(lambda c: value("gain_trim_step_max", c), 3),
+         "``model``, DAC fit on schematic", run.limit("gain_trim_step_max")],
     ]
     return table("results", ["Figure", "tt", "ss", "ff", "Run", "Limit"], rows, [30, 9, 9, 9, 22, 21])
 
@@ -411,6 +419,8 @@ def spur_table(run):
         ["Trimmed codes over the seeds", *[codes(corner) for corner in CORNERS]],
         ["That seed rerun at code 128 (dBc)", *per_corner(rerun("mid"), 2)],
         ["That seed rerun at its trimmed code (dBc)", *per_corner(rerun("trimmed"), 2)],
+        ["That seed held at the check's codes, worse of the two (dBc)", *per_corner(model("spur_check_dbc"), 2)],
+        ["That seed with the DAC off (dBc)", *per_corner(model("spur_dac_off_dbc"), 2)],
         ["With every wire load doubled, after trim (dBc)",
          *per_corner(lambda corner: run.figure("model_wire2", corner, "spur_dbc"), 2)],
     ]
