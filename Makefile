@@ -157,6 +157,11 @@ review: $(COSIM_DIR)/sensor_chop_logic.so
 	        $(call keep_log,$$bench,$$corner,$(BUILD)/review) || exit 1; \
 	    done; \
 	done
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) pump_spread --corner $$corner || exit 1; \
+	    cp $(BUILD)/signoff/bausyn.sim.pump_spread/spec/pump_spread/$$corner/command.log \
+	       $(BUILD)/review/pump_spread_$$corner.log || exit 1; \
+	done
 
 # Logic and behavioural divider of the sensor chop bench, built with the
 # loop runs' settings

@@ -230,6 +230,13 @@ largest over seeds and both fractions.
 | Sensor noise a sample (uV rms) | 755 | 775 | 752 | Fit, schematic | |
 | C2's share of the sensor's reading, error (%) | -0.37 | -0.13 | -0.15 | Sensor fit, schematic | within 10 (`sensor_charge_share`) |
 
+The seed that sets the spur row is also held at code 128, at its trimmed
+code, at the two codes the calibration check visits (trimmed code plus and
+minus 48) and with the DAC off, so the table shows what the cancellation
+and the trim each buy. The gain law of the DAC fit is read for its least and
+largest step from one code to the next, in units of its mean step, and two
+rows hold it between 0.5 and 1.5 LSB.
+
 The phase margin is that of the fitted loop gain Icp Kvco Z(s)/(N s), with
 the ring's tuning pole and half a reference period of delay, at every N from
 20 to 26 and every band that reaches N x 250 MHz inside 0.20 to 0.45 V. The
@@ -256,8 +263,12 @@ each must meet.
 | Unknown output bits after reset | 0 | Icarus reset test | 0 (`logic_reset`) |
 | Seeds reaching cal_done at 1 and 2 times the sensor noise | 1.00, 1.00 | Logic bench, model | |
 
-The register map, the start-up sequence and the trim's error rates are in
-`doc/registers.rst`. The logic bench's figures above are those of the
+The logic gives READY, LOCK and `cal_done` together, as the output `ready`
+and bit 12 of STATUS. The calibration check holds the gain code 48 codes
+off balance after LOCK, so the spur and jitter rows hold from READY. The
+logic bench checks READY against LOCK and `cal_done` at every REF edge of
+its trim cases. The register map, the start-up sequence and the trim's
+error rates are in `doc/registers.rst`. The logic bench's figures above are those of the
 release run of db99a1d.
 
 The `flow` bench (no corners) runs the PDK's stock OpenROAD flow on
@@ -338,9 +349,13 @@ mean at the corner (+42/-14 mV at 5.0 GHz at tt).
 | Search level at -40 and 100 C (V) | 0.315, 0.314 | 0.312, 0.311 | 0.312, 0.311 | |
 
 With the fingers steered the margin fell by 3.5 and 4.3 mV at tt and ss
-and rose by 4.0 mV at ff. Spread spectrum moves vctrl by about 15 mV after
-band search, which the margin does not hold yet at ss (pending
-`spread_temperature_margin`).
+and rose by 4.0 mV at ff. While the spread is on and the loop is not
+locked, the logic holds N.F at the middle of the down-spread, so band
+search counts there, and the temperature bench follows the search's choice
+at the target less 2500 ppm and takes the margin at the target and at the
+target less 5000 ppm, the two ends of the largest spread. The row's figure
+is the least over both ends, and the bench also prints the margin without
+spread.
 
 The tuning curves are in `doc/plots/tuning.png` (`make plots` at commit
 7b6b555, schematic).
@@ -510,6 +525,23 @@ from runs at tt, ss and ff at commit 40bf5a7.
 | The same with the gate never held (mV) | -255 | -223 | -273 | `sensor_hold` |
 | Mean sensor input at codes 168 and 88 under the logic's chop (uV) | -7.4, +23.4 | -2.7, +11.6 | -12.0, +36.1 | `sensor_chop` |
 
+The `pump_spread` bench (a review bench with no row yet) measures UP, DN,
+the offset sink and the DAC's full scale with every cell on at code 128,
+each at 0.20, 0.325 and 0.45 V, on the nominal netlist and at mismatch seeds
+1 to 20 of 10 mV delvtrand, in one DC sweep a seed. The table gives the
+largest deviation from nominal over the seeds and control voltages, from
+runs at commit cc4e4ae on the schematic. The 10 % that the pump's mirrors
+are to hold is not met yet (pending `pump_sink_mismatch` and
+`dac_full_scale_spread`, `doc/notes.rst` 3.15 and 3.17).
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| UP, largest deviation (%) | 15.5 | 11.9 | 20.4 | `pump_spread` |
+| DN, largest deviation (%) | 61.6 | 51.3 | 72.7 | `pump_spread` |
+| Offset sink, largest deviation (%) | 71.6 | 54.6 | 95.9 | `pump_spread` |
+| DAC full scale, largest deviation (%) | 15.5 | 12.5 | 19.6 | `pump_spread` |
+| CPU (s) | 14.4 | 13.4 | 14.1 | `pump_spread` |
+
 ## 3. Set-up and use
 
 A fresh machine needs two commands, run from the repository's root:
@@ -549,8 +581,9 @@ specification stands in `signoff/pending`. The items there have keys without
 a colon, which signoff prints and does not judge: the range, temperature
 margin and preset at the passive crossings, the step collapse of the
 transistor runs at ff, the pump's charge loss that the model leaves out,
-and the findings of the review after the margins
-that are not built yet (M2, M3, M4, M6, M9 and M10 of
+the spread of the pump's mirrors and of the DAC's full scale over twenty
+mismatch seeds, the gain law's carries under mismatch, and the findings of
+the review after the margins that are not built yet (M2, M3 and M10 of
 `doc/design_review.rst`).
 
 ## 5. Run time of CI
