@@ -391,9 +391,23 @@ and the fix that was kept. Entries are grouped by the part they concern.
    smaller than the devices that figure suits, so most of the gain came
    from the count of draws rather than from the gate area. And bias and cp
    grew from 32 to 346 devices, which made the model bench take 1558 CPU s
-   at tt against 547 s, far beyond what CI on two cores can carry. The
-   sinks stay as they are, and ``pump_sink_mismatch`` stays open with these
-   figures.
+   at tt against 547 s, far beyond what CI on two cores can carry.
+
+   A second rework degenerated every mirror of bias and cp and split each
+   into 4 to 10 instances of at least 4 fins at 42 nm, 71 devices in all:
+   160 mV across the NMOS bias mirrors' resistors, 150 mV across the PMOS
+   ones, 70 mV at the sinks, their diode and UP (what their headroom at ss
+   allows), with ioff raised to 40 uA. The largest deviation fell to 17.1,
+   11.2 and 22.5 % at tt, ss and ff, all DN at seed 15 (``pump_spread``
+   bench of commit 55609ed on the branch ``pump2``), and the model bench at
+   tt and the loop bench at ff met every row, with 13 and 19 % more CPU.
+   Two instances a group on the PMOS side gave 23.1, 13.4 and 31.9 %, and
+   200 mV on the PMOS resistors starved ioff at ss. At ff every group is
+   about twice as sensitive as at ss, since the resistors are 0.8 times and
+   the devices cold while the ss headroom sets the resistors, so 10 % at ff
+   would take about twice the instances or a DN path with fewer mirror
+   stages than its six. None of the three attempts is in the netlist, and
+   ``pump_sink_mismatch`` stays open with the figures above.
 
 3.18 Operating points in the spread deck
    Separate operating points for each current each went through gmin
