@@ -352,7 +352,9 @@ runs named before they were accepted. Items not built yet stand in
        0.325 and 0.45 V, and gives up to 95.9 % for the offset sink at ff. A
        rework into some 300 one-fin instances met 10 % on that bench but
        was not kept, since it rests on one draw an instance whatever its
-       area and tripled the model bench's CPU (``doc/notes.rst`` 3.17).
+       area and tripled the model bench's CPU, and 71 degenerated
+       instances of 4 fins or more reached 17.1, 11.2 and 22.5 % at tt, ss
+       and ff (``doc/notes.rst`` 3.17).
      - Pending ``pump_sink_mismatch``, with the ``pump_spread`` bench as a
        review bench until its row lands with the mirrors.
    * - M3
