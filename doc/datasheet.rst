@@ -228,7 +228,9 @@ listed below.
    * - Fractional with spread
      - ``ssc_enable`` = 1, SSC_STEP, SSC_HALF
      - A triangular down-spread of up to 5000 ppm at 30 to 33 kHz is
-       subtracted from N.F while LOCK is held. For 5000 ppm at 31.25 kHz,
+       subtracted from N.F while LOCK is held. Before LOCK, N.F less half
+       the depth is held, so band search counts at the spread's middle, and
+       the triangle starts there. For 5000 ppm at 31.25 kHz,
        SSC_HALF is 4000 and SSC_STEP is 125627 at N.F = 23.4.
 
 The calibration of the DAC gain has three modes, set by ``cal_mode``.
@@ -344,7 +346,10 @@ own rows in ``signoff/``.
 ---------------------------
 
 The main figures of the run at each corner are given below with the bench
-that made them.
+that made them. The band temperature margin is taken with the band chosen
+at one temperature end at the middle of a 5000 ppm down-spread and held at
+both ends of the spread at the other, and the gain trim's steps are those
+of the gain law fitted to the DAC at every code, in units of its mean step.
 
 .. include:: datasheet_tables.rst
    :start-after: .. ---- results ----
@@ -468,9 +473,13 @@ the mean frequency is removed. The results are given below (schematic).
 The ``model`` bench trims the DAC gain from code 128 at five mismatch seeds
 (10 mV sigma on every device's threshold) and reads the largest line of the
 CLKOUT phase spectrum from 1 to 125 MHz off the carrier at
-N.F = 23 + 1/64, with the gain code held at the trimmed code and at 128. The seed that sets the row is then run again with
-its code held from the start, and its spectra are kept for the plot. The
-figures are given below (model).
+N.F = 23 + 1/64, with the gain code held at the trimmed code and at 128.
+The seed that sets the row is then run again with its code held from the
+start, at 128, at its trimmed code, at the two codes of the calibration
+check (trimmed code plus and minus 48) and with the DAC off, and its spectra
+are kept for the plot. The DAC off shows what the cancellation buys, code
+128 against the trimmed code what the trim buys, and the check's codes the
+spur between LOCK and READY. The figures are given below (model).
 
 .. include:: datasheet_tables.rst
    :start-after: .. ---- spur ----
