@@ -1012,7 +1012,7 @@ and the fix that was kept. Entries are grouped by the part they concern.
    116.1 s at tt before the change on the same machine.
 
 11. Run time of CI
-=================
+==================
 
 11.1 Planted faults on long benches
    The residual fault reran the whole model bench at three corners, 61 of

@@ -57,64 +57,66 @@ runs.
 Every figure below names the bench that made it and says whether it comes
 from the schematic (transistors in ngspice) or from the C++ loop model. No
 layout is drawn on ASAP7. Rows not met or not yet built stand in
-`signoff/pending`. The figures of the loop and the model in sections 2.1 to
-2.3 are those of the release run of commit db99a1d (section 4), and the
-other figures of sections 2.4 to 2.7, whose blocks that run did not change,
-those of the CI run of commit 7b6b555, unless a figure names another run.
+`signoff/pending`. The figures of sections 2.1 to 2.4 and 2.7 are those of
+the CI run of commit c1cb52d (sections 4 and 5), and the other figures of
+sections 2.5 and 2.6, whose blocks that run did not change, those of the CI
+run of commit 7b6b555, unless a figure names another run.
 
 Corners: tt (0.70 V, 25 C), ss (0.665 V, 100 C, R and C +20 %), ff
 (0.735 V, -40 C, R and C -20 %).
 
 The table below gives every row of `signoff/bausyn.toml` at each corner it
-holds, from the run `signoff run signoff/bausyn.toml --release` of commit
-db99a1d (section 4), which ended `SIGNOFF PASS`. The sections after it give
+holds, from the `signoff run signoff/bausyn.toml` of the CI run of commit
+c1cb52d (sections 4 and 5), which ended `SIGNOFF PASS`. The sections after it give
 each part's figures with the run that made them, and `doc/datasheet.rst`
 gives the same run's figures in the datasheet's tables.
 
 | Row | tt | ss | ff | Limit | Bench, source |
 |---|---|---|---|---|---|
-| `range_low` | 3.99 | 3.41 | 4.81 | at most 5 GHz | ring, schematic |
-| `range_high` | 7.46 | 6.66 | 8.43 | at least 6.5 GHz | ring, schematic |
+| `range_low` | 3.994 | 3.41 | 4.807 | at most 5 GHz | ring, schematic |
+| `range_high` | 7.46 | 6.656 | 8.428 | at least 6.5 GHz | ring, schematic |
 | `band_overlap` | 55.14 | 49.73 | 62.59 | at least 10 % | ring, schematic |
-| `residual_mismatch` | 1.54 | 0.958 | 2.29 | at most 3 % | model, pump and DAC on schematic |
+| `residual_mismatch` | 1.27 | 0.9567 | 2.29 | at most 3 % | model, pump and DAC on schematic |
 | `phase_margin` | 50.85 | 47.97 | 50.54 | at least 45 deg | model |
 | `fractional_spur` | -42.43 | -45.55 | -40.63 | at most -35 dBc | model |
-| `random_jitter` |  | 4.24 |  | at most 5 ps at ss | model, estimate |
-| `supply_jitter` | 6.25 | 7.58 | 5.44 | at most 25 ps | ripple, schematic |
-| `lms_convergence` | 576.0 | 543.9 | 632.8 | at most 1000 us | model |
-| `power` | 0.701 |  |  | at most 36 mW at tt | loop, transistor run, schematic |
-| `random_jitter_stretch` |  | 4.24 |  | at most 4 ps at ss | model, estimate |
+| `random_jitter` | | 4.236 | | at most 5 ps at ss | model, estimate |
+| `supply_jitter` | 6.247 | 7.582 | 5.441 | at most 25 ps | ripple, schematic |
+| `lms_convergence` | 576 | 543.9 | 632.8 | at most 1000 us | model |
+| `power` | 0.7011 | | | at most 36 mW at tt | loop, transistor run, schematic |
+| `random_jitter_stretch` | | 4.236 | | at most 4 ps at ss | model, estimate |
 | `fractional_spur_stretch` | -42.43 | -45.55 | -40.63 | at most -40 dBc | model |
-| `lock_typical` | -2.8 |  |  | at most 100 ppm at tt | loop, settling run, schematic |
-| `lock_corners` | -2.8 | -19.51 | -5.18 | at most 100 ppm | loop, settling run, schematic |
-| `model_agreement` | 5.71 | 6.71 | 4.9 | at most 20 % | loop, model and transistor run |
-| `logic_bench` | 0 |  |  | at most 0 at tt | logic, model |
-| `logic_cases` | 141 |  |  | at least 6 at tt | logic, model |
-| `logic_reset` | 0 |  |  | at most 0 at tt | logic, Icarus |
-| `flow_route` | 0 |  |  | at most 0 at tt | flow, routed logic |
-| `flow_setup` | 53.95 |  |  | at least 0 ps at tt | flow, routed logic |
-| `flow_hold` | 18.57 |  |  | at least 0 ps at tt | flow, routed logic |
-| `chop_held_through_sample` | 0 |  |  | at most 0 at tt | units, Icarus |
-| `trim_unit_test` | 0 |  |  | at most 0 at tt | units, Icarus |
-| `band_switch_error` | 0.0209 | 0.0286 | 0.0131 | at most 0.15 % | ring_switch, schematic |
-| `supply_jitter_mid` | 5.77 |  |  | at most 25 ps at tt | ripple_mid, schematic |
-| `sensor_charge_share` | -0.365 | -0.129 | -0.151 | at least -10 and at most 10 % | sensor_share, schematic |
+| `lock_typical` | -2.803 | | | at most 100 ppm at tt | loop, settling run, schematic |
+| `lock_corners` | -2.803 | -19.51 | -5.179 | at most 100 ppm | loop, settling run, schematic |
+| `model_agreement` | 5.71 | 6.711 | 4.899 | at most 20 % | loop, model and transistor run |
+| `logic_bench` | 0 | | | at most 0 at tt | logic, model |
+| `logic_cases` | 144 | | | at least 6 at tt | logic, model |
+| `logic_reset` | 0 | | | at most 0 at tt | logic, Icarus |
+| `flow_route` | 0 | | | at most 0 at tt | flow, routed logic |
+| `flow_setup` | 64.8 | | | at least 0 ps at tt | flow, routed logic |
+| `flow_hold` | 15.57 | | | at least 0 ps at tt | flow, routed logic |
+| `chop_held_through_sample` | 0 | | | at most 0 at tt | units, Icarus |
+| `trim_unit_test` | 0 | | | at most 0 at tt | units, Icarus |
+| `band_switch_error` | 0.0209 | 0.0286 | 0.01314 | at most 0.15 % | ring_switch, schematic |
+| `supply_jitter_mid` | 5.772 | | | at most 25 ps at tt | ripple_mid, schematic |
+| `sensor_charge_share` | -0.3652 | -0.1294 | -0.1511 | at least -10 and at most 10 % | sensor_share, schematic |
 | `loop_divider_counts` | 0 | 0 | 0 | at most 0 | loop, transistor run, schematic |
 | `loop_correction_sign` | 0 | 0 | 0 | at most 0 | loop, transistor run, schematic |
-| `band_temperature_margin` | 14.87 | 9.77 | 15.00 | at least 0 mV | temperature, schematic |
-| `preset_level` | 4.12 | 0.964 | 0.65 | at most 25 mV | preset, schematic |
+| `band_temperature_margin` | 14.87 | 7.773 | 3.859 | at least 0 mV | temperature, schematic |
+| `preset_level` | 4.119 | 0.9637 | 0.6503 | at most 25 mV | preset, schematic |
 | `preset_settling` | 363.7 | 527.2 | 230.2 | at most 750 ns | preset, schematic |
 | `preset_release` | 0.0354 | 0.115 | 0.0104 | at most 5 mV | preset, schematic |
-| `preset_off_current` | 0.329 | 0.341 | 0.382 | at most 1 uA | preset, schematic |
+| `preset_off_current` | 0.3286 | 0.3411 | 0.3815 | at most 1 uA | preset, schematic |
 | `preset_window_width` | 1 | 2 | 2 | at least -5 and at most 5 ps | preset, schematic |
-| `wire2_range_low` | 3.98 | 3.39 | 4.79 | at most 5 GHz | ring_wire2, schematic |
-| `wire2_range_high` | 7.4 | 6.59 | 8.38 | at least 6.5 GHz | ring_wire2, schematic |
+| `gain_trim_step_min` | 0.9625 | 0.9443 | 0.9703 | at least 0.5 LSB | model, DAC fit on schematic |
+| `gain_trim_step_max` | 1.013 | 1.027 | 1.011 | at most 1.5 LSB | model, DAC fit on schematic |
+| `wire2_range_low` | 3.978 | 3.393 | 4.794 | at most 5 GHz | ring_wire2, schematic |
+| `wire2_range_high` | 7.398 | 6.585 | 8.377 | at least 6.5 GHz | ring_wire2, schematic |
 | `wire2_band_overlap` | 54.84 | 49.82 | 62.26 | at least 10 % | ring_wire2, schematic |
-| `wire2_band_overlap_mid` |  | 52.64 |  | at least 10 % at ss | ring_wire2_mid, schematic |
-| `wire2_supply_jitter` | 6.32 | 7.73 | 5.48 | at most 25 ps | ripple_wire2, schematic |
+| `wire2_band_overlap_mid` | | 52.64 | | at least 10 % at ss | ring_wire2_mid, schematic |
+| `wire2_supply_jitter` | 6.325 | 7.727 | 5.482 | at most 25 ps | ripple_wire2, schematic |
 | `wire2_phase_margin` | 50.78 | 48.14 | 50.46 | at least 45 deg | model_wire2, model |
-| `wire2_residual_mismatch` | 1.31 | 0.59 | 1.51 | at most 3 % | model_wire2, pump and DAC on schematic |
-| `wire2_random_jitter` |  | 4.21 |  | at most 5 ps at ss | model_wire2, estimate |
+| `wire2_residual_mismatch` | 1.268 | 0.4843 | 1.588 | at most 3 % | model_wire2, pump and DAC on schematic |
+| `wire2_random_jitter` | | 4.207 | | at most 5 ps at ss | model_wire2, estimate |
 
 The stretch row `random_jitter_stretch` is missed at ss, 4.24 ps against
 4 ps, which signoff reports as a note and not as a failure.
@@ -223,19 +225,32 @@ largest over seeds and both fractions.
 | Phase margin, worst over N = 20 to 26 and bands (deg) | 50.85 | 47.97 | 50.54 | Model | at least 45 (`phase_margin`) |
 | Fractional spur at 23 + 1/64 after trim (dBc) | -42.43 | -45.55 | -40.63 | Model | at most -35 (`fractional_spur`) |
 | The same at code 128 (dBc) | -41.38 | -44.48 | -38.61 | Model | |
+| The row's seed held at the check's codes, worse of the two (dBc) | -39.06 | -41.76 | -37.07 | Model | |
+| The row's seed with the DAC off (dBc) | -24.06 | -25.22 | -22.83 | Model | |
 | Trim from code 128 to cal_done (us) | 576 | 544 | 633 | Model | at most 1000 (`lms_convergence`) |
-| Residual mismatch after trim (%) | 1.54 | 0.96 | 2.29 | Pump and DAC, schematic, at the model's code | at most 3 (`residual_mismatch`) |
+| Residual mismatch after trim (%) | 1.27 | 0.96 | 2.29 | Pump and DAC, schematic, at the model's code | at most 3 (`residual_mismatch`) |
+| Gain trim, least step (LSB, code) | 0.963, 224 | 0.944, 240 | 0.970, 160 | DAC fit, schematic | at least 0.5 (`gain_trim_step_min`) |
+| Gain trim, largest step (LSB, code) | 1.013, 25 | 1.027, 3 | 1.011, 1 | DAC fit, schematic | at most 1.5 (`gain_trim_step_max`) |
+| Gain at codes 0 and 255 | 0.608, 1.384 | 0.614, 1.373 | 0.609, 1.384 | DAC fit, schematic | |
 | Trimmed less balanced code near 5.0 and 6.5 GHz | +4.6, +2.0 | +2.8, +3.1 | +5.9, +4.2 | Model and schematic | |
 | Cold start, LOCK and cal_done (us) | 46.3, 415 | 46.3, 420 | 46.3, 480 | Model | |
 | Sensor noise a sample (uV rms) | 755 | 775 | 752 | Fit, schematic | |
 | C2's share of the sensor's reading, error (%) | -0.37 | -0.13 | -0.15 | Sensor fit, schematic | within 10 (`sensor_charge_share`) |
 
-The seed that sets the spur row is also held at code 128, at its trimmed
-code, at the two codes the calibration check visits (trimmed code plus and
-minus 48) and with the DAC off, so the table shows what the cancellation
-and the trim each buy. The gain law of the DAC fit is read for its least and
-largest step from one code to the next, in units of its mean step, and two
-rows hold it between 0.5 and 1.5 LSB.
+The seed that sets the spur row (seed 5 at every corner) is also held at
+code 128, at its trimmed code, at the two codes the calibration check visits
+(trimmed code plus and minus 48) and with the DAC off, so the table shows
+what the cancellation and the trim each buy. The cancellation takes the
+spur down by 16 to 19 dB from the DAC off to code 128, the trim by 1 to
+2 dB more, and during the check, before READY, the spur stands 3.4 to
+3.8 dB above its trimmed level and inside the -35 dBc row (`model` bench
+of the CI run of commit c1cb52d). The gain law of the DAC fit is read for
+its least and largest step from one code to the next, in units of its mean
+step, and two rows hold it between 0.5 and 1.5 LSB. The fit takes the low
+bits' increments at codes 0 and 224 and sets each group's on a line between
+them, since the step shrinks by some 7 % over the codes as the cell bias
+rises (`doc/notes.rst` 3.13). The residual at tt fell from 1.54 to 1.27 %
+with that fit.
 
 The phase margin is that of the fitted loop gain Icp Kvco Z(s)/(N s), with
 the ring's tuning pole and half a reference period of delay, at every N from
@@ -258,7 +273,7 @@ each must meet.
 
 | Figure | Value | Run | Limit |
 |---|---|---|---|
-| Cases run | 141 | Logic bench, model | at least 6 (`logic_cases`) |
+| Cases run | 144 | Logic bench, model | at least 6 (`logic_cases`) |
 | Failed cases | 0 | Logic bench, model | 0 (`logic_bench`) |
 | Unknown output bits after reset | 0 | Icarus reset test | 0 (`logic_reset`) |
 | Seeds reaching cal_done at 1 and 2 times the sensor noise | 1.00, 1.00 | Logic bench, model | |
@@ -269,7 +284,7 @@ off balance after LOCK, so the spur and jitter rows hold from READY. The
 logic bench checks READY against LOCK and `cal_done` at every REF edge of
 its trim cases. The register map, the start-up sequence and the trim's
 error rates are in `doc/registers.rst`. The logic bench's figures above are those of the
-release run of db99a1d.
+CI run of c1cb52d.
 
 The `flow` bench (no corners) runs the PDK's stock OpenROAD flow on
 `bausyn_logic` with `flow/run.sh`: synthesis at the slow corner, then
@@ -283,15 +298,15 @@ the modulus 15 ticks after the divider edge and the chop sign 8 ticks after
 it. REFCLK is timed at 250 MHz, `pclk` at 100 MHz with 30 % of the period
 on each side of the APB port, and crossings between the three clocks are
 bounded to one divider cycle. The figures below come from the routed logic
-of the release run of db99a1d.
+of the CI run of c1cb52d.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Route DRC, antenna, slew, capacitance and fanout violations | 0, 0, 0, 0, 0 | 0 in all (`flow_route`) |
-| Worst setup slack over both corners (ps) | 53.95 | at least 0 (`flow_setup`) |
-| Worst hold slack over both corners (ps) | 18.57 | at least 0 (`flow_hold`) |
-| Cells after synthesis | 8975 | |
-| Logic power at the slow and fast corners (mW) | 2.82, 4.58 | |
+| Worst setup slack over both corners (ps) | 64.80 | at least 0 (`flow_setup`) |
+| Worst hold slack over both corners (ps) | 15.57 | at least 0 (`flow_hold`) |
+| Cells after synthesis | 9341 | |
+| Logic power at the slow and fast corners (mW) | 3.25, 5.30 | |
 
 The power is the flow's report with the SDC's clocks, the divider clocks at
 585 MHz where the locked loop runs them at 250 MHz, and the flow's default
@@ -344,8 +359,10 @@ mean at the corner (+42/-14 mV at 5.0 GHz at tt).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Window margin (mV) | 14.9 | 9.8 | 15.0 | at least 0 (`band_temperature_margin`) |
-| Worst target (GHz), band | 6.400, 11 | 5.625, 12 | 5.650, 4 | |
+| Window margin, 5000 ppm spread (mV) | 14.9 | 7.8 | 3.9 | at least 0 (`band_temperature_margin`) |
+| Worst target (GHz), frequency held (GHz), band | 6.400, 6.400, 11 | 5.650, 5.622, 12 | 5.075, 5.050, 1 | |
+| Window margin without spread (mV) | 14.9 | 9.8 | 15.0 | |
+| Worst target without spread (GHz) | 6.400 | 5.625 | 5.650 | |
 | Search level at -40 and 100 C (V) | 0.315, 0.314 | 0.312, 0.311 | 0.312, 0.311 | |
 
 With the fingers steered the margin fell by 3.5 and 4.3 mV at tt and ss
@@ -355,7 +372,9 @@ search counts there, and the temperature bench follows the search's choice
 at the target less 2500 ppm and takes the margin at the target and at the
 target less 5000 ppm, the two ends of the largest spread. The row's figure
 is the least over both ends, and the bench also prints the margin without
-spread.
+spread. The spread takes 2.0 mV of the margin at ss and 11.1 mV at ff,
+where band 1 must hold 5.050 GHz at -40 C after a search at 100 C (CI run of
+c1cb52d, schematic).
 
 The tuning curves are in `doc/plots/tuning.png` (`make plots` at commit
 7b6b555, schematic).
@@ -453,11 +472,12 @@ the steps around the band MSB (row `wire2_band_overlap_mid`).
 | Least band overlap (%) | 55.1, 54.8 | 49.7, 49.8 | 62.6, 62.3 | at least 10 |
 | Kvco of band 8 (GHz/V) | 1.98, 1.97 | 1.73, 1.72 | 2.36, 2.35 | |
 | Phase margin (deg) | 50.85, 50.78 | 47.97, 48.14 | 50.54, 50.46 | at least 45 |
-| Residual mismatch (%) | 1.54, 1.31 | 0.96, 0.59 | 2.29, 1.51 | at most 3 |
+| Residual mismatch (%) | 1.27, 1.27 | 0.96, 0.48 | 2.29, 1.59 | at most 3 |
 | Supply jitter (ps pp) | 6.25, 6.32 | 7.58, 7.73 | 5.44, 5.48 | at most 25 |
 | Random jitter (ps rms) | | 4.24, 4.21 | | at most 5 at ss |
 
-The residual figures are those of the release run of db99a1d, and the
+The residual and phase margin figures are those of the CI run of c1cb52d,
+whose DAC fit takes the gain law's low bits at codes 0 and 224, and the
 others those of the CI run of 7b6b555, whose blocks were the same.
 
 The 1x residual is the worst of five seeds and the 2x residual the worst of
@@ -572,12 +592,13 @@ locked file) and lists the leaf blocks as cells. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run
 ends `SIGNOFF OPEN`, which CI accepts, and the pending list is printed by CI.
 
-`signoff run signoff/bausyn.toml --release` was run once, at commit db99a1d
-on six cores of this machine (`taskset -c 2-7`), and its last line was
-`SIGNOFF PASS bausyn: 3 passed`. Its spec check met 40 of 40 rows, every
-planted fault was caught (4 of 4, 98 s), and its notes name the one missed
-stretch row, `random_jitter_stretch` at ss (4.24 ps against 4). No row of the
-specification stands in `signoff/pending`. The items there have keys without
+The `signoff run signoff/bausyn.toml` of the CI run of commit c1cb52d
+(section 5) ended `SIGNOFF PASS bausyn: 3 passed`. Its spec check met 42 of
+42 rows, every planted fault was caught (4 of 4, 104 s), and its notes name
+the one missed stretch row, `random_jitter_stretch` at ss (4.24 ps against
+4). `signoff run --release` was last run at commit db99a1d, where it ended
+`SIGNOFF PASS` with 40 of 40 rows, and was not rerun on c1cb52d. No row of
+the specification stands in `signoff/pending`. The items there have keys without
 a colon, which signoff prints and does not judge: the range, temperature
 margin and preset at the passive crossings, the step collapse of the
 transistor runs at ff, the pump's charge loss that the model leaves out,
@@ -588,39 +609,38 @@ the review after the margins that are not built yet (M2, M3 and M10 of
 
 ## 5. Run time of CI
 
-`.ci/run` was run whole in a fresh clone of commit db99a1d with `../shared`
+`.ci/run` was run whole in a fresh clone of commit c1cb52d with `../shared`
 beside it and an empty HOME, pinned to two cores with `taskset -c 0,1` on
-this machine. For its first 45 minutes the other six cores ran the release
-run of section 4, and then they were idle. It took 80.8 minutes of wall
-time and 155 CPU minutes: 2.4 for the packages' check, the build on both
-cores and the unit tests, 77.0 for the benches of the specification's rows
-and 1.4 for the planted faults. It ended `SIGNOFF PASS`, every planted fault
-was caught, and its figures equal those of the release run. The same
-benches took about a third less CPU time than in the pinned run of commit
-7b6b555 (81.5 minutes, 157 CPU minutes without the flow), whose other cores
-ran other work throughout, so the wall time depends on the machine's load
-by several minutes.
+this machine, whose other six cores were idle. It took 81.2 minutes of wall
+time and 157.6 CPU minutes: 2.4 for the packages' check, the build on both
+cores and the unit tests, 77.1 for the benches of the specification's rows
+and 1.7 for the planted faults. It ended `SIGNOFF PASS` and every planted
+fault was caught. The run of commit db99a1d took 80.8 minutes with the
+other cores loaded for its first 45 minutes, and that of 7b6b555 81.5
+minutes without the flow and with the other cores loaded throughout, so
+the wall time depends on the machine's load by several minutes. The run is
+within the 90 minutes by 8.8 minutes.
 
 `signoff` runs as many bench runs at once as it has cores (a bench at one
 corner is one run), and each command bench runs as many simulations at
 once, four at most. The table gives each bench's CPU seconds at each
 corner. The command benches printed theirs in the pinned run, and the
 `flow` bench's are the user and system time of the flow's own stage logs.
-The deck benches print none, and their figures are the user and system time
-of `signoff sim` of each at commit 7b6b555 on free cores, as is the `units`
-bench's.
+The deck benches, `ring_wire2`, `ring_wire2_mid` and `units` print none,
+and their figures are the user and system time of `signoff sim` of each at
+commit 7b6b555 on free cores. Their blocks did not change since.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 507 | 456 | 701 |
-| `model` | 547 | 544 | 547 |
-| `model_wire2` | 329 | 354 | 340 |
-| `flow` (no corners) | 1950 | | |
-| `ripple` | 126 | 118 | 131 |
-| `ripple_wire2` | 121 | 119 | 134 |
-| `ripple_mid` | 42 | | |
-| `temperature` | 112 | 112 | 120 |
-| `sensor_share` | 25 | 27 | 25 |
+| `loop` | 521 | 442 | 636 |
+| `model` | 558 | 579 | 572 |
+| `model_wire2` | 381 | 385 | 387 |
+| `flow` (no corners) | 2023 | | |
+| `ripple` | 134 | 117 | 134 |
+| `ripple_wire2` | 152 | 135 | 145 |
+| `ripple_mid` | 50 | | |
+| `temperature` | 111 | 104 | 109 |
+| `sensor_share` | 26 | 29 | 25 |
 | `ring`, deck | 99 | 65 | 104 |
 | `ring_switch`, deck | 236 | 211 | 282 |
 | `preset`, deck | 157 | 149 | 156 |
@@ -630,10 +650,10 @@ bench's.
 
 The logic bench prints no CPU figure, and a `signoff sim` of it at
 commit 514d846, with four shards on free cores, took 309 CPU s. The flow
-took 32.4 minutes of the run's wall time, three quarters of it in detailed
+took 34 minutes of the run's wall time, three quarters of it in detailed
 routing (note 12.6). The loop bench's settling run takes 40 to 50 % of its
-time and the transistor run 28 to 38 %. The run is within the 90 minutes by
-9 minutes, and the largest parts to shorten next are the transistor run at
+time and the transistor run 28 to 38 %. The largest parts to shorten next
+are the transistor run at
 ff, which takes 100 steps a VCO period (pending `ff_step_collapse`), and the
 sensor and DAC fits at the model bench's five seeds.
 
